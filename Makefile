@@ -1,0 +1,49 @@
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+CONFIG := signoff/falrake.toml
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+CORNERS := tt ss ff
+
+.PHONY: all cells spice channel lane test clean
+
+all: cells spice channel
+
+# SCHEMATICS TO SPICE
+cells: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/sym/*.sym)
+	@mkdir -p build/cells build/xhome/.xschem
+	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory' \
+	    -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	grep -q '^\.subckt $* ' $@
+
+# STANDALONE NGSPICE SET-UP
+spice: build/spice/.spiceinit $(foreach c,$(CORNERS),build/spice/$(c).spice)
+
+build/spice/.spiceinit:
+	@mkdir -p build/spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $@
+
+build/spice/tt.spice: CORNER_LINES = TT 25 0.7 1.0
+build/spice/ss.spice: CORNER_LINES = SS 100 0.665 1.15
+build/spice/ff.spice: CORNER_LINES = FF 0 0.735 0.85
+build/spice/%.spice:
+	@mkdir -p build/spice
+	set -- $(CORNER_LINES); printf '* %s\n.include $(PDK_ROOT)/asap7/models/ngspice/7nm_%s.pm\n.temp %s\n.param vdd=%s\n.param rscale=%s\n.param cscale=%s\n.param wire=1\n' $* $$1 $$2 $$3 $$4 $$4 > $@
+
+clean:
+	rm -rf build
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+lane: all
+	signoff sim $(CONFIG) lane --corner tt

@@ -1,0 +1,57 @@
+falrake clock path on a quiet line: ckp pin to the slicer clock, and the lane's supply current
+
+.include header.spice
+.include cells.spice
+.include levels.spice
+.include stimulus.spice
+
+vsupply supply 0 {vdd}
+vsupply_sense supply vdie 0
+iref vdie iref 20u
+
+* QUIET LINE
+rtxp rxp_source rxp 50
+rtxn rxn_source rxn 50
+ccouplep rxp_source 0 100n
+ccouplen rxn_source 0 100n
+
+* CLOCKS AND RESET
+vckp ckp_source 0 pulse(0 {vdd} {clock_delay} 15p 15p 47.5p 125p)
+vckn ckn_source 0 pulse({vdd} 0 {clock_delay} 15p 15p 47.5p 125p)
+rckp ckp_source ckp 50
+rckn ckn_source ckn 50
+vreset reset_source 0 pwl(0 {vdd} {reset_end} {vdd} {reset_end + 20p} 0)
+rreset reset_source div_rst 50
+
+xlane rxp rxn ckp ckn div_rst iref 0 force_even force_odd value_even value_odd
++ ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 em0 em1 em2 em3 em4 em5 em6 em7
++ op0 op1 op2 op3 op4 op5 op6 op7 om0 om1 om2 om3 om4 om5 om6 om7
++ err0 err1 err2 err3 err4 err5 err6 err7 err8
++ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdie 0 lane
+
+* LOGIC INPUT LOADS
+cd0 d0 0 1f
+cd1 d1 0 1f
+cd2 d2 0 1f
+cd3 d3 0 1f
+cd4 d4 0 1f
+cd5 d5 0 1f
+cd6 d6 0 1f
+cd7 d7 0 1f
+ce0 e0 0 1f
+ce1 e1 0 1f
+ce2 e2 0 1f
+ce3 e3 0 1f
+cck1g ck1g 0 1f
+
+.tran 0.5p {stop_time} 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata clock_delay.txt v(ckp) v(xlane.cke) i(vsupply_sense)
+.endc
+.end

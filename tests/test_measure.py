@@ -1,0 +1,174 @@
+import numpy as np
+import pytest
+
+from measure import (MeasureError, align_and_compare, crossings, cursor_fit, decision_mismatches, energy_per_bit,
+                     phasor, pulse_cursors, sample, sampling_error, selected_eye, word_stream)
+from model.prbs import prbs7
+
+UI = 62.5e-12
+
+
+# BIT COMPARISON
+
+def test_compare_finds_shift_and_counts_one_error():
+    sent = prbs7(220)
+    received = sent[30:].copy()
+    received[150] ^= 1
+    errors, shift, count = align_and_compare(received, sent, 127, first_sent=8)
+    assert (errors, shift, count) == (1, 30, 127)
+
+
+def test_compare_inverted_stream_is_not_a_match():
+    sent = prbs7(220)
+    errors, _, _ = align_and_compare(1 - sent[10:], sent, 127, first_sent=8)
+    assert errors > 30
+
+
+def test_compare_rejects_short_and_garbled_input():
+    sent = prbs7(220)
+    with pytest.raises(MeasureError):
+        align_and_compare(sent[:50], sent, 127)
+    with pytest.raises(MeasureError):
+        align_and_compare(np.array([], dtype=int), sent, 127)
+    with pytest.raises(MeasureError):
+        align_and_compare(np.full(200, 2), sent, 127)
+
+
+def test_word_stream_reads_lanes_in_order_on_both_edges():
+    times = np.linspace(0, 4e-9, 4001)
+    clock = np.where((times // 1e-9) % 2 == 0, 0.0, 0.7)
+    clock[0] = 0.0
+    words = [[1, 0, 1, 1, 0, 0, 0, 1], [0, 1, 1, 0, 1, 0, 1, 0], [1, 1, 0, 0, 0, 1, 0, 0]]
+    # lane k holds bit k of the word that ends at each clock edge
+    lanes = []
+    for lane in range(8):
+        level = np.zeros_like(times)
+        for index, word in enumerate(words):
+            window = (times >= 0.5e-9 + index * 1e-9) & (times < 1.5e-9 + index * 1e-9)
+            level[window] = 0.7 * word[lane]
+        lanes.append(level)
+    stream, edges = word_stream(times, lanes, clock, 0.35)
+    assert np.allclose(edges[:3], [1e-9, 2e-9, 3e-9], atol=2e-12)
+    assert list(stream[:24]) == words[0] + words[1] + words[2]
+
+
+def test_crossings_both_directions():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    assert np.allclose(crossings(times, [0.0, 1.0, 0.0, 1.0], 0.25), [0.25, 1.75, 2.25])
+
+
+# EYE
+
+def test_selected_eye_known_answer():
+    samples = np.array([0.12, 0.08, -0.05, -0.11, 0.02])
+    bits = np.array([1, 1, 0, 0, 1])
+    previous = np.array([1, 0, 1, 0, 0])
+    height, margin = selected_eye(samples, bits, previous, 0.03, -0.03)
+    # distances: 0.09, 0.11, -0.08, -0.08, 0.05
+    assert height == pytest.approx(0.05 + 0.08)
+    assert margin == pytest.approx(0.05)
+
+
+def test_selected_eye_uses_plus_slicer_after_a_one():
+    samples = np.array([0.05, -0.05])
+    bits = np.array([1, 0])
+    previous = np.array([1, 0])
+    assert selected_eye(samples, bits, previous, 0.04, -0.04)[0] == pytest.approx(0.02)
+    assert selected_eye(samples, bits, previous, -0.04, 0.04)[0] == pytest.approx(0.18)
+
+
+def test_selected_eye_margin_takes_the_nearer_edge_in_both_orders():
+    bits = np.array([1, 0])
+    previous = np.array([0, 0])
+    assert selected_eye([0.02, -0.07], bits, previous, 0.0, 0.0)[1] == pytest.approx(0.02)
+    assert selected_eye([0.07, -0.02], bits, previous, 0.0, 0.0)[1] == pytest.approx(0.02)
+
+
+def test_selected_eye_closed_eye_is_negative_and_bad_input_fails():
+    height, margin = selected_eye([0.01, 0.03], [1, 0], [0, 0], 0.0, 0.0)
+    assert height == pytest.approx(-0.02) and margin == pytest.approx(-0.03)
+    with pytest.raises(MeasureError):
+        selected_eye([0.1, 0.2], [1, 1], [0, 1], 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        selected_eye([np.nan, 0.2], [1, 0], [0, 1], 0.0, 0.0)
+
+
+def test_decision_mismatches_skip_the_sensitivity_band():
+    samples = np.array([0.10, 0.051, 0.049, -0.2])
+    decisions = np.array([1, 0, 0, 1])
+    assert decision_mismatches(samples, decisions, 0.05, 0.002) == (1, 2)
+    assert decision_mismatches(samples, decisions, 0.05, 0.0005) == (2, 4)
+
+
+# CURSORS AND SAMPLING INSTANT
+
+def _received(bits, peak, width=40e-12, pre=0.25):
+    times = np.arange(0, (len(bits) + 4) * UI, 0.25e-12)
+    symbols = 2.0 * bits - 1.0
+    values = np.zeros_like(times)
+    for index, symbol in enumerate(symbols):
+        centre = index * UI + peak
+        values += symbol * 0.1 * np.exp(-0.5 * ((times - centre) / width) ** 2)
+    return times, values
+
+
+def test_cursor_fit_recovers_offset_and_main_cursor():
+    bits = prbs7(200)
+    cursors = np.array([0.01, 0.2, 0.05, -0.01, 0.003])
+    symbols = 2.0 * bits - 1.0
+    samples = np.array([sum(cursors[j + 1] * symbols[k - j] for j in range(-1, 4) if 0 <= k - j < 200) for k in range(200)]) + 0.004
+    found, offset = cursor_fit(samples, bits)
+    assert np.allclose(found, cursors, atol=1e-9)
+    assert offset == pytest.approx(0.004, abs=1e-9)
+
+
+def test_sampling_error_sign_and_size():
+    bits = prbs7(200)
+    times, values = _received(bits, peak=30e-12)
+    early = np.arange(8, 190) * UI + 27e-12
+    late = np.arange(8, 190) * UI + 34e-12
+    assert sampling_error(times, values, early, bits[8:190], UI) == pytest.approx(-3e-12, abs=0.3e-12)
+    assert sampling_error(times, values, late, bits[8:190], UI) == pytest.approx(4e-12, abs=0.3e-12)
+
+
+def test_pulse_cursors_known_pulse():
+    times = np.arange(0, 1e-9, 0.1e-12)
+    start = 100e-12
+    values = 0.2 * np.exp(-0.5 * ((times - start - 150e-12) / 50e-12) ** 2)
+    found = pulse_cursors(times, values, start, UI)
+    assert found["peak_time"] == pytest.approx(150e-12, abs=0.2e-12)
+    assert found["h0"] == pytest.approx(0.2, rel=1e-4)
+    assert found["h1"] == pytest.approx(0.2 * np.exp(-0.5 * (62.5 / 50) ** 2), rel=1e-3)
+    assert found["pre1"] == pytest.approx(found["h1"], rel=1e-3)
+    with pytest.raises(MeasureError):
+        pulse_cursors(times, -values, start, UI)
+
+
+# SUPPLY
+
+def test_energy_per_bit_of_constant_power():
+    times = np.linspace(0, 20e-9, 2001)
+    volts = np.full_like(times, 0.7)
+    amps = np.full_like(times, 5e-3)
+    assert energy_per_bit(times, volts, amps, 2e-9, 127, UI) == pytest.approx(0.7 * 5e-3 * UI, rel=1e-9)
+    assert energy_per_bit(times, volts, 2 * amps, 2e-9, 127, UI) == pytest.approx(2 * 0.7 * 5e-3 * UI, rel=1e-9)
+    with pytest.raises(MeasureError):
+        energy_per_bit(times, volts, amps, 15e-9, 127, UI)
+
+
+def test_phasor_of_tone_beside_dc_and_clock():
+    times = np.linspace(0, 20e-9, 40001)
+    frequency = 503e6
+    values = 0.7 + 0.010 * np.cos(2 * np.pi * frequency * times + 0.3) + 0.004 * np.sin(2 * np.pi * 8e9 * times)
+    found = phasor(times, values, frequency, 4e-9, 18e-9)
+    assert abs(found) == pytest.approx(0.010, rel=0.02)
+    assert np.angle(found) == pytest.approx(0.3, abs=0.05)
+    with pytest.raises(MeasureError):
+        phasor(times, values, frequency, 4e-9, 25e-9)
+
+
+def test_sample_outside_trace_fails():
+    with pytest.raises(MeasureError):
+        sample([0.0, 1.0], [0.0, 1.0], [1.5])
+    with pytest.raises(MeasureError):
+        sample([0.0], [0.0], [0.0])

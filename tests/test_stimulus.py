@@ -1,0 +1,83 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+from corner import CLOCK_PERIOD, PACKAGE_L, PACKAGE_R, DECAP, TONE_TARGET, data_codes, resonance, single_bit, threshold, \
+    tone_steady_state, transmitter
+from measure import phasor
+
+
+class Typical:
+    vdd = 0.7
+    cscale = 1.0
+
+
+def _package(tmp_path, amplitude, phase, die, current, frequency):
+    deck = tmp_path / "package.sp"
+    deck.write_text(f"""package at its steady state
+vsupply supply 0 dc 0.7 sin(0.7 {amplitude} {frequency} 0 0 {phase})
+rpackage supply package {PACKAGE_R}
+lpackage package vdie {PACKAGE_L}
+cdecap vdie 0 {DECAP}
+rload vdie 0 {0.7 / current}
+.ic v(vdie)={die}
+.tran 1p 30n 0 5p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {tmp_path / 'package.txt'} v(vdie)
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", str(deck)], check=True, capture_output=True)
+    data = np.loadtxt(tmp_path / "package.txt", skiprows=1)
+    early = phasor(data[:, 0], data[:, 1], frequency, 0.0, 4.1e-9)
+    late = phasor(data[:, 0], data[:, 1], frequency, 24e-9, 29e-9)
+    return early, late
+
+
+def test_package_starts_at_steady_state(tmp_path):
+    current = 5e-3
+    frequency = resonance(Typical)
+    amplitude, phase, die = tone_steady_state(Typical, current, frequency)
+    early, late = _package(tmp_path, amplitude, phase, die, current, frequency)
+    assert abs(late) == pytest.approx(TONE_TARGET, rel=0.05)
+    assert abs(early) == pytest.approx(abs(late), rel=0.05)
+
+
+def test_wrong_phase_rings_up(tmp_path):
+    current = 5e-3
+    frequency = resonance(Typical)
+    amplitude, phase, die = tone_steady_state(Typical, current, frequency)
+    early, late = _package(tmp_path, amplitude, phase + 90, die, current, frequency)
+    assert abs(early) < 0.8 * abs(late)
+
+
+def test_resonance_follows_the_decap():
+    class Slow(Typical):
+        cscale = 1.15
+    assert resonance(Typical) == pytest.approx(503.3e6, rel=1e-3)
+    assert resonance(Slow) == pytest.approx(469.3e6, rel=1e-3)
+
+
+def test_transmitter_starts_at_zero_and_swings_400_mv():
+    text = transmitter([1, 0, 0, 1], 50e-12)
+    positive = [float(word) for word in text.split("\n")[0].split("pwl(")[1].rstrip(")").split()]
+    levels = positive[1::2]
+    times = positive[0::2]
+    assert levels[:2] == [0.0, 0.0] and max(levels) == 0.4 and min(levels) == -0.4
+    assert times[2] - times[1] == pytest.approx(20e-12)
+    assert "vtxn txn 0 pwl(0.0000e+00 -0.0000" in text
+    assert single_bit(50e-12).count(" 0.4000") == 2 and single_bit(50e-12).count("-0.4000") == 2
+
+
+def test_codes_put_plus_slicer_above_minus():
+    codes = data_codes(0.030, 0.120, 0.002)
+    assert (codes["ep"], codes["em"], codes["err"]) == (143, 113, 316)
+    assert threshold(codes["ep"], 8, 0.002) == pytest.approx(0.030)
+    assert threshold(codes["err"], 9, 0.002) == pytest.approx(0.120)
+    assert data_codes(0.5, 2.0, 0.002)["ep"] == 255 and data_codes(0.5, 2.0, 0.002)["em"] == 0
+    assert CLOCK_PERIOD == pytest.approx(125e-12)
