@@ -38,6 +38,16 @@ build/spice/%.spice:
 clean:
 	rm -rf build
 
+# CHANNEL
+channel: build/channel/channel.sp
+
+build/channel/channel.sp build/channel/channel.json &: model/channel.py
+	@mkdir -p build/channel
+	$(PYTHON) model/channel.py --out build/channel
+
+doc/channel_loss.png: model/channel.py
+	$(PYTHON) model/channel.py --plot $@
+
 # TESTS AND SIGN-OFF
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -44,7 +44,9 @@ ce2 e2 0 1f
 ce3 e3 0 1f
 cck1g ck1g 0 1f
 
-.tran 0.5p {stop_time} 0 1p
+* Plain Newton and the default gmin ramp both fail on the latches at time zero; a finer gmin ramp finds the point.
+.options gminsteps=20
+.tran 0.5p {stop_time} 0 2p
 
 .control
 set num_threads=1

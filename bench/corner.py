@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -28,7 +29,7 @@ PACKAGE_L = 1e-9
 DECAP = 100e-12
 TONE_TARGET = 0.012
 SENSITIVITY = 0.003
-LEVELS = ["front_end.sp", "half_slice.sp", "deser.sp", "lane.sp"]
+LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"could not find a valid modelname|unable to open", re.I | re.M)
@@ -158,6 +159,13 @@ def threshold(code, width, lsb):
     return (code - (1 << (width - 1))) * lsb
 
 
+def channel_delay():
+    try:
+        return 1e-12 * json.loads((ROOT / "build" / "channel" / "channel.json").read_text())["delay_ps"]
+    except (OSError, KeyError, ValueError) as error:
+        raise BenchError(f"the channel has not been built: {error}") from None
+
+
 def resonance(corner):
     return 1 / (2 * math.pi * math.sqrt(PACKAGE_L * DECAP * corner.cscale))
 
@@ -191,10 +199,11 @@ def blocks(corner):
     _, text = corner.run("slicer_aperture.sp", "slicer_aperture")
     values["slicer_aperture_ps"] = figures(text, ["slicer_aperture_ps"])["slicer_aperture_ps"]
 
-    folder, _ = corner.run("pulse.sp", "pulse", single_bit(TX_START) + ".param stop_time=6n\n")
+    stop = TX_START + channel_delay() + 900e-12
+    folder, _ = corner.run("pulse.sp", "pulse", single_bit(TX_START) + f".param stop_time={stop:.5e}\n")
     trace = table(folder / "pulse.txt")
-    cursors = pulse_cursors(trace["time"], trace["v(xlane.outp)"] - trace["v(xlane.outn)"], TX_START, UI,
-                            baseline=trace["v(xlane.outp)"][0] - trace["v(xlane.outn)"][0])
+    differential = trace["v(outp)"] - trace["v(outn)"]
+    cursors = pulse_cursors(trace["time"], differential, TX_START, UI, baseline=differential[0])
     values.update({"pulse_h0_mv": 1e3 * cursors["h0"], "pulse_h1_mv": 1e3 * cursors["h1"],
                    "pulse_pre1_mv": 1e3 * cursors["pre1"], "pulse_h2_mv": 1e3 * cursors["h2"],
                    "pulse_peak_ps": 1e12 * cursors["peak_time"]})

@@ -1,4 +1,4 @@
-falrake single-bit response at the slicer inputs, clocks held
+falrake single-bit response at the slicer inputs
 
 .include header.spice
 .include cells.spice
@@ -16,16 +16,15 @@ ccouplen txn_out chn 100n
 xchannelp chp rxp channel
 xchanneln chn rxn channel
 
-* RECEIVER WITH ITS CLOCKS STOPPED IN PRECHARGE
-rckp ckp 0 50
-rckn ckn 0 50
-rreset div_rst vdd 50
-xlane rxp rxn ckp ckn div_rst iref 0 0 0 0 0
-+ 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
-+ 0 0 0 0 0 0 0 0 vdd
-+ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 lane
+* FRONT END AND ITS SLICER LOAD
+xfront rxp rxn outp outn iref 0 vdd 0 front_end
+xload outp outn vdd 0 ctle_load
+cwire_outp outp 0 {0.15f*wire}
+cwire_outn outn 0 {0.15f*wire}
 
-.tran 0.5p {stop_time} 0 1p
+* Plain Newton and the default gmin ramp both fail on the latches at time zero; a finer gmin ramp finds the point.
+.options gminsteps=20
+.tran 0.5p {stop_time} 0 2p
 
 .control
 set num_threads=1
@@ -33,6 +32,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata pulse.txt v(xlane.outp) v(xlane.outn)
+wrdata pulse.txt v(outp) v(outn)
 .endc
 .end

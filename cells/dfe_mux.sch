@@ -172,54 +172,54 @@ C {lab_pin.sym} 1520 1090 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1520 1120 0 1 {name=l104 lab=vss}
 T {1 fin: keeper enable, not timing critical} 1460 1135 0 0 0.2 0.2 {}
 T {MUX AND RETIMING LATCH} -40 1280 0 0 0.4 0.4 {}
-C {sym/pfet.sym} 0 1370 0 0 {name=ubppe model=pmos_slvt nfin=3}
+C {sym/pfet.sym} 0 1370 0 0 {name=ubppe model=pmos_slvt nfin=4}
 C {lab_pin.sym} -20 1370 0 0 {name=l105 lab=epb}
 C {lab_pin.sym} 20 1340 0 1 {name=l106 lab=ubp_pm}
 C {lab_pin.sym} 20 1370 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l108 lab=vdd}
-T {3 fins: qp to d within 20 ps at ss} -40 1415 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 300 1370 0 0 {name=ubppd model=pmos_slvt nfin=3}
+T {4 fins: qp to d within 20 ps at ss} -40 1415 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 300 1370 0 0 {name=ubppd model=pmos_slvt nfin=4}
 C {lab_pin.sym} 280 1370 0 0 {name=l109 lab=qp}
 C {lab_pin.sym} 320 1340 0 1 {name=l110 lab=x}
 C {lab_pin.sym} 320 1370 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 320 1400 0 1 {name=l112 lab=ubp_pm}
-T {3 fins: qp to d within 20 ps at ss} 260 1415 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 600 1370 0 0 {name=ubpnd model=nmos_slvt nfin=3}
+T {4 fins: qp to d within 20 ps at ss} 260 1415 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 600 1370 0 0 {name=ubpnd model=nmos_slvt nfin=4}
 C {lab_pin.sym} 580 1370 0 0 {name=l113 lab=qp}
 C {lab_pin.sym} 620 1340 0 1 {name=l114 lab=x}
 C {lab_pin.sym} 620 1370 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 620 1400 0 1 {name=l116 lab=ubp_nm}
-T {3 fins: qp to d within 20 ps at ss} 560 1415 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 1370 0 0 {name=ubpne model=nmos_slvt nfin=3}
+T {4 fins: qp to d within 20 ps at ss} 560 1415 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 900 1370 0 0 {name=ubpne model=nmos_slvt nfin=4}
 C {lab_pin.sym} 880 1370 0 0 {name=l117 lab=ep}
 C {lab_pin.sym} 920 1340 0 1 {name=l118 lab=ubp_nm}
 C {lab_pin.sym} 920 1370 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 920 1400 0 1 {name=l120 lab=vss}
-T {3 fins: qp to d within 20 ps at ss} 860 1415 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 1370 0 0 {name=ubmpe model=pmos_slvt nfin=3}
+T {4 fins: qp to d within 20 ps at ss} 860 1415 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 1370 0 0 {name=ubmpe model=pmos_slvt nfin=4}
 C {lab_pin.sym} 1180 1370 0 0 {name=l121 lab=emb}
 C {lab_pin.sym} 1220 1340 0 1 {name=l122 lab=ubm_pm}
 C {lab_pin.sym} 1220 1370 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 1220 1400 0 1 {name=l124 lab=vdd}
-T {3 fins: qm to d within 20 ps at ss} 1160 1415 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1500 1370 0 0 {name=ubmpd model=pmos_slvt nfin=3}
+T {4 fins: qm to d within 20 ps at ss} 1160 1415 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1500 1370 0 0 {name=ubmpd model=pmos_slvt nfin=4}
 C {lab_pin.sym} 1480 1370 0 0 {name=l125 lab=qm}
 C {lab_pin.sym} 1520 1340 0 1 {name=l126 lab=x}
 C {lab_pin.sym} 1520 1370 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 1520 1400 0 1 {name=l128 lab=ubm_pm}
-T {3 fins: qm to d within 20 ps at ss} 1460 1415 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 1370 0 0 {name=ubmnd model=nmos_slvt nfin=3}
+T {4 fins: qm to d within 20 ps at ss} 1460 1415 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1800 1370 0 0 {name=ubmnd model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1780 1370 0 0 {name=l129 lab=qm}
 C {lab_pin.sym} 1820 1340 0 1 {name=l130 lab=x}
 C {lab_pin.sym} 1820 1370 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1820 1400 0 1 {name=l132 lab=ubm_nm}
-T {3 fins: qm to d within 20 ps at ss} 1760 1415 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2100 1370 0 0 {name=ubmne model=nmos_slvt nfin=3}
+T {4 fins: qm to d within 20 ps at ss} 1760 1415 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2100 1370 0 0 {name=ubmne model=nmos_slvt nfin=4}
 C {lab_pin.sym} 2080 1370 0 0 {name=l133 lab=em}
 C {lab_pin.sym} 2120 1340 0 1 {name=l134 lab=ubm_nm}
 C {lab_pin.sym} 2120 1370 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2120 1400 0 1 {name=l136 lab=vss}
-T {3 fins: qm to d within 20 ps at ss} 2060 1415 0 0 0.2 0.2 {}
+T {4 fins: qm to d within 20 ps at ss} 2060 1415 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 1610 0 0 {name=ukppe model=pmos_lvt nfin=1}
 C {lab_pin.sym} -20 1610 0 0 {name=l137 lab=ck}
 C {lab_pin.sym} 20 1580 0 1 {name=l138 lab=ukp_pm}
@@ -244,18 +244,18 @@ C {lab_pin.sym} 920 1580 0 1 {name=l150 lab=ukp_nm}
 C {lab_pin.sym} 920 1610 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 920 1640 0 1 {name=l152 lab=vss}
 T {1 fin: holds x while ck is low} 860 1655 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 1610 0 0 {name=uop model=pmos_slvt nfin=4}
+C {sym/pfet.sym} 1200 1610 0 0 {name=uop model=pmos_slvt nfin=5}
 C {lab_pin.sym} 1180 1610 0 0 {name=l153 lab=x}
 C {lab_pin.sym} 1220 1580 0 1 {name=l154 lab=d}
 C {lab_pin.sym} 1220 1610 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 1220 1640 0 1 {name=l156 lab=vdd}
-T {4 fins: drives the other phase's select and the deserialiser} 1160 1655 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1500 1610 0 0 {name=uon model=nmos_slvt nfin=4}
+T {5 fins: drives the other phase's select and the deserialiser} 1160 1655 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1500 1610 0 0 {name=uon model=nmos_slvt nfin=5}
 C {lab_pin.sym} 1480 1610 0 0 {name=l157 lab=x}
 C {lab_pin.sym} 1520 1580 0 1 {name=l158 lab=d}
 C {lab_pin.sym} 1520 1610 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1520 1640 0 1 {name=l160 lab=vss}
-T {4 fins: drives the other phase's select and the deserialiser} 1460 1655 0 0 0.2 0.2 {}
+T {5 fins: drives the other phase's select and the deserialiser} 1460 1655 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 1800 0 0 0.4 0.4 {}
 C {capa.sym} 0 1890 0 0 {name=C1 value="\{0.15f*wire\}"}
 C {lab_pin.sym} 0 1860 0 1 {name=l161 lab=ckb}

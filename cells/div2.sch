@@ -187,13 +187,13 @@ C {lab_pin.sym} 580 1560 0 0 {name=l113 lab=sb}
 C {lab_pin.sym} 620 1530 0 1 {name=l114 lab=qb}
 C {lab_pin.sym} 620 1560 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 620 1590 0 1 {name=l116 lab=vdd}
-T {1 fins: complement output, light load} 560 1605 0 0 0.2 0.2 {}
+T {1 fin: complement output, light load} 560 1605 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 900 1560 0 0 {name=uqbn model=nmos_lvt nfin=1}
 C {lab_pin.sym} 880 1560 0 0 {name=l117 lab=sb}
 C {lab_pin.sym} 920 1530 0 1 {name=l118 lab=qb}
 C {lab_pin.sym} 920 1560 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 920 1590 0 1 {name=l120 lab=vss}
-T {1 fins: complement output, light load} 860 1605 0 0 0.2 0.2 {}
+T {1 fin: complement output, light load} 860 1605 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 1750 0 0 0.4 0.4 {}
 C {capa.sym} 0 1840 0 0 {name=C1 value="\{0.15f*wire\}"}
 C {lab_pin.sym} 0 1810 0 1 {name=l121 lab=ckb}

@@ -1,0 +1,76 @@
+falrake CTLE small-signal response with its bias, input common mode and slicer load
+
+.include header.spice
+.include cells.spice
+.include levels.spice
+
+* SUPPLIES AND REFERENCE
+* vcm runs from its own source so that the CTLE current excludes the divider.
+vsupply vdd 0 {vdd}
+vsupply_cm vdd_cm 0 {vdd}
+iref vdd iref 20u
+
+* TRANSMITTER
+vtxp txp 0 dc 0 ac 0.5
+vtxn txn 0 dc 0 ac 0.5 180
+rtxp txp txp_out 50
+rtxn txn txn_out 50
+ccouplep txp_out rxp 100n
+ccouplen txn_out rxn 100n
+
+* TERMINATION AND COMMON MODE
+* The input common mode comes from vcm rather than a fixed 0.45 V so that it follows the supply as in the lane.
+xterm rxp rxn vtt 0 term
+xvcm vtt vdd_cm 0 vcm
+
+* CTLE WITH ITS BIAS AND LOAD
+xbias iref vbn vdd 0 bias
+xctle rxp rxn outp outn vbn vdd 0 ctle
+xload outp outn vdd 0 ctle_load
+
+* WIRE LOADS
+cwire_rxp rxp 0 {0.15f*wire}
+cwire_rxn rxn 0 {0.15f*wire}
+cwire_vtt vtt 0 {0.15f*wire}
+cwire_vbn vbn 0 {0.15f*wire}
+cwire_outp outp 0 {0.15f*wire}
+cwire_outn outn 0 {0.15f*wire}
+
+* The first Newton pass can settle on a diverged solution at ff; gmin stepping first avoids it.
+.options noopiter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* OPERATING POINT
+op
+let current_ua = -i(vsupply) * 1e6
+let vocm_mv = 500 * (v(outp) + v(outn))
+set current_ua = "$&current_ua"
+set vocm_mv = "$&vocm_mv"
+
+* RESPONSE FROM THE CTLE PINS
+ac dec 100 10meg 40g
+let gain = (v(outp) - v(outn)) / (v(rxp) - v(rxn))
+let gain_db = db(gain)
+meas ac gain_low find gain_db at=10meg
+meas ac gain_8g find gain_db at=8g
+let boost_db = gain_8g - gain_low
+let peak_db = vecmax(gain_db)
+let at_peak = gain_db ge peak_db
+let peak_ghz = vecmax(at_peak * real(frequency)) / 1e9
+
+let gain_real = real(gain)
+let gain_imag = imag(gain)
+wrdata ctle_ac.txt gain_real gain_imag
+
+echo "ctle_dc_db = $&gain_low"
+echo "ctle_boost_db = $&boost_db"
+echo "ctle_peak_ghz = $&peak_ghz"
+echo "ctle_current_ua = $current_ua"
+echo "ctle_vocm_mv = $vocm_mv"
+.endc
+.end

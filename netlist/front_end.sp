@@ -1,0 +1,16 @@
+.subckt front_end rxp rxn outp outn iref cal_en vdd vss
+
+* TERMINATION AND COMMON MODE
+xterm rxp rxn vtt vss term
+xvcm vtt vdd vss vcm
+xcal rxp rxn cal_en vdd vss cal_short
+
+* EQUALISER
+xbias iref vbn vdd vss bias
+xctle rxp rxn outp outn vbn vdd vss ctle
+
+* WIRE LOADS
+cwire_vtt vtt vss {0.15f*wire}
+cwire_vbn vbn vss {0.15f*wire}
+
+.ends front_end
