@@ -63,7 +63,9 @@ cw6 dummy 0 {0.15f*wire}
 cw7 qp 0 {0.15f*wire}
 cw8 qm 0 {0.15f*wire}
 
-.tran 0.5p 1.6n
+* Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
+* gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.
+.tran 0.5p 1.6n 0 0.5p uic
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-falrake clock path on a quiet line: ckp pin to the slicer clock, and the lane's supply current
+falrake clock path on a quiet line: ckp pin to the slicer clock, supply current and kickback on the CTLE output
 
 .include header.spice
 .include cells.spice
@@ -17,7 +17,9 @@ ccouplen rxn_source 0 100n
 
 * CLOCKS AND RESET
 vckp ckp_source 0 pulse(0 {vdd} {clock_delay} 15p 15p 47.5p 125p)
-vckn ckn_source 0 pulse({vdd} 0 {clock_delay} 15p 15p 47.5p 125p)
+* ckn stays low until its first rising edge, so every slicer starts in precharge. With the odd slicers
+* evaluating at time zero the operating point has no solution that ngspice can find.
+vckn ckn_source 0 pulse(0 {vdd} {clock_delay + 62.5p} 15p 15p 47.5p 125p)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 vreset reset_source 0 pwl(0 {vdd} {reset_end} {vdd} {reset_end + 20p} 0)
@@ -44,8 +46,9 @@ ce2 e2 0 1f
 ce3 e3 0 1f
 cck1g ck1g 0 1f
 
-* Plain Newton and the default gmin ramp both fail on the latches at time zero; a finer gmin ramp finds the point.
-.options gminsteps=20
+* Without a shunt the operating point of the latched lane fails in every stepping mode; 1e12 ohm on each
+* node draws under a picoampere.
+.options rshunt=1e12
 .tran 0.5p {stop_time} 0 2p
 
 .control
@@ -54,6 +57,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata clock_delay.txt v(ckp) v(xlane.cke) i(vsupply_sense)
+wrdata clock_delay.txt v(ckp) v(xlane.cke) i(vsupply_sense) v(xlane.outp) v(xlane.outn)
 .endc
 .end

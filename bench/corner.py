@@ -223,6 +223,9 @@ def clock_delay(corner, values, codes):
     values["ckbuf_delay_ps"] = 1e12 * float(np.mean(delays))
     current = energy_per_bit(trace["time"], np.ones_like(trace["time"]), trace["i(vsupply_sense)"], 1.3e-9, 16, UI) / UI
     values["lane_current_ma"] = 1e3 * current
+    settled = trace["time"] > 1.3e-9
+    disturbance = (trace["v(xlane.outp)"] - trace["v(xlane.outn)"])[settled]
+    values["kickback_mv"] = 1e3 * (disturbance.max() - disturbance.min())
     return current
 
 

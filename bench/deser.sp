@@ -17,6 +17,9 @@ rckn ckn_source ckn 50
 vreset reset_source 0 pwl(0 {vdd} 250p {vdd} 270p 0)
 rreset reset_source div_rst 50
 xbuf ckp ckn cke cko vdd 0 ckbuf
+
+* CLOCK LOADS
+* Each phase carries three slicer clock pins and two mux clock pins, with a dummy mux on the odd phase.
 cslicer_e cke 0 6f
 cslicer_o cko 0 6f
 xmux_dummy 0 0 0 vdd 0 cko dummy vdd 0 dfe_mux
@@ -126,7 +129,9 @@ cw9 qpo 0 {0.15f*wire}
 cw10 qmo 0 {0.15f*wire}
 cw11 qerr 0 {0.15f*wire}
 
-.tran 0.5p 11.2n
+* Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
+* gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.
+.tran 0.5p 11.2n 0 0.5p uic
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ vckp ckp_source 0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)
 vckn ckn_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
-vreset reset_source 0 pwl(0 0 400p 0 420p {vdd} 750p {vdd} 770p 0)
+vreset reset_source 0 pwl(0 0 300p 0 320p {vdd} 750p {vdd} 770p 0)
 rreset reset_source div_rst 50
 xbuf ckp ckn cke cko vdd 0 ckbuf
 cslicer_e cke 0 6f
@@ -58,11 +58,26 @@ ce3 e3 0 1f
 cck1g ck1g 0 1f
 
 * STARTING STATES
-* q of a divider is the inverse of its slave node sa; the master is set to agree with the slave.
-.ic v(xdeser.xdiv2.sa)={vdd*(1 - second_state)} v(xdeser.xdiv2.sb)={vdd*second_state}
+* The run starts from uic, so every node that could clock or reset a divider is given a state that agrees
+* with the clocks at time zero (cke low, cko high). The first stage starts with ck4g low. q of a divider is
+* the inverse of its slave node sa. While its clock is low the master follows the slave; the third stage's
+* clock is ck2g, which starts high in the starts with second_state=1, and then the master holds the inverse.
+.ic v(xbuf.ckeb)={vdd} v(cke)=0 v(xbuf.ckob)=0 v(cko)={vdd}
+.ic v(xdeser.xsync.ckb)={vdd} v(xdeser.xsync.ckd)=0 v(xdeser.xsync.arstb)={vdd}
++ v(xdeser.xsync.m1a)=0 v(xdeser.xsync.m1b)={vdd} v(xdeser.xsync.s1a)={vdd} v(xdeser.xsync.q1)=0
++ v(xdeser.xsync.m2a)=0 v(xdeser.xsync.m2b)={vdd} v(xdeser.xsync.s2a)={vdd} v(xdeser.xsync.q2)=0
++ v(xdeser.rst)=0
+.ic v(xdeser.xdiv4.ckb)={vdd} v(xdeser.xdiv4.ckd)=0 v(xdeser.xdiv4.rstb)={vdd}
++ v(xdeser.xdiv4.ma)={vdd} v(xdeser.xdiv4.mb)=0 v(xdeser.xdiv4.sa)={vdd} v(xdeser.xdiv4.sb)=0
++ v(xdeser.ck4g)=0 v(xdeser.ck4gb)={vdd}
+.ic v(xdeser.xdiv2.ckb)={vdd} v(xdeser.xdiv2.ckd)=0 v(xdeser.xdiv2.rstb)={vdd}
 + v(xdeser.xdiv2.ma)={vdd*(1 - second_state)} v(xdeser.xdiv2.mb)={vdd*second_state}
-.ic v(xdeser.xdiv1.sa)={vdd*(1 - third_state)} v(xdeser.xdiv1.sb)={vdd*third_state}
-+ v(xdeser.xdiv1.ma)={vdd*(1 - third_state)} v(xdeser.xdiv1.mb)={vdd*third_state}
++ v(xdeser.xdiv2.sa)={vdd*(1 - second_state)} v(xdeser.xdiv2.sb)={vdd*second_state}
++ v(xdeser.ck2g)={vdd*second_state} v(xdeser.ck2gb)={vdd*(1 - second_state)}
+.ic v(xdeser.xdiv1.ckb)={vdd*(1 - second_state)} v(xdeser.xdiv1.ckd)={vdd*second_state} v(xdeser.xdiv1.rstb)={vdd}
++ v(xdeser.xdiv1.ma)={vdd*abs(1 - second_state - third_state)} v(xdeser.xdiv1.mb)={vdd*(1 - abs(1 - second_state - third_state))}
++ v(xdeser.xdiv1.sa)={vdd*(1 - third_state)} v(xdeser.xdiv1.sb)={vdd*third_state}
++ v(ck1g)={vdd*third_state} v(xdeser.ck1gb)={vdd*(1 - third_state)}
 
 * WIRE LOADS
 cw1 cke 0 {0.15f*wire}
@@ -71,7 +86,9 @@ cw3 de 0 {0.15f*wire}
 cw4 do 0 {0.15f*wire}
 cw5 ee 0 {0.15f*wire}
 
-.tran 0.5p 3.8n
+* Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
+* gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.
+.tran 0.5p 3.8n 0 0.5p uic
 
 .control
 set num_threads=1
@@ -82,16 +99,19 @@ set fails = 0
 * and the falling edge between them. div_rst is taken at the cke edge at 823 ps and ck4g first rises two
 * edges later, so those three words carry stream bits 18 to 41 with d0 on bits 18, 26 and 34. A start
 * fails when any read differs, since a slip of the word boundary by 2, 4 or 8 bits moves the bit on d0.
+* ck2g and ck1g are printed at 20 ps and just before div_rst rises, to show the state each start reached.
 foreach second 0 1
   foreach third 0 1
     alterparam second_state = $second
     alterparam third_state = $third
     reset
-    tran 0.5p 3.8n
+    tran 0.5p 3.8n 0 0.5p uic
     let half = v(vdd)[0]/2
     set supply_half = "$&half"
-    meas tran start_q2_$second$third find v(xdeser.ck2g) at=5p
-    meas tran start_q1_$second$third find v(ck1g) at=5p
+    meas tran start_q2_$second$third find v(xdeser.ck2g) at=20p
+    meas tran start_q1_$second$third find v(ck1g) at=20p
+    meas tran held_q2_$second$third find v(xdeser.ck2g) at=280p
+    meas tran held_q1_$second$third find v(ck1g) at=280p
     meas tran rise2_$second$third when v(ck1g)=$supply_half rise=2 td=800p
     meas tran fall2_$second$third when v(ck1g)=$supply_half fall=2 td=800p
     meas tran rise3_$second$third when v(ck1g)=$supply_half rise=3 td=800p
@@ -100,10 +120,12 @@ foreach second 0 1
     let edge_three = rise3_$second$third
     let ck2g_start = start_q2_$second$third
     let ck1g_start = start_q1_$second$third
+    let ck2g_held = held_q2_$second$third
+    let ck1g_held = held_q1_$second$third
     set edge1 = "$&edge_one"
     set edge2 = "$&edge_two"
     set edge3 = "$&edge_three"
-    echo start $second$third: ck2g at $&ck2g_start V and ck1g at $&ck1g_start V at 5 ps
+    echo start $second$third: ck2g and ck1g at 20 ps $&ck2g_start V and $&ck1g_start V then at 280 ps $&ck2g_held V and $&ck1g_held V
     linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
     compose expected_bits values 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1
     let wrong = 0
@@ -120,7 +142,7 @@ foreach second 0 1
       set reads = "$reads $&got"
       let read = read + 1
     end
-    echo start $second$third: d0 read$reads, $&wrong wrong reads of all lanes
+    echo start $second$third: d0 read$reads with $&wrong wrong reads over all lanes
     if wrong gt 0
       let fails = $fails + 1
       set fails = "$&fails"

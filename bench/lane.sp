@@ -24,7 +24,9 @@ xchanneln chn rxn channel
 
 * CLOCKS, RESET AND REFERENCE
 vckp ckp_source 0 pulse(0 {vdd} {clock_delay} 15p 15p 47.5p 125p)
-vckn ckn_source 0 pulse({vdd} 0 {clock_delay} 15p 15p 47.5p 125p)
+* ckn stays low until its first rising edge, so every slicer starts in precharge. With the odd slicers
+* evaluating at time zero the operating point has no solution that ngspice can find.
+vckn ckn_source 0 pulse(0 {vdd} {clock_delay + 62.5p} 15p 15p 47.5p 125p)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 vreset reset_source 0 pwl(0 {vdd} {reset_end} {vdd} {reset_end + 20p} 0)
@@ -54,8 +56,9 @@ ce3 e3 0 1f
 cck1g ck1g 0 1f
 
 
-* Plain Newton and the default gmin ramp both fail on the latches at time zero; a finer gmin ramp finds the point.
-.options gminsteps=20
+* Without a shunt the operating point of the latched lane fails in every stepping mode; 1e12 ohm on each
+* node draws under a picoampere.
+.options rshunt=1e12
 .tran 0.5p {stop_time} 0 2p
 
 .control

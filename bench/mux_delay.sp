@@ -65,7 +65,9 @@ cw7 qm_mid 0 {0.15f*wire}
 cw8 d_next 0 {0.15f*wire}
 cw9 d_flop 0 {0.15f*wire}
 
-.tran 0.5p 1460p
+* Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
+* gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.
+.tran 0.5p 1460p 0 0.5p uic
 
 .control
 set num_threads=1
@@ -87,7 +89,7 @@ let delays[1] = 1e12*(d_down1 - qp_down)
 let delays[2] = 1e12*(d_down2 - qm_down)
 let delays[3] = 1e12*(d_up2 - qm_up)
 let worst = vecmax(delays)
-echo edge delays in ps, qp up, qp down, qm down, qm up: $&delays
+echo edge delays in ps for qp up and down then qm down and up $&delays
 set delay_worst = "$&worst"
 set supply_half = "$&half"
 
@@ -112,7 +114,7 @@ while step < 12
   alterparam rise_offset = $rise_seconds
   alterparam fall_offset = $fall_seconds
   reset
-  tran 0.5p 1460p
+  tran 0.5p 1460p 0 0.5p uic
   meas tran rise_check find v(d) at=1185p
   meas tran fall_check find v(d) at=1435p
   if rise_check gt $supply_half
@@ -136,7 +138,7 @@ set fall_seconds = "$&fall_seconds"
 alterparam rise_offset = $rise_seconds
 alterparam fall_offset = $fall_seconds
 reset
-tran 0.5p 1460p
+tran 0.5p 1460p 0 0.5p uic
 meas tran probe_up when v(qm)=$supply_half rise=1 td=1050p
 meas tran clock_down1 when v(cke)=$supply_half fall=1 td=1050p
 meas tran probe_down when v(qm)=$supply_half fall=1 td=1300p

@@ -22,8 +22,9 @@ xload outp outn vdd 0 ctle_load
 cwire_outp outp 0 {0.15f*wire}
 cwire_outn outn 0 {0.15f*wire}
 
-* Plain Newton and the default gmin ramp both fail on the latches at time zero; a finer gmin ramp finds the point.
-.options gminsteps=20
+* Without a shunt the operating point of the latched lane fails in every stepping mode; 1e12 ohm on each
+* node draws under a picoampere.
+.options rshunt=1e12
 .tran 0.5p {stop_time} 0 2p
 
 .control

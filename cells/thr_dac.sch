@@ -38,7 +38,8 @@ C {lab_pin.sym} -280 -830 0 1 {name=l14 sig_type=std_logic lab=bit0_n}
 C {lab_pin.sym} -320 -800 0 0 {name=l15 sig_type=std_logic lab=c0}
 C {lab_pin.sym} -280 -770 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 -800 0 1 {name=l17 sig_type=std_logic lab=vdd}
-T {nfin=8 lvt: 0.7 kohm against a 200 kohm leg} -230 -825 0 0 0.2 0.2 {}
+T {nfin=8 lvt: 0.7 kohm against a 150
+kohm leg} -230 -825 0 0 0.2 0.2 {}
 C {sym/nfet.sym} -300 -660 0 0 {name=2 model=nmos_lvt nfin=8}
 C {lab_pin.sym} -280 -690 0 1 {name=l18 sig_type=std_logic lab=bit0_n}
 C {lab_pin.sym} -320 -660 0 0 {name=l19 sig_type=std_logic lab=c0}
@@ -251,161 +252,192 @@ C {lab_pin.sym} 2120 -360 0 1 {name=l157 sig_type=std_logic lab=vss}
 T {nfin=8: as the first stage} 2170 -385 0 0 0.2 0.2 {}
 T {THP LADDER} -300 -250 0 0 0.3 0.3 {}
 T {Legs are 2R less the driver on-resistance, so that code 256 gives thp = thn.} -300 -225 0 0 0.25 0.25 {}
-C {res.sym} -300 -150 0 0 {name=R1 value="\{199280*rscale\}"}
+C {res.sym} -300 -150 0 0 {name=R1 value="\{149280*rscale\}"}
 C {lab_pin.sym} -300 -180 0 1 {name=l158 sig_type=std_logic lab=bit0_p}
 C {lab_pin.sym} -300 -120 0 1 {name=l159 sig_type=std_logic lab=ladder_p0}
-T {2R - Ron} -260 -160 0 0 0.2 0.2 {}
-C {res.sym} -150 -60 0 0 {name=R2 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} -260 -160 0 0 0.2 0.2 {}
+C {res.sym} -150 -60 0 0 {name=R2 value="\{75000*rscale\}"}
 C {lab_pin.sym} -150 -90 0 1 {name=l160 sig_type=std_logic lab=ladder_p0}
 C {lab_pin.sym} -150 -30 0 1 {name=l161 sig_type=std_logic lab=ladder_p1}
-T {R} -110 -70 0 0 0.2 0.2 {}
-C {res.sym} 0 -150 0 0 {name=R3 value="\{199280*rscale\}"}
+T {R = 75 k: settling
+against power} -110 -70 0 0 0.2 0.2 {}
+C {res.sym} 0 -150 0 0 {name=R3 value="\{149280*rscale\}"}
 C {lab_pin.sym} 0 -180 0 1 {name=l162 sig_type=std_logic lab=bit1_p}
 C {lab_pin.sym} 0 -120 0 1 {name=l163 sig_type=std_logic lab=ladder_p1}
-T {2R - Ron} 40 -160 0 0 0.2 0.2 {}
-C {res.sym} 150 -60 0 0 {name=R4 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 40 -160 0 0 0.2 0.2 {}
+C {res.sym} 150 -60 0 0 {name=R4 value="\{75000*rscale\}"}
 C {lab_pin.sym} 150 -90 0 1 {name=l164 sig_type=std_logic lab=ladder_p1}
 C {lab_pin.sym} 150 -30 0 1 {name=l165 sig_type=std_logic lab=ladder_p2}
-T {R} 190 -70 0 0 0.2 0.2 {}
-C {res.sym} 300 -150 0 0 {name=R5 value="\{199280*rscale\}"}
+T {R = 75 k: settling
+against power} 190 -70 0 0 0.2 0.2 {}
+C {res.sym} 300 -150 0 0 {name=R5 value="\{149280*rscale\}"}
 C {lab_pin.sym} 300 -180 0 1 {name=l166 sig_type=std_logic lab=bit2_p}
 C {lab_pin.sym} 300 -120 0 1 {name=l167 sig_type=std_logic lab=ladder_p2}
-T {2R - Ron} 340 -160 0 0 0.2 0.2 {}
-C {res.sym} 450 -60 0 0 {name=R6 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 340 -160 0 0 0.2 0.2 {}
+C {res.sym} 450 -60 0 0 {name=R6 value="\{75000*rscale\}"}
 C {lab_pin.sym} 450 -90 0 1 {name=l168 sig_type=std_logic lab=ladder_p2}
 C {lab_pin.sym} 450 -30 0 1 {name=l169 sig_type=std_logic lab=ladder_p3}
-T {R} 490 -70 0 0 0.2 0.2 {}
-C {res.sym} 600 -150 0 0 {name=R7 value="\{199280*rscale\}"}
+T {R = 75 k: settling
+against power} 490 -70 0 0 0.2 0.2 {}
+C {res.sym} 600 -150 0 0 {name=R7 value="\{149280*rscale\}"}
 C {lab_pin.sym} 600 -180 0 1 {name=l170 sig_type=std_logic lab=bit3_p}
 C {lab_pin.sym} 600 -120 0 1 {name=l171 sig_type=std_logic lab=ladder_p3}
-T {2R - Ron} 640 -160 0 0 0.2 0.2 {}
-C {res.sym} 750 -60 0 0 {name=R8 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 640 -160 0 0 0.2 0.2 {}
+C {res.sym} 750 -60 0 0 {name=R8 value="\{75000*rscale\}"}
 C {lab_pin.sym} 750 -90 0 1 {name=l172 sig_type=std_logic lab=ladder_p3}
 C {lab_pin.sym} 750 -30 0 1 {name=l173 sig_type=std_logic lab=ladder_p4}
-T {R} 790 -70 0 0 0.2 0.2 {}
-C {res.sym} 900 -150 0 0 {name=R9 value="\{199280*rscale\}"}
+T {R = 75 k: settling
+against power} 790 -70 0 0 0.2 0.2 {}
+C {res.sym} 900 -150 0 0 {name=R9 value="\{149280*rscale\}"}
 C {lab_pin.sym} 900 -180 0 1 {name=l174 sig_type=std_logic lab=bit4_p}
 C {lab_pin.sym} 900 -120 0 1 {name=l175 sig_type=std_logic lab=ladder_p4}
-T {2R - Ron} 940 -160 0 0 0.2 0.2 {}
-C {res.sym} 1050 -60 0 0 {name=R10 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 940 -160 0 0 0.2 0.2 {}
+C {res.sym} 1050 -60 0 0 {name=R10 value="\{75000*rscale\}"}
 C {lab_pin.sym} 1050 -90 0 1 {name=l176 sig_type=std_logic lab=ladder_p4}
 C {lab_pin.sym} 1050 -30 0 1 {name=l177 sig_type=std_logic lab=ladder_p5}
-T {R} 1090 -70 0 0 0.2 0.2 {}
-C {res.sym} 1200 -150 0 0 {name=R11 value="\{199280*rscale\}"}
+T {R = 75 k: settling
+against power} 1090 -70 0 0 0.2 0.2 {}
+C {res.sym} 1200 -150 0 0 {name=R11 value="\{149280*rscale\}"}
 C {lab_pin.sym} 1200 -180 0 1 {name=l178 sig_type=std_logic lab=bit5_p}
 C {lab_pin.sym} 1200 -120 0 1 {name=l179 sig_type=std_logic lab=ladder_p5}
-T {2R - Ron} 1240 -160 0 0 0.2 0.2 {}
-C {res.sym} 1350 -60 0 0 {name=R12 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 1240 -160 0 0 0.2 0.2 {}
+C {res.sym} 1350 -60 0 0 {name=R12 value="\{75000*rscale\}"}
 C {lab_pin.sym} 1350 -90 0 1 {name=l180 sig_type=std_logic lab=ladder_p5}
 C {lab_pin.sym} 1350 -30 0 1 {name=l181 sig_type=std_logic lab=ladder_p6}
-T {R} 1390 -70 0 0 0.2 0.2 {}
-C {res.sym} 1500 -150 0 0 {name=R13 value="\{199280*rscale\}"}
+T {R = 75 k: settling
+against power} 1390 -70 0 0 0.2 0.2 {}
+C {res.sym} 1500 -150 0 0 {name=R13 value="\{149280*rscale\}"}
 C {lab_pin.sym} 1500 -180 0 1 {name=l182 sig_type=std_logic lab=bit6_p}
 C {lab_pin.sym} 1500 -120 0 1 {name=l183 sig_type=std_logic lab=ladder_p6}
-T {2R - Ron} 1540 -160 0 0 0.2 0.2 {}
-C {res.sym} 1650 -60 0 0 {name=R14 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 1540 -160 0 0 0.2 0.2 {}
+C {res.sym} 1650 -60 0 0 {name=R14 value="\{75000*rscale\}"}
 C {lab_pin.sym} 1650 -90 0 1 {name=l184 sig_type=std_logic lab=ladder_p6}
 C {lab_pin.sym} 1650 -30 0 1 {name=l185 sig_type=std_logic lab=ladder_p7}
-T {R} 1690 -70 0 0 0.2 0.2 {}
-C {res.sym} 1800 -150 0 0 {name=R15 value="\{199280*rscale\}"}
+T {R = 75 k: settling
+against power} 1690 -70 0 0 0.2 0.2 {}
+C {res.sym} 1800 -150 0 0 {name=R15 value="\{149280*rscale\}"}
 C {lab_pin.sym} 1800 -180 0 1 {name=l186 sig_type=std_logic lab=bit7_p}
 C {lab_pin.sym} 1800 -120 0 1 {name=l187 sig_type=std_logic lab=ladder_p7}
-T {2R - Ron} 1840 -160 0 0 0.2 0.2 {}
-C {res.sym} 1950 -60 0 0 {name=R16 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 1840 -160 0 0 0.2 0.2 {}
+C {res.sym} 1950 -60 0 0 {name=R16 value="\{75000*rscale\}"}
 C {lab_pin.sym} 1950 -90 0 1 {name=l188 sig_type=std_logic lab=ladder_p7}
 C {lab_pin.sym} 1950 -30 0 1 {name=l189 sig_type=std_logic lab=thp}
-T {R} 1990 -70 0 0 0.2 0.2 {}
-C {res.sym} 2100 -150 0 0 {name=R17 value="\{199280*rscale\}"}
+T {R = 75 k: settling
+against power} 1990 -70 0 0 0.2 0.2 {}
+C {res.sym} 2100 -150 0 0 {name=R17 value="\{149280*rscale\}"}
 C {lab_pin.sym} 2100 -180 0 1 {name=l190 sig_type=std_logic lab=bit8_p}
 C {lab_pin.sym} 2100 -120 0 1 {name=l191 sig_type=std_logic lab=thp}
-T {2R - Ron} 2140 -160 0 0 0.2 0.2 {}
-C {res.sym} -450 -60 0 0 {name=R18 value="\{200000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 2140 -160 0 0 0.2 0.2 {}
+C {res.sym} -450 -60 0 0 {name=R18 value="\{150000*rscale\}"}
 C {lab_pin.sym} -450 -90 0 1 {name=l192 sig_type=std_logic lab=ladder_p0}
 C {lab_pin.sym} -450 -30 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {2R to vss: thp starts at 0} -410 -70 0 0 0.2 0.2 {}
-C {res.sym} 2500 -150 0 0 {name=R19 value="\{270000*rscale\}"}
+T {2R: termination, no
+driver} -410 -70 0 0 0.2 0.2 {}
+C {res.sym} 2500 -150 0 0 {name=R19 value="\{170000*rscale\}"}
 C {lab_pin.sym} 2500 -180 0 1 {name=l194 sig_type=std_logic lab=thp}
 C {lab_pin.sym} 2500 -120 0 1 {name=l195 sig_type=std_logic lab=vdd}
-T {270 k: full scale 0.73 vdd, thp-thn common mode 0.63 vdd} 2540 -160 0 0 0.2 0.2 {}
+T {170 k: full scale 0.69
+vdd, common mode 0.65
+vdd} 2540 -160 0 0 0.2 0.2 {}
 C {capa.sym} 2500 -30 0 0 {name=C1 value="\{30f*cscale\}"}
 C {lab_pin.sym} 2500 -60 0 1 {name=l196 sig_type=std_logic lab=thp}
 C {lab_pin.sym} 2500 0 0 1 {name=l197 sig_type=std_logic lab=vss}
-T {30 fF: kickback filter, 2.2 ns with 73 kohm} 2540 -40 0 0 0.2 0.2 {}
+T {30 fF: kickback filter,
+1.6 ns with 52 kohm} 2540 -40 0 0 0.2 0.2 {}
 T {THN LADDER} -300 40 0 0 0.3 0.3 {}
 T {The termination goes to vdd, which adds the one LSB that the complement code lacks.} -300 65 0 0 0.25 0.25 {}
-C {res.sym} -300 140 0 0 {name=R20 value="\{199280*rscale\}"}
+C {res.sym} -300 140 0 0 {name=R20 value="\{149280*rscale\}"}
 C {lab_pin.sym} -300 110 0 1 {name=l198 sig_type=std_logic lab=bit0_n}
 C {lab_pin.sym} -300 170 0 1 {name=l199 sig_type=std_logic lab=ladder_n0}
-T {2R - Ron} -260 130 0 0 0.2 0.2 {}
-C {res.sym} -150 230 0 0 {name=R21 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} -260 130 0 0 0.2 0.2 {}
+C {res.sym} -150 230 0 0 {name=R21 value="\{75000*rscale\}"}
 C {lab_pin.sym} -150 200 0 1 {name=l200 sig_type=std_logic lab=ladder_n0}
 C {lab_pin.sym} -150 260 0 1 {name=l201 sig_type=std_logic lab=ladder_n1}
-T {R} -110 220 0 0 0.2 0.2 {}
-C {res.sym} 0 140 0 0 {name=R22 value="\{199280*rscale\}"}
+T {R = 75 k} -110 220 0 0 0.2 0.2 {}
+C {res.sym} 0 140 0 0 {name=R22 value="\{149280*rscale\}"}
 C {lab_pin.sym} 0 110 0 1 {name=l202 sig_type=std_logic lab=bit1_n}
 C {lab_pin.sym} 0 170 0 1 {name=l203 sig_type=std_logic lab=ladder_n1}
-T {2R - Ron} 40 130 0 0 0.2 0.2 {}
-C {res.sym} 150 230 0 0 {name=R23 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 40 130 0 0 0.2 0.2 {}
+C {res.sym} 150 230 0 0 {name=R23 value="\{75000*rscale\}"}
 C {lab_pin.sym} 150 200 0 1 {name=l204 sig_type=std_logic lab=ladder_n1}
 C {lab_pin.sym} 150 260 0 1 {name=l205 sig_type=std_logic lab=ladder_n2}
-T {R} 190 220 0 0 0.2 0.2 {}
-C {res.sym} 300 140 0 0 {name=R24 value="\{199280*rscale\}"}
+T {R = 75 k} 190 220 0 0 0.2 0.2 {}
+C {res.sym} 300 140 0 0 {name=R24 value="\{149280*rscale\}"}
 C {lab_pin.sym} 300 110 0 1 {name=l206 sig_type=std_logic lab=bit2_n}
 C {lab_pin.sym} 300 170 0 1 {name=l207 sig_type=std_logic lab=ladder_n2}
-T {2R - Ron} 340 130 0 0 0.2 0.2 {}
-C {res.sym} 450 230 0 0 {name=R25 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 340 130 0 0 0.2 0.2 {}
+C {res.sym} 450 230 0 0 {name=R25 value="\{75000*rscale\}"}
 C {lab_pin.sym} 450 200 0 1 {name=l208 sig_type=std_logic lab=ladder_n2}
 C {lab_pin.sym} 450 260 0 1 {name=l209 sig_type=std_logic lab=ladder_n3}
-T {R} 490 220 0 0 0.2 0.2 {}
-C {res.sym} 600 140 0 0 {name=R26 value="\{199280*rscale\}"}
+T {R = 75 k} 490 220 0 0 0.2 0.2 {}
+C {res.sym} 600 140 0 0 {name=R26 value="\{149280*rscale\}"}
 C {lab_pin.sym} 600 110 0 1 {name=l210 sig_type=std_logic lab=bit3_n}
 C {lab_pin.sym} 600 170 0 1 {name=l211 sig_type=std_logic lab=ladder_n3}
-T {2R - Ron} 640 130 0 0 0.2 0.2 {}
-C {res.sym} 750 230 0 0 {name=R27 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 640 130 0 0 0.2 0.2 {}
+C {res.sym} 750 230 0 0 {name=R27 value="\{75000*rscale\}"}
 C {lab_pin.sym} 750 200 0 1 {name=l212 sig_type=std_logic lab=ladder_n3}
 C {lab_pin.sym} 750 260 0 1 {name=l213 sig_type=std_logic lab=ladder_n4}
-T {R} 790 220 0 0 0.2 0.2 {}
-C {res.sym} 900 140 0 0 {name=R28 value="\{199280*rscale\}"}
+T {R = 75 k} 790 220 0 0 0.2 0.2 {}
+C {res.sym} 900 140 0 0 {name=R28 value="\{149280*rscale\}"}
 C {lab_pin.sym} 900 110 0 1 {name=l214 sig_type=std_logic lab=bit4_n}
 C {lab_pin.sym} 900 170 0 1 {name=l215 sig_type=std_logic lab=ladder_n4}
-T {2R - Ron} 940 130 0 0 0.2 0.2 {}
-C {res.sym} 1050 230 0 0 {name=R29 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 940 130 0 0 0.2 0.2 {}
+C {res.sym} 1050 230 0 0 {name=R29 value="\{75000*rscale\}"}
 C {lab_pin.sym} 1050 200 0 1 {name=l216 sig_type=std_logic lab=ladder_n4}
 C {lab_pin.sym} 1050 260 0 1 {name=l217 sig_type=std_logic lab=ladder_n5}
-T {R} 1090 220 0 0 0.2 0.2 {}
-C {res.sym} 1200 140 0 0 {name=R30 value="\{199280*rscale\}"}
+T {R = 75 k} 1090 220 0 0 0.2 0.2 {}
+C {res.sym} 1200 140 0 0 {name=R30 value="\{149280*rscale\}"}
 C {lab_pin.sym} 1200 110 0 1 {name=l218 sig_type=std_logic lab=bit5_n}
 C {lab_pin.sym} 1200 170 0 1 {name=l219 sig_type=std_logic lab=ladder_n5}
-T {2R - Ron} 1240 130 0 0 0.2 0.2 {}
-C {res.sym} 1350 230 0 0 {name=R31 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 1240 130 0 0 0.2 0.2 {}
+C {res.sym} 1350 230 0 0 {name=R31 value="\{75000*rscale\}"}
 C {lab_pin.sym} 1350 200 0 1 {name=l220 sig_type=std_logic lab=ladder_n5}
 C {lab_pin.sym} 1350 260 0 1 {name=l221 sig_type=std_logic lab=ladder_n6}
-T {R} 1390 220 0 0 0.2 0.2 {}
-C {res.sym} 1500 140 0 0 {name=R32 value="\{199280*rscale\}"}
+T {R = 75 k} 1390 220 0 0 0.2 0.2 {}
+C {res.sym} 1500 140 0 0 {name=R32 value="\{149280*rscale\}"}
 C {lab_pin.sym} 1500 110 0 1 {name=l222 sig_type=std_logic lab=bit6_n}
 C {lab_pin.sym} 1500 170 0 1 {name=l223 sig_type=std_logic lab=ladder_n6}
-T {2R - Ron} 1540 130 0 0 0.2 0.2 {}
-C {res.sym} 1650 230 0 0 {name=R33 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 1540 130 0 0 0.2 0.2 {}
+C {res.sym} 1650 230 0 0 {name=R33 value="\{75000*rscale\}"}
 C {lab_pin.sym} 1650 200 0 1 {name=l224 sig_type=std_logic lab=ladder_n6}
 C {lab_pin.sym} 1650 260 0 1 {name=l225 sig_type=std_logic lab=ladder_n7}
-T {R} 1690 220 0 0 0.2 0.2 {}
-C {res.sym} 1800 140 0 0 {name=R34 value="\{199280*rscale\}"}
+T {R = 75 k} 1690 220 0 0 0.2 0.2 {}
+C {res.sym} 1800 140 0 0 {name=R34 value="\{149280*rscale\}"}
 C {lab_pin.sym} 1800 110 0 1 {name=l226 sig_type=std_logic lab=bit7_n}
 C {lab_pin.sym} 1800 170 0 1 {name=l227 sig_type=std_logic lab=ladder_n7}
-T {2R - Ron} 1840 130 0 0 0.2 0.2 {}
-C {res.sym} 1950 230 0 0 {name=R35 value="\{100000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 1840 130 0 0 0.2 0.2 {}
+C {res.sym} 1950 230 0 0 {name=R35 value="\{75000*rscale\}"}
 C {lab_pin.sym} 1950 200 0 1 {name=l228 sig_type=std_logic lab=ladder_n7}
 C {lab_pin.sym} 1950 260 0 1 {name=l229 sig_type=std_logic lab=thn}
-T {R} 1990 220 0 0 0.2 0.2 {}
-C {res.sym} 2100 140 0 0 {name=R36 value="\{199280*rscale\}"}
+T {R = 75 k} 1990 220 0 0 0.2 0.2 {}
+C {res.sym} 2100 140 0 0 {name=R36 value="\{149280*rscale\}"}
 C {lab_pin.sym} 2100 110 0 1 {name=l230 sig_type=std_logic lab=bit8_n}
 C {lab_pin.sym} 2100 170 0 1 {name=l231 sig_type=std_logic lab=thn}
-T {2R - Ron} 2140 130 0 0 0.2 0.2 {}
-C {res.sym} -450 230 0 0 {name=R37 value="\{200000*rscale\}"}
+T {2R - Ron: with its
+driver, 2R} 2140 130 0 0 0.2 0.2 {}
+C {res.sym} -450 230 0 0 {name=R37 value="\{150000*rscale\}"}
 C {lab_pin.sym} -450 200 0 1 {name=l232 sig_type=std_logic lab=ladder_n0}
 C {lab_pin.sym} -450 260 0 1 {name=l233 sig_type=std_logic lab=vdd}
-T {2R to vdd} -410 220 0 0 0.2 0.2 {}
-C {res.sym} 2500 140 0 0 {name=R38 value="\{270000*rscale\}"}
+T {2R: termination, no
+driver} -410 220 0 0 0.2 0.2 {}
+C {res.sym} 2500 140 0 0 {name=R38 value="\{170000*rscale\}"}
 C {lab_pin.sym} 2500 110 0 1 {name=l234 sig_type=std_logic lab=thn}
 C {lab_pin.sym} 2500 170 0 1 {name=l235 sig_type=std_logic lab=vdd}
 T {as the thp pull-up} 2540 130 0 0 0.2 0.2 {}

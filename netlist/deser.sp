@@ -1,4 +1,4 @@
-* Transistor deserialiser: even and odd 8 Gb/s decisions to eight 2 Gb/s data lanes, error decisions to four lanes
+* Transistor deserialiser from the even and odd 8 Gb/s decisions to eight data lanes and four error lanes at 2 Gb/s
 
 .subckt deser de do ee cke cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd vss
 

@@ -1,0 +1,239 @@
+threshold DAC referred to the slicer input: LSB, INL, monotonicity and settling
+.include header.spice
+.include cells.spice
+
+.param vcm=0.5
+.param tck=125p
+.param tedge=15p
+.param rctle=250
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* CLOCK
+* 8 GHz from 50 ohm with 15 ps edges, first rise at 50 ps
+vck ck 0 pulse(0 {vdd} 50p {tedge} {tedge} {tck/2-tedge} {tck})
+rck ck clk 50
+
+* INPUT
+* Set by the control section; rctle stands in for the CTLE output resistance.
+vip ip 0 dc {vcm}
+vin in 0 dc {vcm}
+rip ip inp {rctle}
+rin in inn {rctle}
+
+* CODE
+* Bits are ideal CMOS levels, rewritten by the control section.
+vc0 c0 0 pwl(0 0 1 0)
+vc1 c1 0 pwl(0 0 1 0)
+vc2 c2 0 pwl(0 0 1 0)
+vc3 c3 0 pwl(0 0 1 0)
+vc4 c4 0 pwl(0 0 1 0)
+vc5 c5 0 pwl(0 0 1 0)
+vc6 c6 0 pwl(0 0 1 0)
+vc7 c7 0 pwl(0 0 1 0)
+vc8 c8 0 pwl(0 0 1 0)
+
+* DAC AND SLICER
+xdac c0 c1 c2 c3 c4 c5 c6 c7 c8 thp thn vddd 0 thr_dac
+xs inp inn thp thn clk q qb vdd 0 slicer
+cq q 0 1f
+cqb qb 0 1f
+
+* WIRE LOADS
+cw1 inp 0 {0.15f*wire}
+cw2 inn 0 {0.15f*wire}
+cw3 clk 0 {0.15f*wire}
+cw4 thp 0 {0.15f*wire}
+cw5 thn 0 {0.15f*wire}
+cw6 q 0 {0.15f*wire}
+cw7 qb 0 {0.15f*wire}
+
+* Every node gets 1 Gohm to ground. Without it the operating point, started
+* from the previous solution after an alter, once left a DAC driver at 50 mV
+* with its input low (ff).
+.options rshunt=1e9
+
+.control
+* Levels are carried through strings because every plot is destroyed after use.
+op
+let level = v(vdd)
+set vddtext = "$&level"
+let level = v(ip)
+set vcmtext = "$&level"
+destroy $curplot
+let vddv = $vddtext
+let vhalf = vddv/2
+let vcmv = $vcmtext
+
+* STATIC TRANSFER
+* The first nine codes span +-100 LSB for the line fit; the rest add the ends of
+* the range and the major carries. Each threshold is bisected over +-0.4 V
+* with one decision a run, read 45 ps after the first clock edge.
+compose codes values 156 181 206 231 256 281 306 331 356 0 64 127 128 192 255 383 384 448 511
+let ncodes = length(codes)
+let thr = codes*0
+let i = 0
+while i < ncodes
+  let code = codes[i]
+  foreach b 0 1 2 3 4 5 6 7 8
+    let level = (floor(code/2^$b) - 2*floor(code/2^($b+1)))*vddv
+    alter vc$b pwl = [ 0 $&level 1 $&level ]
+  end
+  let low = -0.4
+  let high = 0.4
+  let iter = 0
+  while iter < 13
+    let mid = (low + high)/2
+    let vp = vcmv + mid/2
+    let vn = vcmv - mid/2
+    alter vip dc = $&vp
+    alter vin dc = $&vn
+    tran 1p 110p
+    let qv = v(q)
+    let positive = qv[length(qv)-1] gt vhalf
+    set decision = "$&positive"
+    destroy $curplot
+    if $decision = 1
+      let high = mid
+    else
+      let low = mid
+    end
+    let iter = iter + 1
+  end
+  let thr[i] = (low + high)/2
+  let i = i + 1
+end
+
+* LINE FIT OVER +-100 LSB
+let nfit = 9
+let x = codes[0,8]
+let y = thr[0,8]
+let sx = mean(x)*nfit
+let sy = mean(y)*nfit
+let sxy = mean(x*y)*nfit
+let sxx = mean(x*x)*nfit
+let slope = (nfit*sxy - sx*sy)/(nfit*sxx - sx*sx)
+let intercept = (sy - slope*sx)/nfit
+let inl = vecmax(abs(y - slope*x - intercept))/slope
+let offset = thr[4]
+
+* MONOTONICITY AND CARRIES
+* A threshold pinned at the bisection limit lies outside the input range and
+* counts as equal to its neighbour.
+let sorted = thr*0
+let sortcodes = codes*0
+let j = 0
+let used = codes*0
+while j < ncodes
+  let best = -1
+  let k = 0
+  while k < ncodes
+    if used[k] = 0
+      if best lt 0
+        let best = k
+      else
+        if codes[k] lt codes[best]
+          let best = k
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let used[best] = 1
+  let sorted[j] = thr[best]
+  let sortcodes[j] = codes[best]
+  let j = j + 1
+end
+let monotonic = 1
+let dnlmin = 1
+let k = 1
+while k < ncodes
+  if sorted[k] lt sorted[k-1]
+    let monotonic = 0
+  end
+  if sortcodes[k] - sortcodes[k-1] = 1
+    let dnl = (sorted[k] - sorted[k-1])/slope - 1
+    if dnl lt dnlmin
+      let dnlmin = dnl
+    end
+  end
+  let k = k + 1
+end
+
+* SETTLING
+* Code 128 to 384 and back, 256 LSB each way, with the slicer clocked. thp-thn
+* is read once a cycle at the clk pin crossing, so that the kickback ripple
+* inside the cycle does not count. The bound is half of one code step of
+* thp-thn, taken from the two settled levels; the last sample outside it ends
+* the settling time.
+alter vck pulse = [ 0 $&vddv 117.5p 15p 15p 47.5p 125p ]
+foreach b 0 1 2 3 4 5 6 7 8
+  let before = (floor(128/2^$b) - 2*floor(128/2^($b+1)))*vddv
+  let after = (floor(384/2^$b) - 2*floor(384/2^($b+1)))*vddv
+  alter vc$b pwl = [ 0 $&before 1e-9 $&before 1.02e-9 $&after 26e-9 $&after 26.02e-9 $&before 51e-9 $&before ]
+end
+let vp = vcmv
+alter vip dc = $&vp
+alter vin dc = $&vp
+
+* KICKBACK
+* Peak-to-peak of thp-thn over the last clock cycle at each end of the range
+tran 125p 51n 0 1p
+let dth = v(thp) - v(thn)
+meas tran ripplemax1 max dth from=25.75n to=25.875n
+meas tran ripplemin1 min dth from=25.75n to=25.875n
+meas tran ripplemax2 max dth from=50.75n to=50.875n
+meas tran ripplemin2 min dth from=50.75n to=50.875n
+let kick = ripplemax1 - ripplemin1
+if ripplemax2 - ripplemin2 gt kick
+  let kick = ripplemax2 - ripplemin2
+end
+set kicktext = "$&kick"
+linearize dth
+let kick = $kicktext
+let samples = dth
+
+* samples k = 8..207 follow the rising step, 208..407 the falling one
+let high = samples[207]
+let low = samples[407]
+let bound = abs(high - low)/256/2
+let settle = 0
+let k = 8
+while k < 408
+  let target = high
+  let origin = 8
+  if k gt 207
+    let target = low
+    let origin = 208
+  end
+  if abs(samples[k] - target) gt bound
+    let elapsed = (k - origin + 1)*125p
+    if elapsed gt settle
+      let settle = elapsed
+    end
+  end
+  let k = k + 1
+end
+
+let lsb_mv = slope*1e3
+let offset_mv = offset*1e3
+let settle_ns = settle*1e9
+let kick_mv = kick*1e3
+echo "dac_lsb_mv = $&lsb_mv"
+echo "dac_inl_lsb = $&inl"
+echo "dac_dnl_min_lsb = $&dnlmin"
+echo "dac_monotonic = $&monotonic"
+echo "slicer_offset_mv = $&offset_mv"
+echo "dac_settle_ns = $&settle_ns"
+echo "dac_kick_mv = $&kick_mv"
+let k = 0
+while k < ncodes
+  let c = sortcodes[k]
+  let t = sorted[k]*1e3
+  echo "threshold at code $&c: $&t mV"
+  let k = k + 1
+end
+.endc
+.end
