@@ -9,6 +9,10 @@ vsupply supply 0 {vdd}
 vsupply_sense supply vdie 0
 iref vdie iref 20u
 
+* LOGIC LEVELS
+* The codes are static outputs of the logic, which has its own supply.
+vlogic logic 0 {vdd}
+
 * QUIET LINE
 rtxp rxp_source rxp 50
 rtxn rxn_source rxn 50
@@ -46,9 +50,9 @@ ce2 e2 0 1f
 ce3 e3 0 1f
 cck1g ck1g 0 1f
 
-* Without a shunt the operating point of the latched lane fails in every stepping mode; 1e12 ohm on each
-* node draws under a picoampere.
-.options rshunt=1e12
+* The latched lane's operating point needs a shunt on every node and a finer gmin ramp than the default.
+* 1e12 ohm draws under a picoampere.
+.options rshunt=1e12 gminsteps=20
 .tran 0.5p {stop_time} 0 2p
 
 .control

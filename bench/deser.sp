@@ -39,7 +39,7 @@ vqpe qpe_source 0 pwl(0 {vdd} 125p {vdd} 140p 0 250p 0 265p {vdd} 625p {vdd} 640
 + 6625p 0 6640p {vdd} 6750p {vdd} 6765p 0 7250p 0 7265p {vdd} 7375p {vdd} 7390p 0 7500p 0 7515p {vdd}
 + 8375p {vdd} 8390p 0 8500p 0 8515p {vdd} 8625p {vdd} 8640p 0 8750p 0 8765p {vdd} 8875p {vdd} 8890p 0
 + 9375p 0 9390p {vdd} 9750p {vdd} 9765p 0 10250p 0 10265p {vdd} 10375p {vdd} 10390p 0 10500p 0 10515p {vdd}
-+ 10625p {vdd} 10640p 0) td={slicer_delay}
++ 10625p {vdd} 10640p 0) td={50p + slicer_delay}
 vqme qme_source 0 pwl(0 0 375p 0 390p {vdd} 500p {vdd} 515p 0 750p 0 765p {vdd} 1000p {vdd} 1015p 0
 + 1125p 0 1140p {vdd} 1375p {vdd} 1390p 0 1500p 0 1515p {vdd} 1750p {vdd} 1765p 0 1875p 0 1890p {vdd}
 + 2000p {vdd} 2015p 0 2125p 0 2140p {vdd} 3000p {vdd} 3015p 0 3750p 0 3765p {vdd} 3875p {vdd} 3890p 0
@@ -48,7 +48,7 @@ vqme qme_source 0 pwl(0 0 375p 0 390p {vdd} 500p {vdd} 515p 0 750p 0 765p {vdd} 
 + 6000p 0 6015p {vdd} 6125p {vdd} 6140p 0 6250p 0 6265p {vdd} 6500p {vdd} 6515p 0 6750p 0 6765p {vdd}
 + 7000p {vdd} 7015p 0 7125p 0 7140p {vdd} 7750p {vdd} 7765p 0 8750p 0 8765p {vdd} 8875p {vdd} 8890p 0
 + 9125p 0 9140p {vdd} 9375p {vdd} 9390p 0 9500p 0 9515p {vdd} 9750p {vdd} 9765p 0 9875p 0 9890p {vdd}
-+ 10000p {vdd} 10015p 0 10500p 0 10515p {vdd} 10875p {vdd} 10890p 0) td={slicer_delay}
++ 10000p {vdd} 10015p 0 10500p 0 10515p {vdd} 10875p {vdd} 10890p 0) td={50p + slicer_delay}
 vqpo qpo_source 0 pwl(0 {vdd} 375p {vdd} 390p 0 500p 0 515p {vdd} 625p {vdd} 640p 0 750p 0 765p {vdd}
 + 875p {vdd} 890p 0 1375p 0 1390p {vdd} 1750p {vdd} 1765p 0 2250p 0 2265p {vdd} 2375p {vdd} 2390p 0
 + 2500p 0 2515p {vdd} 2625p {vdd} 2640p 0 3125p 0 3140p {vdd} 3375p {vdd} 3390p 0 3625p 0 3640p {vdd}
@@ -58,7 +58,7 @@ vqpo qpo_source 0 pwl(0 {vdd} 375p {vdd} 390p 0 500p 0 515p {vdd} 625p {vdd} 640
 + 7500p 0 7515p {vdd} 7875p {vdd} 7890p 0 8125p 0 8140p {vdd} 8500p {vdd} 8515p 0 8875p 0 8890p {vdd}
 + 9000p {vdd} 9015p 0 9250p 0 9265p {vdd} 9375p {vdd} 9390p 0 9500p 0 9515p {vdd} 9625p {vdd} 9640p 0
 + 9750p 0 9765p {vdd} 9875p {vdd} 9890p 0 10000p 0 10015p {vdd} 10250p {vdd} 10265p 0 10375p 0 10390p {vdd}
-+ 10875p {vdd} 10890p 0) td={slicer_delay + 62.5p}
++ 10875p {vdd} 10890p 0) td={112.5p + slicer_delay}
 vqmo qmo_source 0 pwl(0 0 750p 0 765p {vdd} 875p {vdd} 890p 0 1125p 0 1140p {vdd} 1375p {vdd} 1390p 0
 + 1500p 0 1515p {vdd} 1750p {vdd} 1765p 0 1875p 0 1890p {vdd} 2000p {vdd} 2015p 0 2500p 0 2515p {vdd}
 + 2875p {vdd} 2890p 0 3000p 0 3015p {vdd} 3125p {vdd} 3140p 0 3250p 0 3265p {vdd} 3500p {vdd} 3515p 0
@@ -67,7 +67,7 @@ vqmo qmo_source 0 pwl(0 0 750p 0 765p {vdd} 875p {vdd} 890p 0 1125p 0 1140p {vdd
 + 6000p 0 6015p {vdd} 6375p {vdd} 6390p 0 6500p 0 6515p {vdd} 6750p {vdd} 6765p 0 7375p 0 7390p {vdd}
 + 7500p {vdd} 7515p 0 7625p 0 7640p {vdd} 8000p {vdd} 8015p 0 8250p 0 8265p {vdd} 8375p {vdd} 8390p 0
 + 8625p 0 8640p {vdd} 8875p {vdd} 8890p 0 9000p 0 9015p {vdd} 9250p {vdd} 9265p 0 9375p 0 9390p {vdd}
-+ 9625p {vdd} 9640p 0 9750p 0 9765p {vdd} 9875p {vdd} 9890p 0 10000p 0 10015p {vdd} 10875p {vdd} 10890p 0) td={slicer_delay + 62.5p}
++ 9625p {vdd} 9640p 0 9750p 0 9765p {vdd} 9875p {vdd} 9890p 0 10000p 0 10015p {vdd} 10875p {vdd} 10890p 0) td={112.5p + slicer_delay}
 verr qerr_source 0 pwl(0 0 125p 0 140p {vdd} 1000p {vdd} 1015p 0 1750p 0 1765p {vdd} 1875p {vdd} 1890p 0
 + 2500p 0 2515p {vdd} 2750p {vdd} 2765p 0 3250p 0 3265p {vdd} 3375p {vdd} 3390p 0 3500p 0 3515p {vdd}
 + 3625p {vdd} 3640p 0 4000p 0 4015p {vdd} 4500p {vdd} 4515p 0 4750p 0 4765p {vdd} 4875p {vdd} 4890p 0
@@ -76,7 +76,7 @@ verr qerr_source 0 pwl(0 0 125p 0 140p {vdd} 1000p {vdd} 1015p 0 1750p 0 1765p {
 + 7125p 0 7140p {vdd} 7750p {vdd} 7765p 0 7875p 0 7890p {vdd} 8000p {vdd} 8015p 0 8500p 0 8515p {vdd}
 + 8875p {vdd} 8890p 0 9250p 0 9265p {vdd} 9375p {vdd} 9390p 0 9625p 0 9640p {vdd} 9750p {vdd} 9765p 0
 + 10000p 0 10015p {vdd} 10250p {vdd} 10265p 0 10375p 0 10390p {vdd} 10625p {vdd} 10640p 0 10750p 0 10765p {vdd}
-+ 10875p {vdd} 10890p 0) td={slicer_delay}
++ 10875p {vdd} 10890p 0) td={50p + slicer_delay}
 rqpe qpe_source qpe_in 50
 rqme qme_source qme_in 50
 rqpo qpo_source qpo_in 50

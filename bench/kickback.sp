@@ -93,8 +93,9 @@ let vhalf = $halftext
 
 * DISTURBANCE
 * Each input level runs four clock cycles after 500 ps. kickback_mv is the largest
-* differential excursion from the source value at the sampling instants, the
-* vdd/2 crossings of clk and clkb, with the input at the threshold of a data
+* differential excursion from the source value around the sampling instants,
+* from each vdd/2 crossing of clk and clkb to 4 ps later, which covers the
+* aperture delay at every corner, with the input at the threshold of a data
 * slicer (+-40 mV) or of the error slicer (100 mV), where it can move a
 * decision. At +-150 mV every slicer decides the same way and their kicks add,
 * which gives kickback_peak_mv, the largest excursion anywhere in the cycle.
@@ -130,8 +131,13 @@ foreach vid -0.04 0.04 0.10 -0.15 0.15
       let got = 1
       meas tran t$phase$k$&run when v($phase)=$&vhalf rise=$k
       let tsample = t$phase$k$&run
-      meas tran d$phase$k$&run find ddiff at=$&tsample
-      let got = abs(d$phase$k$&run)
+      let tlate = tsample + 4p
+      meas tran dhi$phase$k$&run max ddiff from=$&tsample to=$&tlate
+      meas tran dlo$phase$k$&run min ddiff from=$&tsample to=$&tlate
+      let got = abs(dhi$phase$k$&run)
+      if abs(dlo$phase$k$&run) gt got
+        let got = abs(dlo$phase$k$&run)
+      end
       if got gt sampled
         let sampled = got
       end

@@ -33,6 +33,10 @@ vreset reset_source 0 pwl(0 {vdd} {reset_end} {vdd} {reset_end + 20p} 0)
 rreset reset_source div_rst 50
 iref vdie iref 20u
 
+* LOGIC LEVELS
+* The codes are static outputs of the logic, which has its own supply.
+vlogic logic 0 {vdd}
+
 * RECEIVER
 xlane rxp rxn ckp ckn div_rst iref 0 force_even force_odd value_even value_odd
 + ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 em0 em1 em2 em3 em4 em5 em6 em7
@@ -56,9 +60,9 @@ ce3 e3 0 1f
 cck1g ck1g 0 1f
 
 
-* Without a shunt the operating point of the latched lane fails in every stepping mode; 1e12 ohm on each
-* node draws under a picoampere.
-.options rshunt=1e12
+* The latched lane's operating point needs a shunt on every node and a finer gmin ramp than the default.
+* 1e12 ohm draws under a picoampere.
+.options rshunt=1e12 gminsteps=20
 .tran 0.5p {stop_time} 0 2p
 
 .control

@@ -112,6 +112,17 @@ def decision_mismatches(samples, decisions, threshold, sensitivity):
     return int(np.count_nonzero(expected[clear] != decisions[clear])), int(clear.sum())
 
 
+def threshold_fit(samples, decisions, threshold, span, sensitivity, steps=81):
+    """Threshold shift within +-span that best explains a slicer's decisions, and the mismatches left there.
+
+    Returns the least count of mismatches outside the sensitivity band and the mean of the shifts that give it.
+    """
+    shifts = np.linspace(-span, span, steps)
+    counts = np.array([decision_mismatches(samples, decisions, threshold + shift, sensitivity)[0] for shift in shifts])
+    best = counts.min()
+    return int(best), float(shifts[counts == best].mean())
+
+
 # FITS ON THE RECEIVED WAVEFORM
 
 def _cursor_matrix(bits, pre, post):

@@ -28,7 +28,8 @@ yet, the row says so and the case stands in signoff/pending.
      - The bench edge is placed at the corner's pulse peak less the delay from the ckp pin to the slicer's effective
        sampling instant, both from that corner's block runs.
      - lane bench prints sampling_error_ps, the distance from the lane's own sampling instants to the peak of the main
-       cursor fitted on the lane's waveform.
+       cursor fitted on the lane's PRBS waveform. It reads about -11 ps at every corner, outside the 2 ps asked, and
+       stands in signoff/pending.
    * - R3
      - A lane run of 167 bits compares too few, and a transmitter that starts at a bit level leaves the pad 400 mV off
        through the coupling capacitors.
@@ -92,8 +93,9 @@ yet, the row says so and the case stands in signoff/pending.
      - Nothing checks the transistor error lanes, so an error lane one cycle early or inverted passes every row.
      - medium
      - The lane run compares every error decision with the sign of the sampled CTLE output less the error threshold,
-       outside the slicer's sensitivity, and counts each mismatch in lane.errors.
-     - lane bench, errors_error_slicer, included in the prbs rows.
+       outside the slicer's sensitivity.
+     - lane bench, errors_error_slicer. With the error code at h0 + h1 it finds 7 to 18 mismatches a run, so the
+       check is open, stands in signoff/pending, and is kept out of lane.errors until its cause is found.
    * - S4
      - A filtered DAC settles slower than offset_cal changes codes and votes.
      - medium

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import (MeasureError, align_and_compare, crossings, cursor_fit, decision_mismatches, energy_per_bit,
+from measure import (MeasureError, threshold_fit, align_and_compare, crossings, cursor_fit, decision_mismatches, energy_per_bit,
                      phasor, pulse_cursors, sample, sampling_error, selected_eye, word_stream)
 from model.prbs import prbs7
 
@@ -172,3 +172,20 @@ def test_sample_outside_trace_fails():
         sample([0.0, 1.0], [0.0, 1.0], [1.5])
     with pytest.raises(MeasureError):
         sample([0.0], [0.0], [0.0])
+
+
+def test_threshold_fit_finds_the_slicer_threshold_in_both_directions():
+    samples = np.linspace(0.08, 0.12, 41)
+    for offset in (0.004, -0.003):
+        decisions = (samples > 0.1 + offset).astype(int)
+        misses, found = threshold_fit(samples, decisions, 0.1, 0.01, 0.0)
+        assert misses == 0
+        assert found == pytest.approx(offset, abs=0.0007)
+
+
+def test_threshold_fit_counts_inverted_decisions():
+    samples = np.linspace(0.08, 0.12, 41)
+    decisions = (samples > 0.1).astype(int)
+    assert threshold_fit(samples, 1 - decisions, 0.1, 0.01, 0.001)[0] > 15
+    with pytest.raises(MeasureError):
+        threshold_fit(samples[:5], decisions, 0.1, 0.01, 0.001)
