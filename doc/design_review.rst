@@ -28,8 +28,8 @@ yet, the row says so and the case stands in signoff/pending.
      - The bench edge is placed at the corner's pulse peak less the delay from the ckp pin to the slicer's effective
        sampling instant, both from that corner's block runs.
      - lane bench prints sampling_error_ps, the distance from the lane's own sampling instants to the peak of the main
-       cursor fitted on the lane's PRBS waveform. It reads about -11 ps at every corner, outside the 2 ps asked, and
-       stands in signoff/pending.
+       cursor fitted on the lane's PRBS waveform. It reads 1.6 to 3.4 ps, partly outside the 2 ps asked, and stands in
+       signoff/pending.
    * - R3
      - A lane run of 167 bits compares too few, and a transmitter that starts at a bit level leaves the pad 400 mV off
        through the coupling capacitors.
@@ -65,7 +65,9 @@ yet, the row says so and the case stands in signoff/pending.
      - Synchronous resets cannot stop a ripple divider chain, so the word boundary moves between resets.
      - medium
      - Asynchronous reset on every divider, released on a ckp edge; div_rst from the power-on reset only.
-     - bench/div_reset.sp starts stages 2 and 3 in each state and checks the bit at d0.
+     - bench/div_reset.sp starts stages 2 and 3 in each state and checks all eight lanes. It was run at tt, ss, ff
+       and ss with doubled wire loads, with no failing start (schematic). It takes about 15 minutes a corner and is
+       not part of CI.
    * - R9
      - The half-eye budget left out jitter and kickback, so the 1e-9 row needs a wider eye than the 40 mVppd row.
      - medium
@@ -94,7 +96,7 @@ yet, the row says so and the case stands in signoff/pending.
      - medium
      - The lane run compares every error decision with the sign of the sampled CTLE output less the error threshold,
        outside the slicer's sensitivity.
-     - lane bench, errors_error_slicer. With the error code at h0 + h1 it finds 7 to 18 mismatches a run, so the
+     - lane bench, errors_error_slicer. With the error code at h0 + h1 it finds 1 to 6 mismatches a run, so the
        check is open, stands in signoff/pending, and is kept out of lane.errors until its cause is found.
    * - S4
      - A filtered DAC settles slower than offset_cal changes codes and votes.
