@@ -19,7 +19,31 @@ clock, and the logic will finish the deserialiser to a 32-bit word at 500 MHz.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/falrake.toml` on this tree (the lane and blocks benches,
+schematic netlists of every cell, transistors from the pads to the deserialiser outputs). Each lane run simulates
+213 bits of PRBS7 and compares 127 of them; a run this short proves no low error rate.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 errors, 127 bits |
+| inner eye at the selected data slicer (mVppd) | 439 | 404 | 418 | at least 40 at ss |
+| voltage margin at the selected slicer (mV) | 216 | 199 | 208 | none (stretch) |
+| supply tone on the die over the compared bits (mVpp) | 24.4 | 24.2 | 24.4 | at least 20 |
+| energy per bit (pJ/bit) | 0.074 | 0.063 | 0.088 | at most 0.6 at tt |
+| CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | 10.2 | 8.6 | 10.9 | at least 6 at ss |
+| threshold DAC step at the slicer input (mV) | 3.80 | 2.96 | 4.15 | 2 (open) |
+| pulse response at the slicer input, h0 / h1 (mV) | 295 / 31 | 290 / 68 | 259 / 4 | |
+| kickback on the CTLE output, five slicers clocked (mV) | 3.3 | 3.2 | 2.8 | 3 (budget) |
+| pad offset over the compared bits (mV) | 0.16 | 0.14 | 0.18 | 1 (review) |
+| error lanes against the even data lanes, forced run (mismatches) | 0 | 0 | 0 | 0 (review) |
+| sampling instant after the main cursor's peak (ps) | 3.4 | 1.6 | 3.3 | 2 (review, open) |
+
+With every wire load doubled, the eye at ss is 415 mVppd and the CTLE boost at ss 8.5 dB, with no bit error at ss
+and ff. The run at tt with doubled wire loads lost its operating point (doc/notes/lane_operating_point.md).
+
+The model, the logic, the mismatch bench and the flow are not built yet. Their rows, and every open figure above,
+stand in signoff/pending with the reason. doc/eye_ss.png shows the sampled CTLE output at ss from the same run,
+drawn by bench/plot_eye.py; doc/channel_loss.png shows the channel, drawn by model/channel.py.
 
 ## Using it
 
