@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all cells spice channel lane test clean
+.PHONY: all cells spice channel lane test clean python plots
 
 all: cells spice channel
 
@@ -38,22 +38,35 @@ build/spice/%.spice:
 clean:
 	rm -rf build
 
+# PYTHON PACKAGES
+# pip runs only when an import fails, so an installed machine makes no network access.
+PACKAGES := scikit-rf numpy scipy matplotlib pytest
+python:
+	$(PYTHON) -c 'import skrf, numpy, scipy, matplotlib, pytest' 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
 # CHANNEL
 channel: build/channel/channel.sp
 
-build/channel/channel.sp build/channel/channel.json &: model/channel.py
+build/channel/channel.sp build/channel/channel.json &: model/channel.py | python
 	@mkdir -p build/channel
 	$(PYTHON) model/channel.py --out build/channel
 
 doc/channel_loss.png: model/channel.py
 	$(PYTHON) model/channel.py --plot $@
 
+# PLOTS FROM THE LAST SIGN-OFF RUN
+RUN := build/signoff/falrake/spec
+plots: | python
+	$(PYTHON) bench/plot_eye.py $(RUN)/lane/ss doc/eye_ss.png
+	$(PYTHON) model/plots.py $(RUN)/blocks/ss/model_summary.json --bathtub doc/bathtub_ss.png --scan doc/margin_scan_ss.png
+
 # TESTS AND SIGN-OFF
-test: all
+test: all python
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 
-lane: all
+lane: all python
 	signoff sim $(CONFIG) lane --corner tt

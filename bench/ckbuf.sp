@@ -1,8 +1,11 @@
-falrake ckbuf: delay, phase skew and duty cycle with the slicer, mux and deserialiser loads
+falrake ckbuf: delay, phase skew, edges and duty cycle of the clock buffer loaded like the lane
 
 .include header.spice
 .include cells.spice
 .include levels.spice
+
+.param vcm=0.45
+.param slicer_extra=0
 
 vsupply vdd 0 {vdd}
 
@@ -11,34 +14,38 @@ vckp ckp_source 0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)
 vckn ckn_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
-vreset reset_source 0 pwl(0 {vdd} 300p {vdd} 320p 0)
+vreset reset_source 0 pwl(0 {vdd} 250p {vdd} 270p 0)
 rreset reset_source div_rst 50
 
-xbuf ckp ckn cke cko vdd 0 ckbuf
+xbuf ckp ckn cke cko ckd vdd 0 ckbuf
 
-* SLICER CLOCK PINS
-* The odd phase carries a dummy slicer so that both phases see three.
-cslicer_ep cke 0 2f
-cslicer_em cke 0 2f
-cslicer_err cke 0 2f
-cslicer_op cko 0 2f
-cslicer_om cko 0 2f
-cslicer_dummy cko 0 2f
+* SLICERS
+* Three on each phase, as in the lane with its dummy error slicer. The inputs sit 10 mV apart and the
+* thresholds at the common mode, so every decision is clear.
+vinp inp 0 {vcm+5m}
+vinn inn 0 {vcm-5m}
+vth th 0 {vcm}
+xslicer_ep inp inn th th cke qep qepb vdd 0 slicer
+xslicer_em inn inp th th cke qem qemb vdd 0 slicer
+xslicer_err inp inn th th cke qerr qerrb vdd 0 slicer
+xslicer_op inp inn th th cko qop qopb vdd 0 slicer
+xslicer_om inn inp th th cko qom qomb vdd 0 slicer
+xslicer_dummy inp inn th th cko qdummy qdummyb vdd 0 slicer
+
+* SLICER GROWTH
+* slicer_extra adds clock pin capacitance to every slicer, for sizing against a larger slicer.
+cgrowth_e cke 0 {3*slicer_extra}
+cgrowth_o cko 0 {3*slicer_extra}
 
 * MUXES
-* The error path's forced mux sits on cke, so a dummy mux on cko balances it.
-vhigh high 0 {vdd}
-rqp high qp 50
-rqm 0 qm 50
-rforce high force 50
-rvalue 0 value 50
-xmux_even qp qm do 0 0 cke de vdd 0 dfe_mux
-xmux_err qp qp 0 force value cke ee vdd 0 dfe_mux
-xmux_odd qp qm de 0 0 cko do vdd 0 dfe_mux
-xmux_dummy qp qp 0 force value cko dummy vdd 0 dfe_mux
+* The error slicer's forced mux sits on cke and the dummy's on cko.
+xmux_even qep qem do 0 0 cke de vdd 0 dfe_mux
+xmux_err qerr qerr 0 vdd 0 cke ee vdd 0 dfe_mux
+xmux_odd qop qom de 0 0 cko do vdd 0 dfe_mux
+xmux_dummy qdummy qdummy 0 vdd 0 cko dummy vdd 0 dfe_mux
 
 * DESERIALISER
-xdeser de do ee cke cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 deser
+xdeser de do ee ckd cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 deser
 cd0 d0 0 1f
 cd1 d1 0 1f
 cd2 d2 0 1f
@@ -56,12 +63,23 @@ cck1g ck1g 0 1f
 * WIRE LOADS
 cw1 cke 0 {0.15f*wire}
 cw2 cko 0 {0.15f*wire}
-cw3 de 0 {0.15f*wire}
-cw4 do 0 {0.15f*wire}
-cw5 ee 0 {0.15f*wire}
-cw6 dummy 0 {0.15f*wire}
-cw7 qp 0 {0.15f*wire}
-cw8 qm 0 {0.15f*wire}
+cw3 ckd 0 {0.15f*wire}
+cw4 de 0 {0.15f*wire}
+cw5 do 0 {0.15f*wire}
+cw6 ee 0 {0.15f*wire}
+cw7 dummy 0 {0.15f*wire}
+cw8 qep 0 {0.15f*wire}
+cw9 qepb 0 {0.15f*wire}
+cw10 qem 0 {0.15f*wire}
+cw11 qemb 0 {0.15f*wire}
+cw12 qerr 0 {0.15f*wire}
+cw13 qerrb 0 {0.15f*wire}
+cw14 qop 0 {0.15f*wire}
+cw15 qopb 0 {0.15f*wire}
+cw16 qom 0 {0.15f*wire}
+cw17 qomb 0 {0.15f*wire}
+cw18 qdummy 0 {0.15f*wire}
+cw19 qdummyb 0 {0.15f*wire}
 
 * Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
 * gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.
@@ -71,6 +89,8 @@ cw8 qm 0 {0.15f*wire}
 set num_threads=1
 run
 let half = v(vdd)[0]/2
+let low = v(vdd)[0]/5
+let high = 4*v(vdd)[0]/5
 
 * EDGES OF THE FIFTH TO SEVENTH CYCLE
 * Each cycle starts at 50 ps plus a multiple of 125 ps, so td=550p skips the reset release.
@@ -84,6 +104,13 @@ meas tran cke_next when v(cke)=$&half rise=2 td=550p
 meas tran cko_rise when v(cko)=$&half rise=1 td=610p
 meas tran cko_fall when v(cko)=$&half fall=1 td=610p
 meas tran cko_next when v(cko)=$&half rise=2 td=610p
+meas tran ckd_rise when v(ckd)=$&half rise=1 td=550p
+
+* 20 TO 80 PERCENT EDGES
+meas tran cke_rise_time trig v(cke) val=$&low rise=1 td=550p targ v(cke) val=$&high rise=1 td=550p
+meas tran cke_fall_time trig v(cke) val=$&high fall=1 td=550p targ v(cke) val=$&low fall=1 td=550p
+meas tran cko_rise_time trig v(cko) val=$&low rise=1 td=610p targ v(cko) val=$&high rise=1 td=610p
+meas tran cko_fall_time trig v(cko) val=$&high fall=1 td=610p targ v(cko) val=$&low fall=1 td=610p
 
 let even_rise = cke_rise - ckp_rise
 let even_fall = cke_fall - ckp_fall
@@ -92,20 +119,36 @@ let odd_fall = cko_fall - ckn_fall
 let even_duty = 100*(cke_fall - cke_rise)/(cke_next - cke_rise)
 let odd_duty = 100*(cko_fall - cko_rise)/(cko_next - cko_rise)
 
-* RISING EDGE DELAY, WORST SKEW AND DUTY
+* DELAY, SIGNED WORST SKEW, SLOWEST EDGE AND DUTY
+* The skew is positive when cko is late.
 let delay = 1e12*(even_rise + odd_rise)/2
 let fall_delay = 1e12*(even_fall + odd_fall)/2
-let skew = 1e12*abs(odd_rise - even_rise)
-if 1e12*abs(odd_fall - even_fall) gt skew
-  let skew = 1e12*abs(odd_fall - even_fall)
+let divider_delay = 1e12*(ckd_rise - ckp_rise)
+let skew = 1e12*(odd_rise - even_rise)
+let skew_fall = 1e12*(odd_fall - even_fall)
+if abs(skew_fall) gt abs(skew)
+  let skew = skew_fall
 end
+let edge = cke_rise_time
+if cke_fall_time gt edge
+  let edge = cke_fall_time
+end
+if cko_rise_time gt edge
+  let edge = cko_rise_time
+end
+if cko_fall_time gt edge
+  let edge = cko_fall_time
+end
+let edge = 1e12*edge
 let duty = even_duty
 if abs(odd_duty - 50) gt abs(even_duty - 50)
   let duty = odd_duty
 end
 echo "ckbuf_delay_ps = $&delay"
 echo falling edge delay in ps: $&fall_delay
+echo "ckbuf_divider_delay_ps = $&divider_delay"
 echo "ckbuf_skew_ps = $&skew"
+echo "ckbuf_edge_ps = $&edge"
 echo "ckbuf_duty_pct = $&duty"
 .endc
 .end

@@ -4,6 +4,7 @@ falrake clock path on a quiet line: ckp pin to the slicer clock, supply current 
 .include cells.spice
 .include levels.spice
 .include stimulus.spice
+.include lane_start.sp
 
 vsupply supply 0 {vdd}
 vsupply_sense supply vdie 0
@@ -32,7 +33,7 @@ rreset reset_source div_rst 50
 xlane rxp rxn ckp ckn div_rst iref 0 force_even force_odd value_even value_odd
 + ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 em0 em1 em2 em3 em4 em5 em6 em7
 + op0 op1 op2 op3 op4 op5 op6 op7 om0 om1 om2 om3 om4 om5 om6 om7
-+ err0 err1 err2 err3 err4 err5 err6 err7 err8
++ err0 err1 err2 err3 err4 err5 err6 err7
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdie 0 lane
 
 * LOGIC INPUT LOADS
@@ -50,9 +51,11 @@ ce2 e2 0 1f
 ce3 e3 0 1f
 cck1g ck1g 0 1f
 
-* The latched lane's operating point needs a shunt on every node and a finer gmin ramp than the default.
-* 1e12 ohm draws under a picoampere.
-.options rshunt=1e12 gminsteps=20
+* The deserialiser's clocked keepers hold balanced states at the operating point, where gmin stepping fails.
+* lane_start.sp gives them starting guesses and a shunt on every node lets source stepping settle them;
+* 1e9 ohm draws under a nanoampere a node. With 1e12 ohm source stepping failed at tt with the resized clock
+* buffer, and 1e11 ohm failed in the lane deck too.
+.options rshunt=1e9
 .tran 0.5p {stop_time} 0 2p
 
 .control
@@ -61,6 +64,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata clock_delay.txt v(ckp) v(xlane.cke) i(vsupply_sense) v(xlane.outp) v(xlane.outn)
+wrdata clock_delay.txt v(ckp) v(ckn) v(xlane.cke) v(xlane.cko) i(vsupply_sense) v(xlane.outp) v(xlane.outn)
 .endc
 .end

@@ -13,8 +13,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
-from measure import (align_and_compare, crossings, cursor_fit, threshold_fit, energy_per_bit, phasor, pulse_cursors,
-                     sample, sampling_error, selected_eye, word_stream)
+from measure import (align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, energy_per_bit, h1_transfer,
+                     kick_at_instants, phasor, pulse_cursors, pulse_difference, sample, sampling_error, selected_eye,
+                     supply_tone, threshold_fit, word_stream)
+from model import lane as model
 from model.prbs import prbs7
 
 UI = 62.5e-12
@@ -30,8 +32,15 @@ DECAP = 100e-12
 TONE_TARGET = 0.012
 SENSITIVITY = 0.003
 ERROR_FIT_LSB = 10
+CODE_BITS = 8
+CODE_CENTRE = 1 << (CODE_BITS - 1)
+KICK_BITS = 48
+# Input noise with the slicer gate resistors' thermal noise added, for a second error-rate estimate
+GATE_NOISE_RMS = 3e-3
+THRESHOLD = re.compile(r"^threshold at code (\d+): ([-+0-9.eE]+) mV$", re.M)
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+SINGULAR = re.compile(r"singular matrix", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"could not find a valid modelname|unable to open", re.I | re.M)
 
@@ -52,6 +61,7 @@ class Corner:
         except KeyError as missing:
             raise BenchError(f"the corner script runs under signoff, and {missing} is not set") from None
         self.cpu = {}
+        self.singular = 0
 
     # NGSPICE RUNS
 
@@ -67,6 +77,7 @@ class Corner:
         for path in extra:
             shutil.copy(path, folder / Path(path).name)
         shutil.copy(ROOT / "bench" / deck, folder / deck)
+        shutil.copy(ROOT / "bench" / "lane_start.sp", folder / "lane_start.sp")
         return folder
 
     def start(self, deck, name, stimulus="", extra=()):
@@ -82,6 +93,7 @@ class Corner:
         log.close()
         self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         text = (folder / "run.log").read_text(errors="replace")
+        self.singular += len(SINGULAR.findall(text))
         problem = FAILURE.search(text)
         if process.returncode != 0 or problem:
             cause = problem[0] if problem else f"exit code {process.returncode}"
@@ -137,28 +149,30 @@ def single_bit(start):
 
 
 def code_sources(codes, force_even=0, value_even=0):
-    """Static code levels, tied to the logic's supply or ground as its outputs would hold them."""
+    """Static code levels, tied to the logic's supply or ground through 1 kohm, as its output drivers would hold them.
+
+    With 1 ohm ties the operating point of the whole lane failed at ff, with ngspice naming a code node.
+    """
     lines = []
-    for name, width in (("ep", 8), ("em", 8), ("op", 8), ("om", 8), ("err", 9)):
-        for bit in range(width):
+    for name in ("ep", "em", "op", "om", "err"):
+        for bit in range(CODE_BITS):
             level = "logic" if (codes[name] >> bit) & 1 else "0"
-            lines.append(f"r{name}{bit} {name}{bit} {level} 1")
-    lines += [f"rforce_even force_even {'logic' if force_even else '0'} 1", "rforce_odd force_odd 0 1",
-              f"rvalue_even value_even {'logic' if value_even else '0'} 1", "rvalue_odd value_odd 0 1"]
+            lines.append(f"r{name}{bit} {name}{bit} {level} 1k")
+    lines += [f"rforce_even force_even {'logic' if force_even else '0'} 1k", "rforce_odd force_odd 0 1k",
+              f"rvalue_even value_even {'logic' if value_even else '0'} 1k", "rvalue_odd value_odd 0 1k"]
     return "\n".join(lines) + "\n"
 
 
-def data_codes(h1, level, lsb):
-    step = int(round(h1 / lsb))
-    codes = {"ep": 128 + step, "em": 128 - step, "op": 128 + step, "om": 128 - step,
-             "err": 256 + int(round(level / lsb))}
-    for name, width in (("ep", 8), ("em", 8), ("op", 8), ("om", 8), ("err", 9)):
-        codes[name] = min(max(codes[name], 0), (1 << width) - 1)
-    return codes
+def data_codes(h1, level, transfer):
+    """Codes whose measured thresholds lie nearest +h1 and -h1 for the data slicers and the level for the error slicer."""
+    codes, thresholds = transfer
+    code = lambda volts: int(round(float(np.interp(volts, thresholds, codes))))
+    return {"ep": code(h1), "em": code(-h1), "op": code(h1), "om": code(-h1), "err": code(level)}
 
 
-def threshold(code, width, lsb):
-    return (code - (1 << (width - 1))) * lsb
+def threshold(code, transfer):
+    codes, thresholds = transfer
+    return float(np.interp(code, codes, thresholds))
 
 
 def channel_delay():
@@ -187,33 +201,136 @@ def tone_steady_state(corner, current, frequency):
 
 # BLOCKS
 
-def blocks(corner):
+def pulse_run(corner, name, bits_stimulus, codes, clocked, edge, stop):
+    stimulus = (bits_stimulus + code_sources(codes) +
+                f".param clocked={clocked} clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n")
+    folder, _ = corner.run("pulse.sp", name, stimulus)
+    trace = table(folder / "pulse.txt")
+    return trace["time"], trace["v(outp)"] - trace["v(outn)"], trace["v(ckp)"]
+
+
+def quiet_line():
+    return "vtxp txp 0 0\nvtxn txn 0 0\n"
+
+
+def rising_edges(times, clock, level):
+    edges = crossings(times, clock, level)
+    return edges[np.interp(edges + 1e-12, times, clock) > level]
+
+
+def sampling_instants(times, clock, level, to_sample, skew):
+    """Sampling instants of both phases from the ckp pin: rising edges for the even slicers, falling edges (the ckn
+    rising edges) for the odd ones, which lag by the clock buffer's phase skew."""
+    edges = crossings(times, clock, level)
+    odd = np.interp(edges + 1e-12, times, clock) < level
+    return edges + to_sample + np.where(odd, skew, 0.0)
+
+
+def kickback(corner, values, codes, edge, level):
+    """Largest disturbance of the CTLE output at the sampling instants, slicers clocked against held, on PRBS data."""
+    skew = 1e-12 * values["ckbuf_skew_ps"]
+    bits = prbs7(KICK_BITS, seed=0x35)
+    start = edge + 1.5 * CLOCK_PERIOD
+    vcm = 1e-3 * values["ctle_vocm_mv"]
+    symbols = 2 * bits - 1
+    points = [(0.0, 0.0), (start - 10e-12, 0.0), (start + 10e-12, level * symbols[0])]
+    for index in range(1, bits.size):
+        if symbols[index] != symbols[index - 1]:
+            edge_time = start + index * UI
+            points += [(edge_time - 10e-12, level * symbols[index - 1]), (edge_time + 10e-12, level * symbols[index])]
+    positive = " ".join(f"{time:.4e} {vcm + volts / 2:.5f}" for time, volts in points)
+    negative = " ".join(f"{time:.4e} {vcm - volts / 2:.5f}" for time, volts in points)
+    stop = start + bits.size * UI
+    stimulus = (f"vip ip 0 pwl({positive})\nvin in 0 pwl({negative})\n" + code_sources(codes) +
+                f".param clock_delay={edge:.5e} stop_time={stop:.5e}\n")
+    folder, _ = corner.run("kickback.sp", "kickback", stimulus)
+    clocked = table(folder / "kickback_clocked.txt")
+    held = table(folder / "kickback_held.txt")
+    to_sample = 1e-12 * values["slicer_aperture_ps"]
+    half = corner.vdd / 2
+    instants = np.sort(np.concatenate([rising_edges(clocked["time"], clocked["v(ckp)"], half),
+                                       rising_edges(clocked["time"], clocked["v(ckn)"], half) + skew])) + to_sample
+    instants = instants[(instants > start + 4 * UI) & (instants < stop - UI)]
+    values["kickback_mv"] = 1e3 * kick_at_instants(clocked["time"], clocked["v(inp)"] - clocked["v(inn)"],
+                                                   held["time"], held["v(inp)"] - held["v(inn)"], instants)
+    values["kickback_instants"] = instants.size
+
+
+def blocks(corner, full=True):
     values = {}
 
-    ctle_folder, text = corner.run("ctle_ac.sp", "ctle_ac")
-    ctle = figures(text, ["ctle_boost_db", "ctle_dc_db"])
-    values["ctle_boost_db"] = ctle["ctle_boost_db"]
-    values["ctle_dc_db"] = ctle["ctle_dc_db"]
+    # CTLE
+    _, text = corner.run("ctle_ac.sp", "ctle_ac")
+    ctle = figures(text, ["ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv"])
+    values.update({name: ctle[name] for name in ("ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv")})
 
-    _, text = corner.run("dac_lsb.sp", "dac_lsb")
-    values["dac_lsb_mv"] = figures(text, ["dac_lsb_mv"])["dac_lsb_mv"]
+    # Threshold DAC at the CTLE's output common mode
+    stimulus = f".param vcm={1e-3 * values['ctle_vocm_mv']:.5f}\nvfull full 0 {int(full)}\n"
+    _, text = corner.run("dac_lsb.sp", "dac_lsb", stimulus)
+    dac = figures(text, ["dac_lsb_mv", "dac_inl_lsb", "slicer_offset_mv"] + (["dac_settle_ns"] * full))
+    values.update(dac)
+    found = [(int(code), 1e-3 * float(volts)) for code, volts in THRESHOLD.findall(text)]
+    if len(found) < 9:
+        raise BenchError("dac_lsb.sp printed too few thresholds")
+    transfer = dac_transfer([code for code, _ in found], [volts for _, volts in found])
 
     _, text = corner.run("slicer_aperture.sp", "slicer_aperture")
     values["slicer_aperture_ps"] = figures(text, ["slicer_aperture_ps"])["slicer_aperture_ps"]
 
+    # Pulse with the slicers held, for the clock placement and the first codes
     stop = TX_START + channel_delay() + 900e-12
-    folder, _ = corner.run("pulse.sp", "pulse", single_bit(TX_START) + f".param stop_time={stop:.5e}\n")
-    trace = table(folder / "pulse.txt")
-    differential = trace["v(outp)"] - trace["v(outn)"]
-    cursors = pulse_cursors(trace["time"], differential, TX_START, UI, baseline=differential[0])
-    values.update({"pulse_h0_mv": 1e3 * cursors["h0"], "pulse_h1_mv": 1e3 * cursors["h1"],
-                   "pulse_pre1_mv": 1e3 * cursors["pre1"], "pulse_h2_mv": 1e3 * cursors["h2"],
-                   "pulse_peak_ps": 1e12 * cursors["peak_time"]})
-    return values
+    centre = {name: CODE_CENTRE for name in ("ep", "em", "op", "om")}
+    times, held, _ = pulse_run(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12,
+                               stop)
+    first = pulse_cursors(times, held, TX_START, UI, baseline=held[0])
+    codes = data_codes(first["h1"], first["h0"] + first["h1"], transfer)
+    clock_delay(corner, values, codes)
+    to_sample = 1e-12 * values["slicer_aperture_ps"]
+    edge = (TX_START + first["peak_time"] - to_sample - 7.5e-12) % CLOCK_PERIOD
+
+    # Pulse with every slicer clocked: a run with the bit less a run on a quiet line
+    times, with_bit, clock = pulse_run(corner, "pulse_bit", single_bit(TX_START), codes, 1, edge, stop)
+    quiet_times, quiet, _ = pulse_run(corner, "pulse_quiet", quiet_line(), codes, 1, edge, stop)
+    response = pulse_difference(times, with_bit, quiet_times, quiet)
+    cursors = pulse_cursors(times, response, TX_START, UI)
+    instants = sampling_instants(times, clock, corner.vdd / 2, to_sample, 1e-12 * values["ckbuf_skew_ps"])
+    instant = float(instants[np.argmin(np.abs(instants - TX_START - cursors["peak_time"]))])
+    pulse = model.Pulse(times, response, TX_START, UI)
+    h = pulse.cursors(instant, pre=1, post=2)
+    values.update({"pulse_h0_mv": 1e3 * h[1], "pulse_h1_mv": 1e3 * h[2], "pulse_pre1_mv": 1e3 * h[0],
+                   "pulse_h2_mv": 1e3 * h[3], "pulse_peak_ps": 1e12 * cursors["peak_time"],
+                   "pulse_sample_ps": 1e12 * (instant - TX_START)})
+    codes = data_codes(h[2], h[1] + h[2], transfer)
+
+    # h1 through the error slicer's codes, applied to the data slicers
+    values["h1_transfer_lsb"] = h1_transfer(*transfer, h[1], h[2], 1e-3 * values["dac_lsb_mv"], CODE_CENTRE)
+
+    slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer))
+    context = {"transfer": transfer, "codes": codes, "pulse": pulse, "instant": instant, "edge": edge,
+               "to_sample": to_sample, "slicers": slicers}
+    if not full:
+        return values, context
+
+    # Kickback with PRBS data at the sampling instants
+    kickback(corner, values, codes, edge, h[1])
+
+    # Model
+    slicers = model.Slicers(slicers.threshold_plus, slicers.threshold_minus, kickback=1e-3 * values["kickback_mv"])
+    summary = model.summary(pulse, instant, slicers, prbs7(2 * 127 + 20), corner=corner.name)
+    (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
+    noisy = model.statistical_eye(pulse.cursors(instant), pulse.slopes(instant), model.PRE, slicers,
+                                  noise_rms=GATE_NOISE_RMS, jitter_rms=model.JITTER_UI * UI)
+    values["log10_ber_pre_fec_noise3"] = max(model.ber_pre_fec(noisy), model.LOG10_FLOOR)
+    values.update({"log10_ber_pre_fec": summary["log10_ber_pre_fec"],
+                   "log10_ber_post_fec": summary["log10_ber_post_fec"],
+                   "model_noise_mv_rms": summary["noise_mv_rms"], "model_jitter_ui_rms": summary["jitter_ui_rms"],
+                   "model_stat_eye_mv": summary["model_stat_eye_mv"], "burst_mean_length": summary["burst_mean_length"]})
+    return values, context
 
 
 def clock_delay(corner, values, codes):
-    """Loaded ckbuf delay from the ckp pin to the slicer clock, and the lane's mean supply current, on a quiet line."""
+    """Loaded ckbuf delay from the ckp pin to the slicer clock, its phase skew, edges and duty cycle, and the
+    lane's mean supply current, on a quiet line."""
     stimulus = code_sources(codes) + ".param clock_delay=20p reset_end=300p stop_time=2.3n\n"
     folder, _ = corner.run("clock_delay.sp", "clock_delay", stimulus)
     trace = table(folder / "clock_delay.txt")
@@ -223,6 +340,14 @@ def clock_delay(corner, values, codes):
     pin_rising = pin[(pin > 1.0e-9) & (np.interp(pin + 1e-12, trace["time"], trace["v(ckp)"]) > half)]
     delays = [slicer[slicer > edge][0] - edge for edge in pin_rising[:-1]]
     values["ckbuf_delay_ps"] = 1e12 * float(np.mean(delays))
+
+    # Skew, edges and duty
+    phases = clock_pair(trace["time"], trace["v(ckp)"], trace["v(xlane.cke)"], trace["v(ckn)"], trace["v(xlane.cko)"],
+                        corner.vdd, after=1.0e-9)
+    values["ckbuf_skew_ps"] = 1e12 * phases["skew"]
+    values["ckbuf_edge_ps"] = 1e12 * phases["edge"]
+    values["ckbuf_duty_pct"] = 100 * phases["duty"]
+
     current = energy_per_bit(trace["time"], np.ones_like(trace["time"]), trace["i(vsupply_sense)"], 1.3e-9, 16, UI) / UI
     values["lane_current_ma"] = 1e3 * current
     settled = trace["time"] > 1.3e-9
@@ -233,33 +358,22 @@ def clock_delay(corner, values, codes):
 
 # LANE
 
-def lane(corner, values):
-    lsb = 1e-3 * values["dac_lsb_mv"]
-    h0, h1 = 1e-3 * values["pulse_h0_mv"], 1e-3 * values["pulse_h1_mv"]
-    codes = data_codes(h1, h0 + h1, lsb)
-    current = clock_delay(corner, values, codes)
-
-    peak = 1e-12 * values["pulse_peak_ps"]
-    to_sample = 1e-12 * (values["ckbuf_delay_ps"] + values["slicer_aperture_ps"])
-    edge = (TX_START + peak - to_sample - 7.5e-12) % CLOCK_PERIOD
+def lane(corner, values, context):
+    transfer, codes, pulse, edge, to_sample = (context[name] for name in ("transfer", "codes", "pulse", "edge",
+                                                                         "to_sample"))
+    current = 1e-3 * values["lane_current_ma"]
+    peak = 1e-12 * values["pulse_sample_ps"]
     total_bits = int(math.ceil(peak / UI)) + SETTLING_BITS + COMPARED_BITS + LATENCY_BITS
     stop = TX_START + total_bits * UI
     bits = prbs7(total_bits)
     frequency = resonance(corner)
     amplitude, phase, die = tone_steady_state(corner, current, frequency)
+    values.update({f"code_{name}": code for name, code in codes.items()})
 
     common = transmitter(bits, TX_START) + f".param clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n"
     tone = f".param tone_freq={frequency:.6e} tone_amp={amplitude:.5e} tone_phase={phase:.4f} vdie_start={die:.6f}\n"
-    main_run = corner.start("lane.sp", "lane_tone", common + code_sources(codes) + tone)
-    # Tone off, even select forced to the +h1 slicer and the error slicer at the same code: e[k] must equal d[2k].
-    quiet = (f".param tone_freq={frequency:.6e} tone_amp=0 tone_phase=90 "
-             f"vdie_start={corner.vdd - PACKAGE_R * current:.6f}\n")
-    check_codes = dict(codes, err=codes["ep"] + 128)
-    check_run = corner.start("lane.sp", "lane_check", common + code_sources(check_codes, 1, 1) + quiet)
-    main_folder, _ = corner.finish(main_run)
-    check_folder, _ = corner.finish(check_run)
-    trace = table(main_folder / "lane.txt")
-    quiet_trace = table(check_folder / "lane.txt")
+    folder, _ = corner.run("lane.sp", "lane_tone", common + code_sources(codes) + tone)
+    trace = table(folder / "lane.txt")
     half = corner.vdd / 2
 
     # Bits against those sent
@@ -273,7 +387,7 @@ def lane(corner, values):
 
     # Sampling instants from the lane's own clock pin
     time = trace["time"]
-    clock_edges = crossings(time, trace["v(ckp)"], half) + to_sample
+    clock_edges = sampling_instants(time, trace["v(ckp)"], half, to_sample, 1e-12 * values["ckbuf_skew_ps"])
     wanted = TX_START + chosen * UI + peak
     instants = clock_edges[np.abs(clock_edges[None, :] - wanted[:, None]).argmin(axis=1)]
     differential = trace["v(xlane.outp)"] - trace["v(xlane.outn)"]
@@ -281,10 +395,32 @@ def lane(corner, values):
     values["sampling_error_ps"] = 1e12 * sampling_error(time, differential, instants, bits[chosen], UI)
 
     # Eye at the selected slicer
-    height, margin = selected_eye(samples, bits[chosen], bits[chosen - 1],
-                                  threshold(codes["ep"], 8, lsb), threshold(codes["em"], 8, lsb))
+    slicers = context["slicers"]
+    height, margin = selected_eye(samples, bits[chosen], bits[chosen - 1], slicers.threshold_plus,
+                                  slicers.threshold_minus)
     values["eye_height_mv"] = 1e3 * height
     values["margin_mv"] = 1e3 * margin
+    values["threshold_plus_mv"] = 1e3 * slicers.threshold_plus
+    values["threshold_minus_mv"] = 1e3 * slicers.threshold_minus
+
+    # Model on the same bits and thresholds, cursors at the block run's sampling instant
+    pre = 2
+    h = pulse.cursors(context["instant"], pre=pre, post=10)
+    predicted, index = model.noise_free_samples(h, pre, bits)
+    predicted = predicted[np.searchsorted(index, chosen)]
+    model_height, model_margin = selected_eye(predicted, bits[chosen], bits[chosen - 1], slicers.threshold_plus,
+                                              slicers.threshold_minus)
+    values["model_eye_height_mv"] = 1e3 * model_height
+    values["model_margin_mv"] = 1e3 * model_margin
+    values["eye_error_pct"] = 100 * abs(model_height - height) / abs(height)
+    values["margin_error_pct"] = 100 * abs(model_margin - margin) / abs(margin)
+
+    # Cursors fitted on the lane's own waveform against the clocked pulse
+    fitted, _ = cursor_fit(samples, bits[chosen])
+    values["lane_h0_mv"] = 1e3 * fitted[1]
+    values["lane_h1_mv"] = 1e3 * fitted[2]
+    values["lane_h0_error_pct"] = 100 * abs(fitted[1] - h[pre]) / abs(h[pre])
+    values["lane_h1_error_pct"] = 100 * abs(fitted[2] - h[pre + 1]) / abs(h[pre + 1])
 
     # Error slicer against the sampled input
     # Its threshold sits at the signal level, where the samples are dense, so a few LSB of DAC INL would count
@@ -293,7 +429,8 @@ def lane(corner, values):
     error_stream, _ = word_stream(time, [trace[f"v(e{index})"] for index in range(4)], trace["v(ck1g)"], half, 0.5e-9)
     even = positions % 2 == 0
     error_decisions = error_stream[(positions[even] // 8) * 4 + (positions[even] % 8) // 2]
-    error_misses, offset = threshold_fit(samples[even], error_decisions, threshold(codes["err"], 9, lsb),
+    lsb = 1e-3 * values["dac_lsb_mv"]
+    error_misses, offset = threshold_fit(samples[even], error_decisions, threshold(codes["err"], transfer),
                                          ERROR_FIT_LSB * lsb, SENSITIVITY)
     values["errors_error_slicer"] = error_misses
     values["error_threshold_offset_mv"] = 1e3 * offset
@@ -308,21 +445,18 @@ def lane(corner, values):
     stored = 0.5 * DECAP * corner.cscale * np.diff(np.interp([start, stop_window], time, trace["v(vdie)"]) ** 2)[0]
     drawn = COMPARED_BITS * energy_per_bit(time, trace["v(vdie)"], trace["i(vsense)"], start, COMPARED_BITS, UI)
     values["energy_pj_per_bit"] = 1e12 * (drawn - stored) / COMPARED_BITS
-    with_tone = phasor(time, trace["v(vdie)"], frequency, start, stop_window)
-    without = phasor(quiet_trace["time"], quiet_trace["v(vdie)"], frequency, start, stop_window)
-    values["tone_mvpp"] = 2e3 * abs(with_tone - without)
-    values["tone_die_mvpp"] = 2e3 * abs(with_tone)
-    values["tone_own_mvpp"] = 2e3 * abs(without)
+    tone, own = supply_tone(time, trace["v(vdie)"], trace["i(vsense)"], frequency, start, stop_window, PACKAGE_R,
+                            PACKAGE_L, DECAP * corner.cscale)
+    values["tone_mvpp"] = 2e3 * abs(tone)
+    values["tone_die_mvpp"] = 2e3 * abs(phasor(time, trace["v(vdie)"], frequency, start, stop_window))
+    values["tone_own_mvpp"] = 2e3 * abs(own)
     values["tone_mhz"] = frequency / 1e6
 
     # Error lanes carry the samples of the even data lanes
-    check_data, _ = word_stream(quiet_trace["time"], [quiet_trace[f"v(d{index})"] for index in range(8)],
-                                quiet_trace["v(ck1g)"], half, 0.5e-9)
-    check_error, _ = word_stream(quiet_trace["time"], [quiet_trace[f"v(e{index})"] for index in range(4)],
-                                 quiet_trace["v(ck1g)"], half, 0.5e-9)
-    even_positions = positions[even]
-    values["error_lane_mismatches"] = int(np.count_nonzero(
-        check_data[even_positions] != check_error[(even_positions // 8) * 4 + (even_positions % 8) // 2]))
+    # The error threshold lies above the +h1 data threshold, so an error decision of 1 on a sample whose even data
+    # bit is 0 can only come from lanes out of step.
+    data_bits = received[positions[even]]
+    values["error_lane_mismatches"] = int(np.count_nonzero((error_decisions == 1) & (data_bits == 0)))
 
 
 def main():
@@ -330,11 +464,12 @@ def main():
     if mode not in ("blocks", "lane"):
         raise SystemExit("usage: corner.py blocks|lane")
     corner = Corner()
-    values = blocks(corner)
+    values, context = blocks(corner, full=(mode == "blocks"))
     if mode == "lane":
-        lane(corner, values)
+        lane(corner, values, context)
     for name, seconds in corner.cpu.items():
         values[f"cpu_{name}_s"] = seconds
+    values["singular_warnings"] = corner.singular
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

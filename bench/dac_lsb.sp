@@ -2,41 +2,47 @@ threshold DAC referred to the slicer input: LSB, INL, monotonicity and settling
 .include header.spice
 .include cells.spice
 
-.param vcm=0.5
+.include stimulus.spice
 .param tck=125p
 .param tedge=15p
-.param rctle=250
+.param rctle=180
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 
 * CLOCK
-* 8 GHz from 50 ohm with 15 ps edges, first rise at 50 ps
-vck ck 0 pulse(0 {vdd} 50p {tedge} {tedge} {tck/2-tedge} {tck})
+* 8 GHz from 50 ohm with 15 ps edges, first rise at tclk0
+.param tclk0=50p
+vck ck 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {tck/2-tedge} {tck})
 rck ck clk 50
 
 * INPUT
-* Set by the control section; rctle stands in for the CTLE output resistance.
-vip ip 0 dc {vcm}
-vin in 0 dc {vcm}
+* vdiff is set by the control section; rctle stands in for the CTLE output resistance.
+.param vdiff=0
+vip ip 0 dc {vcm+vdiff/2}
+vin in 0 dc {vcm-vdiff/2}
 rip ip inp {rctle}
 rin in inn {rctle}
 
 * CODE
-* Bits are ideal CMOS levels, rewritten by the control section.
-vc0 c0 0 pwl(0 0 1 0)
-vc1 c1 0 pwl(0 0 1 0)
-vc2 c2 0 pwl(0 0 1 0)
-vc3 c3 0 pwl(0 0 1 0)
-vc4 c4 0 pwl(0 0 1 0)
-vc5 c5 0 pwl(0 0 1 0)
-vc6 c6 0 pwl(0 0 1 0)
-vc7 c7 0 pwl(0 0 1 0)
-vc8 c8 0 pwl(0 0 1 0)
+* Bits are ideal CMOS levels: b before tstep, a from tstep to tback, b again after.
+.param tstep=1 tback=2
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=1
+.param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 a7=1
+vc0 c0 0 pwl(0 {b0*vdd} {tstep} {b0*vdd} {tstep+20p} {a0*vdd} {tback} {a0*vdd} {tback+20p} {b0*vdd})
+vc1 c1 0 pwl(0 {b1*vdd} {tstep} {b1*vdd} {tstep+20p} {a1*vdd} {tback} {a1*vdd} {tback+20p} {b1*vdd})
+vc2 c2 0 pwl(0 {b2*vdd} {tstep} {b2*vdd} {tstep+20p} {a2*vdd} {tback} {a2*vdd} {tback+20p} {b2*vdd})
+vc3 c3 0 pwl(0 {b3*vdd} {tstep} {b3*vdd} {tstep+20p} {a3*vdd} {tback} {a3*vdd} {tback+20p} {b3*vdd})
+vc4 c4 0 pwl(0 {b4*vdd} {tstep} {b4*vdd} {tstep+20p} {a4*vdd} {tback} {a4*vdd} {tback+20p} {b4*vdd})
+vc5 c5 0 pwl(0 {b5*vdd} {tstep} {b5*vdd} {tstep+20p} {a5*vdd} {tback} {a5*vdd} {tback+20p} {b5*vdd})
+vc6 c6 0 pwl(0 {b6*vdd} {tstep} {b6*vdd} {tstep+20p} {a6*vdd} {tback} {a6*vdd} {tback+20p} {b6*vdd})
+vc7 c7 0 pwl(0 {b7*vdd} {tstep} {b7*vdd} {tstep+20p} {a7*vdd} {tback} {a7*vdd} {tback+20p} {b7*vdd})
+
+.options rshunt=1e12
 
 * DAC AND SLICER
-xdac c0 c1 c2 c3 c4 c5 c6 c7 c8 thp thn vddd 0 thr_dac
+xdac c0 c1 c2 c3 c4 c5 c6 c7 thp thn vddd 0 thr_dac
 xs inp inn thp thn clk q qb vdd 0 slicer
 cq q 0 1f
 cqb qb 0 1f
@@ -50,46 +56,50 @@ cw5 thn 0 {0.15f*wire}
 cw6 q 0 {0.15f*wire}
 cw7 qb 0 {0.15f*wire}
 
-* Every node gets 1 Gohm to ground. Without it the operating point, started
-* from the previous solution after an alter, once left a DAC driver at 50 mV
-* with its input low (ff).
-.options rshunt=1e9
-
 .control
 * Levels are carried through strings because every plot is destroyed after use.
 op
 let level = v(vdd)
 set vddtext = "$&level"
-let level = v(ip)
-set vcmtext = "$&level"
+let level = v(full)
+set fulltext = "$&level"
 destroy $curplot
+let fullmode = $fulltext
 let vddv = $vddtext
 let vhalf = vddv/2
-let vcmv = $vcmtext
 
 * STATIC TRANSFER
 * The first nine codes span +-100 LSB for the line fit; the rest add the ends of
 * the range and the major carries. Each threshold is bisected over +-0.4 V
-* with one decision a run, read 45 ps after the first clock edge.
-compose codes values 156 181 206 231 256 281 306 331 356 0 64 127 128 192 255 383 384 448 511
+* with one decision a run, read 45 ps after the first clock edge. Every run
+* starts cold with alterparam and reset. refs holds thp-thn of each code at
+* its operating point, for the ladder check.
+compose codes values 28 53 78 103 128 153 178 203 228 0 32 63 64 96 127 191 192 224 255
 let ncodes = length(codes)
 let thr = codes*0
+let refs = codes*0
+let failed = 0
 let i = 0
 while i < ncodes
   let code = codes[i]
-  foreach b 0 1 2 3 4 5 6 7 8
-    let level = (floor(code/2^$b) - 2*floor(code/2^($b+1)))*vddv
-    alter vc$b pwl = [ 0 $&level 1 $&level ]
+  foreach b 0 1 2 3 4 5 6 7
+    let bit = floor(code/2^$b) - 2*floor(code/2^($b+1))
+    alterparam b$b = $&bit
   end
+  alterparam vdiff = 0
+  reset
+  op
+  let level = v(thp) - v(thn)
+  set reftext = "$&level"
+  destroy $curplot
+  let refs[i] = $reftext
   let low = -0.4
   let high = 0.4
   let iter = 0
   while iter < 13
     let mid = (low + high)/2
-    let vp = vcmv + mid/2
-    let vn = vcmv - mid/2
-    alter vip dc = $&vp
-    alter vin dc = $&vn
+    alterparam vdiff = $&mid
+    reset
     tran 1p 110p
     let qv = v(q)
     let positive = qv[length(qv)-1] gt vhalf
@@ -104,6 +114,16 @@ while i < ncodes
   end
   let thr[i] = (low + high)/2
   let i = i + 1
+end
+
+* LADDER CHECK
+* The references of all codes must lie on a line over the whole range.
+let rx = mean(codes)
+let ry = mean(refs)
+let rslope = mean((codes - rx)*(refs - ry))/mean((codes - rx)*(codes - rx))
+let ladder = vecmax(abs(refs - ry - rslope*(codes - rx)))/rslope
+if ladder gt 0.25
+  let failed = 1
 end
 
 * LINE FIT OVER +-100 LSB
@@ -163,58 +183,70 @@ while k < ncodes
 end
 
 * SETTLING
-* Code 128 to 384 and back, 256 LSB each way, with the slicer clocked. thp-thn
+* Code 64 to 192 and back, 128 LSB each way, with the slicer clocked. thp-thn
 * is read once a cycle at the clk pin crossing, so that the kickback ripple
 * inside the cycle does not count. The bound is half of one code step of
 * thp-thn, taken from the two settled levels; the last sample outside it ends
-* the settling time.
-alter vck pulse = [ 0 $&vddv 117.5p 15p 15p 47.5p 125p ]
-foreach b 0 1 2 3 4 5 6 7 8
-  let before = (floor(128/2^$b) - 2*floor(128/2^($b+1)))*vddv
-  let after = (floor(384/2^$b) - 2*floor(384/2^($b+1)))*vddv
-  alter vc$b pwl = [ 0 $&before 1e-9 $&before 1.02e-9 $&after 26e-9 $&after 26.02e-9 $&before 51e-9 $&before ]
-end
-let vp = vcmv
-alter vip dc = $&vp
-alter vin dc = $&vp
+* the settling time. It runs only where full is high, since the lane bench
+* needs the thresholds alone.
+let settle = 0
+let kick = 0
+if fullmode gt 0.5
+  alterparam tclk0 = 117.5e-12
+  foreach b 0 1 2 3 4 5 6 7
+    let before = floor(64/2^$b) - 2*floor(64/2^($b+1))
+    let after = floor(192/2^$b) - 2*floor(192/2^($b+1))
+    alterparam b$b = $&before
+    alterparam a$b = $&after
+  end
+  alterparam vdiff = 0
+  alterparam tstep = 1e-9
+  alterparam tback = 26e-9
+  reset
 
 * KICKBACK
 * Peak-to-peak of thp-thn over the last clock cycle at each end of the range
-tran 125p 51n 0 1p
-let dth = v(thp) - v(thn)
-meas tran ripplemax1 max dth from=25.75n to=25.875n
-meas tran ripplemin1 min dth from=25.75n to=25.875n
-meas tran ripplemax2 max dth from=50.75n to=50.875n
-meas tran ripplemin2 min dth from=50.75n to=50.875n
-let kick = ripplemax1 - ripplemin1
-if ripplemax2 - ripplemin2 gt kick
-  let kick = ripplemax2 - ripplemin2
-end
-set kicktext = "$&kick"
-linearize dth
-let kick = $kicktext
-let samples = dth
+  tran 125p 51n 0 1p
+  let dth = v(thp) - v(thn)
+  meas tran ripplemax1 max dth from=25.75n to=25.875n
+  meas tran ripplemin1 min dth from=25.75n to=25.875n
+  meas tran ripplemax2 max dth from=50.75n to=50.875n
+  meas tran ripplemin2 min dth from=50.75n to=50.875n
+  let kick = ripplemax1 - ripplemin1
+  if ripplemax2 - ripplemin2 gt kick
+    let kick = ripplemax2 - ripplemin2
+  end
+  set kicktext = "$&kick"
+  linearize dth
+  let kick = $kicktext
+  let samples = dth
 
 * samples k = 8..207 follow the rising step, 208..407 the falling one
-let high = samples[207]
-let low = samples[407]
-let bound = abs(high - low)/256/2
-let settle = 0
-let k = 8
-while k < 408
-  let target = high
-  let origin = 8
-  if k gt 207
-    let target = low
-    let origin = 208
-  end
-  if abs(samples[k] - target) gt bound
-    let elapsed = (k - origin + 1)*125p
-    if elapsed gt settle
-      let settle = elapsed
+  let high = samples[207]
+  let low = samples[407]
+  let bound = abs(high - low)/128/2
+  let settle = 0
+  let k = 8
+  while k < 408
+    let target = high
+    let origin = 8
+    if k gt 207
+      let target = low
+      let origin = 208
     end
+    if abs(samples[k] - target) gt bound
+      let elapsed = (k - origin + 1)*125p
+      if elapsed gt settle
+        let settle = elapsed
+      end
+    end
+    let k = k + 1
   end
-  let k = k + 1
+end
+
+if failed = 1
+  echo "dac_lsb: the ladder is not straight"
+  quit
 end
 
 let lsb_mv = slope*1e3
@@ -223,11 +255,14 @@ let settle_ns = settle*1e9
 let kick_mv = kick*1e3
 echo "dac_lsb_mv = $&lsb_mv"
 echo "dac_inl_lsb = $&inl"
+echo "dac_ladder_inl_lsb = $&ladder"
 echo "dac_dnl_min_lsb = $&dnlmin"
 echo "dac_monotonic = $&monotonic"
 echo "slicer_offset_mv = $&offset_mv"
-echo "dac_settle_ns = $&settle_ns"
-echo "dac_kick_mv = $&kick_mv"
+if fullmode gt 0.5
+  echo "dac_settle_ns = $&settle_ns"
+  echo "dac_kick_mv = $&kick_mv"
+end
 let k = 0
 while k < ncodes
   let c = sortcodes[k]

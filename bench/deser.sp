@@ -13,15 +13,16 @@ vckp ckp_source 0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)
 vckn ckn_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
-* div_rst falls midway between two cke edges.
+* div_rst falls midway between two ckd edges.
 vreset reset_source 0 pwl(0 {vdd} 250p {vdd} 270p 0)
 rreset reset_source div_rst 50
-xbuf ckp ckn cke cko vdd 0 ckbuf
+xbuf ckp ckn cke cko ckd vdd 0 ckbuf
 
 * CLOCK LOADS
-* Each phase carries three slicer clock pins and two mux clock pins, with a dummy mux on the odd phase.
-cslicer_e cke 0 6f
-cslicer_o cko 0 6f
+* Each phase carries three slicer clock pins and two mux clock pins, with the dummy error slicer's mux on
+* the odd phase. 9.5 fF is the charge into three slicer clock pins over an edge at ss, divided by the supply.
+cslicer_e cke 0 9.5f
+cslicer_o cko 0 9.5f
 xmux_dummy 0 0 0 vdd 0 cko dummy vdd 0 dfe_mux
 
 * SLICER DECISIONS
@@ -101,7 +102,7 @@ xmux_odd qpo qmo de 0 0 cko do vdd 0 dfe_mux
 xmux_err qerr qerr 0 vdd vdd cke ee vdd 0 dfe_mux
 
 * DESERIALISER
-xdeser de do ee cke cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 deser
+xdeser de do ee ckd cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 deser
 cd0 d0 0 1f
 cd1 d1 0 1f
 cd2 d2 0 1f
@@ -119,15 +120,16 @@ cck1g ck1g 0 1f
 * WIRE LOADS
 cw1 cke 0 {0.15f*wire}
 cw2 cko 0 {0.15f*wire}
-cw3 de 0 {0.15f*wire}
-cw4 do 0 {0.15f*wire}
-cw5 ee 0 {0.15f*wire}
-cw6 dummy 0 {0.15f*wire}
-cw7 qpe 0 {0.15f*wire}
-cw8 qme 0 {0.15f*wire}
-cw9 qpo 0 {0.15f*wire}
-cw10 qmo 0 {0.15f*wire}
-cw11 qerr 0 {0.15f*wire}
+cw3 ckd 0 {0.15f*wire}
+cw4 de 0 {0.15f*wire}
+cw5 do 0 {0.15f*wire}
+cw6 ee 0 {0.15f*wire}
+cw7 dummy 0 {0.15f*wire}
+cw8 qpe 0 {0.15f*wire}
+cw9 qme 0 {0.15f*wire}
+cw10 qpo 0 {0.15f*wire}
+cw11 qmo 0 {0.15f*wire}
+cw12 qerr 0 {0.15f*wire}
 
 * Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
 * gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.

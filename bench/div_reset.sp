@@ -11,16 +11,16 @@ falrake div_reset: divider stages 2 and 3 started in each of their four states, 
 vsupply vdd 0 {vdd}
 
 * CLOCKS AND RESET
-* div_rst is asserted once the dividers have run from their initial states, and released between two cke edges.
+* div_rst is asserted once the dividers have run from their initial states, and released between two ckd edges.
 vckp ckp_source 0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)
 vckn ckn_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 vreset reset_source 0 pwl(0 0 300p 0 320p {vdd} 750p {vdd} 770p 0)
 rreset reset_source div_rst 50
-xbuf ckp ckn cke cko vdd 0 ckbuf
-cslicer_e cke 0 6f
-cslicer_o cko 0 6f
+xbuf ckp ckn cke cko ckd vdd 0 ckbuf
+cslicer_e cke 0 9.5f
+cslicer_o cko 0 9.5f
 cmux_e cke 0 1f
 cmux_o cko 0 1f
 
@@ -42,7 +42,7 @@ rdo do_source do 50
 ree ee_source ee 50
 
 * DESERIALISER
-xdeser de do ee cke cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 deser
+xdeser de do ee ckd cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 deser
 cd0 d0 0 1f
 cd1 d1 0 1f
 cd2 d2 0 1f
@@ -59,10 +59,11 @@ cck1g ck1g 0 1f
 
 * STARTING STATES
 * The run starts from uic, so every node that could clock or reset a divider is given a state that agrees
-* with the clocks at time zero (cke low, cko high). The first stage starts with ck4g low. q of a divider is
-* the inverse of its slave node sa. While its clock is low the master follows the slave; the third stage's
-* clock is ck2g, which starts high in the starts with second_state=1, and then the master holds the inverse.
-.ic v(xbuf.ckeb)={vdd} v(cke)=0 v(xbuf.ckob)=0 v(cko)={vdd}
+* with the clocks at time zero (cke and ckd low, cko high). The first stage starts with ck4g low. q of a
+* divider is the inverse of its slave node sa. While its clock is low the master follows the slave; the third
+* stage's clock is ck2g, which starts high in the starts with second_state=1, and then the master holds the
+* inverse.
+.ic v(xbuf.ckeb)={vdd} v(cke)=0 v(xbuf.ckob)=0 v(cko)={vdd} v(xbuf.ckdb)={vdd} v(ckd)=0 v(xbuf.ckyb)=0
 .ic v(xdeser.xsync.ckb)={vdd} v(xdeser.xsync.ckd)=0 v(xdeser.xsync.arstb)={vdd}
 + v(xdeser.xsync.m1a)=0 v(xdeser.xsync.m1b)={vdd} v(xdeser.xsync.s1a)={vdd} v(xdeser.xsync.q1)=0
 + v(xdeser.xsync.m2a)=0 v(xdeser.xsync.m2b)={vdd} v(xdeser.xsync.s2a)={vdd} v(xdeser.xsync.q2)=0
@@ -82,9 +83,10 @@ cck1g ck1g 0 1f
 * WIRE LOADS
 cw1 cke 0 {0.15f*wire}
 cw2 cko 0 {0.15f*wire}
-cw3 de 0 {0.15f*wire}
-cw4 do 0 {0.15f*wire}
-cw5 ee 0 {0.15f*wire}
+cw3 ckd 0 {0.15f*wire}
+cw4 de 0 {0.15f*wire}
+cw5 do 0 {0.15f*wire}
+cw6 ee 0 {0.15f*wire}
 
 * Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
 * gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.
@@ -96,7 +98,7 @@ set fails = 0
 
 * FOUR STARTS
 * Every lane is read 150 ps before and after the second and third rising edges of ck1g after the release,
-* and the falling edge between them. div_rst is taken at the cke edge at 823 ps and ck4g first rises two
+* and the falling edge between them. div_rst is taken at the ckd edge at 819 ps and ck4g first rises two
 * edges later, so those three words carry stream bits 18 to 41 with d0 on bits 18, 26 and 34. A start
 * fails when any read differs, since a slip of the word boundary by 2, 4 or 8 bits moves the bit on d0.
 * ck2g and ck1g are printed at 20 ps and just before div_rst rises, to show the state each start reached.

@@ -208,3 +208,170 @@ def phasor(times, values, frequency, start, stop):
     wave = np.interp(grid, times, values)
     wave = wave - np.trapezoid(wave, grid) / (stop - start)
     return 2 * np.trapezoid(wave * np.exp(-2j * np.pi * frequency * grid), grid) / (stop - start)
+
+
+# CLOCK PAIR
+
+def _edges(times, values, level):
+    """Rising and falling crossings of a level."""
+    times, values = _trace(times, values)
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    instants = times[index] + fraction * (times[index + 1] - times[index])
+    rising = above[index + 1]
+    return instants[rising], instants[~rising]
+
+
+def _delays(sources, outputs, name):
+    """Delay from every source edge but the last to the first output edge after it, within half a period.
+
+    An output edge later than half a period belongs to an inverted or missing output, which fails.
+    """
+    if sources.size < 2:
+        raise MeasureError(f"{name}: the source pin has fewer than two edges")
+    delays = []
+    for edge, following in zip(sources[:-1], sources[1:]):
+        later = outputs[outputs > edge]
+        if later.size == 0 or later[0] - edge >= (following - edge) / 2:
+            raise MeasureError(f"{name}: a source edge at {edge:.4e} s has no output edge within half a period")
+        delays.append(later[0] - edge)
+    return np.array(delays)
+
+
+def _transitions(times, values, low, high, name):
+    """Slowest low-to-high and high-to-low transit times between two levels."""
+    low_rising, low_falling = _edges(times, values, low)
+    high_rising, high_falling = _edges(times, values, high)
+    rise = [end - low_rising[low_rising < end][-1] for end in high_rising if (low_rising < end).any()]
+    fall = [end - high_falling[high_falling < end][-1] for end in low_falling if (high_falling < end).any()]
+    if not rise or not fall:
+        raise MeasureError(f"{name}: the clock has no complete rising and falling edge")
+    return max(rise), max(fall)
+
+
+def _duty(times, values, level, name):
+    """Mean high time over the whole periods of a clock, as a fraction."""
+    rising, falling = _edges(times, values, level)
+    highs = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > start) & (falling < stop)]
+        if fall.size != 1:
+            raise MeasureError(f"{name}: a period does not hold exactly one falling edge")
+        highs.append((fall[0] - start) / (stop - start))
+    if not highs:
+        raise MeasureError(f"{name}: the clock has no whole period")
+    return float(np.mean(highs))
+
+
+def clock_pair(times, even_pin, even, odd_pin, odd, supply, after=0.0):
+    """Phase skew, edge times and duty cycles of a clock pair, each phase timed from its own source pin.
+
+    Delays are taken at mid-supply, edges from 20 to 80 % of the supply, both on the trace after `after`.
+    skew is the odd delay less the even one (odd late is positive), on the rising or the falling edge,
+    whichever is larger; edge is the slowest of the four transitions; duty is the cycle farther from 50 %.
+    """
+    times, even_pin = _trace(times, even_pin)
+    traces = {"even pin": even_pin, "even": even, "odd pin": odd_pin, "odd": odd}
+    if not supply > 0:
+        raise MeasureError("the supply must be positive")
+    kept = times >= after
+    if kept.sum() < 2:
+        raise MeasureError("the trace ends before the measurement starts")
+    window = times[kept]
+    for name in traces:
+        traces[name] = _trace(times, traces[name])[1][kept]
+    half = supply / 2
+    edges = {name: _edges(window, values, half) for name, values in traces.items()}
+
+    result = {}
+    for index, direction in enumerate(("rising", "falling")):
+        even_delay = _delays(edges["even pin"][index], edges["even"][index], f"even {direction}")
+        odd_delay = _delays(edges["odd pin"][index], edges["odd"][index], f"odd {direction}")
+        result[f"delay_even_{direction}"] = float(even_delay.mean())
+        result[f"delay_odd_{direction}"] = float(odd_delay.mean())
+        result[f"skew_{direction}"] = float(odd_delay.mean() - even_delay.mean())
+    rising, falling = result["skew_rising"], result["skew_falling"]
+    result["skew"] = rising if abs(rising) >= abs(falling) else falling
+
+    for name in ("even", "odd"):
+        rise, fall = _transitions(window, traces[name], 0.2 * supply, 0.8 * supply, name)
+        result[f"rise_{name}"], result[f"fall_{name}"] = float(rise), float(fall)
+        result[f"duty_{name}"] = _duty(window, traces[name], half, name)
+    result["edge"] = max(result["rise_even"], result["fall_even"], result["rise_odd"], result["fall_odd"])
+    duties = (result["duty_even"], result["duty_odd"])
+    result["duty"] = max(duties, key=lambda duty: abs(duty - 0.5))
+    return result
+
+
+# KICKBACK
+
+def kick_at_instants(clocked_times, clocked, held_times, held, instants):
+    """Largest difference, at the sampling instants, between the input with the slicers clocked and held."""
+    clocked_values = sample(clocked_times, clocked, instants)
+    held_values = sample(held_times, held, instants)
+    if clocked_values.size == 0:
+        raise MeasureError("no sampling instant")
+    return float(np.max(np.abs(clocked_values - held_values)))
+
+
+def pulse_difference(times, with_bit, quiet_times, quiet):
+    """Single-bit response as a run with the bit less a run on a quiet line, on the first run's time points."""
+    times, with_bit = _trace(times, with_bit)
+    quiet_times, quiet = _trace(quiet_times, quiet)
+    if quiet_times[0] > times[0] or quiet_times[-1] < times[-1]:
+        raise MeasureError("the quiet run does not cover the run with the bit")
+    return with_bit - np.interp(times, quiet_times, quiet)
+
+
+# THRESHOLD DAC
+
+def dac_transfer(codes, thresholds):
+    """Measured thresholds sorted by code, checked for a usable, monotonic transfer."""
+    codes = np.asarray(codes, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes.size < 3 or codes.shape != thresholds.shape or not np.all(np.isfinite(thresholds)):
+        raise MeasureError("a DAC transfer needs three or more codes with finite thresholds")
+    order = np.argsort(codes)
+    codes, thresholds = codes[order], thresholds[order]
+    if np.any(np.diff(codes) == 0) or np.any(np.diff(thresholds) < 0):
+        raise MeasureError("the DAC transfer repeats a code or is not monotonic")
+    return codes, thresholds
+
+
+def h1_transfer(codes, thresholds, h0, h1, lsb, centre):
+    """Error, in LSB, of h1 measured through the error slicer's codes and applied to a data slicer.
+
+    The error slicer finds the codes of the levels h0 + h1 and h0 - h1, h1 in codes is half their difference, and a
+    data slicer set that many codes from the centre gets the threshold it must have to cancel h1.
+    """
+    codes, thresholds = dac_transfer(codes, thresholds)
+    if lsb <= 0:
+        raise MeasureError("the LSB must be positive")
+    for level in (h0 + h1, h0 - h1):
+        if not thresholds[0] <= level <= thresholds[-1]:
+            raise MeasureError(f"the level {level * 1e3:.1f} mV lies outside the measured transfer")
+    level_pp = np.interp(h0 + h1, thresholds, codes)
+    level_mp = np.interp(h0 - h1, thresholds, codes)
+    step = int(np.round((level_pp - level_mp) / 2))
+    applied = np.interp(centre + step, codes, thresholds) - np.interp(centre, codes, thresholds)
+    return float((applied - h1) / lsb)
+
+
+def supply_tone(times, die, package_current, frequency, start, stop, package_ohms, package_henry, decap_farad):
+    """Tone that the supply source puts on the die, with the die's own current taken out, as a peak phasor.
+
+    The package (R + jwL) feeds the die node, which holds the decap and draws the circuit current. The source's
+    part of the die voltage is V_die + I_circuit (Z_package || Z_decap), with I_circuit the package current less
+    the decap's. Returns (tone, own), the phasors of the source's part and of the circuit current's part.
+    """
+    if min(package_ohms, package_henry, decap_farad) < 0 or package_henry == 0 or decap_farad == 0:
+        raise MeasureError("the package needs a positive inductance and decap")
+    omega = 2 * np.pi * frequency
+    die_phasor = phasor(times, die, frequency, start, stop)
+    current_phasor = phasor(times, package_current, frequency, start, stop)
+    package = package_ohms + 1j * omega * package_henry
+    decap = 1 / (1j * omega * decap_farad)
+    circuit = current_phasor - die_phasor / decap
+    own = -circuit * package * decap / (package + decap)
+    return die_phasor - own, own

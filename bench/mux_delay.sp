@@ -14,7 +14,9 @@ vckp ckp_source 0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)
 vckn ckn_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
-xbuf ckp ckn cke cko vdd 0 ckbuf
+xbuf ckp ckn cke cko ckd vdd 0 ckbuf
+* Stands for the first divider and the reset synchroniser on ckd
+cdivider_cells ckd 0 0.3f
 cslicer_e cke 0 6f
 cslicer_o cko 0 6f
 cdeser_e cke 0 1f
@@ -52,7 +54,7 @@ xmux qp qm sel force value cke d vdd 0 dfe_mux
 * LOAD ON D
 * The other phase's mux takes d on its select, and the deserialiser takes it on a retiming flop.
 xnext force force d force value cko d_next vdd 0 dfe_mux
-xflop d cko d_flop vdd 0 dff
+xflop d cko d_flop vdd 0 0 dff
 
 * WIRE LOADS
 cw1 cke 0 {0.15f*wire}

@@ -1,11 +1,13 @@
-falrake single-bit response at the slicer inputs
+falrake single-bit response at the slicer inputs, with the slicers clocked or held
 
 .include header.spice
 .include cells.spice
 .include levels.spice
 .include stimulus.spice
 
+.param clocked=1
 vsupply vdd 0 {vdd}
+vlogic logic 0 {vdd}
 iref vdd iref 20u
 
 * TRANSMITTER AND CHANNEL
@@ -16,14 +18,29 @@ ccouplen txn_out chn 100n
 xchannelp chp rxp channel
 xchanneln chn rxn channel
 
-* FRONT END AND ITS SLICER LOAD
+* CLOCKS
+* As in the lane, from 50 ohm with 15 ps edges through the lane's clock buffer. With clocked=0 both pins stay
+* low and every slicer is held in precharge.
+vckp ckp_source 0 pulse(0 {vdd*clocked} {clock_delay} 15p 15p 47.5p 125p)
+vckn ckn_source 0 pulse(0 {vdd*clocked} {clock_delay + 62.5p} 15p 15p 47.5p 125p)
+rckp ckp_source ckp 50
+rckn ckn_source ckn 50
+xckbuf ckp ckn cke cko ckd vdd 0 ckbuf
+* Stands for the first divider and the reset synchroniser on ckd
+cdivider_cells ckd 0 0.3f
+
+* FRONT END AND ITS SLICERS
 xfront rxp rxn outp outn iref 0 vdd 0 front_end
-xload outp outn vdd 0 ctle_load
+xload outp outn cke cko ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 em0 em1 em2 em3 em4 em5 em6 em7
++ op0 op1 op2 op3 op4 op5 op6 op7 om0 om1 om2 om3 om4 om5 om6 om7 err0 err1 err2 err3 err4 err5 err6 err7
++ vdd 0 ctle_load
+
+* WIRE LOADS
 cwire_outp outp 0 {0.15f*wire}
 cwire_outn outn 0 {0.15f*wire}
+cwire_cke cke 0 {0.15f*wire}
+cwire_cko cko 0 {0.15f*wire}
 
-* Without a shunt the operating point of the latched lane fails in every stepping mode; 1e12 ohm on each
-* node draws under a picoampere.
 .options rshunt=1e12
 .tran 0.5p {stop_time} 0 2p
 
@@ -33,6 +50,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata pulse.txt v(outp) v(outn)
+wrdata pulse.txt v(outp) v(outn) v(ckp)
 .endc
 .end

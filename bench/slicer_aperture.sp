@@ -1,26 +1,32 @@
-slicer effective sampling instant after the clk pin edge
-* Method: a 20 mV differential step, 15 ps at the source and 250 ohm per side,
+slicer effective sampling instant after the ckp pin edge, through the loaded ckbuf
+* Method: a 20 mV differential step, 15 ps at the source and 180 ohm per side,
 * reaches the slicer near its first clock edge. The step time is bisected until
 * the decision flips between the old and the new level. At that point the input
 * at the pin crosses zero at the effective sampling instant, which is reported
-* as the delay from the clk pin crossing vdd/2 to that zero crossing. A rising
-* and a falling step are both bisected and their mean is reported, so that any
-* residual offset cancels.
+* as the delay from the ckp pin of the clock buffer crossing vdd/2 to that zero
+* crossing, so the figure holds the loaded buffer's delay and places the lane's
+* clock from its ckp pin. A rising and a falling step are both bisected and their
+* mean is reported, so that any residual offset cancels.
 .include header.spice
 .include cells.spice
 
-.param vcm=0.5
+.param vcm={0.817*vdd}
 .param vstep=20m
 .param tedge=15p
-.param rctle=250
+.param tck=125p
+.param rctle=180
 .param tstep=100p
 .param polarity=1
 
 * SUPPLY AND CLOCK
-* One rising edge from 50 ohm with a 15 ps edge, source start at 100 ps
+* One ckp rising edge from 50 ohm with a 15 ps edge, source start at 100 ps, into the lane's clock buffer.
+* ckn starts low, so that every slicer starts in precharge, and falls as ckp rises, as in the lane.
 vdd vdd 0 {vdd}
-vck ck 0 pwl(0 0 100p 0 {100p+tedge} {vdd})
-rck ck clk 50
+vckp ckp_source 0 pwl(0 0 100p 0 {100p+tedge} {vdd})
+vckn ckn_source 0 pwl(0 0 {100p-tck/2} 0 {100p-tck/2+tedge} {vdd} 100p {vdd} {100p+tedge} 0)
+rckp ckp_source ckp 50
+rckn ckn_source ckn 50
+xbuf ckp ckn clk cko ckd vdd 0 ckbuf
 
 * INPUT STEP
 vip ip 0 pwl(0 {vcm-polarity*vstep/4} {tstep} {vcm-polarity*vstep/4} {tstep+tedge} {vcm+polarity*vstep/4})
@@ -28,21 +34,44 @@ vin in 0 pwl(0 {vcm+polarity*vstep/4} {tstep} {vcm+polarity*vstep/4} {tstep+tedg
 rip ip inp {rctle}
 rin in inn {rctle}
 
-* CODE 256 AND SLICER
+* CODE 128 AND SLICER
 vhi hi 0 {vdd}
-xdac 0 0 0 0 0 0 0 0 hi thp thn vdd 0 thr_dac
+xdac 0 0 0 0 0 0 0 hi thp thn vdd 0 thr_dac
 xs inp inn thp thn clk q qb vdd 0 slicer
 cq q 0 1f
 cqb qb 0 1f
+
+* REST OF THE LANE'S CLOCK LOAD
+* clk is the buffer's cke, which carries three slicers and two muxes in the lane. The other two slicers and
+* the muxes are real cells here, their slicers at 10 mV from the common mode so that every decision is clear.
+* cko and ckd reach clk only through the buffer, so capacitors stand for their cells: 10.6 fF and 0.3 fF are
+* the charge into those pins over a clock edge in the clock buffer bench at ss, divided by the supply.
+vload_p load_p 0 {vcm+5m}
+vload_n load_n 0 {vcm-5m}
+vload_th load_th 0 {vcm}
+xload_em load_n load_p load_th load_th clk qem qemb vdd 0 slicer
+xload_err load_p load_n load_th load_th clk qerr qerrb vdd 0 slicer
+xmux_even qerr qem vdd 0 0 clk de vdd 0 dfe_mux
+xmux_err qerr qerr 0 vdd 0 clk ee vdd 0 dfe_mux
+codd_cells cko 0 10.6f
+cdivider_cells ckd 0 0.3f
 
 * WIRE LOADS
 cw1 inp 0 {0.15f*wire}
 cw2 inn 0 {0.15f*wire}
 cw3 clk 0 {0.15f*wire}
-cw4 thp 0 {0.15f*wire}
-cw5 thn 0 {0.15f*wire}
-cw6 q 0 {0.15f*wire}
-cw7 qb 0 {0.15f*wire}
+cw4 cko 0 {0.15f*wire}
+cw5 ckd 0 {0.15f*wire}
+cw6 thp 0 {0.15f*wire}
+cw7 thn 0 {0.15f*wire}
+cw8 q 0 {0.15f*wire}
+cw9 qb 0 {0.15f*wire}
+cw10 qem 0 {0.15f*wire}
+cw11 qemb 0 {0.15f*wire}
+cw12 qerr 0 {0.15f*wire}
+cw13 qerrb 0 {0.15f*wire}
+cw14 de 0 {0.15f*wire}
+cw15 ee 0 {0.15f*wire}
 
 .control
 let sum = 0
@@ -57,11 +86,11 @@ foreach sign 1 -1
   let early = 40p
   let late = 170p
   let iter = 0
-  while iter < 14
+  while iter < 11
     let mid = (early + late)/2
     alterparam tstep = $&mid
     reset
-    tran 0.2p 175p
+    tran 0.2p 190p
     let qv = v(q)
     let qend = qv[length(qv)-1]
     let newer = qend gt v(vdd)[0]/2
@@ -94,11 +123,11 @@ foreach sign 1 -1
   end
   alterparam tstep = $&mid
   reset
-  tran 0.2p 175p
+  tran 0.2p 190p
   let vhalf = v(vdd)[0]/2
   let tclk = -1
   let tzero = -1
-  meas tran tclk$&run when v(clk)=$&vhalf rise=1
+  meas tran tclk$&run when v(ckp)=$&vhalf rise=1
   let tclk = tclk$&run
   meas tran tzero$&run when v(inp)=v(inn) cross=1
   let tzero = tzero$&run

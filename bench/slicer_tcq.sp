@@ -1,44 +1,50 @@
-slicer clock to q at 1 mV and 10 mV, clock pin capacitance, slicer and DAC power
+slicer clock to q at 1 mV and 10 mV, clock pin capacitance, slicer and DAC power, clocked through the loaded ckbuf
 .include header.spice
 .include cells.spice
 
-.param vcm=0.5
+.param vcm={0.817*vdd}
 .param tck=125p
 .param tedge=15p
-.param rctle=250
+.param rctle=180
 
 * SUPPLIES
-* Each slicer and each DAC has its own source so that its current can be read alone.
+* Each slicer and each DAC has its own source so that its current can be read alone. vdd feeds the clock
+* buffer and the rest of the lane's clock load.
+vdd vdd 0 {vdd}
 vdds1 vdds1 0 {vdd}
 vdds2 vdds2 0 {vdd}
 vddd1 vddd1 0 {vdd}
 vddd2 vddd2 0 {vdd}
 
 * CLOCKS
-* 8 GHz from 50 ohm with 15 ps edges, one driver per slicer, first rise at 100 ps
-vck1 ck1 0 pulse(0 {vdd} 100p {tedge} {tedge} {tck/2-tedge} {tck})
-rck1 ck1 ckr1 50
-vick1 ckr1 clk1 0
-vck2 ck2 0 pulse(0 {vdd} 100p {tedge} {tedge} {tck/2-tedge} {tck})
-rck2 ck2 ckr2 50
-vick2 ckr2 clk2 0
+* 8 GHz from 50 ohm with 15 ps edges into the lane's clock buffer, first ckp rise at 100 ps. Both bench
+* slicers sit on cke, each behind a zero-volt source that reads its clock pin current. ckn stays low until its
+* first rise, so that every slicer starts in precharge.
+vckp ckp_source 0 pulse(0 {vdd} 100p {tedge} {tedge} {tck/2-tedge} {tck})
+vckn ckn_source 0 pulse(0 {vdd} {100p+tck/2} {tedge} {tedge} {tck/2-tedge} {tck})
+rckp ckp_source ckp 50
+rckn ckn_source ckn 50
+xbuf ckp ckn cke cko ckd vdd 0 ckbuf
+vick1 cke clk1 0
+vick2 cke clk2 0
 
 * INPUTS
 * The sign alternates every cycle, so q toggles on every decision.
-* Edges sit in the precharge phase; rctle stands in for the CTLE output resistance.
-vip1 ip1 0 pulse({vcm+0.5m} {vcm-0.5m} 155p {tedge} {tedge} {tck-tedge} {2*tck})
-vin1 in1 0 pulse({vcm-0.5m} {vcm+0.5m} 155p {tedge} {tedge} {tck-tedge} {2*tck})
+* Edges sit in the precharge phase, which the clock buffer delays by 10 to 15 ps against ckp; rctle stands in
+* for the CTLE output resistance.
+vip1 ip1 0 pulse({vcm+0.5m} {vcm-0.5m} 190p {tedge} {tedge} {tck-tedge} {2*tck})
+vin1 in1 0 pulse({vcm-0.5m} {vcm+0.5m} 190p {tedge} {tedge} {tck-tedge} {2*tck})
 rip1 ip1 inp1 {rctle}
 rin1 in1 inn1 {rctle}
-vip2 ip2 0 pulse({vcm+5m} {vcm-5m} 155p {tedge} {tedge} {tck-tedge} {2*tck})
-vin2 in2 0 pulse({vcm-5m} {vcm+5m} 155p {tedge} {tedge} {tck-tedge} {2*tck})
+vip2 ip2 0 pulse({vcm+5m} {vcm-5m} 190p {tedge} {tedge} {tck-tedge} {2*tck})
+vin2 in2 0 pulse({vcm-5m} {vcm+5m} 190p {tedge} {tedge} {tck-tedge} {2*tck})
 rip2 ip2 inp2 {rctle}
 rin2 in2 inn2 {rctle}
 
-* CODE 256
+* CODE 128
 vhi hi 0 {vdd}
-xdac1 0 0 0 0 0 0 0 0 hi thp1 thn1 vddd1 0 thr_dac
-xdac2 0 0 0 0 0 0 0 0 hi thp2 thn2 vddd2 0 thr_dac
+xdac1 0 0 0 0 0 0 0 hi thp1 thn1 vddd1 0 thr_dac
+xdac2 0 0 0 0 0 0 0 hi thp2 thn2 vddd2 0 thr_dac
 
 * SLICERS
 * q and qb each carry 1 fF for the mux input that follows.
@@ -49,21 +55,54 @@ cqb1 qb1 0 1f
 cq2 q2 0 1f
 cqb2 qb2 0 1f
 
+* REST OF THE LANE'S CLOCK LOAD
+* cke carries three slicers and two muxes in the lane, cko the same with the dummy error slicer, and ckdly;
+* ckd clocks the first divider and the reset synchroniser, both held in reset here. The load slicers see
+* 10 mV at the common mode, so every decision is clear.
+vload_p load_p 0 {vcm+5m}
+vload_n load_n 0 {vcm-5m}
+vload_th load_th 0 {vcm}
+xload_err load_p load_n load_th load_th cke qerr qerrb vdd 0 slicer
+xload_op load_p load_n load_th load_th cko qop qopb vdd 0 slicer
+xload_om load_n load_p load_th load_th cko qom qomb vdd 0 slicer
+xload_dummy load_p load_n load_th load_th cko qdummy qdummyb vdd 0 slicer
+xmux_even qerr qerrb do 0 0 cke de vdd 0 dfe_mux
+xmux_err qerr qerr 0 vdd 0 cke ee vdd 0 dfe_mux
+xmux_odd qop qom de 0 0 cko do vdd 0 dfe_mux
+xmux_dummy qdummy qdummy 0 vdd 0 cko ee_dummy vdd 0 dfe_mux
+xdelay cko cklate vdd 0 ckdly
+xdivider ckd vdd ck4g ck4gb vdd 0 div2
+xsync ckd vdd rst vdd 0 rst_sync
+
 * WIRE LOADS
 cw1 inp1 0 {0.15f*wire}
 cw2 inn1 0 {0.15f*wire}
 cw3 inp2 0 {0.15f*wire}
 cw4 inn2 0 {0.15f*wire}
-cw5 clk1 0 {0.15f*wire}
-cw6 clk2 0 {0.15f*wire}
-cw7 thp1 0 {0.15f*wire}
-cw8 thn1 0 {0.15f*wire}
-cw9 thp2 0 {0.15f*wire}
-cw10 thn2 0 {0.15f*wire}
-cw11 q1 0 {0.15f*wire}
-cw12 qb1 0 {0.15f*wire}
-cw13 q2 0 {0.15f*wire}
-cw14 qb2 0 {0.15f*wire}
+cw5 cke 0 {0.15f*wire}
+cw6 cko 0 {0.15f*wire}
+cw7 ckd 0 {0.15f*wire}
+cw8 thp1 0 {0.15f*wire}
+cw9 thn1 0 {0.15f*wire}
+cw10 thp2 0 {0.15f*wire}
+cw11 thn2 0 {0.15f*wire}
+cw12 q1 0 {0.15f*wire}
+cw13 qb1 0 {0.15f*wire}
+cw14 q2 0 {0.15f*wire}
+cw15 qb2 0 {0.15f*wire}
+cw16 qerr 0 {0.15f*wire}
+cw17 qerrb 0 {0.15f*wire}
+cw18 qop 0 {0.15f*wire}
+cw19 qopb 0 {0.15f*wire}
+cw20 qom 0 {0.15f*wire}
+cw21 qomb 0 {0.15f*wire}
+cw22 qdummy 0 {0.15f*wire}
+cw23 qdummyb 0 {0.15f*wire}
+cw24 de 0 {0.15f*wire}
+cw25 do 0 {0.15f*wire}
+cw26 ee 0 {0.15f*wire}
+cw27 ee_dummy 0 {0.15f*wire}
+cw28 cklate 0 {0.15f*wire}
 
 .tran 0.25p 1100p
 

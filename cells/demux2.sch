@@ -369,3 +369,35 @@ C {lab_pin.sym} 960 2250 0 1 {name=l234 lab=vss}
 C {capa.sym} 1080 2220 0 0 {name=C22 value="\{0.15f*wire\}"}
 C {lab_pin.sym} 1080 2190 0 1 {name=l235 lab=urck_pm}
 C {lab_pin.sym} 1080 2250 0 1 {name=l236 lab=vss}
+C {ipin.sym} -200 3000 0 0 {name=p9 lab=rst}
+T {RESET} -300 3100 0 0 0.3 0.3 {}
+C {sym/nfet.sym} -300 3200 0 0 {name=urst0 model=nmos_lvt nfin=1}
+C {lab_pin.sym} -280 3170 0 1 {name=lr0d lab=ura_s}
+C {lab_pin.sym} -320 3200 0 0 {name=lr0g lab=rst}
+C {lab_pin.sym} -280 3230 0 1 {name=lr0s lab=vss}
+C {lab_pin.sym} -280 3200 0 1 {name=lr0b lab=vss}
+T {1 fin: clears the store while the dividers are reset, so no latch starts balanced} -250 3175 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 120 3200 0 0 {name=urst1 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 140 3170 0 1 {name=lr1d lab=urb_s}
+C {lab_pin.sym} 100 3200 0 0 {name=lr1g lab=rst}
+C {lab_pin.sym} 140 3230 0 1 {name=lr1s lab=vss}
+C {lab_pin.sym} 140 3200 0 1 {name=lr1b lab=vss}
+T {as urst0} 170 3175 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 540 3200 0 0 {name=urst2 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 560 3170 0 1 {name=lr2d lab=urc_s}
+C {lab_pin.sym} 520 3200 0 0 {name=lr2g lab=rst}
+C {lab_pin.sym} 560 3230 0 1 {name=lr2s lab=vss}
+C {lab_pin.sym} 560 3200 0 1 {name=lr2b lab=vss}
+T {as urst0} 590 3175 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 960 3200 0 0 {name=urst3 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 980 3170 0 1 {name=lr3d lab=ufa_s}
+C {lab_pin.sym} 940 3200 0 0 {name=lr3g lab=rst}
+C {lab_pin.sym} 980 3230 0 1 {name=lr3s lab=vss}
+C {lab_pin.sym} 980 3200 0 1 {name=lr3b lab=vss}
+T {as urst0} 1010 3175 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1380 3200 0 0 {name=urst4 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1400 3170 0 1 {name=lr4d lab=ufb_s}
+C {lab_pin.sym} 1360 3200 0 0 {name=lr4g lab=rst}
+C {lab_pin.sym} 1400 3230 0 1 {name=lr4s lab=vss}
+C {lab_pin.sym} 1400 3200 0 1 {name=lr4b lab=vss}
+T {as urst0} 1430 3175 0 0 0.2 0.2 {}

@@ -175,3 +175,17 @@ C {lab_pin.sym} 960 1320 0 1 {name=l106 lab=vss}
 C {capa.sym} 1080 1290 0 0 {name=C10 value="\{0.15f*wire\}"}
 C {lab_pin.sym} 1080 1260 0 1 {name=l107 lab=usk_pm}
 C {lab_pin.sym} 1080 1320 0 1 {name=l108 lab=vss}
+C {ipin.sym} -200 1500 0 0 {name=p9 lab=rst}
+T {RESET} -300 1600 0 0 0.3 0.3 {}
+C {sym/nfet.sym} -300 1700 0 0 {name=urst0 model=nmos_lvt nfin=1}
+C {lab_pin.sym} -280 1670 0 1 {name=lr0d lab=um_s}
+C {lab_pin.sym} -320 1700 0 0 {name=lr0g lab=rst}
+C {lab_pin.sym} -280 1730 0 1 {name=lr0s lab=vss}
+C {lab_pin.sym} -280 1700 0 1 {name=lr0b lab=vss}
+T {1 fin: clears the store while the dividers are reset, so no latch starts balanced} -250 1675 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 120 1700 0 0 {name=urst1 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 140 1670 0 1 {name=lr1d lab=us_s}
+C {lab_pin.sym} 100 1700 0 0 {name=lr1g lab=rst}
+C {lab_pin.sym} 140 1730 0 1 {name=lr1s lab=vss}
+C {lab_pin.sym} 140 1700 0 1 {name=lr1b lab=vss}
+T {as urst0} 170 1675 0 0 0.2 0.2 {}

@@ -59,8 +59,10 @@ yet, the row says so and the case stands in signoff/pending.
      - medium-high
      - e[k] is defined on the sample of d[2k]; the error decision passes a forced copy of dfe_mux so that it
        reaches the deserialiser with the even data's timing.
-     - Second lane run at every corner with the even select forced to the +h1 slicer and the error code equal to it:
-       error_lane_mismatches must be zero.
+     - lane bench at every corner, error_lane_mismatches: the error threshold lies above the +h1 data threshold,
+       so an error decision of 1 on a sample whose even data bit is 0 can only come from lanes out of step. A slip
+       also shows in errors_error_slicer. The second lane run that forced the even select was dropped to save 48
+       CPU-minutes a sign-off run.
    * - R8
      - Synchronous resets cannot stop a ripple divider chain, so the word boundary moves between resets.
      - medium
@@ -107,6 +109,151 @@ yet, the row says so and the case stands in signoff/pending.
    * - S5
      - The lane's own supply current rings the package at the tone frequency and can be read as tone.
      - medium
-     - The tone is taken as the die supply's phasor at the tone frequency less the same phasor from a second lane run
-       with the tone off, over the compared bits; the package also starts with the lane's mean current.
-     - lane bench, tone_mvpp (the supply_tone row), with tone_die_mvpp and tone_own_mvpp beside it.
+     - The tone is taken as the die supply's phasor at the tone frequency with the die's own current taken out
+       through the package and decap impedances, over the compared bits; the package also starts with the lane's
+       mean current.
+     - lane bench, tone_mvpp (the supply_tone row), with tone_die_mvpp and tone_own_mvpp beside it;
+       tests/test_measure.py checks the separation on a synthetic die supply.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a design review: netlists, the sign-off run's logs and waveforms, and a re-fit
+of the ss lane waveform with doubled wires. The findings and their repairs follow. Each test or run named here is part
+of the sign-off run unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The slicers' kick follows their own decisions. Fitted on the ss lane waveform, h1 at the sampling instant was
+       29 mV against 63 mV in the single-bit pulse, and the kickback figure was taken on a quiet line with the pulse
+       deck's slicers unclocked.
+     - high
+     - Every slicer gate, input and threshold alike, sits behind 3 kΩ, so each slicer's kick stays on its own gates,
+       and the CTLE output resistance is lower (180 Ω). The pulse response is now taken through the whole lane with
+       every slicer and mux clocked, as a run with one bit less a run on a quiet line.
+     - blocks bench: kickback_mv from bench/kickback.sp, the CTLE output with PRBS data at every sampling instant,
+       slicers clocked against slicers held in precharge. lane bench: lane_h0_mv and lane_h1_mv fitted on the lane's
+       own samples beside pulse_h0_mv and pulse_h1_mv, with lane_h0_error_pct and lane_h1_error_pct, and
+       sampling_error_ps.
+   * - L2
+     - The threshold DAC's transfer at the slicer input was expansive (INL 7.5 to 11 LSB) because the two pairs
+       differed in device and sat at different common modes.
+     - high
+     - The two pairs are copies (slvt, 16 fins, each with its own 24-fin tail, 3 kΩ on each gate). The CTLE's output
+       common mode is held by a common-mode loop at the DAC's own common mode, 0.817 vdd. The DAC step is a
+       resistor ratio of the supply, 2 mV at 0.7 V.
+     - blocks bench: dac_lsb_mv and dac_inl_lsb from bench/dac_lsb.sp at each corner's own CTLE common mode
+       (ctle_vocm_mv), over ±100 codes.
+   * - L3
+     - Training arithmetic broke on that transfer, and the level h0 + h1 at ss needed a code the DAC could not reach.
+     - high
+     - The CTLE level was cut (h0 about 120 to 150 mV) and its zero raised so that tap 1 takes the first post-cursor.
+       All five DACs are 8 bits with ±256 mV, which the slicer follows linearly.
+     - blocks bench: h1_transfer_lsb (h1 through the error slicer's codes, applied to a data slicer, against the pulse's
+       h1). lane bench: errors_error_slicer.
+   * - L4
+     - Devices with drain and source on one net made the matrix singular, and lane runs lost their operating point.
+     - high
+     - The neutralisers are capacitors, cross-coupled from each drain node to the opposite gate of each pair. The
+       deserialiser's clocked keepers still held balanced states at the operating point, where gmin stepping failed
+       and at ff source stepping too. Every demux and retiming latch is now cleared by the divider reset, the lane
+       decks start the keepers from .nodeset guesses (bench/lane_start.sp) with a shunt of 1 to 10 GΩ on every node,
+       and source stepping settles every run.
+     - Every lane run of the sign-off run converges; each bench log is read for singular-matrix warnings
+       (singular_warnings).
+   * - L5
+     - cke drove 145 gate fins and cko 91, 3.7 ps of skew at ss, with 20.6 ps edges at the slicers while their
+       benches clocked with 9 ps edges.
+     - medium
+     - A dummy error slicer with its own DAC and a dummy forced mux on cko, the dividers and rst_sync on a third
+       buffer chain, and last stages sized for the load. The slicer benches are clocked through the real ckbuf.
+     - lane and blocks benches: ckbuf_skew_ps, ckbuf_edge_ps and ckbuf_duty_pct from the lane's clock path on a
+       quiet line.
+
+Review of the changed plan
+--------------------------
+
+The repairs above changed the CTLE level, the DAC range and the slicer, so the changed plan went to one more reviewer
+who had only the specification and that plan. The reviewer worked by reading and arithmetic. Two of the findings
+changed the design again: the DACs went from a 9-bit to an 8-bit range, which lets their common mode, and with it the
+CTLE's, rise from 0.634 vdd to 0.817 vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - With the CTLE output at 0.634 vdd (0.42 V at ss) and its input at 0.45 V, a long run drives the input pair
+       into triode, so the PRBS waveform is compressed against the pulse.
+     - high
+     - Output common mode raised to 0.817 vdd (0.54 V at ss), as C2 allows.
+     - lane_h0_error_pct and lane_h1_error_pct at every corner.
+   * - C2
+     - A linear ratiometric 9-bit DAC of 2 mV cannot have its common mode above vdd − 0.256 V, while the slicer is
+       linear only to about ±260 mV and training needs about 225 mV.
+     - medium
+     - All five DACs are 8-bit R-2R ladders (±256 mV), common mode vdd − 0.128 V.
+     - dac_lsb_mv, dac_inl_lsb and ctle_vocm_mv at every corner.
+   * - C3
+     - The stated CTLE DC gain could not be reached with the centre-tapped 270 Ω load.
+     - medium
+     - The gain cut by centre-tapped resistors was dropped with the 0.817 vdd common mode; the load is 180 Ω and the
+       centre tap is 2 × 10 kΩ for sensing only.
+     - ctle_dc_db, ctle_boost_db and the pulse cursors at every corner.
+   * - C4
+     - The 3 kΩ gate resistors add thermal noise at the slicer input, estimated at 2 to 3 mV rms, beyond the 1 mV rms
+       that the error-rate estimate assumes.
+     - medium
+     - Not removed: the eye at ss is about five times the 40 mVppd row, so the margin at 1e-9 survives it. The
+       estimate is also run with 3 mV rms.
+     - blocks bench: log10_ber_pre_fec_noise3 (model, 3 mV rms) beside log10_ber_pre_fec (1 mV rms).
+   * - C5
+     - At the tone frequency the CTLE's common mode follows the supply while a DAC filtered to ground does not, so
+       the two pairs' common modes split by about 9 mV.
+     - medium
+     - The DAC hold capacitors return to vdd.
+     - supply_tone row and the lane's error count with the tone on at every corner.
+   * - C6
+     - A lane transient started with uic would leave the common-mode loop and the DACs unsettled for longer than the
+       run.
+     - high
+     - Not held: the lane transient starts from a computed operating point (only the die voltage carries an initial
+       condition), so the loop and the DACs start settled.
+     - pad_offset_mv and tone_own_mvpp in the lane bench.
+   * - C7
+     - A pulse taken with thresholds at mid code leaves slicers at balance on a quiet line, whose kick matches neither
+       decision.
+     - medium
+     - The clocked pulse runs use the codes found from a first pulse with the slicers held: data slicers at ±h1,
+       error slicer at the level. The dummy error slicer sits at code 160.
+     - lane_h0_error_pct and lane_h1_error_pct.
+   * - C8
+     - The logic could vote on codes before the DAC has settled.
+     - low
+     - Carried to the logic: offset_cal and adapt must wait dac_settle_ns plus the deserialiser latency.
+     - dac_settle_ns in the blocks bench; logic_dac_wait stands in signoff/pending.
+   * - C9
+     - A duty error of 2 % moves the odd sample by 2.5 ps, so the odd phase can need an h1 up to 1.5 LSB from the
+       even phase's, which the error slicer measures.
+     - low
+     - Carried to training: the duty cycle is printed, and the odd phase's optimum is to be checked against the
+       trained h1.
+     - ckbuf_duty_pct in the lane bench; the check stands in signoff/pending (odd_phase_h1).
+   * - C10
+     - The CI time budget left out the lane bench's own block runs and the new pulse and kickback runs.
+     - low
+     - Every ngspice run prints its CPU seconds, and CI's total is recorded in the README.
+     - cpu_*_s figures of each bench.

@@ -3,11 +3,9 @@
 .subckt half_slice inp inn clk sel force value
 + bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7 d vdd vss
 
-* 8-BIT CODES SIGN-EXTENDED TO THE 9-BIT DAC
-xinvp bp7 bp7b vdd vss inv
-xinvm bm7 bm7b vdd vss inv
-xdacp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7b bp7 thpp thpn vdd vss thr_dac
-xdacm bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7b bm7 thmp thmn vdd vss thr_dac
+* THRESHOLD DACS
+xdacp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 thpp thpn vdd vss thr_dac
+xdacm bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7 thmp thmn vdd vss thr_dac
 
 * SLICERS
 xplus inp inn thpp thpn clk qp qpb vdd vss slicer
@@ -17,8 +15,6 @@ xminus inp inn thmp thmn clk qm qmb vdd vss slicer
 xmux qp qm sel force value clk d vdd vss dfe_mux
 
 * WIRE LOADS
-cw1 bp7b vss {0.15f*wire}
-cw2 bm7b vss {0.15f*wire}
 cw3 thpp vss {0.15f*wire}
 cw4 thpn vss {0.15f*wire}
 cw5 thmp vss {0.15f*wire}

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from measure import (MeasureError, threshold_fit, align_and_compare, crossings, cursor_fit, decision_mismatches, energy_per_bit,
-                     phasor, pulse_cursors, sample, sampling_error, selected_eye, word_stream)
+from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
+                     h1_transfer, kick_at_instants, phasor, pulse_cursors, pulse_difference, sample, sampling_error,
+                     selected_eye, supply_tone, threshold_fit, word_stream)
 from model.prbs import prbs7
 
 UI = 62.5e-12
@@ -189,3 +190,196 @@ def test_threshold_fit_counts_inverted_decisions():
     assert threshold_fit(samples, 1 - decisions, 0.1, 0.01, 0.001)[0] > 15
     with pytest.raises(MeasureError):
         threshold_fit(samples[:5], decisions, 0.1, 0.01, 0.001)
+
+
+# CLOCK PAIR
+
+PERIOD = 125e-12
+SUPPLY = 0.7
+CLOCK_TIMES = np.arange(0, 1.2e-9, 0.05e-12)
+
+
+def _clock(first, rise, fall, high=0.5):
+    """Trapezoid clock whose mid-supply crossings rise at first + k periods; rise and fall are full-swing ramps."""
+    corners = [(0.0, 0.0)]
+    for start in first - PERIOD + PERIOD * np.arange(12):
+        stop = start + high * PERIOD
+        corners += [(start - rise / 2, 0.0), (start + rise / 2, SUPPLY), (stop - fall / 2, SUPPLY), (stop + fall / 2, 0.0)]
+    corners = [(time, volts) for time, volts in corners if time >= 0]
+    corners.sort()
+    return np.interp(CLOCK_TIMES, [time for time, _ in corners], [volts for _, volts in corners])
+
+
+def _pins():
+    return _clock(100e-12, 15e-12, 15e-12), _clock(100e-12 + PERIOD / 2, 15e-12, 15e-12)
+
+
+def test_clock_pair_known_delays_edges_and_duty():
+    even_pin, odd_pin = _pins()
+    even = _clock(120e-12, 10e-12, 12e-12)
+    # The odd output's fall comes 2 ps earlier than its rise delay alone would place it.
+    odd = _clock(100e-12 + PERIOD / 2 + 23e-12, 15e-12, 11e-12, high=0.5 - 2e-12 / PERIOD)
+    found = clock_pair(CLOCK_TIMES, even_pin, even, odd_pin, odd, SUPPLY, after=200e-12)
+    assert found["delay_even_rising"] == pytest.approx(20e-12, abs=0.02e-12)
+    assert found["skew_rising"] == pytest.approx(3e-12, abs=0.02e-12)
+    assert found["skew_falling"] == pytest.approx(1e-12, abs=0.02e-12)
+    assert found["skew"] == pytest.approx(3e-12, abs=0.02e-12)
+    assert found["rise_even"] == pytest.approx(6e-12, abs=0.02e-12)
+    assert found["fall_even"] == pytest.approx(7.2e-12, abs=0.02e-12)
+    assert found["rise_odd"] == pytest.approx(9e-12, abs=0.02e-12)
+    assert found["fall_odd"] == pytest.approx(6.6e-12, abs=0.02e-12)
+    assert found["edge"] == pytest.approx(9e-12, abs=0.02e-12)
+    assert found["duty_even"] == pytest.approx(0.5, abs=1e-4)
+    assert found["duty_odd"] == pytest.approx(0.484, abs=1e-4)
+    assert found["duty"] == pytest.approx(0.484, abs=1e-4)
+
+
+def test_clock_pair_swapped_phases_give_the_opposite_skew():
+    even_pin, odd_pin = _pins()
+    even = _clock(120e-12, 10e-12, 10e-12)
+    odd = _clock(100e-12 + PERIOD / 2 + 23e-12, 10e-12, 10e-12)
+    forward = clock_pair(CLOCK_TIMES, even_pin, even, odd_pin, odd, SUPPLY, after=200e-12)["skew"]
+    backward = clock_pair(CLOCK_TIMES, odd_pin, odd, even_pin, even, SUPPLY, after=200e-12)["skew"]
+    assert forward == pytest.approx(3e-12, abs=0.02e-12)
+    assert backward == pytest.approx(-3e-12, abs=0.02e-12)
+
+
+def test_clock_pair_picks_the_worst_in_both_orders():
+    even_pin, odd_pin = _pins()
+    even = _clock(120e-12, 10e-12, 10e-12)
+    # Rising skew +1 ps, falling skew -4 ps, then the even phase late by the same amounts.
+    odd = _clock(100e-12 + PERIOD / 2 + 21e-12, 16e-12, 10e-12, high=0.5 - 5e-12 / PERIOD)
+    found = clock_pair(CLOCK_TIMES, even_pin, even, odd_pin, odd, SUPPLY, after=200e-12)
+    assert found["skew"] == pytest.approx(-4e-12, abs=0.02e-12)
+    assert found["edge"] == pytest.approx(9.6e-12, abs=0.02e-12)
+    assert found["duty"] == pytest.approx(0.46, abs=1e-4)
+    found = clock_pair(CLOCK_TIMES, odd_pin, odd, even_pin, even, SUPPLY, after=200e-12)
+    assert found["skew"] == pytest.approx(4e-12, abs=0.02e-12)
+    late = _clock(120e-12, 16e-12, 10e-12, high=0.5 + 3e-12 / PERIOD)
+    found = clock_pair(CLOCK_TIMES, even_pin, late, odd_pin, _clock(100e-12 + PERIOD / 2 + 20e-12, 10e-12, 10e-12),
+                       SUPPLY, after=200e-12)
+    assert found["skew_falling"] == pytest.approx(-3e-12, abs=0.02e-12)
+    assert found["duty"] == pytest.approx(0.524, abs=1e-4)
+    assert found["edge"] == pytest.approx(9.6e-12, abs=0.02e-12)
+
+
+def test_clock_pair_fails_without_edges_or_on_bad_input():
+    even_pin, odd_pin = _pins()
+    even = _clock(120e-12, 10e-12, 10e-12)
+    odd = _clock(100e-12 + PERIOD / 2 + 20e-12, 10e-12, 10e-12)
+    stuck = np.full_like(CLOCK_TIMES, SUPPLY)
+    with pytest.raises(MeasureError):
+        clock_pair(CLOCK_TIMES, even_pin, even, odd_pin, stuck, SUPPLY)
+    with pytest.raises(MeasureError):
+        clock_pair(CLOCK_TIMES, stuck, even, odd_pin, odd, SUPPLY)
+    short = 0.5 * odd
+    with pytest.raises(MeasureError):
+        clock_pair(CLOCK_TIMES, even_pin, even, odd_pin, short, SUPPLY)
+    inverted = SUPPLY - even
+    with pytest.raises(MeasureError):
+        clock_pair(CLOCK_TIMES, even_pin, inverted, odd_pin, odd, SUPPLY)
+    garbled = even.copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasureError):
+        clock_pair(CLOCK_TIMES, even_pin, garbled, odd_pin, odd, SUPPLY)
+    with pytest.raises(MeasureError):
+        clock_pair(CLOCK_TIMES, even_pin, even[:-1], odd_pin, odd, SUPPLY)
+    with pytest.raises(MeasureError):
+        clock_pair(CLOCK_TIMES, even_pin, even, odd_pin, odd, SUPPLY, after=2e-9)
+
+
+# KICKBACK AND PULSE DIFFERENCE
+
+def test_kick_at_instants_finds_the_larger_difference_either_way():
+    times = np.linspace(0, 1e-9, 1001)
+    held = np.zeros_like(times)
+    clocked = np.where(np.abs(times - 0.3e-9) < 5e-12, 2e-3, 0.0) + np.where(np.abs(times - 0.6e-9) < 5e-12, -3e-3, 0.0)
+    instants = np.array([0.3e-9, 0.6e-9, 0.9e-9])
+    assert kick_at_instants(times, clocked, times, held, instants) == pytest.approx(3e-3)
+    assert kick_at_instants(times, held, times, clocked, instants) == pytest.approx(3e-3)
+    assert kick_at_instants(times, clocked, times, held, instants[:1]) == pytest.approx(2e-3)
+
+
+def test_kick_at_instants_rejects_missing_input():
+    times = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        kick_at_instants(times, np.zeros(11), times, np.zeros(11), np.array([]))
+    with pytest.raises(MeasureError):
+        kick_at_instants(times, np.zeros(11), times, np.zeros(11), np.array([2e-9]))
+
+
+def test_pulse_difference_removes_the_quiet_run():
+    times = np.linspace(0, 1e-9, 101)
+    quiet = 1e-3 * np.sin(2e10 * times)
+    bit = quiet + np.exp(-((times - 0.5e-9) / 50e-12) ** 2)
+    difference = pulse_difference(times, bit, times[::-1][::-1], quiet)
+    assert difference.max() == pytest.approx(1.0, abs=1e-6)
+    assert abs(difference[0]) < 1e-9
+    with pytest.raises(MeasureError):
+        pulse_difference(times, bit, times[10:], quiet[10:])
+
+
+# THRESHOLD DAC
+
+def test_h1_transfer_is_zero_on_a_linear_dac_and_sees_a_bent_one():
+    codes = np.arange(0, 256, 8)
+    linear = 2e-3 * (codes - 128)
+    assert abs(h1_transfer(codes, linear, 0.12, 0.02, 2e-3, 128)) < 1e-9
+    # A DAC that is steeper at large codes makes the error slicer's h1 too few codes
+    bent = linear + 4e-6 * (codes - 128) ** 2 * np.sign(codes - 128)
+    error = h1_transfer(codes, bent, 0.12, 0.04, 2e-3, 128)
+    assert error < -1
+    # A negative h1 is measured as such
+    assert h1_transfer(codes, linear, 0.12, -0.02, 2e-3, 128) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_h1_transfer_rejects_garbled_transfer():
+    codes = np.arange(0, 256, 8)
+    with pytest.raises(MeasureError):
+        h1_transfer(codes, 2e-3 * (128 - codes), 0.12, 0.02, 2e-3, 128)
+    with pytest.raises(MeasureError):
+        h1_transfer(codes[:2], 2e-3 * codes[:2], 0.12, 0.02, 2e-3, 128)
+    with pytest.raises(MeasureError):
+        h1_transfer(codes, 2e-3 * (codes - 128), 0.5, 0.02, 2e-3, 128)
+
+
+# SUPPLY TONE
+
+def _die_trace(tone, own_current, frequency=500e6, ohms=0.5, henry=1e-9, farad=100e-12):
+    times = np.linspace(0, 20e-9, 20001)
+    omega = 2 * np.pi * frequency
+    package = ohms + 1j * omega * henry
+    decap = 1 / (1j * omega * farad)
+    source = tone * (package + decap) / decap
+    die = tone - own_current * package * decap / (package + decap)
+    package_current = (source - die) / package
+    wave = lambda value: np.real(value * np.exp(1j * omega * times))
+    return times, 0.7 + wave(die), 5e-3 + wave(package_current)
+
+
+def test_supply_tone_separates_source_and_own_current():
+    times, die, current = _die_trace(10e-3 * np.exp(0.3j), 2e-3 * np.exp(-1.1j))
+    tone, own = supply_tone(times, die, current, 500e6, 2e-9, 18e-9, 0.5, 1e-9, 100e-12)
+    assert abs(tone) == pytest.approx(10e-3, rel=1e-3)
+    assert np.angle(tone) == pytest.approx(0.3, abs=1e-3)
+    omega = 2 * np.pi * 500e6
+    package, decap = 0.5 + 1j * omega * 1e-9, 1 / (1j * omega * 100e-12)
+    assert abs(own) == pytest.approx(2e-3 * abs(package * decap / (package + decap)), rel=1e-3)
+
+
+def test_supply_tone_without_own_current_is_the_die_ripple():
+    times, die, current = _die_trace(10e-3, 0.0)
+    tone, own = supply_tone(times, die, current, 500e6, 2e-9, 18e-9, 0.5, 1e-9, 100e-12)
+    assert abs(own) < 1e-6
+    assert abs(tone) == pytest.approx(10e-3, rel=1e-3)
+    # The same current counted with the wrong sign does not give the tone back
+    wrong, _ = supply_tone(times, die, -current, 500e6, 2e-9, 18e-9, 0.5, 1e-9, 100e-12)
+    assert abs(abs(wrong) - 10e-3) > 1e-3
+
+
+def test_supply_tone_rejects_a_missing_package():
+    times, die, current = _die_trace(10e-3, 0.0)
+    with pytest.raises(MeasureError):
+        supply_tone(times, die, current, 500e6, 2e-9, 18e-9, 0.5, 0.0, 100e-12)
+    with pytest.raises(MeasureError):
+        supply_tone(times[:1], die[:1], current[:1], 500e6, 2e-9, 18e-9, 0.5, 1e-9, 100e-12)

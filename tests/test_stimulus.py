@@ -75,9 +75,12 @@ def test_transmitter_starts_at_zero_and_swings_400_mv():
 
 
 def test_codes_put_plus_slicer_above_minus():
-    codes = data_codes(0.030, 0.120, 0.002)
-    assert (codes["ep"], codes["em"], codes["err"]) == (143, 113, 316)
-    assert threshold(codes["ep"], 8, 0.002) == pytest.approx(0.030)
-    assert threshold(codes["err"], 9, 0.002) == pytest.approx(0.120)
-    assert data_codes(0.5, 2.0, 0.002)["ep"] == 255 and data_codes(0.5, 2.0, 0.002)["em"] == 0
+    codes = np.arange(0, 256, 4)
+    transfer = (codes, 0.002 * (codes - 128) + 0.004)
+    chosen = data_codes(0.030, 0.120, transfer)
+    assert (chosen["ep"], chosen["em"], chosen["err"]) == (141, 111, 186)
+    assert threshold(chosen["ep"], transfer) == pytest.approx(0.030)
+    assert threshold(chosen["em"], transfer) == pytest.approx(-0.030)
+    assert threshold(chosen["err"], transfer) == pytest.approx(0.120)
+    assert data_codes(0.5, 2.0, transfer)["ep"] == 252 and data_codes(0.5, 2.0, transfer)["em"] == 0
     assert CLOCK_PERIOD == pytest.approx(125e-12)

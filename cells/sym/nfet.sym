@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="N@name @pinlist @model l=@l nfin=@nfin"
-template="name=1 model=nmos_rvt l=20n nfin=2"}
+format="N@name @pinlist @model l=@l nfin=@nfin asej=\{@nfin * @sshare * 221e-18\} adej=\{@nfin * @dshare * 221e-18\} psej=\{@nfin * @sshare * 81e-9\} pdej=\{@nfin * @dshare * 81e-9\}"
+template="name=1 model=nmos_rvt l=20n nfin=2 sshare=1 dshare=1"}
 V {}
 S {}
 E {}

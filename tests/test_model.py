@@ -1,0 +1,381 @@
+import json
+import math
+
+import matplotlib.image
+import numpy as np
+import pytest
+
+from measure import selected_eye
+from model import plots
+from model.lane import (ModelError, Pulse, Slicers, bathtub, ber_post_fec, ber_pre_fec, burst_model,
+                        burst_probabilities, codeword_symbol_errors, margin_scan, noise_free_samples, prbs_eye,
+                        simulate_decisions, statistical_eye, statistical_opening, summary)
+from model.prbs import prbs7
+
+UI = 62.5e-12
+BITS = prbs7(127 + 16)
+
+
+def q(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def log10_q(x):
+    return math.log10(q(x))
+
+
+def ramp_pulse(instant, rise, fall, peak, start=50e-12):
+    """Zero, a straight rise to the peak at the instant, a straight fall, then zero again."""
+    times = np.arange(0.0, instant + 13 * UI, 0.25e-12)
+    volts = np.interp(times, [instant - rise, instant, instant + fall], [0.0, peak, 0.0], left=0.0, right=0.0)
+    return Pulse(times, volts, start)
+
+
+def smooth_pulse():
+    times = np.arange(0.0, 1.3e-9, 0.5e-12)
+    x = np.clip((times - 100e-12) / 18e-12, 0.0, None)
+    return Pulse(times, 0.0595 * x ** 3 * np.exp(-x), 100e-12)
+
+
+# NOISE-FREE EYE
+
+def test_main_cursor_alone_gives_twice_h0():
+    h0 = 0.037
+    slicers = Slicers(0.0, 0.0)
+    assert prbs_eye([0.0, 0.0, h0, 0.0, 0.0], 2, BITS, slicers) == (2 * h0, h0)
+    eye = statistical_eye([0.0, 0.0, h0, 0.0, 0.0], None, 2, slicers, noise_rms=0.0, jitter_rms=0.0)
+    height, margin = statistical_opening(eye)
+    assert height == pytest.approx(2 * h0, abs=1e-11)
+    assert margin == pytest.approx(h0, abs=1e-11)
+
+
+def test_prbs_eye_is_the_bench_definition():
+    h = np.array([0.004, -0.006, 0.061, 0.019, -0.007, 0.003])
+    slicers = Slicers(0.021, -0.015)
+    samples, index = noise_free_samples(h, 2, BITS)
+    expected = selected_eye(samples, BITS[index], BITS[index - 1], 0.021, -0.015)
+    assert prbs_eye(h, 2, BITS, slicers) == pytest.approx(expected, abs=1e-15)
+    assert samples[0] == pytest.approx(h @ (2.0 * BITS[index[0] - 3:index[0] + 3][::-1] - 1))
+
+
+@pytest.mark.parametrize("plus, minus, height, margin", [
+    (0.015 + 0.005, -0.015, 0.055, 0.025),    # +h1 slicer set high: ones after a one lose 5 mV
+    (0.015, -0.015 - 0.005, 0.055, 0.025),    # -h1 slicer set low: zeros after a zero lose 5 mV
+    (0.015, -0.015 + 0.004, 0.056, 0.026),    # -h1 slicer set high: ones after a zero lose 4 mV
+])
+def test_worst_slicer_and_edge_in_either_order(plus, minus, height, margin):
+    h = [0.030, 0.015]
+    slicers = Slicers(plus, minus)
+    assert prbs_eye(h, 0, BITS, slicers) == pytest.approx((height, margin), abs=1e-12)
+    eye = statistical_eye(h, None, 0, slicers, noise_rms=0.0, jitter_rms=0.0)
+    assert statistical_opening(eye) == pytest.approx((height, margin), abs=1e-11)
+
+
+def test_impairments_take_room_from_both_edges():
+    h0 = 0.040
+    slicers = Slicers(0.0, 0.0, offset=-0.002, kickback=0.003, sensitivity=0.005)
+    eye = statistical_eye([h0, 0.0], None, 0, slicers, noise_rms=0.0, jitter_rms=0.0)
+    assert statistical_opening(eye) == pytest.approx((2 * (h0 - 0.010), h0 - 0.010), abs=1e-11)
+
+
+def test_swapped_h1_is_caught():
+    h0, h1, sigma = 0.030, 0.008, 0.008
+    slicers = Slicers(h1, -h1)
+    right, wrong = [h0, h1], [h0, -h1]
+    assert prbs_eye(right, 0, BITS, slicers)[0] == pytest.approx(2 * h0)
+    assert prbs_eye(wrong, 0, BITS, slicers)[0] == pytest.approx(2 * h0 - 4 * h1)
+
+    right_eye = statistical_eye(right, None, 0, slicers, noise_rms=sigma, jitter_rms=0.0)
+    wrong_eye = statistical_eye(wrong, None, 0, slicers, noise_rms=sigma, jitter_rms=0.0)
+    assert ber_pre_fec(wrong_eye) > ber_pre_fec(right_eye) + 1.5
+    # After a wrong decision the other slicer is 2 h1 away on the right channel, but helps on the wrong one.
+    right_bursts, wrong_bursts = burst_probabilities(right_eye, 4), burst_probabilities(wrong_eye, 4)
+    onward, wrong_onward = 0.5 * q((h0 - 2 * h1) / sigma), q(h0 / sigma)
+    assert right_bursts[1] == pytest.approx(onward * (1 - onward), rel=1e-5)
+    assert wrong_bursts[1] == pytest.approx(wrong_onward * (1 - wrong_onward), rel=1e-5)
+    assert right_bursts[1] > 100 * wrong_bursts[1]
+
+
+# NOISE AND JITTER
+
+def test_noise_alone_gives_the_q_function():
+    sigma = 1e-3
+    eye = statistical_eye([6 * sigma, 0.0], None, 0, Slicers(0.0, 0.0), noise_rms=sigma, jitter_rms=0.0)
+    assert ber_pre_fec(eye) == pytest.approx(log10_q(6), abs=1e-6)
+    shifted = bathtub(eye, [2 * sigma, -3 * sigma], "plus")
+    assert shifted[0] == pytest.approx(math.log10(0.5 * q(4) + 0.5 * q(8)), abs=1e-6)
+    assert shifted[1] == pytest.approx(math.log10(0.5 * q(9) + 0.5 * q(3)), abs=1e-6)
+
+
+def test_eye_edge_sits_where_one_side_reaches_the_rate():
+    sigma = 1e-3
+    eye = statistical_eye([8 * sigma, 0.0], None, 0, Slicers(0.0, 0.0), noise_rms=sigma, jitter_rms=0.0)
+    height, margin = statistical_opening(eye, 0.5 * q(5))
+    assert height == pytest.approx(6 * sigma, abs=1e-9)
+    assert margin == pytest.approx(3 * sigma, abs=1e-9)
+
+
+def test_worse_slicer_sets_the_statistical_margin_in_either_order():
+    sigma = 1e-3
+    for plus_noise, minus_noise in ((2e-3, 1e-3), (1e-3, 2e-3)):
+        eye = statistical_eye([0.020, 0.0], None, 0, Slicers(0.0, 0.0), noise_rms=1e-3, jitter_rms=0.0)
+        eye.sigmas = {(previous, bit): np.full(1, plus_noise if previous else minus_noise)
+                      for previous in (1, 0) for bit in (1, 0)}
+        height, margin = statistical_opening(eye, 0.5 * q(4))
+        assert margin == pytest.approx(0.020 - 4 * 2 * sigma, abs=1e-9)
+        assert height == pytest.approx(2 * (0.020 - 4 * 2 * sigma), abs=1e-9)
+
+
+def test_jitter_acts_through_the_slope():
+    instant, h0, jitter = 300e-12, 0.040, 5e-12
+    pulse = ramp_pulse(instant + 20e-12, 40e-12, 20e-12, 2 * h0)
+    slope = h0 / 20e-12
+    h, slopes = pulse.cursors(instant, 2, 4), pulse.slopes(instant, 2, 4)
+    assert h == pytest.approx([0, 0, h0, 0, 0, 0, 0], abs=1e-12)
+    assert slopes == pytest.approx([0, 0, slope, 0, 0, 0, 0], rel=1e-6)
+    assert pulse.slopes(instant + 30e-12, 2, 4)[2] == pytest.approx(-2 * slope, rel=1e-6)
+
+    eye = statistical_eye(h, slopes, 2, Slicers(0.0, 0.0), noise_rms=0.0, jitter_rms=jitter)
+    assert ber_pre_fec(eye) == pytest.approx(log10_q(h0 / (slope * jitter)), abs=1e-5)
+    both = statistical_eye(h, slopes, 2, Slicers(0.0, 0.0), noise_rms=slope * jitter, jitter_rms=jitter)
+    assert ber_pre_fec(both) == pytest.approx(log10_q(h0 / (math.sqrt(2) * slope * jitter)), abs=1e-5)
+
+
+def test_margin_scan_follows_the_phase_the_right_way():
+    instant, peak = 300e-12, 0.040
+    pulse = ramp_pulse(instant, 40e-12, 20e-12, peak)
+    phases = np.array([-10e-12, 0.0, 10e-12])
+    scan = margin_scan(pulse, instant, BITS, Slicers(0.0, 0.0), phases, noise_rms=1e-3, jitter_ui=0.0)
+    assert scan["margin"] == pytest.approx([0.75 * peak, peak, 0.5 * peak], abs=1e-9)
+    assert scan["eye_height"] == pytest.approx(2 * scan["margin"], abs=1e-9)
+    # Q(x) = 2e-9 at x = 5.8842
+    assert scan["stat_margin"] == pytest.approx(scan["margin"] - 5.8842e-3, abs=2e-6)
+
+
+# BURSTS AGAINST THE BIT-BY-BIT SIMULATION
+
+CASES = {
+    "weak h1": ([0.030, 0.003], Slicers(0.003, -0.003), 0.015),
+    "strong h1, uneven thresholds": ([0.030, 0.012], Slicers(0.014, -0.011), 0.010),
+}
+
+
+@pytest.mark.parametrize("name", list(CASES))
+def test_burst_lengths_match_the_simulation(name):
+    h, slicers, sigma = CASES[name]
+    eye = statistical_eye(h, None, 0, slicers, noise_rms=sigma, jitter_rms=0.0)
+    model = burst_model(eye, 6)
+    longer = burst_model(eye, 60)
+    assert model.probabilities.sum() + 10 ** model.log10_remainder == pytest.approx(1.0, abs=1e-12)
+    assert 10 ** model.log10_remainder == pytest.approx(longer.probabilities[6:].sum(), rel=1e-9)
+    assert 10 ** model.log10_remainder_bits == pytest.approx(np.arange(7, 61) @ longer.probabilities[6:], rel=1e-9)
+    assert model.mean_length == pytest.approx(np.arange(1, 61) @ longer.probabilities, rel=1e-12)
+    run = simulate_decisions(h, 0, slicers, sigma, 2_000_000, seed=7)
+    bursts = run["bursts"]
+    assert bursts > 2000
+
+    # Each count within 4 standard errors of its binomial count
+    counts = np.zeros(4)
+    found = run["burst_lengths"]
+    counts[:min(3, found.size)] = found[:3]
+    counts[3] = found[3:].sum()
+    expected = bursts * np.append(model.probabilities[:3], 1 - model.probabilities[:3].sum())
+    spread = np.sqrt(bursts * (expected / bursts) * (1 - expected / bursts))
+    assert np.all(np.abs(counts - expected) <= 4 * spread + 1), (counts, expected)
+    assert counts[1] > 50
+
+    p = 10 ** ber_pre_fec(eye)
+    starts = run["bits"] * p / (1 + p * model.mean_length)
+    assert abs(bursts - starts) <= 4 * math.sqrt(starts)
+    square_length = np.arange(1, 7) ** 2 @ model.probabilities
+    assert abs(run["errors"] - starts * model.mean_length) <= 4 * math.sqrt(starts * square_length)
+
+
+def test_simulation_applies_the_slicer_impairments():
+    # Kickback 3 mV and a 2 mV dead band take 5 mV from either side; a +4 mV offset moves both thresholds up.
+    slicers = Slicers(0.0, 0.0, offset=0.004, kickback=0.003, sensitivity=0.002)
+    run = simulate_decisions([0.030, 0.0], 0, slicers, 0.010, 400_000, seed=3)
+    expected = run["bits"] * 0.5 * (q(2.1) + q(2.9))
+    assert abs(run["errors"] - expected) <= 4 * math.sqrt(expected)
+
+    eye = statistical_eye([0.030, 0.0], None, 0, Slicers(0.0, 0.0, kickback=0.003, sensitivity=0.002), 0.010, 0.0)
+    assert ber_pre_fec(eye) == pytest.approx(log10_q(2.5), abs=1e-6)
+    run = simulate_decisions([0.030, 0.0], 0, eye.slicers, 0.010, 400_000, seed=3)
+    expected = run["bits"] * q(2.5)
+    assert abs(run["errors"] - expected) <= 4 * math.sqrt(expected)
+
+
+def test_uneven_thresholds_change_the_bursts():
+    # A burst goes on while the bit flips: after an error on a one the -h1 slicer (-11 mV) meets -18 mV,
+    # after an error on a zero the +h1 slicer (14 mV) meets 18 mV.
+    h, slicers, sigma = CASES["strong h1, uneven thresholds"]
+    uneven = burst_model(statistical_eye(h, None, 0, slicers, sigma, 0.0), 4)
+    even = burst_model(statistical_eye(h, None, 0, Slicers(0.012, -0.012), sigma, 0.0), 4)
+    on_one, on_zero = q(2.8) + q(2.9), q(3.2) + q(3.1)
+    after_one, after_zero = 0.5 * q(0.7), 0.5 * q(0.4)
+    second = (on_one * after_one * (1 - after_zero) + on_zero * after_zero * (1 - after_one)) / (on_one + on_zero)
+    assert uneven.probabilities[1] == pytest.approx(second, rel=1e-5)
+    assert even.probabilities[1] == pytest.approx(0.5 * q(0.6) * (1 - 0.5 * q(0.6)), rel=1e-5)
+
+
+def test_symbol_errors_per_codeword_match_the_simulation():
+    # Strong h1 at about one burst per codeword. The estimate counts two bursts in one symbol twice and
+    # the simulation once, which touches about 3 codewords in 1000 here, so 3 counts are added to the tolerance.
+    h, slicers, sigma = [0.030, 0.012], Slicers(0.012, -0.012), 0.0085
+    eye = statistical_eye(h, None, 0, slicers, noise_rms=sigma, jitter_rms=0.0)
+    run = simulate_decisions(h, 0, slicers, sigma, 1000 * 5280 + 2, seed=11)
+    assert run["codewords"] == 1000
+    found = np.zeros(6)
+    found[:5] = run["symbol_errors"][:5]
+    found[5] = run["symbol_errors"][5:].sum()
+    share = 10 ** codeword_symbol_errors(eye, ber_pre_fec(eye))
+    assert share.sum() == pytest.approx(1.0, abs=1e-9)
+    expected = 1000 * np.append(share[:5], share[5:].sum())
+    spread = np.sqrt(expected * (1 - expected / 1000))
+    assert np.all(np.abs(found - expected) <= 4 * spread + 3), (found, expected)
+    assert found[2] > 30
+
+
+# POST-FEC ESTIMATE
+
+@pytest.mark.parametrize("rate", [1e-5, 1e-4])
+def test_single_bit_errors_give_the_independent_symbol_estimate(rate):
+    # Bursts of one bit: symbol errors are nearly Binomial(528, 1 - (1 - p)^10). Two errors in one symbol
+    # count twice in the estimate, which raises the failure rate by under 5 % (0.02 decades).
+    symbol = 1 - (1 - rate) ** 10
+    failing = range(8, 200)
+    failure = sum(math.comb(528, i) * symbol ** i * (1 - symbol) ** (528 - i) for i in failing)
+    bits = sum(i * math.comb(528, i) * symbol ** i * (1 - symbol) ** (528 - i) for i in failing) / 5280
+    shares = codeword_symbol_errors([1.0], math.log10(rate))
+    assert shares[-1] == pytest.approx(math.log10(failure), abs=0.03)
+    result = ber_post_fec([1.0], math.log10(rate))
+    assert not result.clamped
+    assert result.log10_ber == pytest.approx(math.log10(bits), abs=0.03)
+
+
+def test_bursts_touch_symbols_by_length_and_alignment():
+    # At 1e-9 a codeword holds 5.28e-6 bursts. Twelve bits reach a third symbol from one start in ten;
+    # 31 bits always touch four symbols, so two fail a codeword with 62 bits; 71 bits fail one alone.
+    starts = 5280 * 1e-9 / (1 + 1e-9 * 12)
+    twelve = 10 ** codeword_symbol_errors(np.eye(12)[11], -9.0)
+    assert twelve[2] == pytest.approx(0.9 * starts, rel=1e-4)
+    assert twelve[3] == pytest.approx(0.1 * starts, rel=1e-4)
+    assert twelve[1] == 0
+
+    starts = 5280 * 1e-9 / (1 + 1e-9 * 31)
+    pairs = 5280 * 5279 / 2 * (starts / 5280) ** 2
+    assert ber_post_fec(np.eye(31)[30], -9.0).log10_ber == pytest.approx(math.log10(pairs * 62 / 5280), abs=1e-4)
+
+    long = np.eye(71)[70]
+    starts = 5280 * 1e-9 / (1 + 1e-9 * 71)
+    assert codeword_symbol_errors(long, -9.0)[-1] == pytest.approx(math.log10(starts), abs=1e-4)
+    assert ber_post_fec(long, -9.0).log10_ber == pytest.approx(math.log10(starts * 71 / 5280), abs=1e-4)
+
+    # Bursts beyond a short table count as failing alone
+    starts = 5280 * 1e-9 / (1 + 1e-9 * 1.5)
+    assert codeword_symbol_errors([0.5], -9.0)[-1] == pytest.approx(math.log10(0.5 * starts), abs=1e-4)
+
+
+def test_low_rates_stay_in_logs_and_underflow_is_flagged():
+    eye = statistical_eye([0.030, 0.008], None, 0, Slicers(0.008, -0.008), noise_rms=0.0045, jitter_rms=0.0)
+    pre = ber_pre_fec(eye)
+    assert -12 < pre < -9
+    deep = ber_post_fec(eye, pre)
+    assert not deep.clamped
+    assert -90 < deep.log10_ber < -30
+    # Failing takes four bursts or more, each of one or two symbols
+    assert ber_post_fec(eye, pre - 1).log10_ber < deep.log10_ber - 3.9
+    assert ber_post_fec(eye, -math.inf) == (-300.0, True)
+    assert ber_post_fec(eye, -200.0) == (-300.0, True)
+
+
+# INPUTS
+
+def test_bad_pulse_fails():
+    times = np.linspace(0, 1e-9, 101)
+    volts = np.exp(-((times - 3e-10) / 5e-11) ** 2)
+    with pytest.raises(ModelError):
+        Pulse(None, volts, 0.0)
+    with pytest.raises(ModelError):
+        Pulse([], [], 0.0)
+    with pytest.raises(ModelError):
+        Pulse(times, np.where(times > 5e-10, np.nan, volts), 0.0)
+    with pytest.raises(ModelError):
+        Pulse(times, volts[:-1], 0.0)
+    with pytest.raises(ModelError):
+        Pulse(times[::-1], volts, 0.0)
+    with pytest.raises(ModelError):
+        Pulse(times, -volts, 0.0)
+    with pytest.raises(ModelError):
+        Pulse(times, volts, None)
+    with pytest.raises(ModelError):
+        Pulse(times, volts, 0.0).cursors(3e-10, 2, 12)
+
+
+def test_bad_thresholds_fail():
+    with pytest.raises(ModelError):
+        Slicers(None, -0.01)
+    with pytest.raises(ModelError):
+        Slicers(0.01, float("nan"))
+    with pytest.raises(ModelError):
+        Slicers(0.01, -0.01, sensitivity=-0.001)
+    with pytest.raises(ModelError):
+        prbs_eye([0.03, 0.01], 0, BITS, None)
+
+
+def test_bad_bits_and_cursors_fail():
+    slicers = Slicers(0.01, -0.01)
+    for bits in (None, [], [0, 1, float("nan"), 1, 0], [0, 1, 2, 1, 0, 1], np.ones(50)):
+        with pytest.raises(ModelError):
+            prbs_eye([0.03, 0.01], 0, bits, slicers)
+    with pytest.raises(ModelError):
+        prbs_eye([0.03, np.nan], 0, BITS, slicers)
+    with pytest.raises(ModelError):
+        prbs_eye([0.03, 0.01], 2, BITS, slicers)
+    with pytest.raises(ModelError):
+        statistical_eye([0.03, 0.01], None, 0, slicers, jitter_rms=1e-12)
+    with pytest.raises(ModelError):
+        ber_post_fec([1.0], 1e-9)
+
+
+# SUMMARY AND PLOTS
+
+@pytest.fixture(scope="module")
+def lane_summary():
+    pulse = smooth_pulse()
+    instant = pulse.peak_time()
+    h = pulse.cursors(instant)
+    slicers = Slicers(h[3], -h[3], offset=0.002, kickback=0.003, sensitivity=0.005)
+    return summary(pulse, instant, slicers, BITS, corner="ss"), pulse, instant, slicers
+
+
+def test_summary_holds_the_figures(lane_summary):
+    figures, pulse, instant, slicers = lane_summary
+    figures = json.loads(json.dumps(figures, allow_nan=False))
+    h = pulse.cursors(instant)
+    assert figures["model_h0_mv"] == pytest.approx(1e3 * h[2])
+    assert figures["model_h1_mv"] == pytest.approx(1e3 * h[3])
+    height, margin = prbs_eye(h, 2, BITS, slicers)
+    assert figures["model_eye_height_mv"] == pytest.approx(1e3 * height)
+    assert figures["model_margin_mv"] == pytest.approx(1e3 * margin)
+    assert 0 < figures["model_stat_eye_mv"] < figures["model_eye_height_mv"] - 20
+    assert len(figures["burst_probabilities"]) == 20
+    assert len(figures["margin_scan"]["phases_ps"]) == 41
+    assert figures["margin_scan"]["margin_mv"][20] == pytest.approx(figures["model_margin_mv"])
+    assert figures["noise_mv_rms"] == 1.0 and figures["jitter_ui_rms"] == 0.02
+
+
+def test_plots_write_two_small_pngs(lane_summary, tmp_path):
+    source = tmp_path / "summary.json"
+    source.write_text(json.dumps(lane_summary[0]))
+    bathtub_png, scan_png = tmp_path / "bathtub_ss.png", tmp_path / "margin_scan_ss.png"
+    assert plots.main([str(source), "--bathtub", str(bathtub_png), "--scan", str(scan_png)]) == 0
+    for path in (bathtub_png, scan_png):
+        assert path.stat().st_size < 60_000
+        assert matplotlib.image.imread(path).shape[:2] == (400, 600)
+
+    broken = dict(lane_summary[0])
+    del broken["bathtub"]
+    source.write_text(json.dumps(broken))
+    assert plots.main([str(source), "--bathtub", str(tmp_path / "none.png")]) == 1
+    assert not (tmp_path / "none.png").exists()

@@ -7,55 +7,90 @@ bit, taken from the other phase, selects between them, so tap 1 of the DFE is lo
 even phase serves adaptation. The decisions are deserialised 2:8 in transistors, to eight lanes at 2 Gb/s and a 1 GHz
 clock, and the logic will finish the deserialiser to a 32-bit word at 500 MHz.
 
+Each slicer compares its input pair against a threshold pair that is a copy of it, behind the same 3 kΩ gate
+resistors, and an 8-bit R-2R DAC drives the threshold pair at 2 mV a code. The CTLE's common-mode loop holds its
+output at the DAC's common mode, 0.817 vdd, so that one DAC volt is one input volt at every corner.
+
 ```
- rxp/rxn ─ term ─ ctle ─┬─ slicer e+h1 ─┐
-          (vcm)   │     ├─ slicer e-h1 ─┴ dfe_mux e ─┐
-         cal_short      ├─ slicer o+h1 ─┐   ▲ ▼      ├─ demux2 @4G ─ demux2 @2G ─ d[7:0], e[3:0], ck1g
-                        ├─ slicer o-h1 ─┴ dfe_mux o ─┘
-                        └─ slicer err ── dfe_mux (forced) ─ demux2 @4G ─ demux2 @2G
- each slicer has its own 9-bit thr_dac
- ckp/ckn 8 GHz ─ ckbuf ─ slicers, muxes;  div2 ─ div2 ─ div2 ─ ck4g, ck2g, ck1g
+ rxp/rxn ─ term ─ ctle (cm loop) ─┬─ slicer e+h1 ─┐
+          (vcm)   │               ├─ slicer e-h1 ─┴ dfe_mux e ─┐
+         cal_short                ├─ slicer o+h1 ─┐   ▲ ▼      ├─ demux2 @4G ─ demux2 @2G ─ d[7:0], e[3:0], ck1g
+                                  ├─ slicer o-h1 ─┴ dfe_mux o ─┘
+                                  ├─ slicer err ── dfe_mux (forced) ─ demux2 @4G ─ demux2 @2G
+                                  └─ slicer dummy (on cko) ── dfe_mux (forced, unloaded)
+ each slicer has its own 8-bit thr_dac
+ ckp/ckn 8 GHz ─ ckbuf ─ cke, cko: slicers, muxes;  ckd: div2 ─ div2 ─ div2 ─ ck4g, ck2g, ck1g
 ```
 
 ## Results
 
-All figures below come from one `signoff run signoff/falrake.toml` on this tree (the lane and blocks benches,
-schematic netlists of every cell, transistors from the pads to the deserialiser outputs). Each lane run simulates
-213 bits of PRBS7 and compares 127 of them; a run this short proves no low error rate.
+The figures below come from one `signoff run signoff/falrake.toml` on this tree, taken before the last change to the
+lane deck's convergence options: schematic netlists of every cell with junction areas, transistors from the pads to
+the deserialiser outputs, and the lane model of model/lane.py where the row says model. In that run the ff lane lost
+its operating point, and its figures are marked n/a; the lane deck now converges at ff (doc/notes/lane_operating_point.md),
+and CI's run prints every corner. Each lane run simulates 213 bits of PRBS7 and compares 127 of them, so it proves no
+low error rate. Error rates come from the model and are estimates with the noise and jitter named in the row.
 
-| figure | tt | ss | ff | limit |
+| figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| PRBS7 bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 | 0 errors, 127 bits |
-| inner eye at the selected data slicer (mVppd) | 439 | 404 | 418 | at least 40 at ss |
-| voltage margin at the selected slicer (mV) | 216 | 199 | 208 | none (stretch) |
-| supply tone on the die over the compared bits (mVpp) | 24.4 | 24.2 | 24.4 | at least 20 |
-| energy per bit (pJ/bit) | 0.074 | 0.063 | 0.088 | at most 0.6 at tt |
-| CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | 10.2 | 8.6 | 10.9 | at least 6 at ss |
-| threshold DAC step at the slicer input (mV) | 3.80 | 2.96 | 4.15 | 2 (open) |
-| pulse response at the slicer input, h0 / h1 (mV) | 295 / 31 | 290 / 68 | 259 / 4 | |
-| kickback on the CTLE output, five slicers clocked (mV) | 3.3 | 3.2 | 2.8 | 3 (budget) |
-| pad offset over the compared bits (mV) | 0.16 | 0.14 | 0.18 | 1 (review) |
-| error lanes against the even data lanes, forced run (mismatches) | 0 | 0 | 0 | 0 (review) |
-| sampling instant after the main cursor's peak (ps) | 3.4 | 1.6 | 3.3 | 2 (review, open) |
+| PRBS7 bit errors over 127 compared bits, transistors | 0 | 0 | n/a | 0, every corner (row) |
+| inner eye at the selected data slicer, transistors (mVppd) | 245 | 254 | n/a | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | 122 | 126 | n/a | stretch |
+| supply tone on the die, own current taken out (mVpp) | 24.0 | 25.2 | n/a | at least 20 (row) |
+| energy per bit (pJ/bit) | 0.112 | 0.092 | n/a | at most 0.6 at tt (row) |
+| CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
+| CTLE DC gain (dB) | -6.2 | -6.1 | -6.5 | |
+| CTLE output common mode (mV) | 571 | 545 | 595 | 0.817 vdd |
+| threshold DAC step at the slicer input (mV) | 2.03 | 1.91 | 2.14 | 2 ± 10 % |
+| threshold DAC INL over ±100 codes (LSB) | 0.24 | 0.08 | 0.37 | at most 2 |
+| DAC settling to 0.5 LSB after a 128-code step (ns) | 12.4 | 16.2 | 9.0 | at most 20 |
+| h1 through the error slicer's codes, applied to a data slicer (LSB) | 0.05 | -0.47 | -0.06 | within 1 |
+| kickback at the sampling instants, PRBS data, clocked against held (mV) | 3.13 | 2.26 | 3.88 | at most 3 (open) |
+| clocked pulse h0 / h1 at the sampling instant (mV) | 137.4 / 8.0 | 145.8 / 16.2 | n/a | |
+| h0 / h1 fitted on the lane's own samples (mV) | 138.3 / 7.5 | 145.3 / 13.2 | n/a | within 10 % of the pulse (open at ss) |
+| clock phase skew, cko against cke (ps) | 0.03 | 0.03 | n/a | at most 2 |
+| worst 20 to 80 % edge at the slicer clocks (ps) | 6.7 | 8.7 | n/a | |
+| clock duty cycle (%) | 50.0 | 49.9 | n/a | 50 ± 2 |
+| sampling instant after the main cursor's peak (ps) | 1.7 | 1.2 | n/a | within ±2 |
+| model eye on the lane's own bits and sampling instants (mVppd) | 240 | 256 | n/a | |
+| model eye against the transistors (%) | 2.2 | 1.1 | n/a | at most 20 (row) |
+| model voltage margin against the transistors (%) | 3.1 | 1.3 | n/a | at most 20 (row) |
+| estimated pre-FEC error rate, log10 (model, 1 mV rms, 0.02 UI rms) | -268 | -289 | -240 | at most -9 at ss (row) |
+| the same with 3 mV rms of input noise, log10 (model) | -153 | -167 | -111 | |
+| estimated post-FEC error rate, RS(528,514), log10 (model, floor -300) | -300 | -300 | -300 | at most -15 (stretch) |
+| error decisions against the sampled input (mismatches) | 0 | 0 | n/a | 0 |
+| error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | n/a | 0 |
+| pad offset over the compared bits (mV) | 0.16 | 0.15 | n/a | at most 1 |
+| singular-matrix warnings in the blocks bench logs | 1 | 0 | 0 | 0 (open) |
 
-With every wire load doubled, the eye at ss is 415 mVppd and the CTLE boost at ss 8.5 dB, with no bit error at ss
-and ff. The run at tt with doubled wire loads lost its operating point (doc/notes/lane_operating_point.md).
+With every wire load doubled, the lane at ss keeps 0 errors with a 254 mVppd eye and a 126 mV margin, the CTLE boost
+at ss is 8.1 dB, and at tt the lane keeps 0 errors at 0.116 pJ/bit. Clock to q of one slicer at 1 mV at ss with
+doubled wires is 32.6 ps through the lane's clock buffer (bench/slicer_tcq.sp, run outside CI), against the 30 ps
+of the plan. The blocks bench took about 700 CPU-seconds a corner and the lane bench 1,050 to 2,000 in that run.
 
-The model, the logic, the mismatch bench and the flow are not built yet. Their rows, and every open figure above,
-stand in signoff/pending with the reason. doc/eye_ss.png shows the sampled CTLE output at ss from the same run,
-drawn by bench/plot_eye.py; doc/channel_loss.png shows the channel, drawn by model/channel.py.
+Every FinFET instance carries a source and drain junction of 6.5 nm by 34 nm a fin with an 81 nm perimeter, halved
+where two stacked devices of a drawn cell would share the diffusion. The kit's model cards leave the junction
+parameters at BSIM-CMG's defaults (0.5 fF/µm² and 0.5 fF/µm), so a fin's drain gets about 0.04 fF at zero bias; a
+10-fin lvt drain at 0.35 V goes from 0.11 fF without the areas to 0.48 fF with them (ngspice AC, tt).
+
+The logic, the mismatch bench and the flow are not built yet. Their rows, and every open figure above, stand in
+signoff/pending with the reason. doc/eye_ss.png shows the sampled CTLE output at ss from the same run (bench/plot_eye.py),
+doc/bathtub_ss.png and doc/margin_scan_ss.png the model's bathtub and sampling-phase scan at ss (model/plots.py), and
+doc/channel_loss.png the channel (model/channel.py).
 
 ## Using it
 
 Two commands do all the set-up and the work on a fresh machine of this kind (ASAP7 kit under PDK_ROOT, ngspice 45,
-xschem and the sign-off tool installed):
+xschem and the sign-off tool installed). Each installs the Python packages it imports first (`make python`, which
+runs pip only when an import fails).
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the schematics, writes the channel, and runs the lane bench at tt: block runs, then the transistor lane with PRBS7, the channel and the supply tone; prints every figure |
+| `make lane` | netlists the schematics, writes the channel, and runs the lane bench at tt with one and two times the wire loads: block runs, then the transistor lane with PRBS7, the channel and the supply tone; prints every figure |
 | `make test` | builds everything, runs the unit tests, then `signoff run signoff/falrake.toml` over every corner, and prints signoff/pending |
+| `make plots` | draws doc/eye_ss.png, doc/bathtub_ss.png and doc/margin_scan_ss.png from the last sign-off run's ss folders |
 
-`.ci/run` installs the Python packages (scikit-rf, NumPy, SciPy, matplotlib, pytest) and runs `make test`.
+`.ci/run` installs make, then the Python packages (scikit-rf, NumPy, SciPy, matplotlib, pytest), and runs `make test`.
 
 The project needs `signoff`, the sign-off tool installed on these machines. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending,
@@ -66,9 +101,9 @@ which CI prints after each run.
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf schematics, one block a file, and the FinFET symbols |
-| netlist/ | hand-written SPICE above the leaf cells: front end, half slice, deserialiser, lane |
+| netlist/ | hand-written SPICE above the leaf cells: front end, half slice, the CTLE's slicer load, deserialiser, lane |
 | bench/ | ngspice decks, the corner script bench/corner.py and its measurements |
-| model/ | the channel model and the PRBS source; the statistical lane model will join it |
+| model/ | the channel model, the PRBS source, the statistical lane model (model/lane.py) and its plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
 | tests/ | unit tests; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere |

@@ -8,3 +8,5 @@ Swapping one cell at a time back to the earlier version in the clock-path deck a
 - Floating precharge nodes and the many static ties. The lane decks set `.options rshunt=1e12 gminsteps=20`, and the static code inputs are tied to a separate logic supply or ground through 1 ohm instead of 45 zero-volt sources tied to the die supply. The shunt draws under a picoampere at any node.
 
 With these, eleven of the twelve lane runs of a whole sign-off run converge. The run at tt with doubled wire loads and the tone off still fails its operating point, so the stretch rows at tt with doubled wire loads are not measured. The shorted neutralization devices are the next thing to change.
+
+The neutralizers are now capacitors, and the slicer's matrix is no longer singular. Gmin stepping still failed in every lane deck with the new cells, also with the earlier slicer swapped back in, with no junction areas and with the CTLE's common-mode loop opened. Without the deserialiser the same deck converged by dynamic gmin stepping, which points at its clocked keepers, balanced latches that hold at the operating point. The lane decks now give the keepers' storage nodes starting guesses (bench/lane_start.sp) and set a shunt of 1 GΩ on every node. Source stepping then settles each run, including the clocked pulse runs with the data codes that failed before.
