@@ -24,20 +24,19 @@ output at the DAC's common mode, 0.817 vdd, so that one DAC volt is one input vo
 
 ## Results
 
-The figures below come from one `signoff run signoff/falrake.toml` on this tree, taken before the last change to the
-lane deck's convergence options: schematic netlists of every cell with junction areas, transistors from the pads to
-the deserialiser outputs, and the lane model of model/lane.py where the row says model. In that run the ff lane lost
-its operating point, and its figures are marked n/a; the lane deck now converges at ff (doc/notes/lane_operating_point.md),
-and CI's run prints every corner. Each lane run simulates 213 bits of PRBS7 and compares 127 of them, so it proves no
-low error rate. Error rates come from the model and are estimates with the noise and jitter named in the row.
+The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of this
+tree: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser outputs, and
+the lane model of model/lane.py where the row says model. Each lane run simulates 213 bits of PRBS7 and compares 127
+of them, so it proves no low error rate. Error rates come from the model and are estimates with the noise and jitter
+named in the row.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| PRBS7 bit errors over 127 compared bits, transistors | 0 | 0 | n/a | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | 245 | 254 | n/a | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | 122 | 126 | n/a | stretch |
-| supply tone on the die, own current taken out (mVpp) | 24.0 | 25.2 | n/a | at least 20 (row) |
-| energy per bit (pJ/bit) | 0.112 | 0.092 | n/a | at most 0.6 at tt (row) |
+| PRBS7 bit errors over 127 compared bits, transistors | 0 | 0 | 0 | 0, every corner (row) |
+| inner eye at the selected data slicer, transistors (mVppd) | 245 | 253 | 192 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | 122 | 126 | 94 | stretch |
+| supply tone on the die, own current taken out (mVpp) | 24.0 | 25.2 | 26.1 | at least 20 (row) |
+| energy per bit (pJ/bit) | 0.112 | 0.091 | 0.144 | at most 0.6 at tt (row) |
 | CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
 | CTLE DC gain (dB) | -6.2 | -6.1 | -6.5 | |
 | CTLE output common mode (mV) | 571 | 545 | 595 | 0.817 vdd |
@@ -46,27 +45,29 @@ low error rate. Error rates come from the model and are estimates with the noise
 | DAC settling to 0.5 LSB after a 128-code step (ns) | 12.4 | 16.2 | 9.0 | at most 20 |
 | h1 through the error slicer's codes, applied to a data slicer (LSB) | 0.05 | -0.47 | -0.06 | within 1 |
 | kickback at the sampling instants, PRBS data, clocked against held (mV) | 3.13 | 2.26 | 3.88 | at most 3 (open) |
-| clocked pulse h0 / h1 at the sampling instant (mV) | 137.4 / 8.0 | 145.8 / 16.2 | n/a | |
-| h0 / h1 fitted on the lane's own samples (mV) | 138.3 / 7.5 | 145.3 / 13.2 | n/a | within 10 % of the pulse (open at ss) |
-| clock phase skew, cko against cke (ps) | 0.03 | 0.03 | n/a | at most 2 |
-| worst 20 to 80 % edge at the slicer clocks (ps) | 6.7 | 8.7 | n/a | |
-| clock duty cycle (%) | 50.0 | 49.9 | n/a | 50 ± 2 |
-| sampling instant after the main cursor's peak (ps) | 1.7 | 1.2 | n/a | within ±2 |
-| model eye on the lane's own bits and sampling instants (mVppd) | 240 | 256 | n/a | |
-| model eye against the transistors (%) | 2.2 | 1.1 | n/a | at most 20 (row) |
-| model voltage margin against the transistors (%) | 3.1 | 1.3 | n/a | at most 20 (row) |
+| clocked pulse h0 / h1 at the sampling instant (mV) | 137.4 / 8.0 | 145.8 / 16.2 | 115.3 / 8.6 | |
+| h0 / h1 fitted on the lane's own samples (mV) | 138.2 / 7.4 | 145.2 / 13.1 | 116.6 / 8.9 | within 10 % of the pulse (open at ss) |
+| clock phase skew, cko against cke (ps) | 0.03 | 0.03 | 0.03 | at most 2 |
+| worst 20 to 80 % edge at the slicer clocks (ps) | 6.7 | 8.7 | 6.0 | |
+| clock duty cycle (%) | 50.0 | 49.9 | 50.1 | 50 ± 2 |
+| sampling instant after the main cursor's peak (ps) | 1.7 | 1.2 | 1.9 | within ±2 |
+| model eye on the lane's own bits and sampling instants (mVppd) | 240 | 256 | 188 | |
+| model eye against the transistors (%) | 2.1 | 1.1 | 2.2 | at most 20 (row) |
+| model voltage margin against the transistors (%) | 3.1 | 1.4 | 2.7 | at most 20 (row) |
 | estimated pre-FEC error rate, log10 (model, 1 mV rms, 0.02 UI rms) | -268 | -289 | -240 | at most -9 at ss (row) |
 | the same with 3 mV rms of input noise, log10 (model) | -153 | -167 | -111 | |
 | estimated post-FEC error rate, RS(528,514), log10 (model, floor -300) | -300 | -300 | -300 | at most -15 (stretch) |
-| error decisions against the sampled input (mismatches) | 0 | 0 | n/a | 0 |
-| error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | n/a | 0 |
-| pad offset over the compared bits (mV) | 0.16 | 0.15 | n/a | at most 1 |
-| singular-matrix warnings in the blocks bench logs | 1 | 0 | 0 | 0 (open) |
+| error decisions against the sampled input (mismatches) | 0 | 0 | 0 | 0 |
+| error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | 0 | 0 |
+| pad offset over the compared bits (mV) | 0.16 | 0.15 | 0.18 | at most 1 |
+| singular-matrix warnings in the lane bench logs | 1 | 0 | 0 | 0 (open) |
 
-With every wire load doubled, the lane at ss keeps 0 errors with a 254 mVppd eye and a 126 mV margin, the CTLE boost
-at ss is 8.1 dB, and at tt the lane keeps 0 errors at 0.116 pJ/bit. Clock to q of one slicer at 1 mV at ss with
-doubled wires is 32.6 ps through the lane's clock buffer (bench/slicer_tcq.sp, run outside CI), against the 30 ps
-of the plan. The blocks bench took about 700 CPU-seconds a corner and the lane bench 1,050 to 2,000 in that run.
+With every wire load doubled the lane keeps 0 errors at every corner, with eyes of 246, 254 and 193 mVppd and margins
+of 122, 126 and 95 mV at tt, ss and ff, the CTLE boost at ss is 8.1 dB, and the energy at tt is 0.116 pJ/bit (same
+run). Clock to q of one slicer at 1 mV at ss with doubled wires is 32.6 ps through the lane's clock buffer
+(bench/slicer_tcq.sp, schematic, run outside CI), against the 30 ps of the plan. The blocks bench took 570 to 730
+CPU-seconds a corner and the lane bench 880 to 1,100, about 148 CPU-minutes for the whole sign-off run, which took
+27 minutes on 8 cores.
 
 Every FinFET instance carries a source and drain junction of 6.5 nm by 34 nm a fin with an 81 nm perimeter, halved
 where two stacked devices of a drawn cell would share the diffusion. The kit's model cards leave the junction
