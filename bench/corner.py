@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
-from measure import (align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, energy_per_bit, h1_transfer,
+from measure import (align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, phasor, pulse_cursors, pulse_difference, sample, sampling_error, selected_eye,
                      supply_tone, threshold_fit, word_stream)
 from model import lane as model
@@ -148,7 +148,7 @@ def single_bit(start):
     return f"vtxp txp 0 pwl({text})\nvtxn txn 0 pwl({negative})\n"
 
 
-def code_sources(codes, force_even=0, value_even=0):
+def code_sources(codes):
     """Static code levels, tied to the logic's supply or ground through 1 kohm, as its output drivers would hold them.
 
     With 1 ohm ties the operating point of the whole lane failed at ff, with ngspice naming a code node.
@@ -158,8 +158,7 @@ def code_sources(codes, force_even=0, value_even=0):
         for bit in range(CODE_BITS):
             level = "logic" if (codes[name] >> bit) & 1 else "0"
             lines.append(f"r{name}{bit} {name}{bit} {level} 1k")
-    lines += [f"rforce_even force_even {'logic' if force_even else '0'} 1k", "rforce_odd force_odd 0 1k",
-              f"rvalue_even value_even {'logic' if value_even else '0'} 1k", "rvalue_odd value_odd 0 1k"]
+    lines += [f"r{pin} {pin} 0 1k" for pin in ("force_even", "force_odd", "value_even", "value_odd")]
     return "\n".join(lines) + "\n"
 
 
@@ -213,17 +212,11 @@ def quiet_line():
     return "vtxp txp 0 0\nvtxn txn 0 0\n"
 
 
-def rising_edges(times, clock, level):
-    edges = crossings(times, clock, level)
-    return edges[np.interp(edges + 1e-12, times, clock) > level]
-
-
 def sampling_instants(times, clock, level, to_sample, skew):
     """Sampling instants of both phases from the ckp pin: rising edges for the even slicers, falling edges (the ckn
     rising edges) for the odd ones, which lag by the clock buffer's phase skew."""
-    edges = crossings(times, clock, level)
-    odd = np.interp(edges + 1e-12, times, clock) < level
-    return edges + to_sample + np.where(odd, skew, 0.0)
+    rising, falling = edges(times, clock, level)
+    return np.sort(np.concatenate([rising, falling + skew])) + to_sample
 
 
 def kickback(corner, values, codes, edge, level):
@@ -248,8 +241,8 @@ def kickback(corner, values, codes, edge, level):
     held = table(folder / "kickback_held.txt")
     to_sample = 1e-12 * values["slicer_aperture_ps"]
     half = corner.vdd / 2
-    instants = np.sort(np.concatenate([rising_edges(clocked["time"], clocked["v(ckp)"], half),
-                                       rising_edges(clocked["time"], clocked["v(ckn)"], half) + skew])) + to_sample
+    instants = np.sort(np.concatenate([edges(clocked["time"], clocked["v(ckp)"], half)[0],
+                                       edges(clocked["time"], clocked["v(ckn)"], half)[0] + skew])) + to_sample
     instants = instants[(instants > start + 4 * UI) & (instants < stop - UI)]
     values["kickback_mv"] = 1e3 * kick_at_instants(clocked["time"], clocked["v(inp)"] - clocked["v(inn)"],
                                                    held["time"], held["v(inp)"] - held["v(inn)"], instants)

@@ -26,13 +26,23 @@ def sample(times, values, at):
     return np.interp(at, times, values)
 
 
-def crossings(times, values, level):
-    """Instants at which the trace crosses the level, either way."""
+def _crossing_points(times, values, level):
     times, values = _trace(times, values)
     above = values > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
+    return times[index] + fraction * (times[index + 1] - times[index]), above[index + 1]
+
+
+def crossings(times, values, level):
+    """Instants at which the trace crosses the level, either way."""
+    return _crossing_points(times, values, level)[0]
+
+
+def edges(times, values, level):
+    """Rising and falling crossings of a level."""
+    instants, rising = _crossing_points(times, values, level)
+    return instants[rising], instants[~rising]
 
 
 # DESERIALISER OUTPUT
@@ -41,12 +51,12 @@ def word_stream(times, lanes, clock, level, after=0.0):
     """Bits read from the lanes at every edge of the word clock, lane 0 first, as one stream."""
     if len(lanes) == 0:
         raise MeasureError("no data lanes")
-    edges = crossings(times, clock, level)
-    edges = edges[edges > after]
-    if edges.size == 0:
+    ticks = crossings(times, clock, level)
+    ticks = ticks[ticks > after]
+    if ticks.size == 0:
         raise MeasureError("the word clock has no edge")
-    words = np.array([sample(times, lane, edges) > level for lane in lanes], dtype=np.int8)
-    return words.T.reshape(-1), edges
+    words = np.array([sample(times, lane, ticks) > level for lane in lanes], dtype=np.int8)
+    return words.T.reshape(-1), ticks
 
 
 def align_and_compare(received, sent, count, first_sent=0):
@@ -212,15 +222,6 @@ def phasor(times, values, frequency, start, stop):
 
 # CLOCK PAIR
 
-def _edges(times, values, level):
-    """Rising and falling crossings of a level."""
-    times, values = _trace(times, values)
-    above = values > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    instants = times[index] + fraction * (times[index + 1] - times[index])
-    rising = above[index + 1]
-    return instants[rising], instants[~rising]
 
 
 def _delays(sources, outputs, name):
@@ -241,8 +242,8 @@ def _delays(sources, outputs, name):
 
 def _transitions(times, values, low, high, name):
     """Slowest low-to-high and high-to-low transit times between two levels."""
-    low_rising, low_falling = _edges(times, values, low)
-    high_rising, high_falling = _edges(times, values, high)
+    low_rising, low_falling = edges(times, values, low)
+    high_rising, high_falling = edges(times, values, high)
     rise = [end - low_rising[low_rising < end][-1] for end in high_rising if (low_rising < end).any()]
     fall = [end - high_falling[high_falling < end][-1] for end in low_falling if (high_falling < end).any()]
     if not rise or not fall:
@@ -252,7 +253,7 @@ def _transitions(times, values, low, high, name):
 
 def _duty(times, values, level, name):
     """Mean high time over the whole periods of a clock, as a fraction."""
-    rising, falling = _edges(times, values, level)
+    rising, falling = edges(times, values, level)
     highs = []
     for start, stop in zip(rising[:-1], rising[1:]):
         fall = falling[(falling > start) & (falling < stop)]
@@ -282,12 +283,12 @@ def clock_pair(times, even_pin, even, odd_pin, odd, supply, after=0.0):
     for name in traces:
         traces[name] = _trace(times, traces[name])[1][kept]
     half = supply / 2
-    edges = {name: _edges(window, values, half) for name, values in traces.items()}
+    crossed = {name: edges(window, values, half) for name, values in traces.items()}
 
     result = {}
     for index, direction in enumerate(("rising", "falling")):
-        even_delay = _delays(edges["even pin"][index], edges["even"][index], f"even {direction}")
-        odd_delay = _delays(edges["odd pin"][index], edges["odd"][index], f"odd {direction}")
+        even_delay = _delays(crossed["even pin"][index], crossed["even"][index], f"even {direction}")
+        odd_delay = _delays(crossed["odd pin"][index], crossed["odd"][index], f"odd {direction}")
         result[f"delay_even_{direction}"] = float(even_delay.mean())
         result[f"delay_odd_{direction}"] = float(odd_delay.mean())
         result[f"skew_{direction}"] = float(odd_delay.mean() - even_delay.mean())
