@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 from measure import (align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
-                     kick_at_instants, phasor, pulse_cursors, pulse_difference, sample, sampling_error, selected_eye,
+                     kick_at_instants, phasor, pulse_cursors, pulse_difference, quiet_level, sample, sampling_error, selected_eye,
                      supply_tone, threshold_fit, word_stream)
 from model import lane as model
 from model.prbs import prbs7
@@ -35,6 +35,8 @@ ERROR_FIT_LSB = 10
 CODE_BITS = 8
 CODE_CENTRE = 1 << (CODE_BITS - 1)
 KICK_BITS = 48
+# The pulse runs' quiet line is taken as settled from here on
+QUIET_SETTLED = 1e-9
 # Input noise with the slicer gate resistors' thermal noise added, for a second error-rate estimate
 GATE_NOISE_RMS = 3e-3
 THRESHOLD = re.compile(r"^threshold at code (\d+): ([-+0-9.eE]+) mV$", re.M)
@@ -219,11 +221,16 @@ def sampling_instants(times, clock, level, to_sample, skew):
     return np.sort(np.concatenate([rising, falling + skew])) + to_sample
 
 
-def kickback(corner, values, codes, edge, level):
-    """Largest disturbance of the CTLE output at the sampling instants, slicers clocked against held, on PRBS data."""
+def kickback(corner, values, codes, edge, level, instant):
+    """Largest disturbance of the CTLE output at the sampling instants, slicers clocked against held, on PRBS data.
+
+    As in the lane, the data change half a bit away from the sampling instants: the bits start at the pulse run's
+    sampling instant less half a bit (the clock and its buffer are the same), after a clock period and a half.
+    """
     skew = 1e-12 * values["ckbuf_skew_ps"]
     bits = prbs7(KICK_BITS, seed=0x35)
-    start = edge + 1.5 * CLOCK_PERIOD
+    first = edge + 1.5 * CLOCK_PERIOD
+    start = first + (instant - UI / 2 - first) % UI
     vcm = 1e-3 * values["ctle_vocm_mv"]
     symbols = 2 * bits - 1
     points = [(0.0, 0.0), (start - 10e-12, 0.0), (start + 10e-12, level * symbols[0])]
@@ -298,17 +305,23 @@ def blocks(corner, full=True):
     # h1 through the error slicer's codes, applied to the data slicers
     values["h1_transfer_lsb"] = h1_transfer(*transfer, h[1], h[2], 1e-3 * values["dac_lsb_mv"], CODE_CENTRE)
 
-    slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer))
+    # Quiet-line level at the sampling instants: the CTLE's output offset and the steady part of the kick, which no
+    # trim removes until training runs
+    offset = quiet_level(quiet_times, quiet, instants[instants > QUIET_SETTLED])
+    values["quiet_offset_mv"] = 1e3 * offset
+
+    slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
     context = {"transfer": transfer, "codes": codes, "pulse": pulse, "instant": instant, "edge": edge,
                "to_sample": to_sample, "slicers": slicers}
     if not full:
         return values, context
 
     # Kickback with PRBS data at the sampling instants
-    kickback(corner, values, codes, edge, h[1])
+    kickback(corner, values, codes, edge, h[1], instant)
 
     # Model
-    slicers = model.Slicers(slicers.threshold_plus, slicers.threshold_minus, kickback=1e-3 * values["kickback_mv"])
+    slicers = model.Slicers(slicers.threshold_plus, slicers.threshold_minus, offset=slicers.offset,
+                            kickback=1e-3 * values["kickback_mv"])
     summary = model.summary(pulse, instant, slicers, prbs7(2 * 127 + 20), corner=corner.name)
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
     noisy = model.statistical_eye(pulse.cursors(instant), pulse.slopes(instant), model.PRE, slicers,
@@ -400,7 +413,7 @@ def lane(corner, values, context):
     pre = 2
     h = pulse.cursors(context["instant"], pre=pre, post=10)
     predicted, index = model.noise_free_samples(h, pre, bits)
-    predicted = predicted[np.searchsorted(index, chosen)]
+    predicted = predicted[np.searchsorted(index, chosen)] + slicers.offset
     model_height, model_margin = selected_eye(predicted, bits[chosen], bits[chosen - 1], slicers.threshold_plus,
                                               slicers.threshold_minus)
     values["model_eye_height_mv"] = 1e3 * model_height

@@ -316,6 +316,14 @@ def kick_at_instants(clocked_times, clocked, held_times, held, instants):
     return float(np.max(np.abs(clocked_values - held_values)))
 
 
+def quiet_level(times, values, instants):
+    """Mean of a quiet-line trace at the sampling instants: the offset that every sample of the lane carries."""
+    at = np.atleast_1d(np.asarray(instants, dtype=float))
+    if at.size == 0:
+        raise MeasureError("no sampling instant")
+    return float(np.mean(sample(times, values, at)))
+
+
 def pulse_difference(times, with_bit, quiet_times, quiet):
     """Single-bit response as a run with the bit less a run on a quiet line, on the first run's time points."""
     times, with_bit = _trace(times, with_bit)

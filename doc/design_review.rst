@@ -140,9 +140,10 @@ of the sign-off run unless it says otherwise.
        and the CTLE output resistance is lower (180 Ω). The pulse response is now taken through the whole lane with
        every slicer and mux clocked, as a run with one bit less a run on a quiet line.
      - blocks bench: kickback_mv from bench/kickback.sp, the CTLE output with PRBS data at every sampling instant,
-       slicers clocked against slicers held in precharge. lane bench: lane_h0_mv and lane_h1_mv fitted on the lane's
-       own samples beside pulse_h0_mv and pulse_h1_mv, with lane_h0_error_pct and lane_h1_error_pct, and
-       sampling_error_ps.
+       slicers clocked against slicers held in precharge, with the data crossing half a bit from the instants as in
+       the lane. lane bench: lane_h0_mv and lane_h1_mv fitted on the lane's own samples beside pulse_h0_mv and
+       pulse_h1_mv, with lane_h0_error_pct and lane_h1_error_pct, and sampling_error_ps. The h1 fit at ss stays
+       open: the rest of the gap is the CTLE's pattern-dependent h1 (doc/notes/lane_h1_fit.md), not kick.
    * - L2
      - The threshold DAC's transfer at the slicer input was expansive (INL 7.5 to 11 LSB) because the two pairs
        differed in device and sat at different common modes.

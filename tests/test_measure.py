@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
-                     h1_transfer, kick_at_instants, phasor, pulse_cursors, pulse_difference, sample, sampling_error,
+                     h1_transfer, kick_at_instants, phasor, pulse_cursors, pulse_difference, quiet_level, sample, sampling_error,
                      selected_eye, supply_tone, threshold_fit, word_stream)
 from model.prbs import prbs7
 
@@ -306,6 +306,26 @@ def test_kick_at_instants_rejects_missing_input():
         kick_at_instants(times, np.zeros(11), times, np.zeros(11), np.array([]))
     with pytest.raises(MeasureError):
         kick_at_instants(times, np.zeros(11), times, np.zeros(11), np.array([2e-9]))
+
+
+def test_quiet_level_is_the_mean_at_the_instants():
+    times = np.linspace(0, 1e-9, 1001)
+    # 3 mV of offset with a 125 ps square wave of 10 mV: the instants fall on both halves alike
+    values = 3e-3 + np.where((times % 125e-12) < 62.5e-12, 10e-3, -10e-3)
+    instants = 31.25e-12 + 62.5e-12 * np.arange(12)
+    assert quiet_level(times, values, instants) == pytest.approx(3e-3, abs=1e-5)
+    assert quiet_level(times, -values, instants) == pytest.approx(-3e-3, abs=1e-5)
+    assert quiet_level(times, values, instants[::2]) == pytest.approx(13e-3, abs=1e-5)
+
+
+def test_quiet_level_rejects_missing_input():
+    times = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        quiet_level(times, np.zeros(11), [])
+    with pytest.raises(MeasureError):
+        quiet_level(times, np.zeros(11), [2e-9])
+    with pytest.raises(MeasureError):
+        quiet_level(times, np.full(11, np.nan), [0.5e-9])
 
 
 def test_pulse_difference_removes_the_quiet_run():

@@ -1,6 +1,6 @@
 # A circuit slip that fails the model's error-rate row
 
-The circuit fault for the model is to be a slip in one cell that turns ber_pre_fec at ss into a failure. We tried the slips below on the single-bit pulse at ss with the slicers held (bench/pulse.sp, schematic), each fed to the model with thresholds at ±h1, 1 mV rms noise and 0.02 UI rms jitter. None of them raised the estimated rate above 1e-9, so no fault entry was made and the item stands in signoff/pending.
+The circuit fault for the model is to be a slip in one cell that turns ber_pre_fec at ss into a failure. We first tried the slips below on the single-bit pulse at ss with the slicers held (bench/pulse.sp, schematic), each fed to the model with thresholds at ±h1, 1 mV rms noise and 0.02 UI rms jitter. None of them raised the estimated rate above 1e-9.
 
 | slip | h0 (mV) | h1 (mV) | noise-free eye (mVppd) | log10 of the estimated rate |
 |---|---|---|---|---|
@@ -14,4 +14,6 @@ The circuit fault for the model is to be a slip in one cell that turns ber_pre_f
 | vcm divider resistors swapped | 111 | 40 | 119 | -90 |
 | input pair rvt for slvt | 136 | 41 | 167 | -147 |
 
-With 1 mV rms of noise, a rate of 1e-9 needs the eye's margin below about 6 mV, and no single slip in the CTLE, the bias or the common-mode cells closes the eye that far: the common-mode loop and the tap-1 unroll absorb most of the damage. Slips in the slicer or the DAC are measured by the blocks bench itself (the DAC transfer, the sampling instant, the clock delay) and the codes are chosen from those measurements, so they move the codes rather than the model's eye. A slip that only stops a bench, such as a DAC whose transfer is not monotonic, is no catch.
+Two more went through the whole blocks bench at ss (signoff sim, schematic): the common-mode sense resistors at 10 Ω for 10 kΩ left h0 at 8.1 mV and an estimate of 10^-10.6, and Cdegen at 150 aF for 150 fF left an estimate of 10^-53.6. With 1 mV rms of noise a rate of 1e-9 needs the eye's margin below about 6 mV, and the common-mode loop and the tap-1 unroll absorb most of the damage of a slip that keeps the circuit balanced.
+
+Reading these runs showed a gap in the model instead. It took the pulse as a difference from the quiet line and so never saw the quiet line's own level at the sampling instants, which the lane carries on every sample until training trims it out. A one-sided slip, such as one CTLE load typed as 18 Ω for 180 Ω, leaves the outputs 141 mV apart at rest at ss while the pulse and the codes look sound; the model passed it and the lane would have failed every bit. The blocks bench now samples the quiet run at the sampling instants (quiet_offset_mv) and the model takes that level as an offset against every sample. With the same slip the estimate at ss is 1 (log10 0), so the row fails on its figure, and that slip is the fault entry ctle_load_ohms. On the sound design the quiet level is 0.1 mV or less.
