@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all cells spice channel lane test clean python plots
+.PHONY: all cells spice channel lane test clean python plots rtl crossed
 
 all: cells spice channel
 
@@ -40,9 +40,9 @@ clean:
 
 # PYTHON PACKAGES
 # pip runs only when an import fails, so an installed machine makes no network access.
-PACKAGES := scikit-rf numpy scipy matplotlib pytest
+PACKAGES := scikit-rf numpy scipy matplotlib pytest cocotb
 python:
-	$(PYTHON) -c 'import skrf, numpy, scipy, matplotlib, pytest' 2>/dev/null || \
+	$(PYTHON) -c 'import skrf, numpy, scipy, matplotlib, pytest, cocotb' 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # CHANNEL
@@ -60,9 +60,20 @@ RUN := build/signoff/falrake/spec
 plots: | python
 	$(PYTHON) bench/plot_eye.py $(RUN)/lane/ss doc/eye_ss.png
 	$(PYTHON) model/plots.py $(RUN)/blocks/ss/model_summary.json --bathtub doc/bathtub_ss.png --scan doc/margin_scan_ss.png
+	$(PYTHON) tb/plot_training.py $(RUN)/blocks/tt/train/result.json doc/training_trace.png
+
+# LOGIC
+# Yosys must read the RTL with no multiple driver, loop or latch.
+rtl:
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -p "read_slang $$(cat rtl/files.f); hierarchy -check -top falrake_logic; proc; opt; check -assert; synth -top falrake_logic" > build/rtl_check.log 2>&1 || { cat build/rtl_check.log; exit 1; }
+
+# CROSSED CORNERS, OUTSIDE CI
+crossed: all python
+	$(PYTHON) bench/crossed.py
 
 # TESTS AND SIGN-OFF
-test: all python
+test: all python rtl
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "PENDING (signoff/pending)"

@@ -53,9 +53,10 @@ cck1g ck1g 0 1f
 
 * The deserialiser's clocked keepers hold balanced states at the operating point, where gmin stepping fails.
 * lane_start.sp gives them starting guesses and a shunt on every node lets source stepping settle them;
-* 1e9 ohm draws under a nanoampere a node. With 1e12 ohm source stepping failed at tt with the resized clock
-* buffer, and 1e11 ohm failed in the lane deck too.
-.options rshunt=1e9
+* 1e10 ohm draws under 0.1 nA a node. With 1e12 ohm source stepping failed at tt with the resized clock
+* buffer, and 1e11 ohm failed in the lane deck too; with 1e9 ohm it failed at ff once the gmin ramps were
+* skipped. gminsteps=-1 and noopiter go straight to source stepping, as in the lane deck.
+.options rshunt=1e10 noopiter gminsteps=-1
 .tran 0.5p {stop_time} 0 2p
 
 .control

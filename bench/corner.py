@@ -37,6 +37,18 @@ CODE_CENTRE = 1 << (CODE_BITS - 1)
 KICK_BITS = 48
 # The pulse runs' quiet line is taken as settled from here on
 QUIET_SETTLED = 1e-9
+WORD = 32 * UI
+SLICERS = ("ep", "em", "op", "om", "err")
+# The DAC's settling bound, for the lane bench, which does not measure it
+DAC_SETTLE_BOUND_NS = 20.0
+# A 200 ohm short across the 100 ohm termination leaves this much of a sending line at the CTLE
+CAL_SHORT_FRACTION = 0.8
+TAP1_SPAN = 40
+# Reset value of the sequencer's HOLD_WORDS register
+HOLD_WORDS = 4_194_304
+# Reset value of DAC_WAIT, and the RTL deserialiser's way from the ck1g edge that takes a group to its word
+DAC_WAIT_WORDS = 16
+RTL_LATENCY = 5 * 500e-12
 # Input noise with the slicer gate resistors' thermal noise added, for a second error-rate estimate
 GATE_NOISE_RMS = 3e-3
 THRESHOLD = re.compile(r"^threshold at code (\d+): ([-+0-9.eE]+) mV$", re.M)
@@ -295,6 +307,13 @@ def blocks(corner, full=True):
     cursors = pulse_cursors(times, response, TX_START, UI)
     instants = sampling_instants(times, clock, corner.vdd / 2, to_sample, 1e-12 * values["ckbuf_skew_ps"])
     instant = float(instants[np.argmin(np.abs(instants - TX_START - cursors["peak_time"]))])
+
+    # The clocked slicers move the peak 2 to 3 ps from the held pulse's, so the clock moves onto the clocked peak
+    # for everything after this run; the pulse itself barely changes with a shift that small.
+    late = instant - TX_START - cursors["peak_time"]
+    edge = (edge - late) % CLOCK_PERIOD
+    instant -= late
+    values["clock_shift_ps"] = -1e12 * late
     pulse = model.Pulse(times, response, TX_START, UI)
     h = pulse.cursors(instant, pre=1, post=2)
     values.update({"pulse_h0_mv": 1e3 * h[1], "pulse_h1_mv": 1e3 * h[2], "pulse_pre1_mv": 1e3 * h[0],
@@ -307,8 +326,12 @@ def blocks(corner, full=True):
 
     # Quiet-line level at the sampling instants: the CTLE's output offset and the steady part of the kick, which no
     # trim removes until training runs
-    offset = quiet_level(quiet_times, quiet, instants[instants > QUIET_SETTLED])
+    offset = quiet_level(quiet_times, quiet, instants[(instants > QUIET_SETTLED) & (instants < quiet_times[-1])])
     values["quiet_offset_mv"] = 1e3 * offset
+
+    # Training: the logic in Icarus closed around this corner's model, then the model's own tap-1 optimum
+    settle = values.get("dac_settle_ns", DAC_SETTLE_BOUND_NS)
+    codes = train(corner, values, pulse, instant, transfer, offset, settle)
 
     slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
     context = {"transfer": transfer, "codes": codes, "pulse": pulse, "instant": instant, "edge": edge,
@@ -318,6 +341,11 @@ def blocks(corner, full=True):
 
     # Kickback with PRBS data at the sampling instants
     kickback(corner, values, codes, edge, h[1], instant)
+
+    # Input common mode at power-up against the sequencer's hold-off
+    _, text = corner.run("vcm_power_up.sp", "vcm_power_up")
+    values.update(figures(text, ["vcm_settle_ms", "vcm_final_mv"]))
+    values["vcm_hold_margin_ms"] = 1e3 * HOLD_WORDS * WORD - values["vcm_settle_ms"]
 
     # Model
     slicers = model.Slicers(slicers.threshold_plus, slicers.threshold_minus, offset=slicers.offset,
@@ -332,6 +360,75 @@ def blocks(corner, full=True):
                    "model_noise_mv_rms": summary["noise_mv_rms"], "model_jitter_ui_rms": summary["jitter_ui_rms"],
                    "model_stat_eye_mv": summary["model_stat_eye_mv"], "burst_mean_length": summary["burst_mean_length"]})
     return values, context
+
+
+def train(corner, values, pulse, instant, transfer, offset, settle_ns):
+    """Trains the logic on the corner's model and returns the codes it found.
+
+    The measured transfer already carries each slicer's own offset, and the lane's slicers are copies of one cell
+    without mismatch, so every slicer's offset in the model is zero; the quiet line's level is the CTLE's.
+    """
+    folder = corner.folder / "train"
+    folder.mkdir(parents=True, exist_ok=True)
+    h = pulse.cursors(instant, pre=model.PRE, post=model.POST)
+    codes_measured, thresholds = transfer
+    description = {
+        "corner": corner.name, "cursors_v": [float(value) for value in h], "pre": model.PRE,
+        "dac_codes": [int(code) for code in codes_measured], "dac_thresholds_v": [float(v) for v in thresholds],
+        "offsets_v": {name: 0.0 for name in SLICERS}, "noise_v_rms": model.NOISE_RMS, "quiet_offset_v": offset,
+        "dac_settle_words": int(math.ceil(1e-9 * settle_ns / WORD)), "cal_short_fraction": CAL_SHORT_FRACTION,
+        "source": "blocks bench of this corner: clocked pulse at the sampling instant and the measured DAC transfer",
+    }
+    (folder / "model.json").write_text(json.dumps(description, indent=1))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run = subprocess.run([sys.executable, str(ROOT / "tb" / "train.py"), str(folder / "model.json"),
+                          str(folder / "result.json")], cwd=ROOT, capture_output=True, text=True,
+                         env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    corner.cpu["train"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    (folder / "train.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"training could not run (exit code {run.returncode}); see {folder / 'train.log'}")
+    result = json.loads((folder / "result.json").read_text())
+    flags = {name: int(result["flags"][name]) for name in ("done", "cal_fail", "clip", "timeout")}
+    values.update({f"train_{name}": flag for name, flag in flags.items()})
+    if not flags["done"] or flags["cal_fail"] or flags["clip"] or flags["timeout"]:
+        raise BenchError(f"training ended without done: {flags}; see {folder / 'train.log'}")
+    values["training_us"] = 1e6 * WORD * result["train_words"]
+
+    # Votes discarded after a code change against the DAC's settling and the way from sample to word
+    if "dac_settle_ns" in values:
+        latency_ns = 1e9 * (LATENCY_BITS * UI + RTL_LATENCY)
+        values["dac_wait_margin_ns"] = 1e9 * DAC_WAIT_WORDS * WORD - latency_ns - values["dac_settle_ns"]
+
+    # Tap-1 code of the largest margin at the selected slicers, against the trained one. The sweep is the vertical
+    # eye at the sampling instant with the input noise, as a threshold sweep would measure it. Jitter through the
+    # slopes widens the worst patterns on one side of each sub-eye only, which moves its optimum 1 to 2 codes below
+    # the cursor that sign-sign adaptation finds; that optimum is printed beside it.
+    trims = result["trims"]
+    candidates = np.arange(-TAP1_SPAN, TAP1_SPAN + 1)
+    dac = lambda code: threshold(code, transfer)
+    slopes = pulse.slopes(instant, model.PRE, model.POST)
+    optimum, margins = model.tap1_sweep(h, slopes, model.PRE, dac, trims["ep"], trims["em"], candidates, offset=offset,
+                                        jitter_rms=0.0)
+    jittered, _ = model.tap1_sweep(h, slopes, model.PRE, dac, trims["ep"], trims["em"], candidates, offset=offset)
+    values["tap1_jitter_optimum_code"] = jittered
+    values["tap1_code"] = result["h1"]
+    values["tap1_optimum_code"] = optimum
+    values["tap1_error_lsb"] = abs(result["h1"] - optimum)
+    values["tap1_optimum_margin_mv"] = 1e3 * float(margins.max())
+
+    # The odd slicers sample later or earlier by the duty error and the phase skew, with the same trained h1
+    shift = (1e-2 * values["ckbuf_duty_pct"] - 0.5) * CLOCK_PERIOD + 1e-12 * values["ckbuf_skew_ps"]
+    odd = instant + shift
+    odd_optimum, _ = model.tap1_sweep(pulse.cursors(odd, model.PRE, model.POST), pulse.slopes(odd, model.PRE, model.POST),
+                                      model.PRE, dac, trims["op"], trims["om"], candidates, offset=offset,
+                                      jitter_rms=0.0)
+    values["tap1_odd_optimum_code"] = odd_optimum
+    values["tap1_odd_error_lsb"] = abs(result["h1"] - odd_optimum)
+    values["train_level_code"] = result["level"]
+    codes = {name: int(result["codes"][name]) for name in SLICERS}
+    values.update({f"code_{name}": code for name, code in codes.items()})
+    return codes
 
 
 def clock_delay(corner, values, codes):
@@ -374,7 +471,6 @@ def lane(corner, values, context):
     bits = prbs7(total_bits)
     frequency = resonance(corner)
     amplitude, phase, die = tone_steady_state(corner, current, frequency)
-    values.update({f"code_{name}": code for name, code in codes.items()})
 
     common = transmitter(bits, TX_START) + f".param clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n"
     tone = f".param tone_freq={frequency:.6e} tone_amp={amplitude:.5e} tone_phase={phase:.4f} vdie_start={die:.6f}\n"

@@ -62,9 +62,12 @@ cck1g ck1g 0 1f
 
 * The deserialiser's clocked keepers hold balanced states at the operating point, where gmin stepping fails.
 * lane_start.sp gives them starting guesses and a shunt on every node lets source stepping settle them;
-* 1e10 ohm draws under 0.1 nA a node. At ff the package's 0.5 ohm stopped source stepping with 1e9 ohm and the
-* dynamic gmin ramp, and converged with 1e10 ohm and the finer spice3 ramp of gminsteps=20.
-.options rshunt=1e10 gminsteps=20
+* 1e10 ohm draws under 0.1 nA a node. At ff the package's 0.5 ohm stopped source stepping with 1e9 ohm.
+* gminsteps=-1 and noopiter go straight to source stepping, which takes 3 to 10 CPU-s where the failing gmin
+* ramps first took 80 s, for the same operating point.
+* Gear integration: with the trapezoidal rule the step stayed near 20 fs from the start of one ss run, which took
+* 1447 CPU-s against 671 s with gear for the same figures.
+.options rshunt=1e10 noopiter gminsteps=-1 method=gear
 .tran 0.5p {stop_time} 0 2p
 
 .control

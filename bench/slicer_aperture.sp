@@ -90,7 +90,7 @@ foreach sign 1 -1
     let mid = (early + late)/2
     alterparam tstep = $&mid
     reset
-    tran 0.2p 190p
+    tran 0.2p 190p 0 1p
     let qv = v(q)
     let qend = qv[length(qv)-1]
     let newer = qend gt v(vdd)[0]/2
@@ -123,7 +123,7 @@ foreach sign 1 -1
   end
   alterparam tstep = $&mid
   reset
-  tran 0.2p 190p
+  tran 0.2p 190p 0 1p
   let vhalf = v(vdd)[0]/2
   let tclk = -1
   let tzero = -1

@@ -21,7 +21,9 @@ yet, the row says so and the case stands in signoff/pending.
      - high
      - line_quiet handshake in train_seq; offset_cal fails unless the votes 4 LSB either side of the final code are
        below 10 % and above 90 %; adaptation needs a signal or times out.
-     - Logic bench cases for calibration with data and adaptation on a quiet line. Not built yet.
+     - Logic bench (tb/run_logic.py, the logic in Icarus around the lane model): case cal_with_data ends in
+       cal_fail by the vote rule, and case adapt_on_quiet_line ends in a time-out in ADAPT with no done. The first
+       adaptation step of L++ sits at SIGNAL_MIN, so a quiet line fails it at once.
    * - R2
      - Clock edge placed at the pulse peak plus the aperture delay samples about 25 ps late and closes the eye.
      - high
@@ -40,9 +42,11 @@ yet, the row says so and the case stands in signoff/pending.
    * - R4
      - The error slicer's code trim + level overflows an 8-bit DAC and wraps.
      - high
-     - Every DAC is 9 bits wide; the data slicers use it through sign extension; code sums saturate in the logic and a
-       clip fails training.
-     - thr_dac is 9 bits. The logic case with a large trim and level is not built yet.
+     - Code sums saturate in the logic and a clip fails training. The DACs became 8 bits at ±256 mV with the
+       review of the changed plan (C2), so the case is held by saturation and the flag.
+     - Logic bench case error_code_clip: an error slicer offset of 80 mV with the tt pulse scaled by 1.6 drives
+       trim + L++ past 255; clip is raised, code_err stays at 255 and there is no done. The fault entry
+       error_code_wraps (a wrapping sum) fails this case.
    * - R5
      - The mismatch bench with 64 votes a bisection step takes most of CI's time.
      - high
@@ -79,13 +83,17 @@ yet, the row says so and the case stands in signoff/pending.
      - A self-synchronising PRBS7 checker passes an all-zero stream and counts one error three times.
      - medium
      - Local LFSR seeded from seven bits, then free-running; one count a mismatch; no lock on a zero state or word.
-     - Logic bench cases. Not built yet.
+     - Logic bench case prbs_checker: an all-zero stream never locks, one flipped bit after lock counts exactly 1,
+       and a bit-reversed word order never locks.
    * - S1
      - The input common mode settles in milliseconds through the 100 nF coupling capacitors, and training does not
        wait for it.
      - medium
      - train_seq must hold calibration until vcm has settled; vcm gets a fast-charge mode with a stated settling time.
-     - Not built yet: power-up run with discharged coupling capacitors.
+     - train_seq holds calibration for HOLD_WORDS after start (4,194,304 words, 8.4 ms). bench/vcm_power_up.sp
+       ramps the supply with the coupling capacitors discharged, and the blocks bench prints vcm_settle_ms (vtt
+       within 1 mV) and vcm_hold_margin_ms at every corner. The fast-charge mode was not built, since the hold-off
+       covers the settling.
    * - S2
      - Tap 1 measured in the error DAC's LSBs is applied through data DACs whose full scales come from separately
        mirrored currents.
@@ -105,7 +113,9 @@ yet, the row says so and the case stands in signoff/pending.
      - medium
      - thr_dac must settle to 0.5 LSB within 20 ns; the logic discards votes for that time and the deserialiser
        latency after each code change.
-     - DAC settling printed by bench/dac_lsb.sp. The logic's wait is not built yet.
+     - DAC settling printed by bench/dac_lsb.sp. offset_cal and adapt discard DAC_WAIT words (16, 32 ns) after
+       each code change, the logic bench's lane model applies each code only after the DAC's settling, and the
+       blocks bench prints dac_wait_margin_ns (the wait less the settling and the way from sample to word).
    * - S5
      - The lane's own supply current rings the package at the tone frequency and can be read as tone.
      - medium
@@ -245,14 +255,15 @@ CTLE's, rise from 0.634 vdd to 0.817 vdd.
      - The logic could vote on codes before the DAC has settled.
      - low
      - Carried to the logic: offset_cal and adapt must wait dac_settle_ns plus the deserialiser latency.
-     - dac_settle_ns in the blocks bench; logic_dac_wait stands in signoff/pending.
+     - dac_settle_ns and dac_wait_margin_ns in the blocks bench; the logic waits DAC_WAIT words (see S4).
    * - C9
      - A duty error of 2 % moves the odd sample by 2.5 ps, so the odd phase can need an h1 up to 1.5 LSB from the
        even phase's, which the error slicer measures.
      - low
      - Carried to training: the duty cycle is printed, and the odd phase's optimum is to be checked against the
        trained h1.
-     - ckbuf_duty_pct in the lane bench; the check stands in signoff/pending (odd_phase_h1).
+     - ckbuf_duty_pct in the lane bench. The blocks bench sweeps tap 1 in the model at the odd phase's instant
+       (the even instant moved by the duty error and the skew) and prints tap1_odd_error_lsb against the trained h1.
    * - C10
      - The CI time budget left out the lane bench's own block runs and the new pulse and kickback runs.
      - low

@@ -552,6 +552,32 @@ def margin_scan(pulse, instant, bits, slicers, phases, pre=PRE, post=POST, noise
     return scan
 
 
+# TAP-1 SWEEP
+
+def tap1_sweep(h, slopes, pre, threshold, trim_plus, trim_minus, codes, offset=0.0, kickback=0.0,
+               noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, rate=RATE, centre=128, full_scale=255):
+    """Statistical margin at the selected slicers for each tap-1 code, and the code of the largest.
+
+    Code c puts the +h1 slicer at threshold(centre + trim_plus + c) and the -h1 slicer at
+    threshold(centre + trim_minus - c); a code whose sums leave 0 .. full_scale gets no margin.
+    """
+    h, pre = _cursors(h, pre)
+    codes = np.asarray(_array("tap-1 codes", codes), dtype=int)
+    if not callable(threshold):
+        raise ModelError("threshold must map a DAC code to volts")
+    margins = np.full(codes.size, -np.inf)
+    for index, code in enumerate(codes):
+        plus, minus = centre + trim_plus + code, centre + trim_minus - code
+        if not (0 <= plus <= full_scale and 0 <= minus <= full_scale):
+            continue
+        slicers = Slicers(threshold(plus), threshold(minus), offset=offset, kickback=kickback)
+        eye = statistical_eye(h, slopes, pre, slicers, noise_rms, jitter_rms)
+        margins[index] = statistical_opening(eye, rate)[1]
+    if not np.any(np.isfinite(margins)):
+        raise ModelError("no tap-1 code keeps its sums inside the DAC range")
+    return int(codes[int(np.argmax(margins))]), margins
+
+
 # BIT-BY-BIT SIMULATION
 
 def _decide(samples, threshold, truth, sensitivity):

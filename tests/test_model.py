@@ -7,7 +7,7 @@ import pytest
 
 from measure import selected_eye
 from model import plots
-from model.lane import (ModelError, Pulse, Slicers, bathtub, ber_post_fec, ber_pre_fec, burst_model,
+from model.lane import (ModelError, Pulse, Slicers, bathtub, tap1_sweep, ber_post_fec, ber_pre_fec, burst_model,
                         burst_probabilities, codeword_symbol_errors, margin_scan, noise_free_samples, prbs_eye,
                         simulate_decisions, statistical_eye, statistical_opening, summary)
 from model.prbs import prbs7
@@ -379,3 +379,44 @@ def test_plots_write_two_small_pngs(lane_summary, tmp_path):
     source.write_text(json.dumps(broken))
     assert plots.main([str(source), "--bathtub", str(tmp_path / "none.png")]) == 1
     assert not (tmp_path / "none.png").exists()
+
+
+# TAP-1 SWEEP
+
+def test_tap1_sweep_finds_h1_in_codes():
+    lsb = 2e-3
+    threshold = lambda code: lsb * (code - 128)
+    h = np.array([0.1, 0.012, 0.0])
+    best, margins = tap1_sweep(h, None, 0, threshold, 0, 0, range(0, 15), jitter_rms=0.0)
+    assert best == 6
+    # 1 mV rms at 1e-9 takes about six sigma off the 100 mV half eye
+    assert margins[6] == pytest.approx(0.1 - 6.0e-3, abs=0.3e-3)
+    assert margins[5] == pytest.approx(margins[6] - 2e-3, abs=1e-6)
+    # A negative h1 needs the +h1 slicer below the -h1 slicer
+    best, _ = tap1_sweep(np.array([0.1, -0.012, 0.0]), None, 0, threshold, 0, 0, range(-15, 15), jitter_rms=0.0)
+    assert best == -6
+
+
+def test_tap1_sweep_follows_the_trims_and_the_range():
+    threshold = lambda code: 2e-3 * (code - 128)
+    h = np.array([0.1, 0.012, 0.0])
+    # Trims that spread the two thresholds by 10 codes leave 5 codes less of h1 to apply, and the other way round
+    best, _ = tap1_sweep(h, None, 0, threshold, 5, -5, range(0, 15), jitter_rms=0.0)
+    assert best == 1
+    best, _ = tap1_sweep(h, None, 0, threshold, -5, 5, range(0, 15), jitter_rms=0.0)
+    assert best == 11
+    _, margins = tap1_sweep(h, None, 0, threshold, 125, 0, [0, 1, 2, 3], jitter_rms=0.0)
+    assert np.isfinite(margins[2]) and np.isinf(margins[3])
+
+
+def test_tap1_sweep_rejects_bad_input():
+    threshold = lambda code: 2e-3 * (code - 128)
+    h = np.array([0.1, 0.012, 0.0])
+    with pytest.raises(ModelError):
+        tap1_sweep(h, None, 0, threshold, 200, 0, [100], jitter_rms=0.0)
+    with pytest.raises(ModelError):
+        tap1_sweep(h, None, 0, "not a transfer", 0, 0, [1], jitter_rms=0.0)
+    with pytest.raises(ModelError):
+        tap1_sweep(h, None, 0, threshold, 0, 0, [], jitter_rms=0.0)
+    with pytest.raises(ModelError):
+        tap1_sweep(np.array([0.1, np.nan]), None, 0, threshold, 0, 0, [1], jitter_rms=0.0)

@@ -1,0 +1,79 @@
+// Last stages of the deserialiser, the word clock and the reset synchronisers.
+module deser (
+    input  logic        rst,
+    input  logic        ck1g,
+    input  logic [7:0]  d,
+    input  logic [3:0]  e,
+    output logic        word_clk,
+    output logic        word_rst,
+    output logic [31:0] data_word,
+    output logic [15:0] err_word
+);
+
+    logic [1:0]  fast_rst_sync;
+    logic        fast_rst;
+    logic [7:0]  fall_d;
+    logic [3:0]  fall_e;
+    logic [15:0] first_d;
+    logic [7:0]  first_e;
+    logic [31:0] held_d;
+    logic [15:0] held_e;
+    logic [1:0]  word_rst_sync;
+
+    // CK1G RESET
+    // The release is retimed to ck1g so that the word boundary falls on the same edge after every reset.
+    always_ff @(posedge ck1g or posedge rst)
+        if (rst) fast_rst_sync <= 2'b11;
+        else     fast_rst_sync <= {fast_rst_sync[0], 1'b0};
+
+    assign fast_rst = fast_rst_sync[1];
+
+    // WORD CLOCK
+    always_ff @(posedge ck1g or posedge fast_rst)
+        if (fast_rst) word_clk <= 1'b0;
+        else          word_clk <= ~word_clk;
+
+    // FALLING EDGE GROUP
+    always_ff @(negedge ck1g or posedge fast_rst)
+        if (fast_rst) begin
+            fall_d <= '0;
+            fall_e <= '0;
+        end else begin
+            fall_d <= d;
+            fall_e <= e;
+        end
+
+    // 8:16 AND 16:32
+    // The word is loaded on the edge where word_clk falls, so the word clock samples it a whole ck1g period later.
+    always_ff @(posedge ck1g or posedge fast_rst)
+        if (fast_rst) begin
+            first_d <= '0;
+            first_e <= '0;
+            held_d  <= '0;
+            held_e  <= '0;
+        end else if (!word_clk) begin
+            first_d <= {d, fall_d};
+            first_e <= {e, fall_e};
+        end else begin
+            held_d <= {d, fall_d, first_d};
+            held_e <= {e, fall_e, first_e};
+        end
+
+    // WORD CLOCK RESET
+    always_ff @(posedge word_clk or posedge rst)
+        if (rst) word_rst_sync <= 2'b11;
+        else     word_rst_sync <= {word_rst_sync[0], 1'b0};
+
+    assign word_rst = word_rst_sync[1];
+
+    // WORD REGISTER
+    always_ff @(posedge word_clk or posedge word_rst)
+        if (word_rst) begin
+            data_word <= '0;
+            err_word  <= '0;
+        end else begin
+            data_word <= held_d;
+            err_word  <= held_e;
+        end
+
+endmodule

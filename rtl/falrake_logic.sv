@@ -1,0 +1,265 @@
+// Receiver slice logic: deserialiser, offset calibration, adaptation, PRBS checker, registers and training.
+module falrake_logic (
+    input  logic        rst,
+    input  logic        ck1g,
+    input  logic [7:0]  d,
+    input  logic [3:0]  e,
+    input  logic        line_quiet,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        word_clk,
+    output logic [31:0] data_word,
+    output logic [7:0]  code_ep,
+    output logic [7:0]  code_em,
+    output logic [7:0]  code_op,
+    output logic [7:0]  code_om,
+    output logic [7:0]  code_err,
+    output logic        cal_short,
+    output logic [1:0]  sel_force,
+    output logic [1:0]  sel_value,
+    output logic        done,
+    output logic        cal_fail,
+    output logic        clip,
+    output logic        timeout,
+    output logic        prbs_lock
+);
+
+    localparam logic [3:0] CAL   = 4'd3;
+    localparam logic [3:0] ADAPT = 4'd5;
+
+    logic               word_rst;
+    logic [15:0]        err_word;
+
+    logic               start, override, prbs_clear;
+    logic [31:0]        override_codes;
+    logic [7:0]         override_err;
+    logic [15:0]        dac_wait;
+    logic [31:0]        hold_words, timeout_quiet, timeout_cal, timeout_signal, timeout_adapt;
+    logic [7:0]         signal_min;
+    logic [15:0]        steps_min;
+
+    logic [3:0]         state, timed_out_state;
+    logic               clear;
+    logic [31:0]        train_words;
+
+    logic [7:0]         cal_ep, cal_em, cal_op, cal_om, cal_err;
+    logic               minus_pass, cal_finished;
+    logic [4:0]         cal_fail_slicers;
+    logic [7:0]         trim_ep, trim_em, trim_op, trim_om, trim_err;
+
+    logic signed [9:0]  level_pp, level_mp, h1, level, error_term;
+    logic [15:0]        steps;
+    logic [3:0]         reversals_pp, reversals_mp;
+    logic               adapt_finished, no_signal;
+
+    logic [15:0]        errors;
+
+    logic signed [11:0] sum_ep, sum_em, sum_op, sum_om, sum_err;
+    logic               clip_now;
+
+    // DESERIALISER AND CLOCKS
+    deser deser (
+        .rst       (rst),
+        .ck1g      (ck1g),
+        .d         (d),
+        .e         (e),
+        .word_clk  (word_clk),
+        .word_rst  (word_rst),
+        .data_word (data_word),
+        .err_word  (err_word)
+    );
+
+    // REGISTERS
+    regs regs (
+        .clk              (word_clk),
+        .rst              (word_rst),
+        .psel             (psel),
+        .penable          (penable),
+        .pwrite           (pwrite),
+        .paddr            (paddr),
+        .pwdata           (pwdata),
+        .prdata           (prdata),
+        .pready           (pready),
+        .start            (start),
+        .override         (override),
+        .prbs_clear       (prbs_clear),
+        .override_codes   (override_codes),
+        .override_err     (override_err),
+        .dac_wait         (dac_wait),
+        .hold_words       (hold_words),
+        .timeout_quiet    (timeout_quiet),
+        .timeout_cal      (timeout_cal),
+        .timeout_signal   (timeout_signal),
+        .timeout_adapt    (timeout_adapt),
+        .signal_min       (signal_min),
+        .steps_min        (steps_min),
+        .done             (done),
+        .cal_fail         (cal_fail),
+        .clip             (clip),
+        .timeout          (timeout),
+        .state            (state),
+        .timed_out_state  (timed_out_state),
+        .prbs_lock        (prbs_lock),
+        .no_signal        (no_signal),
+        .cal_fail_slicers (cal_fail_slicers),
+        .trim_ep          (trim_ep),
+        .trim_em          (trim_em),
+        .trim_op          (trim_op),
+        .trim_om          (trim_om),
+        .trim_err         (trim_err),
+        .h1               (h1),
+        .level            (level),
+        .level_pp         (level_pp),
+        .level_mp         (level_mp),
+        .codes            ({code_om, code_op, code_em, code_ep}),
+        .code_err         (code_err),
+        .train_words      (train_words),
+        .errors           (errors),
+        .steps            (steps),
+        .reversals_pp     (reversals_pp),
+        .reversals_mp     (reversals_mp)
+    );
+
+    // SEQUENCER
+    train_seq train_seq (
+        .clk             (word_clk),
+        .rst             (word_rst),
+        .start           (start),
+        .line_quiet      (line_quiet),
+        .hold_words      (hold_words),
+        .timeout_quiet   (timeout_quiet),
+        .timeout_cal     (timeout_cal),
+        .timeout_signal  (timeout_signal),
+        .timeout_adapt   (timeout_adapt),
+        .cal_finished    (cal_finished),
+        .cal_failed      (cal_fail_slicers != '0),
+        .adapt_finished  (adapt_finished),
+        .adapt_no_signal (no_signal),
+        .clip_now        (clip_now),
+        .state           (state),
+        .timed_out_state (timed_out_state),
+        .clear           (clear),
+        .done            (done),
+        .cal_fail        (cal_fail),
+        .clip            (clip),
+        .timeout         (timeout),
+        .train_words     (train_words)
+    );
+
+    // OFFSET CALIBRATION
+    offset_cal offset_cal (
+        .clk        (word_clk),
+        .rst        (word_rst),
+        .clear      (clear),
+        .enable     (state == CAL),
+        .dac_wait   (dac_wait),
+        .data_word  (data_word),
+        .err_word   (err_word),
+        .code_ep    (cal_ep),
+        .code_em    (cal_em),
+        .code_op    (cal_op),
+        .code_om    (cal_om),
+        .code_err   (cal_err),
+        .minus_pass (minus_pass),
+        .finished   (cal_finished),
+        .fail       (cal_fail_slicers),
+        .trim_ep    (trim_ep),
+        .trim_em    (trim_em),
+        .trim_op    (trim_op),
+        .trim_om    (trim_om),
+        .trim_err   (trim_err)
+    );
+
+    // ADAPTATION
+    adapt adapt (
+        .clk          (word_clk),
+        .rst          (word_rst),
+        .clear        (clear),
+        .enable       (state == ADAPT),
+        .dac_wait     (dac_wait),
+        .signal_min   (signal_min),
+        .steps_min    (steps_min),
+        .data_word    (data_word),
+        .err_word     (err_word),
+        .level_pp     (level_pp),
+        .level_mp     (level_mp),
+        .h1           (h1),
+        .level        (level),
+        .error_term   (error_term),
+        .steps        (steps),
+        .reversals_pp (reversals_pp),
+        .reversals_mp (reversals_mp),
+        .finished     (adapt_finished),
+        .no_signal    (no_signal)
+    );
+
+    // PRBS CHECKER
+    prbs_check prbs_check (
+        .clk       (word_clk),
+        .rst       (word_rst),
+        .clear     (prbs_clear),
+        .data_word (data_word),
+        .lock      (prbs_lock),
+        .errors    (errors)
+    );
+
+    // CODE SUMS
+    // Before adaptation the levels are zero, so every state outside CAL shows trim plus the current terms.
+    assign sum_ep  = 12'sd128 + 12'($signed(trim_ep)) + 12'(h1);
+    assign sum_em  = 12'sd128 + 12'($signed(trim_em)) - 12'(h1);
+    assign sum_op  = 12'sd128 + 12'($signed(trim_op)) + 12'(h1);
+    assign sum_om  = 12'sd128 + 12'($signed(trim_om)) - 12'(h1);
+    assign sum_err = 12'sd128 + 12'($signed(trim_err)) + 12'(error_term);
+
+    function automatic logic out_of_range(input logic signed [11:0] sum);
+        return sum < 12'sd0 || sum > 12'sd255;
+    endfunction
+
+    function automatic logic [7:0] saturated(input logic signed [11:0] sum);
+        if (sum < 12'sd0) return 8'd0;
+        if (sum > 12'sd255) return 8'd255;
+        return sum[7:0];
+    endfunction
+
+    assign clip_now = out_of_range(sum_ep) || out_of_range(sum_em) || out_of_range(sum_op) || out_of_range(sum_om)
+                      || out_of_range(sum_err);
+
+    // SLICER CONTROLS
+    always_ff @(posedge word_clk or posedge word_rst)
+        if (word_rst) begin
+            code_ep   <= 8'd128;
+            code_em   <= 8'd128;
+            code_op   <= 8'd128;
+            code_om   <= 8'd128;
+            code_err  <= 8'd128;
+            cal_short <= 1'b0;
+            sel_force <= 2'b00;
+            sel_value <= 2'b00;
+        end else begin
+            cal_short <= state == CAL;
+            sel_force <= {2{state == CAL}};
+            sel_value <= {2{state == CAL && !minus_pass}};
+            if (override) begin
+                {code_om, code_op, code_em, code_ep} <= override_codes;
+                code_err <= override_err;
+            end else if (state == CAL) begin
+                code_ep  <= cal_ep;
+                code_em  <= cal_em;
+                code_op  <= cal_op;
+                code_om  <= cal_om;
+                code_err <= cal_err;
+            end else begin
+                code_ep  <= saturated(sum_ep);
+                code_em  <= saturated(sum_em);
+                code_op  <= saturated(sum_op);
+                code_om  <= saturated(sum_om);
+                code_err <= saturated(sum_err);
+            end
+        end
+
+endmodule

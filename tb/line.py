@@ -1,0 +1,264 @@
+import json
+import math
+from collections import deque
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.prbs import prbs7
+
+SLICERS = ("ep", "em", "op", "om", "err")
+FIELDS = ("corner", "cursors_v", "pre", "dac_codes", "dac_thresholds_v", "offsets_v", "noise_v_rms",
+          "quiet_offset_v", "dac_settle_words", "cal_short_fraction")
+MID_CODE = 128
+TOP_CODE = 255
+WORD_BITS = 32
+GROUP_BITS = 8
+GROUPS = WORD_BITS // GROUP_BITS
+LANE_LATENCY_GROUPS = 3
+PRBS_PERIOD = 127
+
+
+class LineModelError(ValueError):
+    pass
+
+
+# INPUT CHECKS
+
+def _number(name, value, least=None):
+    if value is None or isinstance(value, bool):
+        raise LineModelError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise LineModelError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise LineModelError(f"{name} is not a finite number: {value!r}")
+    if least is not None and number < least:
+        raise LineModelError(f"{name} must be at least {least}, got {number}")
+    return number
+
+
+def _whole(name, value, least=0):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise LineModelError(f"{name} must be a whole number of at least {least}, got {value!r}")
+    return int(value)
+
+
+def _array(name, values, least=1):
+    if not isinstance(values, (list, tuple, np.ndarray)):
+        raise LineModelError(f"{name} must be a list of numbers, got {values!r}")
+    array = np.array([_number(f"{name}[{index}]", value) for index, value in enumerate(values)])
+    if array.size < least:
+        raise LineModelError(f"{name} needs {least} or more values, got {array.size}")
+    return array
+
+
+# MODEL
+
+@dataclass
+class LineModel:
+    corner: str
+    cursors: np.ndarray
+    pre: int
+    dac_codes: np.ndarray
+    dac_thresholds: np.ndarray
+    offsets: dict
+    noise_rms: float
+    quiet_offset: float
+    dac_settle_words: int
+    cal_short_fraction: float
+
+    @classmethod
+    def from_dict(cls, fields):
+        if not isinstance(fields, dict):
+            raise LineModelError(f"a line model is a JSON object, got {type(fields).__name__}")
+        missing = [name for name in FIELDS if name not in fields]
+        if missing:
+            raise LineModelError(f"the line model lacks {', '.join(missing)}")
+        corner = fields["corner"]
+        if not isinstance(corner, str) or not corner:
+            raise LineModelError(f"corner must be a name, got {corner!r}")
+
+        cursors = _array("cursors_v", fields["cursors_v"], least=2)
+        pre = _whole("pre", fields["pre"])
+        if pre + 1 >= cursors.size:
+            raise LineModelError(f"h0 at index {pre} leaves no h1 among {cursors.size} cursors")
+
+        codes = _array("dac_codes", fields["dac_codes"], least=2)
+        thresholds = _array("dac_thresholds_v", fields["dac_thresholds_v"], least=2)
+        if codes.size != thresholds.size:
+            raise LineModelError(f"{codes.size} DAC codes against {thresholds.size} thresholds")
+        if np.any(np.diff(codes) <= 0) or np.any(np.diff(thresholds) <= 0):
+            raise LineModelError("DAC codes and thresholds must both rise strictly")
+        if codes[0] > 0 or codes[-1] < TOP_CODE:
+            raise LineModelError(f"the DAC transfer must span codes 0 to {TOP_CODE}")
+
+        offsets = fields["offsets_v"]
+        if not isinstance(offsets, dict):
+            raise LineModelError(f"offsets_v must map each slicer to volts, got {offsets!r}")
+        missing = [name for name in SLICERS if name not in offsets]
+        if missing:
+            raise LineModelError(f"offsets_v lacks {', '.join(missing)}")
+        offsets = {name: _number(f"offsets_v.{name}", offsets[name]) for name in SLICERS}
+
+        fraction = _number("cal_short_fraction", fields["cal_short_fraction"], least=0.0)
+        if fraction > 1.0:
+            raise LineModelError(f"cal_short_fraction must lie between 0 and 1, got {fraction}")
+        return cls(corner, cursors, pre, codes, thresholds, offsets,
+                   _number("noise_v_rms", fields["noise_v_rms"], least=0.0),
+                   _number("quiet_offset_v", fields["quiet_offset_v"]),
+                   _whole("dac_settle_words", fields["dac_settle_words"]),
+                   fraction)
+
+    def threshold(self, code):
+        """Threshold in volts at the slicer input for a DAC code, interpolated in the measured transfer."""
+        return np.interp(code, self.dac_codes, self.dac_thresholds)
+
+    @property
+    def lsb(self):
+        return (self.dac_thresholds[-1] - self.dac_thresholds[0]) / (self.dac_codes[-1] - self.dac_codes[0])
+
+    def expected_trim(self, slicer):
+        """Trim that brings the slicer's threshold to the quiet line, in codes (not rounded).
+
+        The offset adds to the threshold, so the trim that cancels it has the opposite sign.
+        """
+        code = np.interp(self.quiet_offset - self.offsets[slicer], self.dac_thresholds, self.dac_codes)
+        return float(code) - MID_CODE
+
+    def h1_margin(self, h1_code):
+        """Worst-case margin at the selected slicer with thresholds at codes 128 +- h1_code and no offsets.
+
+        Each slicer is judged on the bits whose previous bit selects it, against every pattern of the other cursors.
+        """
+        h0 = self.cursors[self.pre]
+        h1 = self.cursors[self.pre + 1]
+        others = np.delete(self.cursors, [self.pre, self.pre + 1])
+        isi = np.abs(others).sum()
+        margins = []
+        for previous, code in ((1.0, MID_CODE + h1_code), (-1.0, MID_CODE - h1_code)):
+            threshold = float(self.threshold(code))
+            lowest_one = h0 + previous * h1 - isi
+            highest_zero = -h0 + previous * h1 + isi
+            margins.append(min(lowest_one - threshold, threshold - highest_zero))
+        return min(margins)
+
+    def optimum_h1(self):
+        """The h1 code with the largest margin at the selected slicer, and that margin in volts."""
+        candidates = np.arange(-MID_CODE + 1, MID_CODE)
+        margins = np.array([self.h1_margin(code) for code in candidates])
+        best = int(np.argmax(margins))
+        return int(candidates[best]), float(margins[best])
+
+
+def load_model(path):
+    try:
+        with open(path) as handle:
+            fields = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise LineModelError(f"{path} is not JSON: {error}") from None
+    return LineModel.from_dict(fields)
+
+
+# LANE
+
+def pack(bits):
+    return int(np.dot(np.asarray(bits, dtype=np.int64), 1 << np.arange(len(bits), dtype=np.int64)))
+
+
+def pack_rows(bits, width):
+    """Each row of width bits as an integer, bit 0 the earliest."""
+    return [int(value) for value in np.reshape(bits, (-1, width)) @ (1 << np.arange(width, dtype=np.int64))]
+
+
+def unpack(value, count):
+    return (int(value) >> np.arange(count)) & 1
+
+
+class Line:
+    """The far transmitter, the channel and the lane's five slicers, a 500 ps group of d and e at a time."""
+
+    def __init__(self, model, seed=1, lane_latency_groups=LANE_LATENCY_GROUPS):
+        if not isinstance(model, LineModel):
+            raise LineModelError(f"Line needs a LineModel, got {type(model).__name__}")
+        self.model = model
+        self.thresholds = [float(level) for level in model.threshold(np.arange(TOP_CODE + 1))]
+        self.rng = np.random.default_rng(seed)
+        self.pattern = 2.0 * prbs7(PRBS_PERIOD, seed=1 + seed % PRBS_PERIOD) - 1.0
+        self.position = 0
+        self.sending = False
+        self.symbols = np.zeros(model.cursors.size - 1)
+        self.previous_bit = 0
+        self.codes = deque([(MID_CODE,) * len(SLICERS)] * (model.dac_settle_words + 1),
+                           maxlen=model.dac_settle_words + 1)
+        self.lane = deque([(0, 0)] * _whole("lane_latency_groups", lane_latency_groups))
+        self.bits = 0
+
+    def _transmit(self, count):
+        if not self.sending:
+            return np.zeros(count)
+        index = (self.position + np.arange(count)) % PRBS_PERIOD
+        self.position = (self.position + count) % PRBS_PERIOD
+        return self.pattern[index]
+
+    def samples(self, cal_short):
+        """Slicer input for the next word: sum_k h[k] s[n-k] + quiet offset + noise."""
+        model = self.model
+        window = np.concatenate([self.symbols, self._transmit(WORD_BITS)])
+        self.symbols = window[WORD_BITS:]
+        signal = np.convolve(window, model.cursors, mode="valid")
+        if cal_short:
+            signal = model.cal_short_fraction * signal
+        return signal + model.quiet_offset + self.rng.normal(0.0, model.noise_rms, WORD_BITS)
+
+    def word(self, codes, sel_force=0, sel_value=0, cal_short=0):
+        """Four groups (d, e) for the logic's present codes (ep, em, op, om, err), after the lane's latency."""
+        codes = tuple(int(code) for code in codes)
+        if len(codes) != len(SLICERS) or not all(0 <= code <= TOP_CODE for code in codes):
+            raise LineModelError(f"five codes from 0 to {TOP_CODE} expected, got {codes}")
+        self.codes.append(codes)
+        settled = dict(zip(SLICERS, self.codes[0]))
+        level = {name: self.thresholds[settled[name]] + self.model.offsets[name] for name in SLICERS}
+
+        y = self.samples(cal_short)
+        plus = np.empty(WORD_BITS, dtype=bool)
+        minus = np.empty(WORD_BITS, dtype=bool)
+        plus[0::2], minus[0::2] = y[0::2] > level["ep"], y[0::2] > level["em"]
+        plus[1::2], minus[1::2] = y[1::2] > level["op"], y[1::2] > level["om"]
+        errors = (y[0::2] > level["err"]).astype(np.int64)
+
+        # tap 1 unrolled
+        bits = np.empty(WORD_BITS, dtype=np.int64)
+        previous = self.previous_bit
+        for index in range(WORD_BITS):
+            phase = index & 1
+            pick = (sel_value >> phase) & 1 if (sel_force >> phase) & 1 else previous
+            previous = int(plus[index] if pick else minus[index])
+            bits[index] = previous
+        self.previous_bit = previous
+        self.bits += WORD_BITS
+
+        self.lane.extend(zip(pack_rows(bits, GROUP_BITS), pack_rows(errors, GROUP_BITS // 2)))
+        return [self.lane.popleft() for _ in range(GROUPS)]
+
+
+# STIMULUS WORDS
+
+def prbs_words(count, seed=0x7F, reverse=False):
+    """PRBS7 cut into 32-bit words, bit 0 the earliest, or with each word's bit order reversed."""
+    bits = prbs7(WORD_BITS * count, seed=seed).reshape(count, WORD_BITS)
+    if reverse:
+        bits = bits[:, ::-1]
+    return [pack(row) for row in bits]
+
+
+def longest_prbs_run(words):
+    """Longest run of bits that obey x^7 + x^6 + 1 in a word stream read in time order."""
+    bits = np.concatenate([unpack(word, WORD_BITS) for word in words])
+    obeys = bits[7:] == bits[1:-6] ^ bits[:-7]
+    longest = run = 0
+    for good in obeys:
+        run = run + 1 if good else 0
+        longest = max(longest, run)
+    return longest

@@ -1,0 +1,664 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
+
+from tb.line import MID_CODE, SLICERS, TOP_CODE, Line, LineModel, load_model, prbs_words
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# REGISTERS
+CTRL = 0x00
+STATUS = 0x04
+TRIMS = 0x08
+ADAPT = 0x0C
+CODES = 0x10
+CODE_ERR = 0x14
+OVERRIDE_CODES = 0x18
+OVERRIDE_ERR = 0x1C
+DAC_WAIT = 0x20
+HOLD_WORDS = 0x24
+TIMEOUT_QUIET = 0x28
+TIMEOUT_CAL = 0x2C
+TIMEOUT_SIGNAL = 0x30
+TIMEOUT_ADAPT = 0x34
+SIGNAL_MIN = 0x38
+TRAIN_WORDS = 0x3C
+ERRORS = 0x40
+
+START = 1
+OVERRIDE = 2
+PRBS_CLEAR = 4
+
+IDLE, HOLD, WAIT_QUIET, CAL, WAIT_SIGNAL, ADAPTING, RUN, STOP = range(8)
+STATE_NAMES = ("IDLE", "HOLD", "WAIT_QUIET", "CAL", "WAIT_SIGNAL", "ADAPT", "RUN", "STOP")
+
+DEFAULTS = {DAC_WAIT: 16, HOLD_WORDS: 4_194_304, TIMEOUT_QUIET: 65_536, TIMEOUT_CAL: 32_768,
+            TIMEOUT_SIGNAL: 65_536, TIMEOUT_ADAPT: 49_152, SIGNAL_MIN: 8}
+
+# BENCH TIMING
+CK1G_PS = 1000
+GROUP_PS = 500
+WORD_NS = 2
+RESET_NS = 20
+FLAGS = ("done", "cal_fail", "clip", "timeout")
+
+# The default hold-off of 8.4 ms is four million words, so every case writes a short HOLD_WORDS before CTRL.start.
+SHORT_HOLD = 32
+LINK_DELAY_WORDS = 2
+TRAINING_LIMIT_US = 100.0
+TRAIN_BOUND_WORDS = 55_000
+CAL_BOUND_WORDS = 4_000
+ADAPT_BOUND_WORDS = 10_000
+LOCK_BOUND_WORDS = 200
+RUN_WORDS = 2_000
+FLAG_SLACK_WORDS = 12
+TRACE_WORDS = 16
+VOTES = 64
+
+# Cases on the sequence rather than the loops use a DAC that settles in 2 words and a DAC_WAIT of 8 to run faster.
+FAST_SETTLE_WORDS = 2
+FAST_DAC_WAIT = 8
+DROP_WORDS = 16
+NEVER_WORDS = 500
+SHORT_TIMEOUTS = {TIMEOUT_QUIET: 200, TIMEOUT_CAL: 100, TIMEOUT_SIGNAL: 200, TIMEOUT_ADAPT: 300}
+
+
+# CHECKS
+
+class Checks:
+    def __init__(self, case):
+        self.case = case
+        self.results = []
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        self.results.append((name, passed, str(detail)))
+        cocotb.log.info("%s %s: %s %s", self.case, name, "pass" if passed else "FAIL", detail)
+        return passed
+
+    def near(self, name, value, expected, tolerance):
+        return self.check(name, value is not None and abs(value - expected) <= tolerance,
+                          f"{value} against {expected:.2f} +- {tolerance:.2f}")
+
+    def equal(self, name, value, expected):
+        return self.check(name, value == expected, f"{value} against {expected}")
+
+    def finish(self):
+        failed = [name for name, passed, _ in self.results if not passed]
+        path = os.environ.get("FALRAKE_LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as handle:
+                handle.write(json.dumps({"case": self.case, "checks": len(self.results), "failed": failed}) + "\n")
+        assert not failed, f"{self.case}: {', '.join(failed)}"
+
+
+def case(function):
+    async def run(dut):
+        checks = Checks(function.__name__)
+        bench = None
+        try:
+            bench = await function(dut, checks)
+        except Exception as error:
+            checks.check("runs to its end", False, repr(error))
+        if bench is not None:
+            checks.check("outputs known", bench.fault is None, bench.fault or "")
+        checks.finish()
+    return cocotb.test(name=function.__name__)(run)
+
+
+def signed8(value):
+    value &= 0xFF
+    return value - 256 if value & 0x80 else value
+
+
+def field(value, low, width=8):
+    return (value >> low) & ((1 << width) - 1)
+
+
+# BENCH
+
+class WordStream:
+    """Words straight onto d, in a loop, with one bit flipped on request."""
+
+    def __init__(self, words):
+        self.words = words
+        self.index = 0
+        self.flip = 0
+
+    def __call__(self):
+        word = self.words[self.index % len(self.words)] ^ self.flip
+        self.flip = 0
+        self.index += 1
+        return word
+
+
+class Bench:
+    """Drives ck1g and the lane's d/e groups from the line model, and the APB port on the word clock."""
+
+    def __init__(self, dut, model, seed):
+        self.dut = dut
+        self.line = Line(model, seed=seed)
+        self.codes_in = (dut.code_ep, dut.code_em, dut.code_op, dut.code_om, dut.code_err)
+        self.source = None
+        self.words = 0
+        self.code_log = []
+        self.raised = {}
+        self.fault = None
+
+    async def begin(self):
+        dut = self.dut
+        dut.rst.value = 1
+        dut.d.value = 0
+        dut.e.value = 0
+        dut.line_quiet.value = 1
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        Clock(dut.ck1g, CK1G_PS, unit="ps", impl="gpi").start()
+        cocotb.start_soon(self._drive())
+        for name in FLAGS:
+            cocotb.start_soon(self._watch(name))
+        await Timer(RESET_NS, unit="ns")
+        dut.rst.value = 0
+        await ClockCycles(dut.word_clk, 8)
+        return self
+
+    # LANE
+    def _read(self, signal, name):
+        try:
+            return int(signal.value)
+        except ValueError:
+            if self.fault is None:
+                self.fault = f"{name} reads {signal.value} at word {self.words}"
+            return 0
+
+    def _next_word(self):
+        if self.source is not None:
+            word = self.source()
+            return [((word >> (8 * group)) & 0xFF, 0) for group in range(4)]
+        dut = self.dut
+        codes = tuple(self._read(signal, name) for signal, name in zip(self.codes_in, SLICERS))
+        self.code_log.append(codes)
+        return self.line.word(codes, self._read(dut.sel_force, "sel_force"), self._read(dut.sel_value, "sel_value"),
+                              self._read(dut.cal_short, "cal_short"))
+
+    async def _drive(self):
+        # Groups change midway between ck1g edges, so each edge sits in the middle of its group.
+        data, errors = self.dut.d, self.dut.e
+        group = Timer(GROUP_PS, unit="ps")
+        await Timer(GROUP_PS // 2, unit="ps")
+        while True:
+            for d, e in self._next_word():
+                data.value = d
+                errors.value = e
+                await group
+            self.words += 1
+
+    async def _watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await RisingEdge(signal)
+            self.raised[name] = self.words
+
+    def link(self, sending, quiet):
+        self.line.sending = sending
+        self.dut.line_quiet.value = quiet
+
+    # APB
+    async def write(self, address, value):
+        dut = self.dut
+        await RisingEdge(dut.word_clk)
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.penable.value = 0
+        dut.paddr.value = address
+        dut.pwdata.value = value
+        await RisingEdge(dut.word_clk)
+        dut.penable.value = 1
+        await RisingEdge(dut.word_clk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.word_clk)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.penable.value = 0
+        dut.paddr.value = address
+        await RisingEdge(dut.word_clk)
+        dut.penable.value = 1
+        await FallingEdge(dut.word_clk)
+        value = int(dut.prdata.value)
+        await RisingEdge(dut.word_clk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value
+
+    async def state(self):
+        return field(await self.read(STATUS), 4, 4)
+
+    async def wait_state(self, wanted, bound):
+        """First state in wanted seen by polling STATUS, and the word it was seen at; None after bound polls."""
+        for _ in range(bound):
+            state = await self.state()
+            if state in wanted:
+                return state, self.words
+        return None, self.words
+
+    # FLAGS
+    def flags(self):
+        return {name: self._read(getattr(self.dut, name), name) for name in FLAGS}
+
+    def level(self, name):
+        return self._read(getattr(self.dut, name), name)
+
+    async def wait_for(self, bound, names=FLAGS, level=1):
+        """Words until one of the named outputs is at level, or None after bound words."""
+        start = self.words
+        if not any(self.level(name) == level for name in names):
+            edge = RisingEdge if level else FallingEdge
+            await First(*(edge(getattr(self.dut, name)) for name in names), ClockCycles(self.dut.word_clk, bound))
+        reached = any(self.level(name) == level for name in names)
+        return self.words - start if reached else None
+
+    async def words_pass(self, count):
+        await ClockCycles(self.dut.word_clk, count)
+
+
+# SEQUENCES
+
+async def start(bench, registers=()):
+    for address, value in ((HOLD_WORDS, SHORT_HOLD), *registers):
+        await bench.write(address, value)
+    await bench.write(CTRL, START)
+    return bench.words
+
+
+async def link_after_calibration(bench, sending=True, quiet=0):
+    """The link layer keeps the line quiet until the logic waits for a signal, then the far end sends."""
+    state, _ = await bench.wait_state({WAIT_SIGNAL, STOP}, CAL_BOUND_WORDS // 4)
+    if state == WAIT_SIGNAL:
+        bench.line.sending = sending
+        await bench.words_pass(LINK_DELAY_WORDS)
+        bench.dut.line_quiet.value = quiet
+    return state
+
+
+async def results(bench):
+    trims = await bench.read(TRIMS)
+    adapt = await bench.read(ADAPT)
+    code_err = await bench.read(CODE_ERR)
+    return {
+        "trims": {name: signed8(field(trims, 8 * index)) for index, name in enumerate(SLICERS[:4])}
+        | {"err": signed8(field(adapt, 0))},
+        "h1": signed8(field(adapt, 8)),
+        "level": signed8(field(adapt, 16)),
+        "l_minus_plus": signed8(field(adapt, 24)),
+        "l_plus_plus": signed8(field(code_err, 8)),
+        "codes": dict(zip(SLICERS, bench.code_log[-1] if bench.code_log else (None,) * 5)),
+        "train_words": await bench.read(TRAIN_WORDS),
+    }
+
+
+async def stop_checks(bench, checks, flag, timed_out=None):
+    """The sequencer stops in STOP with only the expected flag, and stays there."""
+    flags = bench.flags()
+    for name in FLAGS:
+        checks.equal(f"{name} at the end", flags[name], int(name == flag))
+    status = await bench.read(STATUS)
+    checks.equal("stops in STOP", STATE_NAMES[field(status, 4, 4)], "STOP")
+    if timed_out is not None:
+        checks.equal("state that timed out", STATE_NAMES[field(status, 8, 4)], STATE_NAMES[timed_out])
+    await bench.words_pass(64)
+    checks.equal("still in STOP 64 words on", STATE_NAMES[await bench.state()], "STOP")
+    checks.equal("no done 64 words on", bench.flags()["done"], 0)
+
+
+def trim_tolerance(model):
+    """1 LSB, plus three sigma of the input at which a 64-vote majority still turns either way.
+
+    Bisection keeps the highest code whose majority says the threshold is below the input, so noise-free it ends
+    up to 1 LSB below the ideal trim. Noise blurs that edge by about 3 sqrt(2 pi) sigma / (2 sqrt(64)), a quarter
+    LSB at 1 mV rms, and a trim 1.02 LSB away is then as right as one 0.98 away.
+    """
+    edge = 3.0 * np.sqrt(2.0 * np.pi) * model.noise_rms / (2.0 * np.sqrt(VOTES))
+    return 1.0 + edge / model.lsb
+
+
+def model_with(corner, **changes):
+    fields = json.loads((CASES / f"model_{corner}.json").read_text())
+    for name, value in changes.items():
+        if name in fields["offsets_v"]:
+            fields["offsets_v"][name] = value
+        else:
+            fields[name] = value
+    return LineModel.from_dict(fields)
+
+
+# TRAINING
+
+async def traced_training(bench, trace):
+    """The link layer's sequence with a trace row every TRACE_WORDS words; the state seen at the link, and the words."""
+    seen = None
+    for _ in range(TRAIN_BOUND_WORDS // TRACE_WORDS):
+        mark = bench.words
+        state = await bench.state()
+        adapt = await bench.read(ADAPT)
+        code_err = await bench.read(CODE_ERR)
+        trace.append([mark, STATE_NAMES[state], *bench.code_log[-1], signed8(field(adapt, 8)),
+                      signed8(field(code_err, 8)), signed8(field(adapt, 24))])
+        if seen is None and state in (WAIT_SIGNAL, STOP):
+            seen = state
+            bench.line.sending = state == WAIT_SIGNAL
+            await bench.words_pass(LINK_DELAY_WORDS)
+            bench.dut.line_quiet.value = int(state != WAIT_SIGNAL)
+        if await bench.wait_for(max(1, TRACE_WORDS - (bench.words - mark))) is not None:
+            return seen, bench.words
+    return seen, None
+
+
+async def train(bench, checks, trace=None):
+    """Trains with the link sequenced as in the field, checks the outcome, and returns what the registers read."""
+    model = bench.line.model
+    started = await start(bench)
+    bench.link(sending=False, quiet=1)
+    if trace is None:
+        state = await link_after_calibration(bench)
+        waited = await bench.wait_for(TRAIN_BOUND_WORDS)
+    else:
+        state, waited = await traced_training(bench, trace)
+    checks.equal("calibration reaches WAIT_SIGNAL", STATE_NAMES[state] if state is not None else None, "WAIT_SIGNAL")
+    finished = bench.raised.get("done", bench.words)
+    flags = bench.flags()
+    checks.check("training ends within bound", waited is not None, f"{finished - started} words")
+    checks.equal("done", flags["done"], 1)
+    checks.equal("no flag", [name for name in FLAGS[1:] if flags[name]], [])
+    checks.equal("state RUN", STATE_NAMES[await bench.state()], "RUN")
+
+    found = await results(bench)
+    for name in SLICERS:
+        checks.near(f"trim_{name} against its offset", found["trims"][name], model.expected_trim(name),
+                    trim_tolerance(model))
+    optimum, margin = model.optimum_h1()
+    checks.near("h1 within 1 LSB of the swept optimum", found["h1"], optimum, 1)
+    train_words = found["train_words"]
+    checks.check("training within 100 us", 0 < train_words * WORD_NS * 1e-3 <= TRAINING_LIMIT_US,
+                 f"{train_words} words")
+    checks.near("TRAIN_WORDS against the words counted", train_words, finished - started - SHORT_HOLD,
+                FLAG_SLACK_WORDS)
+    found.update(done=flags["done"], flags=flags, optimum_h1=optimum, optimum_margin_v=margin,
+                 training_us=train_words * WORD_NS * 1e-3)
+    return found
+
+
+async def run_checks(bench, checks):
+    """In RUN the PRBS checker locks and counts no error over RUN_WORDS words."""
+    checks.check("PRBS lock after done", await bench.wait_for(LOCK_BOUND_WORDS, ("prbs_lock",)) is not None)
+    before = await bench.read(ERRORS)
+    dropped = await bench.wait_for(RUN_WORDS, ("prbs_lock",), level=0)
+    checks.check(f"lock held over {RUN_WORDS} words", dropped is None, f"dropped after {dropped} words")
+    checks.equal(f"errors over {RUN_WORDS} words", await bench.read(ERRORS) - before, 0)
+
+
+async def training_case(dut, checks, corner, seed):
+    bench = await Bench(dut, load_model(CASES / f"model_{corner}.json"), seed).begin()
+    await train(bench, checks)
+    await run_checks(bench, checks)
+    return bench
+
+
+@case
+async def training_tt(dut, checks):
+    return await training_case(dut, checks, "tt", 11)
+
+
+@case
+async def training_ss(dut, checks):
+    return await training_case(dut, checks, "ss", 12)
+
+
+@case
+async def training_ff(dut, checks):
+    return await training_case(dut, checks, "ff", 13)
+
+
+# CALIBRATION THAT CANNOT SUCCEED
+
+async def calibration_fails(dut, checks, model, seed, sending):
+    bench = await Bench(dut, model, seed).begin()
+    bench.link(sending=sending, quiet=1)
+    await start(bench)
+    waited = await bench.wait_for(CAL_BOUND_WORDS)
+    checks.check("cal_fail within bound", waited is not None and bench.flags()["cal_fail"], f"{waited} words")
+    await stop_checks(bench, checks, "cal_fail")
+    return bench
+
+
+@case
+async def cal_offset_out_of_range(dut, checks):
+    # The offset adds to the threshold in the model, so +300 mV on om asks for a trim of -148 codes.
+    return await calibration_fails(dut, checks, model_with("tt", om=0.300), 21, sending=False)
+
+
+@case
+async def cal_with_data(dut, checks):
+    # The link reports a quiet line while the far end sends, and the short leaves 80 % of the swing at the slicers.
+    return await calibration_fails(dut, checks, model_with("tt"), 22, sending=True)
+
+
+# ADAPTATION WITHOUT A SIGNAL
+
+@case
+async def adapt_on_quiet_line(dut, checks):
+    bench = await Bench(dut, model_with("tt", dac_settle_words=FAST_SETTLE_WORDS), 23).begin()
+    await start(bench, ((DAC_WAIT, FAST_DAC_WAIT),))
+    state = await link_after_calibration(bench, sending=False, quiet=0)
+    checks.equal("calibration reaches WAIT_SIGNAL", STATE_NAMES[state] if state is not None else None, "WAIT_SIGNAL")
+    waited = await bench.wait_for(ADAPT_BOUND_WORDS)
+    checks.check("timeout long before the ADAPT time-out", waited is not None and bench.flags()["timeout"],
+                 f"{waited} words")
+    await stop_checks(bench, checks, "timeout", ADAPTING)
+    return bench
+
+
+# ERROR CODE SATURATION
+
+@case
+async def error_code_clip(dut, checks):
+    # The offset adds to the threshold in the model, so -80 mV on the error slicer asks for a trim of +39 codes.
+    # With the tt pulse scaled by 1.6, L++ would settle near 114 codes, and 128 + 39 + 114 passes 255.
+    cursors = load_model(CASES / "model_tt.json").cursors
+    model = model_with("tt", err=-0.080, cursors_v=list(1.6 * cursors), dac_settle_words=FAST_SETTLE_WORDS)
+    bench = await Bench(dut, model, 24).begin()
+    await start(bench, ((DAC_WAIT, FAST_DAC_WAIT),))
+    state = await link_after_calibration(bench)
+    checks.equal("calibration reaches WAIT_SIGNAL", STATE_NAMES[state] if state is not None else None, "WAIT_SIGNAL")
+    adapting = len(bench.code_log)
+    waited = await bench.wait_for(ADAPT_BOUND_WORDS)
+    clipped = len(bench.code_log)
+    checks.check("clip within bound", waited is not None and bench.flags()["clip"], f"{waited} words")
+    trim = signed8(field(await bench.read(ADAPT), 0))
+    checks.near("trim_err against its offset", trim, model.expected_trim("err"), trim_tolerance(model))
+    await stop_checks(bench, checks, "clip")
+
+    error_codes = [codes[4] for codes in bench.code_log[adapting:]]
+    checks.equal("code_err reaches 255", max(error_codes), TOP_CODE)
+    checks.check("code_err never wraps", min(error_codes) >= MID_CODE, f"lowest {min(error_codes)}")
+    held = [codes[4] for codes in bench.code_log[clipped + 2:]]
+    checks.check("code_err stays 255 after clip", held and set(held) == {TOP_CODE}, f"{sorted(set(held))}")
+    return bench
+
+
+# PRBS CHECKER
+
+@case
+async def prbs_checker(dut, checks):
+    # The checks are on words fed straight to d once the logic runs.
+    bench = await Bench(dut, model_with("tt", dac_settle_words=FAST_SETTLE_WORDS), 25).begin()
+    await start(bench, ((DAC_WAIT, FAST_DAC_WAIT),))
+    await link_after_calibration(bench)
+    await bench.wait_for(TRAIN_BOUND_WORDS)
+    checks.equal("done", bench.flags()["done"], 1)
+    checks.check("lock on the line", await bench.wait_for(LOCK_BOUND_WORDS, ("prbs_lock",)) is not None)
+
+    # all-zero stream
+    bench.source = WordStream([0])
+    dropped = await bench.wait_for(DROP_WORDS, ("prbs_lock",), level=0)
+    checks.check("zero words drop the lock", dropped is not None, f"{dropped} words")
+    relocked = await bench.wait_for(NEVER_WORDS, ("prbs_lock",))
+    checks.check(f"zero words never lock in {NEVER_WORDS} words", relocked is None, f"locked after {relocked} words")
+
+    # one flipped bit
+    stream = WordStream(prbs_words(127, seed=0x35))
+    bench.source = stream
+    locked = await bench.wait_for(LOCK_BOUND_WORDS, ("prbs_lock",))
+    checks.check("PRBS words lock", locked is not None, f"{locked} words")
+    await bench.write(CTRL, PRBS_CLEAR)
+    checks.equal("prbs_clear zeroes ERRORS", await bench.read(ERRORS), 0)
+    await bench.words_pass(64)
+    checks.equal("no error on clean words", await bench.read(ERRORS), 0)
+    stream.flip = 1 << 13
+    dropped = await bench.wait_for(64, ("prbs_lock",), level=0)
+    checks.check("lock kept through one flipped bit", dropped is None, f"dropped after {dropped} words")
+    checks.equal("one flipped bit counts once", await bench.read(ERRORS), 1)
+
+    # bit-reversed words
+    bench.source = WordStream(prbs_words(127, seed=0x35, reverse=True))
+    dropped = await bench.wait_for(DROP_WORDS, ("prbs_lock",), level=0)
+    checks.check("reversed words drop the lock", dropped is not None, f"{dropped} words")
+    relocked = await bench.wait_for(NEVER_WORDS, ("prbs_lock",))
+    checks.check(f"reversed words never lock in {NEVER_WORDS} words", relocked is None,
+                 f"locked after {relocked} words")
+    return bench
+
+
+# TIME-OUTS
+
+async def timeout_case(dut, checks, register, state, seed):
+    limit = SHORT_TIMEOUTS[register]
+    bench = await Bench(dut, model_with("tt"), seed).begin()
+    bench.link(sending=state == WAIT_QUIET, quiet=int(state != WAIT_QUIET))
+    started = await start(bench, ((register, limit),))
+    if state in (WAIT_QUIET, CAL):
+        entered = started + SHORT_HOLD
+    else:
+        # A quiet line holds the sequencer in WAIT_SIGNAL; the link starts the far end for ADAPT.
+        if state == WAIT_SIGNAL:
+            seen, entered = await bench.wait_state({WAIT_SIGNAL, STOP}, CAL_BOUND_WORDS // 4)
+        else:
+            seen = await link_after_calibration(bench)
+            entered = bench.words
+        checks.equal("calibration reaches WAIT_SIGNAL", STATE_NAMES[seen] if seen is not None else None, "WAIT_SIGNAL")
+    waited = await bench.wait_for(limit + CAL_BOUND_WORDS)
+    checks.check("timeout within bound", waited is not None and bench.flags()["timeout"], f"{waited} words")
+    checks.near(f"time-out after {limit} words in the state", bench.words - entered, limit, FLAG_SLACK_WORDS)
+    await stop_checks(bench, checks, "timeout", state)
+    return bench
+
+
+@case
+async def timeout_wait_quiet(dut, checks):
+    return await timeout_case(dut, checks, TIMEOUT_QUIET, WAIT_QUIET, 41)
+
+
+@case
+async def timeout_cal(dut, checks):
+    return await timeout_case(dut, checks, TIMEOUT_CAL, CAL, 42)
+
+
+@case
+async def timeout_wait_signal(dut, checks):
+    return await timeout_case(dut, checks, TIMEOUT_SIGNAL, WAIT_SIGNAL, 43)
+
+
+@case
+async def timeout_adapt(dut, checks):
+    return await timeout_case(dut, checks, TIMEOUT_ADAPT, ADAPTING, 44)
+
+
+# REGISTERS
+
+REGISTER_NAMES = {CTRL: "CTRL", STATUS: "STATUS", TRIMS: "TRIMS", ADAPT: "ADAPT", CODES: "CODES",
+                  CODE_ERR: "CODE_ERR", OVERRIDE_CODES: "OVERRIDE_CODES", OVERRIDE_ERR: "OVERRIDE_ERR",
+                  DAC_WAIT: "DAC_WAIT", HOLD_WORDS: "HOLD_WORDS", TIMEOUT_QUIET: "TIMEOUT_QUIET",
+                  TIMEOUT_CAL: "TIMEOUT_CAL", TIMEOUT_SIGNAL: "TIMEOUT_SIGNAL", TIMEOUT_ADAPT: "TIMEOUT_ADAPT",
+                  SIGNAL_MIN: "SIGNAL_MIN", TRAIN_WORDS: "TRAIN_WORDS", ERRORS: "ERRORS"}
+READ_BACK = {DAC_WAIT: 23, HOLD_WORDS: 0x12345, TIMEOUT_QUIET: 12_345, TIMEOUT_CAL: 23_456, TIMEOUT_SIGNAL: 34_567,
+             TIMEOUT_ADAPT: 45_678, SIGNAL_MIN: 13, OVERRIDE_CODES: 0x11223344, OVERRIDE_ERR: 0x5A}
+
+
+@case
+async def registers(dut, checks):
+    bench = await Bench(dut, model_with("tt"), 31).begin()
+
+    # reset values
+    reset = {CTRL: 0, STATUS: IDLE << 4, TRIMS: 0, ADAPT: 0, CODES: 0x80808080, OVERRIDE_CODES: 0x80808080,
+             OVERRIDE_ERR: MID_CODE, TRAIN_WORDS: 0, ERRORS: 0, **DEFAULTS}
+    for address, value in reset.items():
+        read = await bench.read(address)
+        if address == SIGNAL_MIN:
+            # the upper half holds the step count before L++ is checked
+            read = field(read, 0)
+        checks.equal(f"{REGISTER_NAMES[address]} after reset", hex(read), hex(value))
+    checks.equal("CODE_ERR after reset", hex(await bench.read(CODE_ERR)), hex(MID_CODE))
+    checks.equal("codes after reset", [bench.level(f"code_{name}") for name in SLICERS], [MID_CODE] * 5)
+    checks.equal("flags after reset", bench.flags(), dict.fromkeys(FLAGS, 0))
+    checks.equal("pready", bench.level("pready"), 1)
+
+    # read-back
+    for address, value in READ_BACK.items():
+        await bench.write(address, value)
+    for address, value in READ_BACK.items():
+        checks.equal(f"{REGISTER_NAMES[address]} read-back", hex(await bench.read(address)), hex(value))
+    for address in (TRIMS, TRAIN_WORDS, ERRORS):
+        await bench.write(address, 0xFFFFFFFF)
+        checks.equal(f"{REGISTER_NAMES[address]} ignores writes", await bench.read(address), 0)
+
+    # override
+    await bench.write(CTRL, OVERRIDE)
+    checks.equal("CTRL override read-back", await bench.read(CTRL), OVERRIDE)
+    await bench.words_pass(2)
+    codes = [bench.level(f"code_{name}") for name in SLICERS]
+    checks.equal("override codes on the outputs", [hex(code) for code in codes],
+                 [hex(code) for code in (0x44, 0x33, 0x22, 0x11, 0x5A)])
+    checks.equal("CODES under override", hex(await bench.read(CODES)), hex(0x11223344))
+    checks.equal("CODE_ERR under override", hex(field(await bench.read(CODE_ERR), 0)), hex(0x5A))
+    await bench.write(CTRL, 0)
+    await bench.words_pass(2)
+    checks.equal("codes after override", [bench.level(f"code_{name}") for name in SLICERS], [MID_CODE] * 5)
+
+    # start
+    await bench.write(CTRL, START)
+    checks.equal("CTRL.start clears itself", await bench.read(CTRL), 0)
+    checks.equal("start leaves IDLE for HOLD", STATE_NAMES[await bench.state()], "HOLD")
+    return bench
+
+
+# TRAINING RUNNER
+
+TRAIN_MODEL = os.environ.get("FALRAKE_TRAIN_MODEL")
+
+
+@cocotb.test(skip=TRAIN_MODEL is None)
+async def train_model(dut):
+    model = load_model(TRAIN_MODEL)
+    bench = await Bench(dut, model, 7).begin()
+    checks = Checks("train_model")
+    trace = []
+    found = await train(bench, checks, trace=trace)
+    found.update(corner=model.corner, model=str(TRAIN_MODEL), checks_failed=[name for name, passed, _ in checks.results
+                                                                              if not passed],
+                 trace_columns=["word", "state", *(f"code_{name}" for name in SLICERS), "h1", "l_plus_plus",
+                                "l_minus_plus"],
+                 trace=trace)
+    Path(os.environ["FALRAKE_TRAIN_RESULT"]).write_text(json.dumps(found, indent=1) + "\n")

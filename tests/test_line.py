@@ -1,0 +1,219 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from tb.line import (FIELDS, Line, LineModel, LineModelError, load_model, longest_prbs_run, pack, prbs_words,
+                     unpack)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+ALWAYS_ZERO = 255
+ALWAYS_ONE = 0
+
+
+def fields(**changes):
+    """A lane with a 100 mV main cursor, a 2 mV DAC step about code 128, no offsets and no noise."""
+    base = {
+        "corner": "test",
+        "cursors_v": [0.0, 0.0, 0.1, 0.0, 0.0],
+        "pre": 2,
+        "dac_codes": [0, 255],
+        "dac_thresholds_v": [-0.256, 0.254],
+        "offsets_v": {"ep": 0.0, "em": 0.0, "op": 0.0, "om": 0.0, "err": 0.0},
+        "noise_v_rms": 0.0,
+        "quiet_offset_v": 0.0,
+        "dac_settle_words": 0,
+        "cal_short_fraction": 0.8,
+    }
+    base.update(changes)
+    return base
+
+
+def line(latency=0, seed=1, **changes):
+    return Line(LineModel.from_dict(fields(**changes)), seed=seed, lane_latency_groups=latency)
+
+
+def codes(ep=128, em=128, op=128, om=128, err=128):
+    return (ep, em, op, om, err)
+
+
+def word_of(groups):
+    return sum(d << (8 * index) for index, (d, _) in enumerate(groups))
+
+
+def errors_of(groups):
+    return sum(e << (4 * index) for index, (_, e) in enumerate(groups))
+
+
+# THRESHOLDS AND OFFSETS
+
+def test_slicer_decides_one_only_above_its_threshold():
+    quiet = line(quiet_offset_v=0.011)
+    assert quiet.word(codes(ep=133, op=133, err=134), sel_force=3, sel_value=3) == [(0xFF, 0)] * 4
+    assert quiet.word(codes(ep=134, op=134, err=133), sel_force=3, sel_value=3) == [(0, 0xF)] * 4
+
+
+def test_offset_adds_to_the_threshold():
+    offsets = {"ep": 0.002, "em": 0.0, "op": -0.002, "om": 0.0, "err": 0.0}
+    quiet = line(quiet_offset_v=0.011, offsets_v=offsets)
+    assert quiet.word(codes(ep=133, op=134, err=ALWAYS_ZERO), sel_force=3, sel_value=3) == [(0xAA, 0)] * 4
+    assert quiet.word(codes(ep=132, op=135, err=ALWAYS_ZERO), sel_force=3, sel_value=3) == [(0x55, 0)] * 4
+
+
+def test_expected_trim_cancels_the_offset():
+    offsets = {"ep": 0.010, "em": -0.006, "op": 0.0, "om": 0.0, "err": 0.0}
+    model = LineModel.from_dict(fields(offsets_v=offsets))
+    assert model.expected_trim("ep") == pytest.approx(-5.0)
+    assert model.expected_trim("em") == pytest.approx(3.0)
+    assert model.lsb == pytest.approx(0.002)
+
+
+def test_error_lane_carries_the_even_samples():
+    sending = line(dac_settle_words=0)
+    sending.sending = True
+    for _ in range(8):
+        groups = sending.word(codes(err=128))
+        data, errors = word_of(groups), errors_of(groups)
+        assert errors == pack(unpack(data, 32)[0::2])
+    assert unpack(data, 32).sum() not in (0, 32)
+
+
+# UNROLLED TAP 1
+
+@pytest.mark.parametrize("sel_force, sel_value, groups", [
+    (0b00, 0b00, [0x33] * 4),
+    (0b01, 0b01, [0x00] * 4),
+    (0b10, 0b10, [0xAB] + [0xAA] * 3),
+    (0b11, 0b00, [0x55] * 4),
+])
+def test_previous_bit_or_the_forced_value_picks_the_slicer(sel_force, sel_value, groups):
+    quiet = line()
+    seen = quiet.word(codes(ep=ALWAYS_ZERO, em=ALWAYS_ONE, op=ALWAYS_ONE, om=ALWAYS_ZERO), sel_force, sel_value)
+    assert [d for d, _ in seen] == groups
+
+
+def test_previous_bit_carries_across_words():
+    quiet = line()
+    present = codes(ep=ALWAYS_ZERO, em=ALWAYS_ONE, op=ALWAYS_ONE, om=ALWAYS_ONE)
+    assert [d for d, _ in quiet.word(present)] == [0xAB] + [0xAA] * 3
+    assert [d for d, _ in quiet.word(present)] == [0xAA] * 4
+
+
+def test_prbs_through_the_selected_slicers():
+    model = load_model(ROOT / "tests/cases/model_tt.json")
+    lane = Line(model, seed=3, lane_latency_groups=0)
+    lane.sending = True
+    trims = {name: round(model.expected_trim(name)) for name in ("ep", "em", "op", "om", "err")}
+    h1, _ = model.optimum_h1()
+    present = codes(128 + trims["ep"] + h1, 128 + trims["em"] - h1, 128 + trims["op"] + h1, 128 + trims["om"] - h1)
+    words = [word_of(lane.word(present)) for _ in range(40)]
+    assert longest_prbs_run(words[20:]) == 20 * 32 - 7
+
+
+# DELAYS AND THE SHORT
+
+def test_code_takes_effect_after_the_settling_words():
+    settling = line(dac_settle_words=5, quiet_offset_v=0.001)
+    seen = [word_of(settling.word(codes(ep=ALWAYS_ZERO, op=ALWAYS_ZERO), 3, 3)) for _ in range(8)]
+    assert seen == [0xFFFFFFFF] * 5 + [0] * 3
+
+
+def test_lane_latency_in_groups():
+    lane = line(latency=3, quiet_offset_v=0.001)
+    assert lane.word(codes(), 3, 3) == [(0, 0)] * 3 + [(0xFF, 0xF)]
+    assert lane.word(codes(), 3, 3) == [(0xFF, 0xF)] * 4
+
+
+def test_cal_short_scales_the_signal():
+    for cal_short, code, expect_data in ((1, 167, True), (1, 169, False), (0, 169, True), (0, 179, False)):
+        lane = line(seed=5)
+        lane.sending = True
+        words = [word_of(lane.word(codes(ep=code, op=code), 3, 3, cal_short)) for _ in range(12)]
+        if expect_data:
+            assert longest_prbs_run(words[1:]) == 11 * 32 - 7
+        else:
+            assert words[1:] == [0] * 11
+
+
+def test_quiet_transmitter_sends_zero_differential():
+    lane = line(quiet_offset_v=-0.001)
+    assert word_of(lane.word(codes(ep=128, op=128), 3, 3)) == 0
+    lane.sending = True
+    assert word_of(lane.word(codes(ep=128, op=128), 3, 3)) != 0
+
+
+# SWEPT OPTIMUM
+
+@pytest.mark.parametrize("h1, best", [(0.02, 10), (-0.02, -10)])
+def test_optimum_h1_on_a_simple_pulse(h1, best):
+    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, h1, 0.005]))
+    assert model.optimum_h1() == (best, pytest.approx(0.095))
+    assert model.h1_margin(0) == pytest.approx(0.075)
+
+
+def test_optimum_h1_follows_the_transfer():
+    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02, 0.005], dac_codes=[0, 128, 140, 255],
+                                       dac_thresholds_v=[-0.256, 0.0, 0.030, 0.260]))
+    assert model.optimum_h1() == (9, pytest.approx(0.0925))
+
+
+def test_training_models_load():
+    optimum = {}
+    for corner in ("tt", "ss", "ff"):
+        model = load_model(ROOT / f"tests/cases/model_{corner}.json")
+        assert model.corner == corner
+        optimum[corner] = model.optimum_h1()[0]
+    assert optimum == {"tt": 4, "ss": 8, "ff": 4}
+
+
+# STIMULUS WORDS
+
+def test_prbs_words_in_order_and_reversed():
+    assert longest_prbs_run(prbs_words(20)) == 20 * 32 - 7
+    assert longest_prbs_run(prbs_words(20, reverse=True)) < 64
+    assert prbs_words(1, reverse=True)[0] == int(f"{prbs_words(1)[0]:032b}"[::-1], 2)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("name", FIELDS)
+def test_missing_field_fails(name):
+    broken = fields()
+    del broken[name]
+    with pytest.raises(LineModelError, match=name):
+        LineModel.from_dict(broken)
+
+
+@pytest.mark.parametrize("change", [
+    {"cursors_v": [0.0, 0.0, math.nan, 0.0]},
+    {"noise_v_rms": math.inf},
+    {"offsets_v": {"ep": 0.0, "em": 0.0, "op": 0.0, "om": 0.0}},
+    {"offsets_v": {"ep": 0.0, "em": 0.0, "op": 0.0, "om": 0.0, "err": None}},
+    {"dac_thresholds_v": [0.254, -0.256]},
+    {"dac_codes": [0, 200], "dac_thresholds_v": [-0.256, 0.144]},
+    {"pre": 4},
+    {"dac_settle_words": 2.5},
+    {"cal_short_fraction": 1.5},
+])
+def test_garbled_field_fails(change):
+    with pytest.raises(LineModelError):
+        LineModel.from_dict(fields(**change))
+
+
+def test_nan_in_a_model_file_fails(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(fields(quiet_offset_v=math.nan)))
+    with pytest.raises(LineModelError, match="quiet_offset_v"):
+        load_model(path)
+    path.write_text("{\"corner\": ")
+    with pytest.raises(LineModelError):
+        load_model(path)
+
+
+def test_codes_out_of_range_fail():
+    with pytest.raises(LineModelError):
+        line().word(codes(ep=256))
+    with pytest.raises(LineModelError):
+        line().word((128, 128, 128, 128))

@@ -12,3 +12,5 @@ With these, eleven of the twelve lane runs of a whole sign-off run converge. The
 The neutralizers are now capacitors, and the slicer's matrix is no longer singular. Gmin stepping still failed in every lane deck with the new cells, also with the earlier slicer swapped back in, with no junction areas and with the CTLE's common-mode loop opened. Without the deserialiser the same deck converged by dynamic gmin stepping, which points at its clocked keepers, balanced latches that hold at the operating point. The lane decks now give the keepers' storage nodes starting guesses (bench/lane_start.sp) and set a shunt of 1 GΩ on every node. Source stepping then settles each run, including the clocked pulse runs with the data codes that failed before.
 
 At ff that was not enough: the lane decks stopped at the operating point in every stepping mode, and ngspice named a code input node. Three changes brought every corner and wire setting back. Every demux and retiming latch of the deserialiser now has a 1-fin nmos that clears its store while the dividers are reset, so no latch sits balanced at the operating point. The static codes are tied to the logic's supply or ground through 1 kΩ, as a driver would hold them, instead of 1 Ω. In lane.sp, whose package of 0.5 Ω and 1 nH stopped source stepping at ff with the 1 GΩ shunt, the shunt is 10 GΩ with the finer spice3 gmin ramp (gminsteps=20); clock_delay.sp and the pulse decks keep 1 GΩ and the dynamic ramp. With these, all six lane runs of the sign-off run (three corners, one and two times the wire loads) converge by source stepping.
+
+Every lane-level operating point still needed source stepping, but it came only after dynamic and spice3 gmin stepping had failed, which took about 80 CPU-s of each 85 s operating point (clock_delay.sp, tt, schematic). With gminsteps=-1 and noopiter, ngspice goes straight to source stepping: the operating points of lane.sp and clock_delay.sp at tt, ss and ff with one and two times the wire loads took 3 to 10 CPU-s and the node voltages agree with the old ones to five decimals (tt, clock_delay.sp). clock_delay.sp needed the lane deck's 1e10 ohm shunt for it at ff, where 1e9 ohm left source stepping without a solution.

@@ -1,0 +1,14 @@
+# Run time of the mismatch bench
+
+The mismatch bench takes 417 CPU-s at tt, 430 at ss and 388 at ff for 32 samples (schematic, one decision a run, three ngspice processes, under 3 minutes of wall time each). We aimed at 150 CPU-s and did not reach it.
+
+Each sample carries a data slicer and an error slicer, each with its own DAC, 116 FinFETs in all, and a third of a clock buffer per slicer. The samples run in three groups of 10 or 11, one ngspice process each, and every run gives each slicer one decision. The data slicer's trim (8 runs), its offset after trim (7), its offset before trim (8) and its threshold at trim + h1 (8 or 9) set the length, and the error slicer's two levels, its trim and its offset after trim fit in the same 31 or 32 runs.
+
+One run of a group costs about 4.4 CPU-s. The operating point takes 14 iterations, and the 55 ps transient at a 1 ps step takes 67 time points and about 196 iterations. Every one of the 1,472 FinFETs of an 11-sample group is evaluated in every iteration, at about 13 us each (tt, schematic), and the DAC inverters, which sit still during the transient, are more than half of them. ngspice does not bypass unchanged OSDI devices.
+
+These changes would each cut the time, and each was turned down:
+
+- A 2 ps step saves about a third, but it moves the thresholds by up to 2 mV (see the note on the time step and read time of the mismatch bench), and with them the offset before trim and the h1 transfer.
+- Reading at 45 ps saves about a sixth at tt and ff, but it is too early at ss.
+- Leaving out the offset before trim saves a quarter. The trim code does not stand in for it, since one code moves the threshold by 1.6 to 3.1 mV from slicer to slicer (see the note on the threshold gain of the slicer under mismatch).
+- One deck for all 32 samples is slower, not faster (see the note on the operating point of the mismatch bench).
