@@ -55,7 +55,7 @@ SEARCH_LIMIT = 0.4
 STOP_TIME = 55e-12
 TRAN_COMMANDS = ("tran 0.5p 55p 0 1p", "tran 0.2p 55p 0 1p")
 STEP_LIMIT = 120
-DEVICE_SHIFT_TOLERANCE = 0.5
+DEVICE_SHIFT_TOLERANCE = 0.5e-3
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|could not find|unknown parameter|unknown subckt|undefined parameter|"
@@ -394,7 +394,7 @@ def read_shifts(text):
         raise MismatchError(f"the device check printed {sorted(shifts)}")
     # A positive delvtrand lowers the threshold's magnitude, so the nmos gate falls and the pmos gate rises.
     for name, sign in expected.items():
-        if abs(shifts[name] - sign * SIGMA) > DEVICE_SHIFT_TOLERANCE * 1e-3:
+        if abs(shifts[name] - sign * SIGMA) > DEVICE_SHIFT_TOLERANCE:
             raise MismatchError(f"delvtrand of {SIGMA * 1e3:.1f} mV moved the {name} gate by {shifts[name] * 1e3:.2f} mV")
     return shifts
 
@@ -481,7 +481,7 @@ def samples_deck(netlist, indices):
 # NGSPICE SESSION
 
 def environment():
-    """ngspice finds its start-up file through signoff; a standalone run takes the one that `make spice` writes."""
+    """ngspice finds its start-up file through signoff. A standalone run takes the one that `make spice` writes."""
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
         folder = ROOT / "build" / "spice"

@@ -1,10 +1,10 @@
 # Run time of the mismatch bench
 
-The mismatch bench takes 417 CPU-s at tt, 430 at ss and 388 at ff for 32 samples (schematic, one decision a run, three ngspice processes, under 3 minutes of wall time each). We aimed at 150 CPU-s and did not reach it.
+The mismatch bench takes 363 CPU-s at tt, 328 at ss and 318 at ff for 32 samples, and 417, 430 and 388 CPU-s when the machine was busier (schematic, one decision a run, three ngspice processes, under 3.5 minutes of wall time each). The run of 200 samples at tt took 2,216 CPU-s. We aimed at 150 CPU-s for 32 samples and did not reach it.
 
 Each sample carries a data slicer and an error slicer, each with its own DAC, 116 FinFETs in all, and a third of a clock buffer per slicer. The samples run in three groups of 10 or 11, one ngspice process each, and every run gives each slicer one decision. The data slicer's trim (8 runs), its offset after trim (7), its offset before trim (8) and its threshold at trim + h1 (8 or 9) set the length, and the error slicer's two levels, its trim and its offset after trim fit in the same 31 or 32 runs.
 
-One run of a group costs about 4.4 CPU-s. The operating point takes 14 iterations, and the 55 ps transient at a 1 ps step takes 67 time points and about 196 iterations. Every one of the 1,472 FinFETs of an 11-sample group is evaluated in every iteration, at about 13 us each (tt, schematic), and the DAC inverters, which sit still during the transient, are more than half of them. ngspice does not bypass unchanged OSDI devices.
+One run of a group costs 3.3 to 4.5 CPU-s. The operating point takes 14 iterations, and the 55 ps transient at a 1 ps step takes 67 time points and about 196 iterations. Every one of the 1,472 FinFETs of an 11-sample group is evaluated in every iteration, at about 13 us each (tt, schematic), and the DAC inverters, which sit still during the transient, are nearly half of them. ngspice does not bypass unchanged OSDI devices.
 
 These changes would each cut the time, and each was turned down:
 

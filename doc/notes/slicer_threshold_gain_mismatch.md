@@ -1,8 +1,8 @@
 # Threshold gain of the slicer under mismatch
 
-The mismatch bench trims every slicer to within 3.1 mV, but the threshold that one DAC code buys differs from slicer to slicer. Over the 32 seeded samples at tt, the data slicers moved by 1.64 to 3.10 mV a code between mid-scale and their trim code (mean 2.08 mV, standard deviation 0.41 mV), and the error slicers by 1.07 to 2.91 mV a code between their two levels (schematic).
+The mismatch bench trims every slicer to within 3.1 mV, but the threshold that one DAC code buys differs from slicer to slicer. Over the 32 seeded samples at tt, the data slicers trimmed by 10 codes or more moved by 1.64 to 3.10 mV a code between mid-scale and their trim code (mean 2.08 mV, standard deviation 0.41 mV), and the error slicers by 1.07 to 2.91 mV a code between their two levels (schematic).
 
-h1 is measured in the error slicer's codes and applied in the data slicer's, so the two gains must agree. Under this mismatch they do not. With h0 = 140 mV and h1 = 16 mV, the h1 code came out between 5 and 15, and the data slicer's threshold moved by 10.7 to 30.8 mV for the 16 mV it needs. The transfer error is 7.4 LSB at tt, 7.8 at ss and 6.8 at ff, and 24 of the 32 samples at tt are more than 1 LSB out (dac_h1_transfer_lsb, schematic). The specification's trim step is 2 mV and the plan allows 1 LSB.
+h1 is measured in the error slicer's codes and applied in the data slicer's, so the two gains must agree. Under this mismatch they do not. With h0 = 140 mV and h1 = 16 mV, the h1 code came out between 5 and 15, and the data slicer's threshold moved by 10.7 to 30.8 mV for the 16 mV it needs. The transfer error is 7.4 LSB at tt, 7.8 at ss and 6.8 at ff, and 24 of the 32 samples at tt are more than 1 LSB out (dac_h1_transfer_lsb, schematic). The specification's trim step is 2 mV and the plan allows 1 LSB. The run of 200 samples at tt gives the same picture: 145 samples more than 1 LSB out, the worst by 12.2 LSB, and data-slicer steps from 1.44 to 3.11 mV a code (schematic).
 
 ## Cause
 
@@ -23,6 +23,6 @@ Each pair has its own tail, driven by the clock, and we take the cause to be tha
 
 - The row on the slicer offset after trim holds at every corner, since the trim works on each slicer's own gain.
 - h1 through the error slicer does not land within 1 LSB of the h1 that the data slicers need. The lane's training would set the ±h1 slicers by up to 7.8 LSB (15.6 mV) off at ss.
-- The error slicer's reach also varies. At tt and ss two of the 32 error slicers clipped at code 255 before reaching h0 + h1 (level_clips), which would raise clip and fail training.
+- The error slicer's reach also varies. At tt and ss two of the 32 error slicers clipped at code 255 before reaching h0 + h1 (level_clips), and 11 of 200 at tt, which would raise clip and fail training.
 
 This is not repaired. A fix has to make the threshold weight independent of the tails, for example one tail shared by both pairs, a tail that is fully on before the pairs evaluate, or an h1 measured on each data slicer itself. A shared tail was tried before and made the threshold follow the input common mode (see the note on the threshold pair and the input common mode). The figures stand as measured.
