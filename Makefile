@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all cells spice channel lane test clean python plots rtl crossed
+.PHONY: all cells spice channel lane test clean python plots rtl crossed mismatch200
 
 all: cells spice channel
 
@@ -68,9 +68,14 @@ rtl:
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -p "read_slang $$(cat rtl/files.f); hierarchy -check -top falrake_logic; proc; opt; check -assert; synth -top falrake_logic" > build/rtl_check.log 2>&1 || { cat build/rtl_check.log; exit 1; }
 
-# CROSSED CORNERS, OUTSIDE CI
+# CROSSED CORNERS AND THE LONG MISMATCH RUN, OUTSIDE CI
 crossed: all python
 	$(PYTHON) bench/crossed.py
+
+mismatch200: all python
+	@mkdir -p build/mismatch200
+	$(PYTHON) bench/mismatch.py --samples 200 --header build/spice/tt.spice --netlist build/cells/*.spice \
+	    --folder build/mismatch200 | tee build/mismatch200/result.txt
 
 # TESTS AND SIGN-OFF
 test: all python rtl

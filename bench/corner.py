@@ -44,6 +44,7 @@ DAC_SETTLE_BOUND_NS = 20.0
 # A 200 ohm short across the 100 ohm termination leaves this much of a sending line at the CTLE
 CAL_SHORT_FRACTION = 0.8
 TAP1_SPAN = 40
+LOG10_HALF = math.log10(0.5)
 # Reset value of the sequencer's HOLD_WORDS register
 HOLD_WORDS = 4_194_304
 # Reset value of DAC_WAIT, and the RTL deserialiser's way from the ck1g edge that takes a group to its word
@@ -331,11 +332,11 @@ def blocks(corner, full=True):
 
     # Training: the logic in Icarus closed around this corner's model, then the model's own tap-1 optimum
     settle = values.get("dac_settle_ns", DAC_SETTLE_BOUND_NS)
-    codes = train(corner, values, pulse, instant, transfer, offset, settle)
+    codes, trained = train(corner, values, pulse, instant, transfer, offset, settle)
 
     slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
     context = {"transfer": transfer, "codes": codes, "pulse": pulse, "instant": instant, "edge": edge,
-               "to_sample": to_sample, "slicers": slicers}
+               "to_sample": to_sample, "slicers": slicers, "trained": trained}
     if not full:
         return values, context
 
@@ -355,8 +356,9 @@ def blocks(corner, full=True):
     noisy = model.statistical_eye(pulse.cursors(instant), pulse.slopes(instant), model.PRE, slicers,
                                   noise_rms=GATE_NOISE_RMS, jitter_rms=model.JITTER_UI * UI)
     values["log10_ber_pre_fec_noise3"] = max(model.ber_pre_fec(noisy), model.LOG10_FLOOR)
-    values.update({"log10_ber_pre_fec": summary["log10_ber_pre_fec"],
-                   "log10_ber_post_fec": summary["log10_ber_post_fec"],
+    # A lane whose training stopped without done carries no data, so its rates are taken as one half
+    rates = (summary["log10_ber_pre_fec"], summary["log10_ber_post_fec"]) if trained else (LOG10_HALF, LOG10_HALF)
+    values.update({"log10_ber_pre_fec": rates[0], "log10_ber_post_fec": rates[1],
                    "model_noise_mv_rms": summary["noise_mv_rms"], "model_jitter_ui_rms": summary["jitter_ui_rms"],
                    "model_stat_eye_mv": summary["model_stat_eye_mv"], "burst_mean_length": summary["burst_mean_length"]})
     return values, context
@@ -391,9 +393,10 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     result = json.loads((folder / "result.json").read_text())
     flags = {name: int(result["flags"][name]) for name in ("done", "cal_fail", "clip", "timeout")}
     values.update({f"train_{name}": flag for name, flag in flags.items()})
-    if not flags["done"] or flags["cal_fail"] or flags["clip"] or flags["timeout"]:
-        raise BenchError(f"training ended without done: {flags}; see {folder / 'train.log'}")
-    values["training_us"] = 1e6 * WORD * result["train_words"]
+    trained = bool(flags["done"]) and not (flags["cal_fail"] or flags["clip"] or flags["timeout"])
+    values["train_failed"] = int(not trained)
+    if trained:
+        values["training_us"] = 1e6 * WORD * result["train_words"]
 
     # Votes discarded after a code change against the DAC's settling and the way from sample to word
     if "dac_settle_ns" in values:
@@ -428,7 +431,7 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     values["train_level_code"] = result["level"]
     codes = {name: int(result["codes"][name]) for name in SLICERS}
     values.update({f"code_{name}": code for name, code in codes.items()})
-    return codes
+    return codes, trained
 
 
 def clock_delay(corner, values, codes):
@@ -462,6 +465,8 @@ def clock_delay(corner, values, codes):
 # LANE
 
 def lane(corner, values, context):
+    if not context["trained"]:
+        raise BenchError("training stopped without done, so the lane has no trained codes to run on")
     transfer, codes, pulse, edge, to_sample = (context[name] for name in ("transfer", "codes", "pulse", "edge",
                                                                          "to_sample"))
     current = 1e-3 * values["lane_current_ma"]

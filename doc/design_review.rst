@@ -51,7 +51,9 @@ yet, the row says so and the case stands in signoff/pending.
      - The mismatch bench with 64 votes a bisection step takes most of CI's time.
      - high
      - One decision a step in simulation, since transient devices are silent.
-     - Mismatch bench not built yet. The lane bench prints the CPU seconds of each ngspice run.
+     - bench/mismatch.py bisects each trim with one decision a step, with all 32 samples in two decks so that one
+       operating point and one short transient serve every sample. It still takes 337 to 382 CPU-s a corner
+       (cpu_mismatch_s), above the 150 s we aimed at, and CI's whole run is above its CPU aim.
    * - R6
      - A tone tuned at the typical resonance and still building up gives 12 to 17 mVpp at the other corners.
      - medium-high
@@ -100,7 +102,9 @@ yet, the row says so and the case stands in signoff/pending.
      - medium
      - All five DACs are one cell whose full scale comes from one shared reference; the data slicers use it through
        sign extension, so every LSB is the same by construction.
-     - Mismatch bench with h1 carried from the error slicer to the data slicers. Not built yet.
+     - bench/mismatch.py carries h1 from the error slicer's codes to a data slicer of the same sample
+       (dac_h1_transfer_lsb). The fix does not hold under mismatch: each slicer's threshold gain follows the
+       mismatch of its own clocked tail, and the transfer misses by up to 7.8 LSB at ss. Open in signoff/pending.
    * - S3
      - Nothing checks the transistor error lanes, so an error lane one cycle early or inverted passes every row.
      - medium

@@ -5,7 +5,9 @@ It is a pre-layout design on predictive models. The pad signal is terminated, eq
 sampled at half rate by four StrongARM data slicers. Each phase has a slicer at +h1 and one at -h1, and the previous
 bit, taken from the other phase, selects between them, so tap 1 of the DFE is loop-unrolled. An error slicer on the
 even phase serves adaptation. The decisions are deserialised 2:8 in transistors, to eight lanes at 2 Gb/s and a 1 GHz
-clock, and the logic will finish the deserialiser to a 32-bit word at 500 MHz.
+clock. The logic, in SystemVerilog on the 500 MHz word clock, finishes the deserialiser to a 32-bit word, calibrates
+each slicer's offset with the CTLE inputs shorted, adapts tap 1 and the data level by sign-sign LMS on the error
+slicer, and checks PRBS7.
 
 Each slicer compares its input pair against a threshold pair that is a copy of it, behind the same 3 kΩ gate
 resistors, and an 8-bit R-2R DAC drives the threshold pair at 2 mV a code. The CTLE's common-mode loop holds its
@@ -25,58 +27,86 @@ output at the DAC's common mode, 0.817 vdd, so that one DAC volt is one input vo
 ## Results
 
 The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of this
-tree: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser outputs, and
-the lane model of model/lane.py where the row says model. Each lane run simulates 213 bits of PRBS7 and compares 127
-of them, so it proves no low error rate. Error rates come from the model and are estimates with the noise and jitter
-named in the row.
+tree: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser outputs,
+the lane model of model/lane.py where the row says model, and the logic in Icarus. Each lane run simulates 213 bits
+of PRBS7 and compares 127 of them, so it proves no low error rate. Error rates come from the model and are estimates
+with the noise and jitter named in the row. The lane runs on the codes that the logic found when it trained on the
+same corner's model.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | 245 | 253 | 192 | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | 122 | 126 | 94 | stretch |
+| inner eye at the selected data slicer, transistors (mVppd) | 247 | 253 | 193 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | 123 | 125 | 96 | stretch |
 | supply tone on the die, own current taken out (mVpp) | 24.0 | 25.2 | 26.1 | at least 20 (row) |
-| energy per bit (pJ/bit) | 0.112 | 0.091 | 0.144 | at most 0.6 at tt (row) |
+| energy per bit (pJ/bit) | 0.113 | 0.091 | 0.145 | at most 0.6 at tt (row) |
 | CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
 | CTLE DC gain (dB) | -6.2 | -6.1 | -6.5 | |
 | CTLE output common mode (mV) | 571 | 545 | 595 | 0.817 vdd |
 | threshold DAC step at the slicer input (mV) | 2.03 | 1.91 | 2.14 | 2 ± 10 % |
 | threshold DAC INL over ±100 codes (LSB) | 0.24 | 0.08 | 0.37 | at most 2 |
 | DAC settling to 0.5 LSB after a 128-code step (ns) | 12.4 | 16.2 | 9.0 | at most 20 |
-| h1 through the error slicer's codes, applied to a data slicer (LSB) | 0.05 | -0.47 | -0.06 | within 1 |
-| kickback at the sampling instants, PRBS data, clocked against held (mV) | 3.13 | 2.26 | 3.88 | at most 3 (open) |
-| clocked pulse h0 / h1 at the sampling instant (mV) | 137.4 / 8.0 | 145.8 / 16.2 | 115.3 / 8.6 | |
-| h0 / h1 fitted on the lane's own samples (mV) | 138.2 / 7.4 | 145.2 / 13.1 | 116.6 / 8.9 | within 10 % of the pulse (open at ss) |
+| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | -0.17 | 0.41 | 0.33 | within 1 |
+| kickback at the sampling instants, PRBS data, clocked against held (mV) | 1.84 | 1.68 | 1.93 | at most 3 |
+| clock moved from the held pulse's peak to the clocked pulse's (ps) | -2.4 | -1.6 | -2.0 | |
+| quiet-line level at the sampling instants (mV) | -0.06 | -0.09 | -0.03 | |
+| clocked pulse h0 / h1 at its peak (mV) | 138.1 / 10.4 | 146.2 / 18.4 | 116.2 / 9.9 | |
+| h0 / h1 fitted on the lane's own samples (mV) | 137.6 / 9.4 | 144.7 / 14.8 | 116.2 / 9.9 | within 10 % of the pulse (open at ss) |
 | clock phase skew, cko against cke (ps) | 0.03 | 0.03 | 0.03 | at most 2 |
 | worst 20 to 80 % edge at the slicer clocks (ps) | 6.7 | 8.7 | 6.0 | |
 | clock duty cycle (%) | 50.0 | 49.9 | 50.1 | 50 ± 2 |
-| sampling instant after the main cursor's peak (ps) | 1.7 | 1.2 | 1.9 | within ±2 |
-| model eye on the lane's own bits and sampling instants (mVppd) | 240 | 256 | 188 | |
-| model eye against the transistors (%) | 2.1 | 1.1 | 2.2 | at most 20 (row) |
-| model voltage margin against the transistors (%) | 3.1 | 1.4 | 2.7 | at most 20 (row) |
-| estimated pre-FEC error rate, log10 (model, 1 mV rms, 0.02 UI rms) | -268 | -289 | -240 | at most -9 at ss (row) |
-| the same with 3 mV rms of input noise, log10 (model) | -153 | -167 | -111 | |
+| sampling instant after the main cursor's peak in the lane (ps) | 0.5 | -1.9 | 1.4 | within ±2 |
+| model eye on the lane's own bits and sampling instants (mVppd) | 246 | 260 | 194 | |
+| model eye against the transistors (%) | 0.3 | 2.6 | 1.0 | at most 20 (row) |
+| model voltage margin against the transistors (%) | 1.3 | 3.1 | 1.0 | at most 20 (row) |
+| estimated pre-FEC error rate, log10 (model, 1 mV rms, 0.02 UI rms; floor -300) | -300 | -300 | -300 | at most -9 at ss (row) |
+| the same with 3 mV rms of input noise, log10 (model) | -214 | -197 | -163 | |
 | estimated post-FEC error rate, RS(528,514), log10 (model, floor -300) | -300 | -300 | -300 | at most -15 (stretch) |
-| error decisions against the sampled input (mismatches) | 0 | 0 | 0 | 0 |
+| training time, offset calibration to done (µs, logic on the model) | 8.6 | 9.8 | 7.3 | at most 100 (row) |
+| trained tap-1 code / swept optimum, even phase (codes) | 5 / 5 | 10 / 10 | 4 / 5 | within 1 (row) |
+| swept optimum of the odd phase, duty error and skew included (codes) | 5 | 9 | 5 | within 1 of the trained code |
+| swept optimum with 0.02 UI rms jitter (codes) | 4 | 8 | 4 | |
+| trained codes ep / em / op / om / err | 133 / 123 / 132 / 122 / 201 | 138 / 118 / 138 / 117 / 214 | 132 / 124 / 131 / 123 / 186 | |
+| votes discarded after a code change, less settling and latency (ns) | 15.6 | 11.8 | 19.0 | above 0 |
+| input common mode within 1 mV after power-up (ms) | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
+| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | 2.53 | 2.59 | 3.09 | at most 10 (row) |
+| worst slicer offset before trim, same samples (mV) | 93.5 | 94.5 | 92.5 | |
+| h1 through the error slicer under mismatch, worst sample (LSB) | 7.4 | 7.8 | 6.8 | within 1 (open) |
+| error slicers clipping before h0 + h1 under mismatch (of 32) | 2 | 2 | 0 | 0 (open) |
+| error decisions against the sampled input (mismatches) | 2 | 0 | 0 | 0 (open at tt) |
 | error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | 0 | 0 |
-| pad offset over the compared bits (mV) | 0.16 | 0.15 | 0.18 | at most 1 |
+| pad offset over the compared bits (mV) | 0.17 | 0.15 | 0.18 | at most 1 |
 | singular-matrix warnings in the lane bench logs | 1 | 0 | 0 | 0 (open) |
 
-With every wire load doubled the lane keeps 0 errors at every corner, with eyes of 246, 254 and 193 mVppd and margins
-of 122, 126 and 95 mV at tt, ss and ff, the CTLE boost at ss is 8.1 dB, and the energy at tt is 0.116 pJ/bit (same
-run). Clock to q of one slicer at 1 mV at ss with doubled wires is 32.6 ps through the lane's clock buffer
-(bench/slicer_tcq.sp, schematic, run outside CI), against the 30 ps of the plan. The blocks bench took 570 to 730
-CPU-seconds a corner and the lane bench 880 to 1,100, about 148 CPU-minutes for the whole sign-off run, which took
-27 minutes on 8 cores.
+The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 13
+cases with 192 checks and 0 failures, and the reset test in Icarus (tb/run_reset.py) left 0 outputs unknown. The
+case list is in doc/design_review.rst (R1, R4, R10). Yosys reads the RTL and synthesises it with no multiple driver,
+loop or latch (`make rtl`).
+
+With every wire load doubled the lane keeps 0 errors at every corner, with eyes of 247, 250 and 191 mVppd and margins
+of 123, 124 and 94 mV at tt, ss and ff, the CTLE boost at ss is 8.1 dB, the offset after trim is 2.3, 2.3 and 3.1 mV,
+and the energy at tt is 0.117 pJ/bit (same run). Clock to q of one slicer at 1 mV at ss with doubled wires is 32.6 ps
+through the lane's clock buffer (bench/slicer_tcq.sp, schematic, run outside CI), against the 30 ps of the plan.
+
+The sign-off run took 37 minutes on 8 cores and about 170 CPU-minutes, above the 30 minutes and 150 CPU-minutes we
+aim at. Each blocks bench took 425 to 467 CPU-seconds, each lane bench 729 to 830, each mismatch bench 337 to 382, and
+the logic bench 75; the three fault entries rerun the blocks bench at ss, the logic bench and the mismatch bench at
+every corner. Every bench prints the CPU seconds of each of its runs.
 
 Every FinFET instance carries a source and drain junction of 6.5 nm by 34 nm a fin with an 81 nm perimeter, halved
 where two stacked devices of a drawn cell would share the diffusion. The kit's model cards leave the junction
 parameters at BSIM-CMG's defaults (0.5 fF/µm² and 0.5 fF/µm), so a fin's drain gets about 0.04 fF at zero bias; a
 10-fin lvt drain at 0.35 V goes from 0.11 fF without the areas to 0.48 fF with them (ngspice AC, tt).
 
-The logic, the mismatch bench and the flow are not built yet. Their rows, and every open figure above, stand in
-signoff/pending with the reason. doc/eye_ss.png shows the sampled CTLE output at ss from the same run (bench/plot_eye.py),
-doc/bathtub_ss.png and doc/margin_scan_ss.png the model's bathtub and sampling-phase scan at ss (model/plots.py), and
+The crossed corners (slow and cold, fast and hot at 0.665 V, typical with passives at ±15 %) were run outside CI with
+`make crossed`; doc/crossed_corners.md has the table. Every block works there, and the calibration short's off
+capacitance misses its budget as it does at the locked corners. The 200-sample mismatch run (`make mismatch200`) is
+recorded in doc/mismatch_200.md.
+
+The OpenROAD flow of the logic is not built yet. Its rows, and every open figure above, stand in signoff/pending with
+the reason. doc/eye_ss.png shows the sampled CTLE output at ss (bench/plot_eye.py), doc/bathtub_ss.png and
+doc/margin_scan_ss.png the model's bathtub and sampling-phase scan at ss (model/plots.py), doc/training_trace.png the
+codes against time while the logic trains on the tt model (tb/plot_training.py), all from the same run, and
 doc/channel_loss.png the channel (model/channel.py).
 
 ## Using it
@@ -89,9 +119,13 @@ runs pip only when an import fails).
 |---|---|
 | `make lane` | netlists the schematics, writes the channel, and runs the lane bench at tt with one and two times the wire loads: block runs, then the transistor lane with PRBS7, the channel and the supply tone; prints every figure |
 | `make test` | builds everything, runs the unit tests, then `signoff run signoff/falrake.toml` over every corner, and prints signoff/pending |
-| `make plots` | draws doc/eye_ss.png, doc/bathtub_ss.png and doc/margin_scan_ss.png from the last sign-off run's ss folders |
+| `make plots` | draws doc/eye_ss.png, doc/bathtub_ss.png, doc/margin_scan_ss.png and doc/training_trace.png from the last sign-off run |
+| `make rtl` | reads and synthesises the logic in Yosys and fails on a multiple driver, a loop or a latch |
+| `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md (outside CI) |
+| `make mismatch200` | runs the mismatch bench with 200 samples at tt into build/mismatch200 (outside CI) |
 
-`.ci/run` installs make, then the Python packages (scikit-rf, NumPy, SciPy, matplotlib, pytest), and runs `make test`.
+`.ci/run` installs make, then the Python packages (scikit-rf, NumPy, SciPy, matplotlib, pytest, cocotb), and runs
+`make test`. The logic's benches need Icarus Verilog 13 and cocotb 2.1, and `make rtl` needs Yosys with read_slang.
 
 The project needs `signoff`, the sign-off tool installed on these machines. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending,
@@ -105,6 +139,8 @@ which CI prints after each run.
 | netlist/ | hand-written SPICE above the leaf cells: front end, half slice, the CTLE's slicer load, deserialiser, lane |
 | bench/ | ngspice decks, the corner script bench/corner.py and its measurements |
 | model/ | the channel model, the PRBS source, the statistical lane model (model/lane.py) and its plots |
+| rtl/ | the logic in SystemVerilog, one module a file; doc/registers.md has its registers and training sequence |
+| tb/ | the logic's cocotb bench around the lane model (tb/line.py), the training runner, the reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
 | tests/ | unit tests; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere |
