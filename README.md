@@ -88,10 +88,10 @@ of 123, 124 and 94 mV at tt, ss and ff, the CTLE boost at ss is 8.1 dB, the offs
 and the energy at tt is 0.117 pJ/bit (same run). Clock to q of one slicer at 1 mV at ss with doubled wires is 32.6 ps
 through the lane's clock buffer (bench/slicer_tcq.sp, schematic, run outside CI), against the 30 ps of the plan.
 
-The sign-off run took 37 minutes on 8 cores and about 170 CPU-minutes, above the 30 minutes and 150 CPU-minutes we
-aim at. Each blocks bench took 425 to 467 CPU-seconds, each lane bench 729 to 830, each mismatch bench 337 to 382, and
-the logic bench 75; the three fault entries rerun the blocks bench at ss, the logic bench and the mismatch bench at
-every corner. Every bench prints the CPU seconds of each of its runs.
+The sign-off run took 37 minutes on 8 cores and 211 CPU-minutes for the whole of `.ci/run`, above the 30 minutes
+and 150 CPU-minutes we aim at. Each blocks bench took 492 to 557 CPU-seconds, each lane bench 834 to 954, each
+mismatch bench 372 to 458, and the logic bench 93; the three fault entries rerun the blocks bench at ss, the logic
+bench and the mismatch bench at every corner. Every bench prints the CPU seconds of each of its runs.
 
 Every FinFET instance carries a source and drain junction of 6.5 nm by 34 nm a fin with an 81 nm perimeter, halved
 where two stacked devices of a drawn cell would share the diffusion. The kit's model cards leave the junction

@@ -61,11 +61,14 @@ Calibration runs two passes of eight bisection steps and two checks. The first p
 slicer together with both selects forced to the +h1 slicers, and the second takes em and om with the -h1 slicers
 selected. Each step discards DAC_WAIT words after the code pins change and then counts 64 votes a slicer in four
 words, so a step takes DAC_WAIT + 5 words and the whole calibration 20 steps (422 words at the default DAC_WAIT).
-Adaptation alternates one step of L++ with one of L-+. A step discards DAC_WAIT words after the code pins change,
+Adaptation alternates one step of L++ with one of L-+, both starting at SIGNAL_MIN[7:0]. The first step of L++ is a
+signal check: if most of its 16 decisions are 0, the line carries no signal and adaptation ends at once with
+no_signal. A step discards DAC_WAIT words after the code pins change,
 then counts the first 16 error decisions on even samples whose current and previous bits match the level, and needs
 three more words to decide and reach the pins. At a quarter of the even samples per pattern this is about DAC_WAIT + 7
 words a step. A level has converged after 8 reversals and 16 steps since its first reversal, and its final value is
-the mean of its last 16 values, rounded half up. Adaptation ends once both levels have converged and at least the
+the mean of its last 16 values, rounded half up. h1 and the level are half the difference and half the sum of the two
+levels, rounded to the nearer code with ties away from zero. Adaptation ends once both levels have converged and at least the
 step count of SIGNAL_MIN[31:16] has been taken. From that count on, an L++ below SIGNAL_MIN[7:0] ends it with
 no_signal.
 
