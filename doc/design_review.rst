@@ -52,7 +52,7 @@ yet, the row says so and the case stands in signoff/pending.
      - high
      - One decision a step in simulation, since transient devices are silent.
      - bench/mismatch.py bisects each trim with one decision a step, with all 32 samples in two decks so that one
-       operating point and one short transient serve every sample. It still takes 337 to 382 CPU-s a corner
+       operating point and one short transient serve every sample. It still takes 337 to 458 CPU-s a corner over the two clean-clone runs
        (cpu_mismatch_s), above the 150 s we aimed at, and CI's whole run is above its CPU aim.
    * - R6
      - A tone tuned at the typical resonance and still building up gives 12 to 17 mVpp at the other corners.
