@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all cells spice channel lane test clean python plots rtl crossed mismatch200
+.PHONY: all cells spice channel lane test clean python plots rtl crossed mismatch200 wire_table
 
 all: cells spice channel
 
@@ -62,6 +62,10 @@ plots: | python
 	$(PYTHON) model/plots.py $(RUN)/blocks/ss/model_summary.json --bathtub doc/bathtub_ss.png --scan doc/margin_scan_ss.png
 	$(PYTHON) tb/plot_training.py $(RUN)/blocks/tt/train/result.json doc/training_trace.png
 
+# MARGINS AT ONE AND TWO TIMES THE WIRE LOADS, FROM THE LAST SIGN-OFF RUN
+wire_table: | python
+	$(PYTHON) bench/wire_table.py $(RUN)
+
 # LOGIC
 # Yosys must read the RTL with no multiple driver, loop or latch.
 rtl:
@@ -74,7 +78,7 @@ crossed: all python
 
 mismatch200: all python
 	@mkdir -p build/mismatch200
-	$(PYTHON) bench/mismatch.py --samples 200 --header build/spice/tt.spice --netlist build/cells/*.spice \
+	$(PYTHON) bench/mismatch.py --samples 200 --before --header build/spice/tt.spice --netlist build/cells/*.spice \
 	    --folder build/mismatch200 | tee build/mismatch200/result.txt
 
 # TESTS AND SIGN-OFF

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 from measure import (align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
-                     kick_at_instants, phasor, pulse_cursors, pulse_difference, quiet_level, sample, sampling_error, selected_eye,
-                     supply_tone, threshold_fit, word_stream)
+                     kick_at_instants, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level, sample,
+                     sampling_error, selected_eye, supply_tone, threshold_fit, word_stream)
 from model import lane as model
 from model.prbs import prbs7
 
@@ -35,8 +35,13 @@ ERROR_FIT_LSB = 10
 CODE_BITS = 8
 CODE_CENTRE = 1 << (CODE_BITS - 1)
 KICK_BITS = 48
+# Flight time left in the transient decks' channel; the receiver is settled 0.25 ns after time zero
+FLIGHT_KEPT = 0.75e-9
 # The pulse runs' quiet line is taken as settled from here on
 QUIET_SETTLED = 1e-9
+# The clock path run's currents and edges, from here to its end 16 bits later; the current is within 0.5 % of its
+# value 0.5 ns later
+CLOCK_SETTLED = 0.8e-9
 WORD = 32 * UI
 SLICERS = ("ep", "em", "op", "om", "err")
 # The DAC's settling bound, for the lane bench, which does not measure it
@@ -77,6 +82,7 @@ class Corner:
             raise BenchError(f"the corner script runs under signoff, and {missing} is not set") from None
         self.cpu = {}
         self.singular = 0
+        self.processes = []
 
     # NGSPICE RUNS
 
@@ -99,6 +105,7 @@ class Corner:
         folder = self.prepare(deck, name, stimulus, extra)
         log = open(folder / "run.log", "w")
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        self.processes.append(process)
         return name, folder, process, log
 
     def finish(self, started):
@@ -117,6 +124,13 @@ class Corner:
 
     def run(self, deck, name, stimulus="", extra=()):
         return self.finish(self.start(deck, name, stimulus, extra))
+
+    def stop(self):
+        """Kills the runs still going after a failure, so that none outlives the bench."""
+        for process in self.processes:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
 
 def figures(text, wanted):
@@ -196,6 +210,17 @@ def channel_delay():
         raise BenchError(f"the channel has not been built: {error}") from None
 
 
+def flight(delay):
+    """Delay of the channel's lossless T line in the transient decks: the trace's own, less whole clock periods.
+
+    No bit reaches the receiver during the flight, so the decks cut it to about FLIGHT_KEPT. Whole periods keep every
+    bit on the same clock phase. The far pad's echo then returns 30 bits earlier, and the single-bit pulse changes
+    by under 0.15 mV at ss.
+    """
+    periods = math.floor((delay - FLIGHT_KEPT) / CLOCK_PERIOD)
+    return delay - max(periods, 0) * CLOCK_PERIOD
+
+
 def resonance(corner):
     return 1 / (2 * math.pi * math.sqrt(PACKAGE_L * DECAP * corner.cscale))
 
@@ -215,10 +240,14 @@ def tone_steady_state(corner, current, frequency):
 
 # BLOCKS
 
-def pulse_run(corner, name, bits_stimulus, codes, clocked, edge, stop):
-    stimulus = (bits_stimulus + code_sources(codes) +
+def pulse_start(corner, name, bits_stimulus, codes, clocked, edge, stop):
+    stimulus = (bits_stimulus + code_sources(codes) + f".param flight={flight(channel_delay()):.10e}\n" +
                 f".param clocked={clocked} clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n")
-    folder, _ = corner.run("pulse.sp", name, stimulus)
+    return corner.start("pulse.sp", name, stimulus)
+
+
+def pulse_read(corner, started):
+    folder, _ = corner.finish(started)
     trace = table(folder / "pulse.txt")
     return trace["time"], trace["v(outp)"] - trace["v(outn)"], trace["v(ckp)"]
 
@@ -272,6 +301,13 @@ def kickback(corner, values, codes, edge, level, instant):
 def blocks(corner, full=True):
     values = {}
 
+    # Runs that need no other run's figures start first, beside the CTLE and the DAC
+    stop = TX_START + flight(channel_delay()) + 900e-12
+    centre = {name: CODE_CENTRE for name in ("ep", "em", "op", "om")}
+    aperture = corner.start("slicer_aperture.sp", "slicer_aperture")
+    held_run = pulse_start(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12, stop)
+    power_up = corner.start("vcm_power_up.sp", "vcm_power_up") if full else None
+
     # CTLE
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
     ctle = figures(text, ["ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv"])
@@ -287,23 +323,23 @@ def blocks(corner, full=True):
         raise BenchError("dac_lsb.sp printed too few thresholds")
     transfer = dac_transfer([code for code, _ in found], [volts for _, volts in found])
 
-    _, text = corner.run("slicer_aperture.sp", "slicer_aperture")
+    _, text = corner.finish(aperture)
     values["slicer_aperture_ps"] = figures(text, ["slicer_aperture_ps"])["slicer_aperture_ps"]
 
     # Pulse with the slicers held, for the clock placement and the first codes
-    stop = TX_START + channel_delay() + 900e-12
-    centre = {name: CODE_CENTRE for name in ("ep", "em", "op", "om")}
-    times, held, _ = pulse_run(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12,
-                               stop)
+    times, held, _ = pulse_read(corner, held_run)
     first = pulse_cursors(times, held, TX_START, UI, baseline=held[0])
     codes = data_codes(first["h1"], first["h0"] + first["h1"], transfer)
-    clock_delay(corner, values, codes)
     to_sample = 1e-12 * values["slicer_aperture_ps"]
     edge = (TX_START + first["peak_time"] - to_sample - 7.5e-12) % CLOCK_PERIOD
 
-    # Pulse with every slicer clocked: a run with the bit less a run on a quiet line
-    times, with_bit, clock = pulse_run(corner, "pulse_bit", single_bit(TX_START), codes, 1, edge, stop)
-    quiet_times, quiet, _ = pulse_run(corner, "pulse_quiet", quiet_line(), codes, 1, edge, stop)
+    # Pulse with every slicer clocked: a run with the bit less a run on a quiet line, beside the clock path run
+    clock_run = clock_delay_start(corner, codes)
+    bit_run = pulse_start(corner, "pulse_bit", single_bit(TX_START), codes, 1, edge, stop)
+    quiet_run = pulse_start(corner, "pulse_quiet", quiet_line(), codes, 1, edge, stop)
+    clock_delay_read(corner, values, clock_run)
+    times, with_bit, clock = pulse_read(corner, bit_run)
+    quiet_times, quiet, _ = pulse_read(corner, quiet_run)
     response = pulse_difference(times, with_bit, quiet_times, quiet)
     cursors = pulse_cursors(times, response, TX_START, UI)
     instants = sampling_instants(times, clock, corner.vdd / 2, to_sample, 1e-12 * values["ckbuf_skew_ps"])
@@ -336,17 +372,23 @@ def blocks(corner, full=True):
 
     slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
     context = {"transfer": transfer, "codes": codes, "pulse": pulse, "instant": instant, "edge": edge,
-               "to_sample": to_sample, "slicers": slicers, "trained": trained}
-    if not full:
-        return values, context
+               "to_sample": to_sample, "slicers": slicers, "trained": trained, "power_up": power_up}
+    return values, context
+
+
+def kick_and_model(corner, values, context):
+    """Kickback with PRBS data, the power-up run where the blocks bench started it, and the lane model."""
+    codes, edge, instant, pulse, slicers, trained = (context[name] for name in ("codes", "edge", "instant", "pulse",
+                                                                                 "slicers", "trained"))
 
     # Kickback with PRBS data at the sampling instants
-    kickback(corner, values, codes, edge, h[1], instant)
+    kickback(corner, values, codes, edge, 1e-3 * values["pulse_h0_mv"], instant)
 
     # Input common mode at power-up against the sequencer's hold-off
-    _, text = corner.run("vcm_power_up.sp", "vcm_power_up")
-    values.update(figures(text, ["vcm_settle_ms", "vcm_final_mv"]))
-    values["vcm_hold_margin_ms"] = 1e3 * HOLD_WORDS * WORD - values["vcm_settle_ms"]
+    if context["power_up"]:
+        _, text = corner.finish(context["power_up"])
+        values.update(figures(text, ["vcm_settle_ms", "vcm_final_mv"]))
+        values["vcm_hold_margin_ms"] = 1e3 * HOLD_WORDS * WORD - values["vcm_settle_ms"]
 
     # Model
     slicers = model.Slicers(slicers.threshold_plus, slicers.threshold_minus, offset=slicers.offset,
@@ -361,7 +403,6 @@ def blocks(corner, full=True):
     values.update({"log10_ber_pre_fec": rates[0], "log10_ber_post_fec": rates[1],
                    "model_noise_mv_rms": summary["noise_mv_rms"], "model_jitter_ui_rms": summary["jitter_ui_rms"],
                    "model_stat_eye_mv": summary["model_stat_eye_mv"], "burst_mean_length": summary["burst_mean_length"]})
-    return values, context
 
 
 def train(corner, values, pulse, instant, transfer, offset, settle_ns):
@@ -434,41 +475,45 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     return codes, trained
 
 
-def clock_delay(corner, values, codes):
+def clock_delay_start(corner, codes):
+    stimulus = code_sources(codes) + ".param clock_delay=20p reset_end=300p stop_time=1.8n\n"
+    return corner.start("clock_delay.sp", "clock_delay", stimulus)
+
+
+def clock_delay_read(corner, values, started):
     """Loaded ckbuf delay from the ckp pin to the slicer clock, its phase skew, edges and duty cycle, and the
     lane's mean supply current, on a quiet line."""
-    stimulus = code_sources(codes) + ".param clock_delay=20p reset_end=300p stop_time=2.3n\n"
-    folder, _ = corner.run("clock_delay.sp", "clock_delay", stimulus)
+    folder, _ = corner.finish(started)
     trace = table(folder / "clock_delay.txt")
     half = corner.vdd / 2
     pin = crossings(trace["time"], trace["v(ckp)"], half)
     slicer = crossings(trace["time"], trace["v(xlane.cke)"], half)
-    pin_rising = pin[(pin > 1.0e-9) & (np.interp(pin + 1e-12, trace["time"], trace["v(ckp)"]) > half)]
+    pin_rising = pin[(pin > CLOCK_SETTLED) & (np.interp(pin + 1e-12, trace["time"], trace["v(ckp)"]) > half)]
     delays = [slicer[slicer > edge][0] - edge for edge in pin_rising[:-1]]
     values["ckbuf_delay_ps"] = 1e12 * float(np.mean(delays))
 
     # Skew, edges and duty
     phases = clock_pair(trace["time"], trace["v(ckp)"], trace["v(xlane.cke)"], trace["v(ckn)"], trace["v(xlane.cko)"],
-                        corner.vdd, after=1.0e-9)
+                        corner.vdd, after=CLOCK_SETTLED)
     values["ckbuf_skew_ps"] = 1e12 * phases["skew"]
     values["ckbuf_edge_ps"] = 1e12 * phases["edge"]
     values["ckbuf_duty_pct"] = 100 * phases["duty"]
 
-    current = energy_per_bit(trace["time"], np.ones_like(trace["time"]), trace["i(vsupply_sense)"], 1.3e-9, 16, UI) / UI
+    current = energy_per_bit(trace["time"], np.ones_like(trace["time"]), trace["i(vsupply_sense)"], CLOCK_SETTLED, 16,
+                             UI) / UI
     values["lane_current_ma"] = 1e3 * current
-    settled = trace["time"] > 1.3e-9
+    settled = trace["time"] > CLOCK_SETTLED
     disturbance = (trace["v(xlane.outp)"] - trace["v(xlane.outn)"])[settled]
-    values["kickback_mv"] = 1e3 * (disturbance.max() - disturbance.min())
+    values["quiet_kickback_mv"] = 1e3 * (disturbance.max() - disturbance.min())
     return current
 
 
 # LANE
 
-def lane(corner, values, context):
+def lane_start(corner, values, context):
     if not context["trained"]:
         raise BenchError("training stopped without done, so the lane has no trained codes to run on")
-    transfer, codes, pulse, edge, to_sample = (context[name] for name in ("transfer", "codes", "pulse", "edge",
-                                                                         "to_sample"))
+    codes, edge = context["codes"], context["edge"]
     current = 1e-3 * values["lane_current_ma"]
     peak = 1e-12 * values["pulse_sample_ps"]
     total_bits = int(math.ceil(peak / UI)) + SETTLING_BITS + COMPARED_BITS + LATENCY_BITS
@@ -477,9 +522,18 @@ def lane(corner, values, context):
     frequency = resonance(corner)
     amplitude, phase, die = tone_steady_state(corner, current, frequency)
 
-    common = transmitter(bits, TX_START) + f".param clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n"
+    common = (transmitter(bits, TX_START) + f".param flight={flight(channel_delay()):.10e}\n" +
+              f".param clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n")
     tone = f".param tone_freq={frequency:.6e} tone_amp={amplitude:.5e} tone_phase={phase:.4f} vdie_start={die:.6f}\n"
-    folder, _ = corner.run("lane.sp", "lane_tone", common + code_sources(codes) + tone)
+    return corner.start("lane.sp", "lane_tone", common + code_sources(codes) + tone), bits, total_bits, frequency
+
+
+def lane_read(corner, values, context, started):
+    """Bits, eye, model agreement, error slicer, tap-1 loop, energy and tone of the lane run."""
+    run, bits, total_bits, frequency = started
+    transfer, codes, pulse, to_sample = (context[name] for name in ("transfer", "codes", "pulse", "to_sample"))
+    peak = 1e-12 * values["pulse_sample_ps"]
+    folder, _ = corner.finish(run)
     trace = table(folder / "lane.txt")
     half = corner.vdd / 2
 
@@ -559,6 +613,16 @@ def lane(corner, values, context):
     values["tone_own_mvpp"] = 2e3 * abs(own)
     values["tone_mhz"] = frequency / 1e6
 
+    # Tap-1 loop: each phase's decision through its slicer, mux and retiming latch, from its own clock edge
+    loops = {}
+    for phase, clock, data in (("even", "v(xlane.cke)", "v(xlane.de)"), ("odd", "v(xlane.cko)", "v(xlane.do)")):
+        delays = loop_delays(time, trace[clock], trace[data], half, start, stop_window, CLOCK_PERIOD)
+        loops[phase] = float(delays.max())
+        values[f"tap1_loop_{phase}_ps"] = 1e12 * loops[phase]
+        values[f"tap1_loop_{phase}_changes"] = delays.size
+    values["tap1_loop_ps"] = 1e12 * max(loops.values())
+    values["tap1_slack_ps"] = 1e12 * (UI - max(loops.values()))
+
     # Error lanes carry the samples of the even data lanes
     # The error threshold lies above the +h1 data threshold, so an error decision of 1 on a sample whose even data
     # bit is 0 can only come from lanes out of step.
@@ -571,9 +635,14 @@ def main():
     if mode not in ("blocks", "lane"):
         raise SystemExit("usage: corner.py blocks|lane")
     corner = Corner()
-    values, context = blocks(corner, full=(mode == "blocks"))
-    if mode == "lane":
-        lane(corner, values, context)
+    try:
+        values, context = blocks(corner, full=(mode == "blocks"))
+        started = lane_start(corner, values, context) if mode == "lane" else None
+        kick_and_model(corner, values, context)
+        if started:
+            lane_read(corner, values, context, started)
+    finally:
+        corner.stop()
     for name, seconds in corner.cpu.items():
         values[f"cpu_{name}_s"] = seconds
     values["singular_warnings"] = corner.singular

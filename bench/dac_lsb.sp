@@ -70,15 +70,25 @@ let vhalf = vddv/2
 
 * STATIC TRANSFER
 * The first nine codes span +-100 LSB for the line fit; the rest add the ends of
-* the range and the major carries. Each threshold is bisected over +-0.4 V
-* with one decision a run, read 45 ps after the first clock edge. Every run
-* starts cold with alterparam and reset. refs holds thp-thn of each code at
-* its operating point, for the ladder check.
+* the range and the major carries. Each threshold is bisected with one decision
+* a run, read 45 ps after the first clock edge. Every run starts cold with
+* alterparam and reset. refs holds thp-thn of each code at its operating point,
+* for the ladder check.
+* The first two codes are bisected over +-0.4 V in 13 runs. Later codes start
+* from +-8 mV around the line through the thresholds found so far against refs,
+* 8 runs to 0.0625 mV, and go back to +-0.4 V if the search ends at an edge of
+* that window. A threshold pinned at +-0.4 V stays out of the line.
 compose codes values 28 53 78 103 128 153 178 203 228 0 32 63 64 96 127 191 192 224 255
 let ncodes = length(codes)
 let thr = codes*0
 let refs = codes*0
 let failed = 0
+let retries = 0
+let nline = 0
+let lx = 0
+let ly = 0
+let lxx = 0
+let lxy = 0
 let i = 0
 while i < ncodes
   let code = codes[i]
@@ -95,24 +105,59 @@ while i < ncodes
   let refs[i] = $reftext
   let low = -0.4
   let high = 0.4
-  let iter = 0
-  while iter < 13
-    let mid = (low + high)/2
-    alterparam vdiff = $&mid
-    reset
-    tran 1p 110p
-    let qv = v(q)
-    let positive = qv[length(qv)-1] gt vhalf
-    set decision = "$&positive"
-    destroy $curplot
-    if $decision = 1
-      let high = mid
-    else
-      let low = mid
+  let runs = 13
+  if nline gt 1
+    let lslope = (nline*lxy - lx*ly)/(nline*lxx - lx*lx)
+    let predicted = (ly - lslope*lx)/nline + lslope*refs[i]
+    let low = predicted - 8m
+    let high = predicted + 8m
+    let runs = 8
+  end
+  let searching = 1
+  while searching gt 0
+    let wlow = low
+    let whigh = high
+    let iter = 0
+    while iter < runs
+      let mid = (low + high)/2
+      alterparam vdiff = $&mid
+      reset
+      tran 1p 110p
+      let qv = v(q)
+      let positive = qv[length(qv)-1] gt vhalf
+      set decision = "$&positive"
+      destroy $curplot
+      if $decision = 1
+        let high = mid
+      else
+        let low = mid
+      end
+      let iter = iter + 1
     end
-    let iter = iter + 1
+    let searching = 0
+    if runs = 8
+      if low = wlow
+        let searching = 1
+      end
+      if high = whigh
+        let searching = 1
+      end
+    end
+    if searching gt 0
+      let low = -0.4
+      let high = 0.4
+      let runs = 13
+      let retries = retries + 1
+    end
   end
   let thr[i] = (low + high)/2
+  if abs(thr[i]) lt 0.39
+    let nline = nline + 1
+    let lx = lx + refs[i]
+    let ly = ly + thr[i]
+    let lxx = lxx + refs[i]*refs[i]
+    let lxy = lxy + refs[i]*thr[i]
+  end
   let i = i + 1
 end
 
@@ -259,6 +304,7 @@ echo "dac_ladder_inl_lsb = $&ladder"
 echo "dac_dnl_min_lsb = $&dnlmin"
 echo "dac_monotonic = $&monotonic"
 echo "slicer_offset_mv = $&offset_mv"
+echo "dac_search_retries = $&retries"
 if fullmode gt 0.5
   echo "dac_settle_ns = $&settle_ns"
   echo "dac_kick_mv = $&kick_mv"

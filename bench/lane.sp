@@ -20,8 +20,8 @@ rtxp txp txp_out 50
 rtxn txn txn_out 50
 ccouplep txp_out chp 100n
 ccouplen txn_out chn 100n
-xchannelp chp rxp channel
-xchanneln chn rxn channel
+xchannelp chp rxp channel flight={flight}
+xchanneln chn rxn channel flight={flight}
 
 * CLOCKS, RESET AND REFERENCE
 vckp ckp_source 0 pulse(0 {vdd} {clock_delay} 15p 15p 47.5p 125p)
@@ -75,8 +75,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(e0) v(e1) v(e2) v(e3) v(ck1g) v(xlane.outp) v(xlane.outn) v(rxp) v(rxn) v(vdie) i(vsense) v(ckp)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(e0) v(e1) v(e2) v(e3) v(ck1g) v(xlane.outp) v(xlane.outn) v(rxp) v(rxn) v(vdie) i(vsense) v(ckp) v(xlane.cke) v(xlane.cko) v(xlane.de) v(xlane.do)
 run
-wrdata lane.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(e0) v(e1) v(e2) v(e3) v(ck1g) v(xlane.outp) v(xlane.outn) v(rxp) v(rxn) v(vdie) i(vsense) v(ckp)
+wrdata lane.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(e0) v(e1) v(e2) v(e3) v(ck1g) v(xlane.outp) v(xlane.outn) v(rxp) v(rxn) v(vdie) i(vsense) v(ckp) v(xlane.cke) v(xlane.cko) v(xlane.de) v(xlane.do)
 .endc
 .end

@@ -240,6 +240,24 @@ def _delays(sources, outputs, name):
     return np.array(delays)
 
 
+def loop_delays(times, clock, data, level, start, stop, period):
+    """Delay from each rising clock edge in start to stop to the data's next crossing, where the data change.
+
+    A crossing more than one clock period after its edge belongs to a later edge, so that edge carried no change.
+    """
+    rising, _ = edges(times, clock, level)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    changes = crossings(times, data, level)
+    delays = []
+    for edge in rising:
+        later = changes[changes > edge]
+        if later.size and later[0] - edge < period:
+            delays.append(later[0] - edge)
+    if not delays:
+        raise MeasureError("no data change follows a clock edge within one period")
+    return np.array(delays)
+
+
 def _transitions(times, values, low, high, name):
     """Slowest low-to-high and high-to-low transit times between two levels."""
     low_rising, low_falling = edges(times, values, low)

@@ -47,6 +47,8 @@ BEFORE_RESOLUTION = 1e-3
 H1_STEP_MAX = 4.5e-3
 H1_MARGIN = 2e-3
 H1_RESOLUTION = 0.25e-3
+# 32 codes hold 2 h1 down to 1 mV a code, which the threshold pair reaches under this mismatch
+H1_WINDOW_BITS = 5
 SEARCH_LIMIT = 0.4
 
 # A run ends 55 ps after the clock source starts to rise, since at ss a threshold read at 45 ps still moved by up to
@@ -64,6 +66,7 @@ COLLAPSE = re.compile(r"timestep too small", re.I)
 SINGULAR = re.compile(r"singular matrix", re.I)
 VALUE = re.compile(r"^(\S+)\[last\] = (\S+)\s*$", re.M)
 SHIFT = re.compile(r"^shift (\w+) = (\S+)\s*$", re.M)
+WIRE = re.compile(r"^\s*\.param\s+wire\s*=\s*(\S+)", re.I | re.M)
 
 
 class MismatchError(RuntimeError):
@@ -218,6 +221,51 @@ def find_code(volts):
     return search
 
 
+class WindowSearch(CodeSearch):
+    """The same bisection over the low bits of a window of codes that starts at base."""
+
+    def __init__(self, base, bits):
+        super().__init__(bits)
+        if not 0 <= base <= (1 << CODE_BITS) - (1 << bits):
+            raise MismatchError(f"a window of {bits} bits can't start at code {base}")
+        self.base = base
+
+    @property
+    def trial(self):
+        return self.base + super().trial
+
+    def record(self, decision):
+        if decision not in (0, 1):
+            raise MismatchError(f"a decision must be 0 or 1, not {decision!r}")
+        if decision:
+            self.code += 1 << self.bit
+        self.bit -= 1
+
+    @property
+    def result(self):
+        return self.base + super().result
+
+    @property
+    def clipped(self):
+        return self.result in (0, (1 << CODE_BITS) - 1)
+
+    @property
+    def at_edge(self):
+        """Every decision went one way, so the code may lie outside the window."""
+        return super().result in (0, (1 << self.bits) - 1)
+
+
+def find_code_near(volts, guess, bits=H1_WINDOW_BITS):
+    """Code search over a window of codes around guess, and over the whole range if it ends at an edge."""
+    base = min(max(guess - (1 << (bits - 1)), 0), (1 << CODE_BITS) - (1 << bits))
+    search = WindowSearch(base, bits)
+    while not search.done:
+        search.record((yield Trial(search.trial, volts)))
+    if not search.at_edge:
+        return search
+    return (yield from find_code(volts))
+
+
 def find_threshold(code, low, high, resolution):
     """Threshold by bisection over low to high, searched again out to SEARCH_LIMIT on the side where it was pinned.
 
@@ -278,16 +326,15 @@ def h1_window(after, codes):
     return after + min(0.0, reach) - H1_MARGIN, after + max(0.0, reach) + H1_MARGIN
 
 
-def data_plan(sample):
+def data_plan(sample, full=True, before=False):
     trim = yield from find_code(0.0)
     sample.trim_code = trim.result
     sample.clips["trim"] += trim.clipped
 
     sample.after, outside = yield from find_threshold(sample.trim_code, *AFTER_WINDOW, AFTER_RESOLUTION)
     sample.outside += outside
-
-    sample.before, outside = yield from find_threshold(CODE_CENTRE, *BEFORE_WINDOW, BEFORE_RESOLUTION)
-    sample.outside += outside
+    if not full:
+        return
 
     while sample.h1_codes is None:
         yield WAIT
@@ -297,10 +344,23 @@ def data_plan(sample):
     sample.h1_threshold, outside = yield from find_threshold(code, low, high, H1_RESOLUTION)
     sample.outside += outside
 
+    if before:
+        sample.before, outside = yield from find_threshold(CODE_CENTRE, *BEFORE_WINDOW, BEFORE_RESOLUTION)
+        sample.outside += outside
 
-def error_plan(sample):
+
+def error_plan(sample, full=True):
+    if not full:
+        trim = yield from find_code(0.0)
+        sample.error_trim_code = trim.result
+        sample.clips["trim"] += trim.clipped
+        sample.error_after, outside = yield from find_threshold(trim.result, *AFTER_WINDOW, AFTER_RESOLUTION)
+        sample.outside += outside
+        return
+
+    # The lower level lies 2 h1 below the upper, 16 codes at 2 mV a code
     plus = yield from find_code(H0 + H1)
-    minus = yield from find_code(H0 - H1)
+    minus = yield from find_code_near(H0 - H1, plus.result - round(2 * H1 / LSB))
     sample.clips["level"] += plus.clipped + minus.clipped
     sample.h1_codes = half_toward_zero(plus.result - minus.result)
 
@@ -579,10 +639,12 @@ class Session:
 # BENCH
 
 class Bench:
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, full=True, before=False):
         self.header = header
         self.netlist = netlist
         self.folder = folder
+        self.full = full
+        self.before = before
         self.sessions = []
         self.lock = threading.Lock()
         self.stopping = False
@@ -621,8 +683,8 @@ class Bench:
             samples = [Sample(index) for index in indices]
             plans = {}
             for sample in samples:
-                plans[f"d{sample.index}"] = data_plan(sample)
-                plans[f"e{sample.index}"] = error_plan(sample)
+                plans[f"d{sample.index}"] = data_plan(sample, self.full, self.before)
+                plans[f"e{sample.index}"] = error_plan(sample, self.full)
             steps = run_plans(plans, session.simulate)
         finally:
             session.close()
@@ -655,26 +717,16 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def summary(samples, devices_per_sample, steps, sessions, shifts, cpu):
+def summary(samples, devices_per_sample, steps, sessions, shifts, cpu, full=True):
     after = [sample.after for sample in samples] + [sample.error_after for sample in samples]
-    before = [sample.before for sample in samples]
-    return {
+    offsets = {
         "samples": len(samples),
         "devices_per_sample": devices_per_sample,
         "offset_after_trim_mv": 1e3 * abs(worst(after)),
         "offset_after_trim_signed_mv": 1e3 * worst(after),
-        "offset_before_trim_mv": 1e3 * abs(worst(before)),
-        "offset_before_trim_sigma_mv": 1e3 * float(np.std(before)),
-        "dac_h1_transfer_lsb": abs(worst([sample.transfer_lsb for sample in samples])),
-        "h1_threshold_error_lsb": abs(worst([sample.h1_error_lsb for sample in samples])),
-        "trim_min_codes": min(sample.trim_code for sample in samples) - CODE_CENTRE,
-        "trim_max_codes": max(sample.trim_code for sample in samples) - CODE_CENTRE,
-        "level_plus_max_codes": max(sample.level_plus for sample in samples),
-        "h1_codes_min": min(sample.h1_codes for sample in samples),
-        "h1_codes_max": max(sample.h1_codes for sample in samples),
+        "trim_min_codes": min(min(sample.trim_code, sample.error_trim_code) for sample in samples) - CODE_CENTRE,
+        "trim_max_codes": max(max(sample.trim_code, sample.error_trim_code) for sample in samples) - CODE_CENTRE,
         "trim_clips": sum(sample.clips["trim"] for sample in samples),
-        "level_clips": sum(sample.clips["level"] for sample in samples),
-        "h1_clips": sum(sample.clips["h1"] for sample in samples),
         "thresholds_outside_search": sum(sample.outside for sample in samples),
         "delvtrand_shift_mv": 1e3 * min(abs(value) for value in shifts.values()),
         "mismatch_steps": max(steps),
@@ -683,16 +735,48 @@ def summary(samples, devices_per_sample, steps, sessions, shifts, cpu):
         "singular_warnings": sum(session.singular for session in sessions),
         "cpu_mismatch_s": cpu,
     }
+    if not full:
+        return offsets
+    before = [sample.before for sample in samples if sample.before is not None]
+    if before:
+        offsets["offset_before_trim_mv"] = 1e3 * abs(worst(before))
+        offsets["offset_before_trim_sigma_mv"] = 1e3 * float(np.std(before))
+    return {
+        **offsets,
+        "dac_h1_transfer_lsb": abs(worst([sample.transfer_lsb for sample in samples])),
+        "h1_threshold_error_lsb": abs(worst([sample.h1_error_lsb for sample in samples])),
+        "level_plus_max_codes": max(sample.level_plus for sample in samples),
+        "h1_codes_min": min(sample.h1_codes for sample in samples),
+        "h1_codes_max": max(sample.h1_codes for sample in samples),
+        "level_clips": sum(sample.clips["level"] for sample in samples),
+        "h1_clips": sum(sample.clips["h1"] for sample in samples),
+    }
 
 
 def sample_table(samples):
     lines = ["sample trim before_mv after_mv error_trim error_after_mv level_plus level_minus h1_codes h1_threshold_mv "
              "transfer_lsb"]
+    millivolts = lambda value, digits: "-" if value is None else f"{1e3 * value:.{digits}f}"
     for sample in sorted(samples, key=lambda item: item.index):
-        lines.append(f"{sample.index} {sample.trim_code - CODE_CENTRE} {1e3 * sample.before:.3f} {1e3 * sample.after:.4f} "
-                     f"{sample.error_trim_code - CODE_CENTRE} {1e3 * sample.error_after:.4f} {sample.level_plus} "
-                     f"{sample.level_minus} {sample.h1_codes} {1e3 * sample.h1_threshold:.4f} {sample.transfer_lsb:.3f}")
+        transfer = "-" if sample.h1_threshold is None else f"{sample.transfer_lsb:.3f}"
+        lines.append(f"{sample.index} {sample.trim_code - CODE_CENTRE} {millivolts(sample.before, 3)} "
+                     f"{millivolts(sample.after, 4)} {sample.error_trim_code - CODE_CENTRE} "
+                     f"{millivolts(sample.error_after, 4)} {'-' if sample.level_plus is None else sample.level_plus} "
+                     f"{'-' if sample.level_minus is None else sample.level_minus} "
+                     f"{'-' if sample.h1_codes is None else sample.h1_codes} {millivolts(sample.h1_threshold, 4)} "
+                     f"{transfer}")
     return "\n".join(lines) + "\n"
+
+
+def wire_loads(header_text):
+    """The wire-load multiplier that a corner header sets."""
+    found = WIRE.findall(header_text)
+    if len(found) != 1:
+        raise MismatchError("the corner header must set the wire parameter exactly once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MismatchError(f"the corner header sets wire to {found[0]!r}") from None
 
 
 def arguments(argv):
@@ -701,6 +785,7 @@ def arguments(argv):
     parser.add_argument("--header", type=Path, help="SPICE header of one corner (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", type=Path, nargs="+", help="cell netlists (default $SIGNOFF_NETLIST)")
     parser.add_argument("--folder", type=Path, help="work folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--before", action="store_true", help="also find each data slicer's offset before trim")
     options = parser.parse_args(argv)
     if options.samples < 1:
         parser.error("--samples must be at least 1")
@@ -714,14 +799,18 @@ def arguments(argv):
         if not path.is_file():
             parser.error(f"{path} is not a file")
     netlist = "\n".join(path.read_text() for path in netlists)
-    return options.samples, header.resolve(), netlist, folder.resolve()
+    return options.samples, header.resolve(), netlist, folder.resolve(), options.before
 
 
 def main(argv=None):
-    count, header, netlist, folder = arguments(sys.argv[1:] if argv is None else argv)
+    count, header, netlist, folder, with_before = arguments(sys.argv[1:] if argv is None else argv)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # With doubled wire loads only the offsets after trim are found, the figure that the wire-load table carries;
+    # the error levels and the h1 transfer are taken at the nominal loads.
+    full = wire_loads(header.read_text()) == 1
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    shifts, results = Bench(header, netlist, folder).run(count)
+    shifts, results = Bench(header, netlist, folder, full, with_before).run(count)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -730,7 +819,7 @@ def main(argv=None):
     if len(counts) != 1:
         raise MismatchError("the groups carry different device counts")
     figures = summary(samples, 2 * counts.pop(), [group[1] for group in results], [group[2] for group in results],
-                      shifts, cpu)
+                      shifts, cpu, full)
     (folder / "mismatch_samples.txt").write_text(sample_table(samples))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

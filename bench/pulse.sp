@@ -15,8 +15,8 @@ rtxp txp txp_out 50
 rtxn txn txn_out 50
 ccouplep txp_out chp 100n
 ccouplen txn_out chn 100n
-xchannelp chp rxp channel
-xchanneln chn rxn channel
+xchannelp chp rxp channel flight={flight}
+xchanneln chn rxn channel flight={flight}
 
 * CLOCKS
 * As in the lane, from 50 ohm with 15 ps edges through the lane's clock buffer. With clocked=0 both pins stay

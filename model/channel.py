@@ -219,7 +219,8 @@ def spice_lines(leg, fit):
         "* constant, and the T line behind it puts that time back. The pads stay outside the fit,",
         "* so the far pad's echo returns after the full round trip. Only the trace's own small",
         "* mismatch to 50 ohm returns early, which moves a reflected bit by under 1 % of its peak.",
-        ".subckt channel in out",
+        "* flight sets the T line's delay and defaults to the trace's own.",
+        f".subckt channel in out flight={_number(leg.delay)}",
         "",
         "* PADS",
         f"Cpad_in in 0 {_number(leg.pad)}",
@@ -284,7 +285,7 @@ def spice_lines(leg, fit):
     lines += [
         "",
         "* FLIGHT TIME",
-        f"Tflight fit_out 0 out 0 z0={_number(PORT_OHMS)} td={_number(leg.delay)} rel=10",
+        f"Tflight fit_out 0 out 0 z0={_number(PORT_OHMS)} td={{flight}} rel=10",
         "",
         ".ends channel",
     ]

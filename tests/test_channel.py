@@ -102,3 +102,27 @@ def test_bad_input_raises(build):
 def test_command_needs_an_output():
     with pytest.raises(SystemExit):
         channel.main([])
+
+
+def test_shorter_flight_only_moves_the_pulse(leg, spice_run):
+    folder, _, spice_time, spice_voltage = spice_run
+    short = folder / "short"
+    short.mkdir(exist_ok=True)
+    shutil.copy(folder / "channel.sp", short)
+    deck = (ROOT / "bench" / "channel_pulse.sp").read_text()
+    deck = deck.replace("Xleg in out channel", "Xleg in out channel flight=0.5n")
+    assert "flight=0.5n" in deck
+    (short / "channel_pulse.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "channel_pulse.sp"], cwd=short, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    data = np.loadtxt(short / "pulse.txt")
+
+    cut = leg.delay - 0.5e-9
+    _, peak, _ = channel.cursors(spice_time, spice_voltage)
+    peak_time, _, _ = channel.cursors(data[:, 0], data[:, 1])
+    assert peak_time == pytest.approx(channel.cursors(spice_time, spice_voltage)[0] - cut, abs=1e-12)
+
+    # Same pulse over its first 1.5 ns; only the far pad's echo moves
+    time = np.arange(peak_time - 0.2e-9, peak_time + 1.5e-9, 1e-12)
+    difference = np.interp(time, data[:, 0], data[:, 1]) - np.interp(time + cut, spice_time, spice_voltage)
+    assert np.abs(difference).max() < 2e-3 * peak

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
+from measure import (MeasureError, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
                      h1_transfer, kick_at_instants, phasor, pulse_cursors, pulse_difference, quiet_level, sample, sampling_error,
                      selected_eye, supply_tone, threshold_fit, word_stream)
 from model.prbs import prbs7
@@ -403,3 +403,49 @@ def test_supply_tone_rejects_a_missing_package():
         supply_tone(times, die, current, 500e6, 2e-9, 18e-9, 0.5, 0.0, 100e-12)
     with pytest.raises(MeasureError):
         supply_tone(times[:1], die[:1], current[:1], 500e6, 2e-9, 18e-9, 0.5, 1e-9, 100e-12)
+
+
+
+def square(times, starts, width, vdd=0.7, edge=10e-12):
+    """A trace that rises at each start and falls width later, with linear edges."""
+    values = np.zeros_like(times)
+    for start in starts:
+        ramp = np.minimum((times - start) / edge + 0.5, (start + width - times) / edge + 0.5)
+        values = np.maximum(values, np.clip(ramp, 0, 1))
+    return vdd * values
+
+
+def test_loop_delays_known_answer_and_worst_in_both_orders():
+    times = np.arange(0, 1.2e-9, 0.1e-12)
+    clock_rises = np.arange(100e-12, 1.1e-9, 125e-12)
+    clock = square(times, clock_rises, 62.5e-12)
+    for first, second in ((47e-12, 52e-12), (52e-12, 47e-12)):
+        # data toggles after edges 0, 2, 3 and 5; edges 1 and 4 carry no change
+        toggles = [clock_rises[0] + first, clock_rises[2] + second, clock_rises[3] + first, clock_rises[5] + first]
+        data = (square(times, toggles[0:1], toggles[1] - toggles[0]) +
+                square(times, toggles[2:3], toggles[3] - toggles[2]))
+        delays = loop_delays(times, clock, data, 0.35, 0, 1e-9, 125e-12)
+        assert delays.size == 4
+        assert delays.max() == pytest.approx(52e-12, abs=0.2e-12)
+        assert delays.min() == pytest.approx(47e-12, abs=0.2e-12)
+
+
+def test_loop_delays_count_from_the_rising_edge():
+    times = np.arange(0, 1.2e-9, 0.1e-12)
+    clock_rises = np.arange(100e-12, 1.1e-9, 125e-12)
+    data = square(times, [clock_rises[1] + 50e-12], 250e-12)
+    rising = loop_delays(times, square(times, clock_rises, 62.5e-12), data, 0.35, 0, 1e-9, 125e-12)
+    inverted = loop_delays(times, 0.7 - square(times, clock_rises, 62.5e-12), data, 0.35, 0, 1e-9, 125e-12)
+    assert rising.max() == pytest.approx(50e-12, abs=0.2e-12)
+    assert inverted.max() == pytest.approx(112.5e-12, abs=0.2e-12)
+
+
+def test_loop_delays_fail_without_changes_or_on_garbled_traces():
+    times = np.arange(0, 1.2e-9, 0.1e-12)
+    clock = square(times, np.arange(100e-12, 1.1e-9, 125e-12), 62.5e-12)
+    with pytest.raises(MeasureError):
+        loop_delays(times, clock, np.zeros_like(times), 0.35, 0, 1e-9, 125e-12)
+    broken = clock.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        loop_delays(times, broken, clock, 0.35, 0, 1e-9, 125e-12)

@@ -2,8 +2,10 @@ import numpy as np
 import pytest
 
 from mismatch import (CODE_CENTRE, H1, LSB, SIGMA, Bisection, CodeSearch, MismatchError, Sample, Trial, WAIT,
-                      data_plan, decide, error_plan, find_threshold, half_toward_zero, read_decisions, read_shifts,
-                      run_plans, sample_offsets, samples_deck, subcircuit, with_mismatch, worst)
+                      WindowSearch, data_plan, decide, error_plan, find_code, find_code_near, find_threshold,
+                      half_toward_zero, read_decisions, read_shifts,
+                      run_plans, sample_offsets, sample_table, samples_deck, subcircuit, summary, wire_loads,
+                      with_mismatch, worst)
 
 SLICER = """.subckt slicer inp inn thp thn clk q qb vdd vss
 N1 om clk vdd vdd pmos_lvt l=20n nfin=4
@@ -54,6 +56,45 @@ def drive(plan, threshold):
 
 
 # CODE SEARCH
+
+def run_generator(plan, threshold):
+    """Runs a code search generator against one slicer and returns its search and the codes it tried."""
+    codes = []
+    try:
+        request = next(plan)
+        while True:
+            codes.append(request.code)
+            request = plan.send(int(request.volts > threshold(request.code)))
+    except StopIteration as end:
+        return end.value, codes
+
+
+@pytest.mark.parametrize("step", [1.3e-3, 2e-3, 4e-3])
+def test_window_search_finds_what_the_full_search_finds(step):
+    threshold = linear_threshold(-5e-3, step)
+    full, _ = run_generator(find_code(0.1), threshold)
+    near, codes = run_generator(find_code_near(0.1, full.result + 3), threshold)
+    assert near.result == full.result
+    assert len(codes) == 5 and all(full.result - 13 <= code <= full.result + 18 for code in codes)
+
+
+def test_window_search_falls_back_on_a_window_edge_either_side():
+    threshold = linear_threshold(0.0, LSB)
+    right, _ = run_generator(find_code(0.05), threshold)
+    for guess in (right.result + 40, right.result - 40):
+        near, codes = run_generator(find_code_near(0.05, guess), threshold)
+        assert near.result == right.result
+        assert len(codes) == 13
+
+
+def test_window_search_stays_inside_the_code_range():
+    assert WindowSearch(0, 4).trial == 8
+    assert WindowSearch(240, 4).trial == 248
+    for base in (-1, 241):
+        with pytest.raises(MismatchError):
+            WindowSearch(base, 4)
+    low, _ = run_generator(find_code_near(-0.4, 3), linear_threshold(0.0, LSB))
+    assert low.result == 0 and low.clipped
 
 def test_code_search_starts_at_mid_scale_and_rises_on_ones():
     _, trials = run_code_search(linear_threshold(-21e-3, LSB))
@@ -141,11 +182,12 @@ def fake_simulator(thresholds, log):
     return simulate
 
 
-def run_sample(data_step, error_step, data_offset=13e-3, error_offset=-27e-3):
+def run_sample(data_step, error_step, data_offset=13e-3, error_offset=-27e-3, full=True, before=False):
     sample = Sample(5)
     thresholds = {"d5": linear_threshold(data_offset, data_step), "e5": linear_threshold(error_offset, error_step)}
     log = []
-    steps = run_plans({"d5": data_plan(sample), "e5": error_plan(sample)}, fake_simulator(thresholds, log))
+    steps = run_plans({"d5": data_plan(sample, full, before), "e5": error_plan(sample, full)},
+                      fake_simulator(thresholds, log))
     return sample, steps, log
 
 
@@ -153,11 +195,53 @@ def test_plans_on_matched_slicers():
     sample, steps, _ = run_sample(LSB, LSB)
     assert sample.trim_code == 121 and sample.error_trim_code == 141
     assert -LSB < sample.after <= 0 and -LSB < sample.error_after <= 0
-    assert sample.before == pytest.approx(13e-3, abs=0.5e-3)
+    assert sample.before is None
     # (140 + 16) / 2 = 78 and (140 - 16) / 2 = 62 codes above the trim
     assert (sample.level_plus, sample.level_minus, sample.h1_codes) == (78, 62, 8)
     assert sample.transfer_lsb == pytest.approx(0.0, abs=0.2)
+    assert steps == 28
+
+    with_before, steps, _ = run_sample(LSB, LSB, before=True)
+    assert with_before.before == pytest.approx(13e-3, abs=0.5e-3)
+    assert (with_before.level_plus, with_before.level_minus, with_before.after) == (78, 62, sample.after)
     assert steps == 31
+
+
+def test_offset_plans_find_the_same_trims_in_half_the_steps():
+    sample, steps, _ = run_sample(LSB, LSB, full=False)
+    assert sample.trim_code == 121 and sample.error_trim_code == 141
+    assert -LSB < sample.after <= 0 and -LSB < sample.error_after <= 0
+    assert sample.before is None and sample.h1_codes is None and sample.level_plus is None
+    assert steps == 15
+
+    flipped, _, _ = run_sample(LSB, LSB, data_offset=-27e-3, error_offset=13e-3, full=False)
+    assert flipped.trim_code == 141 and flipped.error_trim_code == 121
+
+
+class Session:
+    unsettled = retries = singular = 0
+
+
+def test_summary_of_offsets_only_takes_the_worst_of_both_slicers():
+    samples = []
+    for data_offset, error_offset in ((13e-3, -27e-3), (-27e-3, 13e-3)):
+        sample, _, _ = run_sample(LSB, 1.5 * LSB, data_offset, error_offset, full=False)
+        samples.append(sample)
+    samples[0].after, samples[0].error_after, samples[1].after, samples[1].error_after = -0.5e-3, -1e-3, -2e-3, -2.5e-3
+    figures = summary(samples, 116, [15, 15], [Session()], {"n": SIGMA}, 1.0, full=False)
+    assert figures["offset_after_trim_mv"] == pytest.approx(2.5)
+    assert figures["offset_after_trim_signed_mv"] == pytest.approx(-2.5)
+    assert "dac_h1_transfer_lsb" not in figures and "offset_before_trim_mv" not in figures
+    assert (figures["trim_min_codes"], figures["trim_max_codes"]) == (121 - CODE_CENTRE, 141 - CODE_CENTRE)
+    assert sample_table(samples).splitlines()[1].split()[2] == "-"
+
+
+def test_wire_loads_from_the_corner_header():
+    assert wire_loads("* tt\n.param vdd=0.7\n.param wire=2\n") == 2
+    assert wire_loads(".param wire=1\n") == 1
+    for text in ("* no wire\n.param vdd=0.7\n", ".param wire=1\n.param wire=2\n", ".param wire=two\n"):
+        with pytest.raises(MismatchError):
+            wire_loads(text)
 
 
 def test_plans_show_a_data_slicer_steeper_than_the_error_slicer():

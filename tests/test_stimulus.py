@@ -3,8 +3,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from corner import CLOCK_PERIOD, PACKAGE_L, PACKAGE_R, DECAP, TONE_TARGET, data_codes, resonance, single_bit, threshold, \
-    tone_steady_state, transmitter
+from corner import CLOCK_PERIOD, FLIGHT_KEPT, PACKAGE_L, PACKAGE_R, DECAP, TONE_TARGET, data_codes, flight, resonance, \
+    single_bit, threshold, tone_steady_state, transmitter
 from measure import phasor
 
 
@@ -84,3 +84,11 @@ def test_codes_put_plus_slicer_above_minus():
     assert threshold(chosen["err"], transfer) == pytest.approx(0.120)
     assert data_codes(0.5, 2.0, transfer)["ep"] == 252 and data_codes(0.5, 2.0, transfer)["em"] == 0
     assert CLOCK_PERIOD == pytest.approx(125e-12)
+
+
+def test_flight_keeps_the_clock_phase_and_never_goes_below_the_kept_time():
+    cut = 2.631873549e-9 - flight(2.631873549e-9)
+    assert cut == pytest.approx(15 * CLOCK_PERIOD)
+    assert FLIGHT_KEPT <= flight(2.631873549e-9) < FLIGHT_KEPT + CLOCK_PERIOD
+    assert flight(0.5e-9) == 0.5e-9
+    assert flight(FLIGHT_KEPT + 2.5 * CLOCK_PERIOD) == pytest.approx(FLIGHT_KEPT + 0.5 * CLOCK_PERIOD)

@@ -1,0 +1,73 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+CORNERS = ("tt", "ss", "ff")
+
+# bench, figure, label, digits
+ROWS = [
+    ("lane", "eye_height_mv", "inner eye at the selected slicer (mVppd)", 0),
+    ("lane", "margin_mv", "voltage margin at the selected slicer (mV)", 0),
+    ("lane", "errors", "bit errors over the compared bits", 0),
+    ("lane", "bits", "compared bits", 0),
+    ("lane", "ctle_boost_db", "CTLE boost at 8 GHz over DC (dB)", 1),
+    ("mismatch", "offset_after_trim_mv", "worst offset after trim, 32 samples (mV)", 2),
+    ("lane", "tap1_slack_ps", "tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps)", 1),
+    ("lane", "energy_pj_per_bit", "energy (pJ/bit)", 3),
+    ("lane", "training_us", "training time, logic on the model (µs)", 1),
+    ("lane", "log10_ber_pre_fec", "estimated pre-FEC error rate, log10 (model)", 0),
+]
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def read_figures(path):
+    """Figures a command bench printed, from its log."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"no log at {path}: {error}") from None
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def cell(run, bench, corner, wire, name, digits):
+    folder = corner if wire == 1 else f"{corner}_wire_{wire}"
+    figures = read_figures(Path(run) / bench / folder / "command.log")
+    if name not in figures:
+        raise TableError(f"{bench} at {folder} printed no {name}")
+    value = figures[name]
+    return f"{value:.{digits}f}" if digits else f"{value:.0f}"
+
+
+def table(run):
+    head = "| figure | " + " | ".join(f"{corner} ×1 | {corner} ×2" for corner in CORNERS) + " |"
+    lines = [head, "|---|" + "---|" * (2 * len(CORNERS))]
+    for bench, name, label, digits in ROWS:
+        cells = [cell(run, bench, corner, wire, name, digits) for corner in CORNERS for wire in (1, 2)]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="margins at one and two times the wire loads, from a sign-off run")
+    parser.add_argument("run", type=Path, help="the run's spec folder, build/signoff/falrake/spec")
+    options = parser.parse_args(argv)
+    try:
+        sys.stdout.write(table(options.run))
+    except TableError as error:
+        print(f"wire table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

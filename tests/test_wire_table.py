@@ -1,0 +1,54 @@
+import pytest
+
+import wire_table
+from wire_table import CORNERS, ROWS, TableError, read_figures, table
+
+LANE = ["eye_height_mv", "margin_mv", "errors", "bits", "ctle_boost_db", "tap1_slack_ps", "energy_pj_per_bit",
+        "training_us", "log10_ber_pre_fec"]
+
+
+def write_run(folder, skip=None, garble=None):
+    for corner_index, corner in enumerate(CORNERS):
+        for wire in (1, 2):
+            name = corner if wire == 1 else f"{corner}_wire_{wire}"
+            lane = {figure: 10 * corner_index + wire + 0.25 for figure in LANE}
+            for bench, figures in (("lane", lane), ("mismatch", {"offset_after_trim_mv": 2.5 + wire})):
+                path = folder / bench / name
+                path.mkdir(parents=True, exist_ok=True)
+                lines = ["ngspice noise", "cpu_lane_s = 12"]
+                for figure, value in figures.items():
+                    if (bench, name, figure) == skip:
+                        continue
+                    text = "not-a-number" if (bench, name, figure) == garble else f"{value:.6g}"
+                    lines.append(f"{figure} = {text}")
+                (path / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_table_puts_each_wire_in_its_own_column(tmp_path):
+    write_run(tmp_path)
+    lines = table(tmp_path).splitlines()
+    assert lines[0] == "| figure | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |"
+    assert len(lines) == 2 + len(ROWS)
+    eye = lines[2].split(" | ")
+    assert eye[1:] == ["1", "2", "11", "12", "21", "22 |"]
+    offset = next(line for line in lines if line.startswith("| worst offset"))
+    assert offset.split(" | ")[1:3] == ["3.50", "4.50"]
+
+
+def test_missing_log_figure_or_garbled_value_fails(tmp_path):
+    write_run(tmp_path, skip=("lane", "ss_wire_2", "tap1_slack_ps"))
+    with pytest.raises(TableError, match="ss_wire_2 printed no tap1_slack_ps"):
+        table(tmp_path)
+
+    garbled = tmp_path / "garbled"
+    write_run(garbled, garble=("mismatch", "ff", "offset_after_trim_mv"))
+    with pytest.raises(TableError, match="offset_after_trim_mv"):
+        table(garbled)
+
+    with pytest.raises(TableError):
+        read_figures(tmp_path / "nowhere" / "command.log")
+
+
+def test_main_returns_an_error_for_a_missing_run(tmp_path, capsys):
+    assert wire_table.main([str(tmp_path)]) == 1
+    assert "no log" in capsys.readouterr().err

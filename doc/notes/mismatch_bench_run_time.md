@@ -10,5 +10,6 @@ These changes would each cut the time, and each was turned down:
 
 - A 2 ps step saves about a third, but it moves the thresholds by up to 2 mV (see the note on the time step and read time of the mismatch bench), and with them the offset before trim and the h1 transfer.
 - Reading at 45 ps saves about a sixth at tt and ff, but it is too early at ss.
-- Leaving out the offset before trim saves a quarter. The trim code does not stand in for it, since one code moves the threshold by 1.6 to 3.1 mV from slicer to slicer (see the note on the threshold gain of the slicer under mismatch).
 - One deck for all 32 samples is slower, not faster (see the note on the operating point of the mismatch bench).
+
+The error slicer's four searches, not the data slicer's, set the length once the data slicer waits for h1. The lower error level now starts from a window of 32 codes below the upper one, which holds two h1 down to 1 mV a code, and falls back to the whole range when it ends at an edge. The offset before trim, which only the data slicer's last search gave, is left to the 200-sample run (`--before`), since no row or review case reads it. The searches end after 28 steps. With doubled wire loads the bench finds the trims and the offsets after trim alone, in 15 steps.
