@@ -82,9 +82,12 @@ mismatch200: all python
 	    --folder build/mismatch200 | tee build/mismatch200/result.txt
 
 # TESTS AND SIGN-OFF
+# signoff starts its runs in the order of the locked rows, which puts the lane runs with doubled wires last. Twice as
+# many runs as cores start every lane run at once, so that the longest runs do not wait for the short ones.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 test: all python rtl
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run -j $(JOBS) $(CONFIG) | tee build/signoff.log
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 

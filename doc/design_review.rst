@@ -80,7 +80,9 @@ yet, the row says so and the case stands in signoff/pending.
      - The half-eye budget left out jitter and kickback, so the 1e-9 row needs a wider eye than the 40 mVppd row.
      - medium
      - Jitter and kickback are in the budget; the eye target at ss is 90 mVppd; kickback at most 3 mV.
-     - Kickback bench on the CTLE output with five slicers. The model's bathtub is not built yet.
+     - blocks bench: kickback_mv on the CTLE output with five clocked slicers, and the model's bathtub at ss with
+       0.02 UI rms jitter (doc/bathtub_ss.png), from which log10_ber_pre_fec is read; log10_ber_pre_fec_noise3 takes
+       3 mV rms of noise.
    * - R10
      - A self-synchronising PRBS7 checker passes an all-zero stream and counts one error three times.
      - medium
@@ -271,5 +273,6 @@ CTLE's, rise from 0.634 vdd to 0.817 vdd.
    * - C10
      - The CI time budget left out the lane bench's own block runs and the new pulse and kickback runs.
      - low
-     - Every ngspice run prints its CPU seconds, and CI's total is recorded in the README.
+     - Every ngspice run prints its CPU seconds, and CI's total is recorded in the README. The run was later cut to
+       fit (doc/notes/ci_run_time.md).
      - cpu_*_s figures of each bench.
