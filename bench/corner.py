@@ -313,11 +313,11 @@ def blocks(corner, full=True):
     ctle = figures(text, ["ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv"])
     values.update({name: ctle[name] for name in ("ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv")})
 
-    # Threshold DAC at the CTLE's output common mode
-    stimulus = f".param vcm={1e-3 * values['ctle_vocm_mv']:.5f}\nvfull full 0 {int(full)}\n"
-    _, text = corner.run("dac_lsb.sp", "dac_lsb", stimulus)
-    dac = figures(text, ["dac_lsb_mv", "dac_inl_lsb", "slicer_offset_mv"] + (["dac_settle_ns"] * full))
-    values.update(dac)
+    # Threshold DAC at the CTLE's output common mode, its settling in a run of its own beside the transfer
+    common_mode = f".param vcm={1e-3 * values['ctle_vocm_mv']:.5f}\n"
+    settle_run = corner.start("dac_lsb.sp", "dac_settle", common_mode + "vfull full 0 2\n") if full else None
+    _, text = corner.run("dac_lsb.sp", "dac_lsb", common_mode + "vfull full 0 0\n")
+    values.update(figures(text, ["dac_lsb_mv", "dac_inl_lsb", "slicer_offset_mv"]))
     found = [(int(code), 1e-3 * float(volts)) for code, volts in THRESHOLD.findall(text)]
     if len(found) < 9:
         raise BenchError("dac_lsb.sp printed too few thresholds")
@@ -367,6 +367,9 @@ def blocks(corner, full=True):
     values["quiet_offset_mv"] = 1e3 * offset
 
     # Training: the logic in Icarus closed around this corner's model, then the model's own tap-1 optimum
+    if settle_run:
+        _, text = corner.finish(settle_run)
+        values.update(figures(text, ["dac_settle_ns", "dac_kick_mv"]))
     settle = values.get("dac_settle_ns", DAC_SETTLE_BOUND_NS)
     codes, trained = train(corner, values, pulse, instant, transfer, offset, settle)
 

@@ -68,163 +68,167 @@ let fullmode = $fulltext
 let vddv = $vddtext
 let vhalf = vddv/2
 
-* STATIC TRANSFER
-* The first nine codes span +-100 LSB for the line fit; the rest add the ends of
-* the range and the major carries. Each threshold is bisected with one decision
-* a run, read 45 ps after the first clock edge. Every run starts cold with
-* alterparam and reset. refs holds thp-thn of each code at its operating point,
-* for the ladder check.
-* The first two codes are bisected over +-0.4 V in 13 runs. Later codes start
-* from +-8 mV around the line through the thresholds found so far against refs,
-* 8 runs to 0.0625 mV, and go back to +-0.4 V if the search ends at an edge of
-* that window. A threshold pinned at +-0.4 V stays out of the line.
-compose codes values 28 53 78 103 128 153 178 203 228 0 32 63 64 96 127 191 192 224 255
-let ncodes = length(codes)
-let thr = codes*0
-let refs = codes*0
-let failed = 0
-let retries = 0
-let nline = 0
-let lx = 0
-let ly = 0
-let lxx = 0
-let lxy = 0
-let i = 0
-while i < ncodes
-  let code = codes[i]
-  foreach b 0 1 2 3 4 5 6 7
-    let bit = floor(code/2^$b) - 2*floor(code/2^($b+1))
-    alterparam b$b = $&bit
-  end
-  alterparam vdiff = 0
-  reset
-  op
-  let level = v(thp) - v(thn)
-  set reftext = "$&level"
-  destroy $curplot
-  let refs[i] = $reftext
-  let low = -0.4
-  let high = 0.4
-  let runs = 13
-  if nline gt 1
-    let lslope = (nline*lxy - lx*ly)/(nline*lxx - lx*lx)
-    let predicted = (ly - lslope*lx)/nline + lslope*refs[i]
-    let low = predicted - 8m
-    let high = predicted + 8m
-    let runs = 8
-  end
-  let searching = 1
-  while searching gt 0
-    let wlow = low
-    let whigh = high
-    let iter = 0
-    while iter < runs
-      let mid = (low + high)/2
-      alterparam vdiff = $&mid
-      reset
-      tran 1p 110p
-      let qv = v(q)
-      let positive = qv[length(qv)-1] gt vhalf
-      set decision = "$&positive"
-      destroy $curplot
-      if $decision = 1
-        let high = mid
-      else
-        let low = mid
-      end
-      let iter = iter + 1
+* fullmode 0 runs the static transfer, 1 adds the settling run and 2 runs the settling alone, so that the
+* blocks bench can run the two side by side.
+if fullmode lt 1.5
+  * STATIC TRANSFER
+  * The first nine codes span +-100 LSB for the line fit; the rest add the ends of
+  * the range and the major carries. Each threshold is bisected with one decision
+  * a run, read 45 ps after the first clock edge. Every run starts cold with
+  * alterparam and reset. refs holds thp-thn of each code at its operating point,
+  * for the ladder check.
+  * The first two codes are bisected over +-0.4 V in 13 runs. Later codes start
+  * from +-8 mV around the line through the thresholds found so far against refs,
+  * 8 runs to 0.0625 mV, and go back to +-0.4 V if the search ends at an edge of
+  * that window. A threshold pinned at +-0.4 V stays out of the line.
+  compose codes values 28 53 78 103 128 153 178 203 228 0 32 63 64 96 127 191 192 224 255
+  let ncodes = length(codes)
+  let thr = codes*0
+  let refs = codes*0
+  let failed = 0
+  let retries = 0
+  let nline = 0
+  let lx = 0
+  let ly = 0
+  let lxx = 0
+  let lxy = 0
+  let i = 0
+  while i < ncodes
+    let code = codes[i]
+    foreach b 0 1 2 3 4 5 6 7
+      let bit = floor(code/2^$b) - 2*floor(code/2^($b+1))
+      alterparam b$b = $&bit
     end
-    let searching = 0
-    if runs = 8
-      if low = wlow
-        let searching = 1
-      end
-      if high = whigh
-        let searching = 1
-      end
+    alterparam vdiff = 0
+    reset
+    op
+    let level = v(thp) - v(thn)
+    set reftext = "$&level"
+    destroy $curplot
+    let refs[i] = $reftext
+    let low = -0.4
+    let high = 0.4
+    let runs = 13
+    if nline gt 1
+      let lslope = (nline*lxy - lx*ly)/(nline*lxx - lx*lx)
+      let predicted = (ly - lslope*lx)/nline + lslope*refs[i]
+      let low = predicted - 8m
+      let high = predicted + 8m
+      let runs = 8
     end
-    if searching gt 0
-      let low = -0.4
-      let high = 0.4
-      let runs = 13
-      let retries = retries + 1
-    end
-  end
-  let thr[i] = (low + high)/2
-  if abs(thr[i]) lt 0.39
-    let nline = nline + 1
-    let lx = lx + refs[i]
-    let ly = ly + thr[i]
-    let lxx = lxx + refs[i]*refs[i]
-    let lxy = lxy + refs[i]*thr[i]
-  end
-  let i = i + 1
-end
-
-* LADDER CHECK
-* The references of all codes must lie on a line over the whole range.
-let rx = mean(codes)
-let ry = mean(refs)
-let rslope = mean((codes - rx)*(refs - ry))/mean((codes - rx)*(codes - rx))
-let ladder = vecmax(abs(refs - ry - rslope*(codes - rx)))/rslope
-if ladder gt 0.25
-  let failed = 1
-end
-
-* LINE FIT OVER +-100 LSB
-let nfit = 9
-let x = codes[0,8]
-let y = thr[0,8]
-let sx = mean(x)*nfit
-let sy = mean(y)*nfit
-let sxy = mean(x*y)*nfit
-let sxx = mean(x*x)*nfit
-let slope = (nfit*sxy - sx*sy)/(nfit*sxx - sx*sx)
-let intercept = (sy - slope*sx)/nfit
-let inl = vecmax(abs(y - slope*x - intercept))/slope
-let offset = thr[4]
-
-* MONOTONICITY AND CARRIES
-* A threshold pinned at the bisection limit lies outside the input range and
-* counts as equal to its neighbour.
-let sorted = thr*0
-let sortcodes = codes*0
-let j = 0
-let used = codes*0
-while j < ncodes
-  let best = -1
-  let k = 0
-  while k < ncodes
-    if used[k] = 0
-      if best lt 0
-        let best = k
-      else
-        if codes[k] lt codes[best]
-          let best = k
+    let searching = 1
+    while searching gt 0
+      let wlow = low
+      let whigh = high
+      let iter = 0
+      while iter < runs
+        let mid = (low + high)/2
+        alterparam vdiff = $&mid
+        reset
+        tran 1p 110p
+        let qv = v(q)
+        let positive = qv[length(qv)-1] gt vhalf
+        set decision = "$&positive"
+        destroy $curplot
+        if $decision = 1
+          let high = mid
+        else
+          let low = mid
         end
+        let iter = iter + 1
+      end
+      let searching = 0
+      if runs = 8
+        if low = wlow
+          let searching = 1
+        end
+        if high = whigh
+          let searching = 1
+        end
+      end
+      if searching gt 0
+        let low = -0.4
+        let high = 0.4
+        let runs = 13
+        let retries = retries + 1
+      end
+    end
+    let thr[i] = (low + high)/2
+    if abs(thr[i]) lt 0.39
+      let nline = nline + 1
+      let lx = lx + refs[i]
+      let ly = ly + thr[i]
+      let lxx = lxx + refs[i]*refs[i]
+      let lxy = lxy + refs[i]*thr[i]
+    end
+    let i = i + 1
+  end
+
+  * LADDER CHECK
+  * The references of all codes must lie on a line over the whole range.
+  let rx = mean(codes)
+  let ry = mean(refs)
+  let rslope = mean((codes - rx)*(refs - ry))/mean((codes - rx)*(codes - rx))
+  let ladder = vecmax(abs(refs - ry - rslope*(codes - rx)))/rslope
+  if ladder gt 0.25
+    let failed = 1
+  end
+
+  * LINE FIT OVER +-100 LSB
+  let nfit = 9
+  let x = codes[0,8]
+  let y = thr[0,8]
+  let sx = mean(x)*nfit
+  let sy = mean(y)*nfit
+  let sxy = mean(x*y)*nfit
+  let sxx = mean(x*x)*nfit
+  let slope = (nfit*sxy - sx*sy)/(nfit*sxx - sx*sx)
+  let intercept = (sy - slope*sx)/nfit
+  let inl = vecmax(abs(y - slope*x - intercept))/slope
+  let offset = thr[4]
+
+  * MONOTONICITY AND CARRIES
+  * A threshold pinned at the bisection limit lies outside the input range and
+  * counts as equal to its neighbour.
+  let sorted = thr*0
+  let sortcodes = codes*0
+  let j = 0
+  let used = codes*0
+  while j < ncodes
+    let best = -1
+    let k = 0
+    while k < ncodes
+      if used[k] = 0
+        if best lt 0
+          let best = k
+        else
+          if codes[k] lt codes[best]
+            let best = k
+          end
+        end
+      end
+      let k = k + 1
+    end
+    let used[best] = 1
+    let sorted[j] = thr[best]
+    let sortcodes[j] = codes[best]
+    let j = j + 1
+  end
+  let monotonic = 1
+  let dnlmin = 1
+  let k = 1
+  while k < ncodes
+    if sorted[k] lt sorted[k-1]
+      let monotonic = 0
+    end
+    if sortcodes[k] - sortcodes[k-1] = 1
+      let dnl = (sorted[k] - sorted[k-1])/slope - 1
+      if dnl lt dnlmin
+        let dnlmin = dnl
       end
     end
     let k = k + 1
   end
-  let used[best] = 1
-  let sorted[j] = thr[best]
-  let sortcodes[j] = codes[best]
-  let j = j + 1
-end
-let monotonic = 1
-let dnlmin = 1
-let k = 1
-while k < ncodes
-  if sorted[k] lt sorted[k-1]
-    let monotonic = 0
-  end
-  if sortcodes[k] - sortcodes[k-1] = 1
-    let dnl = (sorted[k] - sorted[k-1])/slope - 1
-    if dnl lt dnlmin
-      let dnlmin = dnl
-    end
-  end
-  let k = k + 1
 end
 
 * SETTLING
@@ -232,7 +236,7 @@ end
 * is read once a cycle at the clk pin crossing, so that the kickback ripple
 * inside the cycle does not count. The bound is half of one code step of
 * thp-thn, taken from the two settled levels; the last sample outside it ends
-* the settling time. It runs only where full is high, since the lane bench
+* the settling time. It runs only where full is 1 or 2, since the lane bench
 * needs the thresholds alone.
 let settle = 0
 let kick = 0
@@ -289,32 +293,33 @@ if fullmode gt 0.5
   end
 end
 
-if failed = 1
-  echo "dac_lsb: the ladder is not straight"
-  quit
-end
-
-let lsb_mv = slope*1e3
-let offset_mv = offset*1e3
 let settle_ns = settle*1e9
 let kick_mv = kick*1e3
-echo "dac_lsb_mv = $&lsb_mv"
-echo "dac_inl_lsb = $&inl"
-echo "dac_ladder_inl_lsb = $&ladder"
-echo "dac_dnl_min_lsb = $&dnlmin"
-echo "dac_monotonic = $&monotonic"
-echo "slicer_offset_mv = $&offset_mv"
-echo "dac_search_retries = $&retries"
 if fullmode gt 0.5
   echo "dac_settle_ns = $&settle_ns"
   echo "dac_kick_mv = $&kick_mv"
 end
-let k = 0
-while k < ncodes
-  let c = sortcodes[k]
-  let t = sorted[k]*1e3
-  echo "threshold at code $&c: $&t mV"
-  let k = k + 1
+if fullmode lt 1.5
+  if failed = 1
+    echo "dac_lsb: the ladder is not straight"
+    quit
+  end
+  let lsb_mv = slope*1e3
+  let offset_mv = offset*1e3
+  echo "dac_lsb_mv = $&lsb_mv"
+  echo "dac_inl_lsb = $&inl"
+  echo "dac_ladder_inl_lsb = $&ladder"
+  echo "dac_dnl_min_lsb = $&dnlmin"
+  echo "dac_monotonic = $&monotonic"
+  echo "slicer_offset_mv = $&offset_mv"
+  echo "dac_search_retries = $&retries"
+  let k = 0
+  while k < ncodes
+    let c = sortcodes[k]
+    let t = sorted[k]*1e3
+    echo "threshold at code $&c: $&t mV"
+    let k = k + 1
+  end
 end
 .endc
 .end

@@ -30,13 +30,15 @@ yet, the row says so and the case stands in signoff/pending.
      - The bench edge is placed at the corner's pulse peak less the delay from the ckp pin to the slicer's effective
        sampling instant, both from that corner's block runs.
      - lane bench prints sampling_error_ps, the distance from the lane's own sampling instants to the peak of the main
-       cursor fitted on the lane's PRBS waveform. It reads 1.6 to 3.4 ps, partly outside the 2 ps asked, and stands in
-       signoff/pending.
+       cursor fitted on the lane's PRBS waveform. Once the clock sat on the clocked pulse's peak it read 0.5, -1.9
+       and 1.4 ps at tt, ss and ff, inside the 2 ps asked (clean-clone run of 3450df3).
    * - R3
      - A lane run of 167 bits compares too few, and a transmitter that starts at a bit level leaves the pad 400 mV off
        through the coupling capacitors.
      - high
-     - 220 bits a run with 127 compared; the transmitter stays at zero differential until its first edge.
+     - 220 bits a run with 127 compared; the transmitter stays at zero differential until its first edge. The
+       transient decks later cut the channel's lossless flight by whole clock periods to 0.757 ns, since no bit
+       arrives during it, so a run now simulates 183 bits (doc/notes/ci_run_time.md).
      - Rows prbs_bits and prbs_typical_bits; lane bench prints pad_offset_mv, the fitted offset of the pad
        differential over the compared bits.
    * - R4
@@ -51,9 +53,10 @@ yet, the row says so and the case stands in signoff/pending.
      - The mismatch bench with 64 votes a bisection step takes most of CI's time.
      - high
      - One decision a step in simulation, since transient devices are silent.
-     - bench/mismatch.py bisects each trim with one decision a step, with all 32 samples in two decks so that one
-       operating point and one short transient serve every sample. It still takes 337 to 458 CPU-s a corner over the two clean-clone runs
-       (cpu_mismatch_s), above the 150 s we aimed at, and CI's whole run is above its CPU aim.
+     - bench/mismatch.py bisects each trim with one decision a step, with the 32 samples in three decks so that one
+       operating point and one short transient serve about 11 samples. It takes 368 to 400 CPU-s a corner with
+       the nominal wire loads and 195 to 201 CPU-s with doubled wires, where it finds the offsets after trim alone
+       (cpu_mismatch_s, clean-clone run of 3450df3), above the 150 s we aimed at.
    * - R6
      - A tone tuned at the typical resonance and still building up gives 12 to 17 mVpp at the other corners.
      - medium-high
@@ -112,8 +115,9 @@ yet, the row says so and the case stands in signoff/pending.
      - medium
      - The lane run compares every error decision with the sign of the sampled CTLE output less the error threshold,
        outside the slicer's sensitivity.
-     - lane bench, errors_error_slicer. With the error code at h0 + h1 it finds 1 to 6 mismatches a run, so the
-       check is open, stands in signoff/pending, and is kept out of lane.errors until its cause is found.
+     - lane bench, errors_error_slicer. It finds 2 mismatches at tt and none at ss and ff (clean-clone run of
+       3450df3), so the check is open, stands in signoff/pending, and is kept out of lane.errors until its cause is
+       found.
    * - S4
      - A filtered DAC settles slower than offset_cal changes codes and votes.
      - medium

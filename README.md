@@ -26,56 +26,57 @@ output at the DAC's common mode, 0.817 vdd, so that one DAC volt is one input vo
 
 ## Results
 
-The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of this
-tree: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser outputs,
-the lane model of model/lane.py where the row says model, and the logic in Icarus. Each lane run simulates 213 bits
-of PRBS7 and compares 127 of them, so it proves no low error rate. Error rates come from the model and are estimates
-with the noise and jitter named in the row. The lane runs on the codes that the logic found when it trained on the
-same corner's model.
+The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of
+commit 3450df3: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
+outputs, the lane model of model/lane.py where the row says model, and the logic in Icarus. Each lane run simulates
+183 bits of PRBS7 and compares 127 of them, so it proves no low error rate, and ngspice's devices are silent in
+transient. Error rates come from the model and are estimates with the noise and jitter named in the row. The lane
+runs on the codes that the logic found when it trained on the same corner's model. doc/datasheet.md states the same
+results for a reader of the IP, with the wire-load table.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | 247 | 253 | 193 | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | 123 | 125 | 96 | stretch |
-| supply tone on the die, own current taken out (mVpp) | 24.0 | 25.2 | 26.1 | at least 20 (row) |
+| inner eye at the selected data slicer, transistors (mVppd) | 247 | 254 | 190 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | 123 | 125 | 94 | stretch |
+| supply tone on the die, own current taken out (mVpp) | 23.5 | 24.6 | 24.4 | at least 20 (row) |
 | energy per bit (pJ/bit) | 0.113 | 0.091 | 0.145 | at most 0.6 at tt (row) |
 | CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
 | CTLE DC gain (dB) | -6.2 | -6.1 | -6.5 | |
 | CTLE output common mode (mV) | 571 | 545 | 595 | 0.817 vdd |
 | threshold DAC step at the slicer input (mV) | 2.03 | 1.91 | 2.14 | 2 ± 10 % |
-| threshold DAC INL over ±100 codes (LSB) | 0.24 | 0.08 | 0.37 | at most 2 |
-| DAC settling to 0.5 LSB after a 128-code step (ns) | 12.4 | 16.2 | 9.0 | at most 20 |
-| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | -0.17 | 0.41 | 0.33 | within 1 |
+| threshold DAC INL over ±100 codes (LSB) | 0.22 | 0.08 | 0.38 | at most 2 |
+| DAC settling to 0.5 LSB after a 128-code step (ns) | 12.4 | 16.3 | 9.0 | at most 20 |
+| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | -0.16 | 0.40 | 0.33 | within 1 |
 | kickback at the sampling instants, PRBS data, clocked against held (mV) | 1.84 | 1.68 | 1.93 | at most 3 |
 | clock moved from the held pulse's peak to the clocked pulse's (ps) | -2.4 | -1.6 | -2.0 | |
-| quiet-line level at the sampling instants (mV) | -0.06 | -0.09 | -0.03 | |
+| quiet-line level at the sampling instants (mV) | -0.06 | -0.10 | -0.03 | |
 | clocked pulse h0 / h1 at its peak (mV) | 138.1 / 10.4 | 146.2 / 18.4 | 116.2 / 9.9 | |
-| h0 / h1 fitted on the lane's own samples (mV) | 137.6 / 9.4 | 144.7 / 14.8 | 116.2 / 9.9 | within 10 % of the pulse (open at ss) |
+| h0 / h1 fitted on the lane's own samples (mV) | 137.6 / 9.4 | 144.6 / 14.8 | 116.2 / 9.9 | within 10 % of the pulse (open at ss) |
 | clock phase skew, cko against cke (ps) | 0.03 | 0.03 | 0.03 | at most 2 |
 | worst 20 to 80 % edge at the slicer clocks (ps) | 6.7 | 8.7 | 6.0 | |
 | clock duty cycle (%) | 50.0 | 49.9 | 50.1 | 50 ± 2 |
 | sampling instant after the main cursor's peak in the lane (ps) | 0.5 | -1.9 | 1.4 | within ±2 |
-| model eye on the lane's own bits and sampling instants (mVppd) | 246 | 260 | 194 | |
-| model eye against the transistors (%) | 0.3 | 2.6 | 1.0 | at most 20 (row) |
-| model voltage margin against the transistors (%) | 1.3 | 3.1 | 1.0 | at most 20 (row) |
+| tap-1 loop, clock to the mux output, slowest change (ps) | 31.2 | 43.6 | 25.5 | at most 62.5 |
+| model eye on the lane's own bits and sampling instants (mVppd) | 246 | 260 | 190 | |
+| model eye against the transistors (%) | 0.3 | 2.6 | 0.05 | at most 20 (row) |
+| model voltage margin against the transistors (%) | 1.3 | 3.1 | 0.9 | at most 20 (row) |
 | estimated pre-FEC error rate, log10 (model, 1 mV rms, 0.02 UI rms; floor -300) | -300 | -300 | -300 | at most -9 at ss (row) |
-| the same with 3 mV rms of input noise, log10 (model) | -214 | -197 | -163 | |
+| the same with 3 mV rms of input noise, log10 (model) | -214 | -197 | -156 | |
 | estimated post-FEC error rate, RS(528,514), log10 (model, floor -300) | -300 | -300 | -300 | at most -15 (stretch) |
 | training time, offset calibration to done (µs, logic on the model) | 8.6 | 9.8 | 7.3 | at most 100 (row) |
-| trained tap-1 code / swept optimum, even phase (codes) | 5 / 5 | 10 / 10 | 4 / 5 | within 1 (row) |
-| swept optimum of the odd phase, duty error and skew included (codes) | 5 | 9 | 5 | within 1 of the trained code |
+| trained tap-1 code / swept optimum, even phase (codes) | 5 / 5 | 10 / 10 | 5 / 5 | within 1 (row) |
+| swept optimum of the odd phase, duty error and skew included (codes) | 5 | 10 | 5 | within 1 of the trained code |
 | swept optimum with 0.02 UI rms jitter (codes) | 4 | 8 | 4 | |
-| trained codes ep / em / op / om / err | 133 / 123 / 132 / 122 / 201 | 138 / 118 / 138 / 117 / 214 | 132 / 124 / 131 / 123 / 186 | |
+| trained codes ep / em / op / om / err | 133 / 123 / 132 / 122 / 201 | 138 / 118 / 137 / 117 / 214 | 133 / 123 / 132 / 122 / 187 | |
 | votes discarded after a code change, less settling and latency (ns) | 15.6 | 11.8 | 19.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
 | worst slicer offset after trim, 32 mismatch samples, transistors (mV) | 2.53 | 2.59 | 3.09 | at most 10 (row) |
-| worst slicer offset before trim, same samples (mV) | 93.5 | 94.5 | 92.5 | |
 | h1 through the error slicer under mismatch, worst sample (LSB) | 7.4 | 7.8 | 6.8 | within 1 (open) |
 | error slicers clipping before h0 + h1 under mismatch (of 32) | 2 | 2 | 0 | 0 (open) |
 | error decisions against the sampled input (mismatches) | 2 | 0 | 0 | 0 (open at tt) |
 | error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | 0 | 0 |
-| pad offset over the compared bits (mV) | 0.17 | 0.15 | 0.18 | at most 1 |
+| pad offset over the compared bits (mV) | -0.20 | -0.22 | -0.18 | within ±1 |
 | singular-matrix warnings in the lane bench logs | 1 | 0 | 0 | 0 (open) |
 
 The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 13
@@ -83,15 +84,23 @@ cases with 192 checks and 0 failures, and the reset test in Icarus (tb/run_reset
 case list is in doc/design_review.rst (R1, R4, R10). Yosys reads the RTL and synthesises it with no multiple driver,
 loop or latch (`make rtl`).
 
-With every wire load doubled the lane keeps 0 errors at every corner, with eyes of 247, 250 and 191 mVppd and margins
-of 123, 124 and 94 mV at tt, ss and ff, the CTLE boost at ss is 8.1 dB, the offset after trim is 2.3, 2.3 and 3.1 mV,
-and the energy at tt is 0.117 pJ/bit (same run). Clock to q of one slicer at 1 mV at ss with doubled wires is 32.6 ps
-through the lane's clock buffer (bench/slicer_tcq.sp, schematic, run outside CI), against the 30 ps of the plan.
+The logic's OpenROAD flow is not part of the sign-off run yet, and its five rows stand in signoff/pending.
 
-The sign-off run took 37 minutes on 8 cores and 211 CPU-minutes for the whole of `.ci/run`, above the 30 minutes
-and 150 CPU-minutes we aim at. Each blocks bench took 492 to 557 CPU-seconds, each lane bench 834 to 954, each
-mismatch bench 372 to 458, and the logic bench 93; the three fault entries rerun the blocks bench at ss, the logic
-bench and the mismatch bench at every corner. Every bench prints the CPU seconds of each of its runs.
+With every wire load doubled the lane keeps 0 errors at every corner, and every margin moves by a few percent at
+most except the tap-1 loop's: at ss its slowest change takes 68.9 ps against the 62.5 ps of one UI (-6.4 ps of
+slack), while the median stays at 43 ps. The other phase's select then lands just before the clock edge, and the
+delay carries from bit to bit on runs of alternating decisions (doc/notes/tap1_loop_wire2.md). The table of every
+margin at one and two times the wire loads is in doc/datasheet.md (`make wire_table` prints it from a run). Clock to q
+of one slicer at 1 mV at ss is 32.6 ps, and 35.7 ps with doubled wires, through the lane's clock buffer
+(bench/slicer_tcq.sp, schematic, run outside CI), against the 30 ps of the plan.
+
+The clean-clone run of 3450df3 took 33.7 minutes on 8 cores and 174 CPU-minutes for the whole of `.ci/run`, with
+OpenROAD runs of the logic taking two to three of the cores beside it, against the 30 minutes and about 150
+CPU-minutes we aim at. signoff started all seventeen of its runs at once (`-j` twice the cores); the spec took
+25.3 minutes and the three fault entries 7.8. Each blocks bench took 415 to 427 CPU-seconds, each lane bench 694 to
+775, each mismatch bench 368 to 400 with the estimated wires and 195 to 201 with doubled wires, and the logic bench
+90; the slicer fault's three mismatch runs took 472 to 575 each. Every bench prints the CPU seconds of each of its
+runs, and doc/notes/ci_run_time.md says what was cut to reach these figures.
 
 Every FinFET instance carries a source and drain junction of 6.5 nm by 34 nm a fin with an 81 nm perimeter, halved
 where two stacked devices of a drawn cell would share the diffusion. The kit's model cards leave the junction
@@ -103,11 +112,10 @@ The crossed corners (slow and cold, fast and hot at 0.665 V, typical with passiv
 capacitance misses its budget as it does at the locked corners. The 200-sample mismatch run (`make mismatch200`) is
 recorded in doc/mismatch_200.md.
 
-The OpenROAD flow of the logic is not built yet. Its rows, and every open figure above, stand in signoff/pending with
-the reason. doc/eye_ss.png shows the sampled CTLE output at ss (bench/plot_eye.py), doc/bathtub_ss.png and
-doc/margin_scan_ss.png the model's bathtub and sampling-phase scan at ss (model/plots.py), doc/training_trace.png the
-codes against time while the logic trains on the tt model (tb/plot_training.py), all from the same run, and
-doc/channel_loss.png the channel (model/channel.py).
+Every open figure above stands in signoff/pending with the reason. doc/eye_ss.png shows the sampled CTLE output at
+ss (bench/plot_eye.py), doc/bathtub_ss.png and doc/margin_scan_ss.png the model's bathtub and sampling-phase scan at
+ss (model/plots.py), doc/training_trace.png the codes against time while the logic trains on the tt model
+(tb/plot_training.py), all from the same run, and doc/channel_loss.png the channel (model/channel.py).
 
 ## Using it
 

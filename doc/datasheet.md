@@ -1,0 +1,362 @@
+# falrake datasheet
+
+falrake is a 16 Gb/s NRZ receiver slice for the host link of an accelerator. It is designed on ASAP7 FinFETs at
+0.7 V and is a pre-layout design on the kit's predictive models. Every analog block is a transistor schematic,
+simulated with junction areas and an estimated wire load of 0.15 fF on every local net. The logic is SystemVerilog.
+
+The slice contains:
+
+- a termination of 50 Ω a leg to a centre tap vtt, whose level (0.644 vdd) also sets the CTLE input common mode
+- a calibration short, a transmission gate across the CTLE inputs that is on during offset calibration
+- a one-stage source-degenerated CTLE with a common-mode loop that holds its output at 0.817 vdd
+- four StrongARM data slicers at half rate, a +h1 and a -h1 slicer on each clock phase, with tap 1 of the DFE
+  loop-unrolled by a 2:1 select on each phase
+- an error slicer on the even phase for adaptation, and a dummy error slicer on the odd phase that balances the load
+- an 8-bit R-2R threshold DAC for every slicer, 2 mV a code at the slicer input
+- a clock buffer for the 8 GHz clock pair and three dividers to 4, 2 and 1 GHz
+- a 2:8 deserialiser in transistors, which delivers eight data lanes and four error lanes at 2 Gb/s with a 1 GHz
+  clock
+- the logic on the 500 MHz word clock, which finishes the deserialiser to 32 bits and holds offset calibration,
+  sign-sign adaptation of tap 1 and the data level, a PRBS7 checker, the registers and the training sequencer
+
+Each slicer compares its input pair with a threshold pair that is a copy of it (slvt, 16 fins, its own 24-fin tail
+and the same 3 kΩ gate resistors). The DAC drives the threshold pair at its own common mode, and the CTLE's
+common-mode loop holds the CTLE output at that same level, so a step of the DAC moves the threshold by the same
+step at the input at every corner.
+
+## Changes from the classic receiver
+
+We start from the classic backplane receiver, a CTLE ahead of a decision-feedback equaliser, as used in
+25.78125 Gb/s NRZ links. Its DFE subtracts the first post-cursor by feeding the last decision back as a current into
+a summing node ahead of the slicer. Two things change on a 0.7 V FinFET process at 16 Gb/s.
+
+### Half-rate clocking
+
+The slicers run from an 8 GHz clock pair, and each phase decides every other bit. A StrongARM must regenerate and
+then precharge within one clock period, which at full rate would be one UI of 62.5 ps. The slicer's clock to q at
+1 mV input is 32.6 ps at ss, and 35.7 ps with doubled wires, through the lane's clock buffer (bench/slicer_tcq.sp,
+schematic).
+That is more than half the UI before precharge has begun. Precharge is no easier. Even at half rate, with a whole
+62.5 ps half cycle for it, the first 2-fin precharge devices did not restore the internal nodes, and the slicer kept
+a memory of its last decision until they were widened to 4 fins.
+
+At half the frequency the clock wiring and buffers also switch half as often, so a given clock load draws half the
+power, and plain CMOS buffers at 0.7 V can drive the slicers with edges well inside a 62.5 ps half cycle.
+
+The cost is a second phase. The even and odd clocks (cke and cko) must match in delay and duty cycle, because a duty
+error moves the odd samples against the even ones, and the odd phase then needs a slightly different h1 from the one
+the even-phase error slicer measures. We balance the two loads with the dummy error slicer and its mux on cko, and
+put the dividers on a third buffer chain. The skew and duty cycle are in the results below.
+
+### Loop-unrolled tap 1
+
+With direct feedback, the decision of the previous bit must switch the tap current and the summing node must settle
+before the next bit is sampled. Clock to q and the settling of the summed current must then fit together in one UI
+of 62.5 ps. At ss with doubled wires the clock to q alone takes 35.7 ps, which leaves less than 27 ps for the tap
+current to switch and the summing node, loaded by the slicers, to settle to a fraction of a 2 mV step.
+
+We speculate instead. Each phase carries one slicer with its threshold at +h1 and one at -h1, both static, so no
+feedback enters the analog path. The previous bit, decided by the other phase one UI earlier, selects one of the two
+decisions in a 2:1 mux with a retiming latch (dfe_mux). The loop is then clock to q, mux and latch within 62.5 ps at
+ss, a purely digital path. The price is a second slicer and DAC on each phase, twice the slicer load and kick on the
+CTLE output, and a separate offset trim for each of the four data slicers. A later direct tap 2, which has two UI to
+settle, is to be summed at the threshold pairs.
+
+## Block diagram
+
+```
+                    cal_short
+                        │
+ rxp/rxn ── term ───────┴── ctle ──┬── slicer e+h1 ──┐
+             │          (cm loop)  ├── slicer e-h1 ──┴── dfe_mux e ──┐
+            vcm                    ├── slicer o+h1 ──┐      ▲ ▼      ├── demux2 @4G ── demux2 @2G ── d[7:0]
+                                   ├── slicer o-h1 ──┴── dfe_mux o ──┘
+                                   ├── slicer err ──── dfe_mux (forced) ── demux2 @4G ── demux2 @2G ── e[3:0]
+                                   └── slicer dummy ── dfe_mux (forced, unloaded), on cko
+ one thr_dac for every slicer, code_ep, code_em, code_op, code_om, code_err (dummy at code 160)
+
+ ckp/ckn 8 GHz ── ckbuf ──┬── cke (even), cko (odd): slicers and muxes
+                          └── ckd: div2 ── div2 ── div2 ── ck4g, ck2g, ck1g
+
+ d[7:0], e[3:0], ck1g ── falrake_logic @ 500 MHz ──┬── data_word[31:0], prbs_lock
+                         deser 8:32, offset_cal,    ├── code_* to the five thr_dacs
+                         adapt, prbs_check, regs,   └── cal_short, sel_force, sel_value
+                         train_seq
+```
+
+## Ports of the lane
+
+The lane (netlist/lane.sp, subcircuit lane) holds every transistor from the pads to the deserialiser outputs.
+
+| port | direction | description |
+|---|---|---|
+| rxp, rxn | in | pad inputs, AC-coupled from the channel |
+| ckp, ckn | in | 8 GHz half-rate clock and its complement |
+| div_rst | in | asynchronous reset of the dividers, released on a ckp edge, taken from the power-on reset and never from the logic, because ck1g stops while it is held |
+| iref | in | 20 µA bias reference, mirrored to every tail and DAC |
+| cal_short | in | shorts the CTLE inputs for offset calibration |
+| sel_force0, sel_value0 | in | even phase select held to the +h1 slicer (value 1) or the -h1 slicer (value 0) while force is 1 |
+| sel_force1, sel_value1 | in | the same for the odd phase |
+| code_ep0 to code_ep7 | in | threshold code of the even +h1 slicer, offset binary, bit 0 the LSB |
+| code_em0 to code_em7 | in | threshold code of the even -h1 slicer |
+| code_op0 to code_op7 | in | threshold code of the odd +h1 slicer |
+| code_om0 to code_om7 | in | threshold code of the odd -h1 slicer |
+| code_err0 to code_err7 | in | threshold code of the error slicer |
+| d0 to d7 | out | data lanes at 2 Gb/s, d0 the earliest bit of each group and an even bit |
+| e0 to e3 | out | error lanes at 2 Gb/s, e[k] decided on the sample of d[2k] |
+| ck1g | out | 1 GHz clock, edges centred in the lanes' 500 ps windows |
+| vdd, vss | supply | 0.7 V ± 5 % |
+
+The code pins take static CMOS levels. Every code is offset binary, with code 128 at zero threshold.
+
+## Ports of the logic
+
+The logic's top module is falrake_logic (rtl/). Everything except the first deserialiser stages runs on word_clk.
+
+| port | direction | width | description |
+|---|---|---|---|
+| rst | in | 1 | asynchronous reset, active high, released through synchronisers on ck1g and word_clk |
+| ck1g | in | 1 | 1 GHz clock from the lane, d and e captured on both of its edges |
+| d | in | 8 | data lanes from the lane |
+| e | in | 4 | error lanes from the lane |
+| line_quiet | in | 1 | from the link layer, 1 while the far transmitter holds zero differential, synchronised by two flops on word_clk |
+| psel, penable, pwrite | in | 1 each | register port controls, APB style |
+| paddr | in | 8 | byte address, bits 1 and 0 ignored |
+| pwdata | in | 32 | write data |
+| prdata | out | 32 | read data, combinational from paddr |
+| pready | out | 1 | always 1 |
+| word_clk | out | 1 | 500 MHz word clock, ck1g divided by 2 |
+| data_word | out | 32 | received word, bit 0 the earliest |
+| code_ep, code_em, code_op, code_om, code_err | out | 8 each | threshold codes to the lane, registered |
+| cal_short | out | 1 | to the lane, 1 in CAL |
+| sel_force, sel_value | out | 2 each | to the lane, bit 0 the even phase and bit 1 the odd phase |
+| done | out | 1 | training finished, the slice is in RUN |
+| cal_fail | out | 1 | offset calibration failed |
+| clip | out | 1 | a code sum left 0 to 255 in ADAPT or RUN |
+| timeout | out | 1 | a state ran out of time, or adaptation found no signal |
+| prbs_lock | out | 1 | the PRBS7 checker is locked |
+
+## Registers
+
+The register port follows APB with no wait states. Addresses are byte addresses of 32-bit registers, and an address
+outside the table reads 0. Every field, the code sums and the training rules are in doc/registers.md.
+
+| address | name | access | purpose |
+|---|---|---|---|
+| 0x00 | CTRL | rw | start training, override the codes, clear the error count |
+| 0x04 | STATUS | ro | done, cal_fail, clip, timeout, state, the state that timed out, prbs_lock, no_signal, failing slicers |
+| 0x08 | TRIMS | ro | offset trims of the four data slicers |
+| 0x0C | ADAPT | ro | error slicer trim, h1, level and L-+ |
+| 0x10 | CODES | ro | the four data slicer codes as on the pins |
+| 0x14 | CODE_ERR | ro | the error slicer code and L++ |
+| 0x18 | OVERRIDE_CODES | rw | data slicer codes used while override is set |
+| 0x1C | OVERRIDE_ERR | rw | error slicer code used while override is set |
+| 0x20 | DAC_WAIT | rw | words discarded after every code change (16) |
+| 0x24 | HOLD_WORDS | rw | length of HOLD |
+| 0x28 | TIMEOUT_QUIET | rw | time-out of WAIT_QUIET |
+| 0x2C | TIMEOUT_CAL | rw | time-out of CAL |
+| 0x30 | TIMEOUT_SIGNAL | rw | time-out of WAIT_SIGNAL |
+| 0x34 | TIMEOUT_ADAPT | rw | time-out of ADAPT |
+| 0x38 | SIGNAL_MIN | rw | least L++ that counts as a signal, and the steps before it is checked |
+| 0x3C | TRAIN_WORDS | ro | words from the entry into CAL to the entry into RUN |
+| 0x40 | ERRORS | ro | PRBS7 bit errors while locked |
+| 0x44 | LEVELS | ro | L++ and L-+ at full width |
+| 0x48 | ADAPT_STEPS | ro | adaptation steps and reversals |
+
+## Training
+
+Training starts when start is written to CTRL, from any state. HOLD first keeps calibration off while the input
+common mode settles through the 100 nF coupling capacitors. The sequencer then waits for line_quiet, the link
+layer's signal that the far transmitter holds zero differential.
+
+In CAL the logic turns cal_short on, forces the selects and trims the offsets. Two passes of eight bisection steps
+take the +h1 slicers with the error slicer, then the -h1 slicers, each step from 64 votes a slicer. Calibration
+fails for a slicer whose code runs to either end of its range, or whose votes 4 codes below and above the final code
+are not under 10 % and over 90 %. Calibration takes 422 words (0.84 µs) at the default DAC_WAIT.
+
+After calibration the sequencer waits for line_quiet to fall, since adaptation needs data on the line. ADAPT steps the
+error slicer's two levels, L++ and L-+ (the levels of the patterns +1, +1 and -1, +1 of the previous and current
+bit), by sign-sign LMS. Tap 1 is half their difference and the data level half their sum. The first step of L++
+also checks for a signal, so a quiet line ends adaptation at once. In RUN the codes hold and done is high.
+
+The table gives the time-out of each state at its default, counted in words of 2 ns.
+
+| state | what it does | time-out register | default | at 2 ns a word |
+|---|---|---|---|---|
+| IDLE (0) | waits for start after reset | none | | |
+| HOLD (1) | keeps calibration off while vtt settles | HOLD_WORDS, a fixed length | 4,194,304 words | 8,389 µs (8.4 ms) |
+| WAIT_QUIET (2) | waits until line_quiet is 1 | TIMEOUT_QUIET | 65,536 words | 131.1 µs |
+| CAL (3) | trims the five slicer offsets with cal_short on | TIMEOUT_CAL | 32,768 words | 65.5 µs |
+| WAIT_SIGNAL (4) | waits until line_quiet is 0 | TIMEOUT_SIGNAL | 65,536 words | 131.1 µs |
+| ADAPT (5) | adapts L++ and L-+, and from them h1 and the level | TIMEOUT_ADAPT | 49,152 words | 98.3 µs |
+| RUN (6) | holds the codes with done high | none | | |
+| STOP (7) | holds the flags until the next start | none | | |
+
+A state that reaches its count ends in STOP with timeout set, and STATUS keeps the state that timed out. A missing
+signal in ADAPT ends the same way. A failed calibration and a clipped code sum end in STOP without a timeout. Note
+that the time-outs bound a link that does not come up. They are not the training time, which is given below.
+
+## Results
+
+Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit 3450df3, the whole
+of `.ci/run`. The source column names the bench and what it simulates:
+
+- blocks runs the block schematics at the corner, the lane model built from them, and the logic in Icarus trained on
+  that model
+- lane goes on to the transistor lane with the codes that training found, and compares it with the model
+- mismatch bisects the trim of the slicer with its DAC over 32 seeded samples of 15 mV sigma threshold mismatch.
+
+Schematic means transistors with junction areas and wire loads of 1. Nothing is extracted, since nothing analog is
+drawn. The corners are tt (0.7 V, 25 °C), ss (0.665 V, 100 °C, passives +15 %) and ff (0.735 V, 0 °C, passives
+-15 %).
+
+A lane run covers 183 bits of PRBS7 through the pads, the channel and the supply tone, of which 127 are compared with
+the bits sent. Such a run proves no low error rate, and ngspice's devices are silent in transient. Every error
+rate therefore comes from the model and is an estimate, with 1 mV rms input noise and 0.02 UI rms random jitter
+unless the row says otherwise. A limit marked row is a binding row of the specification, and stretch is printed but
+gates nothing. A row marked open stands in the pending list.
+
+| figure | source | tt | ss | ff | limit or budget |
+|---|---|---|---|---|---|
+| PRBS7 bit errors over 127 compared bits | lane, schematic | 0 | 0 | 0 | 0, every corner (row) |
+| inner eye at the selected data slicer (mVppd) | lane, schematic | 247 | 254 | 190 | at least 40 at ss (row) |
+| voltage margin at the selected slicer (mV) | lane, schematic | 123 | 125 | 94 | stretch |
+| supply tone on the die, own current taken out (mVpp) | lane, schematic | 23.5 | 24.6 | 24.4 | at least 20 (row) |
+| energy per bit (pJ/bit) | lane, schematic | 0.113 | 0.091 | 0.145 | at most 0.6 at tt (row) |
+| CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | blocks, schematic | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
+| CTLE DC gain (dB) | blocks, schematic | -6.2 | -6.1 | -6.5 |  |
+| CTLE output common mode (mV) | blocks, schematic | 571 | 545 | 595 | 0.817 vdd |
+| threshold DAC step at the slicer input (mV) | blocks, schematic | 2.03 | 1.91 | 2.14 | 2 ± 10 % |
+| threshold DAC INL over ±100 codes (LSB) | blocks, schematic | 0.22 | 0.08 | 0.38 | at most 2 |
+| DAC settling to 0.5 LSB after a 128-code step (ns) | blocks, schematic | 12.4 | 16.3 | 9.0 | at most 20 |
+| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | blocks, schematic | -0.16 | 0.40 | 0.33 | within 1 |
+| kickback at the sampling instants, PRBS data, clocked against held (mV) | blocks, schematic | 1.84 | 1.68 | 1.93 | at most 3 |
+| clock moved from the held pulse's peak to the clocked pulse's (ps) | blocks, schematic | -2.4 | -1.6 | -2.0 |  |
+| quiet-line level at the sampling instants (mV) | blocks, schematic | -0.06 | -0.10 | -0.03 |  |
+| clocked pulse h0 / h1 at its peak (mV) | blocks, schematic | 138.1 / 10.4 | 146.2 / 18.4 | 116.2 / 9.9 |  |
+| h0 / h1 fitted on the lane's own samples (mV) | lane, schematic | 137.6 / 9.4 | 144.6 / 14.8 | 116.2 / 9.9 | within 10 % of the pulse (open at ss) |
+| clock phase skew, cko against cke (ps) | lane, schematic | 0.03 | 0.03 | 0.03 | at most 2 |
+| worst 20 to 80 % edge at the slicer clocks (ps) | lane, schematic | 6.7 | 8.7 | 6.0 |  |
+| clock duty cycle (%) | lane, schematic | 50.0 | 49.9 | 50.1 | 50 ± 2 |
+| sampling instant after the main cursor's peak in the lane (ps) | lane, schematic | 0.5 | -1.9 | 1.4 | within ±2 |
+| tap-1 loop, clock to the mux output, slowest change (ps) | lane, schematic | 31.2 | 43.6 | 25.5 | at most 62.5 |
+| model eye on the lane's own bits and sampling instants (mVppd) | lane, model | 246 | 260 | 190 |  |
+| model eye against the transistors (%) | lane, model and schematic | 0.3 | 2.6 | 0.05 | at most 20 (row) |
+| model voltage margin against the transistors (%) | lane, model and schematic | 1.3 | 3.1 | 0.9 | at most 20 (row) |
+| estimated pre-FEC error rate, log10 (model, 1 mV rms, 0.02 UI rms; floor -300) | blocks, model | -300 | -300 | -300 | at most -9 at ss (row) |
+| the same with 3 mV rms of input noise, log10 (model) | blocks, model | -214 | -197 | -156 |  |
+| estimated post-FEC error rate, RS(528,514), log10 (model, floor -300) | blocks, model | -300 | -300 | -300 | at most -15 (stretch) |
+| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 8.6 | 9.8 | 7.3 | at most 100 (row) |
+| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 5 / 5 | 10 / 10 | 5 / 5 | within 1 (row) |
+| swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 5 | 10 | 5 | within 1 of the trained code |
+| swept optimum with 0.02 UI rms jitter (codes) | blocks, model | 4 | 8 | 4 |  |
+| trained codes ep / em / op / om / err | blocks, logic on the model | 133 / 123 / 132 / 122 / 201 | 138 / 118 / 137 / 117 / 214 | 133 / 123 / 132 / 122 / 187 |  |
+| votes discarded after a code change, less settling and latency (ns) | blocks, schematic | 15.6 | 11.8 | 19.0 | above 0 |
+| input common mode within 1 mV after power-up (ms) | blocks, schematic | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
+| worst slicer offset after trim, 32 mismatch samples (mV) | mismatch, schematic | 2.53 | 2.59 | 3.09 | at most 10 (row) |
+| h1 through the error slicer under mismatch, worst sample (LSB) | mismatch, schematic | 7.4 | 7.8 | 6.8 | within 1 (open) |
+| error slicers clipping before h0 + h1 under mismatch (of 32) | mismatch, schematic | 2 | 2 | 0 | 0 (open) |
+| error decisions against the sampled input (mismatches) | lane, schematic | 2 | 0 | 0 | 0 (open at tt) |
+| error decisions of 1 on an even data bit of 0 (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
+| pad offset over the compared bits (mV) | lane, schematic | -0.20 | -0.22 | -0.18 | within ±1 |
+| singular-matrix warnings in the lane bench logs | lane, schematic | 1 | 0 | 0 | 0 (open) |
+
+The logic's own benches carry no corner.
+
+| figure | source | value | limit |
+|---|---|---|---|
+| failed checks, 13 cases and 192 checks around the lane model | logic bench, Icarus | 0 | 0 |
+| outputs unknown after reset | reset test, Icarus | 0 | 0 |
+| multiple drivers, loops and latches | Yosys synthesis (make rtl) | none | none |
+
+The crossed corners (slow and cold, fast and hot at 0.665 V, and typical with passives at ±15 %) were run apart from
+CI, and doc/crossed_corners.md has their table. Every block meets its limit there except the calibration short's
+off capacitance, which misses at the locked corners too. A run of 200 mismatch samples at tt,
+also apart from CI, gives a worst offset after trim of 2.91 mV (doc/mismatch_200.md).
+
+## Wire loads doubled
+
+No analog block is drawn, so we judge the layout's effect by doubling every wire load (0.3 fF on each local net) at
+every corner. Each corner has two columns, the estimated load (×1) and twice that (×2), and the change from one to
+the other is what the wire estimate costs. The table comes from the same clean-clone run of 3450df3 (`make
+wire_table`). The CTLE boost, the loop slack, the training time and the pre-FEC estimate are the lane bench's own,
+which repeats the block runs at both loads, and the offsets come from the mismatch bench.
+
+| figure | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
+|---|---|---|---|---|---|---|
+| inner eye at the selected slicer (mVppd) | 247 | 247 | 254 | 250 | 190 | 191 |
+| voltage margin at the selected slicer (mV) | 123 | 123 | 125 | 124 | 94 | 94 |
+| bit errors over the compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
+| compared bits | 127 | 127 | 127 | 127 | 127 | 127 |
+| CTLE boost at 8 GHz over DC (dB) | 8.8 | 8.8 | 8.1 | 8.1 | 8.3 | 8.2 |
+| worst offset after trim, 32 samples (mV) | 2.53 | 2.34 | 2.59 | 2.34 | 3.09 | 3.09 |
+| tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 31.3 | 28.0 | 18.9 | -6.4 | 37.0 | 34.6 |
+| energy (pJ/bit) | 0.113 | 0.117 | 0.091 | 0.095 | 0.145 | 0.149 |
+| training time, logic on the model (µs) | 8.6 | 8.6 | 9.8 | 9.9 | 7.3 | 7.3 |
+| estimated pre-FEC error rate, log10 (model) | -300 | -300 | -300 | -300 | -300 | -300 |
+
+The eye, the margins, the boost, the offsets and the energy move by a few percent at most, and the pre-FEC estimate
+stays at the model's floor of -300. The tap-1 loop loses 2 to 3 ps of slack at tt and ff, and at ss it closes: its
+slowest change takes 68.9 ps against the 62.5 ps of one UI. The median change takes 43 ps there, against 39 ps with the estimated wires.
+In each slow change the other phase's select landed 0 to 15 ps before this phase's clock edge, and the mux output
+followed it, so the delay carries from bit to bit on runs of alternating decisions. The lane still decided all 127
+compared bits right, because the retiming latch is transparent while its clock is high, but the loop no longer closes
+in one UI at ss once the wires double. It is open, and the fix belongs in the mux's select path.
+
+## Plots
+
+![Channel loss](channel_loss.png)
+
+One leg of the board-trace channel model with its 150 fF pads, 14 dB of loss at 8 GHz (model/channel.py).
+
+![Eye at ss](eye_ss.png)
+
+The sampled CTLE output in the ss lane run with the two data slicer thresholds (bench/plot_eye.py, schematic).
+
+![Bathtub at ss](bathtub_ss.png)
+
+The model's voltage bathtub at the two selected slicers at ss, an estimate with 1 mV rms noise and 0.02 UI rms jitter.
+
+![Margin against sampling phase at ss](margin_scan_ss.png)
+
+The model's voltage margin at ss over ±20 ps of sampling phase, noise-free and at an estimated 1e-9.
+
+![Training trace](training_trace.png)
+
+The five threshold codes against time while the logic in Icarus trains on the tt lane model (tb/plot_training.py).
+
+![Logic layout](logic_layout.png)
+
+The routed layout of the logic from its OpenROAD flow.
+
+## Open items
+
+Each item below stands in the pending list with its figure. None is waived.
+
+- The logic's OpenROAD flow is not built yet. Routing violations and the setup and hold slack at the slow and fast
+  corners have no figure.
+- The layout fault needs a drawn layout, and nothing analog is drawn on ASAP7.
+- Under mismatch, h1 measured in the error slicer's codes and applied to a data slicer of the same sample lands up to
+  7.4, 7.8 and 6.8 LSB away at tt, ss and ff (32 samples, schematic), against 1 LSB. The gain of a threshold pair
+  follows the mismatch of its clocked tail, so a code moves the threshold of one slicer by a different amount than
+  that of another. The 200-sample run at tt gives 12.2 LSB at worst, with 145 samples more than 1 LSB out.
+- The same gain spread lets 2 of 32 error slicers at tt and at ss reach code 255 before their level reaches h0 + h1
+  (11 of 200 at tt). On such a die training would raise clip and stop.
+- At ss a slicer takes 32.6 ps from its clock pin to q at 1 mV input, and 35.7 ps with doubled wires, through the
+  lane's clock buffer, where the plan allows 30 ps (26.4 and 28.8 ps at 10 mV, schematic).
+- When off, the calibration short loads each CTLE input with 6.2 fF at tt, where the plan allows 3 fF. Most of it is
+  the source and drain junctions of its two 64-fin devices, since the cell gives 1.4 fF a side without junction areas.
+- At ss the h1 fitted on the lane's samples (14.8 mV) lies 19.3 % below the 18.4 mV of the clocked pulse, where 10 %
+  is allowed (9.3 % at tt, 0.1 % at ff). After a long run of equal bits the CTLE's tail devices at ss drop out of
+  saturation, so h1 changes with the pattern. None of four recorded changes to the CTLE brought all three corners
+  within 10 %.
+- One singular-matrix warning is left at tt and one at ff with doubled wires, each in a gmin step of the DAC bench
+  (nodes xs.inp_gate and xs.inn_gate), and the step completes after it.
+- At ss with doubled wires the tap-1 loop's slowest change takes 68.9 ps against the 62.5 ps of one UI, -6.4 ps of
+  slack, as the wire-load section explains (18.9 ps of slack with the estimated wires).
+- At tt the error slicer's decision differs from the sign of the sampled CTLE output on 2 even samples of the 127
+  compared bits, with wire loads of 1 and of 2 (0 at ss and ff). Both lie outside a 3 mV band around the threshold,
+  even after the threshold is moved by up to 10 LSB to fit best. Adaptation puts the level where the samples crowd
+  most, and the two missed samples sit 5.3 and 7.5 mV under it.
+
+The channel is the project's own board-trace model, and no compliance with any standard is claimed.
