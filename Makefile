@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all cells spice channel lane test clean python plots rtl crossed mismatch200 wire_table
+.PHONY: all cells spice channel lane test clean python plots rtl crossed mismatch200 wire_table flow layout_plot
 
 all: cells spice channel
 
@@ -72,6 +72,16 @@ rtl:
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -p "read_slang $$(cat rtl/files.f); hierarchy -check -top falrake_logic; proc; opt; check -assert; synth -top falrake_logic" > build/rtl_check.log 2>&1 || { cat build/rtl_check.log; exit 1; }
 
+# LOGIC LAYOUT, OUTSIDE CI
+# The stock OpenROAD flow of the logic into build/flow, and a picture of a routed run.
+PYTHON_EXE ?= /opt/eda/bin/python
+FLOW_RUN ?= build/flow
+flow: | python
+	$(PYTHON) flow/run.py build/flow | tee build/flow.log
+
+layout_plot:
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN) doc/logic_layout.png
+
 # CROSSED CORNERS AND THE LONG MISMATCH RUN, OUTSIDE CI
 crossed: all python
 	$(PYTHON) bench/crossed.py
@@ -82,12 +92,9 @@ mismatch200: all python
 	    --folder build/mismatch200 | tee build/mismatch200/result.txt
 
 # TESTS AND SIGN-OFF
-# signoff starts its runs in the order of the locked rows, which puts the lane runs with doubled wires last. Twice as
-# many runs as cores start every lane run at once, so that the longest runs do not wait for the short ones.
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 test: all python rtl
 	$(PYTHON) -m pytest -q tests
-	signoff run -j $(JOBS) $(CONFIG) | tee build/signoff.log
+	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 

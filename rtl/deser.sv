@@ -19,6 +19,7 @@ module deser (
     logic [31:0] held_d;
     logic [15:0] held_e;
     logic [1:0]  word_rst_sync;
+    logic        word_phase;           // copy of word_clk for the load selects
 
     // CK1G RESET
     // The release is retimed to ck1g so that the word boundary falls on the same edge after every reset.
@@ -29,9 +30,15 @@ module deser (
     assign fast_rst = fast_rst_sync[1];
 
     // WORD CLOCK
+    // The divider drives clock pins and the output port only. The 8:16 load selects take word_phase, a register
+    // that toggles with it, so that no data path passes through the root of the word clock tree.
     always_ff @(posedge ck1g or posedge fast_rst)
         if (fast_rst) word_clk <= 1'b0;
         else          word_clk <= ~word_clk;
+
+    always_ff @(posedge ck1g or posedge fast_rst)
+        if (fast_rst) word_phase <= 1'b0;
+        else          word_phase <= ~word_phase;
 
     // FALLING EDGE GROUP
     always_ff @(negedge ck1g or posedge fast_rst)
@@ -51,7 +58,7 @@ module deser (
             first_e <= '0;
             held_d  <= '0;
             held_e  <= '0;
-        end else if (!word_clk) begin
+        end else if (!word_phase) begin
             first_d <= {d, fall_d};
             first_e <= {e, fall_e};
         end else begin

@@ -84,7 +84,12 @@ cases with 192 checks and 0 failures, and the reset test in Icarus (tb/run_reset
 case list is in doc/design_review.rst (R1, R4, R10). Yosys reads the RTL and synthesises it with no multiple driver,
 loop or latch (`make rtl`).
 
-The logic's OpenROAD flow is not part of the sign-off run yet, and its five rows stand in signoff/pending.
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) by flow/run.py, with
+slow and fast timing corners, a 5 % derate in the SDC and a timing check of the routed design one corner at a time
+(`make flow`). The flow's own `make lvs` fails as installed, so it is not called. One run takes about 60 CPU-minutes
+at one thread and 82 at two, 62 of them in detailed routing of the logic's 969 asynchronous-reset flops, so the flow
+and its layout fault are left out of the sign-off run, and their rows stand in signoff/pending
+(doc/notes/flow_run_time.md).
 
 With every wire load doubled the lane keeps 0 errors at every corner, and every margin moves by a few percent at
 most except the tap-1 loop's: at ss its slowest change takes 68.9 ps against the 62.5 ps of one UI (-6.4 ps of
@@ -97,7 +102,9 @@ of one slicer at 1 mV at ss is 32.6 ps, and 35.7 ps with doubled wires, through 
 The clean-clone run of 3450df3 took 33.7 minutes on 8 cores and 174 CPU-minutes for the whole of `.ci/run`, with
 OpenROAD runs of the logic taking two to three of the cores beside it, against the 30 minutes and about 150
 CPU-minutes we aim at. signoff started all seventeen of its runs at once (`-j` twice the cores); the spec took
-25.3 minutes and the three fault entries 7.8. Each blocks bench took 415 to 427 CPU-seconds, each lane bench 694 to
+25.3 minutes and the three fault entries 7.8. The same start on a clean clone of 3a3eebf took 42.6 minutes and 199
+CPU-minutes, since so many runs at once slow every one of them, so `make test` leaves `-j` at signoff's own
+choice again. Each blocks bench took 415 to 427 CPU-seconds, each lane bench 694 to
 775, each mismatch bench 368 to 400 with the estimated wires and 195 to 201 with doubled wires, and the logic bench
 90; the slicer fault's three mismatch runs took 472 to 575 each. Every bench prints the CPU seconds of each of its
 runs, and doc/notes/ci_run_time.md says what was cut to reach these figures.
@@ -127,10 +134,13 @@ runs pip only when an import fails).
 |---|---|
 | `make lane` | netlists the schematics, writes the channel, and runs the lane bench at tt with one and two times the wire loads: block runs, then the transistor lane with PRBS7, the channel and the supply tone; prints every figure |
 | `make test` | builds everything, runs the unit tests, then `signoff run signoff/falrake.toml` over every corner, and prints signoff/pending |
-| `make plots` | draws doc/eye_ss.png, doc/bathtub_ss.png, doc/margin_scan_ss.png and doc/training_trace.png from the last sign-off run |
+| `make plots` | draws doc/eye_ss.png, doc/bathtub_ss.png, doc/margin_scan_ss.png and doc/training_trace.png from the last sign-off run (RUN= names another run's spec folder) |
+| `make wire_table` | prints the table of every margin at one and two times the wire loads from the last sign-off run |
 | `make rtl` | reads and synthesises the logic in Yosys and fails on a multiple driver, a loop or a latch |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md (outside CI) |
 | `make mismatch200` | runs the mismatch bench with 200 samples at tt into build/mismatch200 (outside CI) |
+| `make flow` | runs the logic through the stock OpenROAD flow into build/flow and prints its route violations and slacks (outside CI) |
+| `make layout_plot` | draws doc/logic_layout.png from a routed flow run (FLOW_RUN=, build/flow by default) |
 
 `.ci/run` installs make, then the Python packages (scikit-rf, NumPy, SciPy, matplotlib, pytest, cocotb), and runs
 `make test`. The logic's benches need Icarus Verilog 13 and cocotb 2.1, and `make rtl` needs Yosys with read_slang.
@@ -148,6 +158,7 @@ which CI prints after each run.
 | bench/ | ngspice decks, the corner script bench/corner.py and its measurements |
 | model/ | the channel model, the PRBS source, the statistical lane model (model/lane.py) and its plots |
 | rtl/ | the logic in SystemVerilog, one module a file; doc/registers.md has its registers and training sequence |
+| flow/ | the OpenROAD flow of the logic: configuration, SDC, hooks, the run script and the layout picture |
 | tb/ | the logic's cocotb bench around the lane model (tb/line.py), the training runner, the reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, plots |

@@ -325,17 +325,15 @@ The model's voltage margin at ss over ±20 ps of sampling phase, noise-free and 
 
 The five threshold codes against time while the logic in Icarus trains on the tt lane model (tb/plot_training.py).
 
-![Logic layout](logic_layout.png)
-
-The routed layout of the logic from its OpenROAD flow.
-
 ## Open items
 
 Each item below stands in the pending list with its figure. None is waived.
 
-- The logic's OpenROAD flow is not built yet. Routing violations and the setup and hold slack at the slow and fast
-  corners have no figure.
-- The layout fault needs a drawn layout, and nothing analog is drawn on ASAP7.
+- The logic's OpenROAD flow (flow/run.py, `make flow`) is built but not part of the sign-off run, so routing
+  violations and the setup and hold slack at the slow and fast corners have no figure from it. One run takes about
+  60 CPU-minutes at one thread, most of it in detailed routing of 969 flops that all carry an asynchronous reset.
+  The register count and the reset style are to be cut first. The layout fault waits for the flow in the sign-off
+  run, and so does the picture of the routed layout.
 - Under mismatch, h1 measured in the error slicer's codes and applied to a data slicer of the same sample lands up to
   7.4, 7.8 and 6.8 LSB away at tt, ss and ff (32 samples, schematic), against 1 LSB. The gain of a threshold pair
   follows the mismatch of its clocked tail, so a code moves the threshold of one slicer by a different amount than
