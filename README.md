@@ -104,9 +104,13 @@ OpenROAD runs of the logic taking two to three of the cores beside it, against t
 CPU-minutes we aim at. signoff started all seventeen of its runs at once (`-j` twice the cores); the spec took
 25.3 minutes and the three fault entries 7.8. The same start on a clean clone of 3a3eebf took 42.6 minutes and 199
 CPU-minutes, since so many runs at once slow every one of them, so `make test` leaves `-j` at signoff's own
-choice again. Each blocks bench took 415 to 427 CPU-seconds, each lane bench 694 to
-775, each mismatch bench 368 to 400 with the estimated wires and 195 to 201 with doubled wires, and the logic bench
-90; the slicer fault's three mismatch runs took 472 to 575 each. Every bench prints the CPU seconds of each of its
+choice again. With that choice a clean clone of 929d0fe took 39.8 minutes and 198 CPU-minutes (spec 27.0 minutes,
+faults 12.1), again beside OpenROAD runs of the logic on two to three cores, and ended SIGNOFF OPEN with 16 of 21
+spec items and all three faults caught. None of these runs shows the 30 minutes on 8 free cores; the first, of
+792f4f4 with one OpenROAD run beside it, took 34.4 minutes and 157 CPU-minutes. In the run of 3450df3 each blocks
+bench took 415 to 427 CPU-seconds, each lane bench 694 to 775, each mismatch bench 368 to 400 with the estimated
+wires and 195 to 201 with doubled wires, and the logic bench 90; the slicer fault's three mismatch runs took 472 to
+575 each. Every bench prints the CPU seconds of each of its
 runs, and doc/notes/ci_run_time.md says what was cut to reach these figures.
 
 Every FinFET instance carries a source and drain junction of 6.5 nm by 34 nm a fin with an 81 nm perimeter, halved
