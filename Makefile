@@ -59,7 +59,8 @@ doc/channel_loss.png: model/channel.py
 RUN := build/signoff/falrake/spec
 plots: | python
 	$(PYTHON) bench/plot_eye.py $(RUN)/lane/ss doc/eye_ss.png
-	$(PYTHON) model/plots.py $(RUN)/blocks/ss/model_summary.json --bathtub doc/bathtub_ss.png --scan doc/margin_scan_ss.png
+	$(PYTHON) model/plots.py $(RUN)/blocks/ss/model_summary.json --bathtub doc/bathtub_ss.png --scan doc/margin_scan_ss.png \
+	    --timing doc/timing_bathtub_ss.png
 	$(PYTHON) tb/plot_training.py $(RUN)/blocks/tt/train/result.json doc/training_trace.png
 
 # MARGINS AT ONE AND TWO TIMES THE WIRE LOADS, FROM THE LAST SIGN-OFF RUN
@@ -81,6 +82,10 @@ flow: | python
 
 layout_plot:
 	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN) doc/logic_layout.png
+
+# MODEL AGAINST A MONTE CARLO ON THE CLOCKED PULSE OF THE LAST SIGN-OFF RUN, OUTSIDE CI
+jitter_check: | python
+	$(PYTHON) bench/jitter_check.py $(RUN)/blocks/tt --bits 4000000 | tee build/jitter_check_tt.txt
 
 # CROSSED CORNERS AND THE LONG MISMATCH RUN, OUTSIDE CI
 crossed: all python

@@ -16,7 +16,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 from measure import (align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
-                     sample, sampling_error, selected_eye, supply_tone, threshold_fit, word_stream)
+                     regeneration_sensitivity, sample, sampling_error, selected_eye, supply_tone, threshold_fit,
+                     word_stream)
 from model import lane as model
 from model.prbs import prbs7
 
@@ -58,8 +59,11 @@ HOLD_WORDS = 1 << HOLD_SHIFT
 DAC_WAIT_WORDS = 10
 LOGIC_LATENCY_WORDS = 4
 RTL_LATENCY = 5 * 500e-12
-# Input noise with the slicer gate resistors' thermal noise added, for a second error-rate estimate
-GATE_NOISE_RMS = 3e-3
+# The clocked pulse runs this many UI past its peak, where its tail is below a tenth of an LSB at every corner
+PULSE_POST = 40
+# Clock to q that the plan's tap-1 budget leaves the slicer; an input that regenerates slower is counted as lost
+SLICER_TCQ_ALLOWED = 30e-12
+TCQ_INPUTS = (1e-3, 10e-3)
 THRESHOLD = re.compile(r"^threshold at code (\d+): ([-+0-9.eE]+) mV$", re.M)
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
@@ -321,7 +325,7 @@ def kickback(corner, values, codes, edge, level, instant):
     values["kickback_instants"] = instants.size
 
 
-def blocks(corner, full=True):
+def blocks(corner, full=True, modelled=True):
     values = {}
 
     # Runs that need no other run's figures start first, beside the CTLE and the DAC
@@ -330,11 +334,13 @@ def blocks(corner, full=True):
     aperture = corner.start("slicer_aperture.sp", "slicer_aperture")
     held_run = pulse_start(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12, stop)
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up") if full else None
+    tcq_run = corner.start("slicer_tcq.sp", "slicer_tcq") if modelled else None
 
-    # CTLE
+    # CTLE, its gain at 8 GHz and the noise of the front end
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
-    ctle = figures(text, ["ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv"])
-    values.update({name: ctle[name] for name in ("ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv")})
+    names = ("ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv", "ctle_gain_8g_db", "ctle_noise_out_mv", "slicer_noise_in_mv")
+    ctle = figures(text, names)
+    values.update({name: ctle[name] for name in names})
 
     # Threshold DAC at the CTLE's output common mode, its settling in a run of its own beside the transfer
     common_mode = f".param vcm={1e-3 * values['ctle_vocm_mv']:.5f}\n"
@@ -358,8 +364,9 @@ def blocks(corner, full=True):
 
     # Pulse with every slicer clocked: a run with the bit less a run on a quiet line, beside the clock path run
     clock_run = clock_delay_start(corner, codes)
-    bit_run = pulse_start(corner, "pulse_bit", single_bit(TX_START), codes, 1, edge, stop)
-    quiet_run = pulse_start(corner, "pulse_quiet", quiet_line(), codes, 1, edge, stop)
+    long_stop = TX_START + first["peak_time"] + (PULSE_POST + 1) * UI
+    bit_run = pulse_start(corner, "pulse_bit", single_bit(TX_START), codes, 1, edge, long_stop)
+    quiet_run = pulse_start(corner, "pulse_quiet", quiet_line(), codes, 1, edge, long_stop)
     clock_delay_read(corner, values, clock_run)
     times, with_bit, clock = pulse_read(corner, bit_run)
     quiet_times, quiet, _ = pulse_read(corner, quiet_run)
@@ -379,6 +386,9 @@ def blocks(corner, full=True):
     values.update({"pulse_h0_mv": 1e3 * h[1], "pulse_h1_mv": 1e3 * h[2], "pulse_pre1_mv": 1e3 * h[0],
                    "pulse_h2_mv": 1e3 * h[3], "pulse_peak_ps": 1e12 * cursors["peak_time"],
                    "pulse_sample_ps": 1e12 * (instant - TX_START)})
+    tail = pulse.cursors(instant)[-model.TAIL_FIT:]
+    values["pulse_post_cursors"] = pulse.post_count(instant)
+    values["pulse_tail_lsb"] = float(np.abs(tail).max()) / (1e-3 * values["dac_lsb_mv"])
     codes = data_codes(h[2], h[1] + h[2], transfer)
 
     # h1 through the error slicer's codes, applied to the data slicers
@@ -402,9 +412,17 @@ def blocks(corner, full=True):
     codes, trained = train(corner, values, pulse, instant, transfer, offset, settle)
 
     slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
+    odd_slicers = model.Slicers(threshold(codes["op"], transfer), threshold(codes["om"], transfer), offset=offset)
     context = {"transfer": transfer, "codes": codes, "pulse": pulse, "instant": instant, "edge": edge,
-               "to_sample": to_sample, "slicers": slicers, "trained": trained, "power_up": power_up}
+               "to_sample": to_sample, "slicers": slicers, "odd_slicers": odd_slicers,
+               "odd_instant": instant + odd_shift(values), "trained": trained, "power_up": power_up,
+               "tcq": tcq_run}
     return values, context
+
+
+def odd_shift(values):
+    """The odd slicers sample later or earlier than the even ones by the duty error and the phase skew."""
+    return (1e-2 * values["ckbuf_duty_pct"] - 0.5) * CLOCK_PERIOD + 1e-12 * values["ckbuf_skew_ps"]
 
 
 def kick_and_model(corner, values, context):
@@ -424,18 +442,43 @@ def kick_and_model(corner, values, context):
     # Kickback with PRBS data at the sampling instants
     kickback(corner, values, codes, edge, 1e-3 * values["pulse_h0_mv"], instant)
 
-    # Model
-    slicers = model.Slicers(slicers.threshold_plus, slicers.threshold_minus, offset=slicers.offset,
-                            kickback=1e-3 * values["kickback_mv"])
-    summary = model.summary(pulse, instant, slicers, prbs7(2 * 127 + 20), corner=corner.name)
+    # Slicer sensitivity from its regeneration
+    _, text = corner.finish(context["tcq"])
+    tcq = figures(text, ["slicer_tcq_1mv_ps", "slicer_tcq_10mv_ps"])
+    values.update({name: tcq[name] for name in ("slicer_tcq_1mv_ps", "slicer_tcq_10mv_ps")})
+    sensitivity, regeneration = regeneration_sensitivity(1e-12 * tcq["slicer_tcq_1mv_ps"], 1e-12 * tcq["slicer_tcq_10mv_ps"],
+                                                         *TCQ_INPUTS, SLICER_TCQ_ALLOWED)
+    values["slicer_sensitivity_mv"] = 1e3 * sensitivity
+    values["slicer_regeneration_ps"] = 1e12 * regeneration
+
+    # Model on both phases, the specification's input noise carried to the slicer input by the CTLE's gain at 8 GHz
+    impairments = {"kickback": 1e-3 * values["kickback_mv"], "sensitivity": sensitivity}
+    phases = [(instant, model.Slicers(slicers.threshold_plus, slicers.threshold_minus, offset=slicers.offset,
+                                      **impairments)),
+              (context["odd_instant"], model.Slicers(context["odd_slicers"].threshold_plus,
+                                                     context["odd_slicers"].threshold_minus,
+                                                     offset=context["odd_slicers"].offset, **impairments))]
+    gain = 10 ** (values["ctle_gain_8g_db"] / 20)
+    noise = model.NOISE_RMS * gain
+    summary = model.summary(pulse, phases, prbs7(2 * 127 + 20), noise_rms=noise, corner=corner.name)
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
-    noisy = model.statistical_eye(pulse.cursors(instant), pulse.slopes(instant), model.PRE, slicers,
-                                  noise_rms=GATE_NOISE_RMS, jitter_rms=model.JITTER_UI * UI)
-    values["log10_ber_pre_fec_noise3"] = max(model.ber_pre_fec(noisy), model.LOG10_FLOOR)
-    values.update({"log10_ber_pre_fec": summary["log10_ber_pre_fec"],
-                   "log10_ber_post_fec": summary["log10_ber_post_fec"],
-                   "model_noise_mv_rms": summary["noise_mv_rms"], "model_jitter_ui_rms": summary["jitter_ui_rms"],
-                   "model_stat_eye_mv": summary["model_stat_eye_mv"], "burst_mean_length": summary["burst_mean_length"]})
+
+    # A second estimate with the circuit's own noise at the slicer's input pairs added
+    circuit = math.hypot(noise, 1e-3 * values["slicer_noise_in_mv"])
+    noisy = model.pulse_eye(pulse, phases, noise_rms=circuit, jitter_rms=model.JITTER_UI * UI)
+    values["log10_ber_pre_fec_circuit_noise"] = max(model.ber_pre_fec(noisy), noisy.log10_floor)
+    values["model_margin_1e12_circuit_noise_mv"] = 1e3 * model.voltage_margin(noisy, 1e-12)
+
+    values.update({name: summary[name] for name in (
+        "log10_ber_pre_fec", "log10_ber_post_fec", "log10_floor", "model_stat_eye_mv", "model_stat_margin_mv",
+        "burst_mean_length", "margin_1e12_mv", "margin_1e15_mv", "timing_margin_1e12_ps", "horizontal_eye_1e12_ps",
+        "timing_early_1e12_ps", "timing_late_1e12_ps", "model_tail_cursors", "model_tail_sum_mv")})
+    values["post_fec_bound"] = int(summary["post_fec_bound"])
+    values["model_noise_slicer_mv_rms"] = 1e3 * noise
+    values["model_noise_pad_mv_rms"] = 1e3 * model.NOISE_RMS
+    values["model_jitter_ui_rms"] = summary["jitter_ui_rms"]
+    values["noise_for_1e12_slicer_mv_rms"] = summary["noise_for_1e12_mv_rms"]
+    values["noise_for_1e12_pad_mv_rms"] = summary["noise_for_1e12_mv_rms"] / gain
 
 
 def dac_wait_margin_ns(settle_ns):
@@ -480,7 +523,7 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     """
     folder = corner.folder / "train"
     folder.mkdir(parents=True, exist_ok=True)
-    h = pulse.cursors(instant, pre=model.PRE, post=model.POST)
+    h = pulse.cursors(instant, pre=model.PRE)
     codes_measured, thresholds = transfer
     description = {
         "corner": corner.name, "cursors_v": [float(value) for value in h], "pre": model.PRE,
@@ -510,28 +553,28 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
         values["dac_wait_margin_ns"] = dac_wait_margin_ns(values["dac_settle_ns"])
 
     # Tap-1 code of the largest margin at the selected slicers, against the trained one. The sweep is the vertical
-    # eye at the sampling instant with the input noise, as a threshold sweep would measure it. Jitter through the
-    # slopes widens the worst patterns on one side of each sub-eye only, which moves its optimum 1 to 2 codes below
-    # the cursor that sign-sign adaptation finds; that optimum is printed beside it.
+    # eye at the sampling instant with the input noise, as a threshold sweep would measure it. The eye with the
+    # jitter integrated over the sampling instant closes unevenly on the two sides of each sub-eye, so its optimum
+    # can sit a code or two from the cursor that sign-sign adaptation finds; it is printed beside it.
     trims = result["trims"]
     candidates = np.arange(-TAP1_SPAN, TAP1_SPAN + 1)
     dac = lambda code: threshold(code, transfer)
-    slopes = pulse.slopes(instant, model.PRE, model.POST)
-    optimum, margins = model.tap1_sweep(h, slopes, model.PRE, dac, trims["ep"], trims["em"], candidates, offset=offset,
-                                        jitter_rms=0.0)
-    jittered, _ = model.tap1_sweep(h, slopes, model.PRE, dac, trims["ep"], trims["em"], candidates, offset=offset)
+    base = model.Slicers(0.0, 0.0, offset=offset)
+    noise = model.NOISE_RMS * 10 ** (values["ctle_gain_8g_db"] / 20)
+    optimum, margins = model.tap1_sweep(model.statistical_eye(h, model.PRE, base, noise), dac, trims["ep"], trims["em"],
+                                        candidates)
+    jittered, _ = model.tap1_sweep(model.pulse_eye(pulse, [(instant, base)], noise), dac, trims["ep"], trims["em"],
+                                   candidates)
     values["tap1_jitter_optimum_code"] = jittered
     values["tap1_code"] = result["h1"]
     values["tap1_optimum_code"] = optimum
     values["tap1_error_lsb"] = abs(result["h1"] - optimum)
     values["tap1_optimum_margin_mv"] = 1e3 * float(margins.max())
 
-    # The odd slicers sample later or earlier by the duty error and the phase skew, with the same trained h1
-    shift = (1e-2 * values["ckbuf_duty_pct"] - 0.5) * CLOCK_PERIOD + 1e-12 * values["ckbuf_skew_ps"]
-    odd = instant + shift
-    odd_optimum, _ = model.tap1_sweep(pulse.cursors(odd, model.PRE, model.POST), pulse.slopes(odd, model.PRE, model.POST),
-                                      model.PRE, dac, trims["op"], trims["om"], candidates, offset=offset,
-                                      jitter_rms=0.0)
+    # The odd slicers with the same trained h1 at their own instant
+    odd = instant + odd_shift(values)
+    odd_optimum, _ = model.tap1_sweep(model.statistical_eye(pulse.cursors(odd, model.PRE), model.PRE, base, noise),
+                                      dac, trims["op"], trims["om"], candidates)
     values["tap1_odd_optimum_code"] = odd_optimum
     values["tap1_odd_error_lsb"] = abs(result["h1"] - odd_optimum)
     values["train_level_code"] = result["level"]
@@ -630,10 +673,10 @@ def lane_read(corner, values, context, started):
     values["threshold_minus_mv"] = 1e3 * slicers.threshold_minus
 
     # Model on the same bits and thresholds, cursors at the block run's sampling instant
-    pre = 2
-    h = pulse.cursors(context["instant"], pre=pre, post=10)
-    predicted, index = model.noise_free_samples(h, pre, bits)
-    predicted = predicted[np.searchsorted(index, chosen)] + slicers.offset
+    pre = model.PRE
+    h = pulse.cursors(context["instant"], pre=pre)
+    predicted, _ = model.noise_free_samples(h, pre, bits, at_rest=True)
+    predicted = predicted[chosen] + slicers.offset
     model_height, model_margin = selected_eye(predicted, bits[chosen], bits[chosen - 1], slicers.threshold_plus,
                                               slicers.threshold_minus)
     values["model_eye_height_mv"] = 1e3 * model_height
@@ -711,7 +754,7 @@ def main():
         if mode == "blocks" and not whole:
             values = wire_blocks(corner)
         else:
-            values, context = blocks(corner, full=(mode == "blocks"))
+            values, context = blocks(corner, full=(mode == "blocks"), modelled=modelled)
             started = lane_start(corner, values, context) if mode == "lane" else None
             if modelled:
                 kick_and_model(corner, values, context)

@@ -38,6 +38,11 @@ cwire_vbn vbn 0 {0.15f*wire}
 cwire_outp outp 0 {0.15f*wire}
 cwire_outn outn 0 {0.15f*wire}
 
+* SLICER INPUT PROBES
+* Ideal probes of one data slicer's two input pairs, read by the noise analysis only.
+eslicer_data slicer_data 0 xload.xsep.inp_gate xload.xsep.inn_gate 1
+eslicer_threshold slicer_threshold 0 xload.xsep.thp_gate xload.xsep.thn_gate 1
+
 * The first Newton pass can settle on a diverged solution at ff; gmin stepping first avoids it.
 .options noopiter
 
@@ -74,5 +79,18 @@ echo "ctle_boost_db = $&boost_db"
 echo "ctle_peak_ghz = $&peak_ghz"
 echo "ctle_current_ua = $current_ua"
 echo "ctle_vocm_mv = $vocm_mv"
+echo "ctle_gain_8g_db = $&gain_8g"
+
+* NOISE
+* The input source vtxp bears on inoise only. The band ends at 40 GHz because the slicer's aperture (about 12.8 ps
+* at tt) integrates like a window of that length, whose noise bandwidth 1/(2T) is about 39 GHz.
+noise v(outp, outn) vtxp dec 100 10meg 40g
+let noise_out_mv = 1e3 * onoise_total
+echo "ctle_noise_out_mv = $&noise_out_mv"
+
+* The slicer's gate resistors add most of the noise at its input pairs and little at the CTLE output.
+noise v(slicer_data, slicer_threshold) vtxp dec 100 10meg 40g
+let noise_in_mv = 1e3 * onoise_total
+echo "slicer_noise_in_mv = $&noise_in_mv"
 .endc
 .end

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 
@@ -349,6 +351,25 @@ def pulse_difference(times, with_bit, quiet_times, quiet):
     if quiet_times[0] > times[0] or quiet_times[-1] < times[-1]:
         raise MeasureError("the quiet run does not cover the run with the bit")
     return with_bit - np.interp(times, quiet_times, quiet)
+
+
+# SLICER REGENERATION
+
+def regeneration_sensitivity(tcq_small, tcq_large, small, large, allowed):
+    """Input at which the slicer's clock to q reaches the allowed time, and the regeneration time constant.
+
+    The latch grows its input exponentially, so clock to q falls by tau ln(large / small) from the smaller input to
+    the larger, and the input that takes exactly the allowed time is small exp((tcq_small - allowed) / tau).
+    """
+    values = [tcq_small, tcq_large, small, large, allowed]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"clock to q, inputs and the allowed time must be positive numbers, got {values}")
+    if large <= small:
+        raise MeasureError(f"the larger input {large} is not above the smaller {small}")
+    if tcq_small <= tcq_large:
+        raise MeasureError(f"clock to q at the smaller input ({tcq_small}) is not longer than at the larger ({tcq_large})")
+    tau = (tcq_small - tcq_large) / math.log(large / small)
+    return small * math.exp((tcq_small - allowed) / tau), tau
 
 
 # THRESHOLD DAC

@@ -8,7 +8,7 @@ CORNERS = ("tt", "ss", "ff")
 
 # bench at the estimated wires and with doubled wires, figure, label, digits
 # The blocks bench runs in full at the estimated wires only, and the lane leaves the kickback run and the model to
-# it there, so the pre-FEC estimate is read from the blocks bench at the estimated wires and from the lane with
+# it there, so the model's figures are read from the blocks bench at the estimated wires and from the lane with
 # doubled wires.
 ROWS = [
     (("lane", "lane"), "eye_height_mv", "inner eye at the selected slicer (mVppd)", 0),
@@ -20,7 +20,8 @@ ROWS = [
     (("lane", "lane"), "tap1_slack_ps", "tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps)", 1),
     (("lane", "lane"), "energy_pj_per_bit", "energy (pJ/bit)", 3),
     (("lane", "lane"), "training_us", "training time, logic on the model (µs)", 1),
-    (("blocks", "lane"), "log10_ber_pre_fec", "estimated pre-FEC error rate, log10 (model)", 0),
+    (("blocks", "lane"), "margin_1e12_mv", "voltage margin at 1e-12, both phases (mV, model)", 1),
+    (("blocks", "lane"), "timing_margin_1e12_ps", "timing margin at 1e-12 (ps, model)", 1),
 ]
 
 

@@ -1,19 +1,22 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from itertools import product
 from typing import NamedTuple
 
 import numpy as np
-from scipy.special import log_ndtr
+from numpy.lib.stride_tricks import sliding_window_view
+from scipy.special import log_ndtr, logsumexp
 
 # lane and link
 UI = 62.5e-12
 NOISE_RMS = 1e-3
 JITTER_UI = 0.02
 RATE = 1e-9
+DEEP_RATES = (1e-12, 1e-15)
 PRE = 2
-POST = 10
+BURST_POST = 2
 SCAN_PS = 20
+TIMING_STEP_PS = 2
 CODE_N = 528
 CODE_K = 514
 SYMBOL_BITS = 10
@@ -22,10 +25,22 @@ SYMBOL_BITS = 10
 LN10 = math.log(10.0)
 LN_HALF = math.log(0.5)
 LOG10_FLOOR = -300.0
+# Timing offsets span the Gaussian to 10 sigma in steps of sigma / 8. The weight left outside, 1.5e-23, is
+# three decades below the floor that the rates of a jittered eye are printed with.
+JITTER_SPAN = 10.0
+JITTER_STEP = 0.125
+JITTER_FLOOR = -20.0
+VOLT_STEP = 0.05e-3
 MOST_ENUMERATED = 16
+TAIL_FIT = 6
+TAIL_RATIO = 0.99
+TAIL_END = 1e-6
+MOST_TAIL = 1000
 EDGE_STEPS = 60
 EDGE_VOLTS = 1e-12
+NOISE_STEPS = 60
 SIMULATION_CHUNK = 1 << 20
+JITTER_CHUNK = 1 << 16
 
 
 class ModelError(ValueError):
@@ -97,11 +112,28 @@ def _eye(eye):
     return eye
 
 
+def _pulse(pulse):
+    if not isinstance(pulse, Pulse):
+        raise ModelError(f"pulse must be a Pulse, got {type(pulse).__name__}")
+    return pulse
+
+
 def _rate(rate):
     rate = _number("error rate", rate)
     if not 1e-300 <= rate < 0.25:
         raise ModelError(f"an eye edge needs a rate between 1e-300 and 0.25, got {rate}")
     return rate
+
+
+def _phases(phases):
+    """(instant, Slicers) for each clock phase, one or two of them."""
+    try:
+        phases = [(_number("sampling instant", instant), _slicers(slicers)) for instant, slicers in phases]
+    except (TypeError, ValueError):
+        raise ModelError("phases must be pairs of a sampling instant and its Slicers") from None
+    if not 1 <= len(phases) <= 2:
+        raise ModelError(f"a lane has one or two clock phases, got {len(phases)}")
+    return phases
 
 
 # PULSE AND SLICERS
@@ -125,31 +157,59 @@ class Pulse:
         after = self.times >= self.start
         if not after.any() or self.volts[after].max() <= 0:
             raise ModelError("the pulse has no positive peak after its start")
-        self._slopes = np.gradient(self.volts, self.times)
 
-    def _sample(self, trace, instant, pre, post):
+    def post_count(self, instant, latest=0.0):
+        """Cursors after the main one that the trace holds when every instant may move up to latest later."""
         instant = _number("sampling instant", instant)
-        pre, post = _count("pre", pre), _count("post", post)
-        at = instant + self.ui * np.arange(-pre, post + 1)
+        count = math.floor((self.times[-1] - instant - latest) / self.ui)
+        if instant + latest + count * self.ui > self.times[-1]:
+            count -= 1
+        if count < 1:
+            raise ModelError("the trace ends before the first post-cursor")
+        return count
+
+    def table(self, instant, offsets, pre=PRE, post=None):
+        """Cursors h[-pre] .. h[post] at instant + offset + k UI, a row for each timing offset."""
+        instant = _number("sampling instant", instant)
+        offsets = _array("timing offsets", offsets)
+        pre = _count("pre", pre)
+        post = self.post_count(instant, max(offsets.max(), 0.0)) if post is None else _count("post", post)
+        at = instant + offsets[:, None] + self.ui * np.arange(-pre, post + 1)[None, :]
         # The line rests before the bit is sent, so cursors before both the trace and the start are zero.
         early = at < self.times[0]
         if np.any(at[early] >= self.start):
             raise ModelError("a cursor lies after the pulse starts but before its trace begins")
-        if at[-1] > self.times[-1]:
-            raise ModelError(f"cursor {post} lies {1e12 * (at[-1] - self.times[-1]):.1f} ps after the trace ends")
-        return np.where(early, 0.0, np.interp(at, self.times, trace))
+        if at.max() > self.times[-1]:
+            raise ModelError(f"cursor {post} lies {1e12 * (at.max() - self.times[-1]):.1f} ps after the trace ends")
+        return np.where(early, 0.0, np.interp(at, self.times, self.volts))
 
-    def cursors(self, instant, pre=PRE, post=POST):
-        """h[-pre] .. h[post] at instant + k UI, main cursor at index pre."""
-        return self._sample(self.volts, instant, pre, post)
-
-    def slopes(self, instant, pre=PRE, post=POST):
-        """dV/dt of the pulse at the cursor instants, V/s."""
-        return self._sample(self._slopes, instant, pre, post)
+    def cursors(self, instant, pre=PRE, post=None):
+        """h[-pre] .. h[post] at instant + k UI, main cursor at index pre; post defaults to every one the trace holds."""
+        return self.table(instant, [0.0], pre, post)[0]
 
     def peak_time(self):
         after = np.nonzero(self.times >= self.start)[0]
         return float(self.times[after[np.argmax(self.volts[after])]])
+
+
+def tail_extension(h, fit=TAIL_FIT):
+    """Cursors beyond the last one, continuing the geometric decay of the last `fit` cursors.
+
+    The extension is taken only where those cursors share one sign and fall steadily, and it runs until a
+    cursor is below TAIL_END. A tail that falls by less than 1 % a UI is refused, since no run could hold it.
+    """
+    h = _array("cursors", h)
+    last = h[-fit:]
+    if h.size < fit + 1 or np.any(last == 0) or not (np.all(last > 0) or np.all(last < 0)):
+        return np.zeros(0)
+    magnitudes = np.abs(last)
+    if np.any(np.diff(magnitudes) >= 0):
+        return np.zeros(0)
+    ratio = (magnitudes[-1] / magnitudes[0]) ** (1.0 / (fit - 1))
+    if ratio > TAIL_RATIO:
+        raise ModelError(f"the pulse tail falls by only {100 * (1 - ratio):.2f} % a UI; run the pulse longer")
+    count = min(MOST_TAIL, max(0, math.ceil(math.log(TAIL_END / magnitudes[-1]) / math.log(ratio))))
+    return last[-1] * ratio ** np.arange(1, count + 1)
 
 
 @dataclass
@@ -178,12 +238,20 @@ class Slicers:
 
 # NOISE-FREE EYE ON A BIT SEQUENCE
 
-def noise_free_samples(h, pre, bits):
-    """y[n] = sum_k h[k] s[n-k] for each n whose bits n-post .. n+pre exist, with those n."""
+def noise_free_samples(h, pre, bits, at_rest=False):
+    """y[n] = sum_k h[k] s[n-k] for each n whose bits n-post .. n+pre exist, with those n.
+
+    With at_rest the line carries no symbol before the first bit, as a transmitter that starts from a quiet line,
+    and every n from 0 whose bits up to n+pre exist is given.
+    """
     h, pre = _cursors(h, pre)
     bits = _bits(bits, least=h.size + 1)
     post = h.size - pre - 1
-    y = np.convolve(2.0 * bits - 1.0, h, mode="valid")
+    symbols = 2.0 * bits - 1.0
+    if at_rest:
+        y = np.convolve(np.concatenate([np.zeros(post), symbols]), h, mode="valid")
+        return y, np.arange(bits.size - pre)
+    y = np.convolve(symbols, h, mode="valid")
     index = np.arange(post, bits.size - pre)
     if post == 0:
         y, index = y[1:], index[1:]
@@ -210,120 +278,257 @@ def prbs_eye(h, pre, bits, slicers):
 
 # STATISTICAL EYE
 
+class Atoms(NamedTuple):
+    """A distribution of noise-free samples: values in volts and natural-log weights that sum to one."""
+    values: np.ndarray
+    log_weights: np.ndarray
+
+
+def timing_offsets(jitter_rms):
+    """Offsets of the sampling instant and their log weights: the Gaussian on a grid to JITTER_SPAN sigma.
+
+    The weights are the density at each point, normalised, which is the trapezoid rule; on a smooth integrand
+    it converges far faster than the step size suggests.
+    """
+    jitter_rms = _number("jitter rms", jitter_rms, nonnegative=True)
+    if jitter_rms == 0:
+        return np.zeros(1), np.zeros(1)
+    steps = int(round(JITTER_SPAN / JITTER_STEP))
+    x = JITTER_STEP * np.arange(-steps, steps + 1)
+    log_weights = -0.5 * x ** 2
+    return jitter_rms * x, log_weights - logsumexp(log_weights)
+
+
+def _spread(h, step):
+    """Distribution of sum h[k] s[k] over independent, equally likely s[k] = +-1, on a grid of the step.
+
+    Returns the probabilities and the index of zero. The running sum of |h| is rounded to the grid (error
+    diffusion), so the extremes +-sum |h| land within half a step of their true place.
+    """
+    magnitudes = np.sort(np.abs(h))[::-1]
+    totals = np.rint(np.cumsum(magnitudes) / step).astype(np.int64)
+    shifts = np.diff(np.concatenate([[0], totals]))
+    probabilities = np.ones(1)
+    for shift in shifts[shifts > 0]:
+        wider = np.zeros(probabilities.size + 2 * shift)
+        wider[:probabilities.size] = 0.5 * probabilities
+        wider[2 * shift:] += 0.5 * probabilities
+        probabilities = wider
+    return probabilities, (probabilities.size - 1) // 2
+
+
+def _distribution(means, spread_rows, log_weights, tail, step, spreads=None):
+    """Samples that are mean + sum h[k] s[k], with a row of means and cursors for each timing offset.
+
+    With one offset and few cursors every pattern is kept at its exact value. Otherwise each offset's
+    spread is placed at its mean on a common grid (the mean split between its two neighbouring grid points),
+    weighted, and the tail beyond the run, the same at every offset, is folded in by one convolution. spreads
+    may hold the rows' spreads and the tail's, where several means share them.
+    """
+    if means.size == 1 and spread_rows.shape[1] <= MOST_ENUMERATED and tail.size == 0:
+        count = spread_rows.shape[1]
+        patterns = np.array(list(product((-1.0, 1.0), repeat=count))).reshape(2 ** count, count)
+        values = means[0] + patterns @ spread_rows[0]
+        return Atoms(values, np.full(values.size, -count * math.log(2.0)))
+
+    rows, folded = spreads if spreads else _spreads(spread_rows, tail, step)
+    positions = means / step
+    bases = np.floor(positions).astype(np.int64)
+    fractions = positions - bases
+    lowest = min(base - zero for base, (_, zero) in zip(bases, rows))
+    highest = max(base - zero + probabilities.size for base, (probabilities, zero) in zip(bases, rows))
+    grid = np.zeros(highest - lowest + 1)
+    weights = np.exp(log_weights)
+    for base, fraction, weight, (probabilities, zero) in zip(bases, fractions, weights, rows):
+        first = base - zero - lowest
+        grid[first:first + probabilities.size] += (1 - fraction) * weight * probabilities
+        grid[first + 1:first + 1 + probabilities.size] += fraction * weight * probabilities
+    if folded:
+        grid = np.convolve(grid, folded[0])
+        lowest -= folded[1]
+    kept = np.nonzero(grid > 0)[0]
+    log_grid = np.log(grid[kept])
+    return Atoms(step * (kept + lowest), log_grid - logsumexp(log_grid))
+
+
+def _spreads(spread_rows, tail, step):
+    return [_spread(row, step) for row in spread_rows], (_spread(tail, step) if tail.size else None)
+
+
+@dataclass
+class EyePhase:
+    """One clock phase: its slicer pair and its cursors at every timing offset (rows), main cursor at pre."""
+
+    slicers: Slicers
+    table: np.ndarray
+    log_weights: np.ndarray
+    pre: int
+    tail: np.ndarray
+    step: float
+    instant: float = None
+    _classes: dict = field(default=None, repr=False)
+    _windows: dict = field(default=None, repr=False)
+
+    @property
+    def post(self):
+        return self.table.shape[1] - self.pre - 1
+
+    def classes(self):
+        """Samples for each (previous bit, bit), every other cursor spread over its patterns."""
+        if self._classes is None:
+            main, first = self.table[:, self.pre], self.table[:, self.pre + 1]
+            others = np.delete(self.table, [self.pre, self.pre + 1], axis=1)
+            spreads = _spreads(others, self.tail, self.step)
+            self._classes = {(previous, bit): _distribution(main * (2 * bit - 1) + first * (2 * previous - 1), others,
+                                                            self.log_weights, self.tail, self.step, spreads)
+                             for previous in (1, 0) for bit in (1, 0)}
+        return self._classes
+
+    def window_span(self):
+        """Cursors -pre .. last whose bits the burst model carries: the pre-cursors, h0, h1 and h2."""
+        return min(BURST_POST, self.post)
+
+    def windows(self):
+        """Samples for each window of bits, bit k of the window multiplying h[k - pre], the rest spread."""
+        if self._windows is None:
+            last = self.pre + self.window_span()
+            explicit, rest = self.table[:, :last + 1], self.table[:, last + 1:]
+            count = last + 1
+            spreads = _spreads(rest, self.tail, self.step)
+            self._windows = {}
+            for window in range(2 ** count):
+                symbols = 2.0 * ((window >> np.arange(count)) & 1) - 1.0
+                self._windows[window] = _distribution(explicit @ symbols, rest, self.log_weights, self.tail, self.step,
+                                                      spreads)
+        return self._windows
+
+
 @dataclass
 class StatisticalEye:
-    means: dict      # (previous bit, bit): noise-free sample for every pattern of the other cursors
-    sigmas: dict     # same keys: noise and jitter through the slope, in quadrature
-    slicers: Slicers
-    noise_rms: float
+    phases: list      # EyePhase for each clock phase; bits alternate between them
+    noise_rms: float  # at the slicer input, added to every sample
     jitter_rms: float
 
+    @property
+    def log10_floor(self):
+        """Rates below this are not resolved: the timing grid leaves out a weight three decades below it."""
+        return JITTER_FLOOR if self.jitter_rms > 0 else LOG10_FLOOR
 
-def statistical_eye(h, slopes, pre, slicers, noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI):
-    """Samples at the selected slicers over every pattern of the cursors other than h0 and h1.
+    @property
+    def slicers(self):
+        return self.phases[0].slicers
 
-    The patterns are enumerated, equally likely. For previous bit p and bit c the sample is
-        y = h0 s_c + h1 s_p + sum h[k] s[k]
-    and its spread is
-        sigma = sqrt(noise^2 + (jitter * |h0' s_c + h1' s_p + sum h'[k] s[k]|)^2).
+    def with_noise(self, noise_rms):
+        return replace(self, noise_rms=_number("noise rms", noise_rms, nonnegative=True))
+
+    def with_slicers(self, slicers):
+        """The same samples judged at other thresholds, one Slicers for each phase."""
+        if len(slicers) != len(self.phases):
+            raise ModelError(f"{len(slicers)} slicer pairs for {len(self.phases)} phases")
+        return replace(self, phases=[replace(phase, slicers=_slicers(chosen))
+                                     for phase, chosen in zip(self.phases, slicers)])
+
+
+def _one_phase(table, log_weights, pre, slicers, tail, step, instant=None):
+    if table.shape[1] == pre + 1:
+        table = np.hstack([table, np.zeros((table.shape[0], 1))])
+    return EyePhase(_slicers(slicers), table, log_weights, pre, tail, _number("grid step", step, positive=True),
+                    instant)
+
+
+def statistical_eye(h, pre, slicers, noise_rms=NOISE_RMS, step=VOLT_STEP, tail=()):
+    """One phase from its cursors at the sampling instant, with no jitter.
+
+    Each sample is y = h0 s_c + h1 s_p + sum h[k] s[k] + n, the bits equally likely and independent and the noise
+    Gaussian. The cursors beyond h1 are spread over their patterns; tail holds more cursors to fold in.
     """
     h, pre = _cursors(h, pre)
-    slicers = _slicers(slicers)
     noise_rms = _number("noise rms", noise_rms, nonnegative=True)
-    jitter_rms = _number("jitter rms", jitter_rms, nonnegative=True)
-    if slopes is None:
-        if jitter_rms > 0:
-            raise ModelError("jitter needs the slopes of the pulse")
-        slopes = np.zeros_like(h)
-    slopes = _array("slopes", slopes)
-    if slopes.shape != h.shape:
-        raise ModelError(f"{slopes.size} slopes against {h.size} cursors")
-
-    main, first = pre, pre + 1
-    h1 = h[first] if first < h.size else 0.0
-    slope1 = slopes[first] if first < h.size else 0.0
-    others = [k for k in range(h.size) if k not in (main, first)]
-    if len(others) > MOST_ENUMERATED:
-        raise ModelError(f"{len(others)} other cursors are too many to enumerate; keep {MOST_ENUMERATED} or fewer")
-    patterns = np.array(list(product((-1.0, 1.0), repeat=len(others))), dtype=float)
-    patterns = patterns.reshape(2 ** len(others), len(others))
-    isi = patterns @ h[others]
-    isi_slope = patterns @ slopes[others]
-
-    means, sigmas = {}, {}
-    for previous in (1, 0):
-        for bit in (1, 0):
-            s_c, s_p = 2 * bit - 1, 2 * previous - 1
-            means[previous, bit] = h[main] * s_c + h1 * s_p + isi
-            slope = slopes[main] * s_c + slope1 * s_p + isi_slope
-            sigmas[previous, bit] = np.hypot(noise_rms, jitter_rms * np.abs(slope))
-    return StatisticalEye(means, sigmas, slicers, noise_rms, jitter_rms)
+    tail = np.abs(_array("tail", tail, least=0)) if len(tail) else np.zeros(0)
+    return StatisticalEye([_one_phase(h[None, :], np.zeros(1), pre, slicers, tail, step)], noise_rms, 0.0)
 
 
-def _log_mean_exp(values, axis=-1):
-    top = np.max(values, axis=axis, keepdims=True)
-    top = np.where(np.isfinite(top), top, 0.0)
-    with np.errstate(divide="ignore"):
-        return np.log(np.mean(np.exp(values - top), axis=axis)) + np.squeeze(top, axis)
+def pulse_eye(pulse, phases, noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, pre=PRE, post=None, step=VOLT_STEP):
+    """The eye of each clock phase from the pulse, with the jitter integrated over the sampling instant.
 
-
-def _log_errors(eye, previous, bit, thresholds):
-    """ln of the mean over patterns of Q(room / sigma) for one class, at each threshold.
-
-    The room is the distance from the threshold to the sample on the bit's side, less the slicer's loss.
-    A sample with no spread errs when it has no room.
+    For each timing offset on the grid the pulse is sampled at instant + offset + k UI, so every cursor moves
+    with the clock as one, and the samples at that offset carry the offset's Gaussian weight. The cursors run
+    to the end of the trace and the tail beyond it continues their decay (tail_extension).
     """
-    means, sigmas = eye.means[previous, bit], eye.sigmas[previous, bit]
+    pulse = _pulse(pulse)
+    phases = _phases(phases)
+    noise_rms = _number("noise rms", noise_rms, nonnegative=True)
+    offsets, log_weights = timing_offsets(jitter_rms)
+    eye_phases = []
+    for instant, slicers in phases:
+        table = pulse.table(instant, offsets, pre, post)
+        tail = tail_extension(pulse.cursors(instant, pre, table.shape[1] - pre - 1))
+        eye_phases.append(_one_phase(table, log_weights, pre, slicers, tail, step, instant))
+    return StatisticalEye(eye_phases, noise_rms, _number("jitter rms", jitter_rms, nonnegative=True))
+
+
+def _log_errors(atoms, bit, thresholds, loss, noise_rms):
+    """ln P(error) of samples with this bit at each threshold.
+
+    A one errs at or below threshold + loss and a zero at or above threshold - loss, the loss being the room that
+    the slicer's impairments take. A noise-free sample exactly at the edge errs half the time.
+    """
     thresholds = np.atleast_1d(np.asarray(thresholds, dtype=float))[:, None]
-    room = (means - thresholds if bit == 1 else thresholds - means) - eye.slicers.loss
-    z = np.divide(room, sigmas, out=np.where(room > 0, np.inf, -np.inf), where=sigmas > 0)
-    return _log_mean_exp(log_ndtr(-z), axis=1)
+    room = (atoms.values - thresholds if bit == 1 else thresholds - atoms.values) - loss
+    if noise_rms > 0:
+        log_q = log_ndtr(-room / noise_rms)
+    else:
+        log_q = np.where(room > 0, -np.inf, np.where(room < 0, 0.0, LN_HALF))
+    return logsumexp(atoms.log_weights + log_q, axis=1)
 
 
-def _log_selected(eye, previous, thresholds):
+def _class_errors(eye, phase, previous, bit, thresholds):
+    return _log_errors(phase.classes()[previous, bit], bit, thresholds, phase.slicers.loss, eye.noise_rms)
+
+
+def _log_selected(eye, phase, previous, shifts):
     """ln of the error rate at the slicer of one previous bit, ones and zeros equally likely."""
-    return np.logaddexp(_log_errors(eye, previous, 1, thresholds), _log_errors(eye, previous, 0, thresholds)) + LN_HALF
+    thresholds = phase.slicers.threshold(previous) + shifts
+    return np.logaddexp(_class_errors(eye, phase, previous, 1, thresholds),
+                        _class_errors(eye, phase, previous, 0, thresholds)) + LN_HALF
 
 
 def bathtub(eye, shifts, slicer="combined"):
-    """log10 error rate against a shift of the thresholds, volts.
+    """log10 error rate against a shift of the thresholds, volts, averaged over the clock phases.
 
     slicer is "plus" or "minus" for the rate at that slicer given its previous bit, or "combined" for
     the mean of the two, the rate of the lane when every previous decision is right.
     """
     eye = _eye(eye)
     shifts = _array("threshold shifts", shifts)
-    rates = {previous: _log_selected(eye, previous, eye.slicers.threshold(previous) + shifts) for previous in (1, 0)}
-    if slicer == "plus":
-        return rates[1] / LN10
-    if slicer == "minus":
-        return rates[0] / LN10
-    if slicer == "combined":
-        return (np.logaddexp(rates[1], rates[0]) + LN_HALF) / LN10
-    raise ModelError(f"slicer must be plus, minus or combined, got {slicer!r}")
+    if slicer not in ("plus", "minus", "combined"):
+        raise ModelError(f"slicer must be plus, minus or combined, got {slicer!r}")
+    chosen = {"plus": (1,), "minus": (0,), "combined": (1, 0)}[slicer]
+    rates = [_log_selected(eye, phase, previous, shifts) for phase in eye.phases for previous in chosen]
+    return (logsumexp(np.array(rates), axis=0) - math.log(len(rates))) / LN10
 
 
 def ber_pre_fec(eye):
-    """log10 error rate at the nominal thresholds, every previous decision right."""
+    """log10 error rate at the nominal thresholds, every previous decision right, averaged over the phases."""
     return float(bathtub(eye, [0.0])[0])
 
 
-def _edge(eye, previous, bit, log_rate):
+def _edge(eye, phase, previous, bit, log_rate):
     """Threshold shift at which this class's errors at its slicer reach the rate, by bisection."""
-    means, sigmas = eye.means[previous, bit], eye.sigmas[previous, bit]
-    loss = eye.slicers.loss if bit == 1 else -eye.slicers.loss
-    zero_room = means - eye.slicers.threshold(previous) - loss
-    reach = 40 * sigmas.max() + 1e-9
+    atoms = phase.classes()[previous, bit]
+    loss = phase.slicers.loss if bit == 1 else -phase.slicers.loss
+    threshold = phase.slicers.threshold(previous)
+    zero_room = atoms.values - threshold - loss
+    reach = 40 * eye.noise_rms + 1e-9
     if bit == 1:
         open_shift, closed_shift = zero_room.min() - reach, zero_room.max() + 1e-9
     else:
         open_shift, closed_shift = zero_room.max() + reach, zero_room.min() - 1e-9
-    threshold = eye.slicers.threshold(previous)
     for _ in range(EDGE_STEPS):
         if abs(closed_shift - open_shift) < EDGE_VOLTS:
             break
         middle = 0.5 * (open_shift + closed_shift)
-        if _log_errors(eye, previous, bit, threshold + middle)[0] + LN_HALF >= log_rate:
+        if _class_errors(eye, phase, previous, bit, threshold + middle)[0] + LN_HALF >= log_rate:
             closed_shift = middle
         else:
             open_shift = middle
@@ -335,19 +540,50 @@ def eye_edges(eye, rate=RATE):
 
     Each edge is where the errors on its own side reach the rate, so that a closed eye gets a negative
     height as on the noise-free samples. Where the eye is open, the other side adds nothing measurable there.
-    Returns {previous bit: (upper, lower)}.
+    Returns, for each phase, {previous bit: (upper, lower)}.
     """
     eye = _eye(eye)
     log_rate = math.log(_rate(rate))
-    return {previous: (_edge(eye, previous, 1, log_rate), _edge(eye, previous, 0, log_rate)) for previous in (1, 0)}
+    return [{previous: (_edge(eye, phase, previous, 1, log_rate), _edge(eye, phase, previous, 0, log_rate))
+             for previous in (1, 0)} for phase in eye.phases]
 
 
 def statistical_opening(eye, rate=RATE):
-    """Height and margin of the statistical eye at the rate, over both selected slicers."""
-    edges = eye_edges(eye, rate)
-    upper = min(edges[1][0], edges[0][0])
-    lower = max(edges[1][1], edges[0][1])
+    """Height and margin of the statistical eye at the rate, the worst over the selected slicers and phases."""
+    edges = [pair for phase in eye_edges(eye, rate) for pair in phase.values()]
+    upper = min(pair[0] for pair in edges)
+    lower = max(pair[1] for pair in edges)
     return float(upper - lower), float(min(upper, -lower))
+
+
+def voltage_margin(eye, rate):
+    """Distance from the selected slicers' thresholds to the nearest eye edge at the rate, volts."""
+    return statistical_opening(eye, rate)[1]
+
+
+def noise_for_rate(eye, rate):
+    """rms noise at the slicer input that brings the rate at the nominal thresholds to the given rate.
+
+    Returns 0 where the noise-free eye already reaches it.
+    """
+    eye = _eye(eye)
+    target = math.log10(_rate(rate))
+    if ber_pre_fec(eye.with_noise(0.0)) >= target:
+        return 0.0
+    low, high = 1e-6, 1e-3
+    while ber_pre_fec(eye.with_noise(high)) < target:
+        low, high = high, 2 * high
+        if high > 10.0:
+            raise ModelError("no noise below 10 V rms reaches the rate")
+    for _ in range(NOISE_STEPS):
+        middle = math.sqrt(low * high)
+        if ber_pre_fec(eye.with_noise(middle)) >= target:
+            high = middle
+        else:
+            low = middle
+        if high / low < 1 + 1e-6:
+            break
+    return math.sqrt(low * high)
 
 
 # DFE BURSTS
@@ -370,45 +606,85 @@ class Bursts:
         return 10.0 ** self.log10_probabilities
 
 
+def _window_errors(eye, phase):
+    """ln P(error) of each window's sample with the previous decision right and wrong, as two arrays.
+
+    Bit pre of a window is the bit decided and bit pre + 1 the bit before it, whose decision picks the slicer.
+    """
+    right, wrong = [], []
+    for window, atoms in phase.windows().items():
+        bit, previous = (window >> phase.pre) & 1, (window >> (phase.pre + 1)) & 1
+        thresholds = [phase.slicers.threshold(previous), phase.slicers.threshold(1 - previous)]
+        errors = _log_errors(atoms, bit, thresholds, phase.slicers.loss, eye.noise_rms)
+        right.append(errors[0])
+        wrong.append(errors[1])
+    return np.array(right), np.array(wrong)
+
+
 def burst_model(eye, max_length=20):
     """Burst-length probabilities of the loop-unrolled tap 1.
 
-    This is the recursive model of Dong, Huang and Zhang, "Improved Engineering Analysis in FEC System Gain
-    for 56G PAM4 Applications", DesignCon 2018, section 3.1, for one tap. A burst starts with an error on the right slicer. A wrong decision selects the other slicer for the
-    next bit, whose error is then read off the bathtub of its true previous bit at the shift between the
-    two thresholds (2 h1 when they sit at +h1 and -h1). With one tap, the register holds the last decision
-    alone, so the recursion runs over the true value of the last erred bit:
-        u_1(c) = P(first error on a bit c),  u_L+1(c) = sum_p u_L(p) E(p, c),
-        P(L) = sum_p u_L(p) (1 - E(p, 0) - E(p, 1)),
-    with E(p, c) = P(next bit is c and errs | error on a bit p). Logs throughout, so that no term underflows.
+    This is the recursive model of Dong, Huang and Zhang, "Improved Engineering Analysis in FEC System Gain for
+    56G PAM4 Applications", DesignCon 2018, section 3.1, for one tap, with the bits that the pre-cursors, h1 and
+    h2 share between neighbouring samples carried in the state. The state of bit n is its phase and its window
+    w_n, the bits that multiply h[-pre] .. h2 in its sample. A burst starts on an error with the previous
+    decision right; while it lasts, each decision was wrong, so the next bit meets the other slicer:
+        a_1(w) = P(w) e_right(w),  a_L+1(w') = sum over w -> w' of a_L(w) P(new bit) e_wrong(w'),
+        P(L) = sum_w a_L(w) (1 - sum over w -> w' of P(new bit) e_wrong(w')) / sum_w a_1(w),
+    where e(w) is the chance that the sample with window w errs, over the noise, the jitter and the cursors
+    beyond h2, and the phase alternates from bit to bit. What it still assumes: the cursors beyond h2 draw their
+    bits afresh for each sample, the noise and the timing offsets are independent from bit to bit, and the bits
+    before a burst were decided right, so a burst starts from equally likely windows. Logs throughout.
     """
     eye = _eye(eye)
     max_length = _count("max_length", max_length, least=1)
-    slicers = eye.slicers
-    first = np.array([np.logaddexp(_log_errors(eye, 1, bit, slicers.threshold(1))[0],
-                                   _log_errors(eye, 0, bit, slicers.threshold(0))[0]) for bit in (0, 1)])
-    if not np.isfinite(first).any():
+    spans = {(phase.pre, phase.window_span()) for phase in eye.phases}
+    if len(spans) != 1:
+        raise ModelError("the phases carry different windows")
+    pre, span = spans.pop()
+    count = pre + span + 1
+    states = 2 ** count
+    phases = len(eye.phases)
+    errors = [_window_errors(eye, phase) for phase in eye.phases]
+    right = np.array([pair[0] for pair in errors])
+    wrong = np.array([pair[1] for pair in errors])
+
+    # Window moves: the new bit enters at h[-pre], every other bit moves one cursor on
+    windows = np.arange(states)
+    successors = ((windows[:, None] << 1) & (states - 1)) | np.array([0, 1])[None, :]
+    predecessors = (windows[:, None] >> 1) | (np.array([0, 1])[None, :] << (count - 1))
+    following = [(phase + 1) % phases for phase in range(phases)]
+    earlier = [(phase - 1) % phases for phase in range(phases)]
+
+    log_start = right - math.log(phases) - count * math.log(2.0)
+    total = logsumexp(log_start)
+    if not np.isfinite(total):
         raise ModelError("no error ever starts a burst: the eye is open with no noise")
-    log_u = first - np.logaddexp(first[0], first[1])
-    step = np.array([[_log_errors(eye, previous, bit, slicers.threshold(1 - previous))[0] + LN_HALF
-                      for bit in (0, 1)] for previous in (0, 1)])
+    log_a = log_start - total
     with np.errstate(divide="ignore"):
-        log_end = np.log(-np.expm1(np.logaddexp(step[:, 0], step[:, 1])))
+        log_on = np.array([logsumexp(wrong[following[phase]][successors], axis=1) + LN_HALF for phase in range(phases)])
+        log_end = np.log(-np.expm1(np.minimum(log_on, -1e-300)))
 
     log_probabilities = np.empty(max_length)
     for length in range(max_length):
-        log_probabilities[length] = np.logaddexp.reduce(log_u + log_end)
-        log_u = np.logaddexp.reduce(log_u[:, None] + step, axis=0)
+        log_probabilities[length] = logsumexp(log_a + log_end)
+        log_a = np.array([logsumexp(log_a[earlier[phase]][predecessors], axis=1) + LN_HALF + wrong[phase]
+                          for phase in range(phases)])
 
-    # Mean length and the tail's bits from sum over L > M of P(length >= L) = u_M+1 (I - E)^-1 1
-    chain = np.eye(2) - np.exp(step)
-    if abs(np.linalg.det(chain)) < 1e-12:
+    # Mean length and the tail's bits from sum over L > M of P(length >= L) = a_M+1 (I - C)^-1 1
+    go_on = np.zeros((phases * states, phases * states))
+    for phase in range(phases):
+        nxt = following[phase]
+        for bit in (0, 1):
+            go_on[phase * states + windows, nxt * states + successors[:, bit]] += 0.5 * np.exp(wrong[nxt][successors[:, bit]])
+    chain = np.eye(phases * states) - go_on
+    if np.linalg.cond(chain) > 1e12:
         raise ModelError("bursts never end: every decision after a wrong one fails")
-    to_end = np.linalg.solve(chain, np.ones(2))
-    start = np.exp(first - np.logaddexp(first[0], first[1]))
-    remainder = np.logaddexp.reduce(log_u)
+    to_end = np.linalg.solve(chain, np.ones(phases * states))
+    start = np.exp(log_start - total).ravel()
+    remainder = logsumexp(log_a)
     with np.errstate(divide="ignore"):
-        tail = np.logaddexp.reduce(log_u + np.log(to_end))
+        tail = logsumexp(log_a.ravel() + np.log(np.maximum(to_end, 1e-300)))
         remainder_bits = np.logaddexp(math.log(max_length) + remainder, tail)
     return Bursts(log_probabilities / LN10, float(remainder / LN10), float(remainder_bits / LN10),
                   float(start @ to_end))
@@ -533,46 +809,88 @@ def ber_post_fec(source, log10_ber_pre_fec, n=CODE_N, k=CODE_K, symbol_bits=SYMB
     return PostFec(float(log_ber), False)
 
 
-# MARGIN SCAN
 
-def margin_scan(pulse, instant, bits, slicers, phases, pre=PRE, post=POST, noise_rms=NOISE_RMS, jitter_ui=JITTER_UI,
-                rate=RATE):
+
+# MARGIN SCAN AND TIMING
+
+def margin_scan(pulse, instant, bits, slicers, phases, pre=PRE, noise_rms=NOISE_RMS, jitter_ui=JITTER_UI, rate=RATE):
     """Noise-free and statistical eye height and margin against the sampling phase (seconds from instant)."""
-    if not isinstance(pulse, Pulse):
-        raise ModelError(f"pulse must be a Pulse, got {type(pulse).__name__}")
+    pulse = _pulse(pulse)
     phases = _array("phases", phases)
     jitter_rms = _number("jitter", jitter_ui, nonnegative=True) * pulse.ui
     scan = {name: np.empty(phases.size) for name in ("eye_height", "margin", "stat_eye_height", "stat_margin")}
     for index, phase in enumerate(phases):
-        h = pulse.cursors(instant + phase, pre, post)
+        h = pulse.cursors(instant + phase, pre)
         scan["eye_height"][index], scan["margin"][index] = prbs_eye(h, pre, bits, slicers)
-        eye = statistical_eye(h, pulse.slopes(instant + phase, pre, post), pre, slicers, noise_rms, jitter_rms)
+        eye = pulse_eye(pulse, [(instant + phase, slicers)], noise_rms, jitter_rms, pre)
         scan["stat_eye_height"][index], scan["stat_margin"][index] = statistical_opening(eye, rate)
     scan["phases"] = phases
     return scan
 
 
+def timing_bathtub(pulse, phases, shifts, noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, pre=PRE):
+    """log10 error rate at the nominal thresholds against a shift of every sampling instant, seconds."""
+    pulse = _pulse(pulse)
+    phases = _phases(phases)
+    shifts = _array("timing shifts", shifts)
+    return np.array([ber_pre_fec(pulse_eye(pulse, [(instant + shift, slicers) for instant, slicers in phases],
+                                           noise_rms, jitter_rms, pre)) for shift in shifts])
+
+
+def timing_edges(shifts, log10_rates, rate):
+    """Earliest and latest shift of the sampling instant at which the rate is still below the given one.
+
+    Crossings are interpolated in log10 rate between scan points. An edge that the scan does not reach is
+    returned as the end of the scan, and an eye already above the rate at zero shift gives (0, 0).
+    """
+    shifts = _array("timing shifts", shifts, least=3)
+    log10_rates = _array("log10 rates", log10_rates, least=3)
+    if shifts.size != log10_rates.size or np.any(np.diff(shifts) <= 0):
+        raise ModelError("timing shifts must rise and match the rates one to one")
+    if not shifts[0] < 0 < shifts[-1]:
+        raise ModelError("the timing scan must span zero shift")
+    target = math.log10(_rate(rate))
+    level = float(np.interp(0.0, shifts, log10_rates))
+    if level >= target:
+        return 0.0, 0.0
+
+    def crossing(side):
+        order = np.nonzero(shifts > 0)[0] if side > 0 else np.nonzero(shifts < 0)[0][::-1]
+        inner_shift, inner_level = 0.0, level
+        for index in order:
+            if log10_rates[index] >= target:
+                fraction = (target - inner_level) / (log10_rates[index] - inner_level)
+                return inner_shift + fraction * (shifts[index] - inner_shift)
+            inner_shift, inner_level = shifts[index], log10_rates[index]
+        return float(shifts[order[-1]])
+
+    return float(crossing(-1)), float(crossing(1))
+
+
 # TAP-1 SWEEP
 
-def tap1_sweep(h, slopes, pre, threshold, trim_plus, trim_minus, codes, offset=0.0, kickback=0.0,
-               noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, rate=RATE, centre=128, full_scale=255):
-    """Statistical margin at the selected slicers for each tap-1 code, and the code of the largest.
+def tap1_sweep(eye, threshold, trim_plus, trim_minus, codes, rate=RATE, centre=128, full_scale=255):
+    """Statistical margin of a one-phase eye at its selected slicers for each tap-1 code, and the code of the largest.
 
     Code c puts the +h1 slicer at threshold(centre + trim_plus + c) and the -h1 slicer at
-    threshold(centre + trim_minus - c); a code whose sums leave 0 .. full_scale gets no margin.
+    threshold(centre + trim_minus - c), each keeping the eye's offset, kickback and sensitivity; a code whose sums
+    leave 0 .. full_scale gets no margin.
     """
-    h, pre = _cursors(h, pre)
+    eye = _eye(eye)
+    if len(eye.phases) != 1:
+        raise ModelError("the tap-1 sweep judges one phase with its own trims")
     codes = np.asarray(_array("tap-1 codes", codes), dtype=int)
     if not callable(threshold):
         raise ModelError("threshold must map a DAC code to volts")
+    base = eye.slicers
     margins = np.full(codes.size, -np.inf)
     for index, code in enumerate(codes):
         plus, minus = centre + trim_plus + code, centre + trim_minus - code
         if not (0 <= plus <= full_scale and 0 <= minus <= full_scale):
             continue
-        slicers = Slicers(threshold(plus), threshold(minus), offset=offset, kickback=kickback)
-        eye = statistical_eye(h, slopes, pre, slicers, noise_rms, jitter_rms)
-        margins[index] = statistical_opening(eye, rate)[1]
+        chosen = replace(base, threshold_plus=_number("threshold", threshold(plus)),
+                         threshold_minus=_number("threshold", threshold(minus)))
+        margins[index] = statistical_opening(eye.with_slicers([chosen]), rate)[1]
     if not np.any(np.isfinite(margins)):
         raise ModelError("no tap-1 code keeps its sums inside the DAC range")
     return int(codes[int(np.argmax(margins))]), margins
@@ -659,69 +977,142 @@ def simulate_decisions(h, pre, slicers, noise_rms, bits_count, seed, n=CODE_N, k
     }
 
 
+
+
+def simulate_jitter(pulse, instant, slicers, noise_rms, jitter_rms, bits_count, seed, pre=PRE, post=None):
+    """Seeded run of samples with a Gaussian timing offset and Gaussian noise on each, on random bits.
+
+    Every bit's sample takes its own offset, which moves all of its cursors together. The slicer is the one that
+    the true previous bit selects, as in ber_pre_fec, and offset, kickback and sensitivity act as in
+    simulate_decisions. Returns the bits judged and the errors among them.
+    """
+    pulse = _pulse(pulse)
+    slicers = _slicers(slicers)
+    noise_rms = _number("noise rms", noise_rms, nonnegative=True)
+    jitter_rms = _number("jitter rms", jitter_rms, nonnegative=True)
+    bits_count = _count("bits_count", bits_count, least=2)
+    rng = np.random.default_rng(_count("seed", seed))
+    bits = rng.integers(0, 2, bits_count, dtype=np.int8)
+    offsets = rng.normal(0.0, jitter_rms, bits_count)
+    noise = rng.normal(0.0, noise_rms, bits_count)
+    post = pulse.post_count(instant, max(offsets.max(), 0.0)) if post is None else _count("post", post)
+    span = pre + post + 1
+    if bits_count < span + 1:
+        raise ModelError(f"{bits_count} bits are too few for {span} cursors")
+    symbols = 2.0 * bits - 1.0
+    windows = sliding_window_view(symbols, span)[:, ::-1]
+
+    errors = 0
+    judged = np.arange(post, bits_count - pre)
+    for begin in range(0, judged.size, JITTER_CHUNK):
+        chosen = judged[begin:begin + JITTER_CHUNK]
+        cursors = pulse.table(instant, offsets[chosen], pre, post) if jitter_rms > 0 else None
+        if cursors is None:
+            cursors = np.broadcast_to(pulse.cursors(instant, pre, post), (chosen.size, span))
+        samples = np.einsum("ij,ij->i", cursors, windows[chosen - post])
+        truth = bits[chosen] == 1
+        samples = samples + noise[chosen] - symbols[chosen] * abs(slicers.kickback)
+        threshold = np.where(bits[chosen - 1] == 1, slicers.threshold_plus, slicers.threshold_minus) + slicers.offset
+        errors += int(np.count_nonzero(_decide(samples, threshold, truth, slicers.sensitivity) != truth))
+    return {"bits": int(judged.size), "errors": errors}
+
+
 # SUMMARY
 
-def _finite(values):
+def _floored(values, floor):
     values = np.asarray(values, dtype=float)
-    clamped = bool(np.any(~(values >= LOG10_FLOOR)))
-    return [round(float(value), 4) for value in np.where(values >= LOG10_FLOOR, values, LOG10_FLOOR)], clamped
+    return [round(float(value), 4) for value in np.maximum(values, floor)], bool(np.any(~(values >= floor)))
 
 
-def summary(pulse, instant, slicers, bits, noise_rms=NOISE_RMS, jitter_ui=JITTER_UI, pre=PRE, post=POST, rate=RATE,
-            max_length=20, corner=None):
-    """Figures of the lane model at one corner, as plain numbers for JSON. Logs of rates are clamped at -300."""
-    if not isinstance(pulse, Pulse):
-        raise ModelError(f"pulse must be a Pulse, got {type(pulse).__name__}")
+def summary(pulse, phases, bits, noise_rms=NOISE_RMS, jitter_ui=JITTER_UI, pre=PRE, rate=RATE, max_length=20,
+            corner=None):
+    """Figures of the lane model at one corner, as plain numbers for JSON.
+
+    phases holds (instant, Slicers) for the even and then the odd phase. Noise is at the slicer input. Logs of
+    rates are floored at the eye's floor, which is printed beside them.
+    """
+    pulse = _pulse(pulse)
+    phases = _phases(phases)
     jitter_rms = _number("jitter", jitter_ui, nonnegative=True) * pulse.ui
-    h = pulse.cursors(instant, pre, post)
-    eye = statistical_eye(h, pulse.slopes(instant, pre, post), pre, slicers, noise_rms, jitter_rms)
+    instant, slicers = phases[0]
+    h = pulse.cursors(instant, pre)
+    tail = tail_extension(h)
+    eye = pulse_eye(pulse, phases, noise_rms, jitter_rms, pre)
+    floor = eye.log10_floor
     height, margin = prbs_eye(h, pre, bits, slicers)
     stat_height, stat_margin = statistical_opening(eye, rate)
     log10_pre = ber_pre_fec(eye)
+    printed_pre = max(log10_pre, floor)
     bursts = burst_model(eye, max_length)
-    # The FEC estimate takes bursts up to t B bits, beyond which one burst fails a codeword alone
+    # The FEC estimate takes bursts up to t B bits, beyond which one burst fails a codeword alone. Below the floor
+    # it starts from the floor, so it bounds the rate from above.
     code_bursts = burst_model(eye, (CODE_N - CODE_K) // 2 * SYMBOL_BITS)
-    post_fec = ber_post_fec(code_bursts, log10_pre)
-    log10_failure = codeword_symbol_errors(code_bursts, log10_pre)[-1]
+    post_fec = ber_post_fec(code_bursts, printed_pre)
+    log10_failure = codeword_symbol_errors(code_bursts, printed_pre)[-1]
 
-    # Bathtub over the eye's span
-    span = 1.5 * (abs(h[pre]) + abs(h[pre + 1] if pre + 1 < h.size else 0.0))
+    # Margins at deep rates, the timing eye and the noise that reaches 1e-12
+    deep = {f"{rate_deep:.0e}": 1e3 * voltage_margin(eye, rate_deep) for rate_deep in DEEP_RATES}
+    shifts = 1e-12 * np.arange(-30, 31, TIMING_STEP_PS)
+    timing = timing_bathtub(pulse, phases, shifts, noise_rms, jitter_rms, pre)
+    early, late = timing_edges(shifts, timing, DEEP_RATES[0])
+    noise_deep = noise_for_rate(eye, DEEP_RATES[0])
+
+    # Voltage bathtub over the eye's span
+    span = 1.5 * (abs(h[pre]) + abs(h[pre + 1]))
     span = 5e-3 * math.ceil(span / 5e-3)
-    shifts = np.linspace(-span, span, 201)
-    rates = {name: _finite(bathtub(eye, shifts, name)) for name in ("plus", "minus", "combined")}
+    volts = np.linspace(-span, span, 201)
+    rates = {name: _floored(bathtub(eye, volts, name), floor) for name in ("plus", "minus", "combined")}
+    timing_rates = _floored(timing, floor)
 
-    phases = 1e-12 * np.arange(-SCAN_PS, SCAN_PS + 1)
-    scan = margin_scan(pulse, instant, bits, slicers, phases, pre, post, noise_rms, jitter_ui, rate)
-    probabilities, probabilities_clamped = _finite(bursts.log10_probabilities)
+    phase_scan = 1e-12 * np.arange(-SCAN_PS, SCAN_PS + 1)
+    scan = margin_scan(pulse, instant, bits, slicers, phase_scan, pre, noise_rms, jitter_ui, rate)
+    probabilities, probabilities_floored = _floored(bursts.log10_probabilities, LOG10_FLOOR)
     return {
         "corner": corner,
         "sampling_delay_ps": 1e12 * (instant - pulse.start),
+        "phase_instants_ps": [1e12 * (chosen - pulse.start) for chosen, _ in phases],
+        "phase_thresholds_mv": [[1e3 * chosen.threshold_plus, 1e3 * chosen.threshold_minus] for _, chosen in phases],
         "model_h0_mv": 1e3 * h[pre],
-        "model_h1_mv": 1e3 * (h[pre + 1] if pre + 1 < h.size else 0.0),
+        "model_h1_mv": 1e3 * h[pre + 1],
         "model_cursors_mv": [1e3 * value for value in h],
+        "model_post_cursors": int(h.size - pre - 1),
+        "model_tail_cursors": int(tail.size),
+        "model_tail_sum_mv": 1e3 * float(np.abs(tail).sum()),
         "model_eye_height_mv": 1e3 * height,
         "model_margin_mv": 1e3 * margin,
         "model_stat_eye_mv": 1e3 * stat_height,
         "model_stat_margin_mv": 1e3 * stat_margin,
         "stat_rate": rate,
         "noise_mv_rms": 1e3 * noise_rms,
+        "noise_place": "slicer input",
         "jitter_ui_rms": jitter_ui,
-        "log10_ber_pre_fec": max(log10_pre, LOG10_FLOOR),
+        "log10_floor": floor,
+        "log10_ber_pre_fec": printed_pre,
+        "ber_pre_fec_floored": bool(log10_pre < floor),
         "log10_ber_post_fec": post_fec.log10_ber,
+        "post_fec_bound": bool(log10_pre < floor),
         "post_fec_clamped": post_fec.clamped,
         "log10_codeword_failure": max(float(log10_failure), LOG10_FLOOR),
+        "margin_1e12_mv": deep["1e-12"],
+        "margin_1e15_mv": deep["1e-15"],
+        "timing_early_1e12_ps": 1e12 * early,
+        "timing_late_1e12_ps": 1e12 * late,
+        "timing_margin_1e12_ps": 1e12 * min(-early, late),
+        "horizontal_eye_1e12_ps": 1e12 * (late - early),
+        "noise_for_1e12_mv_rms": 1e3 * noise_deep,
         "burst_mean_length": bursts.mean_length,
         "burst_probabilities": [float(10.0 ** value) for value in probabilities],
         "log10_burst_probabilities": probabilities,
         "log10_burst_remainder": max(bursts.log10_remainder, LOG10_FLOOR),
-        "log10_floor": LOG10_FLOOR,
-        "log10_clamped": (probabilities_clamped or any(clamped for _, clamped in rates.values())
-                          or not min(log10_pre, log10_failure, bursts.log10_remainder) >= LOG10_FLOOR),
         "bathtub": {
-            "shifts_mv": [round(1e3 * value, 4) for value in shifts],
+            "shifts_mv": [round(1e3 * value, 4) for value in volts],
             "log10_rate_plus": rates["plus"][0],
             "log10_rate_minus": rates["minus"][0],
             "log10_rate": rates["combined"][0],
+        },
+        "timing_bathtub": {
+            "shifts_ps": [round(1e12 * value, 3) for value in shifts],
+            "log10_rate": timing_rates[0],
         },
         "margin_scan": {
             "phases_ps": [round(1e12 * value, 3) for value in scan["phases"]],

@@ -32,7 +32,8 @@ def _title(summary, corner, what):
         raise PlotError("the summary names no corner; give --corner")
     noise = _field(summary, "noise_mv_rms")
     jitter = _field(summary, "jitter_ui_rms")
-    return f"{what}, {corner} corner\nmodel estimate, {noise:g} mV rms noise, {jitter:g} UI rms jitter"
+    place = _field(summary, "noise_place")
+    return f"{what}, {corner} corner\nmodel estimate, {noise:.2g} mV rms noise at the {place}, {jitter:g} UI rms jitter"
 
 
 def _save(figure, path):
@@ -51,13 +52,37 @@ def plot_bathtub(summary, path, corner=None):
         if len(values) != len(shifts):
             raise PlotError(f"{len(values)} rates against {len(shifts)} shifts in {key}")
         axes.plot(shifts, values, label=label)
-    axes.axhline(math.log10(rate), color="k", linestyle="--", linewidth=0.8, label=f"{rate:g}")
-    axes.set_ylim(-20, 0)
+    _rate_lines(axes, summary, rate)
     axes.set_xlabel("threshold shift (mV)")
     axes.set_ylabel("log10 error rate")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="center")
     axes.set_title(_title(summary, corner, "Voltage bathtub at the selected slicers"), fontsize=9)
+    _save(figure, path)
+
+
+def _rate_lines(axes, summary, rate):
+    """The rate the rows judge, the deep rates of the margins, and the floor below which nothing is resolved."""
+    floor = _field(summary, "log10_floor")
+    axes.axhline(math.log10(rate), color="k", linestyle="--", linewidth=0.8, label=f"{rate:g}")
+    axes.axhline(-12, color="k", linestyle=":", linewidth=0.8, label="1e-12")
+    axes.axhline(floor, color="0.5", linewidth=0.8, label=f"floor 1e{floor:g}")
+    axes.set_ylim(floor - 1, 0)
+
+
+def plot_timing(summary, path, corner=None):
+    shifts = _field(summary, "timing_bathtub", "shifts_ps")
+    values = _field(summary, "timing_bathtub", "log10_rate")
+    if len(values) != len(shifts):
+        raise PlotError(f"{len(values)} rates against {len(shifts)} shifts in the timing bathtub")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(shifts, values, marker=".", label="both phases, trained thresholds")
+    _rate_lines(axes, summary, _field(summary, "stat_rate"))
+    axes.set_xlabel("shift of the sampling instant (ps)")
+    axes.set_ylabel("log10 error rate")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="center")
+    axes.set_title(_title(summary, corner, "Timing bathtub"), fontsize=9)
     _save(figure, path)
 
 
@@ -84,10 +109,11 @@ def main(argv=None):
     parser.add_argument("summary", help="JSON written from model.lane.summary()")
     parser.add_argument("--bathtub", help="PNG of the voltage bathtub")
     parser.add_argument("--scan", help="PNG of the margin against sampling phase")
+    parser.add_argument("--timing", help="PNG of the timing bathtub")
     parser.add_argument("--corner", help="corner name, when the summary holds none")
     arguments = parser.parse_args(argv)
-    if not arguments.bathtub and not arguments.scan:
-        parser.error("give --bathtub, --scan or both")
+    if not (arguments.bathtub or arguments.scan or arguments.timing):
+        parser.error("give one or more of --bathtub, --scan and --timing")
 
     try:
         summary = json.loads(Path(arguments.summary).read_text())
@@ -95,6 +121,8 @@ def main(argv=None):
             plot_bathtub(summary, arguments.bathtub, arguments.corner)
         if arguments.scan:
             plot_scan(summary, arguments.scan, arguments.corner)
+        if arguments.timing:
+            plot_timing(summary, arguments.timing, arguments.corner)
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from measure import (MeasureError, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
-                     h1_transfer, kick_at_instants, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, sample, sampling_error,
+                     h1_transfer, kick_at_instants, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error,
                      selected_eye, supply_tone, threshold_fit, word_stream)
 from model.prbs import prbs7
 
@@ -462,3 +464,27 @@ def test_loop_delays_fail_without_changes_or_on_garbled_traces():
     broken[5] = np.nan
     with pytest.raises(MeasureError):
         loop_delays(times, broken, clock, 0.35, 0, 1e-9, 125e-12)
+
+
+# SLICER REGENERATION
+
+def test_regeneration_sensitivity_from_two_inputs():
+    # tau = 3 ps: 1 mV takes 32.6 ps and 10 mV 3 ln 10 = 6.91 ps less; 30 ps is reached at 1 mV e^(2.6/3)
+    tau = 3e-12
+    sensitivity, found = regeneration_sensitivity(32.6e-12, 32.6e-12 - tau * math.log(10), 1e-3, 10e-3, 30e-12)
+    assert found == pytest.approx(tau, rel=1e-9)
+    assert sensitivity == pytest.approx(1e-3 * math.exp(2.6 / 3), rel=1e-9)
+    # A faster slicer resolves far less than 1 mV in the time allowed
+    sensitivity, _ = regeneration_sensitivity(23.7e-12, 20.0e-12, 1e-3, 10e-3, 30e-12)
+    assert sensitivity == pytest.approx(1e-3 * math.exp(-6.3 / (3.7 / math.log(10))), rel=1e-9)
+    assert sensitivity < 2e-5
+
+
+def test_regeneration_sensitivity_rejects_swapped_or_missing_figures():
+    with pytest.raises(MeasureError):
+        regeneration_sensitivity(25e-12, 32e-12, 1e-3, 10e-3, 30e-12)
+    with pytest.raises(MeasureError):
+        regeneration_sensitivity(32e-12, 25e-12, 10e-3, 1e-3, 30e-12)
+    for bad in (None, float("nan"), -1e-12, "32p"):
+        with pytest.raises(MeasureError):
+            regeneration_sensitivity(bad, 25e-12, 1e-3, 10e-3, 30e-12)

@@ -7,9 +7,10 @@ import pytest
 
 from measure import selected_eye
 from model import plots
-from model.lane import (ModelError, Pulse, Slicers, bathtub, tap1_sweep, ber_post_fec, ber_pre_fec, burst_model,
-                        burst_probabilities, codeword_symbol_errors, margin_scan, noise_free_samples, prbs_eye,
-                        simulate_decisions, statistical_eye, statistical_opening, summary)
+from model.lane import (ModelError, Pulse, Slicers, StatisticalEye, bathtub, tap1_sweep, ber_post_fec, ber_pre_fec,
+                        burst_model, burst_probabilities, codeword_symbol_errors, margin_scan, noise_free_samples,
+                        noise_for_rate, prbs_eye, pulse_eye, simulate_decisions, simulate_jitter, statistical_eye,
+                        statistical_opening, summary, tail_extension, timing_edges)
 from model.prbs import prbs7
 
 UI = 62.5e-12
@@ -43,7 +44,7 @@ def test_main_cursor_alone_gives_twice_h0():
     h0 = 0.037
     slicers = Slicers(0.0, 0.0)
     assert prbs_eye([0.0, 0.0, h0, 0.0, 0.0], 2, BITS, slicers) == (2 * h0, h0)
-    eye = statistical_eye([0.0, 0.0, h0, 0.0, 0.0], None, 2, slicers, noise_rms=0.0, jitter_rms=0.0)
+    eye = statistical_eye([0.0, 0.0, h0, 0.0, 0.0], 2, slicers, noise_rms=0.0)
     height, margin = statistical_opening(eye)
     assert height == pytest.approx(2 * h0, abs=1e-11)
     assert margin == pytest.approx(h0, abs=1e-11)
@@ -67,14 +68,14 @@ def test_worst_slicer_and_edge_in_either_order(plus, minus, height, margin):
     h = [0.030, 0.015]
     slicers = Slicers(plus, minus)
     assert prbs_eye(h, 0, BITS, slicers) == pytest.approx((height, margin), abs=1e-12)
-    eye = statistical_eye(h, None, 0, slicers, noise_rms=0.0, jitter_rms=0.0)
+    eye = statistical_eye(h, 0, slicers, noise_rms=0.0)
     assert statistical_opening(eye) == pytest.approx((height, margin), abs=1e-11)
 
 
 def test_impairments_take_room_from_both_edges():
     h0 = 0.040
     slicers = Slicers(0.0, 0.0, offset=-0.002, kickback=0.003, sensitivity=0.005)
-    eye = statistical_eye([h0, 0.0], None, 0, slicers, noise_rms=0.0, jitter_rms=0.0)
+    eye = statistical_eye([h0, 0.0], 0, slicers, noise_rms=0.0)
     assert statistical_opening(eye) == pytest.approx((2 * (h0 - 0.010), h0 - 0.010), abs=1e-11)
 
 
@@ -85,8 +86,8 @@ def test_swapped_h1_is_caught():
     assert prbs_eye(right, 0, BITS, slicers)[0] == pytest.approx(2 * h0)
     assert prbs_eye(wrong, 0, BITS, slicers)[0] == pytest.approx(2 * h0 - 4 * h1)
 
-    right_eye = statistical_eye(right, None, 0, slicers, noise_rms=sigma, jitter_rms=0.0)
-    wrong_eye = statistical_eye(wrong, None, 0, slicers, noise_rms=sigma, jitter_rms=0.0)
+    right_eye = statistical_eye(right, 0, slicers, noise_rms=sigma)
+    wrong_eye = statistical_eye(wrong, 0, slicers, noise_rms=sigma)
     assert ber_pre_fec(wrong_eye) > ber_pre_fec(right_eye) + 1.5
     # After a wrong decision the other slicer is 2 h1 away on the right channel, but helps on the wrong one.
     right_bursts, wrong_bursts = burst_probabilities(right_eye, 4), burst_probabilities(wrong_eye, 4)
@@ -100,7 +101,7 @@ def test_swapped_h1_is_caught():
 
 def test_noise_alone_gives_the_q_function():
     sigma = 1e-3
-    eye = statistical_eye([6 * sigma, 0.0], None, 0, Slicers(0.0, 0.0), noise_rms=sigma, jitter_rms=0.0)
+    eye = statistical_eye([6 * sigma, 0.0], 0, Slicers(0.0, 0.0), noise_rms=sigma)
     assert ber_pre_fec(eye) == pytest.approx(log10_q(6), abs=1e-6)
     shifted = bathtub(eye, [2 * sigma, -3 * sigma], "plus")
     assert shifted[0] == pytest.approx(math.log10(0.5 * q(4) + 0.5 * q(8)), abs=1e-6)
@@ -109,7 +110,7 @@ def test_noise_alone_gives_the_q_function():
 
 def test_eye_edge_sits_where_one_side_reaches_the_rate():
     sigma = 1e-3
-    eye = statistical_eye([8 * sigma, 0.0], None, 0, Slicers(0.0, 0.0), noise_rms=sigma, jitter_rms=0.0)
+    eye = statistical_eye([8 * sigma, 0.0], 0, Slicers(0.0, 0.0), noise_rms=sigma)
     height, margin = statistical_opening(eye, 0.5 * q(5))
     assert height == pytest.approx(6 * sigma, abs=1e-9)
     assert margin == pytest.approx(3 * sigma, abs=1e-9)
@@ -117,28 +118,34 @@ def test_eye_edge_sits_where_one_side_reaches_the_rate():
 
 def test_worse_slicer_sets_the_statistical_margin_in_either_order():
     sigma = 1e-3
-    for plus_noise, minus_noise in ((2e-3, 1e-3), (1e-3, 2e-3)):
-        eye = statistical_eye([0.020, 0.0], None, 0, Slicers(0.0, 0.0), noise_rms=1e-3, jitter_rms=0.0)
-        eye.sigmas = {(previous, bit): np.full(1, plus_noise if previous else minus_noise)
-                      for previous in (1, 0) for bit in (1, 0)}
+    for first, second in ((0.002, 0.0), (0.0, 0.002)):
+        phases = [statistical_eye([0.020, 0.0], 0, Slicers(0.0, 0.0, offset=offset), noise_rms=sigma).phases[0]
+                  for offset in (first, second)]
+        eye = StatisticalEye(phases, sigma, 0.0)
         height, margin = statistical_opening(eye, 0.5 * q(4))
-        assert margin == pytest.approx(0.020 - 4 * 2 * sigma, abs=1e-9)
-        assert height == pytest.approx(2 * (0.020 - 4 * 2 * sigma), abs=1e-9)
+        assert margin == pytest.approx(0.020 - 0.002 - 4 * sigma, abs=1e-9)
+        assert height == pytest.approx(2 * (0.020 - 0.002 - 4 * sigma), abs=1e-9)
 
 
-def test_jitter_acts_through_the_slope():
-    instant, h0, jitter = 300e-12, 0.040, 5e-12
-    pulse = ramp_pulse(instant + 20e-12, 40e-12, 20e-12, 2 * h0)
+def test_jitter_on_a_ramp_acts_through_the_slope():
+    # On a straight rise every timing offset moves the sample along the slope, so the grid over the sampling
+    # instant must give Q(h0 / (slope jitter)). The trapezoid rule at sigma / 8 is within 3 % on the step of the
+    # noise-free case and within 1e-6 decades once noise smooths it.
+    # The ramp runs on below zero, and a long UI keeps the other cursors off it over the 10 sigma of the grid.
+    instant, h0, jitter, ui = 300e-12, 0.040, 5e-12, 250e-12
     slope = h0 / 20e-12
-    h, slopes = pulse.cursors(instant, 2, 4), pulse.slopes(instant, 2, 4)
-    assert h == pytest.approx([0, 0, h0, 0, 0, 0, 0], abs=1e-12)
-    assert slopes == pytest.approx([0, 0, slope, 0, 0, 0, 0], rel=1e-6)
-    assert pulse.slopes(instant + 30e-12, 2, 4)[2] == pytest.approx(-2 * slope, rel=1e-6)
+    times = np.arange(0.0, instant + 8 * ui, 0.25e-12)
+    volts = np.interp(times, [instant - 100e-12, instant + 20e-12, instant + 40e-12], [-4 * h0, 2 * h0, 0.0],
+                      left=0.0, right=0.0)
+    pulse = Pulse(times, volts, 50e-12, ui)
+    assert pulse.cursors(instant, 2, 4) == pytest.approx([0, 0, h0, 0, 0, 0, 0], abs=1e-12)
+    assert pulse.cursors(instant - 30e-12, 2, 4)[2] == pytest.approx(h0 - 30e-12 * slope, rel=1e-9)
 
-    eye = statistical_eye(h, slopes, 2, Slicers(0.0, 0.0), noise_rms=0.0, jitter_rms=jitter)
-    assert ber_pre_fec(eye) == pytest.approx(log10_q(h0 / (slope * jitter)), abs=1e-5)
-    both = statistical_eye(h, slopes, 2, Slicers(0.0, 0.0), noise_rms=slope * jitter, jitter_rms=jitter)
-    assert ber_pre_fec(both) == pytest.approx(log10_q(h0 / (math.sqrt(2) * slope * jitter)), abs=1e-5)
+    phases = [(instant, Slicers(0.0, 0.0))]
+    eye = pulse_eye(pulse, phases, noise_rms=0.0, jitter_rms=jitter)
+    assert ber_pre_fec(eye) == pytest.approx(log10_q(h0 / (slope * jitter)), abs=0.013)
+    both = pulse_eye(pulse, phases, noise_rms=slope * jitter, jitter_rms=jitter)
+    assert ber_pre_fec(both) == pytest.approx(log10_q(h0 / (math.sqrt(2) * slope * jitter)), abs=1e-6)
 
 
 def test_margin_scan_follows_the_phase_the_right_way():
@@ -152,6 +159,56 @@ def test_margin_scan_follows_the_phase_the_right_way():
     assert scan["stat_margin"] == pytest.approx(scan["margin"] - 5.8842e-3, abs=2e-6)
 
 
+def raised_cosine(peak, width, instant):
+    """A pulse of one raised-cosine lobe, width from its peak to each zero; its slope at the peak is zero."""
+    times = np.arange(0.0, instant + 12 * UI, 0.25e-12)
+    x = (times - instant) / width
+    return Pulse(times, np.where(np.abs(x) < 1, 0.5 * peak * (1 + np.cos(np.pi * x)), 0.0), instant - width)
+
+
+@pytest.mark.parametrize("jitter_ui, noise, bits", [(0.10, 0.004, 4_000_000), (0.12, 0.008, 2_000_000),
+                                                    (0.15, 0.004, 1_000_000)])
+def test_jitter_over_the_sampling_instant_matches_a_monte_carlo(jitter_ui, noise, bits):
+    # h-1 = h1 = 25 mV and h0 = 100 mV at the peak, where the slope is zero, so only the samples off the peak
+    # close the eye. The seeded run draws a timing offset for every bit. The error count must lie within
+    # 4 standard errors of the model's rate, about 10 % at 1e-3 and 50 % at 3e-5, and the cases span 3e-5 to 2e-3.
+    instant = 400e-12
+    pulse = raised_cosine(0.100, 1.5 * UI, instant)
+    h = pulse.cursors(instant, 2)
+    assert h[1:4] == pytest.approx([0.025, 0.100, 0.025], abs=1e-9)
+    slicers = Slicers(h[3], -h[3])
+    expected = bits * 10 ** ber_pre_fec(pulse_eye(pulse, [(instant, slicers)], noise, jitter_ui * UI))
+    assert 3e-5 * bits < expected < 3e-3 * bits
+    run = simulate_jitter(pulse, instant, slicers, noise, jitter_ui * UI, bits, seed=5)
+    assert abs(run["errors"] - expected) <= 4 * math.sqrt(expected), (run["errors"], expected)
+
+
+def test_timing_edges_interpolate_either_side():
+    shifts = np.arange(-6.0, 7.0)
+    steeper_late = -20 + np.where(shifts < 0, -2 * shifts, 4 * shifts)
+    assert timing_edges(shifts, steeper_late, 1e-12) == pytest.approx((-4.0, 2.0))
+    assert timing_edges(shifts, steeper_late[::-1], 1e-12) == pytest.approx((-2.0, 4.0))
+    assert timing_edges(shifts, steeper_late, 1e-8) == pytest.approx((-6.0, 3.0))
+    assert timing_edges(shifts, np.full(shifts.size, -5.0), 1e-12) == (0.0, 0.0)
+    for bad in (steeper_late[:-1], np.append(steeper_late[:-1], np.nan)):
+        with pytest.raises(ModelError):
+            timing_edges(shifts, bad, 1e-12)
+    with pytest.raises(ModelError):
+        timing_edges(shifts + 7.0, steeper_late, 1e-12)
+
+
+def test_noise_for_the_rate_inverts_the_q_function():
+    # Q(7.0345) = 1e-12; a 2 mV offset leaves 8 of the 10 mV
+    eye = statistical_eye([0.010, 0.0], 0, Slicers(0.0, 0.0), noise_rms=1e-3)
+    assert noise_for_rate(eye, 1e-12) == pytest.approx(0.010 / 7.0345, rel=1e-4)
+    shifted = statistical_eye([0.010, 0.0], 0, Slicers(0.0, 0.0, offset=0.002), noise_rms=1e-3)
+    assert noise_for_rate(shifted, 1e-12) == pytest.approx(0.008 / 7.0345, rel=1e-4)
+    closed = statistical_eye([0.010, 0.0], 0, Slicers(0.0, 0.0, offset=0.011), noise_rms=1e-3)
+    assert noise_for_rate(closed, 1e-12) == 0.0
+    with pytest.raises(ModelError):
+        noise_for_rate(eye, 2.0)
+
+
 # BURSTS AGAINST THE BIT-BY-BIT SIMULATION
 
 CASES = {
@@ -163,7 +220,7 @@ CASES = {
 @pytest.mark.parametrize("name", list(CASES))
 def test_burst_lengths_match_the_simulation(name):
     h, slicers, sigma = CASES[name]
-    eye = statistical_eye(h, None, 0, slicers, noise_rms=sigma, jitter_rms=0.0)
+    eye = statistical_eye(h, 0, slicers, noise_rms=sigma)
     model = burst_model(eye, 6)
     longer = burst_model(eye, 60)
     assert model.probabilities.sum() + 10 ** model.log10_remainder == pytest.approx(1.0, abs=1e-12)
@@ -191,6 +248,21 @@ def test_burst_lengths_match_the_simulation(name):
     assert abs(run["errors"] - starts * model.mean_length) <= 4 * math.sqrt(starts * square_length)
 
 
+@pytest.mark.parametrize("h, length", [([0.025, 0.100, 0.030], 2), ([0.025, 0.100, 0.030, 0.020], 3)])
+def test_bursts_carry_the_pre_cursor_and_h2(h, length):
+    # The pre-cursor ties the bit after an error to the error, and h2 the bit two after. At 25 mV rms with the
+    # slicers at +-30 mV, 40 million seeded bits give some 27,000 and 140,000 bursts; P(L) must lie within
+    # 4 standard errors of the run for L = 1 .. 3.
+    slicers = Slicers(0.030, -0.030)
+    model = burst_model(statistical_eye(h, 1, slicers, 0.025), 6)
+    run = simulate_decisions(h, 1, slicers, 0.025, 40_000_000, seed=21)
+    bursts = run["bursts"]
+    found = run["burst_lengths"][:3] / bursts
+    spread = np.sqrt(model.probabilities[:3] * (1 - model.probabilities[:3]) / bursts)
+    assert np.all(np.abs(found - model.probabilities[:3]) <= 4 * spread), (found, model.probabilities[:3])
+    assert found[length - 1] > 0.005
+
+
 def test_simulation_applies_the_slicer_impairments():
     # Kickback 3 mV and a 2 mV dead band take 5 mV from either side; a +4 mV offset moves both thresholds up.
     slicers = Slicers(0.0, 0.0, offset=0.004, kickback=0.003, sensitivity=0.002)
@@ -198,7 +270,7 @@ def test_simulation_applies_the_slicer_impairments():
     expected = run["bits"] * 0.5 * (q(2.1) + q(2.9))
     assert abs(run["errors"] - expected) <= 4 * math.sqrt(expected)
 
-    eye = statistical_eye([0.030, 0.0], None, 0, Slicers(0.0, 0.0, kickback=0.003, sensitivity=0.002), 0.010, 0.0)
+    eye = statistical_eye([0.030, 0.0], 0, Slicers(0.0, 0.0, kickback=0.003, sensitivity=0.002), 0.010)
     assert ber_pre_fec(eye) == pytest.approx(log10_q(2.5), abs=1e-6)
     run = simulate_decisions([0.030, 0.0], 0, eye.slicers, 0.010, 400_000, seed=3)
     expected = run["bits"] * q(2.5)
@@ -209,8 +281,8 @@ def test_uneven_thresholds_change_the_bursts():
     # A burst goes on while the bit flips: after an error on a one the -h1 slicer (-11 mV) meets -18 mV,
     # after an error on a zero the +h1 slicer (14 mV) meets 18 mV.
     h, slicers, sigma = CASES["strong h1, uneven thresholds"]
-    uneven = burst_model(statistical_eye(h, None, 0, slicers, sigma, 0.0), 4)
-    even = burst_model(statistical_eye(h, None, 0, Slicers(0.012, -0.012), sigma, 0.0), 4)
+    uneven = burst_model(statistical_eye(h, 0, slicers, sigma), 4)
+    even = burst_model(statistical_eye(h, 0, Slicers(0.012, -0.012), sigma), 4)
     on_one, on_zero = q(2.8) + q(2.9), q(3.2) + q(3.1)
     after_one, after_zero = 0.5 * q(0.7), 0.5 * q(0.4)
     second = (on_one * after_one * (1 - after_zero) + on_zero * after_zero * (1 - after_one)) / (on_one + on_zero)
@@ -222,7 +294,7 @@ def test_symbol_errors_per_codeword_match_the_simulation():
     # Strong h1 at about one burst per codeword. The estimate counts two bursts in one symbol twice and
     # the simulation once, which touches about 3 codewords in 1000 here, so 3 counts are added to the tolerance.
     h, slicers, sigma = [0.030, 0.012], Slicers(0.012, -0.012), 0.0085
-    eye = statistical_eye(h, None, 0, slicers, noise_rms=sigma, jitter_rms=0.0)
+    eye = statistical_eye(h, 0, slicers, noise_rms=sigma)
     run = simulate_decisions(h, 0, slicers, sigma, 1000 * 5280 + 2, seed=11)
     assert run["codewords"] == 1000
     found = np.zeros(6)
@@ -234,6 +306,55 @@ def test_symbol_errors_per_codeword_match_the_simulation():
     spread = np.sqrt(expected * (1 - expected / 1000))
     assert np.all(np.abs(found - expected) <= 4 * spread + 3), (found, expected)
     assert found[2] > 30
+
+
+# THE TAIL
+
+def geometric_pulse(cursors, instant, ui=UI):
+    """A pulse through the given cursors at instant + k UI, main cursor at index 1, straight lines between them."""
+    times = instant + ui * np.arange(-2, len(cursors))
+    grid = np.arange(instant - 4 * ui, times[-1] + 6 * ui, 0.5e-12)
+    return Pulse(grid, np.interp(grid, times, np.concatenate([[0.0], cursors, [0.0]])), instant - 2 * ui, ui)
+
+
+def test_long_tail_gives_the_exact_worst_case_eye():
+    # h-1 = 5, h0 = 100, h1 = 20 mV, then 44 cursors of 3 mV falling by 0.9 a UI and nothing after. With no
+    # noise and a rate below the chance of the worst pattern (2^-45 of a class) the margin is the worst case,
+    # h0 less every other cursor, 65.29 mV. Cursors cut at h10 would find 11.3 mV more; a run cut there has its
+    # decay continued instead, which overshoots by the 0.29 mV that the continuation adds beyond h45.
+    instant = 500e-12
+    tail = 0.003 * 0.9 ** np.arange(44)
+    pulse = geometric_pulse(np.concatenate([[0.005, 0.100, 0.020], tail]), instant)
+    worst = 0.100 - 0.005 - tail.sum()
+    assert worst == pytest.approx(0.06529, abs=1e-5)
+    slicers = Slicers(0.020, -0.020)
+    eye = pulse_eye(pulse, [(instant, slicers)], noise_rms=0.0, jitter_rms=0.0, pre=1)
+    assert eye.phases[0].post >= 45 and eye.phases[0].tail.size == 0
+    assert statistical_opening(eye, 1e-16)[1] == pytest.approx(worst, abs=0.1e-3)
+    cut = statistical_eye(pulse.cursors(instant, 1, 10), 1, slicers, noise_rms=0.0)
+    assert statistical_opening(cut, 1e-16)[1] - worst == pytest.approx(tail[9:].sum(), abs=0.1e-3)
+    continued = pulse_eye(pulse, [(instant, slicers)], noise_rms=0.0, jitter_rms=0.0, pre=1, post=10)
+    beyond = 0.003 * 0.9 ** 44 / 0.1
+    assert statistical_opening(continued, 1e-300)[1] == pytest.approx(worst - beyond, abs=0.1e-3)
+
+
+def test_tail_beyond_the_run_continues_its_decay():
+    # The cursors stop 20 UI into a tail that falls by 0.8 a UI; the rest, 4 times the last cursor less what falls
+    # below 1 uV, is folded in.
+    instant = 500e-12
+    tail = 0.004 * 0.8 ** np.arange(25)
+    pulse = geometric_pulse(np.concatenate([[0.0, 0.100, 0.0], tail]), instant)
+    h = pulse.cursors(instant, 1, 21)
+    extension = tail_extension(h)
+    assert extension[:4] == pytest.approx(tail[20:24], rel=1e-9)
+    assert extension.sum() == pytest.approx(4 * h[-1], abs=5e-6)
+    eye = pulse_eye(pulse, [(instant, Slicers(0.0, 0.0))], noise_rms=0.0, jitter_rms=0.0, pre=1, post=21)
+    assert statistical_opening(eye, 1e-300)[1] == pytest.approx(0.100 - 0.004 / 0.2, abs=0.1e-3)
+
+    assert tail_extension([0.1, 0.004, 0.003, -0.002, 0.002, 0.0015, 0.001, 0.0008]).size == 0
+    assert tail_extension([0.1, 0.004, 0.003, 0.0031, 0.002, 0.0015, 0.001, 0.0008]).size == 0
+    with pytest.raises(ModelError):
+        tail_extension(0.1 * 0.995 ** np.arange(10))
 
 
 # POST-FEC ESTIMATE
@@ -277,7 +398,7 @@ def test_bursts_touch_symbols_by_length_and_alignment():
 
 
 def test_low_rates_stay_in_logs_and_underflow_is_flagged():
-    eye = statistical_eye([0.030, 0.008], None, 0, Slicers(0.008, -0.008), noise_rms=0.0045, jitter_rms=0.0)
+    eye = statistical_eye([0.030, 0.008], 0, Slicers(0.008, -0.008), noise_rms=0.0045)
     pre = ber_pre_fec(eye)
     assert -12 < pre < -9
     deep = ber_post_fec(eye, pre)
@@ -333,7 +454,11 @@ def test_bad_bits_and_cursors_fail():
     with pytest.raises(ModelError):
         prbs_eye([0.03, 0.01], 2, BITS, slicers)
     with pytest.raises(ModelError):
-        statistical_eye([0.03, 0.01], None, 0, slicers, jitter_rms=1e-12)
+        pulse_eye([0.03, 0.01], [(1e-10, slicers)])
+    with pytest.raises(ModelError):
+        pulse_eye(smooth_pulse(), [(2e-10, slicers)] * 3)
+    with pytest.raises(ModelError):
+        pulse_eye(smooth_pulse(), [(2e-10, None)])
     with pytest.raises(ModelError):
         ber_post_fec([1.0], 1e-9)
 
@@ -346,7 +471,7 @@ def lane_summary():
     instant = pulse.peak_time()
     h = pulse.cursors(instant)
     slicers = Slicers(h[3], -h[3], offset=0.002, kickback=0.003, sensitivity=0.005)
-    return summary(pulse, instant, slicers, BITS, corner="ss"), pulse, instant, slicers
+    return summary(pulse, [(instant, slicers)], BITS, corner="ss"), pulse, instant, slicers
 
 
 def test_summary_holds_the_figures(lane_summary):
@@ -363,14 +488,25 @@ def test_summary_holds_the_figures(lane_summary):
     assert len(figures["margin_scan"]["phases_ps"]) == 41
     assert figures["margin_scan"]["margin_mv"][20] == pytest.approx(figures["model_margin_mv"])
     assert figures["noise_mv_rms"] == 1.0 and figures["jitter_ui_rms"] == 0.02
+    assert figures["noise_place"] == "slicer input" and figures["log10_floor"] == -20
+
+    # Deeper rates give smaller margins, and the timing eye holds the sampling instant
+    assert 0 < figures["margin_1e15_mv"] < figures["margin_1e12_mv"] < figures["model_stat_margin_mv"]
+    assert figures["timing_early_1e12_ps"] < 0 < figures["timing_late_1e12_ps"]
+    assert figures["horizontal_eye_1e12_ps"] == pytest.approx(figures["timing_late_1e12_ps"]
+                                                             - figures["timing_early_1e12_ps"])
+    assert figures["noise_for_1e12_mv_rms"] > figures["noise_mv_rms"]
+    timing = figures["timing_bathtub"]
+    assert len(timing["shifts_ps"]) == len(timing["log10_rate"]) == 31
+    assert min(timing["log10_rate"]) >= figures["log10_floor"]
 
 
-def test_plots_write_two_small_pngs(lane_summary, tmp_path):
+def test_plots_write_three_small_pngs(lane_summary, tmp_path):
     source = tmp_path / "summary.json"
     source.write_text(json.dumps(lane_summary[0]))
-    bathtub_png, scan_png = tmp_path / "bathtub_ss.png", tmp_path / "margin_scan_ss.png"
-    assert plots.main([str(source), "--bathtub", str(bathtub_png), "--scan", str(scan_png)]) == 0
-    for path in (bathtub_png, scan_png):
+    pngs = [tmp_path / f"{name}_ss.png" for name in ("bathtub", "margin_scan", "timing_bathtub")]
+    assert plots.main([str(source), "--bathtub", str(pngs[0]), "--scan", str(pngs[1]), "--timing", str(pngs[2])]) == 0
+    for path in pngs:
         assert path.stat().st_size < 60_000
         assert matplotlib.image.imread(path).shape[:2] == (400, 600)
 
@@ -387,13 +523,13 @@ def test_tap1_sweep_finds_h1_in_codes():
     lsb = 2e-3
     threshold = lambda code: lsb * (code - 128)
     h = np.array([0.1, 0.012, 0.0])
-    best, margins = tap1_sweep(h, None, 0, threshold, 0, 0, range(0, 15), jitter_rms=0.0)
+    best, margins = tap1_sweep(statistical_eye(h, 0, Slicers(0.0, 0.0)), threshold, 0, 0, range(0, 15))
     assert best == 6
     # 1 mV rms at 1e-9 takes about six sigma off the 100 mV half eye
     assert margins[6] == pytest.approx(0.1 - 6.0e-3, abs=0.3e-3)
     assert margins[5] == pytest.approx(margins[6] - 2e-3, abs=1e-6)
     # A negative h1 needs the +h1 slicer below the -h1 slicer
-    best, _ = tap1_sweep(np.array([0.1, -0.012, 0.0]), None, 0, threshold, 0, 0, range(-15, 15), jitter_rms=0.0)
+    best, _ = tap1_sweep(statistical_eye([0.1, -0.012, 0.0], 0, Slicers(0.0, 0.0)), threshold, 0, 0, range(-15, 15))
     assert best == -6
 
 
@@ -401,11 +537,11 @@ def test_tap1_sweep_follows_the_trims_and_the_range():
     threshold = lambda code: 2e-3 * (code - 128)
     h = np.array([0.1, 0.012, 0.0])
     # Trims that spread the two thresholds by 10 codes leave 5 codes less of h1 to apply, and the other way round
-    best, _ = tap1_sweep(h, None, 0, threshold, 5, -5, range(0, 15), jitter_rms=0.0)
+    best, _ = tap1_sweep(statistical_eye(h, 0, Slicers(0.0, 0.0)), threshold, 5, -5, range(0, 15))
     assert best == 1
-    best, _ = tap1_sweep(h, None, 0, threshold, -5, 5, range(0, 15), jitter_rms=0.0)
+    best, _ = tap1_sweep(statistical_eye(h, 0, Slicers(0.0, 0.0)), threshold, -5, 5, range(0, 15))
     assert best == 11
-    _, margins = tap1_sweep(h, None, 0, threshold, 125, 0, [0, 1, 2, 3], jitter_rms=0.0)
+    _, margins = tap1_sweep(statistical_eye(h, 0, Slicers(0.0, 0.0)), threshold, 125, 0, [0, 1, 2, 3])
     assert np.isfinite(margins[2]) and np.isinf(margins[3])
 
 
@@ -413,10 +549,10 @@ def test_tap1_sweep_rejects_bad_input():
     threshold = lambda code: 2e-3 * (code - 128)
     h = np.array([0.1, 0.012, 0.0])
     with pytest.raises(ModelError):
-        tap1_sweep(h, None, 0, threshold, 200, 0, [100], jitter_rms=0.0)
+        tap1_sweep(statistical_eye(h, 0, Slicers(0.0, 0.0)), threshold, 200, 0, [100])
     with pytest.raises(ModelError):
-        tap1_sweep(h, None, 0, "not a transfer", 0, 0, [1], jitter_rms=0.0)
+        tap1_sweep(h, None, 0, "not a transfer", 0, 0, [1])
     with pytest.raises(ModelError):
-        tap1_sweep(h, None, 0, threshold, 0, 0, [], jitter_rms=0.0)
+        tap1_sweep(statistical_eye(h, 0, Slicers(0.0, 0.0)), threshold, 0, 0, [])
     with pytest.raises(ModelError):
-        tap1_sweep(np.array([0.1, np.nan]), None, 0, threshold, 0, 0, [1], jitter_rms=0.0)
+        tap1_sweep(h, threshold, 0, 0, [1])

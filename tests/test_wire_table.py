@@ -4,7 +4,7 @@ import wire_table
 from wire_table import CORNERS, ROWS, TableError, read_figures, table
 
 LANE = ["eye_height_mv", "margin_mv", "errors", "bits", "ctle_boost_db", "tap1_slack_ps", "energy_pj_per_bit",
-        "training_us", "log10_ber_pre_fec"]
+        "training_us", "margin_1e12_mv", "timing_margin_1e12_ps"]
 # Where the sign-off run holds a whole blocks bench, which prints the model's figures in place of the lane
 BLOCKS = ("tt", "ss", "ff")
 
@@ -16,8 +16,9 @@ def write_run(folder, skip=None, garble=None):
             lane = {figure: 10 * corner_index + wire + 0.25 for figure in LANE}
             benches = [("lane", lane), ("mismatch", {"offset_after_trim_mv": 2.5 + wire})]
             if name in BLOCKS:
-                del lane["log10_ber_pre_fec"]
-                benches.append(("blocks", {"log10_ber_pre_fec": -100 - 10 * corner_index - wire}))
+                del lane["margin_1e12_mv"], lane["timing_margin_1e12_ps"]
+                benches.append(("blocks", {"margin_1e12_mv": 100 + 10 * corner_index + wire,
+                                           "timing_margin_1e12_ps": 20 + corner_index + wire}))
             for bench, figures in benches:
                 path = folder / bench / name
                 path.mkdir(parents=True, exist_ok=True)
@@ -41,20 +42,23 @@ def test_table_puts_each_wire_in_its_own_column(tmp_path):
     assert offset.split(" | ")[1:3] == ["3.50", "4.50"]
 
 
-def test_pre_fec_estimate_comes_from_the_blocks_bench_where_it_runs(tmp_path):
+def test_model_margins_come_from_the_blocks_bench_where_it_runs(tmp_path):
     write_run(tmp_path)
-    estimate = next(line for line in table(tmp_path).splitlines() if line.startswith("| estimated pre-FEC"))
-    assert estimate.split(" | ")[1:] == ["-101", "2", "-111", "12", "-121", "22 |"]
+    lines = table(tmp_path).splitlines()
+    margin = next(line for line in lines if line.startswith("| voltage margin at 1e-12"))
+    assert margin.split(" | ")[1:] == ["101.0", "2.2", "111.0", "12.2", "121.0", "22.2 |"]
+    timing = next(line for line in lines if line.startswith("| timing margin at 1e-12"))
+    assert timing.split(" | ")[1:] == ["21.0", "2.2", "22.0", "12.2", "23.0", "22.2 |"]
 
 
-def test_pre_fec_estimate_missing_from_either_bench_fails(tmp_path):
-    write_run(tmp_path, skip=("blocks", "ss", "log10_ber_pre_fec"))
-    with pytest.raises(TableError, match="blocks at ss printed no log10_ber_pre_fec"):
+def test_model_margin_missing_from_either_bench_fails(tmp_path):
+    write_run(tmp_path, skip=("blocks", "ss", "margin_1e12_mv"))
+    with pytest.raises(TableError, match="blocks at ss printed no margin_1e12_mv"):
         table(tmp_path)
 
     lane = tmp_path / "lane_only"
-    write_run(lane, skip=("lane", "ff_wire_2", "log10_ber_pre_fec"))
-    with pytest.raises(TableError, match="lane at ff_wire_2 printed no log10_ber_pre_fec"):
+    write_run(lane, skip=("lane", "ff_wire_2", "timing_margin_1e12_ps"))
+    with pytest.raises(TableError, match="lane at ff_wire_2 printed no timing_margin_1e12_ps"):
         table(lane)
 
 
