@@ -288,8 +288,9 @@ Review of the trained lane
 The lane after training was read as a design review: the netlisted cells, the mux and slicer with doubled wires in
 short decks of their own, the model against an independent statistical check and a seeded Monte Carlo on the clocked
 pulses of the sign-off run, and the RTL through Yosys with the kit's slow library. T10 to T14 concern the logic and
-its flow and are repaired. T1 to T9 concern the slicer, the tap-1 loop, the CTLE and the model; they are repaired in
-later work, and until then each is open and its figure stands in signoff/pending where a row or budget bounds it.
+its flow and T6 to T9 the model, and they are repaired. T1 to T5 concern the slicer, the tap-1 loop and the CTLE;
+they are repaired in later work, and until then each is open and its figure stands in signoff/pending where a row or
+budget bounds it.
 
 .. list-table::
    :header-rows: 1
@@ -332,24 +333,43 @@ later work, and until then each is open and its figure stands in signoff/pending
    * - T6
      - The model adds jitter through the pulse's slope at the nominal instant, so its deep rates are far too low.
      - high
-     - Open. Integration over a grid of timing offsets with the pulse sampled at each.
-     - Not built yet: a test against a seeded Monte Carlo at raised jitter.
+     - The jitter is integrated over the sampling instant: a grid of sigma / 8 out to 10 sigma, the pulse sampled at
+       each offset with every cursor moved together, Gaussian weights. Rates below 1e-20, the floor that the weight
+       left outside the grid sets, are printed at the floor with the floor beside them
+       (doc/notes/model_deep_rates.md).
+     - tests/test_model.py: a raised-cosine pulse with zero slope at its peak against seeded Monte Carlo runs at 0.10,
+       0.12 and 0.15 UI rms (rates of 3e-5 to 2e-3, within 4 standard errors), and the ramp test.
+       `make jitter_check` on the tt clocked pulse of the clean-clone run of 98afcbb, as in the review: see the
+       note for its figures.
    * - T7
      - The burst recursion loses the tie that the pre-cursor and h2 make between neighbouring errors.
      - medium
-     - Open. Neighbouring bits in the recursion's state.
-     - Not built yet: a burst test with h-1 and h2 against a seeded bit-by-bit run.
+     - The recursion's state holds the clock phase and the window of bits that multiply h-2 to h2 in one sample.
+       It still draws the bits beyond h2, the noise and the timing offset afresh for each bit, and starts a burst
+       from equally likely windows.
+     - tests/test_model.py against 40 million seeded bits: with h-1 = 25, h0 = 100 and h1 = 30 mV at 25 mV rms,
+       P(L=2) is 0.120 in the model and 0.122 in the run; with h2 = 20 mV added, P(L=3) is 0.0064 and 0.0066.
+       The earlier burst and codeword tests still pass.
    * - T8
      - The pulse tail is cut at 10 UI while it still carries about 1 mV a cursor.
      - medium
-     - Open. A longer pulse run and the tail folded in by convolution.
-     - Not built yet: the model eye on a long synthetic pulse against its exact worst case.
+     - The clocked pulse runs 40 UI past its peak, and the tail beyond it continues the decay of the last six
+       cursors until a cursor is below 1 uV. Every cursor other than h0 and h1 enters by convolution.
+     - The blocks bench prints pulse_tail_lsb, the largest of the run's last six cursors in LSB: 0.081, 0.093 and
+       0.067 at tt, ss and ff in the clean-clone run of 98afcbb (schematic), and the continued tail adds 3.0, 3.2
+       and 2.7 mV. tests/test_model.py: a synthetic pulse with 44 tail cursors gives its exact worst case within
+       0.1 mV, where the same cursors cut at h10 miss 11.3 mV.
    * - T9
      - The printed rates carry no margin a designer can read.
      - medium
-     - Open. Voltage margins at 1e-12 and 1e-15, the timing margin and the noise for 1e-12, with the place where
-       the noise is added.
-     - Not built yet: figures of the blocks bench.
+     - The blocks bench prints the voltage margins at 1e-12 and 1e-15, the timing margin and horizontal eye at
+       1e-12, and the rms noise for 1e-12 at the slicer input and referred to the pad through the CTLE's gain at
+       8 GHz, all on both phases with their own codes and instants. The noise is added at the slicer input and
+       named there. The second estimate takes the circuit's own noise at the slicer's input pairs from a noise
+       analysis in ctle_ac.sp, and the slicer's sensitivity comes from its clock to q at 1 mV and 10 mV.
+     - Figures of the blocks bench, in the README and the datasheet. In the clean-clone run of 98afcbb (model):
+       margins of 87, 92 and 65 mV at 1e-12 and 83, 87 and 61 mV at 1e-15 at tt, ss and ff, 18.3, 18.3 and
+       16.7 ps of timing margin, and 13.1, 14.5 and 11.2 mV rms at the pad for 1e-12.
    * - T10
      - Every one of the logic's 970 registers had an asynchronous reset and mapped to DFFASRHQNx1 with a tie cell of
        its own, and detailed routing took about an hour, so the flow stayed out of the sign-off run.

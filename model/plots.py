@@ -44,7 +44,6 @@ def _save(figure, path):
 
 def plot_bathtub(summary, path, corner=None):
     shifts = _field(summary, "bathtub", "shifts_mv")
-    rate = _field(summary, "stat_rate")
     figure, axes = plt.subplots(figsize=SIZE)
     for key, label in (("log10_rate_plus", "+h1 slicer, previous bit 1"),
                        ("log10_rate_minus", "-h1 slicer, previous bit 0")):
@@ -52,22 +51,23 @@ def plot_bathtub(summary, path, corner=None):
         if len(values) != len(shifts):
             raise PlotError(f"{len(values)} rates against {len(shifts)} shifts in {key}")
         axes.plot(shifts, values, label=label)
-    _rate_lines(axes, summary, rate)
-    axes.set_xlabel("threshold shift (mV)")
-    axes.set_ylabel("log10 error rate")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="center")
-    axes.set_title(_title(summary, corner, "Voltage bathtub at the selected slicers"), fontsize=9)
-    _save(figure, path)
+    _finish_rates(figure, axes, path, summary, corner, "Voltage bathtub at the selected slicers", "threshold shift (mV)")
 
 
-def _rate_lines(axes, summary, rate):
-    """The rate the rows judge, the deep rates of the margins, and the floor below which nothing is resolved."""
+def _finish_rates(figure, axes, path, summary, corner, what, label):
+    """Lines at the rate the rows judge, at 1e-12 and at the floor below which nothing is resolved, then the file."""
     floor = _field(summary, "log10_floor")
+    rate = _field(summary, "stat_rate")
     axes.axhline(math.log10(rate), color="k", linestyle="--", linewidth=0.8, label=f"{rate:g}")
     axes.axhline(-12, color="k", linestyle=":", linewidth=0.8, label="1e-12")
     axes.axhline(floor, color="0.5", linewidth=0.8, label=f"floor 1e{floor:g}")
     axes.set_ylim(floor - 1, 0)
+    axes.set_xlabel(label)
+    axes.set_ylabel("log10 error rate")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="center")
+    axes.set_title(_title(summary, corner, what), fontsize=9)
+    _save(figure, path)
 
 
 def plot_timing(summary, path, corner=None):
@@ -77,13 +77,7 @@ def plot_timing(summary, path, corner=None):
         raise PlotError(f"{len(values)} rates against {len(shifts)} shifts in the timing bathtub")
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(shifts, values, marker=".", label="both phases, trained thresholds")
-    _rate_lines(axes, summary, _field(summary, "stat_rate"))
-    axes.set_xlabel("shift of the sampling instant (ps)")
-    axes.set_ylabel("log10 error rate")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="center")
-    axes.set_title(_title(summary, corner, "Timing bathtub"), fontsize=9)
-    _save(figure, path)
+    _finish_rates(figure, axes, path, summary, corner, "Timing bathtub", "shift of the sampling instant (ps)")
 
 
 def plot_scan(summary, path, corner=None):

@@ -27,7 +27,7 @@ output at the DAC's common mode, 0.817 vdd, so that one DAC volt is one input vo
 ## Results
 
 The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of
-commit 354594a: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
+commit 98afcbb: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
 outputs, the lane model of model/lane.py where the row says model, the logic in Icarus, and the logic's routed
 layout from the stock OpenROAD flow. Each lane run simulates 183 bits of PRBS7 and compares 127 of them, so it proves
 no low error rate, and ngspice's devices are silent in transient. Error rates come from the model and are estimates
@@ -58,17 +58,32 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | clock duty cycle (%) | 50.0 | 49.9 | 50.1 | 50 ± 2 |
 | sampling instant after the main cursor's peak in the lane (ps) | 0.5 | -1.9 | 1.4 | within ±2 |
 | tap-1 loop, clock to the mux output, slowest change (ps) | 31.2 | 43.6 | 25.5 | at most 62.5 |
-| model eye on the lane's own bits and sampling instants (mVppd) | 242 | 260 | 190 |  |
-| model eye against the transistors (%) | 0.28 | 1.81 | 0.05 | at most 20 (row) |
-| model voltage margin against the transistors (%) | 0.76 | 1.59 | 0.55 | at most 20 (row) |
-| estimated pre-FEC error rate, log10 (model, 1 mV rms, 0.02 UI rms; floor -300) | -300 | -300 | -300 | at most -9 at ss (row) |
-| the same with 3 mV rms of input noise, log10 (model) | -208 | -198 | -149 |  |
-| estimated post-FEC error rate, RS(528,514), log10 (model, floor -300) | -300 | -300 | -300 | at most -15 (stretch) |
-| training time, offset calibration to done (µs, logic on the model) | 7.2 | 8.3 | 6.1 | at most 100 (row) |
+| model eye on the lane's own bits and sampling instants (mVppd) | 242 | 256 | 191 |  |
+| model eye against the transistors (%) | 0.40 | 0.23 | 0.50 | at most 20 (row) |
+| model voltage margin against the transistors (%) | 0.53 | 0.08 | 0.66 | at most 20 (row) |
+| CTLE gain from the pads at 8 GHz, which carries the input noise to the slicer input (dB) | 2.56 | 2.04 | 1.76 |  |
+| model noise at the slicer input for 1 mV rms at the pad (mV rms) | 1.34 | 1.27 | 1.23 |  |
+| estimated pre-FEC error rate, log10 (model, 1 mV rms at the pad, 0.02 UI rms, both phases; floor -20) | below -20 | below -20 | below -20 | at most -9 at ss (row) |
+| voltage margin at the selected slicers at 1e-12, both phases (mV, model) | 87.2 | 92.3 | 64.5 |  |
+| voltage margin at 1e-15 (mV, model) | 82.6 | 86.8 | 60.9 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | 18.3 | 18.3 | 16.7 |  |
+| horizontal eye at 1e-12, early and late edge (ps, model) | 39.5 (-21.2, +18.3) | 39.4 (-21.1, +18.3) | 37.6 (-20.9, +16.7) |  |
+| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | 13.1 | 14.5 | 11.2 |  |
+| the same at the slicer input (mV rms, model) | 17.5 | 18.3 | 13.7 |  |
+| front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms, schematic noise analysis) | 0.71 | 0.78 | 0.66 |  |
+| front-end and gate-resistor noise at a data slicer's input pairs (mV rms, schematic noise analysis) | 2.73 | 3.20 | 2.46 |  |
+| voltage margin at 1e-12 with that noise added to the model's (mV, model) | 82.3 | 86.2 | 59.8 |  |
+| estimated pre-FEC error rate with that noise, log10 (model; floor -20) | below -20 | below -20 | below -20 |  |
+| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer (ps) | 23.7 / 20.0 | 32.6 / 26.4 | 18.8 / 15.7 | at most 30 at 1 mV (open at ss) |
+| slicer sensitivity, the input that takes the 30 ps of clock to q (mV) | 0.02 | 2.6 | 0.0003 | 5 at ss (plan) |
+| clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | 0.081 | 0.093 | 0.067 | below 0.1 |
+| tail beyond the run, continued by its decay (mV, model) | 3.0 | 3.2 | 2.7 |  |
+| estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound) | below -137 | below -137 | below -137 | at most -15 (stretch) |
+| training time, offset calibration to done (µs, logic on the model) | 7.3 | 8.3 | 6.0 | at most 100 (row) |
 | trained tap-1 code / swept optimum, even phase (codes) | 6 / 5 | 10 / 10 | 5 / 5 | within 1 (row) |
 | swept optimum of the odd phase, duty error and skew included (codes) | 5 | 10 | 5 | within 1 of the trained code |
-| swept optimum with 0.02 UI rms jitter (codes) | 4 | 8 | 4 |  |
-| trained codes ep / em / op / om / err | 133 / 121 / 133 / 121 / 201 | 137 / 118 / 137 / 118 / 215 | 132 / 122 / 132 / 122 / 187 | |
+| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | 4 | 9 | 4 |  |
+| trained codes ep / em / op / om / err | 133 / 121 / 133 / 121 / 201 | 137 / 118 / 137 / 118 / 214 | 132 / 122 / 132 / 122 / 186 | |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
 | worst slicer offset after trim, 32 mismatch samples, transistors (mV) | 2.53 | 2.59 | 3.09 | at most 10 (row) |
@@ -78,6 +93,14 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | -0.20 | -0.22 | -0.18 | within ±1 |
 | singular-matrix warnings in the lane bench logs | 1 | 0 | 0 | 0 (open) |
+
+The model's rates integrate the jitter over the sampling instant, with the pulse sampled at every timing offset of a
+grid that spans 10 sigma, so a rate below 1e-20 is not resolved and is printed at that floor. Its noise is added at
+the slicer input, where the specification's 1 mV rms at the pad arrives multiplied by the CTLE's gain at 8 GHz. Every
+cursor of the clocked pulse other than h0 and h1 enters by convolution, the burst recursion carries the bits of h-2
+to h2 between neighbouring decisions, and both clock phases count with their own codes and sampling instants
+(doc/notes/model_deep_rates.md). The slicer's sensitivity in the model is the input whose regeneration takes the 30 ps
+of clock to q that the plan allows, so the slow clock to q at ss costs 2.6 mV of every margin there.
 
 The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 16
 cases with 235 checks and 0 failures, and the reset test in Icarus (tb/run_reset.py) drives a PRBS7 line through
@@ -94,14 +117,14 @@ multiple driver, loop or latch, and counts its registers by reset style (tb/synt
 | worst setup / hold slack at the fast corner, 5 % derate (ns) | +0.119 / +0.023 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | 0 | 0 |
 | registers / instances of the routed logic, fill and taps left out | 583 / 5731 | |
-| CPU time of one flow run, one thread (s) | 883 | at most 900 |
+| CPU time of one flow run, one thread (s) | 672 | at most 900 |
 
 The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) in every sign-off run,
 as the command bench `flow` (flow/run.py), with slow and fast timing corners, a 5 % derate in the SDC and a timing
 check of the routed and extracted design one corner at a time. The bench fails on a missing report, an unparsed
 figure, or a register that neither clock reaches. The flow's own `make lvs` fails as installed, so it is not called.
 One thread, a free site beside each cell, part of M2 and M3 kept from the global router and a power grid without M2
-rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 883 CPU-seconds in this run; the tries are
+rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 672 CPU-seconds in this run; the tries are
 in doc/notes/flow_run_time.md, where runs on a busier machine took up to 976 CPU-seconds. doc/logic_layout.png shows
 the routed logic (`make layout_plot`).
 
@@ -111,28 +134,31 @@ slack), while the median stays at 43 ps. The other phase's select then lands jus
 delay carries from bit to bit on runs of alternating decisions (doc/notes/tap1_loop_wire2.md). The table of every
 margin at one and two times the wire loads is in doc/datasheet.md (`make wire_table` prints it from a run). Clock to q
 of one slicer at 1 mV at ss is 32.6 ps, and 35.7 ps with doubled wires, through the lane's clock buffer
-(bench/slicer_tcq.sp, schematic, run outside CI), against the 30 ps of the plan.
+(bench/slicer_tcq.sp in the blocks bench, and in the lane bench with doubled wires, schematic), against the 30 ps of
+the plan. The slicer's sensitivity there is 2.6 mV, and 6.7 mV with doubled wires, against the 5 mV of the plan's
+half-eye budget at ss.
 
-The clean-clone run of 354594a took 32.6 minutes of wall time on 8 cores with nothing else running, and 105.5
-CPU-minutes for the whole of `.ci/run` (6,189 s user and 142 s system time of the run and its children, from
-`/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 1,099 s with 21 of 21 items met, and the
-four fault entries 835 s with all four caught. Its benches printed these CPU seconds:
+The clean-clone run of 98afcbb took 26.2 minutes of wall time on 8 cores with nothing else running, and 90.8
+CPU-minutes for the whole of `.ci/run` (5,330 s user and 121 s system time of the run and its children, from
+`/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 837 s with 21 of 21 items met, and the
+four fault entries 708 s with all four caught. Its benches printed these CPU seconds, the sums of their ngspice runs'
+and the training's cpu figures; the corner script's own Python, which runs the model, counts in the total only:
 
 | benches | CPU-s |
 |---|---|
-| six lane runs (three corners at one and two times the wire loads) | 386 to 422 each, 2,383 in all |
-| six mismatch runs | 214 to 234 with the estimated wires, 94 to 133 with doubled wires, 993 in all |
-| four blocks runs | 209 to 219 in full, 26 at ss with doubled wires (the CTLE, the DAC's settling and the power-up) |
-| logic bench | 68 |
-| flow bench | 883 |
-| fault ctle_load_ohms, blocks at ss | 143 |
-| fault slicer_threshold_tail_fins, blocks at ss | 146 |
-| fault error_code_wraps, logic bench | 67 |
-| fault lane_delay_counted_twice, flow | 836 |
+| six lane runs (three corners at one and two times the wire loads) | 293 to 359 each, 1,967 in all |
+| six mismatch runs | 153 to 168 with the estimated wires, 78 to 81 with doubled wires, 718 in all |
+| four blocks runs | 190 to 205 in full, 23 at ss with doubled wires (the CTLE, the DAC's settling and the power-up) |
+| logic bench | 51 |
+| flow bench | 672 |
+| fault ctle_load_ohms, blocks at ss | 162 |
+| fault slicer_threshold_tail_fins, blocks at ss | 159 |
+| fault error_code_wraps, logic bench | 61 |
+| fault lane_delay_counted_twice, flow | 707 |
 
-The release bars were then run once on a clean clone of 926804f, the commit after that run, which changed only
-documents, the pending list's text and a patch header: `make all python && signoff run signoff/falrake.toml
---release`, alone on 8 cores with an empty HOME. It took 24.1 minutes and 78.8 CPU-minutes, met 21 of 21 spec items,
+The release bars were last run on a clean clone of 926804f, before the model's repair and with the flow of the run
+before this one: `make all python && signoff run signoff/falrake.toml --release`, alone on 8 cores with an empty
+HOME. It took 24.1 minutes and 78.8 CPU-minutes, met 21 of 21 spec items,
 caught 4 of 4 faults, and its last line reads:
 
 ```
@@ -159,8 +185,8 @@ capacitance misses its budget as it does at the locked corners. The 200-sample m
 recorded in doc/mismatch_200.md.
 
 Every open figure above stands in signoff/pending with the reason. doc/eye_ss.png shows the sampled CTLE output at
-ss (bench/plot_eye.py), doc/bathtub_ss.png and doc/margin_scan_ss.png the model's bathtub and sampling-phase scan at
-ss (model/plots.py), doc/training_trace.png the codes against time while the logic trains on the tt model
+ss (bench/plot_eye.py), doc/bathtub_ss.png, doc/margin_scan_ss.png and doc/timing_bathtub_ss.png the model's voltage
+bathtub, sampling-phase scan and timing bathtub at ss (model/plots.py), doc/training_trace.png the codes against time while the logic trains on the tt model
 (tb/plot_training.py), all from the same run, and doc/channel_loss.png the channel (model/channel.py).
 
 ## Using it
@@ -173,7 +199,8 @@ runs pip only when an import fails).
 |---|---|
 | `make lane` | netlists the schematics, writes the channel, and runs the lane bench at tt with one and two times the wire loads: block runs, then the transistor lane with PRBS7, the channel and the supply tone; prints every figure |
 | `make test` | builds everything, runs the unit tests, then `signoff run signoff/falrake.toml` over every corner, and prints signoff/pending |
-| `make plots` | draws doc/eye_ss.png, doc/bathtub_ss.png, doc/margin_scan_ss.png and doc/training_trace.png from the last sign-off run (RUN= names another run's spec folder) |
+| `make plots` | draws doc/eye_ss.png, doc/bathtub_ss.png, doc/margin_scan_ss.png, doc/timing_bathtub_ss.png and doc/training_trace.png from the last sign-off run (RUN= names another run's spec folder) |
+| `make jitter_check` | compares the model's rate at 0.10 and 0.15 UI rms of jitter with a seeded Monte Carlo on the tt clocked pulse of the last sign-off run (outside CI) |
 | `make wire_table` | prints the table of every margin at one and two times the wire loads from the last sign-off run |
 | `make rtl` | reads and synthesises the logic in Yosys, prints its registers by reset style, and fails on a multiple driver, a loop, a latch, more than 600 registers or more than 100 with an asynchronous reset |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md (outside CI) |

@@ -203,7 +203,7 @@ Neither is the training time, which is given below.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit 354594a, the whole
+Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit 98afcbb, the whole
 of `.ci/run`. The source column names the bench and what it simulates:
 
 - blocks runs the block schematics at the corner, the lane model built from them, and the logic in Icarus trained on
@@ -217,8 +217,9 @@ drawn. The corners are tt (0.7 V, 25 °C), ss (0.665 V, 100 °C, passives +15 %)
 
 A lane run covers 183 bits of PRBS7 through the pads, the channel and the supply tone, of which 127 are compared with
 the bits sent. Such a run proves no low error rate, and ngspice's devices are silent in transient. Every error
-rate therefore comes from the model and is an estimate, with 1 mV rms input noise and 0.02 UI rms random jitter
-unless the row says otherwise. A limit marked row is a binding row of the specification, and stretch is printed but
+rate therefore comes from the model and is an estimate, with 1 mV rms input noise at the pad and 0.02 UI rms random
+jitter unless the row says otherwise. The model adds the noise at the slicer input, carried there by the CTLE's gain
+at 8 GHz, integrates the jitter over the sampling instant, and cannot resolve a rate below its floor of 1e-20. A limit marked row is a binding row of the specification, and stretch is printed but
 gates nothing. A row marked open stands in the pending list.
 
 | figure | source | tt | ss | ff | limit or budget |
@@ -245,17 +246,29 @@ gates nothing. A row marked open stands in the pending list.
 | clock duty cycle (%) | blocks, schematic | 50.0 | 49.9 | 50.1 | 50 ± 2 |
 | sampling instant after the main cursor's peak in the lane (ps) | lane, schematic | 0.5 | -1.9 | 1.4 | within ±2 |
 | tap-1 loop, clock to the mux output, slowest change (ps) | lane, schematic | 31.2 | 43.6 | 25.5 | at most 62.5 |
-| model eye on the lane's own bits and sampling instants (mVppd) | lane, model | 242 | 260 | 190 |  |
-| model eye against the transistors (%) | lane, model and schematic | 0.28 | 1.81 | 0.05 | at most 20 (row) |
-| model voltage margin against the transistors (%) | lane, model and schematic | 0.76 | 1.59 | 0.55 | at most 20 (row) |
-| estimated pre-FEC error rate, log10 (model, 1 mV rms, 0.02 UI rms; floor -300) | blocks, model | -300 | -300 | -300 | at most -9 at ss (row) |
-| the same with 3 mV rms of input noise, log10 (model) | blocks, model | -208 | -198 | -149 |  |
-| estimated post-FEC error rate, RS(528,514), log10 (model, floor -300) | blocks, model | -300 | -300 | -300 | at most -15 (stretch) |
-| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.2 | 8.3 | 6.1 | at most 100 (row) |
+| model eye on the lane's own bits and sampling instants (mVppd) | lane, model | 242 | 256 | 191 |  |
+| model eye against the transistors (%) | lane, model and schematic | 0.40 | 0.23 | 0.50 | at most 20 (row) |
+| model voltage margin against the transistors (%) | lane, model and schematic | 0.53 | 0.08 | 0.66 | at most 20 (row) |
+| CTLE gain from the pads at 8 GHz (dB) | blocks, schematic | 2.56 | 2.04 | 1.76 |  |
+| model noise at the slicer input for 1 mV rms at the pad (mV rms) | blocks, model | 1.34 | 1.27 | 1.23 |  |
+| estimated pre-FEC error rate, log10 (model, both phases; floor -20) | blocks, model | below -20 | below -20 | below -20 | at most -9 at ss (row) |
+| voltage margin at the selected slicers at 1e-12 (mV) | blocks, model | 87.2 | 92.3 | 64.5 |  |
+| voltage margin at 1e-15 (mV) | blocks, model | 82.6 | 86.8 | 60.9 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps) | blocks, model | 18.3 | 18.3 | 16.7 |  |
+| horizontal eye at 1e-12 (ps) | blocks, model | 39.5 | 39.4 | 37.6 |  |
+| rms noise at the pad that brings the rate to 1e-12 (mV) | blocks, model | 13.1 | 14.5 | 11.2 |  |
+| front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms) | blocks, schematic noise analysis | 0.71 | 0.78 | 0.66 |  |
+| front-end and gate-resistor noise at a data slicer's input pairs (mV rms) | blocks, schematic noise analysis | 2.73 | 3.20 | 2.46 |  |
+| voltage margin at 1e-12 with that noise added (mV) | blocks, model | 82.3 | 86.2 | 59.8 |  |
+| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer (ps) | blocks, schematic | 23.7 / 20.0 | 32.6 / 26.4 | 18.8 / 15.7 | at most 30 at 1 mV (open at ss) |
+| slicer sensitivity, the input that takes 30 ps of clock to q (mV) | blocks, schematic | 0.02 | 2.6 | 0.0003 | 5 at ss (plan) |
+| largest of the clocked pulse's last six cursors, 40 UI past its peak (LSB) | blocks, schematic | 0.081 | 0.093 | 0.067 | below 0.1 |
+| estimated post-FEC error rate, RS(528,514), log10 (model, a bound from the pre-FEC floor) | blocks, model | below -137 | below -137 | below -137 | at most -15 (stretch) |
+| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.3 | 8.3 | 6.0 | at most 100 (row) |
 | trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 6 / 5 | 10 / 10 | 5 / 5 | within 1 (row) |
 | swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 5 | 10 | 5 | within 1 of the trained code |
-| swept optimum with 0.02 UI rms jitter (codes) | blocks, model | 4 | 8 | 4 |  |
-| trained codes ep / em / op / om / err | blocks, logic on the model | 133 / 121 / 133 / 121 / 201 | 137 / 118 / 137 / 118 / 215 | 132 / 122 / 132 / 122 / 187 | |
+| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 4 | 9 | 4 |  |
+| trained codes ep / em / op / om / err | blocks, logic on the model | 133 / 121 / 133 / 121 / 201 | 137 / 118 / 137 / 118 / 214 | 132 / 122 / 132 / 122 / 186 | |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | blocks, schematic | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | blocks, schematic | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
 | worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 2.53 | 2.59 | 3.09 | at most 10 (row) |
@@ -280,7 +293,7 @@ with a 5 % derate. The routed figures are of the extracted layout of the logic.
 | worst setup / hold slack at the fast corner (ns) | flow bench, extracted layout | +0.119 / +0.023 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | flow bench, extracted layout | 0 | 0 |
 | instances of the routed logic, fill and taps left out | flow bench | 5,731 | |
-| CPU time of one flow run at one thread (s) | flow bench | 883 | at most 900 |
+| CPU time of one flow run at one thread (s) | flow bench | 672 | at most 900 |
 
 The crossed corners (slow and cold, fast and hot at 0.665 V, and typical with passives at ±15 %) were run apart from
 CI, and doc/crossed_corners.md has their table. Every block meets its limit there except the calibration short's
@@ -291,26 +304,28 @@ also apart from CI, gives a worst offset after trim of 2.91 mV (doc/mismatch_200
 
 No analog block is drawn, so we judge the layout's effect by doubling every wire load (0.3 fF on each local net) at
 every corner. Each corner has two columns, the estimated load (×1) and twice that (×2), and the change from one to
-the other is what the wire estimate costs. The table comes from the same clean-clone run of 354594a (`make
+the other is what the wire estimate costs. The table comes from the same clean-clone run of 98afcbb (`make
 wire_table`). The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
-loads. The pre-FEC estimate comes from the blocks bench at the estimated wires and from the lane bench with doubled wires,
+loads. The model's margins come from the blocks bench at the estimated wires and from the lane bench with doubled wires,
 where the blocks bench holds only the CTLE, the DAC's settling and the power-up. The offsets come from the mismatch bench.
 
 | figure | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
 |---|---|---|---|---|---|---|
-| inner eye at the selected slicer (mVppd) | 243 | 245 | 255 | 252 | 190 | 191 |
-| voltage margin at the selected slicer (mV) | 120 | 122 | 127 | 126 | 94 | 95 |
+| inner eye at the selected slicer (mVppd) | 243 | 245 | 255 | 256 | 190 | 191 |
+| voltage margin at the selected slicer (mV) | 120 | 122 | 127 | 128 | 94 | 95 |
 | bit errors over the compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | compared bits | 127 | 127 | 127 | 127 | 127 | 127 |
 | CTLE boost at 8 GHz over DC (dB) | 8.8 | 8.8 | 8.1 | 8.1 | 8.3 | 8.2 |
 | worst offset after trim, 32 samples (mV) | 2.53 | 2.34 | 2.59 | 2.34 | 3.09 | 3.09 |
 | tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 31.3 | 28.0 | 18.9 | -6.4 | 37.0 | 34.6 |
 | energy (pJ/bit) | 0.113 | 0.117 | 0.091 | 0.095 | 0.144 | 0.149 |
-| training time, logic on the model (µs) | 7.2 | 7.2 | 8.3 | 8.3 | 6.1 | 6.1 |
-| estimated pre-FEC error rate, log10 (model) | -300 | -300 | -300 | -300 | -300 | -300 |
+| training time, logic on the model (µs) | 7.3 | 7.3 | 8.3 | 8.3 | 6.0 | 6.1 |
+| voltage margin at 1e-12, both phases (mV, model) | 87.2 | 87.7 | 92.3 | 88.7 | 64.5 | 65.0 |
+| timing margin at 1e-12 (ps, model) | 18.3 | 18.5 | 18.3 | 17.8 | 16.7 | 16.8 |
 
-The eye, the margins, the boost, the offsets and the energy move by a few percent at most, and the pre-FEC estimate
-stays at the model's floor of -300. The tap-1 loop loses 2 to 3 ps of slack at tt and ff, and at ss it closes: its
+The eye, the margins, the boost, the offsets and the energy move by a few percent at most. The model's margin at
+1e-12 loses 3.6 mV at ss, most of it the slicer's sensitivity, which grows from 2.6 to 6.7 mV as its clock to q at
+1 mV grows to 35.7 ps, and its timing margin loses 0.5 ps. The tap-1 loop loses 2 to 3 ps of slack at tt and ff, and at ss it closes: its
 slowest change takes 68.9 ps against the 62.5 ps of one UI. The median change takes 43 ps there, against 39 ps with the estimated wires.
 In each slow change the other phase's select landed 0 to 15 ps before this phase's clock edge, and the mux output
 followed it, so the delay carries from bit to bit on runs of alternating decisions. The lane still decided all 127
@@ -329,11 +344,18 @@ The sampled CTLE output in the ss lane run with the two data slicer thresholds (
 
 ![Bathtub at ss](bathtub_ss.png)
 
-The model's voltage bathtub at the two selected slicers at ss, an estimate with 1 mV rms noise and 0.02 UI rms jitter.
+The model's voltage bathtub at the two selected slicers at ss, both phases, an estimate with 1 mV rms noise at the pad
+(1.27 mV at the slicer input) and 0.02 UI rms jitter integrated over the sampling instant. Rates below the floor of
+1e-20 are drawn at the floor.
 
 ![Margin against sampling phase at ss](margin_scan_ss.png)
 
 The model's voltage margin at ss over ±20 ps of sampling phase, noise-free and at an estimated 1e-9.
+
+![Timing bathtub at ss](timing_bathtub_ss.png)
+
+The model's error rate at ss against a shift of both phases' sampling instants, at the trained thresholds, with the
+same noise and jitter. The eye is 39.4 ps wide at 1e-12.
 
 ![Training trace](training_trace.png)
 
@@ -344,14 +366,16 @@ The five threshold codes against time while the logic in Icarus trains on the tt
 The logic after the stock OpenROAD flow, metal layers M1 to M7 (flow/plot_layout.py, from a flow run with the
 committed settings).
 
-The eye, bathtub, margin scan and training trace come from the clean-clone sign-off run of 354594a (`make plots`).
+The eye, bathtubs, margin scan and training trace come from the clean-clone sign-off run of 98afcbb (`make plots`).
 
 ## Open items
 
 The release bars were run once, on a clean clone of 926804f (`signoff run signoff/falrake.toml --release`), and
 ended with the line `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals`, with 21 of 21 spec items met and 4 of 4 faults caught. The figures of this datasheet come from the run of
-354594a before it, whose code was the same. Each item below stands in the pending list with its figure, under a key
+goals`, with 21 of 21 spec items met and 4 of 4 faults caught. The figures of this datasheet come from the later
+clean-clone run of 98afcbb, whose model integrates the jitter over the sampling instant and whose blocks bench
+prints the margins at 1e-12 and 1e-15; that run, the whole of `.ci/run`, also ended SIGNOFF PASS, and the release
+bars have not been run on it. Each item below stands in the pending list with its figure, under a key
 of the project's own that no sign-off check reads. None is waived.
 
 - Under mismatch, h1 measured in the error slicer's codes and applied to a data slicer of the same sample lands up to
@@ -361,7 +385,8 @@ of the project's own that no sign-off check reads. None is waived.
 - The same gain spread lets 2 of 32 error slicers at tt and at ss reach code 255 before their level reaches h0 + h1
   (11 of 200 at tt). On such a die training would raise clip and stop.
 - At ss a slicer takes 32.6 ps from its clock pin to q at 1 mV input, and 35.7 ps with doubled wires, through the
-  lane's clock buffer, where the plan allows 30 ps (26.4 and 28.8 ps at 10 mV, schematic).
+  lane's clock buffer, where the plan allows 30 ps (26.4 and 28.8 ps at 10 mV, schematic). The input that regenerates
+  within 30 ps, the sensitivity the model takes off every margin, is then 2.6 and 6.7 mV against the plan's 5 mV.
 - When off, the calibration short loads each CTLE input with 6.2 fF at tt, where the plan allows 3 fF. Most of it is
   the source and drain junctions of its two 64-fin devices, since the cell gives 1.4 fF a side without junction areas.
 - At ss the h1 fitted on the lane's samples (14.8 mV) lies 19.2 % below the 18.4 mV of the clocked pulse, where 10 %
@@ -373,7 +398,7 @@ of the project's own that no sign-off check reads. None is waived.
 - At ss with doubled wires the tap-1 loop's slowest change takes 68.9 ps against the 62.5 ps of one UI, -6.4 ps of
   slack, as the wire-load section explains (18.9 ps of slack with the estimated wires).
 - At tt the error slicer's decision differs from the sign of the sampled CTLE output on 2 even samples of the 127
-  compared bits, with wire loads of 1 and of 2 (0 at ss and ff). Both lie outside a 3 mV band around the threshold,
+  compared bits, and on 1 with doubled wires (0 at ss and ff). Both lie outside a 3 mV band around the threshold,
   even after the threshold is moved by up to 10 LSB to fit best. Adaptation puts the level where the samples crowd
   most, and the two missed samples sit 5.3 and 7.5 mV under it.
 

@@ -51,6 +51,8 @@ The blocks bench at ss took 225 CPU-s in 1.9 minutes (signoff sim, schematic, le
 
 A clean clone of 354594a, with the logic's flow bench and its layout fault inside, then took 32.6 minutes on 8 free cores and 105.5 CPU-minutes for the whole of `.ci/run` (from `/usr/bin/time`), against 155 CPU-minutes for c612877 without the flow. Its lane runs took 386 to 422 CPU-s each, against 580 to 690 in the run of c612877, and the flow bench 883 CPU-s. The README has the table of that run.
 
+The model's repair added the slicer's clock-to-q deck to every blocks bench and to the lane benches with doubled wires, ran the clocked pulses 40 UI past their peak instead of 13, and added some 25 CPU-s of model in Python to each of those six benches. A clean clone of 98afcbb then took 26.2 minutes and 90.8 CPU-minutes for the whole of `.ci/run`, alone on 8 cores. The flow bench took 672 CPU-s in that run against 883 before, and its layout fault 707 against 836, with the same settings, so runs of the same flow spread by some 200 CPU-s.
+
 ## Earlier cuts
 
 - The channel's lossless T line is cut to 0.757 ns in the transient decks, from the trace's own 2.632 ns, by whole clock periods so that every bit keeps its clock phase. No bit reaches the receiver during the flight, and the receiver is settled 0.25 ns after time zero. The far pad's echo (0.22 mV on a 167 mV pulse) then returns 30 bits earlier, and the single-bit pulse moves by at most 0.14 mV, 1.6 ns after its peak (channel leg alone, ngspice). A lane run simulates 183 bits instead of 213, and a pulse run 1.7 ns instead of 3.6 ns (18 CPU-s instead of 35 at tt).
