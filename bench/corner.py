@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -451,15 +452,11 @@ def kick_and_model(corner, values, context):
     values["slicer_sensitivity_mv"] = 1e3 * sensitivity
     values["slicer_regeneration_ps"] = 1e12 * regeneration
 
-    # Model on both phases, the specification's input noise carried to the slicer input by the CTLE's gain at 8 GHz
+    # Model on both phases
     impairments = {"kickback": 1e-3 * values["kickback_mv"], "sensitivity": sensitivity}
-    phases = [(instant, model.Slicers(slicers.threshold_plus, slicers.threshold_minus, offset=slicers.offset,
-                                      **impairments)),
-              (context["odd_instant"], model.Slicers(context["odd_slicers"].threshold_plus,
-                                                     context["odd_slicers"].threshold_minus,
-                                                     offset=context["odd_slicers"].offset, **impairments))]
-    gain = 10 ** (values["ctle_gain_8g_db"] / 20)
-    noise = model.NOISE_RMS * gain
+    phases = [(instant, replace(slicers, **impairments)),
+              (context["odd_instant"], replace(context["odd_slicers"], **impairments))]
+    noise = slicer_noise(values)
     summary = model.summary(pulse, phases, prbs7(2 * 127 + 20), noise_rms=noise, corner=corner.name)
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
 
@@ -478,7 +475,12 @@ def kick_and_model(corner, values, context):
     values["model_noise_pad_mv_rms"] = 1e3 * model.NOISE_RMS
     values["model_jitter_ui_rms"] = summary["jitter_ui_rms"]
     values["noise_for_1e12_slicer_mv_rms"] = summary["noise_for_1e12_mv_rms"]
-    values["noise_for_1e12_pad_mv_rms"] = summary["noise_for_1e12_mv_rms"] / gain
+    values["noise_for_1e12_pad_mv_rms"] = summary["noise_for_1e12_mv_rms"] * model.NOISE_RMS / noise
+
+
+def slicer_noise(values):
+    """The specification's input noise at the slicer input, carried there by the CTLE's gain at 8 GHz."""
+    return model.NOISE_RMS * 10 ** (values["ctle_gain_8g_db"] / 20)
 
 
 def dac_wait_margin_ns(settle_ns):
@@ -560,7 +562,7 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     candidates = np.arange(-TAP1_SPAN, TAP1_SPAN + 1)
     dac = lambda code: threshold(code, transfer)
     base = model.Slicers(0.0, 0.0, offset=offset)
-    noise = model.NOISE_RMS * 10 ** (values["ctle_gain_8g_db"] / 20)
+    noise = slicer_noise(values)
     optimum, margins = model.tap1_sweep(model.statistical_eye(h, model.PRE, base, noise), dac, trims["ep"], trims["em"],
                                         candidates)
     jittered, _ = model.tap1_sweep(model.pulse_eye(pulse, [(instant, base)], noise), dac, trims["ep"], trims["em"],
