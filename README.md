@@ -141,8 +141,11 @@ half-eye budget at ss.
 The clean-clone run of 98afcbb took 26.2 minutes of wall time on 8 cores with nothing else running, and 90.8
 CPU-minutes for the whole of `.ci/run` (5,330 s user and 121 s system time of the run and its children, from
 `/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 837 s with 21 of 21 items met, and the
-four fault entries 708 s with all four caught. Its benches printed these CPU seconds, the sums of their ngspice runs'
-and the training's cpu figures; the corner script's own Python, which runs the model, counts in the total only:
+four fault entries 708 s with all four caught. A clean clone of 513aca1, which changed only documents, the plots'
+helpers and two helpers of the corner script, repeated the run alone with the same figures, SIGNOFF PASS, in 25.1
+minutes and 86.5 CPU-minutes (flow bench 654 CPU-s). The benches of the 98afcbb run printed these CPU seconds, the
+sums of their ngspice runs' and the training's cpu figures; the corner script's own Python, which runs the model,
+counts in the total only:
 
 | benches | CPU-s |
 |---|---|
