@@ -317,13 +317,13 @@ def _spread(h, step):
     return probabilities, (probabilities.size - 1) // 2
 
 
-def _distribution(means, spread_rows, log_weights, tail, step, spreads=None):
+def _distribution(means, spread_rows, log_weights, tail, step, spreads):
     """Samples that are mean + sum h[k] s[k], with a row of means and cursors for each timing offset.
 
     With one offset and few cursors every pattern is kept at its exact value. Otherwise each offset's
     spread is placed at its mean on a common grid (the mean split between its two neighbouring grid points),
-    weighted, and the tail beyond the run, the same at every offset, is folded in by one convolution. spreads
-    may hold the rows' spreads and the tail's, where several means share them.
+    weighted, and the tail beyond the run, the same at every offset, is folded in by one convolution. spreads holds
+    the rows' spreads and the tail's from _spreads, which several means share.
     """
     if means.size == 1 and spread_rows.shape[1] <= MOST_ENUMERATED and tail.size == 0:
         count = spread_rows.shape[1]
@@ -331,7 +331,7 @@ def _distribution(means, spread_rows, log_weights, tail, step, spreads=None):
         values = means[0] + patterns @ spread_rows[0]
         return Atoms(values, np.full(values.size, -count * math.log(2.0)))
 
-    rows, folded = spreads if spreads else _spreads(spread_rows, tail, step)
+    rows, folded = spreads
     positions = means / step
     bases = np.floor(positions).astype(np.int64)
     fractions = positions - bases
@@ -365,7 +365,6 @@ class EyePhase:
     pre: int
     tail: np.ndarray
     step: float
-    instant: float = None
     _classes: dict = field(default=None, repr=False)
     _windows: dict = field(default=None, repr=False)
 
@@ -429,11 +428,10 @@ class StatisticalEye:
                                      for phase, chosen in zip(self.phases, slicers)])
 
 
-def _one_phase(table, log_weights, pre, slicers, tail, step, instant=None):
+def _one_phase(table, log_weights, pre, slicers, tail, step):
     if table.shape[1] == pre + 1:
         table = np.hstack([table, np.zeros((table.shape[0], 1))])
-    return EyePhase(_slicers(slicers), table, log_weights, pre, tail, _number("grid step", step, positive=True),
-                    instant)
+    return EyePhase(_slicers(slicers), table, log_weights, pre, tail, _number("grid step", step, positive=True))
 
 
 def statistical_eye(h, pre, slicers, noise_rms=NOISE_RMS, step=VOLT_STEP, tail=()):
@@ -463,7 +461,7 @@ def pulse_eye(pulse, phases, noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, pre
     for instant, slicers in phases:
         table = pulse.table(instant, offsets, pre, post)
         tail = tail_extension(pulse.cursors(instant, pre, table.shape[1] - pre - 1))
-        eye_phases.append(_one_phase(table, log_weights, pre, slicers, tail, step, instant))
+        eye_phases.append(_one_phase(table, log_weights, pre, slicers, tail, step))
     return StatisticalEye(eye_phases, noise_rms, _number("jitter rms", jitter_rms, nonnegative=True))
 
 
