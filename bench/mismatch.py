@@ -47,6 +47,9 @@ BEFORE_RESOLUTION = 1e-3
 H1_STEP_MAX = 4.5e-3
 H1_MARGIN = 2e-3
 H1_RESOLUTION = 0.25e-3
+# Each error level lies between the thresholds of two neighbouring codes, 1 to 4 mV apart under this mismatch
+LEVEL_WINDOW = 4e-3
+LEVEL_RESOLUTION = 0.25e-3
 # 32 codes hold 2 h1 down to 1 mV a code, which the threshold pair reaches under this mismatch
 H1_WINDOW_BITS = 5
 SEARCH_LIMIT = 0.4
@@ -255,22 +258,27 @@ class WindowSearch(CodeSearch):
         return super().result in (0, (1 << self.bits) - 1)
 
 
-def find_code_above(volts):
-    """Code search for a level that lies well above the threshold at mid-scale, one step shorter than the full one.
+def find_code_beyond(volts, upward=True):
+    """Code search for a level that lies well away from the threshold at mid-scale, one step shorter than the full one.
 
-    The full search tries mid-scale first, and such a level passes it, so this search starts in the upper half.
-    Where it ends at mid-scale it tries mid-scale after all and goes on in the lower half if that fails, so it finds
-    what the full search finds.
+    The full search tries mid-scale first, and such a level passes it (upward) or fails it, so this search starts in
+    the half where the level lies. Where it ends next to mid-scale it tries mid-scale after all and goes on in the
+    other half if that disagrees, so it finds what the full search finds.
     """
-    upper = WindowSearch(CODE_CENTRE, CODE_BITS - 1)
-    while not upper.done:
-        upper.record((yield Trial(upper.trial, volts)))
-    if upper.result > CODE_CENTRE or (yield Trial(CODE_CENTRE, volts)):
-        return upper
-    lower = WindowSearch(0, CODE_BITS - 1)
-    while not lower.done:
-        lower.record((yield Trial(lower.trial, volts)))
-    return lower
+    first = WindowSearch(CODE_CENTRE if upward else 0, CODE_BITS - 1)
+    while not first.done:
+        first.record((yield Trial(first.trial, volts)))
+    if upward and first.result > CODE_CENTRE:
+        return first
+    if not upward and first.result < CODE_CENTRE - 1:
+        return first
+    centre = yield Trial(CODE_CENTRE, volts)
+    if upward == bool(centre):
+        return first
+    second = WindowSearch(0 if upward else CODE_CENTRE, CODE_BITS - 1)
+    while not second.done:
+        second.record((yield Trial(second.trial, volts)))
+    return second
 
 
 def find_code_near(volts, guess, bits=H1_WINDOW_BITS):
@@ -304,8 +312,26 @@ def find_threshold(code, low, high, resolution):
     return wide.result, wide.outside != 0
 
 
-def half_toward_zero(value):
-    return int(value / 2)
+def fractional_level(code, volts):
+    """The fractional code at which the threshold equals volts, from the thresholds of code and the code above it.
+
+    The logic takes each level as the mean of its last 16 values. On a line with noise that mean lands between the
+    two codes that bracket the level, where the threshold crosses it, so the bench interpolates there. Returns the
+    fraction and whether a threshold lay outside its search.
+    """
+    if code >= (1 << CODE_BITS) - 1:
+        return float(code), False
+    low, high = volts - LEVEL_WINDOW, volts + LEVEL_WINDOW
+    below, outside_below = yield from find_threshold(code, low, high, LEVEL_RESOLUTION)
+    above, outside_above = yield from find_threshold(code + 1, low, high, LEVEL_RESOLUTION)
+    if not above > below:
+        raise MismatchError(f"the threshold at code {code + 1} does not lie above the one at code {code}")
+    return code + (volts - below) / (above - below), outside_below or outside_above
+
+
+def half_rounded(value):
+    """Half of a code difference, ties away from zero, as the logic takes h1 from its two levels."""
+    return int(math.copysign(math.floor(abs(value) / 2 + 0.5), value))
 
 
 def saturate(code):
@@ -322,6 +348,8 @@ class Sample:
         self.error_after = None
         self.level_plus = None
         self.level_minus = None
+        self.mirrored = None
+        self.level_difference = None
         self.h1_codes = None
         self.h1_threshold = None
         self.outside = 0
@@ -376,17 +404,24 @@ def error_plan(sample, full=True):
         sample.outside += outside
         return
 
-    # The lower level lies 2 h1 below the upper, 16 codes at 2 mV a code
-    plus = yield from find_code_above(H0 + H1)
-    minus = yield from find_code_near(H0 - H1, plus.result - round(2 * H1 / LSB))
-    sample.clips["level"] += plus.clipped + minus.clipped
-    sample.h1_codes = half_toward_zero(plus.result - minus.result)
-
     trim = yield from find_code(0.0)
     sample.error_trim_code = trim.result
     sample.clips["trim"] += trim.clipped
-    sample.level_plus = plus.result - trim.result
-    sample.level_minus = minus.result - trim.result
+
+    # A trim above mid-scale takes the mirrored levels below zero, as the logic does. The inner level lies 2 h1
+    # inside the outer one, 16 codes at 2 mV a code.
+    side = -1 if trim.result > CODE_CENTRE else 1
+    outer = yield from find_code_beyond(side * (H0 + H1), side > 0)
+    inner = yield from find_code_near(side * (H0 - H1), outer.result - side * round(2 * H1 / LSB))
+    sample.clips["level"] += outer.clipped + inner.clipped
+    sample.mirrored = side < 0
+    outer_level, outside_outer = yield from fractional_level(outer.result, side * (H0 + H1))
+    inner_level, outside_inner = yield from fractional_level(inner.result, side * (H0 - H1))
+    sample.outside += outside_outer + outside_inner
+    sample.level_difference = side * (outer_level - inner_level)
+    sample.h1_codes = half_rounded(sample.level_difference)
+    sample.level_plus = side * (outer.result - trim.result)
+    sample.level_minus = side * (inner.result - trim.result)
 
     sample.error_after, outside = yield from find_threshold(trim.result, *AFTER_WINDOW, AFTER_RESOLUTION)
     sample.outside += outside
@@ -772,15 +807,17 @@ def summary(samples, devices_per_sample, steps, sessions, shifts, cpu, full=True
 
 
 def sample_table(samples):
-    lines = ["sample trim before_mv after_mv error_trim error_after_mv level_plus level_minus h1_codes h1_threshold_mv "
-             "transfer_lsb"]
+    lines = ["sample trim before_mv after_mv error_trim error_after_mv mirrored level_plus level_minus level_difference "
+             "h1_codes h1_threshold_mv transfer_lsb"]
     millivolts = lambda value, digits: "-" if value is None else f"{1e3 * value:.{digits}f}"
     for sample in sorted(samples, key=lambda item: item.index):
         transfer = "-" if sample.h1_threshold is None else f"{sample.transfer_lsb:.3f}"
         lines.append(f"{sample.index} {sample.trim_code - CODE_CENTRE} {millivolts(sample.before, 3)} "
                      f"{millivolts(sample.after, 4)} {sample.error_trim_code - CODE_CENTRE} "
-                     f"{millivolts(sample.error_after, 4)} {'-' if sample.level_plus is None else sample.level_plus} "
+                     f"{millivolts(sample.error_after, 4)} {'-' if sample.mirrored is None else int(sample.mirrored)} "
+                     f"{'-' if sample.level_plus is None else sample.level_plus} "
                      f"{'-' if sample.level_minus is None else sample.level_minus} "
+                     f"{'-' if sample.level_difference is None else f'{sample.level_difference:.3f}'} "
                      f"{'-' if sample.h1_codes is None else sample.h1_codes} {millivolts(sample.h1_threshold, 4)} "
                      f"{transfer}")
     return "\n".join(lines) + "\n"

@@ -47,13 +47,13 @@ xdac1 0 0 0 0 0 0 0 hi thp1 thn1 vddd1 0 thr_dac
 xdac2 0 0 0 0 0 0 0 hi thp2 thn2 vddd2 0 thr_dac
 
 * SLICERS
-* q and qb each carry 1 fF for the mux input that follows.
+* Each q drives one data input of a dfe_mux, held selected by force and value, since a selected input loads q
+* more than one left out and is the one that the tap-1 loop waits for. qb carries its wire only, as in the lane.
+* The two muxes are the lane's even data and error muxes on cke.
 xs1 inp1 inn1 thp1 thn1 clk1 q1 qb1 vdds1 0 slicer
 xs2 inp2 inn2 thp2 thn2 clk2 q2 qb2 vdds2 0 slicer
-cq1 q1 0 1f
-cqb1 qb1 0 1f
-cq2 q2 0 1f
-cqb2 qb2 0 1f
+xmux_even q1 qerr 0 vdd vdd cke de vdd 0 dfe_mux
+xmux_err qerr q2 0 vdd 0 cke ee vdd 0 dfe_mux
 
 * REST OF THE LANE'S CLOCK LOAD
 * cke carries three slicers and two muxes in the lane, cko the same with the dummy error slicer, and ckdly;
@@ -66,8 +66,6 @@ xload_err load_p load_n load_th load_th cke qerr qerrb vdd 0 slicer
 xload_op load_p load_n load_th load_th cko qop qopb vdd 0 slicer
 xload_om load_n load_p load_th load_th cko qom qomb vdd 0 slicer
 xload_dummy load_p load_n load_th load_th cko qdummy qdummyb vdd 0 slicer
-xmux_even qerr qerrb do 0 0 cke de vdd 0 dfe_mux
-xmux_err qerr qerr 0 vdd 0 cke ee vdd 0 dfe_mux
 xmux_odd qop qom de 0 0 cko do vdd 0 dfe_mux
 xmux_dummy qdummy qdummy 0 vdd 0 cko ee_dummy vdd 0 dfe_mux
 xdelay cko cklate vdd 0 ckdly

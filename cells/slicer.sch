@@ -103,13 +103,13 @@ T {nfin=16 slvt: as N9} 1850 -225 0 0 0.2 0.2 {}
 C {sym/nfet.sym} -300 0 0 0 {name=11 model=nmos_slvt nfin=16 sshare=0.5 dshare=0.5}
 C {lab_pin.sym} -280 -30 0 1 {name=l58 sig_type=std_logic lab=dm}
 C {lab_pin.sym} -320 0 0 0 {name=l59 sig_type=std_logic lab=thn_gate}
-C {lab_pin.sym} -280 30 0 1 {name=l60 sig_type=std_logic lab=tail_th}
+C {lab_pin.sym} -280 30 0 1 {name=l60 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -280 0 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {nfin=16 slvt: copy of N9, so one DAC volt is one input volt} -250 -25 0 0 0.2 0.2 {}
+T {nfin=16 slvt: copy of N9 on the same tail, so one DAC volt is one input volt} -250 -25 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 120 0 0 0 {name=12 model=nmos_slvt nfin=16 sshare=0.5 dshare=0.5}
 C {lab_pin.sym} 140 -30 0 1 {name=l62 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 100 0 0 0 {name=l63 sig_type=std_logic lab=thp_gate}
-C {lab_pin.sym} 140 30 0 1 {name=l64 sig_type=std_logic lab=tail_th}
+C {lab_pin.sym} 140 30 0 1 {name=l64 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 140 0 0 1 {name=l65 sig_type=std_logic lab=vss}
 T {nfin=16 slvt: as N11} 170 -25 0 0 0.2 0.2 {}
 C {capa.sym} 540 0 0 0 {name=C1 value="\{0.32f*cscale\}" m=1}
@@ -128,19 +128,21 @@ C {capa.sym} 1800 0 0 0 {name=C4 value="\{0.32f*cscale\}" m=1}
 C {lab_pin.sym} 1800 -30 0 1 {name=l72 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1800 30 0 1 {name=l73 sig_type=std_logic lab=thn_gate}
 T {0.32 fF: as C3} 1850 -25 0 0 0.2 0.2 {}
+C {capa.sym} -300 250 0 0 {name=C5 value="\{4f*cscale\}" m=1}
+C {lab_pin.sym} -300 220 0 1 {name=l160 sig_type=std_logic lab=dm}
+C {lab_pin.sym} -300 280 0 1 {name=l161 sig_type=std_logic lab=vss}
+T {4 fF: integration outlasts the tail's turn-on, where a pair's weight follows its threshold} -250 225 0 0 0.2 0.2 {}
+C {capa.sym} 120 250 0 0 {name=C6 value="\{4f*cscale\}" m=1}
+C {lab_pin.sym} 120 220 0 1 {name=l162 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 120 280 0 1 {name=l163 sig_type=std_logic lab=vss}
+T {4 fF: as C5} 170 225 0 0 0.2 0.2 {}
 T {TAILS} -300 500 0 0 0.3 0.3 {}
-C {sym/nfet.sym} -300 600 0 0 {name=15 model=nmos_slvt nfin=24 sshare=1 dshare=0.5}
+C {sym/nfet.sym} -300 600 0 0 {name=15 model=nmos_slvt nfin=48 sshare=1 dshare=0.5}
 C {lab_pin.sym} -280 570 0 1 {name=l74 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -320 600 0 0 {name=l75 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -280 630 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 600 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {nfin=24 slvt: input pair tail; larger tails gave no speed} -250 575 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 120 600 0 0 {name=16 model=nmos_slvt nfin=24 sshare=1 dshare=0.5}
-C {lab_pin.sym} 140 570 0 1 {name=l78 sig_type=std_logic lab=tail_th}
-C {lab_pin.sym} 100 600 0 0 {name=l79 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 140 630 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 140 600 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {nfin=24 slvt: copy of N15 for the threshold pair} 170 575 0 0 0.2 0.2 {}
+T {nfin=48 slvt: one tail for both pairs, so that no tail sets a code's weight} -250 575 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} -300 900 0 0 0.3 0.3 {}
 C {sym/pfet.sym} -300 1000 0 0 {name=17 model=pmos_slvt nfin=4}
 C {lab_pin.sym} -280 970 0 1 {name=l82 sig_type=std_logic lab=omb}
@@ -219,10 +221,6 @@ C {capa.sym} -300 1800 0 0 {name=C10 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} -300 1770 0 1 {name=l130 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -300 1830 0 1 {name=l131 sig_type=std_logic lab=vss}
 T {wire load} -250 1775 0 0 0.2 0.2 {}
-C {capa.sym} 120 1800 0 0 {name=C11 value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 120 1770 0 1 {name=l132 sig_type=std_logic lab=tail_th}
-C {lab_pin.sym} 120 1830 0 1 {name=l133 sig_type=std_logic lab=vss}
-T {wire load} 170 1775 0 0 0.2 0.2 {}
 C {capa.sym} 540 1800 0 0 {name=C12 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 540 1770 0 1 {name=l134 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 540 1830 0 1 {name=l135 sig_type=std_logic lab=vss}

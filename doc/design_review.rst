@@ -45,10 +45,12 @@ yet, the row says so and the case stands in signoff/pending.
      - The error slicer's code trim + level overflows an 8-bit DAC and wraps.
      - high
      - Code sums saturate in the logic and a clip fails training. The DACs became 8 bits at ±256 mV with the
-       review of the changed plan (C2), so the case is held by saturation and the flag.
-     - Logic bench case error_code_clip: an error slicer offset of 80 mV with the tt pulse scaled by 1.6 drives
-       trim + L++ past 255; clip is raised, code_err stays at 255 and there is no done. The fault entry
-       error_code_wraps (a wrapping sum) fails this case.
+       review of the changed plan (C2), so the case is held by saturation and the flag. The error level now lies on
+       the side of mid-scale away from the trim (T4), so only a level beyond reach on both sides clips.
+     - Logic bench cases error_code_clip and error_code_clip_trim_below: the tt pulse scaled by 3 puts L++ near 215
+       codes, out of reach on either side; with an error slicer offset of -80 mV (mirrored) code_err is held at 0,
+       with +80 mV at 255, clip is raised and there is no done. The fault entry error_code_wraps (a wrapping sum)
+       fails both cases.
    * - R5
      - The mismatch bench with 64 votes a bisection step takes most of CI's time.
      - high
@@ -418,3 +420,71 @@ budget bounds it.
      - Logic bench cases cal_offset_out_of_range (om alone) and cal_with_data (all five). tb/reset_test.sv drives a
        PRBS7 line through behavioural slicers, runs until RUN and checks every output a quarter period after every ck1g edge in
        every state from reset to RUN (reset.unknown_outputs, 0).
+
+Review of the changed slicer plan
+---------------------------------
+
+The repairs of T2 to T4 changed the slicer's threshold path and the logic's error level, so the changed plan went to
+one more reviewer who had only the specification and that plan, and who worked by reading and arithmetic. The plan
+then gave one shared tail for both pairs, a new output stage, the error level on the side of mid-scale away from the
+trim, and h1 from the two levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A shared tail leaves the code weight to the ratio of the two pairs' transconductances, which carries every
+       pair device's threshold: 1.5 to 5 % a slicer at ss, so an h1 of 20 codes may land 0.6 to 2 codes off.
+     - medium-high
+     - Accepted. The DACs are ladders from the supply with no mirror of their own, so the reviewer's second term
+       does not arise. 4 fF on each integration node makes the weight follow the pairs less (doc/notes/
+       slicer_shared_tail.md); the rest stands in signoff/pending as dac_h1_transfer.
+     - Mismatch bench, 32 samples at every corner: dac_h1_transfer_lsb, the data slicer's threshold at trim + h1
+       measured on the same sample.
+   * - P2
+     - Both levels are rounded to codes and h1 is rounded again, so rounding alone reaches one code.
+     - medium
+     - h1 and the data level are formed from the two 16-value means and rounded once (doc/notes/h1_rounding.md).
+       The mismatch bench takes each level where the logic's mean lands on a line with noise, between the two codes
+       that bracket it.
+     - Logic bench cases h1_rounded_once, h1_rounded_once_swapped, h1_tie and its swap (tb/test_adapt.py), which
+       the previous adapt fails; tests/test_mismatch.py for the fractional levels.
+   * - P3
+     - The mismatch bench cannot see P1 and P2: it applies level codes rather than finding them on the die, measures
+       no data slicer at trim + h1, and leaves out the CTLE's offset.
+     - medium
+     - Partly accepted. The bench already finds both level codes on each sample's error slicer and measures that
+       sample's data slicer at trim + h1. The CTLE's own offset shifts every trim by the same amount and is not in
+       the bench; the trims reach -46 to +41 codes over the 32 samples, and the mirrored level leaves the error
+       slicer room for a common shift of the same size.
+     - Mismatch bench as above; trim_min_codes and trim_max_codes.
+   * - P4
+     - The mirror bounds the trim, not the level: with the trim at mid-scale h0 + h1 must stay within 127 codes,
+       and an estimate of the launch and CTLE gain puts it at 114 to 136 codes.
+     - medium
+     - Not a fault of this design: h0 + h1 is 164 mV at ss (86 codes), and the blocks bench prints the room left
+       above both levels inside the measured transfer at every corner.
+     - error_level_room_mv of the blocks bench; logic bench case error_code_clip, whose level lies out of reach on
+       both sides.
+   * - P5
+     - The DAC's top code sits at vdd, and a ratiometric step moves each threshold with the supply tone; the
+       transfer is measured only over trim ± h1 and trim + level, not over the mirrored codes.
+     - low-medium
+     - The INL is measured over codes 28 to 228 at every corner, both halves, and monotonicity over 0 to 255. Since
+       the mirror keeps the error code within the level of mid-scale, and the level is at most 95 codes, every error
+       code lies in the measured span. The tone's effect on the thresholds is in every lane run, which carries the
+       tone.
+     - dac_lsb.sp in the blocks bench (dac_inl_lsb, dac_monotonic); the lane bench with its supply tone.
+   * - P6
+     - The error slicer's kick follows its decisions, which lean to one side in training and to the other side on
+       mirrored dies, so offset calibration does not trim it.
+     - low
+     - Accepted as a small term: the kickback with all five slicers firing on PRBS data is measured at the
+       sampling instant on the trained codes, and the lane decides its bits with it.
+     - kickback_mv of the blocks and lane benches (at most 3 mV); the lane bench's errors at every corner.

@@ -68,6 +68,16 @@ module adapt #(
         return 10'((sum + 14'sd8) >>> 4);
     endfunction
 
+    // Twice the rounded half of two window means added or subtracted, ties away from zero. It works on the window
+    // sums, which keep four fractional bits, because halving the two rounded means rounds twice and can be a code out.
+    function automatic logic signed [10:0] twice_rounded_half(input logic signed [14:0] sums);
+        logic [14:0] magnitude;
+        logic [9:0]  rounded;
+        magnitude = sums[14] ? 15'(-sums) : 15'(sums);
+        rounded = 10'((magnitude + 15'd16) >> 5);
+        return sums[14] ? -{rounded, 1'b0} : {rounded, 1'b0};
+    endfunction
+
     // VOTES OF A WORD
     // Even samples whose previous bit and own bit fit the level now adapted, counted with their error decisions
     logic [31:0] previous_bits;
@@ -167,8 +177,9 @@ module adapt #(
             target_mp        <= 1'b0;
             level_pp         <= mean_pp;
             level_mp         <= mean_mp;
-            level_sum        <= 11'(mean_pp) + 11'(mean_mp);
-            level_difference <= 11'(mean_pp) - 11'(mean_mp);
+            // The sum and difference end as twice the final terms, which half_rounded then passes unchanged.
+            level_sum        <= twice_rounded_half(15'(sum_pp) + 15'(sum_mp));
+            level_difference <= twice_rounded_half(15'(sum_pp) - 15'(sum_mp));
         end else if (running && closing && steps == '0 && !up) begin
             running   <= 1'b0;
             no_signal <= 1'b1;

@@ -54,6 +54,7 @@ module falrake_logic (
     logic               minus_pass, cal_finished;
     logic [4:0]         cal_fail_slicers;
     logic [7:0]         trim_ep, trim_em, trim_op, trim_om, trim_err;
+    logic               mirror;
 
     logic signed [9:0]  level_pp, level_mp, h1, level, error_term;
     logic [7:0]         steps;
@@ -109,6 +110,7 @@ module falrake_logic (
         .timed_out_state  (timed_out_state),
         .prbs_lock        (prbs_lock),
         .no_signal        (no_signal),
+        .mirror           (mirror),
         .cal_fail_slicers (cal_fail_slicers),
         .trim_ep          (trim_ep),
         .trim_em          (trim_em),
@@ -175,10 +177,14 @@ module falrake_logic (
         .trim_em    (trim_em),
         .trim_op    (trim_op),
         .trim_om    (trim_om),
-        .trim_err   (trim_err)
+        .trim_err   (trim_err),
+        .mirror     (mirror)
     );
 
     // ADAPTATION
+    // With mirror set the error slicer adapts the levels of (-1, -1) and (+1, -1), below zero, so that a trim above
+    // mid-scale and the level never add up past code 255. Both words are inverted, so adapt steps their magnitudes
+    // as it steps those of (+1, +1) and (-1, +1), and h1 and the level keep their signs.
     adapt #(.LATENCY(LATENCY)) adapt (
         .clk          (word_clk),
         .rst          (word_rst),
@@ -187,8 +193,8 @@ module falrake_logic (
         .dac_wait     (dac_wait),
         .signal_min   (signal_min),
         .steps_min    (steps_min),
-        .data_word    (data_word),
-        .err_word     (err_word),
+        .data_word    (data_word ^ {32{mirror}}),
+        .err_word     (err_word ^ {16{mirror}}),
         .level_pp     (level_pp),
         .level_mp     (level_mp),
         .h1           (h1),
@@ -217,7 +223,7 @@ module falrake_logic (
     assign sum_em  = 12'sd128 + 12'($signed(trim_em)) - 12'(h1);
     assign sum_op  = 12'sd128 + 12'($signed(trim_op)) + 12'(h1);
     assign sum_om  = 12'sd128 + 12'($signed(trim_om)) - 12'(h1);
-    assign sum_err = 12'sd128 + 12'($signed(trim_err)) + 12'(error_term);
+    assign sum_err = 12'sd128 + 12'($signed(trim_err)) + (mirror ? -12'(error_term) : 12'(error_term));
 
     function automatic logic out_of_range(input logic signed [11:0] sum);
         return sum < 12'sd0 || sum > 12'sd255;

@@ -21,7 +21,8 @@ module offset_cal #(
     output logic [7:0]  trim_em,
     output logic [7:0]  trim_op,
     output logic [7:0]  trim_om,
-    output logic [7:0]  trim_err
+    output logic [7:0]  trim_err,
+    output logic        mirror          // error slicer's trim above mid-scale, set at the end of calibration
 );
 
     localparam logic [3:0] LAST_BISECTION = 4'd7;
@@ -116,6 +117,7 @@ module offset_cal #(
             odd_fail   <= 1'b0;
             error_fail <= 1'b0;
             fail       <= '0;
+            mirror     <= 1'b0;
             found_ep   <= CENTRE;
             found_em   <= CENTRE;
             found_op   <= CENTRE;
@@ -138,6 +140,7 @@ module offset_cal #(
             odd_fail   <= 1'b0;
             error_fail <= 1'b0;
             fail       <= '0;
+            mirror     <= 1'b0;
             found_ep   <= CENTRE;
             found_em   <= CENTRE;
             found_op   <= CENTRE;
@@ -189,6 +192,7 @@ module offset_cal #(
                     end else begin
                         fail[3]  <= even_fail | check_fail(even_code, step, even_total);
                         fail[1]  <= odd_fail | check_fail(odd_code, step, odd_total);
+                        mirror   <= found_err > CENTRE;
                         running  <= 1'b0;
                         finished <= 1'b1;
                     end

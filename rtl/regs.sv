@@ -34,6 +34,7 @@ module regs (
     input  logic [2:0]  timed_out_state,
     input  logic        prbs_lock,
     input  logic        no_signal,
+    input  logic        mirror,
     input  logic [4:0]  cal_fail_slicers,
     input  logic [7:0]  trim_ep,
     input  logic [7:0]  trim_em,
@@ -142,8 +143,8 @@ module regs (
         prdata = '0;
         if (!rst) case (word_address)
             CTRL:           prdata = {29'd0, 1'b0, override, 1'b0};
-            STATUS:         prdata = {11'd0, cal_fail_slicers, 2'd0, no_signal, prbs_lock, 1'b0, timed_out_state,
-                                      1'b0, state, timeout, clip, cal_fail, done};
+            STATUS:         prdata = {11'd0, cal_fail_slicers, 1'b0, mirror, no_signal, prbs_lock, 1'b0,
+                                      timed_out_state, 1'b0, state, timeout, clip, cal_fail, done};
             TRIMS:          prdata = {trim_om, trim_op, trim_em, trim_ep};
             ADAPT:          prdata = {level_mp_byte, level_byte, h1_byte, trim_err};
             CODES:          prdata = codes;

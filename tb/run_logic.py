@@ -16,6 +16,8 @@ from cocotb_tools.runner import get_runner  # noqa: E402
 FILE_LIST = ROOT / "rtl" / "files.f"
 TOP = "falrake_logic"
 SEED = 20_240_917
+# Top level and cocotb module of each part of the bench
+PARTS = {"falrake_logic": "tb.test_logic", "adapt": "tb.test_adapt"}
 
 
 class BenchError(RuntimeError):
@@ -53,23 +55,31 @@ def work_folder(name):
     return folder
 
 
-def build(folder):
+def names(top):
+    """Build folder, log and results names of one top level; the whole logic keeps the plain ones."""
+    suffix = "" if top == TOP else f"_{top}"
+    return f"build{suffix}", f"sim{suffix}.log", f"results{suffix}.xml"
+
+
+def build(folder, top=TOP):
+    build_dir, _, _ = names(top)
     runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"], build_dir=folder / "build",
-                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    runner.build(sources=sources(), hdl_toplevel=top, build_args=["-g2012"], build_dir=folder / build_dir,
+                 timescale=("1ns", "1ps"), always=True, log_file=folder / f"{build_dir}.log")
     return runner
 
 
-def simulate(runner, folder, testcase=None, extra_env=None):
-    """Runs the cocotb module; raises BenchError when the simulator gives no results."""
+def simulate(runner, folder, testcase=None, extra_env=None, top=TOP):
+    """Runs the cocotb module of the top level; raises BenchError when the simulator gives no results."""
+    build_dir, log, results_name = names(top)
     try:
-        results = runner.test(test_module="tb.test_logic", hdl_toplevel=TOP, testcase=testcase, seed=SEED,
-                              build_dir=folder / "build", test_dir=folder, extra_env=extra_env or {},
-                              results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
+        results = runner.test(test_module=PARTS[top], hdl_toplevel=top, testcase=testcase, seed=SEED,
+                              build_dir=folder / build_dir, test_dir=folder, extra_env=extra_env or {},
+                              results_xml=str(folder / results_name), log_file=folder / log)
     except SystemExit as stop:
-        raise BenchError(f"the simulator stopped with code {stop.code}; see {folder / 'sim.log'}") from None
+        raise BenchError(f"the simulator stopped with code {stop.code}; see {folder / log}") from None
     if not Path(results).is_file():
-        raise BenchError(f"the simulation left no results; see {folder / 'sim.log'}")
+        raise BenchError(f"the simulation left no results; see {folder / log}")
     return Path(results)
 
 
@@ -79,14 +89,20 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def report(results_xml, results_lines):
+def report(results_xmls, results_lines):
     """One line a case, the failed checks over all cases; a case that stopped early counts one failure."""
     found = {}
     for line in results_lines.read_text().splitlines() if results_lines.is_file() else []:
         entry = json.loads(line)
         found[entry["case"]] = entry
+    testcases = []
+    for results_xml in results_xmls:
+        own = list(ElementTree.parse(results_xml).getroot().iter("testcase"))
+        if not own:
+            raise BenchError(f"{results_xml.name} holds no case")
+        testcases += own
     failures = checks = 0
-    for testcase in ElementTree.parse(results_xml).getroot().iter("testcase"):
+    for testcase in testcases:
         name = testcase.get("name")
         if testcase.find("skipped") is not None:
             continue
@@ -108,9 +124,9 @@ def main():
         folder = work_folder("logic_bench")
         results_lines = folder / "cases.jsonl"
         results_lines.unlink(missing_ok=True)
-        runner = build(folder)
-        results_xml = simulate(runner, folder, extra_env={"FALRAKE_LOGIC_RESULTS": str(results_lines)})
-        checks, failures = report(results_xml, results_lines)
+        results_xmls = [simulate(build(folder, top), folder, extra_env={"FALRAKE_LOGIC_RESULTS": str(results_lines)},
+                                 top=top) for top in PARTS]
+        checks, failures = report(results_xmls, results_lines)
     except Exception as error:
         print(f"logic bench could not run: {error}")
         print(f"cpu_logic_s = {cpu_seconds():.1f}")
@@ -119,7 +135,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cpu_logic_s = {cpu_seconds():.1f}")
     if failures:
-        print(f"log = {folder / 'sim.log'}")
+        print("logs = " + ", ".join(str(folder / names(top)[1]) for top in PARTS))
     elif not os.environ.get("SIGNOFF_DIR"):
         shutil.rmtree(folder)
     return 0

@@ -42,6 +42,7 @@ STATE_NAMES = ("IDLE", "HOLD", "WAIT_QUIET", "CAL", "WAIT_SIGNAL", "ADAPT", "RUN
 DEFAULTS = {DAC_WAIT: 10, HOLD_SHIFT: 22, TIMEOUT_QUIET: 255, TIMEOUT_CAL: 16, TIMEOUT_SIGNAL: 128, TIMEOUT_ADAPT: 128,
             SIGNAL_MIN: 128 << 16 | 8}
 STATUS_NO_SIGNAL = 13
+STATUS_MIRROR = 14
 STATUS_CAL_FAIL = 16
 CAL_FAIL_BITS = {"ep": 1 << 4, "em": 1 << 3, "op": 1 << 2, "om": 1 << 1, "err": 1 << 0}
 TIMEOUT_UNIT = 256
@@ -86,8 +87,10 @@ class Checks:
     def __init__(self, case):
         self.case = case
         self.results = []
+        self.prefix = ""               # names the training when a case trains more than once
 
     def check(self, name, passed, detail=""):
+        name = self.prefix + name
         passed = bool(passed)
         self.results.append((name, passed, str(detail)))
         cocotb.log.info("%s %s: %s %s", self.case, name, "pass" if passed else "FAIL", detail)
@@ -120,6 +123,8 @@ def case(function):
         if bench is not None:
             checks.check("outputs known", bench.fault is None, bench.fault or "")
         checks.finish()
+    run.__module__ = function.__module__
+    run.__qualname__ = function.__qualname__
     return cocotb.test(name=function.__name__)(run)
 
 
@@ -306,10 +311,12 @@ async def link_after_calibration(bench, sending=True, quiet=0):
 
 
 async def results(bench):
+    status = await bench.read(STATUS)
     trims = await bench.read(TRIMS)
     adapt = await bench.read(ADAPT)
     code_err = await bench.read(CODE_ERR)
     return {
+        "mirror": field(status, STATUS_MIRROR, 1),
         "trims": {name: signed8(field(trims, 8 * index)) for index, name in enumerate(SLICERS[:4])}
         | {"err": signed8(field(adapt, 0))},
         "h1": signed8(field(adapt, 8)),
@@ -383,6 +390,9 @@ async def train(bench, checks, trace=None):
     model = bench.line.model
     started = await start(bench)
     bench.link(sending=False, quiet=1)
+    status = await bench.read(STATUS)
+    checks.equal("HOLD after start", STATE_NAMES[field(status, 4, 4)], "HOLD")
+    checks.equal("mirror cleared by start", field(status, STATUS_MIRROR, 1), 0)
     if trace is None:
         state = await link_after_calibration(bench)
         waited = await bench.wait_for(TRAIN_BOUND_WORDS)
@@ -402,6 +412,13 @@ async def train(bench, checks, trace=None):
                     trim_tolerance(model))
     optimum, margin = model.optimum_h1()
     checks.near("h1 within 1 LSB of the swept optimum", found["h1"], optimum, 1)
+
+    # error slicer side
+    trim_err = found["trims"]["err"]
+    checks.equal("mirror set exactly where trim_err is above 0", found["mirror"], int(trim_err > 0))
+    side = -1 if found["mirror"] else 1
+    checks.equal("code_err on the side away from the trim", found["codes"]["err"],
+                 MID_CODE + trim_err + side * found["l_plus_plus"])
     train_words = found["train_words"]
     checks.check("training within 100 us", 0 < train_words * WORD_NS * 1e-3 <= TRAINING_LIMIT_US,
                  f"{train_words} words")
@@ -474,28 +491,45 @@ async def cal_with_data(dut, checks):
 
 # ADAPTATION WITHOUT A SIGNAL
 
-@case
-async def adapt_on_quiet_line(dut, checks):
-    bench = await Bench(dut, model_with("tt", dac_settle_words=FAST_SETTLE_WORDS), 23).begin()
+async def quiet_line_case(dut, checks, model, mirror, seed):
+    bench = await Bench(dut, model, seed).begin()
     await start(bench, ((DAC_WAIT, FAST_DAC_WAIT),))
     state = await link_after_calibration(bench, sending=False, quiet=0)
     checks.equal("calibration reaches WAIT_SIGNAL", STATE_NAMES[state] if state is not None else None, "WAIT_SIGNAL")
     waited = await bench.wait_for(ADAPT_BOUND_WORDS)
     checks.check("timeout long before the ADAPT time-out", waited is not None and bench.flags()["timeout"],
                  f"{waited} words")
+    status = await bench.read(STATUS)
+    checks.equal("no_signal", field(status, STATUS_NO_SIGNAL, 1), 1)
+    checks.equal("mirror", field(status, STATUS_MIRROR, 1), mirror)
     await stop_checks(bench, checks, "timeout", ADAPTING)
     return bench
 
 
-# ERROR CODE SATURATION
+@case
+async def adapt_on_quiet_line(dut, checks):
+    # The tt line model's error slicer asks for a trim of +2 codes.
+    return await quiet_line_case(dut, checks, model_with("tt", dac_settle_words=FAST_SETTLE_WORDS), 1, 23)
+
 
 @case
-async def error_code_clip(dut, checks):
-    # The offset adds to the threshold in the model, so -80 mV on the error slicer asks for a trim of +39 codes.
-    # With the tt pulse scaled by 1.6, L++ would settle near 114 codes, and 128 + 39 + 114 passes 255.
+async def adapt_on_quiet_line_trim_below(dut, checks):
+    model = model_with("tt", err=0.010, dac_settle_words=FAST_SETTLE_WORDS)
+    return await quiet_line_case(dut, checks, model, 0, 30)
+
+
+# ERROR CODE SATURATION
+
+# With the tt pulse scaled by 3, L++ would settle near 215 codes. An error slicer trim of 39 codes then leaves it out
+# of reach on either side of mid-scale (128 + 39 - 215 and 128 - 39 + 215), so the mirrored patterns clip as well.
+CLIP_PULSE_SCALE = 3.0
+
+
+async def clip_case(dut, checks, offset, mirror, seed):
     cursors = load_model(CASES / "model_tt.json").cursors
-    model = model_with("tt", err=-0.080, cursors_v=list(1.6 * cursors), dac_settle_words=FAST_SETTLE_WORDS)
-    bench = await Bench(dut, model, 24).begin()
+    model = model_with("tt", err=offset, cursors_v=list(CLIP_PULSE_SCALE * cursors),
+                       dac_settle_words=FAST_SETTLE_WORDS)
+    bench = await Bench(dut, model, seed).begin()
     await start(bench, ((DAC_WAIT, FAST_DAC_WAIT),))
     state = await link_after_calibration(bench)
     checks.equal("calibration reaches WAIT_SIGNAL", STATE_NAMES[state] if state is not None else None, "WAIT_SIGNAL")
@@ -505,13 +539,104 @@ async def error_code_clip(dut, checks):
     checks.check("clip within bound", waited is not None and bench.flags()["clip"], f"{waited} words")
     trim = signed8(field(await bench.read(ADAPT), 0))
     checks.near("trim_err against its offset", trim, model.expected_trim("err"), trim_tolerance(model))
+    checks.equal("mirror", field(await bench.read(STATUS), STATUS_MIRROR, 1), mirror)
     await stop_checks(bench, checks, "clip")
 
+    # Before adaptation code_err sits at 128 + trim, and from there it may only move towards the end it clips at.
     error_codes = [codes[4] for codes in bench.code_log[adapting:]]
-    checks.equal("code_err reaches 255", max(error_codes), TOP_CODE)
-    checks.check("code_err never wraps", min(error_codes) >= MID_CODE, f"lowest {min(error_codes)}")
+    entry = MID_CODE + trim
+    end = 0 if mirror else TOP_CODE
+    reached = min(error_codes) if mirror else max(error_codes)
+    checks.equal(f"code_err reaches {end}", reached, end)
+    if mirror:
+        checks.check("code_err never wraps", max(error_codes) <= entry, f"highest {max(error_codes)}, entry {entry}")
+    else:
+        checks.check("code_err never wraps", min(error_codes) >= entry, f"lowest {min(error_codes)}, entry {entry}")
     held = [codes[4] for codes in bench.code_log[clipped + 2:]]
-    checks.check("code_err stays 255 after clip", held and set(held) == {TOP_CODE}, f"{sorted(set(held))}")
+    checks.check(f"code_err stays {end} after clip", held and set(held) == {end}, f"{sorted(set(held))}")
+    return bench
+
+
+@case
+async def error_code_clip(dut, checks):
+    # The offset adds to the threshold in the model, so -80 mV on the error slicer asks for a trim of +39 codes.
+    return await clip_case(dut, checks, -0.080, mirror=1, seed=24)
+
+
+@case
+async def error_code_clip_trim_below(dut, checks):
+    return await clip_case(dut, checks, 0.080, mirror=0, seed=26)
+
+
+# ERROR LEVEL SIDE
+
+# The ss pulse puts L++ near 85 codes, so an error slicer trimmed 60 codes from mid-scale passes code 255 or code 0
+# where its level lies on the same side as the trim. Each case compares with a trim of 2 codes on the same side of
+# mid-scale. On PRBS7 the two sides' pattern medians differ (h1 near 9 codes against 8 at ss), so a reference on
+# the other side would not agree to 1 LSB.
+SIDE_TRIM_CODES = 60
+NEAR_TRIM_CODES = 2
+
+
+def error_offset(model, trim):
+    """Error slicer offset that asks for the given trim on the model's line."""
+    return model.quiet_offset - float(model.threshold(MID_CODE + trim))
+
+
+async def error_level_side(dut, checks, trim, seed):
+    sign = 1 if trim > 0 else -1
+    near = model_with("ss", err=error_offset(model_with("ss"), sign * NEAR_TRIM_CODES))
+    bench = await Bench(dut, near, seed).begin()
+    checks.prefix = f"trim {sign * NEAR_TRIM_CODES:+d}: "
+    reference = await train(bench, checks)
+
+    bench.line.model = model_with("ss", err=error_offset(near, trim))
+    bench.raised.clear()
+    checks.prefix = f"trim {trim:+d}: "
+    found = await train(bench, checks)
+    await run_checks(bench, checks)
+    checks.prefix = ""
+
+    mirror = int(trim > 0)
+    checks.equal(f"mirror at trim {sign * NEAR_TRIM_CODES:+d}", reference["mirror"], mirror)
+    checks.equal(f"mirror at trim {trim:+d}", found["mirror"], mirror)
+    side = -1 if mirror else 1
+    level = found["l_plus_plus"]
+    other = MID_CODE + found["trims"]["err"] - side * level
+    checks.check("the other side leaves 0 to 255", not 0 <= other <= TOP_CODE, f"{other}")
+    checks.near("code_err against 128 + trim with the level near mid-scale", found["codes"]["err"],
+                MID_CODE + found["trims"]["err"] + side * reference["l_plus_plus"], 1)
+    checks.near("L++ against the one near mid-scale", level, reference["l_plus_plus"], 1)
+    checks.near("h1 against the one near mid-scale", found["h1"], reference["h1"], 1)
+    for name in SLICERS[:4]:
+        checks.near(f"code_{name} against the one near mid-scale", found["codes"][name], reference["codes"][name], 1)
+    return bench
+
+
+@case
+async def error_level_above_mid(dut, checks):
+    return await error_level_side(dut, checks, SIDE_TRIM_CODES, 27)
+
+
+@case
+async def error_level_below_mid(dut, checks):
+    return await error_level_side(dut, checks, -SIDE_TRIM_CODES, 28)
+
+
+@case
+async def mirror_threshold(dut, checks):
+    # Without noise, bisection ends at the highest code below the input, so an ideal trim half a code above a whole
+    # one ends on that whole code. Trims of -1, 0 and +1 then straddle the point where mirror turns on.
+    model = model_with("tt", noise_v_rms=0.0, dac_settle_words=FAST_SETTLE_WORDS)
+    bench = await Bench(dut, model, 29).begin()
+    bench.link(sending=False, quiet=1)
+    for trim, mirror in ((1, 1), (0, 0), (-1, 0)):
+        bench.line.model = model_with("tt", noise_v_rms=0.0, dac_settle_words=FAST_SETTLE_WORDS,
+                                      err=error_offset(model, trim + 0.5))
+        state, trims = await calibrated_trims(bench, FAST_DAC_WAIT)
+        checks.equal(f"calibration for trim {trim:+d} reaches WAIT_SIGNAL", state, "WAIT_SIGNAL")
+        checks.equal(f"trim_err for trim {trim:+d}", trims["err"], trim)
+        checks.equal(f"mirror for trim {trim:+d}", field(await bench.read(STATUS), STATUS_MIRROR, 1), mirror)
     return bench
 
 

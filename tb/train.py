@@ -39,8 +39,8 @@ def main():
     trims = " ".join(f"{name} {value:+d}" for name, value in found["trims"].items())
     print(f"corner {found['corner']}: done {found['done']}, "
           f"flags {' '.join(name for name, value in found['flags'].items() if value and name != 'done') or 'none'}")
-    print(f"trims {trims}; h1 {found['h1']} (swept optimum {found['optimum_h1']}), level {found['level']}, "
-          f"L++ {found['l_plus_plus']}, L-+ {found['l_minus_plus']}")
+    print(f"trims {trims}, mirror {found['mirror']}; h1 {found['h1']} (swept optimum {found['optimum_h1']}), "
+          f"level {found['level']}, L++ {found['l_plus_plus']}, L-+ {found['l_minus_plus']}")
     print(f"train_words = {found['train_words']}, training_us = {found['training_us']:.2f}")
     print(f"cpu_train_s = {cpu_seconds():.1f}")
     return 0

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from mismatch import (CODE_CENTRE, H1, LSB, SIGMA, Bisection, CodeSearch, MismatchError, Sample, Trial, WAIT,
-                      WindowSearch, data_plan, decide, error_plan, find_code, find_code_above, find_code_near, find_threshold,
-                      half_toward_zero, read_decisions, read_shifts,
+                      WindowSearch, data_plan, decide, error_plan, find_code, find_code_beyond, find_code_near, fractional_level, find_threshold,
+                      half_rounded, read_decisions, read_shifts,
                       run_plans, sample_offsets, sample_table, samples_deck, subcircuit, summary, wire_loads,
                       with_mismatch, worst)
 
@@ -92,7 +92,7 @@ def test_window_search_falls_back_on_a_window_edge_either_side():
 def test_search_above_mid_scale_finds_what_the_full_search_finds(offset, expected, steps):
     threshold = linear_threshold(offset, LSB)
     full, full_codes = run_generator(find_code(0.1), threshold)
-    above, codes = run_generator(find_code_above(0.1), threshold)
+    above, codes = run_generator(find_code_beyond(0.1), threshold)
     assert above.result == full.result == expected
     assert above.clipped == full.clipped
     assert len(full_codes) == 8 and len(codes) == steps
@@ -101,6 +101,22 @@ def test_search_above_mid_scale_finds_what_the_full_search_finds(offset, expecte
         assert codes[7] == CODE_CENTRE
     if steps > 8:
         assert codes[8] == 64
+
+
+@pytest.mark.parametrize("offset, expected, steps", [(0.049, 53, 7), (-0.099, 127, 8), (-0.109, 132, 15),
+                                                     (0.2, 0, 7), (-0.5, 255, 15)])
+def test_search_below_mid_scale_finds_what_the_full_search_finds(offset, expected, steps):
+    threshold = linear_threshold(offset, LSB)
+    full, full_codes = run_generator(find_code(-0.1), threshold)
+    below, codes = run_generator(find_code_beyond(-0.1, upward=False), threshold)
+    assert below.result == full.result == expected
+    assert below.clipped == full.clipped
+    assert len(full_codes) == 8 and len(codes) == steps
+    assert codes[0] == 64 and CODE_CENTRE not in codes[:7]
+    if steps > 7:
+        assert codes[7] == CODE_CENTRE
+    if steps > 8:
+        assert codes[8] == 192
 
 
 def test_window_search_stays_inside_the_code_range():
@@ -208,19 +224,29 @@ def run_sample(data_step, error_step, data_offset=13e-3, error_offset=-27e-3, fu
 
 
 def test_plans_on_matched_slicers():
-    sample, steps, _ = run_sample(LSB, LSB)
+    sample, steps, log = run_sample(LSB, LSB)
     assert sample.trim_code == 121 and sample.error_trim_code == 141
     assert -LSB < sample.after <= 0 and -LSB < sample.error_after <= 0
     assert sample.before is None
-    # (140 + 16) / 2 = 78 and (140 - 16) / 2 = 62 codes above the trim
+    # The error trim lies above mid-scale, so the levels lie (140 + 16) / 2 = 78 and (140 - 16) / 2 = 62 codes below it
+    assert sample.mirrored
     assert (sample.level_plus, sample.level_minus, sample.h1_codes) == (78, 62, 8)
     assert sample.transfer_lsb == pytest.approx(0.0, abs=0.2)
-    assert steps == 27
+    # The data slicer waits for h1 until the error slicer's trim, both level codes and the thresholds of the codes
+    # around both levels are found
+    assert steps == 51
+    assert (141 - 78, pytest.approx(-0.156)) in [entry["e5"] for entry in log]
+
+    upper, steps, log = run_sample(LSB, LSB, error_offset=27e-3)
+    assert upper.error_trim_code == 114 and not upper.mirrored
+    assert (upper.level_plus, upper.level_minus, upper.h1_codes) == (78, 62, 8)
+    assert steps == 51
+    assert (114 + 78, pytest.approx(0.156)) in [entry["e5"] for entry in log]
 
     with_before, steps, _ = run_sample(LSB, LSB, before=True)
     assert with_before.before == pytest.approx(13e-3, abs=0.5e-3)
     assert (with_before.level_plus, with_before.level_minus, with_before.after) == (78, 62, sample.after)
-    assert steps == 31
+    assert steps == 59
 
 
 def test_offset_plans_find_the_same_trims_in_half_the_steps():
@@ -265,6 +291,8 @@ def test_plans_show_a_data_slicer_steeper_than_the_error_slicer():
     assert sample.h1_codes == 8
     assert sample.transfer_lsb == pytest.approx((8 * 1.5 * LSB - H1) / LSB, abs=0.2)
     flipped, _, _ = run_sample(LSB, 1.5 * LSB)
+    # 10.67 codes between the levels at 3 mV a code, 5.33 halved, rounded as the logic rounds
+    assert flipped.level_difference == pytest.approx(32 / 3, abs=0.15)
     assert flipped.h1_codes == 5
     assert flipped.transfer_lsb == pytest.approx((5 * LSB - H1) / LSB, abs=0.2)
 
@@ -305,8 +333,25 @@ def test_run_plans_fails_on_a_deadlock_and_on_too_many_steps():
         run_plans({"a": endless()}, simulate, limit=10)
 
 
-def test_half_toward_zero():
-    assert (half_toward_zero(15), half_toward_zero(-15), half_toward_zero(16)) == (7, -7, 8)
+@pytest.mark.parametrize("offset, step, volts, expected", [(-1.3e-3, LSB, 0.156, 206.65), (0.4e-3, 1.5 * LSB, 0.156, 179.87),
+                                                           (-1.3e-3, LSB, -0.156, 50.65), (0.4e-3, 3 * LSB, -0.124, 107.27)])
+def test_fractional_level_between_two_codes(offset, step, volts, expected):
+    threshold = linear_threshold(offset, step)
+    code = int(np.floor(CODE_CENTRE + (volts - offset) / step))
+    assert threshold(code) < volts < threshold(code + 1)
+    level, outside = drive(fractional_level(code, volts), threshold)
+    assert level == pytest.approx(expected, abs=0.13) and not outside
+
+
+def test_fractional_level_fails_on_a_falling_threshold_and_stops_at_the_top_code():
+    with pytest.raises(MismatchError):
+        drive(fractional_level(140, 0.02), lambda code: 0.02 - 1e-3 * (code - 140))
+    assert drive(fractional_level(255, 0.3), linear_threshold(0.0, LSB)) == (255.0, False)
+
+
+def test_half_rounded_takes_ties_away_from_zero():
+    assert [half_rounded(value) for value in (15, -15, 16, 14, 1, -1, 0)] == [8, -8, 8, 7, 1, -1, 0]
+    assert [half_rounded(value) for value in (16.99, 17.0, -16.99, 0.99)] == [8, 9, -8, 0]
 
 
 # DECISIONS

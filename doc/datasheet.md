@@ -19,10 +19,12 @@ The slice contains:
 - the logic on the 500 MHz word clock, which finishes the deserialiser to 32 bits and holds offset calibration,
   sign-sign adaptation of tap 1 and the data level, a PRBS7 checker, the registers and the training sequencer
 
-Each slicer compares its input pair with a threshold pair that is a copy of it (slvt, 16 fins, its own 24-fin tail
-and the same 3 kΩ gate resistors). The DAC drives the threshold pair at its own common mode, and the CTLE's
-common-mode loop holds the CTLE output at that same level, so a step of the DAC moves the threshold by the same
-step at the input at every corner.
+Each slicer compares its input pair with a threshold pair that is a copy of it (slvt, 16 fins and the same 3 kΩ
+gate resistors), and both pairs share one 48-fin clocked tail, so no tail device sets the weight of a code. The DAC
+drives the threshold pair at its own common mode, and the CTLE's common-mode loop holds the CTLE output at that same
+level, so a step of the DAC moves the threshold by the same step at the input at every corner. A 4 fF capacitor on
+each integration node lets the pairs integrate past the tail's turn-on, which makes the weight follow the pairs'
+mismatch less and gives more gain before the latch fires.
 
 ## Changes from the classic receiver
 
@@ -144,7 +146,7 @@ outside the table reads 0. Every field, the code sums and the training rules are
 | address | name | access | purpose |
 |---|---|---|---|
 | 0x00 | CTRL | rw | start training, override the codes, clear the error count |
-| 0x04 | STATUS | ro | done, cal_fail, clip, timeout, state, the state that timed out, prbs_lock, no_signal, failing slicers |
+| 0x04 | STATUS | ro | done, cal_fail, clip, timeout, state, the state that timed out, prbs_lock, no_signal, failing slicers, mirror |
 | 0x08 | TRIMS | ro | offset trims of the four data slicers |
 | 0x0C | ADAPT | ro | error slicer trim, h1, level and L-+ |
 | 0x10 | CODES | ro | the four data slicer codes as on the pins |
@@ -178,8 +180,12 @@ DAC_WAIT.
 
 After calibration the sequencer waits for line_quiet to fall, since adaptation needs data on the line. ADAPT steps the
 error slicer's two levels, L++ and L-+ (the levels of the patterns +1, +1 and -1, +1 of the previous and current
-bit), by sign-sign LMS. Tap 1 is half their difference and the data level half their sum. The first step of L++
-also checks for a signal, so a quiet line ends adaptation at once. In RUN the codes hold and done is high.
+bit), by sign-sign LMS. Tap 1 is half their difference and the data level half their sum, each formed from the means
+of the last 16 values of both levels and rounded once. The first step of L++ also checks for a signal, so a quiet
+line ends adaptation at once. Where the error slicer's own trim ends above mid-scale, mirror is set in STATUS and
+the logic adapts the mirrored patterns -1, -1 and +1, -1 instead, whose levels lie below zero. The error code is
+then trim - level, so it lies no further from mid-scale than the larger of the trim and the level, and a large trim
+leaves the level its whole range. In RUN the codes hold and done is high.
 
 Training from the entry into CAL to done may take at most 50,000 words (100 µs). At that count training ends in
 STOP with timeout set and the state it was in kept in STATUS, even where adaptation would have finished in the same

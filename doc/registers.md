@@ -13,7 +13,7 @@ prdata reads 0 while the logic is in reset. Bits above a field's width read 0 an
 | address | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | 0 | [0] start, write 1 to begin training from any state, reads 0<br>[1] override, the five codes come from OVERRIDE_CODES and OVERRIDE_ERR<br>[2] prbs_clear, write 1 to clear ERRORS, reads 0 |
-| 0x04 | STATUS | ro | 0 | [0] done<br>[1] cal_fail<br>[2] clip<br>[3] timeout<br>[6:4] state<br>[10:8] state that timed out<br>[12] prbs_lock<br>[13] no_signal, adaptation found L++ below SIGNAL_MIN<br>[20:16] cal_fail by slicer: [20] ep, [19] em, [18] op, [17] om, [16] err |
+| 0x04 | STATUS | ro | 0 | [0] done<br>[1] cal_fail<br>[2] clip<br>[3] timeout<br>[6:4] state<br>[10:8] state that timed out<br>[12] prbs_lock<br>[13] no_signal, adaptation found L++ below SIGNAL_MIN<br>[14] mirror, the error slicer adapts the levels below zero<br>[20:16] cal_fail by slicer: [20] ep, [19] em, [18] op, [17] om, [16] err |
 | 0x08 | TRIMS | ro | 0 | [7:0] trim_ep, [15:8] trim_em, [23:16] trim_op, [31:24] trim_om, signed |
 | 0x0C | ADAPT | ro | 0 | [7:0] trim_err, [15:8] h1, [23:16] level, [31:24] L-+, signed |
 | 0x10 | CODES | ro | 0x80808080 | [7:0] code_ep, [15:8] code_em, [23:16] code_op, [31:24] code_om, as on the pins |
@@ -45,7 +45,14 @@ the sums below, saturated to 0..255, where h1 and level are zero until adaptatio
 |---|---|
 | code_ep, code_op | 128 + trim + h1 |
 | code_em, code_om | 128 + trim - h1 |
-| code_err | 128 + trim_err + L++, or + L-+ while adaptation steps L-+ |
+| code_err, mirror 0 | 128 + trim_err + L++, or + L-+ while adaptation steps L-+ |
+| code_err, mirror 1 | 128 + trim_err - L++, or - L-+ while adaptation steps L-+ |
+
+The error slicer's level is placed on the side of mid-scale away from its trim, so that code_err lies no further
+from 128 than the larger of the trim and the level. Calibration sets mirror when it ends with trim_err above 0, and
+adaptation then counts the data and error decisions inverted. L++ and L-+ are then the magnitudes of the levels of
+the patterns -1, -1 and +1, -1 of the previous and current bit, so h1 and the level keep their signs and the data
+slicers' sums do not change. mirror holds through ADAPT and RUN and is cleared by start and reset.
 
 In ADAPT and RUN a sum outside 0..255 raises clip and stops training. The code pins, cal_short, sel_force and
 sel_value are registered, so they change one word after the logic decides a new value.
@@ -76,10 +83,15 @@ samples whose current and previous bits match the level, until it has at least 1
 than half of them are 1. At a quarter of the even samples per pattern this is about DAC_WAIT + 10 words a step. Once a
 level has reversed direction, its next 16 values are summed. A level has converged when it has reversed 8 times and
 its sum holds 16 values, and its final value is their mean, rounded half up. If the 16 values are summed before the
-level has reversed 8 times, the sum starts again. h1 and the level are half the difference and half the sum of the
-two levels, rounded to the nearer code with ties away from zero. Adaptation ends once both levels have converged and
-at least the step count of SIGNAL_MIN[23:16] has been taken. From that count on, an L++ below SIGNAL_MIN[7:0] ends it
-with no_signal.
+level has reversed 8 times, the sum starts again. While the levels step, h1 and the level are half the difference and
+half the sum of L++ and L-+, rounded to the nearer code with ties away from zero. Adaptation ends once both levels
+have converged and at least the step count of SIGNAL_MIN[23:16] has been taken. From that count on, an L++ below
+SIGNAL_MIN[7:0] ends it with no_signal.
+
+When adaptation ends, L++ and L-+ keep their rounded means for the error slicer, but h1 and the level are formed from
+the two sums of 16 values, as (sum of L++ - sum of L-+) / 32 and (sum of L++ + sum of L-+) / 32, and rounded once to
+the nearer code with ties away from zero. Halving the rounded means would round twice. Means of 80.5 and 41.625 codes,
+for example, give an h1 of 19 (19.44 codes), where the rounded means 81 and 42 would give 20.
 
 ## Time limits
 

@@ -37,3 +37,7 @@ The bench then runs to its end at ss (signoff sim in a patched copy, schematic):
 The trims stay within one code of mid-scale, where no code reaches an end. Four codes either side move the threshold by 0.95 mV against the model's 1 mV rms of input noise, which leaves about 17 and 83 % of the votes there where calibration asks for 10 and 90 %, so offset calibration raises cal_fail. The rates of an untrained lane are taken as one half, so ber_pre_fec fails on its figure. The whole bench took 200 CPU-s. The fault check of signoff, run in a copy of the project that held this entry alone, planted the patch, rebuilt the cells and failed ber_pre_fec at ss on the same -0.30. Its clean half runs the whole spec, and we stopped it before the end.
 
 An untrained lane gets rates of one half whatever the model finds, so the blocks bench now skips the kickback run and the model after a failed training. The slicer fault ends training that way, as did the CTLE load fault when it was last run (see the note on a circuit slip that fails the model's row), and the kickback run costs 28 CPU-s at ss.
+
+## The slip on the shared tail
+
+The threshold pair's own tail is gone since both pairs share one tail, so the fault entry now types both devices of the threshold pair with 4 fins for 16, one digit short on a device and on its copy. One code then moves the threshold by 0.57 mV at ss (dac_lsb_mv), and both error-slicer levels lie out of reach (error_level_room_mv -92.5). Adaptation drives the error code to its end, training ends in clip, and the blocks bench at ss gives log10_ber_pre_fec -0.30 against -9 (signoff sim of the blocks bench at ss in a patched copy, schematic, 159 CPU-s).

@@ -25,4 +25,4 @@ Each pair has its own tail, driven by the clock, and we take the cause to be tha
 - h1 through the error slicer does not land within 1 LSB of the h1 that the data slicers need. The lane's training would set the ±h1 slicers by up to 7.8 LSB (15.6 mV) off at ss.
 - The error slicer's reach also varies. At tt and ss two of the 32 error slicers clipped at code 255 before reaching h0 + h1 (level_clips), and 11 of 200 at tt, which would raise clip and fail training.
 
-This is not repaired. A fix has to make the threshold weight independent of the tails, for example one tail shared by both pairs, a tail that is fully on before the pairs evaluate, or an h1 measured on each data slicer itself. A shared tail was tried before and made the threshold follow the input common mode (see the note on the threshold pair and the input common mode). The figures stand as measured.
+The figures above are those of the slicer with separate tails. The slicer now has one tail for both pairs, which the CTLE's common-mode loop allows, since it holds the input pairs at the DAC's common mode (see the note on one tail for the input and threshold pairs). The h1 transfer is smaller but still misses 1 LSB, and the error slicer's level now lies on the side of mid-scale away from its trim, so that it no longer clips (see the note on the side of the error level).

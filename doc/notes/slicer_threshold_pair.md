@@ -8,4 +8,4 @@ The neutralization devices that were added against kickback (see slicer_kickback
 
 The 3 kΩ input resistors against kickback upset that balance again, since the input gates then follow the tail during the decision and the threshold gates did not. The threshold gates now sit behind 3 kΩ as well, and the threshold side copies the input side except for its flavour: 11 fins, 14-fin capacitors and a 13-fin tail. A 14-fin tail gave 0.07 LSB of INL at tt but 1.73 LSB at ff. With 13 fins dac_lsb.sp gives 1.89 mV and 1.04 LSB at tt, 1.67 mV and 1.59 LSB at ss, and 2.16 mV and 0.44 LSB at ff (schematic). The LSB now spreads by 13% over the corners, against 8% before the resistors.
 
-The final slicer takes the review's fix as it stands: both pairs slvt with 16 fins, each with its own 24-fin tail, the same 3 kΩ gate resistor, and the DAC held at the CTLE's output common mode by the CTLE's common-mode loop (see thr_dac_common_mode.md). The remaining LSB spread comes from the DAC's ratio to the supply.
+The review's fix then gave both pairs slvt with 16 fins, each with its own 24-fin tail, the same 3 kΩ gate resistor, and the DAC held at the CTLE's output common mode by the CTLE's common-mode loop (see thr_dac_common_mode.md). Once that loop held both pairs at the same common mode, the objection to a shared tail no longer applied, and the two tails became one of 48 fins (see the note on one tail for the input and threshold pairs). The remaining LSB spread over the corners comes from the DAC's ratio to the supply.
