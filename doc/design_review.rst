@@ -290,9 +290,9 @@ Review of the trained lane
 The lane after training was read as a design review: the netlisted cells, the mux and slicer with doubled wires in
 short decks of their own, the model against an independent statistical check and a seeded Monte Carlo on the clocked
 pulses of the sign-off run, and the RTL through Yosys with the kit's slow library. T10 to T14 concern the logic and
-its flow and T6 to T9 the model, and they are repaired. T1 to T5 concern the slicer, the tap-1 loop and the CTLE;
-they are repaired in later work, and until then each is open and its figure stands in signoff/pending where a row or
-budget bounds it.
+its flow and T6 to T9 the model, and they are repaired. T2 to T4 concern the slicer and the error level, and their
+repair changed the plan, which went to a fresh reviewer (P1 to P6 below). T1 and T5 concern the tap-1 loop and the
+CTLE; they are open, and each figure stands in signoff/pending where a row or budget bounds it.
 
 .. list-table::
    :header-rows: 1
@@ -314,19 +314,36 @@ budget bounds it.
      - The slicer's clock to q at 1 mV is 33.7 ps at ss with doubled wires; its output inverters switch on the
        latch's common mode.
      - medium-high
-     - Open. An output stage that does not switch on the latch's common mode, and more integration gain.
-     - bench/slicer_tcq.sp (outside CI); signoff/pending row slicer_tcq.
+     - 4 fF on each of the slicer's integration nodes gives more gain before the latch fires, and slicer_tcq.sp loads
+       q with the lane's mux input in place of 1 fF. Clock to q at 1 mV is 29.5 ps at ss with doubled wires (28.2 ps
+       at 10 mV). The output stage is unchanged: every stage tried was latch-limited, and a stage with lvt pull-downs
+       that halves the dip of q on the latch's plateau is not yet through the benches (signoff/pending row
+       slicer_output_stage, doc/notes/slicer_output_stage.md). The capacitors raise the kickback at tt and ff above
+       3 mV (row kickback_integration).
+     - slicer_tcq_1mv_ps and slicer_tcq_10mv_ps through the lane's clock buffer, in the blocks bench at every corner
+       and in the lane bench with doubled wires: 29.5 ps at ss with doubled wires in the sign-off run of 2b5316a.
    * - T3
      - The threshold pair's own clocked tail makes each slicer's code weight follow its tails under mismatch, so h1
        through the error slicer misses by up to 7.8 LSB at a data slicer.
      - high
-     - Open. A threshold weight set by one shared tail or by passives, with a fresh review of the changed plan.
-     - mismatch bench (dac_h1_transfer_lsb, level_clips); signoff/pending rows dac_h1_transfer and error_level_clip.
+     - One 48-fin tail for both pairs, so no tail device sets the weight, and 4 fF on each integration node, so the
+       pairs integrate past the tail's turn-on and the weight follows their mismatch less (about 3 % for 15 mV on a
+       pair). The mismatch bench takes each error level where the logic's mean lands (P2). The transfer falls from 7.4,
+       7.8 and 6.8 LSB to 1.13, 0.91 and 1.06 LSB at tt, ss and ff, still above 1 LSB at tt and ff, and stands in
+       signoff/pending as dac_h1_transfer with its attempts (doc/notes/slicer_shared_tail.md). Reviewed afresh as
+       P1 to P6.
+     - Mismatch bench, 32 samples at every corner (dac_h1_transfer_lsb), and `make mismatch200` at tt (1.39 LSB at
+       worst, 22 of 200 samples beyond 1 LSB, doc/mismatch_200.md).
    * - T4
      - The error slicer's DAC leaves 41 codes for trim and gain spread above the level at ss.
      - medium-high
-     - Open, with T3: room for the trim apart from the level.
-     - As T3.
+     - The error level lies on the side of mid-scale away from the error slicer's trim: where the trim ends above
+       mid-scale, the logic adapts the mirrored patterns (-1, -1) and (+1, -1) and sets the code to trim - level, so
+       the code lies no further from mid-scale than the larger of the two (doc/notes/error_level_side.md). The error
+       levels reach at most 89 codes above or below their trims over the three corners.
+     - Mismatch bench, 32 samples at every corner: level_clips 0 at tt, ss and ff in the sign-off run of 2b5316a;
+       `make mismatch200` at tt: 0 of 200 (11 before). Logic bench cases error_level_above_mid,
+       error_level_below_mid and mirror_threshold.
    * - T5
      - The CTLE's tail leaves saturation at ss after long runs, so h1 depends on the pattern.
      - medium
@@ -461,8 +478,9 @@ trim, and h1 from the two levels.
      - medium
      - Partly accepted. The bench already finds both level codes on each sample's error slicer and measures that
        sample's data slicer at trim + h1. The CTLE's own offset shifts every trim by the same amount and is not in
-       the bench; the trims reach -46 to +41 codes over the 32 samples, and the mirrored level leaves the error
-       slicer room for a common shift of the same size.
+       the bench. The trims reach -45 to +43 codes over the 32 samples at ss (-65 to +46 over 200 at tt), and since
+       the level goes to the side away from the trim, a common shift of the trims by a few tens of codes leaves the
+       error code inside the DAC's range.
      - Mismatch bench as above; trim_min_codes and trim_max_codes.
    * - P4
      - The mirror bounds the trim, not the level: with the trim at mid-scale h0 + h1 must stay within 127 codes,
@@ -477,7 +495,7 @@ trim, and h1 from the two levels.
        transfer is measured only over trim ± h1 and trim + level, not over the mirrored codes.
      - low-medium
      - The INL is measured over codes 28 to 228 at every corner, both halves, and monotonicity over 0 to 255. Since
-       the mirror keeps the error code within the level of mid-scale, and the level is at most 95 codes, every error
+       the mirror keeps the error code within the level of mid-scale, and the level is at most 89 codes, every error
        code lies in the measured span. The tone's effect on the thresholds is in every lane run, which carries the
        tone.
      - dac_lsb.sp in the blocks bench (dac_inl_lsb, dac_monotonic); the lane bench with its supply tone.

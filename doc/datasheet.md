@@ -36,7 +36,7 @@ a summing node ahead of the slicer. Two things change on a 0.7 V FinFET process 
 
 The slicers run from an 8 GHz clock pair, and each phase decides every other bit. A StrongARM must regenerate and
 then precharge within one clock period, which at full rate would be one UI of 62.5 ps. The slicer's clock to q at
-1 mV input is 32.6 ps at ss, and 35.7 ps with doubled wires, through the lane's clock buffer (bench/slicer_tcq.sp,
+1 mV input is 27.2 ps at ss, and 29.5 ps with doubled wires, through the lane's clock buffer (bench/slicer_tcq.sp,
 schematic).
 That is more than half the UI before precharge has begun. Precharge is no easier. Even at half rate, with a whole
 62.5 ps half cycle for it, the first 2-fin precharge devices did not restore the internal nodes, and the slicer kept
@@ -54,7 +54,7 @@ put the dividers on a third buffer chain. The skew and duty cycle are in the res
 
 With direct feedback, the decision of the previous bit must switch the tap current and the summing node must settle
 before the next bit is sampled. Clock to q and the settling of the summed current must then fit together in one UI
-of 62.5 ps. At ss with doubled wires the clock to q alone takes 35.7 ps, which leaves less than 27 ps for the tap
+of 62.5 ps. At ss with doubled wires the clock to q alone takes 29.5 ps at 1 mV, which leaves 33 ps for the tap
 current to switch and the summing node, loaded by the slicers, to settle to a fraction of a 2 mV step.
 
 We speculate instead. Each phase carries one slicer with its threshold at +h1 and one at -h1, both static, so no
@@ -209,7 +209,7 @@ Neither is the training time, which is given below.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit 98afcbb, the whole
+Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit 8d25227, the whole
 of `.ci/run`. The source column names the bench and what it simulates:
 
 - blocks runs the block schematics at the corner, the lane model built from them, and the logic in Icarus trained on
@@ -231,72 +231,72 @@ gates nothing. A row marked open stands in the pending list.
 | figure | source | tt | ss | ff | limit or budget |
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | lane, schematic | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | lane, schematic | 243 | 255 | 190 | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | lane, schematic | 120 | 127 | 94 | stretch |
-| supply tone on the die, own current taken out (mVpp) | lane, schematic | 23.5 | 24.5 | 24.4 | at least 20 (row) |
-| energy per bit (pJ/bit) | lane, schematic | 0.113 | 0.091 | 0.144 | at most 0.6 at tt (row) |
+| inner eye at the selected data slicer, transistors (mVppd) | lane, schematic | 245 | 254 | 189 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | lane, schematic | 122 | 127 | 93 | stretch |
+| supply tone on the die, own current taken out (mVpp) | lane, schematic | 23.7 | 24.8 | 24.6 | at least 20 (row) |
+| energy per bit (pJ/bit) | lane, schematic | 0.124 | 0.101 | 0.155 | at most 0.6 at tt (row) |
 | CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | blocks, schematic | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
 | CTLE DC gain (dB) | blocks, schematic | -6.2 | -6.1 | -6.5 |  |
 | CTLE output common mode (mV) | blocks, schematic | 571 | 545 | 595 | 0.817 vdd |
-| threshold DAC step at the slicer input (mV) | blocks, schematic | 2.03 | 1.91 | 2.14 | 2 ± 10 % |
-| threshold DAC INL over ±100 codes (LSB) | blocks, schematic | 0.22 | 0.08 | 0.38 | at most 2 |
+| threshold DAC step at the slicer input (mV) | blocks, schematic | 2.03 | 1.91 | 2.16 | 2 ± 10 % |
+| threshold DAC INL over ±100 codes (LSB) | blocks, schematic | 0.08 | 0.05 | 0.16 | at most 2 |
 | DAC settling to 0.5 LSB after a 128-code step (ns) | blocks, schematic | 12.4 | 16.2 | 9.0 | at most 20 |
-| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | blocks, schematic | -0.16 | 0.40 | 0.33 | within 1 |
-| kickback at the sampling instants, PRBS data, clocked against held (mV) | blocks, schematic | 1.83 | 1.67 | 1.93 | at most 3 |
-| clock moved from the held pulse's peak to the clocked pulse's (ps) | blocks, schematic | -2.4 | -1.6 | -2.0 |  |
-| quiet-line level at the sampling instants (mV) | blocks, schematic | -0.06 | -0.10 | -0.03 |  |
-| clocked pulse h0 / h1 at its peak (mV) | blocks, schematic | 138.1 / 10.4 | 146.2 / 18.4 | 116.2 / 9.9 | |
-| h0 / h1 fitted on the lane's own samples (mV) | lane, schematic | 137.6 / 9.4 | 144.6 / 14.8 | 116.2 / 9.9 | within 10 % of the pulse (open at ss) |
+| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | blocks, schematic | 0.19 | -0.04 | 0.14 | within 1 |
+| kickback at the sampling instants, PRBS data, clocked against held (mV) | blocks, schematic | 3.36 | 2.22 | 3.49 | at most 3 (open at tt and ff) |
+| clock moved from the held pulse's peak to the clocked pulse's (ps) | blocks, schematic | -3.7 | -3.4 | -2.8 |  |
+| quiet-line level at the sampling instants (mV) | blocks, schematic | -0.08 | -0.14 | -0.04 |  |
+| clocked pulse h0 / h1 at its peak (mV) | blocks, schematic | 137.7 / 11.8 | 145.4 / 21.1 | 116.1 / 10.5 |  |
+| h0 / h1 fitted on the lane's own samples (mV) | lane, schematic | 135.9 / 10.5 | 142.7 / 17.0 | 115.1 / 10.2 | within 10 % of the pulse (open at tt and ss) |
 | clock phase skew, cko against cke (ps) | blocks, schematic | 0.03 | 0.03 | 0.03 | at most 2 |
-| worst 20 to 80 % edge at the slicer clocks (ps) | blocks, schematic | 6.7 | 8.7 | 6.0 |  |
+| worst 20 to 80 % edge at the slicer clocks (ps) | blocks, schematic | 6.6 | 8.4 | 5.9 |  |
 | clock duty cycle (%) | blocks, schematic | 50.0 | 49.9 | 50.1 | 50 ± 2 |
-| sampling instant after the main cursor's peak in the lane (ps) | lane, schematic | 0.5 | -1.9 | 1.4 | within ±2 |
-| tap-1 loop, clock to the mux output, slowest change (ps) | lane, schematic | 31.2 | 43.6 | 25.5 | at most 62.5 |
-| model eye on the lane's own bits and sampling instants (mVppd) | lane, model | 242 | 256 | 191 |  |
-| model eye against the transistors (%) | lane, model and schematic | 0.40 | 0.23 | 0.50 | at most 20 (row) |
-| model voltage margin against the transistors (%) | lane, model and schematic | 0.53 | 0.08 | 0.66 | at most 20 (row) |
+| sampling instant after the main cursor's peak in the lane (ps) | lane, schematic | -4.8 | -5.0 | 1.9 | within ±2 (open at tt and ss) |
+| tap-1 loop, clock to the mux output, slowest change (ps) | lane, schematic | 34.2 | 46.6 | 27.7 | at most 62.5 |
+| model eye on the lane's own bits and sampling instants (mVppd) | lane, model | 244 | 257 | 192 |  |
+| model eye against the transistors (%) | lane, model and schematic | 0.42 | 1.15 | 1.43 | at most 20 (row) |
+| model voltage margin against the transistors (%) | lane, model and schematic | 0.76 | 0.42 | 1.58 | at most 20 (row) |
 | CTLE gain from the pads at 8 GHz (dB) | blocks, schematic | 2.56 | 2.04 | 1.76 |  |
 | model noise at the slicer input for 1 mV rms at the pad (mV rms) | blocks, model | 1.34 | 1.27 | 1.23 |  |
 | estimated pre-FEC error rate, log10 (model, both phases; floor -20) | blocks, model | below -20 | below -20 | below -20 | at most -9 at ss (row) |
-| voltage margin at the selected slicers at 1e-12 (mV) | blocks, model | 87.2 | 92.3 | 64.5 |  |
-| voltage margin at 1e-15 (mV) | blocks, model | 82.6 | 86.8 | 60.9 |  |
-| timing margin at 1e-12, sampling instant to the nearer edge (ps) | blocks, model | 18.3 | 18.3 | 16.7 |  |
-| horizontal eye at 1e-12 (ps) | blocks, model | 39.5 | 39.4 | 37.6 |  |
-| rms noise at the pad that brings the rate to 1e-12 (mV) | blocks, model | 13.1 | 14.5 | 11.2 |  |
+| voltage margin at the selected slicers at 1e-12 (mV) | blocks, model | 88.7 | 95.9 | 64.4 |  |
+| voltage margin at 1e-15 (mV) | blocks, model | 85.0 | 91.3 | 61.3 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps) | blocks, model | 19.4 | 19.8 | 17.4 |  |
+| horizontal eye at 1e-12 (ps) | blocks, model | 38.9 | 39.7 | 37.1 |  |
+| rms noise at the pad that brings the rate to 1e-12 (mV) | blocks, model | 13.0 | 14.7 | 11.0 |  |
 | front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms) | blocks, schematic noise analysis | 0.71 | 0.78 | 0.66 |  |
 | front-end and gate-resistor noise at a data slicer's input pairs (mV rms) | blocks, schematic noise analysis | 2.73 | 3.20 | 2.46 |  |
-| voltage margin at 1e-12 with that noise added (mV) | blocks, model | 82.3 | 86.2 | 59.8 |  |
-| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer (ps) | blocks, schematic | 23.7 / 20.0 | 32.6 / 26.4 | 18.8 / 15.7 | at most 30 at 1 mV (open at ss) |
-| slicer sensitivity, the input that takes 30 ps of clock to q (mV) | blocks, schematic | 0.02 | 2.6 | 0.0003 | 5 at ss (plan) |
-| largest of the clocked pulse's last six cursors, 40 UI past its peak (LSB) | blocks, schematic | 0.081 | 0.093 | 0.067 | below 0.1 |
+| voltage margin at 1e-12 with that noise added (mV) | blocks, model | 83.2 | 88.9 | 59.4 |  |
+| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer (ps) | blocks, schematic | 23.7 / 21.4 | 27.2 / 26.0 | 19.6 / 16.9 | at most 30 at 1 mV |
+| slicer sensitivity, the input that takes 30 ps of clock to q (mV) | blocks, schematic | 0.002 | 0.003 | 0.0002 | 5 at ss (plan) |
+| largest of the clocked pulse's last six cursors, 40 UI past its peak (LSB) | blocks, schematic | 0.081 | 0.094 | 0.067 | below 0.1 |
 | estimated post-FEC error rate, RS(528,514), log10 (model, a bound from the pre-FEC floor) | blocks, model | below -137 | below -137 | below -137 | at most -15 (stretch) |
-| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.3 | 8.3 | 6.0 | at most 100 (row) |
-| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 6 / 5 | 10 / 10 | 5 / 5 | within 1 (row) |
-| swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 5 | 10 | 5 | within 1 of the trained code |
-| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 4 | 9 | 4 |  |
-| trained codes ep / em / op / om / err | blocks, logic on the model | 133 / 121 / 133 / 121 / 201 | 137 / 118 / 137 / 118 / 214 | 132 / 122 / 132 / 122 / 186 | |
+| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.3 | 8.4 | 6.1 | at most 100 (row) |
+| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 6 / 6 | 11 / 12 | 5 / 5 | within 1 (row) |
+| swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 6 | 11 | 5 | within 1 of the trained code |
+| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 6 | 11 | 4 |  |
+| trained codes ep / em / op / om / err | blocks, logic on the model | 133 / 122 / 133 / 121 / 202 | 138 / 117 / 138 / 116 / 215 | 132 / 122 / 132 / 122 / 186 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | blocks, schematic | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | blocks, schematic | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
-| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 2.53 | 2.59 | 3.09 | at most 10 (row) |
-| h1 through the error slicer under mismatch, worst sample (LSB) | mismatch, schematic | 7.4 | 7.8 | 6.8 | within 1 (open) |
-| error slicers clipping before h0 + h1 under mismatch (of 32) | mismatch, schematic | 2 | 2 | 0 | 0 (open) |
-| error decisions against the sampled input (mismatches) | lane, schematic | 2 | 0 | 0 | 0 (open at tt) |
+| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 2.03 | 1.84 | 2.22 | at most 10 (row) |
+| h1 through the error slicer under mismatch, worst sample (LSB) | mismatch, schematic | 1.13 | 0.91 | 1.06 | within 1 (open at tt and ff) |
+| error slicers clipping before h0 + h1 under mismatch (of 32) | mismatch, schematic | 0 | 0 | 0 | 0 |
+| error decisions against the sampled input (mismatches) | lane, schematic | 0 | 1 | 0 | 0 (open at ss) |
 | error decisions of 1 on an even data bit of 0 (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | lane, schematic | -0.20 | -0.22 | -0.18 | within ±1 |
-| singular-matrix warnings in the lane bench logs | lane, schematic | 1 | 0 | 0 | 0 (open) |
+| singular-matrix warnings in the lane bench logs | lane, schematic | 3 | 0 | 12 | 0 (open) |
 
 The logic's own benches carry no corner, and the flow times its own slow and fast corners of the kit's libraries
 with a 5 % derate. The routed figures are of the extracted layout of the logic.
 
 | figure | source | value | limit |
 |---|---|---|---|
-| failed checks, 16 cases and 235 checks around the lane model | logic bench, Icarus | 0 | 0 (row) |
+| failed checks, 25 cases and 432 checks around the lane model | logic bench, Icarus | 0 | 0 (row) |
 | outputs unknown in reset and in every state up to RUN | reset test, Icarus | 0 | 0 (row) |
 | multiple drivers, loops and latches | Yosys synthesis (make rtl) | none | none |
-| registers, of them with an asynchronous reset | Yosys synthesis (make rtl) | 583, 85 | at most 600, 100 |
+| registers, of them with an asynchronous reset | Yosys synthesis (make rtl) | 584, 85 | at most 600, 100 |
 | route and antenna violations | flow bench, extracted layout | 0 | 0 (row) |
-| worst setup / hold slack at the slow corner (ns) | flow bench, extracted layout | +0.095 / +0.036 | at least 0 (rows) |
-| worst setup / hold slack at the fast corner (ns) | flow bench, extracted layout | +0.119 / +0.023 | at least 0 (rows) |
+| worst setup / hold slack at the slow corner (ns) | flow bench, extracted layout | +0.093 / +0.028 | at least 0 (rows) |
+| worst setup / hold slack at the fast corner (ns) | flow bench, extracted layout | +0.117 / +0.020 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | flow bench, extracted layout | 0 | 0 |
 | instances of the routed logic, fill and taps left out | flow bench | 5,731 | |
 | CPU time of one flow run at one thread (s) | flow bench | 672 | at most 900 |
@@ -310,33 +310,32 @@ also apart from CI, gives a worst offset after trim of 2.91 mV (doc/mismatch_200
 
 No analog block is drawn, so we judge the layout's effect by doubling every wire load (0.3 fF on each local net) at
 every corner. Each corner has two columns, the estimated load (×1) and twice that (×2), and the change from one to
-the other is what the wire estimate costs. The table comes from the same clean-clone run of 98afcbb (`make
+the other is what the wire estimate costs. The table comes from the same clean-clone run of 8d25227 (`make
 wire_table`). The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
 loads. The model's margins come from the blocks bench at the estimated wires and from the lane bench with doubled wires,
 where the blocks bench holds only the CTLE, the DAC's settling and the power-up. The offsets come from the mismatch bench.
 
 | figure | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
 |---|---|---|---|---|---|---|
-| inner eye at the selected slicer (mVppd) | 243 | 245 | 255 | 256 | 190 | 191 |
-| voltage margin at the selected slicer (mV) | 120 | 122 | 127 | 128 | 94 | 95 |
+| inner eye at the selected slicer (mVppd) | 245 | 242 | 254 | 255 | 189 | 190 |
+| voltage margin at the selected slicer (mV) | 122 | 120 | 127 | 127 | 93 | 94 |
 | bit errors over the compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | compared bits | 127 | 127 | 127 | 127 | 127 | 127 |
 | CTLE boost at 8 GHz over DC (dB) | 8.8 | 8.8 | 8.1 | 8.1 | 8.3 | 8.2 |
-| worst offset after trim, 32 samples (mV) | 2.53 | 2.34 | 2.59 | 2.34 | 3.09 | 3.09 |
-| tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 31.3 | 28.0 | 18.9 | -6.4 | 37.0 | 34.6 |
-| energy (pJ/bit) | 0.113 | 0.117 | 0.091 | 0.095 | 0.144 | 0.149 |
-| training time, logic on the model (µs) | 7.3 | 7.3 | 8.3 | 8.3 | 6.0 | 6.1 |
-| voltage margin at 1e-12, both phases (mV, model) | 87.2 | 87.7 | 92.3 | 88.7 | 64.5 | 65.0 |
-| timing margin at 1e-12 (ps, model) | 18.3 | 18.5 | 18.3 | 17.8 | 16.7 | 16.8 |
+| worst offset after trim, 32 samples (mV) | 2.03 | 2.03 | 1.84 | 1.91 | 2.22 | 2.16 |
+| tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 28.3 | 25.4 | 15.9 | -8.6 | 34.8 | 32.7 |
+| energy (pJ/bit) | 0.124 | 0.127 | 0.101 | 0.103 | 0.155 | 0.159 |
+| training time, logic on the model (µs) | 7.3 | 7.3 | 8.4 | 8.4 | 6.1 | 6.1 |
+| voltage margin at 1e-12, both phases (mV, model) | 88.7 | 86.9 | 95.9 | 94.9 | 64.4 | 64.9 |
+| timing margin at 1e-12 (ps, model) | 19.4 | 19.1 | 19.8 | 19.7 | 17.4 | 17.4 |
 
 The eye, the margins, the boost, the offsets and the energy move by a few percent at most. The model's margin at
-1e-12 loses 3.6 mV at ss, most of it the slicer's sensitivity, which grows from 2.6 to 6.7 mV as its clock to q at
-1 mV grows to 35.7 ps, and its timing margin loses 0.5 ps. The tap-1 loop loses 2 to 3 ps of slack at tt and ff, and at ss it closes: its
-slowest change takes 68.9 ps against the 62.5 ps of one UI. The median change takes 43 ps there, against 39 ps with the estimated wires.
-In each slow change the other phase's select landed 0 to 15 ps before this phase's clock edge, and the mux output
-followed it, so the delay carries from bit to bit on runs of alternating decisions. The lane still decided all 127
-compared bits right, because the retiming latch is transparent while its clock is high, but the loop no longer closes
-in one UI at ss once the wires double. It is open, and the fix belongs in the mux's select path.
+1e-12 loses 1.8 mV at tt and 1.0 mV at ss, and its timing margin at most 0.3 ps. The tap-1 loop loses 2 to 3 ps of
+slack at tt and ff, and at ss it closes: its slowest change takes 71.1 ps against the 62.5 ps of one UI. In each slow
+change the other phase's select landed just before this phase's clock edge, and the mux output followed it, so the
+delay carries from bit to bit on runs of alternating decisions. The lane still decided all 127 compared bits right,
+because the retiming latch is transparent while its clock is high, but the loop no longer closes in one UI at ss
+once the wires double. It is open, and the fix belongs in the mux's select path.
 
 ## Plots
 
@@ -372,40 +371,45 @@ The five threshold codes against time while the logic in Icarus trains on the tt
 The logic after the stock OpenROAD flow, metal layers M1 to M7 (flow/plot_layout.py, from a flow run with the
 committed settings).
 
-The eye, bathtubs, margin scan and training trace come from the clean-clone sign-off run of 98afcbb (`make plots`).
+The eye, bathtubs, margin scan and training trace come from the clean-clone sign-off run of 8d25227 (`make plots`).
 
 ## Open items
 
 The release bars were run once, on a clean clone of 926804f (`signoff run signoff/falrake.toml --release`), and
 ended with the line `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
 goals`, with 21 of 21 spec items met and 4 of 4 faults caught. The figures of this datasheet come from the later
-clean-clone run of 98afcbb, whose model integrates the jitter over the sampling instant and whose blocks bench
-prints the margins at 1e-12 and 1e-15; that run, the whole of `.ci/run`, also ended SIGNOFF PASS, and the release
-bars have not been run on it. Each item below stands in the pending list with its figure, under a key
+clean-clone run of 8d25227, with the slicer's shared tail and integration capacitors and the error level on the side
+away from its trim; that run, the whole of `.ci/run`, also ended SIGNOFF PASS, and the release bars have not been run
+on it. Each item below stands in the pending list with its figure, under a key
 of the project's own that no sign-off check reads. None is waived.
 
-- Under mismatch, h1 measured in the error slicer's codes and applied to a data slicer of the same sample lands up to
-  7.4, 7.8 and 6.8 LSB away at tt, ss and ff (32 samples, schematic), against 1 LSB. The gain of a threshold pair
-  follows the mismatch of its clocked tail, so a code moves the threshold of one slicer by a different amount than
-  that of another. The 200-sample run at tt gives 12.2 LSB at worst, with 145 samples more than 1 LSB out.
-- The same gain spread lets 2 of 32 error slicers at tt and at ss reach code 255 before their level reaches h0 + h1
-  (11 of 200 at tt). On such a die training would raise clip and stop.
-- At ss a slicer takes 32.6 ps from its clock pin to q at 1 mV input, and 35.7 ps with doubled wires, through the
-  lane's clock buffer, where the plan allows 30 ps (26.4 and 28.8 ps at 10 mV, schematic). The input that regenerates
-  within 30 ps, the sensitivity the model takes off every margin, is then 2.6 and 6.7 mV against the plan's 5 mV.
+- Under mismatch, h1 measured through the error slicer's levels and applied to a data slicer of the same sample lands
+  up to 1.13, 0.91 and 1.06 LSB away at tt, ss and ff (32 samples, schematic), against 1 LSB, and up to 1.39 LSB
+  over 200 samples at tt, with 22 of them beyond 1 LSB. Both pairs of a slicer share one tail, so the weight of a code
+  no longer follows a tail, but it still follows the difference between the two pairs' thresholds by about 3 % for
+  15 mV, and h1 is rounded to whole codes. No error slicer clips, since its level goes to the side of mid-scale away
+  from its trim.
+- The kick of all five slicers on PRBS data is 3.36 mV at tt and 3.49 mV at ff at the sampling instant, where the
+  plan allows 3 mV (2.22 mV at ss). It rose from 1.83 and 1.93 mV with the 4 fF capacitors on the slicer's
+  integration nodes, which the threshold's weight and the clock to q need. The margins at 1e-12 carry the measured
+  kick and did not fall.
+- On a repeated decision at 1 mV the slicer's high output dips by up to 242 mV (measured before the integration
+  capacitors), because the output stage conducts on the latch's common-mode plateau. A stage with lvt pull-downs halves the dip at the same clock to q but has not been
+  through every bench.
+- The lane's sampling instant lies 4.8 and 5.0 ps before the clocked pulse's peak at tt and ss, where the plan allows
+  ±2 ps. The cause has not been traced. The margins at those instants and the model's agreement hold.
 - When off, the calibration short loads each CTLE input with 6.2 fF at tt, where the plan allows 3 fF. Most of it is
   the source and drain junctions of its two 64-fin devices, since the cell gives 1.4 fF a side without junction areas.
-- At ss the h1 fitted on the lane's samples (14.8 mV) lies 19.2 % below the 18.4 mV of the clocked pulse, where 10 %
-  is allowed (9.6 % at tt, 0.6 % at ff). After a long run of equal bits the CTLE's tail devices at ss drop out of
-  saturation, so h1 changes with the pattern. None of four recorded changes to the CTLE brought all three corners
+- The h1 fitted on the lane's samples lies 19.4 % below the clocked pulse's at ss (17.0 against 21.1 mV) and 11.1 %
+  at tt, where 10 % is allowed (2.0 % at ff). After a long run of equal bits the CTLE's tail devices at ss drop out
+  of saturation, so h1 changes with the pattern. None of four recorded changes to the CTLE brought all three corners
   within 10 %.
-- One singular-matrix warning is left at tt and one at ff with doubled wires, each in a gmin step of the DAC bench
-  (nodes xs.inp_gate and xs.inn_gate), and the step completes after it.
-- At ss with doubled wires the tap-1 loop's slowest change takes 68.9 ps against the 62.5 ps of one UI, -6.4 ps of
-  slack, as the wire-load section explains (18.9 ps of slack with the estimated wires).
-- At tt the error slicer's decision differs from the sign of the sampled CTLE output on 2 even samples of the 127
-  compared bits, and on 1 with doubled wires (0 at ss and ff). Both lie outside a 3 mV band around the threshold,
-  even after the threshold is moved by up to 10 LSB to fit best. Adaptation puts the level where the samples crowd
-  most, and the two missed samples sit 5.3 and 7.5 mV under it.
+- Singular-matrix warnings are left in gmin steps of operating points: 3 in the DAC bench at tt and 1 with doubled
+  wires, and 12 in the aperture bench at ff with and without doubled wires. Every gmin stepping completes.
+- At ss with doubled wires the tap-1 loop's slowest change takes 71.1 ps against the 62.5 ps of one UI, -8.6 ps of
+  slack, as the wire-load section explains (15.9 ps of slack with the estimated wires).
+- At ss the error slicer's decision differs from the sign of the sampled CTLE output on 1 even sample of the 127
+  compared bits (0 at tt and ff and at every corner with doubled wires). Adaptation puts the level where the samples
+  crowd most, so a sample a few millivolts from it can fall either way.
 
 The channel is the project's own board-trace model, and no compliance with any standard is claimed.
