@@ -41,6 +41,21 @@ vc7 c7 0 pwl(0 {b7*vdd} {tstep} {b7*vdd} {tstep+20p} {a7*vdd} {tback} {a7*vdd} {
 
 .options rshunt=1e12
 
+* STARTING GUESSES
+* Newton does not converge from ngspice's cold guess here and falls back to gmin stepping, where an overshooting
+* step drove the gate tunnelling of xs's input pair out of range and left the matrix singular. These guesses put
+* the slicer in precharge and each DAC bit at its code, so that Newton converges alone. The output latch gets no
+* guess: a latch started low moved the thresholds of codes beyond the fit by one bisection step.
+.nodeset v(xs.om)={vdd} v(xs.op)={vdd} v(xs.omb)=0 v(xs.opb)=0 v(xs.tail)={vcm}
+.nodeset v(xdac.bit0_n)={vdd*(1-b0)} v(xdac.bit0_p)={vdd*b0}
+.nodeset v(xdac.bit1_n)={vdd*(1-b1)} v(xdac.bit1_p)={vdd*b1}
+.nodeset v(xdac.bit2_n)={vdd*(1-b2)} v(xdac.bit2_p)={vdd*b2}
+.nodeset v(xdac.bit3_n)={vdd*(1-b3)} v(xdac.bit3_p)={vdd*b3}
+.nodeset v(xdac.bit4_n)={vdd*(1-b4)} v(xdac.bit4_p)={vdd*b4}
+.nodeset v(xdac.bit5_n)={vdd*(1-b5)} v(xdac.bit5_p)={vdd*b5}
+.nodeset v(xdac.bit6_n)={vdd*(1-b6)} v(xdac.bit6_p)={vdd*b6}
+.nodeset v(xdac.bit7_n)={vdd*(1-b7)} v(xdac.bit7_p)={vdd*b7}
+
 * DAC AND SLICER
 xdac c0 c1 c2 c3 c4 c5 c6 c7 thp thn vddd 0 thr_dac
 xs inp inn thp thn clk q qb vdd 0 slicer

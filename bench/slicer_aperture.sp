@@ -56,6 +56,17 @@ xmux_err qerr qerr 0 vdd 0 clk ee vdd 0 dfe_mux
 codd_cells cko 0 10.6f
 cdivider_cells ckd 0 0.3f
 
+* STARTING GUESSES
+* Every slicer in precharge and the DAC's bits at code 128, as in dac_lsb.sp. Without them a gmin step at ff drove
+* the gate tunnelling of xload_em's threshold pair out of range and the matrix went singular. Newton still falls
+* back to gmin stepping in this deck.
+.nodeset v(xs.om)={vdd} v(xs.op)={vdd} v(xs.omb)=0 v(xs.opb)=0 v(xs.tail)={vcm}
+.nodeset v(xload_em.om)={vdd} v(xload_em.op)={vdd} v(xload_em.omb)=0 v(xload_em.opb)=0 v(xload_em.tail)={vcm}
+.nodeset v(xload_err.om)={vdd} v(xload_err.op)={vdd} v(xload_err.omb)=0 v(xload_err.opb)=0 v(xload_err.tail)={vcm}
+.nodeset v(xdac.bit0_n)={vdd} v(xdac.bit0_p)=0 v(xdac.bit1_n)={vdd} v(xdac.bit1_p)=0 v(xdac.bit2_n)={vdd} v(xdac.bit2_p)=0
+.nodeset v(xdac.bit3_n)={vdd} v(xdac.bit3_p)=0 v(xdac.bit4_n)={vdd} v(xdac.bit4_p)=0 v(xdac.bit5_n)={vdd} v(xdac.bit5_p)=0
+.nodeset v(xdac.bit6_n)={vdd} v(xdac.bit6_p)=0 v(xdac.bit7_n)=0 v(xdac.bit7_p)={vdd}
+
 * WIRE LOADS
 cw1 inp 0 {0.15f*wire}
 cw2 inn 0 {0.15f*wire}
