@@ -15,10 +15,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
-from measure import (align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
+from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
-                     regeneration_sensitivity, sample, sampling_error, selected_eye, supply_tone, threshold_fit,
-                     word_stream)
+                     regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, supply_tone,
+                     threshold_fit, word_stream)
 from model import lane as model
 from model.prbs import prbs7
 
@@ -66,6 +66,12 @@ PULSE_POST = 40
 SLICER_TCQ_ALLOWED = 30e-12
 TCQ_INPUTS = (1e-3, 10e-3)
 THRESHOLD = re.compile(r"^threshold at code (\d+): ([-+0-9.eE]+) mV$", re.M)
+HEADROOM = re.compile(r"^headroom ([-+0-9.eE]+) (\w+) ([-+0-9.eE]+) ([-+0-9.eE]+)$", re.M)
+HEADROOM_VTT = re.compile(r"^headroom_vtt ([-+0-9.eE]+) ([-+0-9.eE]+)$", re.M)
+# Differential input of ctle_headroom.sp at its extremes and at rest
+HEADROOM_INPUTS_MV = (-400.0, 0.0, 400.0)
+TAILS = ("tail_p", "tail_n")
+PAIRS = ("pair_p", "pair_n")
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -342,6 +348,7 @@ def blocks(corner, full=True, modelled=True):
     names = ("ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv", "ctle_gain_8g_db", "ctle_noise_out_mv", "slicer_noise_in_mv")
     ctle = figures(text, names)
     values.update({name: ctle[name] for name in names})
+    ctle_headroom(corner, values)
 
     # Threshold DAC at the CTLE's output common mode, its settling in a run of its own beside the transfer
     common_mode = f".param vcm={1e-3 * values['ctle_vocm_mv']:.5f}\n"
@@ -493,6 +500,25 @@ def dac_wait_margin_ns(settle_ns):
     return waited_ns - latency_ns - settle_ns
 
 
+def ctle_headroom(corner, values):
+    """Vds less Vdsat of the CTLE's tails and pair at rest and at both extremes of the largest input."""
+    _, text = corner.run("ctle_headroom.sp", "ctle_headroom")
+    try:
+        margins = saturation_margins(HEADROOM.findall(text), TAILS + PAIRS, HEADROOM_INPUTS_MV)
+    except MeasureError as error:
+        raise BenchError(f"ctle_headroom.sp: {error}") from None
+    vtt = [float(volts) for _, volts in HEADROOM_VTT.findall(text)]
+    if not vtt:
+        raise BenchError("ctle_headroom.sp printed no vtt")
+    worst = lambda devices, rest: 1e3 * min(margin for (device, level), margin in margins.items()
+                                            if device in devices and (level == 0) == rest)
+    values["ctle_tail_margin_mv"] = worst(TAILS, False)
+    values["ctle_tail_margin_rest_mv"] = worst(TAILS, True)
+    values["ctle_pair_margin_mv"] = worst(PAIRS, False)
+    values["ctle_pair_margin_rest_mv"] = worst(PAIRS, True)
+    values["ctle_vtt_mv"] = vtt[0]
+
+
 def power_up_figures(corner, values, started):
     """Input common mode at power-up against the sequencer's hold-off."""
     _, text = corner.finish(started)
@@ -509,6 +535,7 @@ def wire_blocks(corner):
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up")
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
     values.update(figures(text, ["ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv"]))
+    ctle_headroom(corner, values)
     common_mode = f".param vcm={1e-3 * values['ctle_vocm_mv']:.5f}\n"
     _, text = corner.run("dac_lsb.sp", "dac_settle", common_mode + "vfull full 0 2\n")
     values.update(figures(text, ["dac_settle_ns", "dac_kick_mv"]))

@@ -325,6 +325,34 @@ def clock_pair(times, even_pin, even, odd_pin, odd, supply, after=0.0):
     return result
 
 
+# CTLE HEADROOM
+
+def saturation_margins(records, devices, inputs):
+    """Drain-source voltage less the saturation voltage of every device at every input.
+
+    records holds (input, device, vds, vdsat) in any order, and each device must appear once at each input.
+    Returns {(device, input): margin}.
+    """
+    margins = {}
+    for record in records:
+        try:
+            level, device, vds, vdsat = record
+            level, vds, vdsat = float(level), float(vds), float(vdsat)
+        except (TypeError, ValueError):
+            raise MeasureError(f"a headroom record is not (input, device, vds, vdsat): {record!r}") from None
+        if not (math.isfinite(level) and math.isfinite(vds) and math.isfinite(vdsat)):
+            raise MeasureError(f"a headroom record holds a value that is not a number: {record!r}")
+        key = (device, level)
+        if key in margins:
+            raise MeasureError(f"{device} appears twice at {level:g}")
+        margins[key] = vds - vdsat
+    wanted = {(device, float(level)) for device in devices for level in inputs}
+    missing = sorted(wanted - set(margins))
+    if missing:
+        raise MeasureError("no headroom record for " + ", ".join(f"{device} at {level:g}" for device, level in missing))
+    return {key: margins[key] for key in sorted(wanted)}
+
+
 # KICKBACK
 
 def kick_at_instants(clocked_times, clocked, held_times, held, instants):

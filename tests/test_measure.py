@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
-                     h1_transfer, kick_at_instants, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error,
+                     h1_transfer, kick_at_instants, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
                      selected_eye, supply_tone, threshold_fit, word_stream)
 from model.prbs import prbs7
 
@@ -488,3 +488,35 @@ def test_regeneration_sensitivity_rejects_swapped_or_missing_figures():
     for bad in (None, float("nan"), -1e-12, "32p"):
         with pytest.raises(MeasureError):
             regeneration_sensitivity(bad, 25e-12, 1e-3, 10e-3, 30e-12)
+
+
+# CTLE HEADROOM
+
+HEADROOM_RECORDS = [(-400, "tail_p", 0.071, 0.234), (-400, "tail_n", 0.302, 0.234), (0, "tail_p", 0.171, 0.218),
+                    (0, "tail_n", 0.171, 0.218), (400, "tail_p", 0.302, 0.234), (400, "tail_n", 0.071, 0.234)]
+
+
+def test_saturation_margins_known_answer():
+    margins = saturation_margins(HEADROOM_RECORDS, ("tail_p", "tail_n"), (-400, 0, 400))
+    assert margins[("tail_p", -400.0)] == pytest.approx(-0.163)
+    assert margins[("tail_n", -400.0)] == pytest.approx(0.068)
+    assert margins[("tail_p", 0.0)] == pytest.approx(-0.047)
+    assert min(margins.values()) == pytest.approx(-0.163)
+
+
+def test_saturation_margins_ignore_record_order():
+    forward = saturation_margins(HEADROOM_RECORDS, ("tail_p", "tail_n"), (-400, 0, 400))
+    backward = saturation_margins(HEADROOM_RECORDS[::-1], ("tail_n", "tail_p"), (400, 0, -400))
+    assert forward == backward
+
+
+def test_saturation_margins_reject_missing_and_garbled_records():
+    with pytest.raises(MeasureError):
+        saturation_margins(HEADROOM_RECORDS[:-1], ("tail_p", "tail_n"), (-400, 0, 400))
+    with pytest.raises(MeasureError):
+        saturation_margins(HEADROOM_RECORDS + [(400, "tail_n", 0.08, 0.234)], ("tail_p", "tail_n"), (-400, 0, 400))
+    with pytest.raises(MeasureError):
+        saturation_margins(HEADROOM_RECORDS[:-1] + [(400, "tail_n", "nan", 0.234)], ("tail_p", "tail_n"),
+                           (-400, 0, 400))
+    with pytest.raises(MeasureError):
+        saturation_margins(HEADROOM_RECORDS[:-1] + [(400, "tail_n", 0.071)], ("tail_p", "tail_n"), (-400, 0, 400))
