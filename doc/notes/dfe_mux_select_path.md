@@ -23,7 +23,7 @@ The select latch holds the other phase's decision while this phase's clock is lo
 clock. In the lane, however, the select lands about 14 ps before the clock edge, and the latch passes it only
 when ck rises. The enables then settle about 40 ps after the edge at ss, later than the slicer's decision at about
 28 ps, so the loop grows by the latch and the enable gate. A bench that times the decision with a settled select
-misses this, so the mux bench moves its first select change to just before the edge of the following decision.
+misses this, so a mux bench must also place a select change just before the edge of a decision.
 
 ## Overlap of the branches
 
