@@ -92,7 +92,7 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | error decisions against the sampled input (mismatches) | 0 | 1 | 0 | 0 (open at ss) |
 | error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | -0.20 | -0.22 | -0.18 | within ±1 |
-| singular-matrix warnings in the lane bench logs | 3 | 0 | 12 | 0 (open) |
+| singular-matrix warnings in the lane bench logs | 3 | 0 | 12 | 0 (0 at every bench and corner in the clean-clone run of 4b6514d, after the DAC and aperture decks got starting guesses) |
 
 The model's rates integrate the jitter over the sampling instant, with the pulse sampled at every timing offset of a
 grid that spans 10 sigma, so a rate below 1e-20 is not resolved and is printed at that floor. Its noise is added at
