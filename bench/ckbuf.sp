@@ -39,10 +39,10 @@ cgrowth_o cko 0 {3*slicer_extra}
 
 * MUXES
 * The error slicer's forced mux sits on cke and the dummy's on cko.
-xmux_even qep qem do 0 0 cke de vdd 0 dfe_mux
-xmux_err qerr qerr 0 vdd 0 cke ee vdd 0 dfe_mux
-xmux_odd qop qom de 0 0 cko do vdd 0 dfe_mux
-xmux_dummy qdummy qdummy 0 vdd 0 cko dummy vdd 0 dfe_mux
+xmux_even qep qepb qem qemb do dob 0 0 cke de deb vdd 0 dfe_mux
+xmux_err qerr qerrb qerr qerrb 0 vdd vdd 0 cke ee eeb vdd 0 dfe_mux
+xmux_odd qop qopb qom qomb de deb 0 0 cko do dob vdd 0 dfe_mux
+xmux_dummy qdummy qdummyb qdummy qdummyb 0 vdd vdd 0 cko dummy dummyb vdd 0 dfe_mux
 
 * DESERIALISER
 xdeser de do ee ckd cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 deser
@@ -80,6 +80,8 @@ cw16 qom 0 {0.15f*wire}
 cw17 qomb 0 {0.15f*wire}
 cw18 qdummy 0 {0.15f*wire}
 cw19 qdummyb 0 {0.15f*wire}
+cw20 deb 0 {0.15f*wire}
+cw21 dob 0 {0.15f*wire}
 
 * Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
 * gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.

@@ -72,6 +72,8 @@ HEADROOM_VTT = re.compile(r"^headroom_vtt ([-+0-9.eE]+) ([-+0-9.eE]+)$", re.M)
 HEADROOM_INPUTS_MV = (-400.0, 0.0, 400.0)
 TAILS = ("tail_p", "tail_n")
 PAIRS = ("pair_p", "pair_n")
+# Figures of mux_delay.sp
+MUX_FIGURES = ["mux_delay_ps", "mux_select_ps", "mux_latest_select_ps", "mux_setup_ps"]
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -342,6 +344,8 @@ def blocks(corner, full=True, modelled=True):
     held_run = pulse_start(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12, stop)
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up") if full else None
     tcq_run = corner.start("slicer_tcq.sp", "slicer_tcq") if modelled else None
+    # The mux bench runs once at each place: in the blocks bench, or in the lane bench where no blocks bench runs.
+    mux_run = corner.start("mux_delay.sp", "mux_delay") if full or not blocks_place(corner) else None
 
     # CTLE, its gain at 8 GHz and the noise of the front end
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
@@ -362,6 +366,8 @@ def blocks(corner, full=True, modelled=True):
 
     _, text = corner.finish(aperture)
     values["slicer_aperture_ps"] = figures(text, ["slicer_aperture_ps"])["slicer_aperture_ps"]
+    if mux_run:
+        mux_figures(corner, values, mux_run)
 
     # Pulse with the slicers held, for the clock placement and the first codes
     times, held, _ = pulse_read(corner, held_run)
@@ -526,6 +532,17 @@ def power_up_figures(corner, values, started):
     values["vcm_hold_margin_ms"] = 1e3 * HOLD_WORDS * WORD - values["vcm_settle_ms"]
 
 
+def blocks_place(corner):
+    """Whether a blocks bench runs at this corner and wire load."""
+    return (corner.name, corner.wire) in blocks_places()
+
+
+def mux_figures(corner, values, started):
+    """The tap-1 mux: decision to d, select to d, the latest select after the clock edge, the decision's setup."""
+    _, text = corner.finish(started)
+    values.update(figures(text, MUX_FIGURES))
+
+
 def wire_blocks(corner):
     """The CTLE, the DAC's settling and the power-up, for a blocks bench beside a lane bench at the same place.
 
@@ -533,6 +550,7 @@ def wire_blocks(corner):
     """
     values = {}
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up")
+    mux_run = corner.start("mux_delay.sp", "mux_delay")
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
     values.update(figures(text, ["ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv"]))
     ctle_headroom(corner, values)
@@ -541,6 +559,7 @@ def wire_blocks(corner):
     values.update(figures(text, ["dac_settle_ns", "dac_kick_mv"]))
     values["dac_wait_margin_ns"] = dac_wait_margin_ns(values["dac_settle_ns"])
     power_up_figures(corner, values, power_up)
+    mux_figures(corner, values, mux_run)
     return values
 
 

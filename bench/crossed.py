@@ -87,6 +87,8 @@ FIGURES = [
     Figure("ckbuf", "ckbuf_edge_ps", "slowest 20 to 80 % slicer clock edge", "ps"),
     Figure("ckbuf", "ckbuf_delay_ps", "clock buffer delay from the ckp pin", "ps"),
     Figure("mux_delay", "mux_delay_ps", "mux and retiming latch, decision to d", "ps", Limit("at most 20", high=20)),
+    Figure("mux_delay", "mux_select_ps", "mux and retiming latch, select after the clock edge to d", "ps"),
+    Figure("mux_delay", "mux_latest_select_ps", "latest select after the clock edge that the latch still holds", "ps"),
     Figure("mux_delay", "mux_setup_ps", "retiming latch setup", "ps"),
     Figure("div_reset", "div_reset_fails", "divider starts that moved the word boundary", "of 4", Limit("0", high=0)),
     Figure("deser", "deser_errors", "deserialiser decisions read wrong", "", Limit("0", high=0)),

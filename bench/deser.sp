@@ -23,7 +23,7 @@ xbuf ckp ckn cke cko ckd vdd 0 ckbuf
 * the odd phase. 9.5 fF is the charge into three slicer clock pins over an edge at ss, divided by the supply.
 cslicer_e cke 0 9.5f
 cslicer_o cko 0 9.5f
-xmux_dummy 0 0 0 vdd 0 cko dummy vdd 0 dfe_mux
+xmux_dummy 0 vdd 0 vdd 0 vdd vdd 0 cko dummy dummyb vdd 0 dfe_mux
 
 * SLICER DECISIONS
 * Bit 2k of the PRBS7 stream is the even sample at cke edge k and bit 2k+1 the odd sample at cko edge k. The
@@ -95,11 +95,23 @@ xqme qme_in qme vdd 0 latch_stand_in
 xqpo qpo_in qpo vdd 0 latch_stand_in
 xqmo qmo_in qmo vdd 0 latch_stand_in
 xqerr qerr_in qerr vdd 0 latch_stand_in
+* Each decision's complement comes from the supply less its source, through its own stand-in, so both rails move
+* together as the slicer's q and qb do.
+eqpeb qpeb_in 0 vdd qpe_in 1
+eqmeb qmeb_in 0 vdd qme_in 1
+eqpob qpob_in 0 vdd qpo_in 1
+eqmob qmob_in 0 vdd qmo_in 1
+eqerrb qerrb_in 0 vdd qerr_in 1
+xqpeb qpeb_in qpeb vdd 0 latch_stand_in
+xqmeb qmeb_in qmeb vdd 0 latch_stand_in
+xqpob qpob_in qpob vdd 0 latch_stand_in
+xqmob qmob_in qmob vdd 0 latch_stand_in
+xqerrb qerrb_in qerrb vdd 0 latch_stand_in
 
 * TAP-1 MUXES
-xmux_even qpe qme do 0 0 cke de vdd 0 dfe_mux
-xmux_odd qpo qmo de 0 0 cko do vdd 0 dfe_mux
-xmux_err qerr qerr 0 vdd vdd cke ee vdd 0 dfe_mux
+xmux_even qpe qpeb qme qmeb do dob 0 0 cke de deb vdd 0 dfe_mux
+xmux_odd qpo qpob qmo qmob de deb 0 0 cko do dob vdd 0 dfe_mux
+xmux_err qerr qerrb qerr qerrb 0 vdd vdd vdd cke ee eeb vdd 0 dfe_mux
 
 * DESERIALISER
 xdeser de do ee ckd cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd 0 deser
@@ -130,6 +142,13 @@ cw9 qme 0 {0.15f*wire}
 cw10 qpo 0 {0.15f*wire}
 cw11 qmo 0 {0.15f*wire}
 cw12 qerr 0 {0.15f*wire}
+cw13 qpeb 0 {0.15f*wire}
+cw14 qmeb 0 {0.15f*wire}
+cw15 qpob 0 {0.15f*wire}
+cw16 qmob 0 {0.15f*wire}
+cw17 qerrb 0 {0.15f*wire}
+cw18 deb 0 {0.15f*wire}
+cw19 dob 0 {0.15f*wire}
 
 * Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
 * gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.

@@ -12,3 +12,12 @@
 .nodeset v(xlane.xdeser.xf1.ura_s)=0 v(xlane.xdeser.xf1.ra)={vdd} v(xlane.xdeser.xf1.urb_s)=0 v(xlane.xdeser.xf1.rb)={vdd} v(xlane.xdeser.xf1.urc_s)=0 v(xlane.xdeser.xf1.rc)={vdd} v(xlane.xdeser.xf1.ufa_s)=0 v(xlane.xdeser.xf1.fa)={vdd} v(xlane.xdeser.xf1.ufb_s)=0 v(xlane.xdeser.xf1.fb)={vdd}
 .nodeset v(xlane.xdeser.xretime_de.um_s)=0 v(xlane.xdeser.xretime_de.us_s)=0
 .nodeset v(xlane.xdeser.xretime_ee.um_s)=0 v(xlane.xdeser.xretime_ee.us_s)=0
+* States of the slicers' output latches and the tap-1 muxes, each q against its qb and d against its db
+* Every clock is low at the operating point, so all of these latches hold, and q and qb carry the same mux load.
+* They are held at these values while the operating point is found and let go when the transient starts: as
+* starting guesses alone, source stepping failed in clock_delay.sp at tt.
+.ic v(xlane.de)=0 v(xlane.deb)={vdd} v(xlane.do)=0 v(xlane.dob)={vdd} v(xlane.ee)=0 v(xlane.eeb)={vdd}
+.ic v(xlane.ee_dummy)=0 v(xlane.ee_dummyb)={vdd}
+.ic v(xlane.xeven.qp)=0 v(xlane.xeven.qpb)={vdd} v(xlane.xeven.qm)=0 v(xlane.xeven.qmb)={vdd}
+.ic v(xlane.xodd.qp)=0 v(xlane.xodd.qpb)={vdd} v(xlane.xodd.qm)=0 v(xlane.xodd.qmb)={vdd}
+.ic v(xlane.qerr)=0 v(xlane.qerrb)={vdd} v(xlane.qdummy)=0 v(xlane.qdummyb)={vdd}

@@ -1,158 +1,225 @@
-falrake dfe_mux: qp and qm to d through the transparent retiming latch, and the latch setup time
+falrake dfe_mux: decision to d, select to d, and the latest select and decision that the latch still holds
 
 .include header.spice
 .include cells.spice
 
-.param rise_offset=40p
-.param fall_offset=40p
+* Offsets of the four bisected edges in ps: the two select probes after their cke rise, the two decision probes
+* ahead of their cke fall.
+.param sel_up_offset=20
+.param sel_down_offset=20
+.param q_up_offset=20
+.param q_down_offset=20
 
 vsupply vdd 0 {vdd}
 
 * CLOCKS
-* cke rises about 75 ps after each multiple of 125 ps, and falls 62.5 ps later.
+* cke rises about 75 ps after each multiple of 125 ps and falls 62.5 ps later; cko is its complement.
 vckp ckp_source 0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)
 vckn ckn_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 xbuf ckp ckn cke cko ckd vdd 0 ckbuf
-* Stands for the first divider and the reset synchroniser on ckd
+* The rest of the lane's clock load: three slicers a phase, the deserialiser's first stage, the divider.
 cdivider_cells ckd 0 0.3f
 cslicer_e cke 0 6f
 cslicer_o cko 0 6f
 cdeser_e cke 0 1f
 cdeser_o cko 0 1f
 
-* SLICER OUTPUTS
-* Each decision arrives about 25 ps after the cke edge through an inverter pair that stands in for the slicer's
-* SR latch. Cycles 2 and 3 exercise qp with sel high and cycles 5 and 6 exercise qm with sel low, while the
-* unselected input moves the other way. The late edges of qm probe the setup time before cke falls in cycles
-* 8 and 10.
-vqp qp_source 0 pwl(0 0 340p 0 355p {vdd} 465p {vdd} 480p 0 715p 0 730p {vdd} 840p {vdd} 855p 0)
-vqm qm_source 0 pwl(0 {vdd} 340p {vdd} 355p 0 465p 0 480p {vdd} 715p {vdd} 730p 0 840p 0 855p {vdd}
-+ 965p {vdd} 980p 0 {1135p - rise_offset} 0 {1150p - rise_offset} {vdd}
-+ {1385p - fall_offset} {vdd} {1400p - fall_offset} 0)
+* DECISIONS AND SELECT
+* Cycle k has its cke rise near 75 + 125k ps. A decision source edge at 125k + 90 ps reaches q about 25 ps after
+* the cke edge through the stand-in below, and a select source edge at 125k + 85 ps lands about 20 ps after it.
+*   k = 2, 3   sel high: qp rises, then falls, so d follows qp both ways (decision to d)
+*   k = 5, 6   sel low: qm rises, then falls (decision to d)
+*   k = 7, 8   qp high and qm low from the low phase of k = 6; sel rises about 20 ps after the k = 7 edge and
+*              falls about 20 ps after the k = 8 edge (select to d, both ways)
+*   k = 9, 10  the same two select edges, bisected later and later after their cke rise; a probe passes when d
+*              holds the selected bit at the end of the low phase
+*   k = 11, 12 sel low, qp low from the low phase of k = 10: qm rises and then falls ahead of the cke fall,
+*              bisected; a probe passes when d holds the new decision at the end of the low phase
+vqp qp_source 0 pwl(0 0 340p 0 355p {vdd} 465p {vdd} 480p 0 925p 0 940p {vdd} 1400p {vdd} 1415p 0)
+vqm qm_source 0 pwl(0 0 715p 0 730p {vdd} 840p {vdd} 855p 0
++ {1500p - q_up_offset*1p} 0 {1515p - q_up_offset*1p} {vdd}
++ {1625p - q_down_offset*1p} {vdd} {1640p - q_down_offset*1p} 0)
+vsel sel_source 0 pwl(0 {vdd} 540p {vdd} 555p 0 960p 0 975p {vdd} 1085p {vdd} 1100p 0
++ {1200p + sel_up_offset*1p} 0 {1215p + sel_up_offset*1p} {vdd}
++ {1325p + sel_down_offset*1p} {vdd} {1340p + sel_down_offset*1p} 0)
+* The complements are the supply less each source, so that both rails move together as the slicer's q and qb do,
+* and the mux's d and db do for the select.
+eqpb qpb_source 0 vdd qp_source 1
+eqmb qmb_source 0 vdd qm_source 1
+eselb selb_source 0 vdd sel_source 1
 rqp qp_source qp_in 50
+rqpb qpb_source qpb_in 50
 rqm qm_source qm_in 50
-Nqp1p qp_mid qp_in vdd vdd pmos_lvt l=20n nfin=2
-Nqp1n qp_mid qp_in 0 0 nmos_lvt l=20n nfin=2
-Nqp2p qp qp_mid vdd vdd pmos_lvt l=20n nfin=2
-Nqp2n qp qp_mid 0 0 nmos_lvt l=20n nfin=2
-Nqm1p qm_mid qm_in vdd vdd pmos_lvt l=20n nfin=2
-Nqm1n qm_mid qm_in 0 0 nmos_lvt l=20n nfin=2
-Nqm2p qm qm_mid vdd vdd pmos_lvt l=20n nfin=2
-Nqm2n qm qm_mid 0 0 nmos_lvt l=20n nfin=2
+rqmb qmb_source qmb_in 50
+rsel sel_source sel_in 50
+rselb selb_source selb_in 50
 
-* SELECT
-* sel falls in the low phase of cke, where the other phase's decision lands.
-vsel sel_source 0 pwl(0 {vdd} 540p {vdd} 555p 0)
-rsel sel_source sel 50
+* An inverter pair stands in for the slicer's output stage and for the other phase's mux.
+.subckt stand_in a y vdd vss
+Nfirstp mid a vdd vdd pmos_lvt l=20n nfin=2
+Nfirstn mid a vss vss nmos_lvt l=20n nfin=2
+Nsecondp y mid vdd vdd pmos_lvt l=20n nfin=4
+Nsecondn y mid vss vss nmos_lvt l=20n nfin=4
+cwire mid vss {0.15f*wire}
+.ends stand_in
+xqp qp_in qp vdd 0 stand_in
+xqpb qpb_in qpb vdd 0 stand_in
+xqm qm_in qm vdd 0 stand_in
+xqmb qmb_in qmb vdd 0 stand_in
+xsel sel_in sel vdd 0 stand_in
+xselb selb_in selb vdd 0 stand_in
 rforce 0 force 50
 rvalue 0 value 50
 
-xmux qp qm sel force value cke d vdd 0 dfe_mux
+xmux qp qpb qm qmb sel selb force value cke d db vdd 0 dfe_mux
 
-* LOAD ON D
-* The other phase's mux takes d on its select, and the deserialiser takes it on a retiming flop.
-xnext force force d force value cko d_next vdd 0 dfe_mux
+* LOAD ON D AND DB
+* The other phase's mux takes d and db on its select, and the deserialiser takes d on a retiming flop.
+xnext 0 vdd 0 vdd d db force value cko d_next db_next vdd 0 dfe_mux
 xflop d cko d_flop vdd 0 0 dff
 
 * WIRE LOADS
 cw1 cke 0 {0.15f*wire}
 cw2 cko 0 {0.15f*wire}
 cw3 qp 0 {0.15f*wire}
-cw4 qm 0 {0.15f*wire}
-cw5 d 0 {0.15f*wire}
-cw6 qp_mid 0 {0.15f*wire}
-cw7 qm_mid 0 {0.15f*wire}
-cw8 d_next 0 {0.15f*wire}
-cw9 d_flop 0 {0.15f*wire}
+cw4 qpb 0 {0.15f*wire}
+cw5 qm 0 {0.15f*wire}
+cw6 qmb 0 {0.15f*wire}
+cw7 sel 0 {0.15f*wire}
+cw8 selb 0 {0.15f*wire}
+cw9 d 0 {0.15f*wire}
+cw10 db 0 {0.15f*wire}
+cw11 d_next 0 {0.15f*wire}
+cw12 db_next 0 {0.15f*wire}
+cw13 d_flop 0 {0.15f*wire}
 
-* Every run starts from uic. The DC solution of the latch keepers is poorly conditioned, and at tt Newton,
-* gmin stepping and source stepping all failed on the loaded clock buffer. Nodes settle well before 300 ps.
-.tran 0.5p 1460p 0 0.5p uic
+* Every run starts from uic, as the other latch benches do. Nodes settle well before 250 ps.
+.tran 0.5p 1720p 0 0.5p uic
 
 .control
 set num_threads=1
 
-* DATA TO OUTPUT DELAY
+* DECISION TO D AND SELECT TO D
 run
 let half = v(vdd)[0]/2
 meas tran qp_up when v(qp)=$&half rise=1 td=300p
 meas tran d_up1 when v(d)=$&half rise=1 td=300p
 meas tran qp_down when v(qp)=$&half fall=1 td=430p
 meas tran d_down1 when v(d)=$&half fall=1 td=430p
-meas tran qm_down when v(qm)=$&half fall=1 td=680p
-meas tran d_down2 when v(d)=$&half fall=1 td=680p
-meas tran qm_up when v(qm)=$&half rise=1 td=800p
-meas tran d_up2 when v(d)=$&half rise=1 td=800p
+meas tran qm_up when v(qm)=$&half rise=1 td=680p
+meas tran d_up2 when v(d)=$&half rise=1 td=680p
+meas tran qm_down when v(qm)=$&half fall=1 td=800p
+meas tran d_down2 when v(d)=$&half fall=1 td=800p
+meas tran sel_up when v(sel)=$&half rise=1 td=940p
+meas tran d_up3 when v(d)=$&half rise=1 td=940p
+meas tran sel_down when v(sel)=$&half fall=1 td=1050p
+meas tran d_down3 when v(d)=$&half fall=1 td=1050p
 let delays = vector(4)
 let delays[0] = 1e12*(d_up1 - qp_up)
 let delays[1] = 1e12*(d_down1 - qp_down)
-let delays[2] = 1e12*(d_down2 - qm_down)
-let delays[3] = 1e12*(d_up2 - qm_up)
-let worst = vecmax(delays)
-echo edge delays in ps for qp up and down then qm down and up $&delays
-set delay_worst = "$&worst"
+let delays[2] = 1e12*(d_up2 - qm_up)
+let delays[3] = 1e12*(d_down2 - qm_down)
+let selects = vector(2)
+let selects[0] = 1e12*(d_up3 - sel_up)
+let selects[1] = 1e12*(d_down3 - sel_down)
+echo decision to d in ps, qp up and down then qm up and down: $&delays
+echo select to d in ps, sel up then down: $&selects
+let delay_worst = vecmax(delays)
+let select_worst = vecmax(selects)
+set delay_worst = "$&delay_worst"
+set select_worst = "$&select_worst"
 set supply_half = "$&half"
 
-* SETUP BISECTION
-* An offset is the lead in ps of a probe edge over its cke fall, less the driver delay. Both probes run in
-* each pass, each between its own bounds. A probe passes when d holds the new value in the low phase.
-set rise_pass = 60
-set rise_fail = -40
-set fall_pass = 60
-set fall_fail = -40
+* BISECTION
+* Each of the four probes runs between its own bounds in every pass: a select offset is its lag after the cke
+* rise, a decision offset its lead over the cke fall, both in ps at the sources and less the stand-in's delay.
+set sel_up_pass = -20
+set sel_up_fail = 80
+set sel_down_pass = -20
+set sel_down_fail = 80
+set q_up_pass = 60
+set q_up_fail = -40
+set q_down_pass = 60
+set q_down_fail = -40
 let step = 0
-while step < 12
-  let rise_try = ($rise_pass + $rise_fail)/2
-  let fall_try = ($fall_pass + $fall_fail)/2
-  let rise_seconds = rise_try*1e-12
-  let fall_seconds = fall_try*1e-12
-  set rise_try = "$&rise_try"
-  set fall_try = "$&fall_try"
-  set rise_seconds = "$&rise_seconds"
-  set fall_seconds = "$&fall_seconds"
+while step < 8
+  let sel_up_try = ($sel_up_pass + $sel_up_fail)/2
+  let sel_down_try = ($sel_down_pass + $sel_down_fail)/2
+  let q_up_try = ($q_up_pass + $q_up_fail)/2
+  let q_down_try = ($q_down_pass + $q_down_fail)/2
+  set sel_up_try = "$&sel_up_try"
+  set sel_down_try = "$&sel_down_try"
+  set q_up_try = "$&q_up_try"
+  set q_down_try = "$&q_down_try"
   set step_count = "$&step"
-  alterparam rise_offset = $rise_seconds
-  alterparam fall_offset = $fall_seconds
+  alterparam sel_up_offset = $sel_up_try
+  alterparam sel_down_offset = $sel_down_try
+  alterparam q_up_offset = $q_up_try
+  alterparam q_down_offset = $q_down_try
   reset
-  tran 0.5p 1460p 0 0.5p uic
-  meas tran rise_check find v(d) at=1185p
-  meas tran fall_check find v(d) at=1435p
-  if rise_check gt $supply_half
-    set rise_pass = $rise_try
+  tran 0.5p 1720p 0 0.5p uic
+  meas tran sel_up_check find v(d) at=1310p
+  meas tran sel_down_check find v(d) at=1435p
+  meas tran q_up_check find v(d) at=1565p
+  meas tran q_down_check find v(d) at=1690p
+  if sel_up_check gt $supply_half
+    set sel_up_pass = $sel_up_try
   else
-    set rise_fail = $rise_try
+    set sel_up_fail = $sel_up_try
   end
-  if fall_check lt $supply_half
-    set fall_pass = $fall_try
+  if sel_down_check lt $supply_half
+    set sel_down_pass = $sel_down_try
   else
-    set fall_fail = $fall_try
+    set sel_down_fail = $sel_down_try
+  end
+  if q_up_check gt $supply_half
+    set q_up_pass = $q_up_try
+  else
+    set q_up_fail = $q_up_try
+  end
+  if q_down_check lt $supply_half
+    set q_down_pass = $q_down_try
+  else
+    set q_down_fail = $q_down_try
   end
   let step = $step_count + 1
 end
 
-* SETUP AT THE PINS
-let rise_seconds = $rise_pass*1e-12
-let fall_seconds = $fall_pass*1e-12
-set rise_seconds = "$&rise_seconds"
-set fall_seconds = "$&fall_seconds"
-alterparam rise_offset = $rise_seconds
-alterparam fall_offset = $fall_seconds
+* EDGES OF THE LAST PASSING PROBES, AT THE PINS
+alterparam sel_up_offset = $sel_up_pass
+alterparam sel_down_offset = $sel_down_pass
+alterparam q_up_offset = $q_up_pass
+alterparam q_down_offset = $q_down_pass
 reset
-tran 0.5p 1460p 0 0.5p uic
-meas tran probe_up when v(qm)=$supply_half rise=1 td=1050p
-meas tran clock_down1 when v(cke)=$supply_half fall=1 td=1050p
-meas tran probe_down when v(qm)=$supply_half fall=1 td=1300p
-meas tran clock_down2 when v(cke)=$supply_half fall=1 td=1300p
-let setup_up = 1e12*(clock_down1 - probe_up)
-let setup_down = 1e12*(clock_down2 - probe_down)
+tran 0.5p 1720p 0 0.5p uic
+meas tran clock_up9 when v(cke)=$supply_half rise=1 td=1175p
+meas tran probe_sel_up when v(sel)=$supply_half rise=1 td=1175p
+meas tran clock_up10 when v(cke)=$supply_half rise=1 td=1300p
+meas tran probe_sel_down when v(sel)=$supply_half fall=1 td=1300p
+meas tran probe_q_up when v(qm)=$supply_half rise=1 td=1375p
+meas tran clock_down11 when v(cke)=$supply_half fall=1 td=1460p
+meas tran probe_q_down when v(qm)=$supply_half fall=1 td=1560p
+meas tran clock_down12 when v(cke)=$supply_half fall=1 td=1585p
+let latest_up = 1e12*(probe_sel_up - clock_up9)
+let latest_down = 1e12*(probe_sel_down - clock_up10)
+let latest = latest_up
+if latest_down lt latest_up
+  let latest = latest_down
+end
+let setup_up = 1e12*(clock_down11 - probe_q_up)
+let setup_down = 1e12*(clock_down12 - probe_q_down)
 let setup = setup_up
 if setup_down gt setup_up
   let setup = setup_down
 end
+echo latest select after the cke rise in ps, sel up then down: $&latest_up $&latest_down
+echo decision setup before the cke fall in ps, qm up then down: $&setup_up $&setup_down
 
 echo "mux_delay_ps = $delay_worst"
+echo "mux_select_ps = $select_worst"
+echo "mux_latest_select_ps = $&latest"
 echo "mux_setup_ps = $&setup"
 .endc
 .end

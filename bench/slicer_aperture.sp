@@ -51,8 +51,8 @@ vload_n load_n 0 {vcm-5m}
 vload_th load_th 0 {vcm}
 xload_em load_n load_p load_th load_th clk qem qemb vdd 0 slicer
 xload_err load_p load_n load_th load_th clk qerr qerrb vdd 0 slicer
-xmux_even qerr qem vdd 0 0 clk de vdd 0 dfe_mux
-xmux_err qerr qerr 0 vdd 0 clk ee vdd 0 dfe_mux
+xmux_even qerr qerrb qem qemb vdd 0 0 0 clk de deb vdd 0 dfe_mux
+xmux_err qerr qerrb qerr qerrb 0 vdd vdd 0 clk ee eeb vdd 0 dfe_mux
 codd_cells cko 0 10.6f
 cdivider_cells ckd 0 0.3f
 
@@ -66,6 +66,8 @@ cdivider_cells ckd 0 0.3f
 .nodeset v(xdac.bit0_n)={vdd} v(xdac.bit0_p)=0 v(xdac.bit1_n)={vdd} v(xdac.bit1_p)=0 v(xdac.bit2_n)={vdd} v(xdac.bit2_p)=0
 .nodeset v(xdac.bit3_n)={vdd} v(xdac.bit3_p)=0 v(xdac.bit4_n)={vdd} v(xdac.bit4_p)=0 v(xdac.bit5_n)={vdd} v(xdac.bit5_p)=0
 .nodeset v(xdac.bit6_n)={vdd} v(xdac.bit6_p)=0 v(xdac.bit7_n)=0 v(xdac.bit7_p)={vdd}
+* The muxes' d against db and the slicers' q against qb hold balanced latches too.
+.nodeset v(de)=0 v(deb)={vdd} v(ee)=0 v(eeb)={vdd} v(q)=0 v(qb)={vdd} v(qem)=0 v(qemb)={vdd} v(qerr)=0 v(qerrb)={vdd}
 
 * WIRE LOADS
 cw1 inp 0 {0.15f*wire}

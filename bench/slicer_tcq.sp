@@ -48,12 +48,12 @@ xdac2 0 0 0 0 0 0 0 hi thp2 thn2 vddd2 0 thr_dac
 
 * SLICERS
 * Each q drives one data input of a dfe_mux, held selected by force and value, since a selected input loads q
-* more than one left out and is the one that the tap-1 loop waits for. qb carries its wire only, as in the lane.
+* more than one left out and is the one that the tap-1 loop waits for. qb drives the mux's complementary input.
 * The two muxes are the lane's even data and error muxes on cke.
 xs1 inp1 inn1 thp1 thn1 clk1 q1 qb1 vdds1 0 slicer
 xs2 inp2 inn2 thp2 thn2 clk2 q2 qb2 vdds2 0 slicer
-xmux_even q1 qerr 0 vdd vdd cke de vdd 0 dfe_mux
-xmux_err qerr q2 0 vdd 0 cke ee vdd 0 dfe_mux
+xmux_even q1 qb1 qerr qerrb 0 vdd vdd vdd cke de deb vdd 0 dfe_mux
+xmux_err qerr qerrb q2 qb2 0 vdd vdd 0 cke ee eeb vdd 0 dfe_mux
 
 * REST OF THE LANE'S CLOCK LOAD
 * cke carries three slicers and two muxes in the lane, cko the same with the dummy error slicer, and ckdly;
@@ -66,8 +66,8 @@ xload_err load_p load_n load_th load_th cke qerr qerrb vdd 0 slicer
 xload_op load_p load_n load_th load_th cko qop qopb vdd 0 slicer
 xload_om load_n load_p load_th load_th cko qom qomb vdd 0 slicer
 xload_dummy load_p load_n load_th load_th cko qdummy qdummyb vdd 0 slicer
-xmux_odd qop qom de 0 0 cko do vdd 0 dfe_mux
-xmux_dummy qdummy qdummy 0 vdd 0 cko ee_dummy vdd 0 dfe_mux
+xmux_odd qop qopb qom qomb de deb 0 0 cko do dob vdd 0 dfe_mux
+xmux_dummy qdummy qdummyb qdummy qdummyb 0 vdd vdd 0 cko ee_dummy ee_dummyb vdd 0 dfe_mux
 xdelay cko cklate vdd 0 ckdly
 xdivider ckd vdd ck4g ck4gb vdd 0 div2
 xsync ckd vdd rst vdd 0 rst_sync
@@ -101,6 +101,8 @@ cw25 do 0 {0.15f*wire}
 cw26 ee 0 {0.15f*wire}
 cw27 ee_dummy 0 {0.15f*wire}
 cw28 cklate 0 {0.15f*wire}
+cw29 deb 0 {0.15f*wire}
+cw30 dob 0 {0.15f*wire}
 
 .tran 0.25p 1100p
 

@@ -291,8 +291,8 @@ The lane after training was read as a design review: the netlisted cells, the mu
 short decks of their own, the model against an independent statistical check and a seeded Monte Carlo on the clocked
 pulses of the sign-off run, and the RTL through Yosys with the kit's slow library. T10 to T14 concern the logic and
 its flow and T6 to T9 the model, and they are repaired. T2 to T4 concern the slicer and the error level, and their
-repair changed the plan, which went to a fresh reviewer (P1 to P6 below). T1 and T5 concern the tap-1 loop and the
-CTLE; they are open, and each figure stands in signoff/pending where a row or budget bounds it.
+repair changed the plan, which went to a fresh reviewer (P1 to P6 below). T1 concerns the tap-1 loop and is
+repaired; T5 concerns the CTLE and is open, and its figure stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +307,15 @@ CTLE; they are open, and each figure stands in signoff/pending where a row or bu
      - The mux select path is longer than one UI at ss with doubled wires: the tap-1 loop's slowest change takes
        68.9 ps against 62.5 ps.
      - high
-     - Open. Both polarities of the select from the other phase's mux, branches driven in one stage with
-       break-before-make, force and value out of the timed path.
-     - tap1_slack_ps of the lane bench at every corner and wire load; signoff/pending row tap1_loop_wire2.
+     - The dfe_mux takes sel and selb from the other phase's d and db; one AOI22 of the select and the static force
+       and value drives each enable net, which closes one branch and opens the other through complementary devices.
+       The branches are clocked stacks with q next to the output, and d and db are their nodes, held by clocked
+       cross-coupled keepers, so no inverter follows the branches (doc/notes/dfe_mux_select_path.md).
+     - tap1_slack_ps of the lane bench at every corner and wire load, at least 6 ps at ss with doubled wires (25.6 ps
+       in a lane run of the drawn cell; the sign-off figures are in the README); the mux bench (bench/mux_delay.sp)
+       in the blocks bench at every place, and in the lane bench where no blocks bench runs: decision to d, select
+       to d and the latest select after the clock edge that the latch still holds (mux_latest_select_ps, bisected
+       for a rising and a falling select).
    * - T2
      - The slicer's clock to q at 1 mV is 33.7 ps at ss with doubled wires; its output inverters switch on the
        latch's common mode.
@@ -347,8 +353,13 @@ CTLE; they are open, and each figure stands in signoff/pending where a row or bu
    * - T5
      - The CTLE's tail leaves saturation at ss after long runs, so h1 depends on the pattern.
      - medium
-     - Open. A higher input common mode at ss.
-     - lane_h1_error_pct of the lane bench; signoff/pending row lane_h1_fit.
+     - Open. A higher input common mode trades the tail's margin for the pair's: at ±400 mV of input the low tail's
+       and the high pair's margins sum below zero at every vtt, and none of ten recorded vtt, tail and degeneration
+       variants held h1 within 10 % at all three corners (doc/notes/lane_h1_fit.md,
+       doc/notes/ctle_headroom_window.md). A smaller swing at the pair's sources, or a lower output common mode
+       with the DAC's moved with it, is what is left.
+     - ctle_tail_margin_mv and ctle_pair_margin_mv at ±400 mV and at rest, from bench/ctle_headroom.sp in the
+       blocks bench at every corner; lane_h1_error_pct of the lane bench; signoff/pending row lane_h1_fit.
    * - T6
      - The model adds jitter through the pulse's slope at the nominal instant, so its deep rates are far too low.
      - high

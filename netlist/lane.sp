@@ -17,18 +17,18 @@ xdecap vdd vss decap
 xckbuf ckp ckn cke cko ckd vdd vss ckbuf
 
 * EVEN AND ODD DATA PHASES
-xeven outp outn cke do sel_force0 sel_value0
+xeven outp outn cke do dob sel_force0 sel_value0
 + code_ep0 code_ep1 code_ep2 code_ep3 code_ep4 code_ep5 code_ep6 code_ep7
-+ code_em0 code_em1 code_em2 code_em3 code_em4 code_em5 code_em6 code_em7 de vdd vss half_slice
-xodd outp outn cko de sel_force1 sel_value1
++ code_em0 code_em1 code_em2 code_em3 code_em4 code_em5 code_em6 code_em7 de deb vdd vss half_slice
+xodd outp outn cko de deb sel_force1 sel_value1
 + code_op0 code_op1 code_op2 code_op3 code_op4 code_op5 code_op6 code_op7
-+ code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 code_om6 code_om7 do vdd vss half_slice
++ code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 code_om6 code_om7 do dob vdd vss half_slice
 
 * ERROR SLICER
 * Its decision passes a forced copy of the tap-1 select so that it reaches the deserialiser with the even data's timing.
 xdacerr code_err0 code_err1 code_err2 code_err3 code_err4 code_err5 code_err6 code_err7 therp thern vdd vss thr_dac
 xerr outp outn therp thern cke qerr qerrb vdd vss slicer
-xerrmux qerr qerr vss vdd vss cke ee vdd vss dfe_mux
+xerrmux qerr qerrb qerr qerrb vss vdd vdd vss cke ee eeb vdd vss dfe_mux
 
 * DUMMY ERROR SLICER
 * A copy of the error slicer and its forced mux on cko, so that both clock phases carry three slicers and two
@@ -36,7 +36,7 @@ xerrmux qerr qerr vss vdd vss cke ee vdd vss dfe_mux
 * rests at balance on a quiet line.
 xdacdummy vss vss vss vss vss vdd vss vdd therp_dummy thern_dummy vdd vss thr_dac
 xdummy outp outn therp_dummy thern_dummy cko qdummy qdummyb vdd vss slicer
-xdummymux qdummy qdummy vss vdd vss cko ee_dummy vdd vss dfe_mux
+xdummymux qdummy qdummyb qdummy qdummyb vss vdd vdd vss cko ee_dummy ee_dummyb vdd vss dfe_mux
 
 * DESERIALISER
 xdeser de do ee ckd cko div_rst d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd vss deser
@@ -59,4 +59,6 @@ cw14 thern_dummy vss {0.15f*wire}
 cw15 qdummy vss {0.15f*wire}
 cw16 qdummyb vss {0.15f*wire}
 cw17 ee_dummy vss {0.15f*wire}
+cw18 deb vss {0.15f*wire}
+cw19 dob vss {0.15f*wire}
 .ends lane

@@ -49,12 +49,13 @@ def test_read_figures_takes_the_listed_figures():
 
 def test_read_figures_fails_on_a_missing_figure():
     with pytest.raises(BenchError, match="mux_setup_ps"):
-        crossed.read_figures("mux_delay", "mux_delay_ps = 12.0\n")
+        crossed.read_figures("mux_delay", "mux_delay_ps = 12.0\nmux_select_ps = 30.0\nmux_latest_select_ps = 40.0\n")
 
 
 def test_read_figures_fails_on_a_garbled_figure():
     with pytest.raises(BenchError):
-        crossed.read_figures("mux_delay", "mux_delay_ps = 12.0\nmux_setup_ps = nan\n")
+        crossed.read_figures("mux_delay", "mux_delay_ps = 12.0\nmux_select_ps = 30.0\nmux_latest_select_ps = 40.0\n"
+                                          "mux_setup_ps = nan\n")
 
 
 def test_read_figures_gives_the_deck_message_as_cause():

@@ -1,0 +1,22 @@
+# Lane operating point with the differential mux
+
+## Failure
+
+With the dfe_mux that takes qp, qpb, qm and qmb and keeps d and db on cross-coupled keepers, source stepping failed
+for the lane's operating point: in lane.sp at ff with doubled wires, and in clock_delay.sp at tt, while the same
+decks passed at other corners and with other fin counts in the mux. Every clock is low at the operating point, so
+every slicer's output latch and every mux holds. q and qb now carry the same load, and d and db nearly so, so each of
+these latches starts balanced and source stepping stays on the balanced state.
+
+## Attempts
+
+Starting guesses (.nodeset) for d, db, q and qb of every slicer and mux, alone or together: clock_delay.sp at tt
+still failed each time (four variants, runs on the same decks).
+
+## Fix
+
+bench/lane_start.sp holds those nodes with .ic while the operating point is found; the transient then lets them go.
+Both failing decks and the ff clock_delay.sp found their operating points with it, and all six lane runs (tt, ss and
+ff at one and two times the wire loads) ended with 0 errors and no singular-matrix warning. The aperture bench at ff
+gave 12 singular-matrix warnings with the new mux until its muxes and slicers got starting guesses for the same
+nodes (bench/slicer_aperture.sp); it then gave none.
