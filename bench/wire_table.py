@@ -9,7 +9,8 @@ CORNERS = ("tt", "ss", "ff")
 # bench at the estimated wires and with doubled wires, figure, label, digits
 # The blocks bench runs in full at the estimated wires only, and the lane leaves the kickback run and the model to
 # it there, so the model's figures are read from the blocks bench at the estimated wires and from the lane with
-# doubled wires.
+# doubled wires. The mux bench runs once at each place, in the blocks bench where one runs and in the lane bench
+# elsewhere, so a pair of benches in a column is read in turn from the first that printed the figure.
 ROWS = [
     (("lane", "lane"), "eye_height_mv", "inner eye at the selected slicer (mVppd)", 0),
     (("lane", "lane"), "margin_mv", "voltage margin at the selected slicer (mV)", 0),
@@ -22,6 +23,9 @@ ROWS = [
     (("lane", "lane"), "training_us", "training time, logic on the model (µs)", 1),
     (("blocks", "lane"), "margin_1e12_mv", "voltage margin at 1e-12, both phases (mV, model)", 1),
     (("blocks", "lane"), "timing_margin_1e12_ps", "timing margin at 1e-12 (ps, model)", 1),
+    (("blocks", ("blocks", "lane")), "mux_delay_ps", "mux, decision to d (ps)", 1),
+    (("blocks", ("blocks", "lane")), "mux_latest_select_ps", "latest select after the clock edge that the mux holds (ps)",
+     1),
 ]
 
 
@@ -45,11 +49,21 @@ def read_figures(path):
 
 def cell(run, benches, corner, wire, name, digits):
     folder = corner if wire == 1 else f"{corner}_wire_{wire}"
-    bench = benches[0] if wire == 1 else benches[1]
-    figures = read_figures(Path(run) / bench / folder / "command.log")
-    if name not in figures:
-        raise TableError(f"{bench} at {folder} printed no {name}")
-    value = figures[name]
+    chosen = benches[0] if wire == 1 else benches[1]
+    if isinstance(chosen, str):
+        figures = read_figures(Path(run) / chosen / folder / "command.log")
+        if name not in figures:
+            raise TableError(f"{chosen} at {folder} printed no {name}")
+        value = figures[name]
+    else:
+        value = None
+        for bench in chosen:
+            log = Path(run) / bench / folder / "command.log"
+            if log.exists() and name in read_figures(log):
+                value = read_figures(log)[name]
+                break
+        if value is None:
+            raise TableError(f"neither {' nor '.join(chosen)} at {folder} printed {name}")
     return f"{value:.{digits}f}" if digits else f"{value:.0f}"
 
 

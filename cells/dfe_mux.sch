@@ -145,7 +145,7 @@ C {lab_pin.sym} -20 1760 0 0 {name=l81 lab=ck}
 C {lab_pin.sym} 20 1730 0 1 {name=l82 lab=ckb}
 C {lab_pin.sym} 20 1760 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 20 1790 0 1 {name=l84 lab=vdd}
-T {4 fins: opens the header within a few ps of the edge, long before q} -40 1805 0 0 0.2 0.2 {}
+T {4 fins: opens the header as ck rises, well before q arrives} -40 1805 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 300 1760 0 0 {name=uckn model=nmos_slvt nfin=4}
 C {lab_pin.sym} 280 1760 0 0 {name=l85 lab=ck}
 C {lab_pin.sym} 320 1730 0 1 {name=l86 lab=ckb}

@@ -7,6 +7,9 @@ LANE = ["eye_height_mv", "margin_mv", "errors", "bits", "ctle_boost_db", "tap1_s
         "training_us", "margin_1e12_mv", "timing_margin_1e12_ps"]
 # Where the sign-off run holds a whole blocks bench, which prints the model's figures in place of the lane
 BLOCKS = ("tt", "ss", "ff")
+# Where a blocks bench runs, which prints the mux figures in place of the lane
+MUX_IN_BLOCKS = ("tt", "ss", "ff", "ss_wire_2")
+MUX = ["mux_delay_ps", "mux_latest_select_ps"]
 
 
 def write_run(folder, skip=None, garble=None):
@@ -15,10 +18,18 @@ def write_run(folder, skip=None, garble=None):
             name = corner if wire == 1 else f"{corner}_wire_{wire}"
             lane = {figure: 10 * corner_index + wire + 0.25 for figure in LANE}
             benches = [("lane", lane), ("mismatch", {"offset_after_trim_mv": 2.5 + wire})]
+            mux = {figure: 30 + 10 * corner_index + wire + 0.5 * index for index, figure in enumerate(MUX)}
+            blocks = {}
             if name in BLOCKS:
                 del lane["margin_1e12_mv"], lane["timing_margin_1e12_ps"]
-                benches.append(("blocks", {"margin_1e12_mv": 100 + 10 * corner_index + wire,
-                                           "timing_margin_1e12_ps": 20 + corner_index + wire}))
+                blocks.update({"margin_1e12_mv": 100 + 10 * corner_index + wire,
+                               "timing_margin_1e12_ps": 20 + corner_index + wire})
+            if name in MUX_IN_BLOCKS:
+                blocks.update(mux)
+            else:
+                lane.update({figure: value + 100 for figure, value in mux.items()})
+            if blocks:
+                benches.append(("blocks", blocks))
             for bench, figures in benches:
                 path = folder / bench / name
                 path.mkdir(parents=True, exist_ok=True)
@@ -79,3 +90,20 @@ def test_missing_log_figure_or_garbled_value_fails(tmp_path):
 def test_main_returns_an_error_for_a_missing_run(tmp_path, capsys):
     assert wire_table.main([str(tmp_path)]) == 1
     assert "no log" in capsys.readouterr().err
+
+
+def test_mux_figures_come_from_the_bench_that_ran_the_mux(tmp_path):
+    write_run(tmp_path)
+    lines = table(tmp_path).splitlines()
+    latest = next(line for line in lines if line.startswith("| latest select"))
+    assert latest.split(" | ")[1:] == ["31.5", "132.5", "41.5", "42.5", "51.5", "152.5 |"]
+
+
+def test_mux_figure_missing_from_every_bench_fails(tmp_path):
+    write_run(tmp_path, skip=("blocks", "ss_wire_2", "mux_delay_ps"))
+    with pytest.raises(TableError, match="neither blocks nor lane at ss_wire_2 printed mux_delay_ps"):
+        table(tmp_path)
+    lane = tmp_path / "lane_only"
+    write_run(lane, skip=("lane", "tt_wire_2", "mux_latest_select_ps"))
+    with pytest.raises(TableError, match="tt_wire_2 printed mux_latest_select_ps"):
+        table(lane)
