@@ -49,3 +49,11 @@ The figures below come from the blocks bench at tt and ff (schematic), and from 
 Clock to q is unchanged (23.68 and 21.43 ps at tt, 19.61 and 16.88 ps at ff, at 1 and 10 mV), since slicer_tcq.sp did not change. singular_warnings is 0 in both blocks runs. The DAC transfer takes 14.6 CPU-s at tt instead of 26.7, because it no longer steps gmin.
 
 slicer_aperture.sp still needs gmin stepping at every corner. We added guesses for the clock buffer, the output latches and the muxes' main nodes in a copy at ff, and Newton still did not converge alone. The stepping completes without a warning, but the deck's operating point depends on it.
+
+## At the crossed corners
+
+`make crossed` at 0518332 (the differential dfe_mux) gave 12 singular-matrix warnings in the aperture bench at
+ss_cold and at ff_hot_low, all in gmin steps (doc/crossed_corners.md), and none at the two tt crossings; the run
+before it, at 1b5271c, gave none anywhere. Holding q, qb, d and db with .ic in place of the starting guesses left the
+12 warnings at both crossings (scratch runs of the same decks). The cause at those two crossings has not been traced;
+the locked corners' aperture runs give none.
