@@ -35,6 +35,7 @@ DECAP = 100e-12
 TONE_TARGET = 0.012
 SENSITIVITY = 0.003
 ERROR_FIT_LSB = 10
+ERROR_CHECK_LEAD = 4e-12
 CODE_BITS = 8
 CODE_CENTRE = 1 << (CODE_BITS - 1)
 KICK_BITS = 48
@@ -389,8 +390,10 @@ def blocks(corner, full=True, modelled=True):
     instants = sampling_instants(times, clock, corner.vdd / 2, to_sample, 1e-12 * values["ckbuf_skew_ps"])
     instant = float(instants[np.argmin(np.abs(instants - TX_START - cursors["peak_time"]))])
 
-    # The clocked slicers move the peak 2 to 3 ps from the held pulse's, so the clock moves onto the clocked peak
-    # for everything after this run; the pulse itself barely changes with a shift that small.
+    # The clocked slicers move the peak 3 to 4 ps from the held pulse's, so the clock moves onto the clocked peak
+    # for everything after this run; the pulse itself barely changes with a shift that small. The main cursor of the
+    # lane's own data peaks nearer the held pulse's peak, but a clock left there gave a smaller eye at tt and ss
+    # (doc/notes/sampling_instant_placement.md).
     late = instant - TX_START - cursors["peak_time"]
     edge = (edge - late) % CLOCK_PERIOD
     instant -= late
@@ -709,7 +712,7 @@ def lane_read(corner, values, context, started):
     instants = clock_edges[np.abs(clock_edges[None, :] - wanted[:, None]).argmin(axis=1)]
     differential = trace["v(xlane.outp)"] - trace["v(xlane.outn)"]
     samples = sample(time, differential, instants)
-    values["sampling_error_ps"] = 1e12 * sampling_error(time, differential, instants, bits[chosen], UI)
+    values["sampling_error_ps"] = 1e12 * sampling_error(time, differential, instants, bits[chosen])
 
     # Eye at the selected slicer
     slicers = context["slicers"]
@@ -741,16 +744,22 @@ def lane_read(corner, values, context, started):
 
     # Error slicer against the sampled input
     # Its threshold sits at the signal level, where the samples are dense, so a few LSB of DAC INL would count
-    # as mismatches: the check takes the threshold within 10 LSB of the code that explains the decisions best.
+    # as mismatches: the check takes the threshold within 10 LSB of the code that explains the decisions best, and
+    # prints the lowest and highest shift that give the least count. The slicers' own kick, about 3 mV times the
+    # current bit, reaches the CTLE output in the last few ps before the sampling instant, after the decision is
+    # taken, so the check reads the input ERROR_CHECK_LEAD earlier.
     # The count is printed on its own and kept out of lane.errors while it is open.
     error_stream, _ = word_stream(time, [trace[f"v(e{index})"] for index in range(4)], trace["v(ck1g)"], half, 0.5e-9)
     even = positions % 2 == 0
     error_decisions = error_stream[(positions[even] // 8) * 4 + (positions[even] % 8) // 2]
     lsb = 1e-3 * values["dac_lsb_mv"]
-    error_misses, offset = threshold_fit(samples[even], error_decisions, threshold(codes["err"], transfer),
-                                         ERROR_FIT_LSB * lsb, SENSITIVITY)
+    early = sample(time, differential, instants[even] - ERROR_CHECK_LEAD)
+    error_misses, offset, lowest, highest = threshold_fit(early, error_decisions, threshold(codes["err"], transfer),
+                                                          ERROR_FIT_LSB * lsb, SENSITIVITY)
     values["errors_error_slicer"] = error_misses
     values["error_threshold_offset_mv"] = 1e3 * offset
+    values["error_threshold_shift_low_mv"] = 1e3 * lowest
+    values["error_threshold_shift_high_mv"] = 1e3 * highest
     values["errors"] = errors
 
     # Pad offset left by the coupling capacitors

@@ -127,12 +127,13 @@ def decision_mismatches(samples, decisions, threshold, sensitivity):
 def threshold_fit(samples, decisions, threshold, span, sensitivity, steps=81):
     """Threshold shift within +-span that best explains a slicer's decisions, and the mismatches left there.
 
-    Returns the least count of mismatches outside the sensitivity band and the mean of the shifts that give it.
+    Returns the least count of mismatches outside the sensitivity band, and the mean, the lowest and the highest of
+    the shifts that give it, which need not lie in one window.
     """
     shifts = np.linspace(-span, span, steps)
     counts = np.array([decision_mismatches(samples, decisions, threshold + shift, sensitivity)[0] for shift in shifts])
-    best = counts.min()
-    return int(best), float(shifts[counts == best].mean())
+    best = shifts[counts == counts.min()]
+    return int(counts.min()), float(best.mean()), float(best.min()), float(best.max())
 
 
 # FITS ON THE RECEIVED WAVEFORM
@@ -158,21 +159,22 @@ def cursor_fit(samples, bits, pre=1, post=3):
     return solution[:-1], solution[-1]
 
 
-def sampling_error(times, values, instants, bits, ui, span=None, steps=41):
-    """How far the sampling instants lie from the peak of the main cursor, in seconds (late is positive)."""
-    span = ui / 2 if span is None else span
+def sampling_error(times, values, instants, bits, span=10e-12, steps=21):
+    """How far the sampling instants lie from the peak of the main cursor, in seconds (late is positive).
+
+    The main cursor is fitted on the samples at every offset within +-span of the instants, and the peak is the
+    vertex of a parabola fitted to all of those points, since the main cursor of data is flat near its peak and a
+    parabola through three points follows its ripple.
+    """
     offsets = np.linspace(-span, span, steps)
-    main = []
-    for offset in offsets:
-        cursors, _ = cursor_fit(sample(times, values, np.asarray(instants) + offset), bits)
-        main.append(cursors[1])
-    main = np.array(main)
-    peak = int(np.argmax(main))
-    if peak in (0, steps - 1):
-        raise MeasureError("the main cursor peaks at the edge of the searched span")
-    left, centre, right = main[peak - 1:peak + 2]
-    step = offsets[1] - offsets[0]
-    vertex = offsets[peak] + 0.5 * step * (left - right) / (left - 2 * centre + right)
+    main = np.array([cursor_fit(sample(times, values, np.asarray(instants) + offset), bits)[0][1]
+                     for offset in offsets])
+    curve, slope, _ = np.polyfit(offsets / span, main, 2)
+    if curve >= 0:
+        raise MeasureError("the main cursor has no peak within the searched span")
+    vertex = -slope / (2 * curve) * span
+    if abs(vertex) > span:
+        raise MeasureError("the main cursor peaks beyond the searched span")
     return -vertex
 
 

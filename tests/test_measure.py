@@ -130,8 +130,16 @@ def test_sampling_error_sign_and_size():
     times, values = _received(bits, peak=30e-12)
     early = np.arange(8, 190) * UI + 27e-12
     late = np.arange(8, 190) * UI + 34e-12
-    assert sampling_error(times, values, early, bits[8:190], UI) == pytest.approx(-3e-12, abs=0.3e-12)
-    assert sampling_error(times, values, late, bits[8:190], UI) == pytest.approx(4e-12, abs=0.3e-12)
+    assert sampling_error(times, values, early, bits[8:190]) == pytest.approx(-3e-12, abs=0.3e-12)
+    assert sampling_error(times, values, late, bits[8:190]) == pytest.approx(4e-12, abs=0.3e-12)
+
+
+def test_sampling_error_fails_without_a_peak_in_the_span():
+    bits = prbs7(200)
+    times, values = _received(bits, peak=30e-12)
+    far = np.arange(8, 190) * UI + 55e-12
+    with pytest.raises(MeasureError):
+        sampling_error(times, values, far, bits[8:190])
 
 
 def test_pulse_cursors_known_pulse():
@@ -181,9 +189,22 @@ def test_threshold_fit_finds_the_slicer_threshold_in_both_directions():
     samples = np.linspace(0.08, 0.12, 41)
     for offset in (0.004, -0.003):
         decisions = (samples > 0.1 + offset).astype(int)
-        misses, found = threshold_fit(samples, decisions, 0.1, 0.01, 0.0)
+        misses, found, lowest, highest = threshold_fit(samples, decisions, 0.1, 0.01, 0.0)
         assert misses == 0
         assert found == pytest.approx(offset, abs=0.0007)
+        assert lowest <= offset <= highest
+        assert highest - lowest < 0.0015
+
+
+def test_threshold_fit_gives_the_range_of_separate_best_windows():
+    # Two decisions that no single threshold explains: each best shift leaves one, on either side of a gap
+    samples = np.array([0.090, 0.095, 0.100, 0.105, 0.110])
+    decisions = np.array([0, 1, 0, 1, 1])
+    misses, found, lowest, highest = threshold_fit(samples, decisions, 0.1, 0.01, 0.0, steps=201)
+    assert misses == 1
+    assert lowest == pytest.approx(-0.010, abs=0.0002)
+    assert highest == pytest.approx(0.005, abs=0.0002)
+    assert lowest < found < highest
 
 
 def test_threshold_fit_counts_inverted_decisions():
