@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
-                     kick_at_instants, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
+                     kick_at_instants, kick_residual, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
                      regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, supply_tone,
                      threshold_fit, word_stream)
 from model import lane as model
@@ -301,7 +301,7 @@ def sampling_instants(times, clock, level, to_sample, skew):
 
 
 def kickback(corner, values, codes, edge, level, instant):
-    """Largest disturbance of the CTLE output at the sampling instants, slicers clocked against held, on PRBS data.
+    """Disturbance of the CTLE output at the sampling instants, slicers clocked against held, on PRBS data.
 
     As in the lane, the data change half a bit away from the sampling instants: the bits start at the pulse run's
     sampling instant less half a bit (the clock and its buffer are the same), after a clock period and a half.
@@ -320,18 +320,34 @@ def kickback(corner, values, codes, edge, level, instant):
     positive = " ".join(f"{time:.4e} {vcm + volts / 2:.5f}" for time, volts in points)
     negative = " ".join(f"{time:.4e} {vcm - volts / 2:.5f}" for time, volts in points)
     stop = start + bits.size * UI
+    # The kick rises by a few mV in the last ps before each instant, so a source of zero volts puts a time point at
+    # every ps from 3 ps before to 3 ps after each expected instant: the clock source's edge, the half of its 15 ps
+    # rise and the aperture.
+    to_sample = 1e-12 * values["slicer_aperture_ps"]
+    expected = edge + 7.5e-12 + to_sample + UI * np.arange(int((stop - edge) / UI) + 1)
+    marks = sorted({round(1e13 * (moment + 1e-12 * step)) for moment in expected for step in range(-3, 4)})
     stimulus = (f"vip ip 0 pwl({positive})\nvin in 0 pwl({negative})\n" + code_sources(codes) +
-                f".param clock_delay={edge:.5e} stop_time={stop:.5e}\n")
+                "vmarks marks 0 pwl(0 0 " + " ".join(f"{mark / 1e13:.4e} 0" for mark in marks if mark > 0) + ")\n" +
+                "rmarks marks 0 1k\n" + f".param clock_delay={edge:.5e} stop_time={stop:.5e}\n")
     folder, _ = corner.run("kickback.sp", "kickback", stimulus)
     clocked = table(folder / "kickback_clocked.txt")
     held = table(folder / "kickback_held.txt")
-    to_sample = 1e-12 * values["slicer_aperture_ps"]
     half = corner.vdd / 2
     instants = np.sort(np.concatenate([edges(clocked["time"], clocked["v(ckp)"], half)[0],
                                        edges(clocked["time"], clocked["v(ckn)"], half)[0] + skew])) + to_sample
     instants = instants[(instants > start + 4 * UI) & (instants < stop - UI)]
-    values["kickback_mv"] = 1e3 * kick_at_instants(clocked["time"], clocked["v(inp)"] - clocked["v(inn)"],
-                                                   held["time"], held["v(inp)"] - held["v(inn)"], instants)
+    clocked_input = clocked["v(inp)"] - clocked["v(inn)"]
+    held_input = held["v(inp)"] - held["v(inn)"]
+    # The part of the kick in the current bit lies in the clocked pulse already, so the row takes what is left
+    # after a fit on the current and previous bits; the whole difference is printed beside it.
+    index = np.floor((instants - start) / UI).astype(int)
+    residual, current, previous = kick_residual(clocked["time"], clocked_input, held["time"], held_input, instants,
+                                                bits[index], bits[index - 1])
+    values["kickback_mv"] = 1e3 * residual
+    values["kickback_current_bit_mv"] = 1e3 * current
+    values["kickback_previous_bit_mv"] = 1e3 * previous
+    values["kickback_whole_mv"] = 1e3 * kick_at_instants(clocked["time"], clocked_input, held["time"], held_input,
+                                                         instants)
     values["kickback_instants"] = instants.size
 
 

@@ -366,6 +366,27 @@ def kick_at_instants(clocked_times, clocked, held_times, held, instants):
     return float(np.max(np.abs(clocked_values - held_values)))
 
 
+def kick_residual(clocked_times, clocked, held_times, held, instants, bits, previous):
+    """The kick at the sampling instants less its linear part in the current and the previous bit.
+
+    The difference between the clocked and the held input at each instant is fitted as a * s + b * p + c, with s and p
+    the current and previous bits as +-1. The part in s lies in the clocked pulse already. Returns the largest
+    residual, a and b.
+    """
+    bits = np.asarray(bits)
+    previous = np.asarray(previous)
+    instants = np.asarray(instants, dtype=float)
+    if bits.shape != instants.shape or previous.shape != instants.shape:
+        raise MeasureError("one current and one previous bit are needed at each instant")
+    if instants.size < 8:
+        raise MeasureError("too few sampling instants for a kick fit")
+    difference = sample(clocked_times, clocked, instants) - sample(held_times, held, instants)
+    matrix = np.column_stack([2.0 * bits - 1.0, 2.0 * previous - 1.0, np.ones(instants.size)])
+    solution, *_ = np.linalg.lstsq(matrix, difference, rcond=None)
+    left = difference - matrix @ solution
+    return float(np.max(np.abs(left))), float(solution[0]), float(solution[1])
+
+
 def quiet_level(times, values, instants):
     """Mean of a quiet-line trace at the sampling instants: the offset that every sample of the lane carries."""
     at = np.atleast_1d(np.asarray(instants, dtype=float))

@@ -517,3 +517,106 @@ trim, and h1 from the two levels.
      - Accepted as a small term: the kickback with all five slicers firing on PRBS data is measured at the
        sampling instant on the trained codes, and the lane decides its bits with it.
      - kickback_mv of the blocks and lane benches (at most 3 mV); the lane bench's errors at every corner.
+
+Review of the built specification
+---------------------------------
+
+The slice with the lean logic, the model's repair and the slicer's shared tail was read again as a design review:
+the netlisted cells, the waveforms of a clean-clone sign-off run re-fitted in Python, short decks of the aperture and
+clock-to-q benches, and the model's noise against a rate integrated over the clocked pulse. U3 and U4 are repaired,
+U2 in its measure, and U1 and U5 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The slicer remembers its last decision, which favours the opposite one; the clock-to-q bench's alternating
+       input rides on that memory, so clock to q at 1 mV and the sensitivity taken from it are flattered.
+     - high
+     - Open: not yet worked on.
+     - Planned: the input that flips a decision after a 1 and after a 0, bisected at every corner, and clock to q
+       at 1 mV on decisions that repeat the previous one.
+   * - U2
+     - The lane's sampling instant lies 4.8 and 5.0 ps before the main cursor's peak at tt and ss, measured by a
+       parabola through three points of a flat main cursor.
+     - medium
+     - The measure fits one parabola to the main cursor at 21 offsets over ±10 ps. A clock left on the held
+       pulse's peak brought the error within ±2 ps at tt and ss but not at ff (+2.4 ps) and cost 5 mV of inner eye
+       at tt and ss, so the clock stays on the clocked pulse's peak (doc/notes/sampling_instant_placement.md). Open
+       in signoff/pending as sampling_instant.
+     - sampling_error_ps of the lane bench at every corner and wire load; tests/test_measure.py (sampling error on a
+       known waveform, early and late, and no peak in the span).
+   * - U3
+     - The kickback row counts the kick twice: almost all of it is a linear term in the current bit, which the
+       clocked pulse already holds, and the figure is read on an edge sampled at 2 ps steps.
+     - medium
+     - kickback_mv is what is left after a fit of the clocked-less-held difference on the current and previous
+       bits; the model takes that residual as its impairment, and the whole difference and both terms are printed
+       beside it. The kick deck gets a time point every ps within 3 ps of each expected instant.
+     - kickback_mv, kickback_current_bit_mv, kickback_previous_bit_mv and kickback_whole_mv of the blocks bench,
+       and of the lane bench where no blocks bench runs; tests/test_measure.py (kick_residual on a known kick in
+       either order of the two terms, and on missing bits).
+   * - U4
+     - The error slicer check reads the kick, which lands after the decision, and reports the mean of separate
+       best windows.
+     - low
+     - The check reads the CTLE output 4 ps before the sampling instants and prints the lowest and highest shift
+       of the threshold that give the least count.
+     - errors_error_slicer, error_threshold_shift_low_mv and error_threshold_shift_high_mv of the lane bench at
+       every corner and wire load; tests/test_measure.py (threshold_fit with two separate best windows).
+   * - U5
+     - The README's release line predates the later work.
+     - medium
+     - Open: the release runs come after the last change of the stress mode.
+     - Planned: both configurations' release runs on a clean clone, their last lines in the README and datasheet.
+
+Review of the tap-2 and stress-mode plan
+----------------------------------------
+
+The plan's section on tap 2 and the stress mode went to one reviewer who had only the specification and the plan
+with its draft of the stress mode's locked rows. None of tap 2 or the stress mode is built yet, so each case is open
+and its test is planned; the stress configuration stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - At 24 dB the margin at 1e-12 with tap 1 alone is below zero at every corner, and cancelling h2 leaves about
+       -2, +2 and -6 mV at tt, ss and ff.
+     - high
+     - Open: tap 2 and a CTLE boost setting for the stress mode.
+     - Planned: the stress rows in every sign-off run and a 24 dB make target with and without tap 2.
+   * - V2
+     - With the tap running, the lane's fitted cursors return h2 - c2 while a pulse taken with the tap running
+       already holds -c2, so one of the model's checks fails whenever the tap-2 code is not zero.
+     - medium
+     - Open: the clocked pulse at tap-2 code zero, c2 applied in the model, the tap term added back before the
+       lane's fit.
+     - Planned: model_eye_agreement, model_margin_agreement and lane_h1_error_pct with tap 2 trained.
+   * - V3
+     - Three more lane runs and three blocks runs for the stress mode exceed the CPU budget.
+     - high
+     - Open: the budget is 170 CPU-minutes with both configurations.
+     - Planned: CI's printed CPU time.
+   * - V4
+     - No stress corner carries doubled wires, so tap 2's settling is never held where it is slowest.
+     - medium
+     - Open: the stress configuration's ss corner carries doubled wires.
+     - Planned: every stress row at ss.
+   * - V5
+     - Offset calibration with tap 2 live ties the votes for any offset within ±c2.
+     - medium
+     - Open: the tap-2 magnitude held at zero until calibration ends.
+     - Planned: a logic bench case that retrains from a non-zero tap-2 code.

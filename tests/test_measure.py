@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
-                     h1_transfer, kick_at_instants, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
+                     h1_transfer, kick_at_instants, kick_residual, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
                      selected_eye, supply_tone, threshold_fit, word_stream)
 from model.prbs import prbs7
 
@@ -321,6 +321,35 @@ def test_kick_at_instants_finds_the_larger_difference_either_way():
     assert kick_at_instants(times, clocked, times, held, instants) == pytest.approx(3e-3)
     assert kick_at_instants(times, held, times, clocked, instants) == pytest.approx(3e-3)
     assert kick_at_instants(times, clocked, times, held, instants[:1]) == pytest.approx(2e-3)
+
+
+def test_kick_residual_takes_out_the_current_and_previous_bit():
+    times = np.linspace(0, 4e-9, 40001)
+    bits = prbs7(60)
+    instants = (np.arange(1, 60) + 0.5) * UI
+    current, before = bits[1:], bits[:-1]
+    residue = np.where(np.arange(59) == 17, 0.4e-3, 0.0)
+    for current_mv, previous_mv in ((-3.0, 0.2), (0.2, -3.0)):
+        kick = 1e-3 * (current_mv * (2.0 * current - 1) + previous_mv * (2.0 * before - 1) + 0.5) + residue
+        clocked = np.interp(times, instants, kick)
+        left, a, b = kick_residual(times, clocked, times, np.zeros_like(times), instants, current, before)
+        assert a == pytest.approx(1e-3 * current_mv, abs=0.02e-3)
+        assert b == pytest.approx(1e-3 * previous_mv, abs=0.02e-3)
+        assert left == pytest.approx(0.4e-3, abs=0.05e-3)
+        # The whole kick is what kick_at_instants reads
+        assert kick_at_instants(times, clocked, times, np.zeros_like(times), instants) > 3e-3
+
+
+def test_kick_residual_rejects_missing_or_mismatched_bits():
+    times = np.linspace(0, 1e-9, 1001)
+    instants = (np.arange(10) + 0.5) * UI
+    bits = prbs7(10)
+    with pytest.raises(MeasureError):
+        kick_residual(times, np.zeros_like(times), times, np.zeros_like(times), instants, bits[:9], bits)
+    with pytest.raises(MeasureError):
+        kick_residual(times, np.zeros_like(times), times, np.zeros_like(times), instants[:5], bits[:5], bits[:5])
+    with pytest.raises(MeasureError):
+        kick_residual(times, np.zeros_like(times), times, np.zeros_like(times), instants + 1e-9, bits, bits)
 
 
 def test_kick_at_instants_rejects_missing_input():
