@@ -75,6 +75,8 @@ TAILS = ("tail_p", "tail_n")
 PAIRS = ("pair_p", "pair_n")
 # Figures of mux_delay.sp
 MUX_FIGURES = ["mux_delay_ps", "mux_select_ps", "mux_latest_select_ps", "mux_setup_ps"]
+# Figures of slicer_memory.sp
+MEMORY_FIGURES = ["slicer_flip_after_one_mv", "slicer_flip_after_zero_mv", "slicer_memory_mv"]
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -361,8 +363,10 @@ def blocks(corner, full=True, modelled=True):
     held_run = pulse_start(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12, stop)
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up") if full else None
     tcq_run = corner.start("slicer_tcq.sp", "slicer_tcq") if modelled else None
-    # The mux bench runs once at each place: in the blocks bench, or in the lane bench where no blocks bench runs.
+    # The mux and memory benches run once at each place: in the blocks bench, or in the lane bench where no blocks
+    # bench runs.
     mux_run = corner.start("mux_delay.sp", "mux_delay") if full or not blocks_place(corner) else None
+    memory_run = corner.start("slicer_memory.sp", "slicer_memory") if full or not blocks_place(corner) else None
 
     # CTLE, its gain at 8 GHz and the noise of the front end
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
@@ -385,6 +389,8 @@ def blocks(corner, full=True, modelled=True):
     values["slicer_aperture_ps"] = figures(text, ["slicer_aperture_ps"])["slicer_aperture_ps"]
     if mux_run:
         mux_figures(corner, values, mux_run)
+    if memory_run:
+        memory_figures(corner, values, memory_run)
 
     # Pulse with the slicers held, for the clock placement and the first codes
     times, held, _ = pulse_read(corner, held_run)
@@ -562,6 +568,12 @@ def mux_figures(corner, values, started):
     values.update(figures(text, MUX_FIGURES))
 
 
+def memory_figures(corner, values, started):
+    """The input that flips a slicer's decision after a 1 and after a 0, and half their difference."""
+    _, text = corner.finish(started)
+    values.update(figures(text, MEMORY_FIGURES))
+
+
 def wire_blocks(corner):
     """The CTLE, the DAC's settling and the power-up, for a blocks bench beside a lane bench at the same place.
 
@@ -570,6 +582,7 @@ def wire_blocks(corner):
     values = {}
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up")
     mux_run = corner.start("mux_delay.sp", "mux_delay")
+    memory_run = corner.start("slicer_memory.sp", "slicer_memory")
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
     values.update(figures(text, ["ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv"]))
     ctle_headroom(corner, values)
@@ -579,6 +592,7 @@ def wire_blocks(corner):
     values["dac_wait_margin_ns"] = dac_wait_margin_ns(values["dac_settle_ns"])
     power_up_figures(corner, values, power_up)
     mux_figures(corner, values, mux_run)
+    memory_figures(corner, values, memory_run)
     return values
 
 

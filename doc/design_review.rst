@@ -524,7 +524,7 @@ Review of the built specification
 The slice with the lean logic, the model's repair and the slicer's shared tail was read again as a design review:
 the netlisted cells, the waveforms of a clean-clone sign-off run re-fitted in Python, short decks of the aperture and
 clock-to-q benches, and the model's noise against a rate integrated over the clocked pulse. U3 and U4 are repaired,
-U2 in its measure, and U1 and U5 are open.
+U2 in its measure, U1 is measured, and U1 and U5 are open.
 
 .. list-table::
    :header-rows: 1
@@ -539,9 +539,12 @@ U2 in its measure, and U1 and U5 are open.
      - The slicer remembers its last decision, which favours the opposite one; the clock-to-q bench's alternating
        input rides on that memory, so clock to q at 1 mV and the sensitivity taken from it are flattered.
      - high
-     - Open: not yet worked on.
-     - Planned: the input that flips a decision after a 1 and after a 0, bisected at every corner, and clock to q
-       at 1 mV on decisions that repeat the previous one.
+     - Open. The memory is measured: 1.2, 4.7 and 0.13 mV at tt, ss and ff in scratch runs, the same after
+       ±10 and ±50 mV decisions, against the quarter LSB of the plan (doc/notes/slicer_memory.md). Its cause is
+       not traced, the model does not carry it, and clock to q on repeated decisions is not yet measured.
+     - slicer_memory_mv, slicer_flip_after_one_mv and slicer_flip_after_zero_mv from bench/slicer_memory.sp in the
+       blocks bench at every place (in the lane bench where no blocks bench runs); signoff/pending row
+       slicer_memory.
    * - U2
      - The lane's sampling instant lies 4.8 and 5.0 ps before the main cursor's peak at tt and ss, measured by a
        parabola through three points of a flat main cursor.
