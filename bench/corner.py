@@ -565,13 +565,15 @@ def blocks_place(corner):
 def mux_figures(corner, values, started):
     """The tap-1 mux: decision to d, select to d, the latest select after the clock edge, the decision's setup."""
     _, text = corner.finish(started)
-    values.update(figures(text, MUX_FIGURES))
+    found = figures(text, MUX_FIGURES)
+    values.update({name: found[name] for name in MUX_FIGURES})
 
 
 def memory_figures(corner, values, started):
     """The input that flips a slicer's decision after a 1 and after a 0, and half their difference."""
     _, text = corner.finish(started)
-    values.update(figures(text, MEMORY_FIGURES))
+    found = figures(text, MEMORY_FIGURES)
+    values.update({name: found[name] for name in MEMORY_FIGURES})
 
 
 def wire_blocks(corner):
