@@ -312,7 +312,7 @@ repaired; T5 concerns the CTLE and is open, and its figure stands in signoff/pen
        The branches are clocked stacks with q next to the output, and d and db are their nodes, held by clocked
        cross-coupled keepers, so no inverter follows the branches (doc/notes/dfe_mux_select_path.md).
      - tap1_slack_ps of the lane bench at every corner and wire load, at least 6 ps at ss with doubled wires (25.6 ps
-       in a lane run of the drawn cell; the sign-off figures are in the README); the mux bench (bench/mux_delay.sp)
+       in the clean-clone sign-off run of 99a8eb0, 25.6 to 40.5 ps at every corner and wire load); the mux bench (bench/mux_delay.sp)
        in the blocks bench at every place, and in the lane bench where no blocks bench runs: decision to d, select
        to d and the latest select after the clock edge that the latch still holds (mux_latest_select_ps, bisected
        for a rising and a falling select).
@@ -539,7 +539,7 @@ U2 in its measure, U1 is measured, and U1 and U5 are open.
      - The slicer remembers its last decision, which favours the opposite one; the clock-to-q bench's alternating
        input rides on that memory, so clock to q at 1 mV and the sensitivity taken from it are flattered.
      - high
-     - Open. The memory is measured: 1.2, 4.7 and 0.13 mV at tt, ss and ff in scratch runs, the same after
+     - Open. The memory is measured: 1.2, 4.7 and 0.13 mV at tt, ss and ff in the clean-clone run of 99a8eb0, the same after
        ±10 and ±50 mV decisions, against the quarter LSB of the plan (doc/notes/slicer_memory.md). Its cause is
        not traced, the model does not carry it, and clock to q on repeated decisions is not yet measured.
      - slicer_memory_mv, slicer_flip_after_one_mv and slicer_flip_after_zero_mv from bench/slicer_memory.sp in the

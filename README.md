@@ -27,7 +27,7 @@ output at the DAC's common mode, 0.817 vdd, so that one DAC volt is one input vo
 ## Results
 
 The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of
-commit 8d25227: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
+commit 99a8eb0: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
 outputs, the lane model of model/lane.py where the row says model, the logic in Icarus, and the logic's routed
 layout from the stock OpenROAD flow. Each lane run simulates 183 bits of PRBS7 and compares 127 of them, so it proves
 no low error rate, and ngspice's devices are silent in transient. Error rates come from the model and are estimates
@@ -37,45 +37,50 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | 245 | 254 | 189 | at least 40 at ss (row) |
+| inner eye at the selected data slicer, transistors (mVppd) | 245 | 255 | 189 | at least 40 at ss (row) |
 | voltage margin at the selected slicer, transistors (mV) | 122 | 127 | 93 | stretch |
-| supply tone on the die, own current taken out (mVpp) | 23.7 | 24.8 | 24.6 | at least 20 (row) |
-| energy per bit (pJ/bit) | 0.124 | 0.101 | 0.155 | at most 0.6 at tt (row) |
+| supply tone on the die, own current taken out (mVpp) | 23.7 | 24.8 | 24.7 | at least 20 (row) |
+| energy per bit (pJ/bit) | 0.124 | 0.100 | 0.155 | at most 0.6 at tt (row) |
 | CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
 | CTLE DC gain (dB) | -6.2 | -6.1 | -6.5 |  |
 | CTLE output common mode (mV) | 571 | 545 | 595 | 0.817 vdd |
 | threshold DAC step at the slicer input (mV) | 2.03 | 1.91 | 2.16 | 2 ± 10 % |
 | threshold DAC INL over ±100 codes (LSB) | 0.08 | 0.05 | 0.16 | at most 2 |
 | DAC settling to 0.5 LSB after a 128-code step (ns) | 12.4 | 16.2 | 9.0 | at most 20 |
-| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | 0.19 | -0.04 | 0.14 | within 1 |
-| kickback at the sampling instants, PRBS data, clocked against held (mV) | 3.36 | 2.22 | 3.49 | at most 3 (open at tt and ff) |
-| clock moved from the held pulse's peak to the clocked pulse's (ps) | -3.7 | -3.4 | -2.8 |  |
-| quiet-line level at the sampling instants (mV) | -0.08 | -0.14 | -0.04 |  |
-| clocked pulse h0 / h1 at its peak (mV) | 137.7 / 11.8 | 145.4 / 21.1 | 116.1 / 10.5 | |
-| h0 / h1 fitted on the lane's own samples (mV) | 135.9 / 10.5 | 142.7 / 17.0 | 115.1 / 10.2 | within 10 % of the pulse (open at tt and ss) |
+| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | 0.15 | -0.14 | 0.12 | within 1 |
+| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | 0.10 | 0.16 | 0.03 | at most 3 |
+| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | -3.27 / 3.61 | -1.66 / 2.13 | -4.38 / 4.64 |  |
+| clock moved from the held pulse's peak to the clocked pulse's (ps) | -3.8 | -3.5 | -2.9 |  |
+| quiet-line level at the sampling instants (mV) | -0.08 | -0.15 | -0.04 |  |
+| clocked pulse h0 / h1 at its peak (mV) | 137.6 / 11.9 | 145.3 / 21.3 | 116.1 / 10.5 |  |
+| h0 / h1 fitted on the lane's own samples (mV) | 135.9 / 10.5 | 142.7 / 17.1 | 115.1 / 10.3 | within 10 % of the pulse (open at tt and ss) |
 | clock phase skew, cko against cke (ps) | 0.03 | 0.03 | 0.03 | at most 2 |
-| worst 20 to 80 % edge at the slicer clocks (ps) | 6.6 | 8.4 | 5.9 |  |
-| clock duty cycle (%) | 50.0 | 49.9 | 50.1 | 50 ± 2 |
-| sampling instant after the main cursor's peak in the lane (ps) | -4.8 | -5.0 | 1.9 | within ±2 (open at tt and ss) |
-| tap-1 loop, clock to the mux output, slowest change (ps) | 34.2 | 46.6 | 27.7 | at most 62.5 |
+| worst 20 to 80 % edge at the slicer clocks (ps) | 6.8 | 8.7 | 6.1 |  |
+| clock duty cycle (%) | 50.1 | 50.0 | 50.2 | 50 ± 2 |
+| sampling instant after the main cursor's peak in the lane, parabola over ±10 ps (ps) | -2.8 | -4.5 | -0.7 | within ±2 (open at tt and ss) |
+| tap-1 loop, clock to the mux output, slowest change (ps) | 27.3 | 34.1 | 22.0 | at most 62.5 |
+| tap-1 loop slack with doubled wires (ps) | 33.2 | 25.6 | 39.1 | at least 6 at ss |
+| mux, decision to d / select after the clock edge to d (ps) | 12.6 / 23.0 | 17.5 / 29.5 | 10.0 / 19.0 | at most 20 from decision to d |
+| latest select after the clock edge that the mux's latch still holds (ps) | 47.2 | 43.9 | 49.6 |  |
+| slicer memory, half the difference of the inputs that flip a decision after a 1 and after a 0 (mV) | 1.20 | 4.71 | 0.13 | 0.5 (plan; open) |
 | model eye on the lane's own bits and sampling instants (mVppd) | 244 | 257 | 192 |  |
-| model eye against the transistors (%) | 0.42 | 1.15 | 1.43 | at most 20 (row) |
-| model voltage margin against the transistors (%) | 0.76 | 0.42 | 1.58 | at most 20 (row) |
+| model eye against the transistors (%) | 0.41 | 1.03 | 1.43 | at most 20 (row) |
+| model voltage margin against the transistors (%) | 0.85 | 0.17 | 1.58 | at most 20 (row) |
 | CTLE gain from the pads at 8 GHz, which carries the input noise to the slicer input (dB) | 2.56 | 2.04 | 1.76 |  |
 | model noise at the slicer input for 1 mV rms at the pad (mV rms) | 1.34 | 1.27 | 1.23 |  |
 | estimated pre-FEC error rate, log10 (model, 1 mV rms at the pad, 0.02 UI rms, both phases; floor -20) | below -20 | below -20 | below -20 | at most -9 at ss (row) |
-| voltage margin at the selected slicers at 1e-12, both phases (mV, model) | 88.7 | 95.9 | 64.4 |  |
-| voltage margin at 1e-15 (mV, model) | 85.0 | 91.3 | 61.3 |  |
-| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | 19.4 | 19.8 | 17.4 |  |
-| horizontal eye at 1e-12, early and late edge (ps, model) | 38.9 (-19.5, +19.4) | 39.7 (-19.8, +19.9) | 37.1 (-19.8, +17.4) |  |
-| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | 13.0 | 14.7 | 11.0 |  |
-| the same at the slicer input (mV rms, model) | 17.5 | 18.7 | 13.5 |  |
+| voltage margin at the selected slicers at 1e-12, both phases (mV, model) | 91.8 | 97.9 | 67.8 |  |
+| voltage margin at 1e-15 (mV, model) | 88.1 | 93.0 | 64.6 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | 19.8 | 20.1 | 17.9 |  |
+| horizontal eye at 1e-12, early and late edge (ps, model) | 39.8 (-20.0, +19.8) | 40.4 (-20.1, +20.3) | 38.3 (-20.4, +17.9) |  |
+| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | 13.4 | 15.0 | 11.5 |  |
+| the same at the slicer input (mV rms, model) | 17.9 | 19.0 | 14.1 |  |
 | front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms, schematic noise analysis) | 0.71 | 0.78 | 0.66 |  |
 | front-end and gate-resistor noise at a data slicer's input pairs (mV rms, schematic noise analysis) | 2.73 | 3.20 | 2.46 |  |
-| voltage margin at 1e-12 with that noise added to the model's (mV, model) | 83.2 | 88.9 | 59.4 |  |
+| voltage margin at 1e-12 with that noise added to the model's (mV, model) | 86.3 | 91.0 | 62.7 |  |
 | estimated pre-FEC error rate with that noise, log10 (model; floor -20) | below -20 | below -20 | below -20 |  |
-| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer (ps) | 23.7 / 21.4 | 27.2 / 26.0 | 19.6 / 16.9 | at most 30 at 1 mV |
-| slicer sensitivity, the input that takes the 30 ps of clock to q (mV) | 0.002 | 0.003 | 0.0002 | 5 at ss (plan) |
+| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer (ps) | 23.9 / 21.5 | 27.3 / 26.1 | 19.9 / 16.9 | at most 30 at 1 mV |
+| slicer sensitivity, the input that takes the 30 ps of clock to q (mV) | 0.0025 | 0.0055 | 0.00036 | 5 at ss (plan) |
 | clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | 0.081 | 0.094 | 0.067 | below 0.1 |
 | tail beyond the run, continued by its decay (mV, model) | 3.0 | 3.2 | 2.7 |  |
 | estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound) | below -137 | below -137 | below -137 | at most -15 (stretch) |
@@ -83,16 +88,17 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | trained tap-1 code / swept optimum, even phase (codes) | 6 / 6 | 11 / 12 | 5 / 5 | within 1 (row) |
 | swept optimum of the odd phase, duty error and skew included (codes) | 6 | 11 | 5 | within 1 of the trained code |
 | swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | 6 | 11 | 4 |  |
-| trained codes ep / em / op / om / err | 133 / 122 / 133 / 121 / 202 | 138 / 117 / 138 / 116 / 215 | 132 / 122 / 132 / 122 / 186 | |
+| trained codes ep / em / op / om / err | 133 / 122 / 133 / 121 / 202 | 138 / 117 / 138 / 116 / 215 | 132 / 122 / 132 / 122 / 186 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
 | worst slicer offset after trim, 32 mismatch samples, transistors (mV) | 2.03 | 1.84 | 2.22 | at most 10 (row) |
 | h1 through the error slicer under mismatch, worst sample (LSB) | 1.13 | 0.91 | 1.06 | within 1 (open at tt and ff) |
 | error slicers clipping before h0 + h1 under mismatch (of 32) | 0 | 0 | 0 | 0 |
-| error decisions against the sampled input (mismatches) | 0 | 1 | 0 | 0 (open at ss) |
+| error decisions against the input 4 ps before the sampling instant (mismatches) | 0 | 0 | 0 | 0 |
+| shift of the error threshold that explains its decisions best, lowest to highest (mV) | 0.0 to 2.0 | -5.7 | -1.6 to 9.2 |  |
 | error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | -0.20 | -0.22 | -0.18 | within ±1 |
-| singular-matrix warnings in the lane bench logs | 3 | 0 | 12 | 0 (0 at every bench and corner in the clean-clone run of 4b6514d, after the DAC and aperture decks got starting guesses) |
+| singular-matrix warnings in the lane bench logs | 0 | 0 | 0 | 0 (0 in every bench log of this run) |
 
 The model's rates integrate the jitter over the sampling instant, with the pulse sampled at every timing offset of a
 grid that spans 10 sigma, so a rate below 1e-20 is not resolved and is printed at that floor. Its noise is added at
@@ -118,56 +124,70 @@ multiple driver, loop or latch, and counts its registers by reset style (tb/synt
 | worst setup / hold slack at the fast corner, 5 % derate (ns) | +0.117 / +0.020 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | 0 | 0 |
 | registers / instances of the routed logic, fill and taps left out | 584 / 6169 | |
-| CPU time of one flow run, one thread (s) | 839 | at most 900 |
+| CPU time of one flow run, one thread (s) | 723 | at most 900 |
 
 The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) in every sign-off run,
 as the command bench `flow` (flow/run.py), with slow and fast timing corners, a 5 % derate in the SDC and a timing
 check of the routed and extracted design one corner at a time. The bench fails on a missing report, an unparsed
 figure, or a register that neither clock reaches. The flow's own `make lvs` fails as installed, so it is not called.
 One thread, a free site beside each cell, part of M2 and M3 kept from the global router and a power grid without M2
-rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 672 CPU-seconds in the run of 98afcbb and 839 in this one; the tries are
+rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 672 CPU-seconds in the run of 98afcbb, 839 in that of 8d25227 and 723 in this one; the tries are
 in doc/notes/flow_run_time.md, where runs on a busier machine took up to 976 CPU-seconds. doc/logic_layout.png shows
 the routed logic (`make layout_plot`).
 
 With every wire load doubled the lane keeps 0 errors at every corner, and every margin moves by a few percent at
-most except the tap-1 loop's: at ss its slowest change takes 71.1 ps against the 62.5 ps of one UI (-8.6 ps of
-slack). The other phase's select then lands just before the clock edge, and the delay carries from bit to bit on runs
-of alternating decisions (doc/notes/tap1_loop_wire2.md). The table of every margin at one and two times the wire loads
-is in doc/datasheet.md (`make wire_table` prints it from a run). Clock to q of one slicer at 1 mV at ss is 27.2 ps,
-and 29.5 ps with doubled wires, through the lane's clock buffer with q on the lane's mux (bench/slicer_tcq.sp in the
-blocks bench, and in the lane bench with doubled wires, schematic), against the 30 ps of the plan. The slicer's
-sensitivity there is 0.003 mV, and 0.46 mV with doubled wires, against the 5 mV of the plan's half-eye budget at ss.
+most. The tap-1 loop's slowest change at ss takes 36.9 ps with doubled wires, 25.6 ps of slack against the 62.5 ps of
+one UI where 6 ps are asked, and 28.4 ps of slack with the estimated wires; at tt and ff the slack is 33.2 to 40.5 ps.
+The dfe_mux takes its select in both polarities from the other phase's mux through one AOI gate for each enable, and
+its outputs are the clocked branch nodes themselves, so a select that lands just before the clock edge no longer
+delays the next decision (doc/notes/dfe_mux_select_path.md; -8.6 ps of slack before). The mux bench
+(bench/mux_delay.sp, in the blocks bench) takes 17.5 ps from decision to d at ss and 20.2 ps with doubled wires, and
+its latch still holds a select that lands 43.9 ps after the clock edge (42.2 ps with doubled wires). The table of
+every margin at one and two times the wire loads is in doc/datasheet.md (`make wire_table` prints it from a run).
+Clock to q of one slicer at 1 mV at ss is 27.3 ps, and 29.9 ps with doubled wires, through the lane's clock buffer
+with q and qb on the lane's mux (bench/slicer_tcq.sp in the blocks bench, and in the lane bench with doubled wires,
+schematic), against the 30 ps of the plan. The slicer's sensitivity there is 0.0055 mV, and 0.82 mV with doubled
+wires, against the 5 mV of the plan's half-eye budget at ss. Both come from a clock-to-q bench whose input alternates,
+and the slicer remembers its last decision: the input that flips a decision after the opposite one is 1.20, 4.71 and
+0.13 mV from the threshold at tt, ss and ff (0.59 mV at ss with doubled wires; bench/slicer_memory.sp), against a
+quarter LSB in the plan. Its cause has not been traced and the model does not carry it yet
+(doc/notes/slicer_memory.md).
 
 The slicer's two pairs share one tail, and 4 fF on each integration node lets them integrate past the tail's
 turn-on, so a code weighs almost the same at every slicer under mismatch: h1 measured through the error slicer's
 levels lands within 1.13, 0.91 and 1.06 LSB at a data slicer of the same sample at tt, ss and ff (32 samples), and
 within 1.39 LSB over 200 samples at tt, against 7.4 to 12.2 LSB with a tail for each pair
 (doc/notes/slicer_shared_tail.md, doc/mismatch_200.md). The error slicer's level goes to the side of mid-scale away
-from its trim, so no error slicer clips in the 32 samples at any corner or in the 200 at tt. The capacitors cost
-kickback (3.36 mV at tt and 3.49 mV at ff against the 3 mV of the plan) and about 2 ps of the tap-1 loop at ss with
-doubled wires. With the new slicer the lane's sampling instant lies 4.8 and 5.0 ps before the pulse's peak at tt and
-ss, against the ±2 ps of the plan (0.5 and -1.9 ps before); the cause has not been traced yet.
+from its trim, so no error slicer clips in the 32 samples at any corner or in the 200 at tt. The capacitors raise
+the kick of all five slicers on the CTLE output to 3.61, 2.13 and 4.64 mV at tt, ss and ff, read at the sampling
+instants with a time point every ps near them. Almost all of it is a term in the current bit (-3.27, -1.66 and
+-4.38 mV), which the clocked pulse already carries; what is left after a fit on the current and previous bits, 0.10,
+0.16 and 0.03 mV, is the kickback figure against the plan's 3 mV and the impairment that the model subtracts. The
+lane's sampling instant, from a parabola through the main cursor of the lane's data over ±10 ps, lies 2.8 and 4.5 ps
+before its peak at tt and ss (0.7 ps at ff) against the plan's ±2 ps; a clock on the held pulse's peak met ±2 ps at
+tt and ss but not at ff and cost 5 mV of eye (doc/notes/sampling_instant_placement.md).
 
-The clean-clone run of 8d25227 took 33.4 minutes of wall time on 8 cores with nothing else running, and 122.1
-CPU-minutes for the whole of `.ci/run` (7,173 s user and 150 s system time of the run and its children, from
-`/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 1,164 s with 21 of 21 items met, and the
-four fault entries 816 s with all four caught. The run before these changes, of 98afcbb, took 26.2 minutes and 90.8
-CPU-minutes. Most of the growth is the mismatch bench, which now finds the thresholds around both error levels, and
-the rest is spread over every bench, the flow's unchanged netlist included (839 CPU-s against 672). The benches of
-the 8d25227 run printed these CPU seconds, the sums of their ngspice runs' and the training's cpu figures; the corner
-script's own Python, which runs the model, counts in the total only:
+The clean-clone run of 99a8eb0 took 28.9 minutes of wall time on 8 cores with nothing else running, and 114.2
+CPU-minutes for the whole of `.ci/run` (6,707 s user and 144 s system time of the run and its children, from
+`/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 965 s with 21 of 21 items met, and the four
+fault entries 744 s with all four caught. Every one of its 16 blocks, lane and mismatch logs printed 0 singular-matrix
+warnings. The run of 8d25227 took 33.4 minutes and 122.1 CPU-minutes, and that of 4b6514d 30.9 minutes and 101.7;
+against 4b6514d this run adds the mux bench (75 to 88 CPU-s a place), the slicer's memory bench (27 to 32 CPU-s) and
+a kick run with time points near the sampling instants (8 to 17 CPU-s more), and the flow's CPU time differs between
+runs by itself (723 s here). The benches of the 99a8eb0 run printed these CPU seconds, the sums of their ngspice
+runs' and the training's cpu figures; the corner script's own Python, which runs the model, counts in the total only:
 
 | benches | CPU-s |
 |---|---|
-| six lane runs (three corners at one and two times the wire loads) | 376 to 436 each, 2,432 in all |
-| six mismatch runs | 411 to 436 with the estimated wires, 99 to 102 with doubled wires, 1,572 in all |
-| four blocks runs | 228 to 272 in full, 30 at ss with doubled wires (the CTLE, the DAC's settling and the power-up) |
-| logic bench | 79 |
-| flow bench | 839 |
-| fault ctle_load_ohms, blocks at ss | 197 |
-| fault slicer_threshold_pair_fins, blocks at ss | 168 |
-| fault error_code_wraps, logic bench | 81 |
-| fault lane_delay_counted_twice, flow | 816 |
+| six lane runs (three corners at one and two times the wire loads) | 317 to 332 with the estimated wires, 337 to 446 with doubled wires, 2,198 in all |
+| six mismatch runs | 281 to 293 with the estimated wires, 79 to 80 with doubled wires, 1,100 in all |
+| four blocks runs | 323 to 338 in full, 126 at ss with doubled wires (the CTLE, the DAC's settling, the power-up, the mux and the memory) |
+| logic bench | 90 |
+| flow bench | 723 |
+| fault ctle_load_ohms, blocks at ss | 280 |
+| fault slicer_threshold_pair_fins, blocks at ss | 234 |
+| fault error_code_wraps, logic bench | 77 |
+| fault lane_delay_counted_twice, flow | 744 |
 
 The release bars were last run on a clean clone of 926804f, before the model's repair and with the flow of the run
 before this one: `make all python && signoff run signoff/falrake.toml --release`, alone on 8 cores with an empty
@@ -179,10 +199,9 @@ SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference,
 ```
 
 The items still open stand in signoff/pending under the project's own keys, which no check of the sign-off reads:
-the h1 transfer under mismatch, the kickback at tt and ff, the dip of the slicer's output on the latch's plateau, the
-sampling instant at tt and ss, the tap-1 loop with doubled wires at ss, the lane-fitted h1 at tt and ss, the error
-slicer check at ss, the singular-matrix warnings and the calibration short's off capacitance. Each has its figure
-there and in doc/datasheet.md.
+the h1 transfer under mismatch, the dip of the slicer's output on the latch's plateau, the slicer's memory of its last
+decision, the sampling instant at tt and ss, the lane-fitted h1 at tt and ss, the calibration short's off capacitance
+and the stress configuration, which is not built yet. Each has its figure there and in doc/datasheet.md.
 
 The flow runs on one thread, so the flow bench and its fault each take about a quarter of an hour of wall time, and
 the run's wall time follows them: the spec waits for the flow after the analog benches have finished, and the
