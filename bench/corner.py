@@ -388,9 +388,9 @@ def blocks(corner, full=True, modelled=True):
     _, text = corner.finish(aperture)
     values["slicer_aperture_ps"] = figures(text, ["slicer_aperture_ps"])["slicer_aperture_ps"]
     if mux_run:
-        mux_figures(corner, values, mux_run)
+        own_figures(corner, values, mux_run, MUX_FIGURES)
     if memory_run:
-        memory_figures(corner, values, memory_run)
+        own_figures(corner, values, memory_run, MEMORY_FIGURES)
 
     # Pulse with the slicers held, for the clock placement and the first codes
     times, held, _ = pulse_read(corner, held_run)
@@ -562,22 +562,16 @@ def blocks_place(corner):
     return (corner.name, corner.wire) in blocks_places()
 
 
-def mux_figures(corner, values, started):
-    """The tap-1 mux: decision to d, select to d, the latest select after the clock edge, the decision's setup."""
+def own_figures(corner, values, started, names):
+    """The named figures of a run that printed them, and none of its other lines."""
     _, text = corner.finish(started)
-    found = figures(text, MUX_FIGURES)
-    values.update({name: found[name] for name in MUX_FIGURES})
-
-
-def memory_figures(corner, values, started):
-    """The input that flips a slicer's decision after a 1 and after a 0, and half their difference."""
-    _, text = corner.finish(started)
-    found = figures(text, MEMORY_FIGURES)
-    values.update({name: found[name] for name in MEMORY_FIGURES})
+    found = figures(text, names)
+    values.update({name: found[name] for name in names})
 
 
 def wire_blocks(corner):
-    """The CTLE, the DAC's settling and the power-up, for a blocks bench beside a lane bench at the same place.
+    """The CTLE, the DAC's settling, the power-up, the mux and the slicer's memory, for a blocks bench beside a lane
+    bench at the same place.
 
     The lane bench repeats every other block run and carries the training and the model there.
     """
@@ -593,8 +587,8 @@ def wire_blocks(corner):
     values.update(figures(text, ["dac_settle_ns", "dac_kick_mv"]))
     values["dac_wait_margin_ns"] = dac_wait_margin_ns(values["dac_settle_ns"])
     power_up_figures(corner, values, power_up)
-    mux_figures(corner, values, mux_run)
-    memory_figures(corner, values, memory_run)
+    own_figures(corner, values, mux_run, MUX_FIGURES)
+    own_figures(corner, values, memory_run, MEMORY_FIGURES)
     return values
 
 
@@ -780,7 +774,7 @@ def lane_read(corner, values, context, started):
     # prints the lowest and highest shift that give the least count. The slicers' own kick, about 3 mV times the
     # current bit, reaches the CTLE output in the last few ps before the sampling instant, after the decision is
     # taken, so the check reads the input ERROR_CHECK_LEAD earlier.
-    # The count is printed on its own and kept out of lane.errors while it is open.
+    # The count is printed on its own and kept out of lane.errors, since the threshold it takes is fitted.
     error_stream, _ = word_stream(time, [trace[f"v(e{index})"] for index in range(4)], trace["v(ck1g)"], half, 0.5e-9)
     even = positions % 2 == 0
     error_decisions = error_stream[(positions[even] // 8) * 4 + (positions[even] % 8) // 2]
