@@ -541,7 +541,9 @@ U2 in its measure, U1 is measured, and U1 and U5 are open.
      - high
      - Open. The memory is measured: 1.2, 4.7 and 0.13 mV at tt, ss and ff in the clean-clone run of 99a8eb0, the same after
        ±10 and ±50 mV decisions, against the quarter LSB of the plan (doc/notes/slicer_memory.md). Its cause is
-       not traced, the model does not carry it, and clock to q on repeated decisions is not yet measured.
+       an incomplete precharge of dm, dp, om and op; equalisers across both pairs remove it but raise clock to
+       q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps, so none is in the cell, the model does not carry it,
+       and clock to q on repeated decisions is not yet measured.
      - slicer_memory_mv, slicer_flip_after_one_mv and slicer_flip_after_zero_mv from bench/slicer_memory.sp in the
        blocks bench at every place (in the lane bench where no blocks bench runs); signoff/pending row
        slicer_memory.

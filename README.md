@@ -150,8 +150,10 @@ schematic), against the 30 ps of the plan. The slicer's sensitivity there is 0.0
 wires, against the 5 mV of the plan's half-eye budget at ss. Both come from a clock-to-q bench whose input alternates,
 and the slicer remembers its last decision: the input that flips a decision after the opposite one is 1.20, 4.71 and
 0.13 mV from the threshold at tt, ss and ff (0.59 mV at ss with doubled wires; bench/slicer_memory.sp), against a
-quarter LSB in the plan. Its cause has not been traced and the model does not carry it yet
-(doc/notes/slicer_memory.md).
+quarter LSB in the plan. The precharge leaves a few mV of the last decision on the integration and latch nodes;
+equalisers across them remove the memory but raise clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps
+in scratch runs, so the 29.9 ps above rides on the memory, and none is in the cell yet; the model does not carry
+the memory yet (doc/notes/slicer_memory.md).
 
 The slicer's two pairs share one tail, and 4 fF on each integration node lets them integrate past the tail's
 turn-on, so a code weighs almost the same at every slicer under mismatch: h1 measured through the error slicer's

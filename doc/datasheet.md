@@ -407,8 +407,10 @@ reads. None is waived.
   halves the dip at the same clock to q but has not been through every bench.
 - The slicer remembers its last decision: after a 1 the input must reach 4.81 mV at ss for another 1, and after a 0
   fall to -4.62 mV for another 0, a memory of 4.71 mV (1.20 mV at tt, 0.13 mV at ff, 0.59 mV at ss with doubled
-  wires; bench/slicer_memory.sp, schematic), where the plan allows a quarter LSB. The cause has not been traced, the
-  model does not carry it, and the clock to q and sensitivity above come from an input that alternates.
+  wires; bench/slicer_memory.sp, schematic), where the plan allows a quarter LSB. The precharge leaves a few mV of
+  the last decision on the slicer's integration and latch nodes. Equalisers across them remove the memory but raise
+  clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps (scratch runs), so the clock to q and sensitivity
+  above, from an input that alternates, ride on the memory. The model does not carry it yet.
 - The lane's sampling instant lies 2.8 and 4.5 ps before the main cursor's peak at tt and ss (0.7 ps at ff), fitted
   over ±10 ps of the lane's own data, where the plan allows ±2 ps. The clock sits on the clocked pulse's peak; on the
   held pulse's peak it met ±2 ps at tt and ss, missed at ff and gave a 5 mV smaller eye.

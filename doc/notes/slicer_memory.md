@@ -17,8 +17,36 @@ monotonic in the input and the bisection is sound. With doubled wires the memory
 
 ## State
 
-The plan holds the memory to a quarter of an LSB (0.5 mV). The cause has not been traced: the review names the kick
-left on the slicer's private gate nodes behind the 3 kOhm resistors one clock period later, and the integration
-nodes not reset with their 4 fF, and the size of the memory at ss, the hot corner, against ff points at a slow node.
-The lane's margins are measured on the CTLE output and do not include it, and the model does not carry it yet. It
-stands in signoff/pending as slicer_memory.
+The plan holds the memory to a quarter of an LSB (0.5 mV). The lane's margins are measured on the CTLE output and do
+not include it, and the model does not carry it yet. It stands in signoff/pending as slicer_memory.
+
+## Cause and the changes tried
+
+Read on the slicer's own nodes in the memory deck at ss (estimated wires, schematic), precharge is incomplete: at
+the end of the precharge phase dm and dp stand at 0.54 to 0.55 V against a 0.665 V supply, 7.3 mV apart after a 1
+and 7.9 mV the other way after a 0, and om and op 5 to 6 mV apart. The slicer starts its next decision from that
+imbalance. The 4-fin lvt precharge devices charge the 4 fF integration capacitors, the pair drains and, through the
+pairs, the tail node within the half period.
+
+Changes tried in copies of the cell (scratch runs of slicer_memory.sp and slicer_tcq.sp, schematic); the memory is
+at ss, clock to q at 1 mV and 10 mV at ss with doubled wires:
+
+| change | memory (mV) | clock to q 1 mV / 10 mV (ps) |
+|---|---|---|
+| none (the drawn cell), with doubled wires | 0.59 (4.71 with the estimated wires) | 29.9 / 28.4 |
+| 2-fin pmos between dm and dp on clk | -1.77 | not run |
+| 4-fin pmos between dm and dp | -5.84 | not run |
+| 2-fin between dm and dp and 2-fin between om and op | 0.52 | not run |
+| 4-fin between dm and dp and 4-fin between om and op | 0.06 (0.04 to 0.10 at tt, ss and ff, both wire loads) | 37.8 / 31.4 |
+| 2-fin between dm and dp and 4-fin between om and op | 0.09 (0.04 to 0.15) | 37.3 / 31.2 |
+| dm and dp precharge 4 fins slvt | 2.79 (doubled wires) | 31.3 / 29.5 |
+| dm and dp precharge 8 fins lvt | 0.20 (doubled wires) | 37.3 / 32.3 |
+| every precharge device 8 fins lvt | 0.33 (doubled wires) | 38.4 / 33.1 |
+| every precharge device 4 fins slvt | 4.40 (doubled wires) | 31.4 / 29.6 |
+| the same with 2-fin equalisers on both node pairs | 0.33 (doubled wires) | 36.5 / 31.4 |
+
+Each change that removes the memory raises clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps, against
+the plan's 30 ps: the clock-to-q bench alternates its input, and the memory favours an alternating decision, so the
+29.9 ps that the bench prints on the drawn cell rides on the memory, as the review of the built specification
+found. Removing the memory therefore needs a faster latch at the same time (the output stage and the regeneration
+of T2), and none of these changes is in the cell.
