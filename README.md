@@ -169,11 +169,6 @@ lane's sampling instant, from a parabola through the main cursor of the lane's d
 before its peak at tt and ss (0.7 ps at ff) against the plan's ±2 ps; a clock on the held pulse's peak met ±2 ps at
 tt and ss but not at ff and cost 5 mV of eye (doc/notes/sampling_instant_placement.md).
 
-A second clean-clone run of `.ci/run`, of 64afbcf (the same benches after one helper of the blocks bench was merged, and
-documents), ended SIGNOFF PASS in the same way: 21 of 21 items in 972 s, 4 of 4 faults in 724 s, 28.7 minutes and
-114.2 CPU-minutes (6,711 s user and 141 s system), 0 singular-matrix warnings in its 16 logs, and the same tap-1 slack
-and slicer memory at ss.
-
 The clean-clone run of 99a8eb0 took 28.9 minutes of wall time on 8 cores with nothing else running, and 114.2
 CPU-minutes for the whole of `.ci/run` (6,707 s user and 144 s system time of the run and its children, from
 `/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 965 s with 21 of 21 items met, and the four
@@ -195,6 +190,11 @@ runs' and the training's cpu figures; the corner script's own Python, which runs
 | fault slicer_threshold_pair_fins, blocks at ss | 234 |
 | fault error_code_wraps, logic bench | 77 |
 | fault lane_delay_counted_twice, flow | 744 |
+
+A second clean-clone run of `.ci/run`, of 64afbcf (the same benches after one helper of the blocks bench was merged, and
+documents), ended SIGNOFF PASS in the same way: 21 of 21 items in 972 s, 4 of 4 faults in 724 s, 28.7 minutes and
+114.2 CPU-minutes (6,711 s user and 141 s system), 0 singular-matrix warnings in its 16 logs, and the same tap-1 slack
+and slicer memory at ss.
 
 The release bars were last run on a clean clone of 926804f, before the model's repair and with the flow of the run
 before this one: `make all python && signoff run signoff/falrake.toml --release`, alone on 8 cores with an empty
