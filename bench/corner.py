@@ -365,8 +365,9 @@ def blocks(corner, full=True, modelled=True):
     tcq_run = corner.start("slicer_tcq.sp", "slicer_tcq") if modelled else None
     # The mux and memory benches run once at each place: in the blocks bench, or in the lane bench where no blocks
     # bench runs.
-    mux_run = corner.start("mux_delay.sp", "mux_delay") if full or not blocks_place(corner) else None
-    memory_run = corner.start("slicer_memory.sp", "slicer_memory") if full or not blocks_place(corner) else None
+    own_place = full or not blocks_place(corner)
+    mux_run = corner.start("mux_delay.sp", "mux_delay") if own_place else None
+    memory_run = corner.start("slicer_memory.sp", "slicer_memory") if own_place else None
 
     # CTLE, its gain at 8 GHz and the noise of the front end
     _, text = corner.run("ctle_ac.sp", "ctle_ac")

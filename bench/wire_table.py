@@ -59,8 +59,9 @@ def cell(run, benches, corner, wire, name, digits):
         value = None
         for bench in chosen:
             log = Path(run) / bench / folder / "command.log"
-            if log.exists() and name in read_figures(log):
-                value = read_figures(log)[name]
+            figures = read_figures(log) if log.exists() else {}
+            if name in figures:
+                value = figures[name]
                 break
         if value is None:
             raise TableError(f"neither {' nor '.join(chosen)} at {folder} printed {name}")
