@@ -143,6 +143,16 @@ set q_up_pass = 60
 set q_up_fail = -40
 set q_down_pass = 60
 set q_down_fail = -40
+* Each probe must pass and fail at least once, or its edge does not lie within its bounds. The flags are strings,
+* as the bounds are, since every run makes a new plot.
+set sel_up_passed = 0
+set sel_up_failed = 0
+set sel_down_passed = 0
+set sel_down_failed = 0
+set q_up_passed = 0
+set q_up_failed = 0
+set q_down_passed = 0
+set q_down_failed = 0
 let step = 0
 while step < 8
   let sel_up_try = ($sel_up_pass + $sel_up_fail)/2
@@ -166,25 +176,40 @@ while step < 8
   meas tran q_down_check find v(d) at=1690p
   if sel_up_check gt $supply_half
     set sel_up_pass = $sel_up_try
+    set sel_up_passed = 1
   else
     set sel_up_fail = $sel_up_try
+    set sel_up_failed = 1
   end
   if sel_down_check lt $supply_half
     set sel_down_pass = $sel_down_try
+    set sel_down_passed = 1
   else
     set sel_down_fail = $sel_down_try
+    set sel_down_failed = 1
   end
   if q_up_check gt $supply_half
     set q_up_pass = $q_up_try
+    set q_up_passed = 1
   else
     set q_up_fail = $q_up_try
+    set q_up_failed = 1
   end
   if q_down_check lt $supply_half
     set q_down_pass = $q_down_try
+    set q_down_passed = 1
   else
     set q_down_fail = $q_down_try
+    set q_down_failed = 1
   end
   let step = $step_count + 1
+end
+
+let bracketed = $sel_up_passed * $sel_up_failed * $sel_down_passed * $sel_down_failed
+let bracketed = bracketed * $q_up_passed * $q_up_failed * $q_down_passed * $q_down_failed
+if bracketed = 0
+  echo "mux_delay: a probe passed or failed at every offset it tried"
+  quit 1
 end
 
 * EDGES OF THE LAST PASSING PROBES, AT THE PINS

@@ -62,9 +62,9 @@ cw8 qb 0 {0.15f*wire}
 
 .control
 set num_threads=1
-* Both probes are bisected between their own bounds, ±20 mV, in every pass, to 2.4 µV. A decision is read on q just before the
-* next rise of cke, since q holds through the precharge phase: decision 3 at 600 ps, 4 at 725 ps, 5 at 850 ps and
-* 6 at 975 ps.
+* Both probes are bisected between their own bounds, ±20 mV, in every pass, to 2.4 µV. A decision is read on q
+* just before the next rise of cke, since q holds through the precharge phase: decision 3 at 600 ps, 4 at 725 ps,
+* 5 at 850 ps and 6 at 975 ps.
 set one_high = 20
 set one_low = -20
 set zero_high = 20
@@ -104,6 +104,15 @@ while step < 14
     set zero_low = $zero_try
   end
   let step = $step_count + 1
+end
+* A probe whose decision never changed over its tries has no flip inside ±20 mV.
+let one_top = $one_high
+let one_bottom = $one_low
+let zero_top = $zero_high
+let zero_bottom = $zero_low
+if one_top gt 19.99 or one_bottom lt -19.99 or zero_top gt 19.99 or zero_bottom lt -19.99
+  echo "slicer_memory: a decision did not flip within ±20 mV"
+  quit 1
 end
 * The input that flips each decision lies between its bounds; the memory is half their difference, positive when
 * the slicer leans to the opposite of its last decision.
