@@ -61,4 +61,6 @@ cw16 qdummyb vss {0.15f*wire}
 cw17 ee_dummy vss {0.15f*wire}
 cw18 deb vss {0.15f*wire}
 cw19 dob vss {0.15f*wire}
+cw20 eeb vss {0.15f*wire}
+cw21 ee_dummyb vss {0.15f*wire}
 .ends lane
