@@ -191,10 +191,11 @@ runs' and the training's cpu figures; the corner script's own Python, which runs
 | fault error_code_wraps, logic bench | 77 |
 | fault lane_delay_counted_twice, flow | 744 |
 
-A second clean-clone run of `.ci/run`, of 64afbcf (the same benches after one helper of the blocks bench was merged, and
-documents), ended SIGNOFF PASS in the same way: 21 of 21 items in 972 s, 4 of 4 faults in 724 s, 28.7 minutes and
-114.2 CPU-minutes (6,711 s user and 141 s system), 0 singular-matrix warnings in its 16 logs, and the same tap-1 slack
-and slicer memory at ss.
+A later clean-clone run of `.ci/run`, of 732f01f (the same benches after two helpers were merged, the mux and
+memory benches made to fail on a probe that never changes its outcome, and wire loads on the forced muxes' db
+outputs), ended SIGNOFF PASS in the same way: 21 of 21 items in 1,000 s, 4 of 4 faults in 786 s, 30.2 minutes and
+115.7 CPU-minutes (6,793 s user and 150 s system), 0 singular-matrix warnings in its 16 logs, and the same eye,
+energy and tap-1 slack at every corner and wire load to the printed digits.
 
 The release bars were last run on a clean clone of 926804f, before the model's repair and with the flow of the run
 before this one: `make all python && signoff run signoff/falrake.toml --release`, alone on 8 cores with an empty
