@@ -7,7 +7,8 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all cells spice channel lane test clean python plots rtl crossed mismatch200 wire_table flow layout_plot
+.PHONY: all cells spice channel lane test clean python plots rtl crossed mismatch200 wire_table flow layout_plot \
+        stress_blocks
 
 all: cells spice channel
 
@@ -95,6 +96,25 @@ mismatch200: all python
 	@mkdir -p build/mismatch200
 	$(PYTHON) bench/mismatch.py --samples 200 --before --header build/spice/tt.spice --netlist build/cells/*.spice \
 	    --folder build/mismatch200 | tee build/mismatch200/result.txt
+
+# BLOCKS BENCH ON THE 24 dB TRACE, OUTSIDE CI
+# The blocks bench at tt and ss, each in its own folder with the trace sized for 24 dB at 8 GHz; the margins at 1e-12
+# with and without tap 2 and the trained codes are gathered in build/stress_blocks/result.txt.
+STRESS_LOSS_DB := 24
+stress_blocks: all python
+	@rm -rf build/stress_blocks && mkdir -p build/stress_blocks
+	cat build/cells/*.spice > build/stress_blocks/cells.spice
+	for place in "tt 0.7 1.0" "ss 0.665 1.15"; do \
+	    set -- $$place; \
+	    HOME=$(CURDIR)/build/spice SIGNOFF_CORNER=$$1 SIGNOFF_VDD=$$2 SIGNOFF_CSCALE=$$3 SIGNOFF_WIRE=1 \
+	    SIGNOFF_LOSS_DB=$(STRESS_LOSS_DB) SIGNOFF_HEADER=$(CURDIR)/build/spice/$$1.spice \
+	    SIGNOFF_NETLIST=$(CURDIR)/build/stress_blocks/cells.spice SIGNOFF_DIR=$(CURDIR)/build/stress_blocks/$$1 \
+	    $(PYTHON) bench/corner.py blocks > build/stress_blocks/$$1.txt 2>&1 & \
+	done; wait
+	for corner in tt ss; do \
+	    echo "$$corner:"; grep -E '^(pulse_pre1|pulse_h[0-2]|margin_1e12|margin_1e12_no_tap2|log10_ber_pre_fec|tap[12]_(code|optimum_code|error_lsb)|train_failed|code_[a-z]+) =' \
+	        build/stress_blocks/$$corner.txt || { tail -5 build/stress_blocks/$$corner.txt; exit 1; }; \
+	done | tee build/stress_blocks/result.txt
 
 # TESTS AND SIGN-OFF
 test: all python rtl

@@ -19,6 +19,10 @@ rreset reset_source div_rst 50
 
 xbuf ckp ckn cke cko ckd vdd 0 ckbuf
 
+* TAP 2 AS A CLOCK LOAD
+* Its selection's transmission gates load both slicer clocks and follow the muxes; its code sits at zero.
+xtap2 de deb do dob cke cko 0 0 0 0 0 0 0 0 vdd vdd vdd 0 tap2
+
 * SLICERS
 * Three on each phase, as in the lane with its dummy error slicer. The inputs sit 10 mV apart and the
 * thresholds at the common mode, so every decision is clear.

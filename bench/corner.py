@@ -18,7 +18,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, kick_residual, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
                      regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, supply_tone,
-                     threshold_fit, word_stream)
+                     tap2_settling, edge_charge, threshold_fit, word_stream)
 from model import lane as model
 from model.prbs import prbs7
 
@@ -77,6 +77,22 @@ PAIRS = ("pair_p", "pair_n")
 MUX_FIGURES = ["mux_delay_ps", "mux_select_ps", "mux_latest_select_ps", "mux_setup_ps"]
 # Figures of slicer_memory.sp
 MEMORY_FIGURES = ["slicer_flip_after_one_mv", "slicer_flip_after_zero_mv", "slicer_memory_mv"]
+# Tap-2 bench: one run holds code 63 through a still selection, one that turns over at every clock edge and the
+# other still selection; a second run does the same at code 8 with the negative sign, and a third at code 0 with
+# the selection still gives the slicers' own kick, which both others lose. de rises while cke is high and do while
+# cko is high, so neither changes while the selection reads it.
+TAP2_MAGNITUDE_BITS = 6
+TAP2_FULL = (1 << TAP2_MAGNITUDE_BITS) - 1
+TAP2_LOW = 8
+TAP2_CLOCK = 20e-12
+TAP2_DE_RISE = TAP2_CLOCK + 5 * CLOCK_PERIOD + 50e-12
+TAP2_DO_RISE = TAP2_CLOCK + 12 * CLOCK_PERIOD + 112e-12
+TAP2_STOP = TAP2_CLOCK + 16 * CLOCK_PERIOD
+TAP2_FIRST_LEVEL = (0.5e-9, TAP2_DE_RISE - 5e-12)
+TAP2_TURNING = (TAP2_DE_RISE + 60e-12, TAP2_DO_RISE - 40e-12)
+TAP2_LAST_LEVEL = (TAP2_STOP - 170e-12, TAP2_STOP - 20e-12)
+TAP2_EDGE = 10e-12
+TAP2_FIGURES = ["slicer_aperture_end_ps"]
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -104,6 +120,10 @@ class Corner:
         self.cpu = {}
         self.singular = 0
         self.processes = []
+        self.channel = ROOT / "build" / "channel"
+        loss = os.environ.get("SIGNOFF_LOSS_DB")
+        if loss is not None:
+            self.channel = build_channel(loss, self.folder / "channel")
 
     # NGSPICE RUNS
 
@@ -113,7 +133,7 @@ class Corner:
         shutil.copy(self.header, folder / "header.spice")
         shutil.copy(self.netlist, folder / "cells.spice")
         levels = [f'.include "{ROOT / "netlist" / level}"' for level in LEVELS]
-        levels.append(f'.include "{ROOT / "build" / "channel" / "channel.sp"}"')
+        levels.append(f'.include "{self.channel / "channel.sp"}"')
         (folder / "levels.spice").write_text("\n".join(levels) + "\n")
         (folder / "stimulus.spice").write_text(stimulus)
         for path in extra:
@@ -226,8 +246,19 @@ def code_sources(codes):
         for bit in range(CODE_BITS):
             level = "logic" if (codes[name] >> bit) & 1 else "0"
             lines.append(f"r{name}{bit} {name}{bit} {level} 1k")
+    magnitude, sign = tap2_pins(codes.get("tap2", 0))
+    for bit in range(TAP2_MAGNITUDE_BITS):
+        lines.append(f"rtap{bit} tap{bit} {'logic' if (magnitude >> bit) & 1 else '0'} 1k")
+    lines.append(f"rtap{TAP2_MAGNITUDE_BITS} tap{TAP2_MAGNITUDE_BITS} {'logic' if sign else '0'} 1k")
     lines += [f"r{pin} {pin} 0 1k" for pin in ("force_even", "force_odd", "value_even", "value_odd")]
     return "\n".join(lines) + "\n"
+
+
+def tap2_pins(code):
+    """Magnitude and sign bit of a signed tap-2 code; the sign bit is set for a negative code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or abs(code) > TAP2_FULL:
+        raise BenchError(f"a tap-2 code is a whole number within +-{TAP2_FULL}, got {code!r}")
+    return abs(int(code)), int(code < 0)
 
 
 def data_codes(h1, level, transfer):
@@ -242,9 +273,23 @@ def threshold(code, transfer):
     return float(np.interp(code, codes, thresholds))
 
 
-def channel_delay():
+def build_channel(loss_db, folder):
+    """The project's board trace sized for loss_db at 8 GHz, built in the run's own folder."""
     try:
-        return 1e-12 * json.loads((ROOT / "build" / "channel" / "channel.json").read_text())["delay_ps"]
+        loss = float(loss_db)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_LOSS_DB is not a number: {loss_db!r}") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    run = subprocess.run([sys.executable, str(ROOT / "model" / "channel.py"), "--loss-db", f"{loss}", "--out",
+                          str(folder)], capture_output=True, text=True)
+    if run.returncode != 0 or not (folder / "channel.sp").is_file():
+        raise BenchError(f"the channel for {loss} dB could not be built: {run.stderr.strip()[-300:]}")
+    return folder
+
+
+def channel_delay(corner):
+    try:
+        return 1e-12 * json.loads((corner.channel / "channel.json").read_text())["delay_ps"]
     except (OSError, KeyError, ValueError) as error:
         raise BenchError(f"the channel has not been built: {error}") from None
 
@@ -277,10 +322,115 @@ def tone_steady_state(corner, current, frequency):
     return amplitude, math.degrees(phase), die
 
 
+# TAP 2
+
+def _tap2_source(name, node, rise, inverted):
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    if rise is None:
+        return f"v{name} {node} 0 {low}\n"
+    return (f"v{name} {node} 0 pwl(0 {low} {rise - TAP2_EDGE / 2:.4e} {low} {rise + TAP2_EDGE / 2:.4e} {high})\n")
+
+
+def tap2_stimulus(magnitude, sign, turning):
+    """Code and retimed decisions for tap2.sp: both decisions low, then de high, then both high, or low throughout."""
+    de_rise, do_rise = (TAP2_DE_RISE, TAP2_DO_RISE) if turning else (None, None)
+    return (f".param clock_delay={TAP2_CLOCK:.4e} stop_time={TAP2_STOP:.4e} code_magnitude={magnitude} "
+            f"code_sign={sign}\n" +
+            _tap2_source("de", "de_source", de_rise, False) + _tap2_source("deb", "deb_source", de_rise, True) +
+            _tap2_source("do", "do_source", do_rise, False) + _tap2_source("dob", "dob_source", do_rise, True))
+
+
+def tap2_start(corner, full=True):
+    """The tap-2 runs: the low code and the still selection always, the full code and the aperture for a blocks bench."""
+    runs = {"low": corner.start("tap2.sp", "tap2_low", tap2_stimulus(TAP2_LOW, 1, True)),
+            "still": corner.start("tap2.sp", "tap2_still", tap2_stimulus(0, 0, False))}
+    if full:
+        runs["full"] = corner.start("tap2.sp", "tap2_full", tap2_stimulus(TAP2_FULL, 0, True))
+        runs["aperture"] = corner.start("tap2_aperture.sp", "tap2_aperture")
+    return runs
+
+
+def _window_mean(times, values, window):
+    chosen = (times > window[0]) & (times < window[1])
+    if not np.any(chosen):
+        raise BenchError("tap2.sp ended before one of its windows")
+    return float(np.mean(values[chosen]))
+
+
+def _tap2_turning(corner, values, trace, term, first, last):
+    """Settling, half-swing time and residue of the term over the edges at which the selection turns it over."""
+    times = trace["time"]
+    half = corner.vdd / 2
+    pins = np.sort(np.concatenate([edges(times, trace["v(ckp)"], half)[0], edges(times, trace["v(ckn)"], half)[0]]))
+    slicer = np.sort(np.concatenate([edges(times, trace["v(cke)"], half)[0], edges(times, trace["v(cko)"], half)[0]]))
+    turning = slicer[(slicer > TAP2_TURNING[0]) & (slicer < TAP2_TURNING[1])]
+    buffer = float(np.mean([slicer[slicer > pin][0] - pin for pin in pins if np.any(slicer > pin)]))
+    instant_delay = 1e-12 * values["slicer_aperture_ps"] - buffer
+    try:
+        return tap2_settling(times, term, turning, max(first, last), min(first, last), UI, instant_delay)
+    except MeasureError as error:
+        raise BenchError(f"tap2.sp: {error}") from None
+
+
+def tap2_read(corner, values, runs):
+    """Step, range, settling, turn against the aperture, energy and the load on de of tap 2.
+
+    A selected 1 subtracts the term, so the level before de rises is the positive one at a positive code. The
+    residue comes from the run at code 8, nearer the codes that training finds.
+    """
+    traces, term = {}, {}
+    for name in ("low", "still", "full"):
+        if name in runs:
+            folder, _ = corner.finish(runs[name])
+            traces[name] = table(folder / "tap2.txt")
+    still = traces["still"]
+    for name in traces:
+        trace = traces[name]
+        kick = np.interp(trace["time"], still["time"], still["v(outp)"] - still["v(outn)"])
+        term[name] = trace["v(outp)"] - trace["v(outn)"] - kick
+
+    # Step at code 8 with the negative sign, and the residue at the next instant
+    low = traces["low"]
+    low_first = _window_mean(low["time"], term["low"], TAP2_FIRST_LEVEL)
+    low_last = _window_mean(low["time"], term["low"], TAP2_LAST_LEVEL)
+    values["tap2_step_mv"] = 1e3 * (low_last - low_first) / 2 / TAP2_LOW
+    if values["tap2_step_mv"] <= 0:
+        raise BenchError("tap 2 adds its term with the wrong sign at a negative code (tap2.sp)")
+    _, _, residue = _tap2_turning(corner, values, low, term["low"], low_first, low_last)
+    values["tap2_residue_pct"] = 100 * residue
+    if "full" not in traces:
+        return
+
+    # Range at code 63, settling and the turn against the slicer's aperture
+    full = traces["full"]
+    times = full["time"]
+    first = _window_mean(times, term["full"], TAP2_FIRST_LEVEL)
+    last = _window_mean(times, term["full"], TAP2_LAST_LEVEL)
+    values["tap2_range_mv"] = 1e3 * (first - last) / 2
+    if values["tap2_range_mv"] <= 0:
+        raise BenchError("tap 2 adds its term with the wrong sign (tap2.sp)")
+    values["tap2_full_step_mv"] = values["tap2_range_mv"] / TAP2_FULL
+    settle, turn, _ = _tap2_turning(corner, values, full, term["full"], first, last)
+    values["tap2_settle_ps"] = 1e12 * settle
+    values["tap2_turn_ps"] = 1e12 * turn
+    own_figures(corner, values, runs["aperture"], TAP2_FIGURES)
+    values["tap2_aperture_margin_ps"] = values["tap2_turn_ps"] - values["slicer_aperture_end_ps"]
+
+    # Energy while the selection turns over at code 63, against the still run at code 0
+    bits = int(round((TAP2_TURNING[1] - TAP2_TURNING[0]) / UI))
+    drawn = {name: energy_per_bit(traces[name]["time"], np.full(traces[name]["time"].size, corner.vdd),
+                                  -traces[name]["i(vsupply)"], TAP2_TURNING[0], bits, UI) for name in ("full", "still")}
+    values["tap2_energy_pj_per_bit"] = 1e12 * (drawn["full"] - drawn["still"])
+
+    # Load on de, from the charge through its sense over its rising edge
+    values["tap2_de_load_ff"] = 1e15 * edge_charge(times, full["i(vsense_de)"], TAP2_DE_RISE - TAP2_EDGE,
+                                                   TAP2_DE_RISE + 2 * TAP2_EDGE) / corner.vdd
+
+
 # BLOCKS
 
 def pulse_start(corner, name, bits_stimulus, codes, clocked, edge, stop):
-    stimulus = (bits_stimulus + code_sources(codes) + f".param flight={flight(channel_delay()):.10e}\n" +
+    stimulus = (bits_stimulus + code_sources(codes) + f".param flight={flight(channel_delay(corner)):.10e}\n" +
                 f".param clocked={clocked} clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n")
     return corner.start("pulse.sp", name, stimulus)
 
@@ -357,7 +507,7 @@ def blocks(corner, full=True, modelled=True):
     values = {}
 
     # Runs that need no other run's figures start first, beside the CTLE and the DAC
-    stop = TX_START + flight(channel_delay()) + 900e-12
+    stop = TX_START + flight(channel_delay(corner)) + 900e-12
     centre = {name: CODE_CENTRE for name in ("ep", "em", "op", "om")}
     aperture = corner.start("slicer_aperture.sp", "slicer_aperture")
     held_run = pulse_start(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12, stop)
@@ -368,6 +518,7 @@ def blocks(corner, full=True, modelled=True):
     own_place = full or not blocks_place(corner)
     mux_run = corner.start("mux_delay.sp", "mux_delay") if own_place else None
     memory_run = corner.start("slicer_memory.sp", "slicer_memory") if own_place else None
+    tap2_runs = tap2_start(corner, full=own_place)
 
     # CTLE, its gain at 8 GHz and the noise of the front end
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
@@ -392,6 +543,7 @@ def blocks(corner, full=True, modelled=True):
         own_figures(corner, values, mux_run, MUX_FIGURES)
     if memory_run:
         own_figures(corner, values, memory_run, MEMORY_FIGURES)
+    tap2_read(corner, values, tap2_runs)
 
     # Pulse with the slicers held, for the clock placement and the first codes
     times, held, _ = pulse_read(corner, held_run)
@@ -451,8 +603,10 @@ def blocks(corner, full=True, modelled=True):
     settle = values.get("dac_settle_ns", DAC_SETTLE_BOUND_NS)
     codes, trained = train(corner, values, pulse, instant, transfer, offset, settle)
 
-    slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
-    odd_slicers = model.Slicers(threshold(codes["op"], transfer), threshold(codes["om"], transfer), offset=offset)
+    slicers = with_tap2(model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset),
+                        values, codes.get("tap2", 0))
+    odd_slicers = with_tap2(model.Slicers(threshold(codes["op"], transfer), threshold(codes["om"], transfer),
+                                          offset=offset), values, codes.get("tap2", 0))
     context = {"transfer": transfer, "codes": codes, "pulse": pulse, "instant": instant, "edge": edge,
                "to_sample": to_sample, "slicers": slicers, "odd_slicers": odd_slicers,
                "odd_instant": instant + odd_shift(values), "trained": trained, "power_up": power_up,
@@ -492,7 +646,8 @@ def kick_and_model(corner, values, context):
     values["slicer_regeneration_ps"] = 1e12 * regeneration
 
     # Model on both phases
-    impairments = {"kickback": 1e-3 * values["kickback_mv"], "sensitivity": sensitivity}
+    impairments = {"kickback": 1e-3 * values["kickback_mv"], "sensitivity": sensitivity,
+                   "memory": 1e-3 * max(values.get("slicer_memory_mv", 0.0), 0.0)}
     phases = [(instant, replace(slicers, **impairments)),
               (context["odd_instant"], replace(context["odd_slicers"], **impairments))]
     noise = slicer_noise(values)
@@ -504,6 +659,13 @@ def kick_and_model(corner, values, context):
     noisy = model.pulse_eye(pulse, phases, noise_rms=circuit, jitter_rms=model.JITTER_UI * UI)
     values["log10_ber_pre_fec_circuit_noise"] = max(model.ber_pre_fec(noisy), noisy.log10_floor)
     values["model_margin_1e12_circuit_noise_mv"] = 1e3 * model.voltage_margin(noisy, 1e-12)
+
+    # The margin without the kick's residual, without the memory and without tap 2, each left out on its own
+    for name, figure in (("kickback", "margin_1e12_no_kick_mv"), ("memory", "margin_1e12_no_memory_mv"),
+                         ("tap2", "margin_1e12_no_tap2_mv")):
+        bare = [(moment, replace(chosen, **{name: 0.0})) for moment, chosen in phases]
+        eye = model.pulse_eye(pulse, bare, noise_rms=noise, jitter_rms=model.JITTER_UI * UI)
+        values[figure] = 1e3 * model.voltage_margin(eye, 1e-12)
 
     values.update({name: summary[name] for name in (
         "log10_ber_pre_fec", "log10_ber_post_fec", "log10_floor", "model_stat_eye_mv", "model_stat_margin_mv",
@@ -571,8 +733,8 @@ def own_figures(corner, values, started, names):
 
 
 def wire_blocks(corner):
-    """The CTLE, the DAC's settling, the power-up, the mux and the slicer's memory, for a blocks bench beside a lane
-    bench at the same place.
+    """The CTLE, the DAC's settling, the power-up, the mux, the slicer's memory and tap 2, for a blocks bench beside a
+    lane bench at the same place.
 
     The lane bench repeats every other block run and carries the training and the model there.
     """
@@ -580,6 +742,8 @@ def wire_blocks(corner):
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up")
     mux_run = corner.start("mux_delay.sp", "mux_delay")
     memory_run = corner.start("slicer_memory.sp", "slicer_memory")
+    tap2_runs = tap2_start(corner, full=True)
+    aperture = corner.start("slicer_aperture.sp", "slicer_aperture")
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
     values.update(figures(text, ["ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv"]))
     ctle_headroom(corner, values)
@@ -590,6 +754,8 @@ def wire_blocks(corner):
     power_up_figures(corner, values, power_up)
     own_figures(corner, values, mux_run, MUX_FIGURES)
     own_figures(corner, values, memory_run, MEMORY_FIGURES)
+    own_figures(corner, values, aperture, ["slicer_aperture_ps"])
+    tap2_read(corner, values, tap2_runs)
     return values
 
 
@@ -608,6 +774,7 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
         "dac_codes": [int(code) for code in codes_measured], "dac_thresholds_v": [float(v) for v in thresholds],
         "offsets_v": {name: 0.0 for name in SLICERS}, "noise_v_rms": model.NOISE_RMS, "quiet_offset_v": offset,
         "dac_settle_words": int(math.ceil(1e-9 * settle_ns / WORD)), "cal_short_fraction": CAL_SHORT_FRACTION,
+        "tap2_step_v": tap2_step(values), "tap2_residue": tap2_residue(values),
         "source": "blocks bench of this corner: clocked pulse at the sampling instant and the measured DAC transfer",
     }
     (folder / "model.json").write_text(json.dumps(description, indent=1))
@@ -658,7 +825,30 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     values["train_level_code"] = result["level"]
     codes = {name: int(result["codes"][name]) for name in SLICERS}
     values.update({f"code_{name}": code for name, code in codes.items()})
+
+    # Tap-2 code of the largest margin at the trained thresholds, against the trained one
+    codes["tap2"] = int(result["tap2"])
+    values["tap2_code"] = codes["tap2"]
+    trained_slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
+    tap2_optimum, tap2_margins = model.tap2_sweep(h, model.PRE, trained_slicers, noise, tap2_step(values),
+                                                  tap2_residue(values), np.arange(-TAP2_FULL, TAP2_FULL + 1))
+    values["tap2_optimum_code"] = tap2_optimum
+    values["tap2_error_lsb"] = abs(codes["tap2"] - tap2_optimum)
+    values["tap2_optimum_margin_mv"] = 1e3 * float(np.max(tap2_margins))
     return codes, trained
+
+
+def tap2_step(values):
+    return 1e-3 * values["tap2_step_mv"]
+
+
+def tap2_residue(values):
+    """Share of the tap's previous value left at the next sampling instant; an overshoot gives a negative share."""
+    return -1e-2 * values["tap2_residue_pct"]
+
+
+def with_tap2(slicers, values, code):
+    return replace(slicers, tap2=code * tap2_step(values), tap2_residue=tap2_residue(values))
 
 
 def clock_delay_start(corner, codes):
@@ -708,7 +898,7 @@ def lane_start(corner, values, context):
     frequency = resonance(corner)
     amplitude, phase, die = tone_steady_state(corner, current, frequency)
 
-    common = (transmitter(bits, TX_START) + f".param flight={flight(channel_delay()):.10e}\n" +
+    common = (transmitter(bits, TX_START) + f".param flight={flight(channel_delay(corner)):.10e}\n" +
               f".param clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n")
     tone = f".param tone_freq={frequency:.6e} tone_amp={amplitude:.5e} tone_phase={phase:.4f} vdie_start={die:.6f}\n"
     return corner.start("lane.sp", "lane_tone", common + code_sources(codes) + tone), bits, total_bits, frequency
@@ -754,7 +944,8 @@ def lane_read(corner, values, context, started):
     pre = model.PRE
     h = pulse.cursors(context["instant"], pre=pre)
     predicted, _ = model.noise_free_samples(h, pre, bits, at_rest=True)
-    predicted = predicted[chosen] + slicers.offset
+    tap2_term = model.tap2_term(bits, slicers.tap2, slicers.tap2_residue)
+    predicted = predicted[chosen] + slicers.offset - tap2_term[chosen]
     model_height, model_margin = selected_eye(predicted, bits[chosen], bits[chosen - 1], slicers.threshold_plus,
                                               slicers.threshold_minus)
     values["model_eye_height_mv"] = 1e3 * model_height
@@ -762,8 +953,9 @@ def lane_read(corner, values, context, started):
     values["eye_error_pct"] = 100 * abs(model_height - height) / abs(height)
     values["margin_error_pct"] = 100 * abs(model_margin - margin) / abs(margin)
 
-    # Cursors fitted on the lane's own waveform against the clocked pulse
-    fitted, _ = cursor_fit(samples, bits[chosen])
+    # Cursors fitted on the lane's own waveform against the clocked pulse, which is taken at tap-2 code zero, so the
+    # tap's known term on the bits sent is added back first
+    fitted, _ = cursor_fit(samples + tap2_term[chosen], bits[chosen])
     values["lane_h0_mv"] = 1e3 * fitted[1]
     values["lane_h1_mv"] = 1e3 * fitted[2]
     values["lane_h0_error_pct"] = 100 * abs(fitted[1] - h[pre]) / abs(h[pre])

@@ -28,7 +28,8 @@ xbias iref vbn vdd 0 bias
 xctle rxp rxn outp outn vbn vdd 0 ctle
 * Clocks low hold every slicer in precharge; every DAC sits at code 128.
 xload outp outn 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
-+ 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd 0 ctle_load
++ 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
++ 0 vdd 0 vdd 0 0 0 0 0 0 0 0 vdd 0 ctle_load
 
 * WIRE LOADS
 cwire_rxp rxp 0 {0.15f*wire}

@@ -18,6 +18,10 @@ vreset reset_source 0 pwl(0 {vdd} 250p {vdd} 270p 0)
 rreset reset_source div_rst 50
 xbuf ckp ckn cke cko ckd vdd 0 ckbuf
 
+* TAP 2 AS A CLOCK LOAD
+* Its selection's transmission gates load both slicer clocks; its data and code inputs sit still.
+xtap2 0 vdd 0 vdd cke cko 0 0 0 0 0 0 0 0 vdd vdd vdd 0 tap2
+
 * CLOCK LOADS
 * Each phase carries three slicer clock pins and two mux clock pins, with the dummy error slicer's mux on
 * the odd phase. 9.5 fF is the charge into three slicer clock pins over an edge at ss, divided by the supply.

@@ -23,10 +23,11 @@ ccouplen txn_out rxn 100n
 itest rxn rxp 0
 
 * FRONT END AND SLICER LOAD
-xfront rxp rxn outp outn iref cal_en vdd 0 front_end
+xfront rxp rxn outp outn iref cal_en vbn vdd 0 front_end
 * Clocks low hold every slicer in precharge; every DAC sits at code 128.
 xload outp outn 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
-+ 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd 0 ctle_load
++ 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
++ 0 vdd 0 vdd 0 0 0 0 0 0 0 0 vdd 0 ctle_load
 
 * OFF CAPACITANCE OF A SEPARATE SHORT
 * Both sides sit at 0.45 V with the gate low, and one side carries the AC probe.

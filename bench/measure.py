@@ -209,6 +209,15 @@ def energy_per_bit(times, volts, amps, start, bits, ui):
     return np.trapezoid(power, grid) / bits
 
 
+def edge_charge(times, amps, start, stop):
+    """Charge that a current carries between two instants, by the trapezoid rule on the trace's own points."""
+    times, amps = _trace(times, amps)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError("the charge window lies outside the trace")
+    grid = np.union1d(times[(times > start) & (times < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, times, amps), grid))
+
+
 def phasor(times, values, frequency, start, stop):
     """Complex amplitude of one frequency over the whole periods that fit in the window (peak, not rms)."""
     times, values = _trace(times, values)
@@ -484,3 +493,44 @@ def supply_tone(times, die, package_current, frequency, start, stop, package_ohm
     circuit = current_phasor - die_phasor / decap
     own = -circuit * package * decap / (package + decap)
     return die_phasor - own, own
+
+
+# TAP 2
+
+def tap2_settling(times, values, clock_edges, high, low, period, instant_delay, band=1e-3):
+    """Settling of the tap-2 term after each clock edge at which the selection turns it over.
+
+    values is the tap's part of the slicer input, turning between high and low at each edge. For each edge the
+    target is the level opposite the one held at the edge. Returns the latest time after an edge at which the term
+    lies outside the band around its target, the earliest time after an edge at which it passes half the swing,
+    and the mean residue at the next sampling instant, instant_delay after the next edge, as a fraction of the step.
+    A term still outside the band at the next edge counts as unsettled and fails.
+    """
+    times, values = _trace(times, values)
+    clock_edges = np.atleast_1d(np.asarray(clock_edges, dtype=float))
+    swing = high - low
+    if swing <= 2 * band:
+        raise MeasureError("the tap-2 levels are too close to measure a step")
+    if clock_edges.size == 0:
+        raise MeasureError("no clock edge to measure the tap-2 step from")
+    settle, half, residue = [], [], []
+    for edge in clock_edges:
+        stop = edge + period
+        if edge < times[0] or stop + instant_delay > times[-1]:
+            raise MeasureError("a clock edge lies too near the end of the trace")
+        start = float(np.interp(edge, times, values))
+        if abs(start - high) > 0.25 * swing and abs(start - low) > 0.25 * swing:
+            raise MeasureError(f"the tap-2 term sits between its levels at the edge at {edge:.4e} s")
+        target = low if abs(start - high) < abs(start - low) else high
+        window = (times >= edge) & (times < stop)
+        outside = times[window][np.abs(values[window] - target) > band]
+        if outside.size and outside[-1] >= times[window][-1]:
+            raise MeasureError(f"the tap-2 term has not settled at the edge after {edge:.4e} s")
+        settle.append(outside[-1] - edge if outside.size else 0.0)
+        middle = 0.5 * (start + target)
+        passed = np.nonzero((values[window] - middle) * (target - start) > 0)[0]
+        if passed.size == 0:
+            raise MeasureError(f"the tap-2 term never turns over after the edge at {edge:.4e} s")
+        half.append(times[window][passed[0]] - edge)
+        residue.append((np.interp(stop + instant_delay, times, values) - target) / (target - start))
+    return float(max(settle)), float(min(half)), float(np.mean(residue))

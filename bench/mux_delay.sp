@@ -76,9 +76,11 @@ rvalue 0 value 50
 xmux qp qpb qm qmb sel selb force value cke d db vdd 0 dfe_mux
 
 * LOAD ON D AND DB
-* The other phase's mux takes d and db on its select, and the deserialiser takes d on a retiming flop.
+* The other phase's mux takes d and db on its select, the deserialiser takes d on a retiming flop, and tap 2 takes
+* d and db on one inverter each. The tap's code sits at zero; its selection also loads both clocks.
 xnext 0 vdd 0 vdd d db force value cko d_next db_next vdd 0 dfe_mux
 xflop d cko d_flop vdd 0 0 dff
+xtap2 d db 0 vdd cke cko 0 0 0 0 0 0 0 0 vdd vdd vdd 0 tap2
 
 * WIRE LOADS
 cw1 cke 0 {0.15f*wire}

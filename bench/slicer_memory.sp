@@ -22,6 +22,10 @@ vckn ckn_source 0 pulse(0 {vdd} {100p+tck/2} {tedge} {tedge} {tck/2-tedge} {tck}
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 xbuf ckp ckn cke cko ckd vdd 0 ckbuf
+
+* TAP 2 AS A CLOCK LOAD
+* Its selection's transmission gates load both slicer clocks; its data and code inputs sit still.
+xtap2 0 vdd 0 vdd cke cko 0 0 0 0 0 0 0 0 vdd vdd vdd 0 tap2
 cslicer_e cke 0 6f
 cslicer_o cko 0 6f
 cmux_e cke 0 1f

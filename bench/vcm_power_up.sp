@@ -21,7 +21,7 @@ ccouplep txp_out rxp 100n
 ccouplen txn_out rxn 100n
 
 * FRONT END, CALIBRATION SHORT OFF
-xfront rxp rxn outp outn iref 0 vdd 0 front_end
+xfront rxp rxn outp outn iref 0 vbn vdd 0 front_end
 
 * WIRE LOADS
 cwire_rxp rxp 0 {0.15f*wire}

@@ -1,10 +1,12 @@
 * The CTLE's load in the block benches: the five slicers of the lane and the dummy error slicer, each with its
-* threshold DAC, clocked by cke and cko. Each slicer output carries about one dfe_mux input.
+* threshold DAC, clocked by cke and cko, and the tap-2 pair with its selection. Each slicer output carries about one
+* dfe_mux input.
 
 .subckt ctle_load inp inn cke cko
 + ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 em0 em1 em2 em3 em4 em5 em6 em7
 + op0 op1 op2 op3 op4 op5 op6 op7 om0 om1 om2 om3 om4 om5 om6 om7
-+ err0 err1 err2 err3 err4 err5 err6 err7 vdd vss
++ err0 err1 err2 err3 err4 err5 err6 err7
++ tde tdeb tdo tdob t0 t1 t2 t3 t4 t5 tsign vbn vdd vss
 
 * THRESHOLD DACS
 * The dummy's DAC sits at code 160, so that it never rests at balance on a quiet line.
@@ -22,6 +24,9 @@ xserr inp inn therr_p therr_n cke qerr qerrb vdd vss slicer
 xsop inp inn thop_p thop_n cko qop qopb vdd vss slicer
 xsom inp inn thom_p thom_n cko qom qomb vdd vss slicer
 xsdum inp inn thdum_p thdum_n cko qdum qdumb vdd vss slicer
+
+* TAP 2
+xtap2 tde tdeb tdo tdob cke cko t0 t1 t2 t3 t4 t5 tsign vbn inp inn vdd vss tap2
 
 * OUTPUT LOADS
 cqep qep vss 0.5f

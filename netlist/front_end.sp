@@ -1,4 +1,4 @@
-.subckt front_end rxp rxn outp outn iref cal_en vdd vss
+.subckt front_end rxp rxn outp outn iref cal_en vbn vdd vss
 
 * TERMINATION AND COMMON MODE
 xterm rxp rxn vtt vss term

@@ -1,5 +1,5 @@
-* The receiver lane: front end, four data slicers with the unrolled tap 1, error slicer and its dummy, clocking and
-* 2:8 deserialiser
+* The receiver lane: front end, four data slicers with the unrolled tap 1, tap 2 at the CTLE output, error slicer and
+* its dummy, clocking and 2:8 deserialiser
 
 .subckt lane rxp rxn ckp ckn div_rst iref cal_short sel_force0 sel_force1 sel_value0 sel_value1
 + code_ep0 code_ep1 code_ep2 code_ep3 code_ep4 code_ep5 code_ep6 code_ep7
@@ -7,10 +7,11 @@
 + code_op0 code_op1 code_op2 code_op3 code_op4 code_op5 code_op6 code_op7
 + code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 code_om6 code_om7
 + code_err0 code_err1 code_err2 code_err3 code_err4 code_err5 code_err6 code_err7
++ code_tap2_0 code_tap2_1 code_tap2_2 code_tap2_3 code_tap2_4 code_tap2_5 code_tap2_6
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd vss
 
 * FRONT END AND SUPPLY
-xfront rxp rxn outp outn iref cal_short vdd vss front_end
+xfront rxp rxn outp outn iref cal_short vbn vdd vss front_end
 xdecap vdd vss decap
 
 * CLOCKS
@@ -23,6 +24,12 @@ xeven outp outn cke do dob sel_force0 sel_value0
 xodd outp outn cko de deb sel_force1 sel_value1
 + code_op0 code_op1 code_op2 code_op3 code_op4 code_op5 code_op6 code_op7
 + code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 code_om6 code_om7 do dob vdd vss half_slice
+
+* TAP 2
+* The retimed decisions of both phases, selected on the slicer clocks, steer a current DAC's tail between the CTLE's
+* outputs; code_tap2_6 is the sign.
+xtap2 de deb do dob cke cko code_tap2_0 code_tap2_1 code_tap2_2 code_tap2_3 code_tap2_4 code_tap2_5 code_tap2_6
++ vbn outp outn vdd vss tap2
 
 * ERROR SLICER
 * Its decision passes a forced copy of the tap-1 select so that it reaches the deserialiser with the even data's timing.
@@ -63,4 +70,6 @@ cw18 deb vss {0.15f*wire}
 cw19 dob vss {0.15f*wire}
 cw20 eeb vss {0.15f*wire}
 cw21 ee_dummyb vss {0.15f*wire}
+* The bias reaches tap 2 on a route of its own besides the front end's.
+cw22 vbn vss {0.15f*wire}
 .ends lane

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from measure import (MeasureError, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
+from measure import (MeasureError, edge_charge, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
                      h1_transfer, kick_at_instants, kick_residual, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
-                     selected_eye, supply_tone, threshold_fit, word_stream)
+                     selected_eye, supply_tone, tap2_settling, threshold_fit, word_stream)
 from model.prbs import prbs7
 
 UI = 62.5e-12
@@ -570,3 +570,76 @@ def test_saturation_margins_reject_missing_and_garbled_records():
                            (-400, 0, 400))
     with pytest.raises(MeasureError):
         saturation_margins(HEADROOM_RECORDS[:-1] + [(400, "tail_n", 0.071)], ("tail_p", "tail_n"), (-400, 0, 400))
+
+
+# TAP 2
+
+def _tap2_trace(tau, delay=8e-12, swing=0.1, period=UI, edges=6, jump=0.0):
+    times = np.arange(0.0, (edges + 2) * period, 0.1e-12)
+    edge_times = period * (1 + np.arange(edges))
+    values = np.full(times.size, swing / 2)
+    level = swing / 2
+    for index, edge in enumerate(edge_times):
+        target = -level if index % 2 == 0 else level
+        after = times >= edge + delay
+        values[after] = target + (-target - target) * np.exp(-(times[after] - edge - delay) / tau)
+    values[times >= edge_times[-1] + period] += jump
+    return times, values, edge_times
+
+
+def test_tap2_settling_of_an_exponential():
+    times, values, edge_times = _tap2_trace(5e-12)
+    settle, half, residue = tap2_settling(times, values, edge_times[:-1], 0.05, -0.05, UI, 2e-12)
+    # 1 mV from a 100 mV step: ln(100) time constants after the delay; half way at ln(2)
+    assert settle == pytest.approx(8e-12 + 5e-12 * math.log(100), abs=0.2e-12)
+    assert half == pytest.approx(8e-12 + 5e-12 * math.log(2), abs=0.2e-12)
+    assert residue == pytest.approx(-math.exp(-(UI + 2e-12 - 8e-12) / 5e-12), abs=1e-4)
+
+
+def test_tap2_settling_takes_the_slowest_edge():
+    fast = _tap2_trace(4e-12)
+    slow = _tap2_trace(6e-12)
+    times, values, edge_times = fast
+    mixed = values.copy()
+    second = (times >= edge_times[2]) & (times < edge_times[3])
+    mixed[second] = slow[1][second]
+    settle, _, _ = tap2_settling(times, mixed, edge_times[:-1], 0.05, -0.05, UI, 2e-12)
+    assert settle == pytest.approx(8e-12 + 6e-12 * math.log(100), abs=0.2e-12)
+    mixed = slow[1].copy()
+    mixed[second] = values[second]
+    settle, _, _ = tap2_settling(times, mixed, edge_times[:-1], 0.05, -0.05, UI, 2e-12)
+    assert settle == pytest.approx(8e-12 + 6e-12 * math.log(100), abs=0.2e-12)
+
+
+def test_tap2_settling_rejects_unsettled_flat_and_missing_input():
+    times, values, edge_times = _tap2_trace(20e-12)
+    with pytest.raises(MeasureError):
+        tap2_settling(times, values, edge_times[:-1], 0.05, -0.05, UI, 2e-12)
+    times, values, edge_times = _tap2_trace(5e-12)
+    with pytest.raises(MeasureError):
+        tap2_settling(times, np.zeros_like(values), edge_times[:-1], 0.05, -0.05, UI, 2e-12)
+    with pytest.raises(MeasureError):
+        tap2_settling(times, values, [], 0.05, -0.05, UI, 2e-12)
+    with pytest.raises(MeasureError):
+        tap2_settling(times, values, edge_times[:-1], 0.0005, -0.0005, UI, 2e-12)
+    short = times < edge_times[-1] + UI / 2
+    with pytest.raises(MeasureError):
+        tap2_settling(times[short], values[short], edge_times, 0.05, -0.05, UI, 2e-12)
+
+
+def test_edge_charge_of_a_known_pulse():
+    times = np.linspace(0.0, 100e-12, 1001)
+    amps = np.where((times > 20e-12) & (times < 30e-12), 1e-3, 0.0)
+    assert edge_charge(times, amps, 10e-12, 50e-12) == pytest.approx(1e-14, rel=0.02)
+    assert edge_charge(times, -amps, 10e-12, 50e-12) == pytest.approx(-1e-14, rel=0.02)
+    assert edge_charge(times, amps, 25e-12, 50e-12) == pytest.approx(0.5e-14, rel=0.05)
+
+
+def test_edge_charge_rejects_windows_outside_and_garbled_traces():
+    times = np.linspace(0.0, 100e-12, 101)
+    with pytest.raises(MeasureError):
+        edge_charge(times, np.zeros(101), 50e-12, 150e-12)
+    with pytest.raises(MeasureError):
+        edge_charge(times, np.zeros(101), 50e-12, 40e-12)
+    with pytest.raises(MeasureError):
+        edge_charge(times, np.full(101, np.nan), 10e-12, 40e-12)

@@ -3,8 +3,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from corner import CLOCK_PERIOD, FLIGHT_KEPT, PACKAGE_L, PACKAGE_R, DECAP, TONE_TARGET, data_codes, flight, resonance, \
-    single_bit, threshold, tone_steady_state, transmitter
+from corner import CLOCK_PERIOD, FLIGHT_KEPT, PACKAGE_L, PACKAGE_R, DECAP, TONE_TARGET, TAP2_DE_RISE, TAP2_DO_RISE, \
+    BenchError, code_sources, data_codes, flight, resonance, single_bit, tap2_pins, tap2_stimulus, threshold, \
+    tone_steady_state, transmitter
 from measure import phasor
 
 
@@ -92,3 +93,42 @@ def test_flight_keeps_the_clock_phase_and_never_goes_below_the_kept_time():
     assert FLIGHT_KEPT <= flight(2.631873549e-9) < FLIGHT_KEPT + CLOCK_PERIOD
     assert flight(0.5e-9) == 0.5e-9
     assert flight(FLIGHT_KEPT + 2.5 * CLOCK_PERIOD) == pytest.approx(FLIGHT_KEPT + 0.5 * CLOCK_PERIOD)
+
+
+# TAP-2 CODE AND STIMULUS
+
+def test_tap2_pins_are_sign_and_magnitude():
+    assert tap2_pins(0) == (0, 0)
+    assert tap2_pins(5) == (5, 0)
+    assert tap2_pins(-5) == (5, 1)
+    assert tap2_pins(-63) == (63, 1)
+
+
+def test_tap2_pins_reject_codes_out_of_range_and_garbled():
+    for code in (64, -64, 2.5, True, "3", None):
+        with pytest.raises(BenchError):
+            tap2_pins(code)
+
+
+def test_code_sources_drive_the_tap2_pins():
+    codes = {"ep": 128, "em": 128, "op": 128, "om": 128, "err": 128, "tap2": -6}
+    lines = code_sources(codes).splitlines()
+    assert "rtap0 tap0 0 1k" in lines
+    assert "rtap1 tap1 logic 1k" in lines
+    assert "rtap2 tap2 logic 1k" in lines
+    assert "rtap5 tap5 0 1k" in lines
+    assert "rtap6 tap6 logic 1k" in lines
+    codes["tap2"] = 6
+    assert "rtap6 tap6 0 1k" in code_sources(codes).splitlines()
+
+
+def test_tap2_stimulus_raises_de_before_do():
+    text = tap2_stimulus(63, 0, True)
+    assert "code_magnitude=63 code_sign=0" in text
+    de = next(line for line in text.splitlines() if line.startswith("vde "))
+    deb = next(line for line in text.splitlines() if line.startswith("vdeb "))
+    assert f"{TAP2_DE_RISE + 5e-12:.4e} {{vdd}}" in de
+    assert f"{TAP2_DE_RISE + 5e-12:.4e} 0" in deb
+    assert TAP2_DE_RISE < TAP2_DO_RISE
+    still = tap2_stimulus(0, 0, False)
+    assert "vde de_source 0 0" in still and "vdob dob_source 0 {vdd}" in still
