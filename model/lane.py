@@ -219,6 +219,9 @@ class Slicers:
     offset: float = 0.0
     kickback: float = 0.0
     sensitivity: float = 0.0
+    tap2: float = 0.0          # c2, volts taken from a sample per unit of d[n-2]
+    tap2_residue: float = 0.0  # share of the tap's previous value left at the instant
+    memory: float = 0.0        # threshold shift towards each slicer's own last decision
 
     def __post_init__(self):
         self.threshold_plus = _number("threshold_plus", self.threshold_plus)
@@ -226,14 +229,49 @@ class Slicers:
         self.offset = _number("offset", self.offset)
         self.kickback = _number("kickback", self.kickback)
         self.sensitivity = _number("sensitivity", self.sensitivity, nonnegative=True)
+        self.tap2 = _number("tap2", self.tap2)
+        self.tap2_residue = _number("tap2_residue", self.tap2_residue)
+        if not 0.0 <= self.tap2_residue <= 1.0:
+            raise ModelError(f"tap2_residue must lie between 0 and 1, got {self.tap2_residue}")
+        self.memory = _number("memory", self.memory, nonnegative=True)
 
     def threshold(self, previous):
         return self.threshold_plus if previous == 1 else self.threshold_minus
 
     @property
     def loss(self):
-        """Room that offset, kickback and the dead band take from every sample, each at its worst sign."""
-        return abs(self.offset) + abs(self.kickback) + self.sensitivity
+        """Room that offset, kickback, the dead band and the memory take from every sample, each at its worst sign.
+
+        The memory is a bound here: it costs a sample only when the slicer's own last decision lies on the
+        sample's side, and simulate_decisions follows that decision exactly.
+        """
+        return abs(self.offset) + abs(self.kickback) + self.sensitivity + self.memory
+
+    @property
+    def tap2_cursors(self):
+        """What the tap takes from h2 and from h3 while every decision it is fed is right."""
+        return (1.0 - self.tap2_residue) * self.tap2, self.tap2_residue * self.tap2
+
+
+def _tapped(table, pre, slicers, wrong=0):
+    """Cursor rows with the direct tap 2 applied, padded as far as h3 where the tap reaches it.
+
+    wrong is 0 while the decisions n-2 and n-3 are right, 1 when d[n-2] alone is wrong and 2 when both are,
+    which turns the sign of that part of the tap. The tap is a constant of the instant, so every timing offset
+    (row) loses the same.
+    """
+    h2_part, h3_part = slicers.tap2_cursors
+    if h2_part == 0 and h3_part == 0:
+        return table
+    reach = pre + (3 if h3_part else 2)
+    if table.shape[1] <= reach:
+        table = np.hstack([table, np.zeros((table.shape[0], reach + 1 - table.shape[1]))])
+    else:
+        table = table.copy()
+    table[:, pre + 2] -= h2_part if wrong < 1 else -h2_part
+    if h3_part:
+        table[:, pre + 3] -= h3_part if wrong < 2 else -h3_part
+    return table
 
 
 # NOISE-FREE EYE ON A BIT SEQUENCE
@@ -258,14 +296,32 @@ def noise_free_samples(h, pre, bits, at_rest=False):
     return y, index
 
 
+def tap2_term(decisions, c2, residue=0.0):
+    """c2 ((1 - r) s[n-2] + r s[n-3]) for every bit n of a sequence of decisions, s = 2 d - 1, volts.
+
+    Element n belongs to bit n, as in noise_free_samples with at_rest, and the decisions before the first are
+    taken as the quiet line's zero symbol. A sample of the lane loses this term, so it is taken from the model's
+    noise-free samples and added back to the lane's samples before their cursors are fitted.
+    """
+    symbols = 2.0 * _bits(decisions, least=1) - 1.0
+    c2 = _number("tap-2 weight", c2)
+    residue = _number("tap-2 residue", residue)
+    if not 0.0 <= residue <= 1.0:
+        raise ModelError(f"the tap-2 residue must lie between 0 and 1, got {residue}")
+    earlier = np.concatenate([np.zeros(3), symbols])
+    return c2 * ((1.0 - residue) * earlier[1:-2] + residue * earlier[:-3])
+
+
 def prbs_eye(h, pre, bits, slicers):
     """Height and voltage margin of the noise-free eye at the slicer that each previous bit selects.
 
     Height is the lowest one above its threshold less the highest zero, margin the nearer of the two edges,
-    as on the transistor samples. Offset, kickback and sensitivity enter only the statistical eye.
+    as on the transistor samples. Offset, kickback, sensitivity and memory enter only the statistical eye.
+    Tap 2 takes its part from h2 and h3, every decision being right.
     """
     slicers = _slicers(slicers)
-    y, index = noise_free_samples(h, pre, bits)
+    h, pre = _cursors(h, pre)
+    y, index = noise_free_samples(_tapped(h[None, :], pre, slicers)[0], pre, bits)
     bits = np.asarray(bits, dtype=np.int8)
     threshold = np.where(bits[index - 1] == 1, slicers.threshold_plus, slicers.threshold_minus)
     distance = y - threshold
@@ -370,13 +426,18 @@ class EyePhase:
 
     @property
     def post(self):
-        return self.table.shape[1] - self.pre - 1
+        return self.cursor_table().shape[1] - self.pre - 1
+
+    def cursor_table(self, wrong=0):
+        """The rows that the samples meet once tap 2 has taken its part; wrong as in _tapped."""
+        return _tapped(self.table, self.pre, self.slicers, wrong)
 
     def classes(self):
-        """Samples for each (previous bit, bit), every other cursor spread over its patterns."""
+        """Samples for each (previous bit, bit), every other cursor spread over its patterns, every decision right."""
         if self._classes is None:
-            main, first = self.table[:, self.pre], self.table[:, self.pre + 1]
-            others = np.delete(self.table, [self.pre, self.pre + 1], axis=1)
+            table = self.cursor_table()
+            main, first = table[:, self.pre], table[:, self.pre + 1]
+            others = np.delete(table, [self.pre, self.pre + 1], axis=1)
             spreads = _spreads(others, self.tail, self.step)
             self._classes = {(previous, bit): _distribution(main * (2 * bit - 1) + first * (2 * previous - 1), others,
                                                             self.log_weights, self.tail, self.step, spreads)
@@ -387,19 +448,31 @@ class EyePhase:
         """Cursors -pre .. last whose bits the burst model carries: the pre-cursors, h0, h1 and h2."""
         return min(BURST_POST, self.post)
 
-    def windows(self):
-        """Samples for each window of bits, bit k of the window multiplying h[k - pre], the rest spread."""
+    def windows(self, wrong=0):
+        """Samples for each window of bits, bit k of the window multiplying h[k - pre], the rest spread.
+
+        wrong counts the decisions that tap 2 takes, n-2 and then n-3, that are wrong (0, 1 or 2).
+        """
+        h2_part, h3_part = self.slicers.tap2_cursors
+        if h2_part == 0 and h3_part == 0:
+            wrong = 0
+        elif h3_part == 0:
+            wrong = min(wrong, 1)
         if self._windows is None:
+            self._windows = {}
+        if wrong not in self._windows:
+            table = self.cursor_table(wrong)
             last = self.pre + self.window_span()
-            explicit, rest = self.table[:, :last + 1], self.table[:, last + 1:]
+            explicit, rest = table[:, :last + 1], table[:, last + 1:]
             count = last + 1
             spreads = _spreads(rest, self.tail, self.step)
-            self._windows = {}
+            windows = {}
             for window in range(2 ** count):
                 symbols = 2.0 * ((window >> np.arange(count)) & 1) - 1.0
-                self._windows[window] = _distribution(explicit @ symbols, rest, self.log_weights, self.tail, self.step,
-                                                      spreads)
-        return self._windows
+                windows[window] = _distribution(explicit @ symbols, rest, self.log_weights, self.tail, self.step,
+                                                spreads)
+            self._windows[wrong] = windows
+        return self._windows[wrong]
 
 
 @dataclass
@@ -424,8 +497,15 @@ class StatisticalEye:
         """The same samples judged at other thresholds, one Slicers for each phase."""
         if len(slicers) != len(self.phases):
             raise ModelError(f"{len(slicers)} slicer pairs for {len(self.phases)} phases")
-        return replace(self, phases=[replace(phase, slicers=_slicers(chosen))
-                                     for phase, chosen in zip(self.phases, slicers)])
+        phases = []
+        for phase, chosen in zip(self.phases, slicers):
+            chosen = _slicers(chosen)
+            # The samples hold tap 2, so a new tap weight drops them; new thresholds keep them.
+            if chosen.tap2_cursors == phase.slicers.tap2_cursors:
+                phases.append(replace(phase, slicers=chosen))
+            else:
+                phases.append(replace(phase, slicers=chosen, _classes=None, _windows=None))
+        return replace(self, phases=phases)
 
 
 def _one_phase(table, log_weights, pre, slicers, tail, step):
@@ -438,7 +518,8 @@ def statistical_eye(h, pre, slicers, noise_rms=NOISE_RMS, step=VOLT_STEP, tail=(
     """One phase from its cursors at the sampling instant, with no jitter.
 
     Each sample is y = h0 s_c + h1 s_p + sum h[k] s[k] + n, the bits equally likely and independent and the noise
-    Gaussian. The cursors beyond h1 are spread over their patterns; tail holds more cursors to fold in.
+    Gaussian. The cursors beyond h1 are spread over their patterns; tail holds more cursors to fold in. Tap 2
+    of the slicers takes its part from h2 and h3 with every decision right.
     """
     h, pre = _cursors(h, pre)
     noise_rms = _number("noise rms", noise_rms, nonnegative=True)
@@ -451,7 +532,8 @@ def pulse_eye(pulse, phases, noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, pre
 
     For each timing offset on the grid the pulse is sampled at instant + offset + k UI, so every cursor moves
     with the clock as one, and the samples at that offset carry the offset's Gaussian weight. The cursors run
-    to the end of the trace and the tail beyond it continues their decay (tail_extension).
+    to the end of the trace and the tail beyond it continues their decay (tail_extension). Tap 2 of each phase's
+    slicers takes the same from h2 and h3 at every offset, since the tap's output does not move with the clock.
     """
     pulse = _pulse(pulse)
     phases = _phases(phases)
@@ -604,13 +686,14 @@ class Bursts:
         return 10.0 ** self.log10_probabilities
 
 
-def _window_errors(eye, phase):
+def _window_errors(eye, phase, wrong_taps=0):
     """ln P(error) of each window's sample with the previous decision right and wrong, as two arrays.
 
     Bit pre of a window is the bit decided and bit pre + 1 the bit before it, whose decision picks the slicer.
+    wrong_taps counts the wrong decisions among those that tap 2 takes, as in EyePhase.windows.
     """
     right, wrong = [], []
-    for window, atoms in phase.windows().items():
+    for window, atoms in phase.windows(wrong_taps).items():
         bit, previous = (window >> phase.pre) & 1, (window >> (phase.pre + 1)) & 1
         thresholds = [phase.slicers.threshold(previous), phase.slicers.threshold(1 - previous)]
         errors = _log_errors(atoms, bit, thresholds, phase.slicers.loss, eye.noise_rms)
@@ -620,19 +703,25 @@ def _window_errors(eye, phase):
 
 
 def burst_model(eye, max_length=20):
-    """Burst-length probabilities of the loop-unrolled tap 1.
+    """Burst-length probabilities of the loop-unrolled tap 1 and the direct tap 2.
 
     This is the recursive model of Dong, Huang and Zhang, "Improved Engineering Analysis in FEC System Gain for
     56G PAM4 Applications", DesignCon 2018, section 3.1, for one tap, with the bits that the pre-cursors, h1 and
     h2 share between neighbouring samples carried in the state. The state of bit n is its phase and its window
     w_n, the bits that multiply h[-pre] .. h2 in its sample. A burst starts on an error with the previous
     decision right; while it lasts, each decision was wrong, so the next bit meets the other slicer:
-        a_1(w) = P(w) e_right(w),  a_L+1(w') = sum over w -> w' of a_L(w) P(new bit) e_wrong(w'),
-        P(L) = sum_w a_L(w) (1 - sum over w -> w' of P(new bit) e_wrong(w')) / sum_w a_1(w),
+        a_1(w) = P(w) e_right(w),  a_L+1(w') = sum over w -> w' of a_L(w) P(new bit) e_wrong,g(w'),
+        P(L) = sum_w a_L(w) (1 - sum over w -> w' of P(new bit) e_wrong,g(w')) / sum_w a_1(w),
     where e(w) is the chance that the sample with window w errs, over the noise, the jitter and the cursors
-    beyond h2, and the phase alternates from bit to bit. What it still assumes: the cursors beyond h2 draw their
-    bits afresh for each sample, the noise and the timing offsets are independent from bit to bit, and the bits
-    before a burst were decided right, so a burst starts from equally likely windows. Logs throughout.
+    beyond h2, and the phase alternates from bit to bit. Tap 2 is fed from the decisions n-2 and n-3, which
+    inside a burst are known: the bit after a burst of L errors has g = min(L - 1, 2) of them wrong, each
+    turning the sign of its part of the tap (h2 gains 2 (1 - r) c2 and h3 gains 2 r c2 against the channel).
+    The length of the burst so far, up to three, is thus part of the state, and e_wrong,g takes its cursors.
+
+    What it still assumes: the cursors beyond h2 draw their bits afresh for each sample, the noise and the timing
+    offsets are independent from bit to bit, and the bits before a burst were decided right, so a burst starts
+    from equally likely windows with tap 2 fed right. The slicer memory is counted at its worst sign on every
+    sample, which bounds the bursts from above. Logs throughout.
     """
     eye = _eye(eye)
     max_length = _count("max_length", max_length, least=1)
@@ -643,9 +732,9 @@ def burst_model(eye, max_length=20):
     count = pre + span + 1
     states = 2 ** count
     phases = len(eye.phases)
-    errors = [_window_errors(eye, phase) for phase in eye.phases]
-    right = np.array([pair[0] for pair in errors])
-    wrong = np.array([pair[1] for pair in errors])
+    ages = 3
+    right = np.array([_window_errors(eye, phase)[0] for phase in eye.phases])
+    wrong = [np.array([_window_errors(eye, phase, age)[1] for phase in eye.phases]) for age in range(ages)]
 
     # Window moves: the new bit enters at h[-pre], every other bit moves one cursor on
     windows = np.arange(states)
@@ -659,33 +748,45 @@ def burst_model(eye, max_length=20):
     if not np.isfinite(total):
         raise ModelError("no error ever starts a burst: the eye is open with no noise")
     log_a = log_start - total
+    log_end = []
     with np.errstate(divide="ignore"):
-        log_on = np.array([logsumexp(wrong[following[phase]][successors], axis=1) + LN_HALF for phase in range(phases)])
-        log_end = np.log(-np.expm1(np.minimum(log_on, -1e-300)))
+        for age in range(ages):
+            log_on = np.array([logsumexp(wrong[age][following[phase]][successors], axis=1) + LN_HALF
+                               for phase in range(phases)])
+            log_end.append(np.log(-np.expm1(np.minimum(log_on, -1e-300))))
 
     log_probabilities = np.empty(max_length)
     for length in range(max_length):
-        log_probabilities[length] = logsumexp(log_a + log_end)
-        log_a = np.array([logsumexp(log_a[earlier[phase]][predecessors], axis=1) + LN_HALF + wrong[phase]
+        age = min(length, ages - 1)
+        log_probabilities[length] = logsumexp(log_a + log_end[age])
+        log_a = np.array([logsumexp(log_a[earlier[phase]][predecessors], axis=1) + LN_HALF + wrong[age][phase]
                           for phase in range(phases)])
 
-    # Mean length and the tail's bits from sum over L > M of P(length >= L) = a_M+1 (I - C)^-1 1
-    go_on = np.zeros((phases * states, phases * states))
-    for phase in range(phases):
-        nxt = following[phase]
-        for bit in (0, 1):
-            go_on[phase * states + windows, nxt * states + successors[:, bit]] += 0.5 * np.exp(wrong[nxt][successors[:, bit]])
-    chain = np.eye(phases * states) - go_on
-    if np.linalg.cond(chain) > 1e12:
+    # Mean length and the tail's bits from sum over L > M of P(length >= L), the bits still to come from each
+    # state: to_end = 1 + C_g to_end of the next age, with (I - C_2)^-1 1 once the age stops growing
+    go_on = []
+    for age in range(ages):
+        chain = np.zeros((phases * states, phases * states))
+        for phase in range(phases):
+            nxt = following[phase]
+            for bit in (0, 1):
+                chain[phase * states + windows, nxt * states + successors[:, bit]] += \
+                    0.5 * np.exp(wrong[age][nxt][successors[:, bit]])
+        go_on.append(chain)
+    steady = np.eye(phases * states) - go_on[-1]
+    if np.linalg.cond(steady) > 1e12:
         raise ModelError("bursts never end: every decision after a wrong one fails")
-    to_end = np.linalg.solve(chain, np.ones(phases * states))
+    to_end = [None] * ages
+    to_end[-1] = np.linalg.solve(steady, np.ones(phases * states))
+    for age in range(ages - 2, -1, -1):
+        to_end[age] = 1.0 + go_on[age] @ to_end[age + 1]
     start = np.exp(log_start - total).ravel()
     remainder = logsumexp(log_a)
     with np.errstate(divide="ignore"):
-        tail = logsumexp(log_a.ravel() + np.log(np.maximum(to_end, 1e-300)))
+        tail = logsumexp(log_a.ravel() + np.log(np.maximum(to_end[min(max_length, ages - 1)], 1e-300)))
         remainder_bits = np.logaddexp(math.log(max_length) + remainder, tail)
     return Bursts(log_probabilities / LN10, float(remainder / LN10), float(remainder_bits / LN10),
-                  float(start @ to_end))
+                  float(start @ to_end[0]))
 
 
 def burst_probabilities(eye, max_length=20):
@@ -918,13 +1019,103 @@ def _chain(plus, minus, last):
     return base ^ (since % 2 == 1)
 
 
+class _Held(NamedTuple):
+    """The last three selected decisions and the last three of each data slicer of the pair, oldest first."""
+    decided: np.ndarray
+    plus: np.ndarray
+    minus: np.ndarray
+
+
+def _held(bits, first):
+    """Right decisions before bit first, the quiet line's zeros before bit 0."""
+    index = np.arange(first - 3, first)
+    right = np.where(index >= 0, bits[np.maximum(index, 0)], 0).astype(bool)
+    return _Held(right, right.copy(), right.copy())
+
+
+def _own_memory(samples, threshold, truth, slicers, held):
+    """One data slicer's decisions on both phases, its threshold moved towards its own decision two UI earlier."""
+    after_one = _decide(samples, threshold + slicers.memory, truth, slicers.sensitivity)
+    if slicers.memory == 0:
+        return after_one
+    after_zero = _decide(samples, threshold - slicers.memory, truth, slicers.sensitivity)
+    decisions = np.empty(samples.size, dtype=bool)
+    decisions[0::2] = _chain(after_one[0::2], after_zero[0::2], held[1])
+    decisions[1::2] = _chain(after_one[1::2], after_zero[1::2], held[2])
+    return decisions
+
+
+def _slicer_run(samples, bits, begin, slicers, held, by_truth=False):
+    """Selected decisions on the samples of bits begin, begin + 1, ..., and what the next run needs to hold.
+
+    samples carry the channel, the noise and the kick; tap 2 is taken here from the decisions n-2 and n-3. The
+    previous decision picks the slicer, or the true previous bit with by_truth. The run first takes every
+    decision fed to tap 2 as right, which is vectorised and exact up to two bits after the first error, and then
+    decides one bit at a time from there until the tap, the selection and each slicer's memory are back on
+    that track.
+    """
+    count = samples.size
+    index = np.arange(begin - 3, begin + count)
+    truth = np.where(index >= 0, bits[np.maximum(index, 0)], 0).astype(bool)
+    symbols = 2.0 * truth - 1.0
+    h2_part, h3_part = slicers.tap2_cursors
+    tapped = samples - h2_part * symbols[1:-2] - h3_part * symbols[:-3]
+    plus = _own_memory(tapped, slicers.threshold_plus + slicers.offset, truth[3:], slicers, held.plus)
+    minus = _own_memory(tapped, slicers.threshold_minus + slicers.offset, truth[3:], slicers, held.minus)
+    if by_truth:
+        decided = np.where(truth[2:-1], plus, minus)
+    else:
+        decided = _chain(plus, minus, held.decided[2])
+    decided = np.concatenate([held.decided, decided])
+    plus = np.concatenate([held.plus, plus])
+    minus = np.concatenate([held.minus, minus])
+
+    # Bit by bit after each wrong decision that feeds tap 2
+    if slicers.tap2 != 0:
+        plus_threshold = slicers.threshold_plus + slicers.offset
+        minus_threshold = slicers.threshold_minus + slicers.offset
+        memory, sensitivity = slicers.memory, slicers.sensitivity
+
+        def decide(sample, threshold, bit):
+            if abs(sample - threshold) < sensitivity:
+                return not bit
+            return sample > threshold
+
+        done = -1
+        for wrong in np.flatnonzero(decided != truth):
+            if wrong <= done:
+                continue
+            at = max(wrong + 2, 3)
+            matched_before = True
+            while at < count + 3:
+                sample = (samples[at - 3] - h2_part * (2.0 * decided[at - 2] - 1.0)
+                          - h3_part * (2.0 * decided[at - 3] - 1.0))
+                bit = truth[at]
+                plus_now = decide(sample, plus_threshold + memory * (2.0 * plus[at - 2] - 1.0), bit)
+                minus_now = decide(sample, minus_threshold + memory * (2.0 * minus[at - 2] - 1.0), bit)
+                selects = truth[at - 1] if by_truth else decided[at - 1]
+                now = plus_now if selects else minus_now
+                matched = plus_now == plus[at] and minus_now == minus[at] and now == decided[at]
+                plus[at], minus[at], decided[at] = plus_now, minus_now, now
+                if (matched and matched_before and now == bit and decided[at - 1] == truth[at - 1]
+                        and (h3_part == 0 or decided[at - 2] == truth[at - 2])):
+                    break
+                matched_before = matched
+                at += 1
+            done = at
+    return decided[3:], _Held(decided[-3:], plus[-3:], minus[-3:])
+
+
 def simulate_decisions(h, pre, slicers, noise_rms, bits_count, seed, n=CODE_N, k=CODE_K, symbol_bits=SYMBOL_BITS):
     """Seeded bit-by-bit run of the loop-unrolled decisions on random bits with Gaussian noise.
 
     The previous decision picks the threshold. The offset shifts both thresholds with its sign, the
     kickback pushes each sample towards the wrong side, and a sample within the sensitivity of its
-    threshold is decided wrong. Returns error positions, the burst-length histogram (index 0 is L = 1)
-    and the histogram of symbol errors per codeword.
+    threshold is decided wrong. Tap 2 takes c2 ((1 - r) d[n-2] + r d[n-3]) from each sample with the run's own
+    decisions, right or wrong. Each of the four data slicers moves its threshold by the memory towards its own
+    last decision, two UI earlier on its phase, whether or not that decision was selected; this is the exact
+    memory, where the statistical eye counts it at its worst sign. Returns error positions, the burst-length
+    histogram (index 0 is L = 1) and the histogram of symbol errors per codeword.
     """
     h, pre = _cursors(h, pre)
     slicers = _slicers(slicers)
@@ -937,19 +1128,17 @@ def simulate_decisions(h, pre, slicers, noise_rms, bits_count, seed, n=CODE_N, k
     symbols = 2.0 * bits - 1.0
 
     # Decisions, chunk by chunk
-    first, stop = max(post, 1), bits_count - pre
+    first, stop = max(post, 3 if slicers.tap2 else 1), bits_count - pre
+    if stop <= first:
+        raise ModelError(f"{bits_count} bits leave no bit to decide")
     errors = np.zeros(stop - first, dtype=bool)
-    last = bits[first - 1]
+    held = _held(bits, first)
     for begin in range(first, stop, SIMULATION_CHUNK):
         end = min(begin + SIMULATION_CHUNK, stop)
-        truth = bits[begin:end] == 1
         samples = np.convolve(symbols[begin - post:end + pre], h, mode="valid")
         samples = samples + rng.normal(0.0, noise_rms, end - begin) - symbols[begin:end] * abs(slicers.kickback)
-        plus = _decide(samples, slicers.threshold_plus + slicers.offset, truth, slicers.sensitivity)
-        minus = _decide(samples, slicers.threshold_minus + slicers.offset, truth, slicers.sensitivity)
-        decisions = _chain(plus, minus, last)
-        errors[begin - first:end - first] = decisions != truth
-        last = decisions[-1]
+        decisions, held = _slicer_run(samples, bits, begin, slicers, held)
+        errors[begin - first:end - first] = decisions != (bits[begin:end] == 1)
 
     # Bursts
     edges = np.diff(np.concatenate([[0], errors.astype(np.int8), [0]]))
@@ -975,14 +1164,14 @@ def simulate_decisions(h, pre, slicers, noise_rms, bits_count, seed, n=CODE_N, k
     }
 
 
-
-
 def simulate_jitter(pulse, instant, slicers, noise_rms, jitter_rms, bits_count, seed, pre=PRE, post=None):
     """Seeded run of samples with a Gaussian timing offset and Gaussian noise on each, on random bits.
 
-    Every bit's sample takes its own offset, which moves all of its cursors together. The slicer is the one that
-    the true previous bit selects, as in ber_pre_fec, and offset, kickback and sensitivity act as in
-    simulate_decisions. Returns the bits judged and the errors among them.
+    Every bit's sample takes its own offset, which moves all of its cursors together; the tap-2 term stays
+    where it is. The slicer is the one that the true previous bit selects, as in ber_pre_fec, while tap 2 takes
+    the run's own decisions, so its errors feed back. Offset, kickback, sensitivity and memory act as in
+    simulate_decisions. Returns the bits judged and the errors among them, and the same for the bits whose
+    decisions n-2 and n-3 were right, which is what ber_pre_fec estimates.
     """
     pulse = _pulse(pulse)
     slicers = _slicers(slicers)
@@ -1000,19 +1189,26 @@ def simulate_jitter(pulse, instant, slicers, noise_rms, jitter_rms, bits_count, 
     symbols = 2.0 * bits - 1.0
     windows = sliding_window_view(symbols, span)[:, ::-1]
 
-    errors = 0
-    judged = np.arange(post, bits_count - pre)
+    judged = np.arange(max(post, 3 if slicers.tap2 else 1), bits_count - pre)
+    if judged.size == 0:
+        raise ModelError(f"{bits_count} bits leave no bit to judge")
+    errors = np.zeros(judged.size, dtype=bool)
+    held = _held(bits, judged[0])
     for begin in range(0, judged.size, JITTER_CHUNK):
         chosen = judged[begin:begin + JITTER_CHUNK]
         cursors = pulse.table(instant, offsets[chosen], pre, post) if jitter_rms > 0 else None
         if cursors is None:
             cursors = np.broadcast_to(pulse.cursors(instant, pre, post), (chosen.size, span))
         samples = np.einsum("ij,ij->i", cursors, windows[chosen - post])
-        truth = bits[chosen] == 1
         samples = samples + noise[chosen] - symbols[chosen] * abs(slicers.kickback)
-        threshold = np.where(bits[chosen - 1] == 1, slicers.threshold_plus, slicers.threshold_minus) + slicers.offset
-        errors += int(np.count_nonzero(_decide(samples, threshold, truth, slicers.sensitivity) != truth))
-    return {"bits": int(judged.size), "errors": errors}
+        decisions, held = _slicer_run(samples, bits, chosen[0], slicers, held, by_truth=True)
+        errors[begin:begin + chosen.size] = decisions != (bits[chosen] == 1)
+
+    # Bits whose tap-2 decisions were right
+    wrong = np.concatenate([np.zeros(3, dtype=bool), errors])
+    fed_right = ~wrong[1:-2] & ~wrong[:-3]
+    return {"bits": int(judged.size), "errors": int(errors.sum()), "bits_fed_right": int(fed_right.sum()),
+            "errors_fed_right": int(np.count_nonzero(errors & fed_right))}
 
 
 # SUMMARY
