@@ -16,6 +16,7 @@ DEEP_RATES = (1e-12, 1e-15)
 PRE = 2
 BURST_POST = 2
 SCAN_PS = 20
+TAP2_CODES = 63
 TIMING_STEP_PS = 2
 CODE_N = 528
 CODE_K = 514
@@ -995,6 +996,46 @@ def tap1_sweep(eye, threshold, trim_plus, trim_minus, codes, rate=RATE, centre=1
     return int(codes[int(np.argmax(margins))]), margins
 
 
+# TAP-2 SWEEP
+
+def _tap2_margins(eye, step, residue, codes, rate):
+    step = _number("tap-2 step", step, positive=True)
+    residue = _number("tap-2 residue", residue)
+    if not 0.0 <= residue <= 1.0:
+        raise ModelError(f"the tap-2 residue must lie between 0 and 1, got {residue}")
+    codes = _array("tap-2 codes", codes)
+    if np.any(codes != np.round(codes)):
+        raise ModelError("tap-2 codes must be whole numbers")
+    codes = codes.astype(int)
+    margins = np.full(codes.size, -np.inf)
+    for index, code in enumerate(codes):
+        if abs(code) > TAP2_CODES:
+            continue
+        chosen = [replace(phase.slicers, tap2=code * step, tap2_residue=residue) for phase in eye.phases]
+        margins[index] = statistical_opening(eye.with_slicers(chosen), rate)[1]
+    if not np.any(np.isfinite(margins)):
+        raise ModelError(f"no tap-2 code lies within +-{TAP2_CODES}")
+    return int(codes[int(np.argmax(margins))]), margins
+
+
+def tap2_sweep(h, pre, slicers, noise_rms, step, residue, codes, rate=RATE):
+    """Statistical margin at the selected slicers for each tap-2 code, and the code of the largest.
+
+    Code c feeds back c2 = c step with the given residue, the slicers keeping their thresholds and impairments.
+    The eye is that of the cursors at the sampling instant with no jitter; a code beyond +-TAP2_CODES gets no
+    margin.
+    """
+    eye = statistical_eye(h, pre, _slicers(slicers), noise_rms)
+    return _tap2_margins(eye, step, residue, codes, rate)
+
+
+def tap2_pulse_sweep(pulse, phases, step, residue, codes, noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, pre=PRE,
+                     rate=RATE):
+    """tap2_sweep on the eye of the pulse with the jitter integrated, every phase taking the same code."""
+    eye = pulse_eye(pulse, phases, noise_rms, jitter_rms, pre)
+    return _tap2_margins(eye, step, residue, codes, rate)
+
+
 # BIT-BY-BIT SIMULATION
 
 def _decide(samples, threshold, truth, sensitivity):
@@ -1222,14 +1263,16 @@ def summary(pulse, phases, bits, noise_rms=NOISE_RMS, jitter_ui=JITTER_UI, pre=P
             corner=None):
     """Figures of the lane model at one corner, as plain numbers for JSON.
 
-    phases holds (instant, Slicers) for the even and then the odd phase. Noise is at the slicer input. Logs of
-    rates are floored at the eye's floor, which is printed beside them.
+    phases holds (instant, Slicers) for the even and then the odd phase, each with its own tap 2 and memory. Noise
+    is at the slicer input. Logs of rates are floored at the eye's floor, which is printed beside them. The
+    cursors printed are the pulse's, which holds no tap 2; h2 is printed with the even phase's tap taken off too.
     """
     pulse = _pulse(pulse)
     phases = _phases(phases)
     jitter_rms = _number("jitter", jitter_ui, nonnegative=True) * pulse.ui
     instant, slicers = phases[0]
     h = pulse.cursors(instant, pre)
+    h2 = float(h[pre + 2]) if h.size > pre + 2 else 0.0
     tail = tail_extension(h)
     eye = pulse_eye(pulse, phases, noise_rms, jitter_rms, pre)
     floor = eye.log10_floor
@@ -1268,6 +1311,11 @@ def summary(pulse, phases, bits, noise_rms=NOISE_RMS, jitter_ui=JITTER_UI, pre=P
         "phase_thresholds_mv": [[1e3 * chosen.threshold_plus, 1e3 * chosen.threshold_minus] for _, chosen in phases],
         "model_h0_mv": 1e3 * h[pre],
         "model_h1_mv": 1e3 * h[pre + 1],
+        "model_h2_mv": 1e3 * h2,
+        "model_h2_after_tap2_mv": 1e3 * (h2 - slicers.tap2_cursors[0]),
+        "phase_tap2_mv": [1e3 * chosen.tap2 for _, chosen in phases],
+        "phase_tap2_residue": [chosen.tap2_residue for _, chosen in phases],
+        "phase_memory_mv": [1e3 * chosen.memory for _, chosen in phases],
         "model_cursors_mv": [1e3 * value for value in h],
         "model_post_cursors": int(h.size - pre - 1),
         "model_tail_cursors": int(tail.size),

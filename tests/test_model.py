@@ -1,16 +1,18 @@
 import json
 import math
+from itertools import product
 
 import matplotlib.image
 import numpy as np
+from dataclasses import replace
 import pytest
 
 from measure import selected_eye
 from model import plots
-from model.lane import (ModelError, Pulse, Slicers, StatisticalEye, bathtub, tap1_sweep, ber_post_fec, ber_pre_fec,
-                        burst_model, burst_probabilities, codeword_symbol_errors, margin_scan, noise_free_samples,
-                        noise_for_rate, prbs_eye, pulse_eye, simulate_decisions, simulate_jitter, statistical_eye,
-                        statistical_opening, summary, tail_extension, timing_edges)
+from model.lane import (ModelError, Pulse, Slicers, StatisticalEye, bathtub, tap1_sweep, tap2_pulse_sweep, tap2_sweep,
+                        tap2_term, ber_post_fec, ber_pre_fec, burst_model, burst_probabilities, codeword_symbol_errors,
+                        margin_scan, noise_free_samples, noise_for_rate, prbs_eye, pulse_eye, simulate_decisions,
+                        simulate_jitter, statistical_eye, statistical_opening, summary, tail_extension, timing_edges)
 from model.prbs import prbs7
 
 UI = 62.5e-12
@@ -95,6 +97,180 @@ def test_swapped_h1_is_caught():
     assert right_bursts[1] == pytest.approx(onward * (1 - onward), rel=1e-5)
     assert wrong_bursts[1] == pytest.approx(wrong_onward * (1 - wrong_onward), rel=1e-5)
     assert right_bursts[1] > 100 * wrong_bursts[1]
+
+
+# TAP 2 AND THE SLICER MEMORY
+
+TAP_CURSORS = [0.004, 0.060, 0.015, 0.010, -0.003]   # h-1 .. h3, main cursor at index 1
+
+
+def test_tap2_equal_to_h2_gives_the_eye_without_h2():
+    # Thresholds at +-h1 leave h0 less |h-1|, |h2| and |h3|: 43 mV as sent, 53 mV with h2 cancelled and 33 mV
+    # with the tap's sign swapped, which doubles h2.
+    h = np.array(TAP_CURSORS)
+    for tap, margin in ((0.0, 0.043), (0.010, 0.053), (-0.010, 0.033), (0.020, 0.043)):
+        slicers = Slicers(0.015, -0.015, tap2=tap)
+        assert prbs_eye(h, 1, BITS, slicers) == pytest.approx((2 * margin, margin), abs=1e-12)
+        eye = statistical_eye(h, 1, slicers, noise_rms=0.0)
+        assert statistical_opening(eye, 1e-6) == pytest.approx((2 * margin, margin), abs=1e-11)
+    cancelled = np.where(np.arange(h.size) == 3, 0.0, h)
+    assert prbs_eye(h, 1, BITS, Slicers(0.015, -0.015, tap2=0.010)) == prbs_eye(cancelled, 1, BITS,
+                                                                                Slicers(0.015, -0.015))
+
+    # An eye already judged takes a new tap weight through with_slicers, its samples and windows redrawn
+    eye = statistical_eye(h, 1, Slicers(0.015, -0.015), noise_rms=0.004)
+    assert statistical_opening(eye, 1e-6)[1] < 0.043
+    burst_model(eye, 4)
+    retapped = eye.with_slicers([Slicers(0.015, -0.015, tap2=0.010)])
+    fresh = statistical_eye(h, 1, Slicers(0.015, -0.015, tap2=0.010), noise_rms=0.004)
+    assert statistical_opening(retapped, 1e-6) == statistical_opening(fresh, 1e-6)
+    assert np.array_equal(burst_model(retapped, 4).log10_probabilities, burst_model(fresh, 4).log10_probabilities)
+
+
+@pytest.mark.parametrize("residue", [0.0, 0.25, 1.0])
+def test_tap2_residue_moves_its_share_onto_h3(residue):
+    h = np.array(TAP_CURSORS)
+    c2 = 0.008
+    folded = h.copy()
+    folded[3] -= (1 - residue) * c2
+    folded[4] -= residue * c2
+    slicers = Slicers(0.015, -0.015, tap2=c2, tap2_residue=residue)
+    plain = Slicers(0.015, -0.015)
+    assert prbs_eye(h, 1, BITS, slicers) == pytest.approx(prbs_eye(folded, 1, BITS, plain), abs=1e-15)
+    for noise in (0.0, 0.004):
+        tapped = statistical_eye(h, 1, slicers, noise_rms=noise)
+        expected = statistical_eye(folded, 1, plain, noise_rms=noise)
+        assert statistical_opening(tapped, 1e-6) == pytest.approx(statistical_opening(expected, 1e-6), abs=1e-11)
+        assert ber_pre_fec(tapped) == pytest.approx(ber_pre_fec(expected), abs=1e-9)
+    # With the whole tap on h3 the worst case is 60 - 4 - 10 - 11 mV
+    if residue == 1.0:
+        assert prbs_eye(h, 1, BITS, slicers)[1] == pytest.approx(0.035, abs=1e-12)
+
+
+def test_tap2_reaches_past_the_cursors_given():
+    # Only h0 and h1 are given: the tap alone makes an h2 of -c2
+    slicers = Slicers(0.012, -0.012, tap2=0.005)
+    eye = statistical_eye([0.040, 0.012], 0, slicers, noise_rms=0.0)
+    assert statistical_opening(eye, 1e-6)[1] == pytest.approx(0.035, abs=1e-11)
+    assert prbs_eye([0.040, 0.012], 0, BITS, slicers)[1] == pytest.approx(0.035, abs=1e-12)
+
+
+def test_tap2_stays_put_while_the_jitter_moves_h2():
+    # h0 sits on a flat top and h2 on a straight slope of 1 mV/ps through 30 mV at the instant, with nothing
+    # else within 10 sigma. With tap 2 at 30 mV what is left of h2 is the slope times the timing offset, so the
+    # rate is Q(h0 / (slope jitter)) once the noise of slope * jitter is added in quadrature; a tap that moved
+    # with the clock would leave nothing, and a swapped one 60 mV.
+    instant, ui, h0, h2, jitter = 400e-12, 250e-12, 0.040, 0.030, 5e-12
+    slope = 1e-3 / 1e-12
+    times = np.arange(0.0, instant + 8 * ui, 0.25e-12)
+    x = times - instant
+    main = np.interp(x, [-100e-12, -60e-12, 60e-12, 100e-12], [0.0, h0, h0, 0.0], left=0.0, right=0.0)
+    second = x - 2 * ui
+    ramp = np.where(np.abs(second) <= 60e-12, h2 + slope * second, 0.0)
+    edges = (np.abs(second) > 60e-12) & (np.abs(second) < 100e-12)
+    ramp = np.where(edges, (h2 + slope * 60e-12 * np.sign(second)) * (100e-12 - np.abs(second)) / 40e-12, ramp)
+    pulse = Pulse(times, main + ramp, instant - 100e-12, ui)
+    assert pulse.cursors(instant, 2, 4) == pytest.approx([0, 0, h0, 0, h2, 0, 0], abs=1e-12)
+
+    noise = slope * jitter
+    phases = [(instant, Slicers(0.0, 0.0, tap2=h2))]
+    eye = pulse_eye(pulse, phases, noise_rms=noise, jitter_rms=jitter)
+    # The grid of 0.05 mV places what is left of h2 within half a step, which moves the rate by under 0.01 decades.
+    assert ber_pre_fec(eye) == pytest.approx(log10_q(h0 / (math.sqrt(2) * noise)), abs=0.01)
+    swapped = pulse_eye(pulse, [(instant, Slicers(0.0, 0.0, tap2=-h2))], noise_rms=noise, jitter_rms=jitter)
+    assert ber_pre_fec(swapped) > ber_pre_fec(eye) + 5
+
+
+def test_worse_tap2_phase_sets_the_margin_in_either_order():
+    h = np.array(TAP_CURSORS)
+    cancelled, left = Slicers(0.015, -0.015, tap2=0.010), Slicers(0.015, -0.015)
+    for first, second in ((cancelled, left), (left, cancelled)):
+        phases = [statistical_eye(h, 1, chosen, noise_rms=0.0).phases[0] for chosen in (first, second)]
+        assert statistical_opening(StatisticalEye(phases, 0.0, 0.0), 1e-6)[1] == pytest.approx(0.043, abs=1e-11)
+
+
+def test_tap2_term_on_a_bit_sequence():
+    bits = [1, 0, 0, 1, 1, 0]
+    # s = +1 -1 -1 +1 +1 -1, the line quiet before the first bit
+    expected = 0.01 * np.array([0.0, 0.0, 0.75, -0.75 + 0.25, -0.75 - 0.25, 0.75 - 0.25])
+    assert tap2_term(bits, 0.01, 0.25) == pytest.approx(expected, abs=1e-15)
+    assert tap2_term(bits, -0.01, 1.0) == pytest.approx(-0.01 * np.array([0, 0, 0, 1, -1, -1]), abs=1e-15)
+
+    # Taken from the noise-free samples it cancels h2, aligned bit for bit
+    h = np.array(TAP_CURSORS)
+    samples, index = noise_free_samples(h, 1, BITS, at_rest=True)
+    cancelled, _ = noise_free_samples(np.where(np.arange(h.size) == 3, 0.0, h), 1, BITS, at_rest=True)
+    assert samples - tap2_term(BITS, 0.010)[index] == pytest.approx(cancelled, abs=1e-15)
+
+    for bad in ((bits, 0.01, 1.5), (bits, None, 0.0), ([0, 1, 2], 0.01, 0.0), ([], 0.01, 0.0), (bits, 0.01, -0.1)):
+        with pytest.raises(ModelError):
+            tap2_term(*bad)
+
+
+def test_memory_takes_room_at_its_worst_sign():
+    # 40 mV less offset 2, kickback 3, dead band 1 and memory 4 mV
+    slicers = Slicers(0.0, 0.0, offset=-0.002, kickback=0.003, sensitivity=0.001, memory=0.004)
+    eye = statistical_eye([0.040, 0.0], 0, slicers, noise_rms=0.0)
+    assert statistical_opening(eye) == pytest.approx((2 * 0.030, 0.030), abs=1e-11)
+    for first, second in ((0.003, 0.0), (0.0, 0.003)):
+        phases = [statistical_eye([0.020, 0.0], 0, Slicers(0.0, 0.0, memory=memory), noise_rms=0.0).phases[0]
+                  for memory in (first, second)]
+        assert statistical_opening(StatisticalEye(phases, 0.0, 0.0))[1] == pytest.approx(0.017, abs=1e-11)
+
+
+def test_memory_in_the_simulation_acts_on_the_own_decision_two_ui_back():
+    # h2 = 5 mV and a memory of 5 mV: the slicer's threshold follows its own decision two UI earlier, which is
+    # mostly the bit that h2 carries, so the two cancel and 30 mV meets 10 mV rms, Q(3). A memory of the
+    # other sign would double h2 (Q(2) and Q(4) averaged) and one of twice the size would turn it over.
+    slicers = Slicers(0.0, 0.0, memory=0.005)
+    run = simulate_decisions([0.030, 0.0, 0.005], 0, slicers, 0.010, 400_000, seed=9)
+    expected = run["bits"] * q(3.0)
+    assert abs(run["errors"] - expected) <= 4 * math.sqrt(expected), (run["errors"], expected)
+    assert run["bits"] * 0.5 * (q(2.0) + q(4.0)) > expected + 8 * math.sqrt(expected)
+    assert run["bits"] * 0.5 * (q(2.5) + q(3.5)) > expected + 8 * math.sqrt(expected)
+
+
+def plain_run(h, pre, slicers, noise_rms, bits_count, seed):
+    """Error positions of the lane bit by bit, every slicer and tap written out, as simulate_decisions draws them."""
+    rng = np.random.default_rng(seed)
+    bits = rng.integers(0, 2, bits_count, dtype=np.int8)
+    post = len(h) - pre - 1
+    first, stop = max(post, 3), bits_count - pre
+    noise = rng.normal(0.0, noise_rms, stop - first)
+    symbols = 2 * bits.astype(int) - 1
+    decided = {n: symbols[n] for n in range(first - 3, first)}
+    own = {(n, plus): symbols[n] for n in range(first - 3, first) for plus in (True, False)}
+    errors = []
+    for n in range(first, stop):
+        sample = sum(h[k] * symbols[n + pre - k] for k in range(len(h))) + noise[n - first]
+        sample -= symbols[n] * abs(slicers.kickback)
+        sample -= slicers.tap2 * ((1 - slicers.tap2_residue) * decided[n - 2] + slicers.tap2_residue * decided[n - 3])
+        for plus, threshold in ((True, slicers.threshold_plus), (False, slicers.threshold_minus)):
+            threshold += slicers.offset + slicers.memory * own[n - 2, plus]
+            if abs(sample - threshold) < slicers.sensitivity:
+                own[n, plus] = -symbols[n]
+            else:
+                own[n, plus] = 1 if sample > threshold else -1
+        decided[n] = own[n, decided[n - 1] == 1]
+        if decided[n] != symbols[n]:
+            errors.append(n)
+    return np.array(errors, dtype=int)
+
+
+@pytest.mark.parametrize("h, pre, slicers, noise", [
+    ([0.025, 0.100, 0.030, 0.020], 1, Slicers(0.030, -0.030, tap2=0.020), 0.035),
+    ([0.010, 0.100, 0.030, 0.020, 0.004], 1, Slicers(0.031, -0.028, offset=0.002, kickback=0.002, sensitivity=0.002,
+                                                      tap2=0.020, tap2_residue=0.3, memory=0.006), 0.040),
+    ([0.100, 0.030, -0.015], 0, Slicers(0.030, -0.030, tap2=-0.015, tap2_residue=1.0, memory=0.010), 0.045),
+])
+def test_simulation_follows_the_decisions_fed_back(h, pre, slicers, noise):
+    # Tap 2 takes the run's own decisions and each slicer its own last decision, so every error must land
+    # exactly where a loop over the bits puts it.
+    run = simulate_decisions(h, pre, slicers, noise, 30_000, seed=4)
+    expected = plain_run(h, pre, slicers, noise, 30_000, seed=4)
+    assert run["errors"] > 250
+    assert np.array_equal(run["error_positions"], expected)
+    assert np.isin(expected + 2, expected).sum() > 5
 
 
 # NOISE AND JITTER
@@ -261,6 +437,61 @@ def test_bursts_carry_the_pre_cursor_and_h2(h, length):
     spread = np.sqrt(model.probabilities[:3] * (1 - model.probabilities[:3]) / bursts)
     assert np.all(np.abs(found - model.probabilities[:3]) <= 4 * spread), (found, model.probabilities[:3])
     assert found[length - 1] > 0.005
+
+
+def enumerated_bursts(h0, h1, h2, c2, sigma):
+    """P(L = 1), P(L = 2) and P(L = 3) of a burst on h0, h1 and h2 with slicers at +-h1 and tap 2 fed from the
+    decisions, over every pattern of the six bits from two before the burst to its fourth bit."""
+    reach = np.zeros(5)
+    for pattern in product((-1, 1), repeat=6):
+        s = dict(zip(range(-2, 4), pattern))
+        d = {-2: s[-2], -1: s[-1]}
+        weight = 1.0
+        for k in range(4):
+            sample = h0 * s[k] + h1 * s[k - 1] + h2 * s[k - 2] - c2 * d[k - 2]
+            weight *= q(s[k] * (sample - h1 * d[k - 1]) / sigma)
+            reach[k + 1] += weight / 64
+            d[k] = -s[k]
+    return (reach[1:4] - reach[2:5]) / reach[1]
+
+
+@pytest.mark.parametrize("c2", [0.020, -0.020, 0.0])
+def test_bursts_follow_the_wrong_decisions_fed_to_tap2(c2):
+    # In a burst of two, d[n-2] is wrong as well as d[n-1], so the third bit meets h2 + c2 rather than h2 - c2.
+    h, sigma = [0.100, 0.030, 0.020], 0.025
+    model = burst_model(statistical_eye(h, 0, Slicers(0.030, -0.030, tap2=c2), sigma), 6)
+    assert model.probabilities[:3] == pytest.approx(enumerated_bursts(*h, c2, sigma), rel=1e-9)
+
+
+BURST_TAP2_CASES = {
+    "h0 100, h1 30, h2 20 mV": ([0.100, 0.030, 0.020], 0),
+    "with h-1 25 mV": ([0.025, 0.100, 0.030, 0.020], 1),
+}
+
+
+@pytest.mark.parametrize("name", list(BURST_TAP2_CASES))
+def test_bursts_with_a_direct_tap2_match_the_simulation(name):
+    # Tap 2 at h2 with no residue, fed from the run's own decisions, at 25 mV rms with the slicers at +-30 mV and
+    # the 40 million seeded bits of the case with h2 above; P(L) must lie within 4 standard errors of the run for
+    # L = 1 .. 3. Without h-1 the run holds some 1,300 bursts and none of length 3. With h-1 it holds some 27,000,
+    # enough to tell the recursion from one that takes tap 2 as fed right (h2 simply removed), which puts P(L = 3)
+    # near 0.016 where the run finds under 0.001: in a burst the bits alternate, so a wrong d[n-2] adds 2 c2 on
+    # the side of the bit.
+    h, pre = BURST_TAP2_CASES[name]
+    slicers = Slicers(0.030, -0.030, tap2=h[-1])
+    model = burst_model(statistical_eye(h, pre, slicers, 0.025), 6)
+    run = simulate_decisions(h, pre, slicers, 0.025, 40_000_000, seed=21)
+    bursts = run["bursts"]
+    found = np.zeros(3)
+    found[:min(3, run["burst_lengths"].size)] = run["burst_lengths"][:3]
+    found /= bursts
+    spread = np.sqrt(model.probabilities[:3] * (1 - model.probabilities[:3]) / bursts)
+    assert np.all(np.abs(found - model.probabilities[:3]) <= 4 * spread), (found, model.probabilities[:3], bursts)
+    assert bursts > 1000
+    if pre:
+        removed = burst_model(statistical_eye(h[:-1] + [0.0], pre, Slicers(0.030, -0.030), 0.025), 6)
+        removed_spread = math.sqrt(removed.probabilities[2] * (1 - removed.probabilities[2]) / bursts)
+        assert abs(found[2] - removed.probabilities[2]) > 8 * removed_spread
 
 
 def test_simulation_applies_the_slicer_impairments():
@@ -556,3 +787,116 @@ def test_tap1_sweep_rejects_bad_input():
         tap1_sweep(statistical_eye(h, 0, Slicers(0.0, 0.0)), threshold, 0, 0, [])
     with pytest.raises(ModelError):
         tap1_sweep(h, threshold, 0, 0, [1])
+
+
+# TAP-2 SWEEP
+
+def mixture_margin(h0, others, sigma, rate=1e-9):
+    """Half-eye at the rate when h0 meets every pattern of the other cursors and the noise, by bisection."""
+    patterns = [sum(pattern) for pattern in product(*[(-value, value) for value in others])]
+    low, high = 0.0, h0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        errors = 0.5 * sum(q((h0 - middle + value) / sigma) for value in patterns) / len(patterns)
+        low, high = (middle, high) if errors < rate else (low, middle)
+    return 0.5 * (low + high)
+
+
+def test_tap2_sweep_finds_h2_in_codes():
+    # h2 = 18 mV in steps of 1.5 mV is code 12, where 1 mV rms at 1e-9 takes 5.88 sigma off the 100 mV half eye
+    h = np.array([0.1, 0.0, 0.018])
+    best, margins = tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, 1.5e-3, 0.0, range(0, 20))
+    assert best == 12
+    assert margins[12] == pytest.approx(0.1 - 5.8842e-3, abs=1e-6)
+    for code in (0, 6, 11, 13, 19):
+        assert margins[code] == pytest.approx(mixture_margin(0.1, [0.018 - 1.5e-3 * code], 1e-3), abs=1e-6)
+    # A negative h2 needs a negative code, whichever way the codes run
+    for codes in (range(-20, 1), range(0, -21, -1)):
+        best, _ = tap2_sweep(h * [1, 1, -1], 0, Slicers(0.0, 0.0), 1e-3, 1.5e-3, 0.0, codes)
+        assert best == -12
+
+
+def test_tap2_sweep_carries_the_residue():
+    # With a quarter left on h3 the worst case is h0 - |h2 - 0.75 c2| - 0.25 |c2|, largest at c2 = h2 / 0.75
+    # = 24 mV (code 16)
+    h = np.array([0.1, 0.0, 0.018, 0.0])
+    best, margins = tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, 1.5e-3, 0.25, range(0, 25))
+    assert best == 16
+    for code in (0, 12, 16, 20):
+        c2 = 1.5e-3 * code
+        assert margins[code] == pytest.approx(mixture_margin(0.1, [0.018 - 0.75 * c2, 0.25 * c2], 1e-3), abs=1e-6)
+    # Codes beyond the tap's range get no margin
+    _, margins = tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, 1.5e-3, 0.25, [62, 63, 64, -64])
+    assert np.all(np.isfinite(margins[:2])) and np.all(np.isinf(margins[2:]))
+
+
+def test_tap2_sweep_on_a_pulse_agrees_without_jitter():
+    instant = 500e-12
+    pulse = geometric_pulse([0.005, 0.100, 0.025, 0.012, -0.004], instant)
+    slicers = Slicers(0.025, -0.025)
+    codes = range(0, 25)
+    best, margins = tap2_sweep(pulse.cursors(instant, 1), 1, slicers, 1e-3, 1e-3, 0.05, codes)
+    on_pulse, pulse_margins = tap2_pulse_sweep(pulse, [(instant, slicers)], 1e-3, 0.05, codes, noise_rms=1e-3,
+                                               jitter_rms=0.0, pre=1)
+    assert best == on_pulse == 13
+    assert pulse_margins == pytest.approx(margins, abs=1e-9)
+    # Two phases take the same code, and the later one loses more of its eye
+    late = pulse_eye(pulse, [(instant + 10e-12, slicers)], noise_rms=1e-3, jitter_rms=0.0, pre=1)
+    _, both = tap2_pulse_sweep(pulse, [(instant, slicers), (instant + 10e-12, slicers)], 1e-3, 0.05, [13],
+                               noise_rms=1e-3, jitter_rms=0.0, pre=1)
+    assert both[0] < pulse_margins[13]
+    assert both[0] == pytest.approx(statistical_opening(late.with_slicers([replace(slicers, tap2=0.013,
+                                                                                     tap2_residue=0.05)]))[1])
+
+
+def test_tap2_sweep_rejects_bad_input():
+    h = np.array([0.1, 0.0, 0.018])
+    slicers = Slicers(0.0, 0.0)
+    for bad in ((h, 0, slicers, 1e-3, 0.0, 0.0, [1]), (h, 0, slicers, 1e-3, 1e-3, 1.2, [1]),
+                (h, 0, slicers, 1e-3, 1e-3, 0.0, []), (h, 0, slicers, 1e-3, 1e-3, 0.0, [1.5]),
+                (h, 0, None, 1e-3, 1e-3, 0.0, [1]), (h, 0, slicers, 1e-3, 1e-3, 0.0, [64, -70]),
+                (None, 0, slicers, 1e-3, 1e-3, 0.0, [1]), (h, 0, slicers, 1e-3, None, 0.0, [1])):
+        with pytest.raises(ModelError):
+            tap2_sweep(*bad)
+
+
+def test_bad_tap2_and_memory_fail():
+    for fields in ({"tap2": None}, {"tap2": float("nan")}, {"tap2_residue": -0.01}, {"tap2_residue": 1.01},
+                   {"tap2_residue": "a"}, {"memory": -0.001}, {"memory": float("inf")}):
+        with pytest.raises(ModelError):
+            Slicers(0.01, -0.01, **fields)
+
+
+# TAP 2 IN THE SUMMARY AND THE JITTER RUN
+
+def test_summary_carries_tap2_and_memory():
+    pulse = smooth_pulse()
+    instant = pulse.peak_time()
+    h = pulse.cursors(instant)
+    slicers = Slicers(h[3], -h[3], offset=0.002, tap2=h[4], tap2_residue=0.05, memory=0.0005)
+    figures = summary(pulse, [(instant, slicers), (instant + 2e-12, replace(slicers, tap2=0.5 * h[4]))], BITS)
+    assert figures["phase_tap2_mv"] == pytest.approx([1e3 * h[4], 0.5e3 * h[4]])
+    assert figures["phase_tap2_residue"] == [0.05, 0.05] and figures["phase_memory_mv"] == [0.5, 0.5]
+    assert figures["model_h2_mv"] == pytest.approx(1e3 * h[4])
+    assert figures["model_h2_after_tap2_mv"] == pytest.approx(0.05e3 * h[4])
+    assert figures["model_margin_mv"] == pytest.approx(1e3 * prbs_eye(h, 2, BITS, slicers)[1])
+    folded = h.copy()
+    folded[4] *= 0.05
+    folded[5] -= 0.05 * h[4]
+    assert figures["model_margin_mv"] == pytest.approx(1e3 * prbs_eye(folded, 2, BITS, Slicers(h[3], -h[3]))[1])
+
+
+def test_jitter_run_feeds_tap2_from_its_decisions():
+    # The raised cosine has no h2, so a tap of 10 mV makes one of -10 mV; the bits whose decisions n-2 and n-3
+    # were right must err at the rate of that eye, and the errors fed back through the tap come on top.
+    instant, noise, jitter_ui, bits = 400e-12, 0.008, 0.12, 2_000_000
+    pulse = raised_cosine(0.100, 1.5 * UI, instant)
+    h = pulse.cursors(instant, 2)
+    slicers = Slicers(h[3], -h[3], tap2=0.010)
+    rate = 10 ** ber_pre_fec(pulse_eye(pulse, [(instant, slicers)], noise, jitter_ui * UI))
+    plain = 10 ** ber_pre_fec(pulse_eye(pulse, [(instant, replace(slicers, tap2=0.0))], noise, jitter_ui * UI))
+    run = simulate_jitter(pulse, instant, slicers, noise, jitter_ui * UI, bits, seed=5)
+    expected = run["bits_fed_right"] * rate
+    assert abs(run["errors_fed_right"] - expected) <= 4 * math.sqrt(expected), (run["errors_fed_right"], expected)
+    assert run["bits_fed_right"] * plain < expected - 8 * math.sqrt(expected)
+    assert run["errors"] > run["errors_fed_right"]
