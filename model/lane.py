@@ -501,7 +501,7 @@ class StatisticalEye:
         phases = []
         for phase, chosen in zip(self.phases, slicers):
             chosen = _slicers(chosen)
-            # The samples hold tap 2, so a new tap weight drops them; new thresholds keep them.
+            # The cached samples hold tap 2, so they are dropped when the tap weight changes.
             if chosen.tap2_cursors == phase.slicers.tap2_cursors:
                 phases.append(replace(phase, slicers=chosen))
             else:
@@ -722,7 +722,7 @@ def burst_model(eye, max_length=20):
     What it still assumes: the cursors beyond h2 draw their bits afresh for each sample, the noise and the timing
     offsets are independent from bit to bit, and the bits before a burst were decided right, so a burst starts
     from equally likely windows with tap 2 fed right. The slicer memory is counted at its worst sign on every
-    sample, which bounds the bursts from above. Logs throughout.
+    sample, as in the rates, which lengthens the bursts. Logs throughout.
     """
     eye = _eye(eye)
     max_length = _count("max_length", max_length, least=1)

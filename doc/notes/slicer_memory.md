@@ -18,7 +18,8 @@ monotonic in the input and the bisection is sound. With doubled wires the memory
 ## State
 
 The plan holds the memory to a quarter of an LSB (0.5 mV). The lane's margins are measured on the CTLE output and do
-not include it, and the model does not carry it yet. It stands in signoff/pending as slicer_memory.
+not include it. The model carries it as the memory of its Slicers (model_tap2.md), but the corner script does not
+pass the measured figure to the model yet. It stands in signoff/pending as slicer_memory.
 
 ## Cause and the changes tried
 
