@@ -49,8 +49,8 @@ until the tap, the selection and every slicer's memory are back on the first pas
 
 ## Run time
 
-model.summary on a pulse of h-1, h0 and h1 with h2 and a 45-cursor tail, two phases, 1.3 mV rms at the slicer took
-7.17 s of CPU before tap 2 and 7.21 s after with tap 2 at zero. With c2 = 11 mV, r = 0.05 and a memory of 0.6 mV it
-took 7.58 s, because the burst recursion draws the windows for each of the three burst lengths (best of three on one
-core of a shared machine). tap2_sweep over 127 codes took 4.3 s and tap2_pulse_sweep over 25 codes on both phases
-with the jitter took 3.7 s.
+model.summary on a pulse of h-1, h0, h1 and h2 with a 45-cursor tail, two phases and 1.3 mV rms at the slicer took
+7.03 s of CPU before tap 2 and 7.21 s after with tap 2 at zero, the best of several runs on one core of a shared
+machine whose runs spread by some 15 %. With c2 = 11 mV, r = 0.05 and a memory of 0.6 mV it took 7.26 s, since the
+burst recursion draws its windows for each of the three burst lengths. tap2_sweep over 127 codes took 4.3 s, and
+tap2_pulse_sweep over 25 codes on both phases with the jitter took 3.7 s.
