@@ -1,10 +1,10 @@
 import json
 import math
+from dataclasses import replace
 from itertools import product
 
 import matplotlib.image
 import numpy as np
-from dataclasses import replace
 import pytest
 
 from measure import selected_eye
@@ -105,8 +105,8 @@ TAP_CURSORS = [0.004, 0.060, 0.015, 0.010, -0.003]   # h-1 .. h3, main cursor at
 
 
 def test_tap2_equal_to_h2_gives_the_eye_without_h2():
-    # Thresholds at +-h1 leave h0 less |h-1|, |h2| and |h3|: 43 mV as sent, 53 mV with h2 cancelled and 33 mV
-    # with the tap's sign swapped, which doubles h2.
+    # Thresholds at +-h1 leave h0 less |h-1|, |h2| and |h3|: 43 mV as sent, 53 mV with h2 cancelled, 33 mV with
+    # the tap's sign swapped, which doubles h2, and 43 mV again with twice the tap.
     h = np.array(TAP_CURSORS)
     for tap, margin in ((0.0, 0.043), (0.010, 0.053), (-0.010, 0.033), (0.020, 0.043)):
         slicers = Slicers(0.015, -0.015, tap2=tap)
