@@ -804,7 +804,8 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     trims = result["trims"]
     candidates = np.arange(-TAP1_SPAN, TAP1_SPAN + 1)
     dac = lambda code: threshold(code, transfer)
-    base = model.Slicers(0.0, 0.0, offset=offset)
+    tap2 = int(result["tap2"])
+    base = with_tap2(model.Slicers(0.0, 0.0, offset=offset), values, tap2)
     noise = slicer_noise(values)
     optimum, margins = model.tap1_sweep(model.statistical_eye(h, model.PRE, base, noise), dac, trims["ep"], trims["em"],
                                         candidates)
@@ -827,8 +828,8 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     values.update({f"code_{name}": code for name, code in codes.items()})
 
     # Tap-2 code of the largest margin at the trained thresholds, against the trained one
-    codes["tap2"] = int(result["tap2"])
-    values["tap2_code"] = codes["tap2"]
+    codes["tap2"] = tap2
+    values["tap2_code"] = tap2
     trained_slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
     tap2_optimum, tap2_margins = model.tap2_sweep(h, model.PRE, trained_slicers, noise, tap2_step(values),
                                                   tap2_residue(values), np.arange(-TAP2_FULL, TAP2_FULL + 1))

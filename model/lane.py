@@ -33,6 +33,8 @@ JITTER_STEP = 0.125
 JITTER_FLOOR = -20.0
 VOLT_STEP = 0.05e-3
 MOST_ENUMERATED = 16
+# A tap that overshoots its new value leaves a negative share of the old one at the instant
+TAP2_RESIDUE_LEAST = -0.5
 TAIL_FIT = 6
 TAIL_RATIO = 0.99
 TAIL_END = 1e-6
@@ -232,8 +234,8 @@ class Slicers:
         self.sensitivity = _number("sensitivity", self.sensitivity, nonnegative=True)
         self.tap2 = _number("tap2", self.tap2)
         self.tap2_residue = _number("tap2_residue", self.tap2_residue)
-        if not 0.0 <= self.tap2_residue <= 1.0:
-            raise ModelError(f"tap2_residue must lie between 0 and 1, got {self.tap2_residue}")
+        if not TAP2_RESIDUE_LEAST <= self.tap2_residue <= 1.0:
+            raise ModelError(f"tap2_residue must lie between {TAP2_RESIDUE_LEAST} and 1, got {self.tap2_residue}")
         self.memory = _number("memory", self.memory, nonnegative=True)
 
     def threshold(self, previous):
@@ -307,8 +309,8 @@ def tap2_term(decisions, c2, residue=0.0):
     symbols = 2.0 * _bits(decisions, least=1) - 1.0
     c2 = _number("tap-2 weight", c2)
     residue = _number("tap-2 residue", residue)
-    if not 0.0 <= residue <= 1.0:
-        raise ModelError(f"the tap-2 residue must lie between 0 and 1, got {residue}")
+    if not TAP2_RESIDUE_LEAST <= residue <= 1.0:
+        raise ModelError(f"the tap-2 residue must lie between {TAP2_RESIDUE_LEAST} and 1, got {residue}")
     earlier = np.concatenate([np.zeros(3), symbols])
     return c2 * ((1.0 - residue) * earlier[1:-2] + residue * earlier[:-3])
 
@@ -1001,8 +1003,8 @@ def tap1_sweep(eye, threshold, trim_plus, trim_minus, codes, rate=RATE, centre=1
 def _tap2_margins(eye, step, residue, codes, rate):
     step = _number("tap-2 step", step, positive=True)
     residue = _number("tap-2 residue", residue)
-    if not 0.0 <= residue <= 1.0:
-        raise ModelError(f"the tap-2 residue must lie between 0 and 1, got {residue}")
+    if not TAP2_RESIDUE_LEAST <= residue <= 1.0:
+        raise ModelError(f"the tap-2 residue must lie between {TAP2_RESIDUE_LEAST} and 1, got {residue}")
     codes = _array("tap-2 codes", codes)
     if np.any(codes != np.round(codes)):
         raise ModelError("tap-2 codes must be whole numbers")

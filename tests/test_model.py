@@ -202,7 +202,7 @@ def test_tap2_term_on_a_bit_sequence():
     cancelled, _ = noise_free_samples(np.where(np.arange(h.size) == 3, 0.0, h), 1, BITS, at_rest=True)
     assert samples - tap2_term(BITS, 0.010)[index] == pytest.approx(cancelled, abs=1e-15)
 
-    for bad in ((bits, 0.01, 1.5), (bits, None, 0.0), ([0, 1, 2], 0.01, 0.0), ([], 0.01, 0.0), (bits, 0.01, -0.1)):
+    for bad in ((bits, 0.01, 1.5), (bits, None, 0.0), ([0, 1, 2], 0.01, 0.0), ([], 0.01, 0.0), (bits, 0.01, -0.51)):
         with pytest.raises(ModelError):
             tap2_term(*bad)
 
@@ -861,7 +861,7 @@ def test_tap2_sweep_rejects_bad_input():
 
 
 def test_bad_tap2_and_memory_fail():
-    for fields in ({"tap2": None}, {"tap2": float("nan")}, {"tap2_residue": -0.01}, {"tap2_residue": 1.01},
+    for fields in ({"tap2": None}, {"tap2": float("nan")}, {"tap2_residue": -0.51}, {"tap2_residue": 1.01},
                    {"tap2_residue": "a"}, {"memory": -0.001}, {"memory": float("inf")}):
         with pytest.raises(ModelError):
             Slicers(0.01, -0.01, **fields)
@@ -900,3 +900,11 @@ def test_jitter_run_feeds_tap2_from_its_decisions():
     assert abs(run["errors_fed_right"] - expected) <= 4 * math.sqrt(expected), (run["errors_fed_right"], expected)
     assert run["bits_fed_right"] * plain < expected - 8 * math.sqrt(expected)
     assert run["errors"] > run["errors_fed_right"]
+
+
+def test_tap2_term_with_an_overshoot():
+    # An overshoot leaves a negative share of the old value: 1.2 of s[n-2] less 0.2 of s[n-3]
+    term = tap2_term([1, 1, 0, 1], 0.010, residue=-0.2)
+    assert term == pytest.approx([0.0, 0.0, 0.012, 0.010])
+    with pytest.raises(ModelError):
+        tap2_term([1, 1, 0, 1], 0.010, residue=-0.6)
