@@ -19,6 +19,7 @@ module falrake_logic (
     output logic [7:0]  code_op,
     output logic [7:0]  code_om,
     output logic [7:0]  code_err,
+    output logic [6:0]  code_tap2,
     output logic        cal_short,
     output logic [1:0]  sel_force,
     output logic [1:0]  sel_value,
@@ -29,8 +30,10 @@ module falrake_logic (
     output logic        prbs_lock
 );
 
-    localparam logic [2:0] CAL   = 3'd3;
-    localparam logic [2:0] ADAPT = 3'd5;
+    localparam logic [2:0] HOLD       = 3'd1;
+    localparam logic [2:0] WAIT_QUIET = 3'd2;
+    localparam logic [2:0] CAL        = 3'd3;
+    localparam logic [2:0] ADAPT      = 3'd5;
 
     // Words from a code register to data_word: the code pins, the lane's DAC input and 2:8 demultiplexer, and
     // the deserialiser's three stages. The votes after a code change wait DAC_WAIT words of settling besides.
@@ -42,6 +45,7 @@ module falrake_logic (
     logic               start, override, prbs_clear;
     logic [31:0]        override_codes;
     logic [7:0]         override_err;
+    logic [6:0]         override_tap2;
     logic [4:0]         dac_wait, hold_shift;
     logic [7:0]         timeout_quiet, timeout_cal, timeout_signal, timeout_adapt;
     logic [7:0]         signal_min, steps_min;
@@ -58,8 +62,10 @@ module falrake_logic (
 
     logic signed [9:0]  level_pp, level_mp, h1, level, error_term;
     logic [7:0]         steps;
-    logic [3:0]         reversals_pp, reversals_mp;
+    logic [3:0]         reversals_pp, reversals_mp, reversals_t2;
     logic               adapt_finished, no_signal;
+    logic signed [6:0]  tap2, tap2_next;
+    logic               tap2_load, tap2_clip;
 
     logic [15:0]        errors;
 
@@ -94,6 +100,7 @@ module falrake_logic (
         .prbs_clear       (prbs_clear),
         .override_codes   (override_codes),
         .override_err     (override_err),
+        .override_tap2    (override_tap2),
         .dac_wait         (dac_wait),
         .hold_shift       (hold_shift),
         .timeout_quiet    (timeout_quiet),
@@ -123,11 +130,13 @@ module falrake_logic (
         .level_mp         (level_mp),
         .codes            ({code_om, code_op, code_em, code_ep}),
         .code_err         (code_err),
+        .code_tap2        (code_tap2),
         .train_words      (train_words),
         .errors           (errors),
         .steps            (steps),
         .reversals_pp     (reversals_pp),
-        .reversals_mp     (reversals_mp)
+        .reversals_mp     (reversals_mp),
+        .reversals_t2     (reversals_t2)
     );
 
     // SEQUENCER
@@ -184,7 +193,7 @@ module falrake_logic (
     // ADAPTATION
     // With mirror set the error slicer adapts the levels of (-1, -1) and (+1, -1), below zero, so that a trim above
     // mid-scale and the level never add up past code 255. Both words are inverted, so adapt steps their magnitudes
-    // as it steps those of (+1, +1) and (-1, +1), and h1 and the level keep their signs.
+    // as it steps those of (+1, +1) and (-1, +1), and h1, the level and tap 2 keep their signs.
     adapt #(.LATENCY(LATENCY)) adapt (
         .clk          (word_clk),
         .rst          (word_rst),
@@ -195,14 +204,19 @@ module falrake_logic (
         .steps_min    (steps_min),
         .data_word    (data_word ^ {32{mirror}}),
         .err_word     (err_word ^ {16{mirror}}),
+        .tap2         (tap2),
         .level_pp     (level_pp),
         .level_mp     (level_mp),
         .h1           (h1),
         .level        (level),
         .error_term   (error_term),
+        .tap2_load    (tap2_load),
+        .tap2_next    (tap2_next),
+        .tap2_clip    (tap2_clip),
         .steps        (steps),
         .reversals_pp (reversals_pp),
         .reversals_mp (reversals_mp),
+        .reversals_t2 (reversals_t2),
         .finished     (adapt_finished),
         .no_signal    (no_signal)
     );
@@ -236,7 +250,7 @@ module falrake_logic (
     endfunction
 
     assign clip_now = out_of_range(sum_ep) || out_of_range(sum_em) || out_of_range(sum_op) || out_of_range(sum_om)
-                      || out_of_range(sum_err);
+                      || out_of_range(sum_err) || tap2_clip;
 
     // SLICER CONTROLS
     always_ff @(posedge word_clk or posedge word_rst)
@@ -270,5 +284,21 @@ module falrake_logic (
                 code_err <= saturated(sum_err);
             end
         end
+
+    // TAP 2
+    // The code pins hold the tap's state, in sign and magnitude, and keep it outside training. The code is held at
+    // zero from start until calibration ends, because with the selects forced a live tap 2 brings each slicer's own
+    // decision back 2 UI later and the calibration votes alternate.
+    function automatic logic [6:0] sign_magnitude(input logic signed [6:0] value);
+        return value < 7'sd0 ? {1'b1, 6'(-value)} : {1'b0, value[5:0]};
+    endfunction
+
+    assign tap2 = code_tap2[6] ? -$signed({1'b0, code_tap2[5:0]}) : $signed({1'b0, code_tap2[5:0]});
+
+    always_ff @(posedge word_clk or posedge word_rst)
+        if (word_rst)                                                code_tap2 <= '0;
+        else if (override)                                           code_tap2 <= override_tap2;
+        else if (state == HOLD || state == WAIT_QUIET || state == CAL) code_tap2 <= '0;
+        else if (tap2_load)                                          code_tap2 <= sign_magnitude(tap2_next);
 
 endmodule

@@ -16,6 +16,7 @@ module regs (
     output logic        prbs_clear,
     output logic [31:0] override_codes,
     output logic [7:0]  override_err,
+    output logic [6:0]  override_tap2,
     output logic [4:0]  dac_wait,
     output logic [4:0]  hold_shift,
     output logic [7:0]  timeout_quiet,
@@ -47,11 +48,13 @@ module regs (
     input  logic [9:0]  level_mp,
     input  logic [31:0] codes,
     input  logic [7:0]  code_err,
+    input  logic [6:0]  code_tap2,
     input  logic [15:0] train_words,
     input  logic [15:0] errors,
     input  logic [7:0]  steps,
     input  logic [3:0]  reversals_pp,
-    input  logic [3:0]  reversals_mp
+    input  logic [3:0]  reversals_mp,
+    input  logic [3:0]  reversals_t2
 );
 
     // ADDRESSES
@@ -106,6 +109,7 @@ module regs (
             prbs_clear     <= 1'b0;
             override_codes <= 32'h8080_8080;
             override_err   <= 8'h80;
+            override_tap2  <= '0;
             dac_wait       <= 5'd10;            // 20 ns, the DAC's settling to 0.5 LSB
             hold_shift     <= 5'd22;            // 8.4 ms
             timeout_quiet  <= 8'd255;
@@ -121,7 +125,10 @@ module regs (
                 case (word_address)
                     CTRL:           override <= pwdata[1];
                     OVERRIDE_CODES: override_codes <= pwdata;
-                    OVERRIDE_ERR:   override_err <= pwdata[7:0];
+                    OVERRIDE_ERR: begin
+                        override_err  <= pwdata[7:0];
+                        override_tap2 <= pwdata[14:8];
+                    end
                     DAC_WAIT:       dac_wait <= pwdata[4:0];
                     HOLD_SHIFT:     hold_shift <= pwdata[4:0];
                     TIMEOUT_QUIET:  timeout_quiet <= pwdata[7:0];
@@ -148,9 +155,9 @@ module regs (
             TRIMS:          prdata = {trim_om, trim_op, trim_em, trim_ep};
             ADAPT:          prdata = {level_mp_byte, level_byte, h1_byte, trim_err};
             CODES:          prdata = codes;
-            CODE_ERR:       prdata = {16'd0, level_pp_byte, code_err};
+            CODE_ERR:       prdata = {9'd0, code_tap2, level_pp_byte, code_err};
             OVERRIDE_CODES: prdata = override_codes;
-            OVERRIDE_ERR:   prdata = {24'd0, override_err};
+            OVERRIDE_ERR:   prdata = {17'd0, override_tap2, override_err};
             DAC_WAIT:       prdata = {27'd0, dac_wait};
             HOLD_SHIFT:     prdata = {27'd0, hold_shift};
             TIMEOUT_QUIET:  prdata = {24'd0, timeout_quiet};
@@ -161,7 +168,7 @@ module regs (
             TRAIN_WORDS:    prdata = {16'd0, train_words};
             ERRORS:         prdata = {16'd0, errors};
             LEVELS:         prdata = {level_mp_half, level_pp_half};
-            ADAPT_STEPS:    prdata = {8'd0, reversals_mp, reversals_pp, 8'd0, steps};
+            ADAPT_STEPS:    prdata = {4'd0, reversals_t2, reversals_mp, reversals_pp, 8'd0, steps};
             default:        prdata = '0;
         endcase
     end

@@ -9,7 +9,7 @@ from model.prbs import prbs7
 
 SLICERS = ("ep", "em", "op", "om", "err")
 FIELDS = ("corner", "cursors_v", "pre", "dac_codes", "dac_thresholds_v", "offsets_v", "noise_v_rms",
-          "quiet_offset_v", "dac_settle_words", "cal_short_fraction")
+          "quiet_offset_v", "dac_settle_words", "cal_short_fraction", "tap2_step_v", "tap2_residue")
 MID_CODE = 128
 TOP_CODE = 255
 WORD_BITS = 32
@@ -17,6 +17,8 @@ GROUP_BITS = 8
 GROUPS = WORD_BITS // GROUP_BITS
 LANE_LATENCY_GROUPS = 3
 PRBS_PERIOD = 127
+TAP2_MAGNITUDE = 63
+TAP2_SIGN = 1 << 6
 
 
 class LineModelError(ValueError):
@@ -68,6 +70,8 @@ class LineModel:
     quiet_offset: float
     dac_settle_words: int
     cal_short_fraction: float
+    tap2_step: float
+    tap2_residue: float
 
     @classmethod
     def from_dict(cls, fields):
@@ -105,11 +109,19 @@ class LineModel:
         fraction = _number("cal_short_fraction", fields["cal_short_fraction"], least=0.0)
         if fraction > 1.0:
             raise LineModelError(f"cal_short_fraction must lie between 0 and 1, got {fraction}")
+
+        step = _number("tap2_step_v", fields["tap2_step_v"])
+        if step <= 0.0:
+            raise LineModelError(f"tap2_step_v must be above 0 V a code, got {step}")
+        # A residue of 1 would leave nothing of the tap on d[n-2], so the zero-forcing code has no value there.
+        residue = _number("tap2_residue", fields["tap2_residue"], least=0.0)
+        if residue >= 1.0:
+            raise LineModelError(f"tap2_residue must lie from 0 up to but not including 1, got {residue}")
         return cls(corner, cursors, pre, codes, thresholds, offsets,
                    _number("noise_v_rms", fields["noise_v_rms"], least=0.0),
                    _number("quiet_offset_v", fields["quiet_offset_v"]),
                    _whole("dac_settle_words", fields["dac_settle_words"]),
-                   fraction)
+                   fraction, step, residue)
 
     def threshold(self, code):
         """Threshold in volts at the slicer input for a DAC code, interpolated in the measured transfer."""
@@ -152,6 +164,31 @@ class LineModel:
         return int(candidates[best]), float(margins[best])
 
 
+    @property
+    def h2(self):
+        index = self.pre + 2
+        return float(self.cursors[index]) if index < self.cursors.size else 0.0
+
+    def tap2_zero_forcing(self):
+        """Tap-2 code, not rounded, that cancels h2 on d[n-2]; the residue moves the rest onto d[n-3]."""
+        return self.h2 / ((1.0 - self.tap2_residue) * self.tap2_step)
+
+    def optimum_tap2(self):
+        """Signed tap-2 code nearest the zero-forcing one, ties away from zero, within the tap's range."""
+        code = self.tap2_zero_forcing()
+        nearest = math.copysign(math.floor(abs(code) + 0.5), code)
+        return int(min(TAP2_MAGNITUDE, max(-TAP2_MAGNITUDE, nearest)))
+
+
+def tap2_signed(pins):
+    """Signed tap-2 code from the code_tap2 pins, bit 6 the sign and bits 5:0 the magnitude."""
+    pins = _whole("code_tap2", pins)
+    if pins > TAP2_SIGN | TAP2_MAGNITUDE:
+        raise LineModelError(f"code_tap2 has 7 bits, got {pins}")
+    magnitude = pins & TAP2_MAGNITUDE
+    return -magnitude if pins & TAP2_SIGN else magnitude
+
+
 def load_model(path):
     try:
         with open(path) as handle:
@@ -190,8 +227,9 @@ class Line:
         self.sending = False
         self.symbols = np.zeros(model.cursors.size - 1)
         self.previous_bit = 0
-        self.codes = deque([(MID_CODE,) * len(SLICERS)] * (model.dac_settle_words + 1),
+        self.codes = deque([((MID_CODE,) * len(SLICERS), 0)] * (model.dac_settle_words + 1),
                            maxlen=model.dac_settle_words + 1)
+        self.decisions = [-1.0, -1.0, -1.0]            # d[n-3], d[n-2], d[n-1] as +1 and -1
         self.lane = deque([(0, 0)] * _whole("lane_latency_groups", lane_latency_groups))
         self.bits = 0
 
@@ -212,31 +250,46 @@ class Line:
             signal = model.cal_short_fraction * signal
         return signal + model.quiet_offset + self.rng.normal(0.0, model.noise_rms, WORD_BITS)
 
-    def word(self, codes, sel_force=0, sel_value=0, cal_short=0):
-        """Four groups (d, e) for the logic's present codes (ep, em, op, om, err), after the lane's latency."""
+    def word(self, codes, sel_force=0, sel_value=0, cal_short=0, code_tap2=0):
+        """Four groups (d, e) for the logic's present codes (ep, em, op, om, err) and tap-2 pins, after the lane's
+        latency.
+
+        Every slicer's sample loses c2 ((1 - r) d[n-2] + r d[n-3]), where d are the lane's own decisions and c2 the
+        tap-2 code times its step. The tap's code settles as the threshold codes do.
+        """
         codes = tuple(int(code) for code in codes)
         if len(codes) != len(SLICERS) or not all(0 <= code <= TOP_CODE for code in codes):
             raise LineModelError(f"five codes from 0 to {TOP_CODE} expected, got {codes}")
-        self.codes.append(codes)
-        settled = dict(zip(SLICERS, self.codes[0]))
+        tap2 = tap2_signed(code_tap2)
+        self.codes.append((codes, tap2))
+        settled, settled_tap2 = self.codes[0]
+        settled = dict(zip(SLICERS, settled))
         level = {name: self.thresholds[settled[name]] + self.model.offsets[name] for name in SLICERS}
+        weight = settled_tap2 * self.model.tap2_step
+        near = weight * (1.0 - self.model.tap2_residue)
+        far = weight * self.model.tap2_residue
 
-        y = self.samples(cal_short)
-        plus = np.empty(WORD_BITS, dtype=bool)
-        minus = np.empty(WORD_BITS, dtype=bool)
-        plus[0::2], minus[0::2] = y[0::2] > level["ep"], y[0::2] > level["em"]
-        plus[1::2], minus[1::2] = y[1::2] > level["op"], y[1::2] > level["om"]
-        errors = (y[0::2] > level["err"]).astype(np.int64)
-
-        # tap 1 unrolled
+        y = self.samples(cal_short).tolist()
+        thresholds = ((level["ep"], level["em"]), (level["op"], level["om"]))
+        error_level = level["err"]
         bits = np.empty(WORD_BITS, dtype=np.int64)
+        errors = np.empty(WORD_BITS // 2, dtype=np.int64)
         previous = self.previous_bit
+        d3, d2, d1 = self.decisions
         for index in range(WORD_BITS):
             phase = index & 1
+            sample = y[index] - near * d2 - far * d3
+            plus_level, minus_level = thresholds[phase]
+
+            # tap 1 unrolled
             pick = (sel_value >> phase) & 1 if (sel_force >> phase) & 1 else previous
-            previous = int(plus[index] if pick else minus[index])
+            previous = int(sample > (plus_level if pick else minus_level))
             bits[index] = previous
+            if not phase:
+                errors[index >> 1] = int(sample > error_level)
+            d3, d2, d1 = d2, d1, 2.0 * previous - 1.0
         self.previous_bit = previous
+        self.decisions = [d3, d2, d1]
         self.bits += WORD_BITS
 
         self.lane.extend(zip(pack_rows(bits, GROUP_BITS), pack_rows(errors, GROUP_BITS // 2)))

@@ -37,6 +37,7 @@ module reset_test;
     wire         word_clk;
     wire  [31:0] data_word;
     wire  [7:0]  code_ep, code_em, code_op, code_om, code_err;
+    wire  [6:0]  code_tap2;
     wire         cal_short;
     wire  [1:0]  sel_force, sel_value;
     wire         done, cal_fail, clip, timeout, prbs_lock;
@@ -48,7 +49,8 @@ module reset_test;
 
     // LINE AND SLICERS
     // A PRBS7 line whose far end sends once the link layer says so, sampled by the four data slicers with tap 1
-    // unrolled and by the error slicer on the even samples. Codes are read as they stand on the pins.
+    // unrolled and by the error slicer on the even samples. Codes are read as they stand on the pins. The line has no
+    // h2 and leaves code_tap2 out.
     bit         sending = 1'b0;
     logic [6:0] prbs = 7'h7F;
     bit         symbol_before = 1'b0;
@@ -89,7 +91,7 @@ module reset_test;
     end
 
     // UNKNOWN OUTPUTS
-    localparam int PORTS = 17;
+    localparam int PORTS = 18;
     function automatic string port_name(input int index);
         case (index)
             0:       return "prdata";
@@ -109,6 +111,7 @@ module reset_test;
             14:      return "clip";
             15:      return "timeout";
             16:      return "prbs_lock";
+            17:      return "code_tap2";
             default: return "?";
         endcase
     endfunction
@@ -154,6 +157,7 @@ module reset_test;
         unknown_now[14] = ^clip === 1'bx;
         unknown_now[15] = ^timeout === 1'bx;
         unknown_now[16] = ^prbs_lock === 1'bx;
+        unknown_now[17] = ^code_tap2 === 1'bx;
     endfunction
 
     // Outputs are looked at between edges, a quarter period after each ck1g edge

@@ -8,7 +8,8 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 
-from tb.line import MID_CODE, SLICERS, TOP_CODE, Line, LineModel, load_model, prbs_words
+from tb.line import (MID_CODE, SLICERS, TAP2_MAGNITUDE, TOP_CODE, Line, LineModel, load_model, prbs_words,
+                     tap2_signed)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -44,6 +45,8 @@ DEFAULTS = {DAC_WAIT: 10, HOLD_SHIFT: 22, TIMEOUT_QUIET: 255, TIMEOUT_CAL: 16, T
 STATUS_NO_SIGNAL = 13
 STATUS_MIRROR = 14
 STATUS_CAL_FAIL = 16
+CODE_TAP2_FIELD = 16
+OVERRIDE_TAP2_FIELD = 8
 CAL_FAIL_BITS = {"ep": 1 << 4, "em": 1 << 3, "op": 1 << 2, "om": 1 << 1, "err": 1 << 0}
 TIMEOUT_UNIT = 256
 TRAIN_LIMIT_WORDS = 50_000
@@ -164,6 +167,8 @@ class Bench:
         self.source = None
         self.words = 0
         self.code_log = []
+        self.tap2_log = []
+        self.short_log = []
         self.raised = {}
         self.fault = None
 
@@ -202,9 +207,13 @@ class Bench:
             return [((word >> (8 * group)) & 0xFF, 0) for group in range(4)]
         dut = self.dut
         codes = tuple(self._read(signal, name) for signal, name in zip(self.codes_in, SLICERS))
+        tap2 = self._read(dut.code_tap2, "code_tap2")
+        short = self._read(dut.cal_short, "cal_short")
         self.code_log.append(codes)
+        self.tap2_log.append(tap2)
+        self.short_log.append(short)
         return self.line.word(codes, self._read(dut.sel_force, "sel_force"), self._read(dut.sel_value, "sel_value"),
-                              self._read(dut.cal_short, "cal_short"))
+                              short, tap2)
 
     async def _drive(self):
         # Groups change midway between ck1g edges, so each edge sits in the middle of its group.
@@ -323,6 +332,8 @@ async def results(bench):
         "level": signed8(field(adapt, 16)),
         "l_minus_plus": signed8(field(adapt, 24)),
         "l_plus_plus": signed8(field(code_err, 8)),
+        "code_tap2": field(code_err, CODE_TAP2_FIELD, 7),
+        "tap2": tap2_signed(field(code_err, CODE_TAP2_FIELD, 7)),
         "codes": dict(zip(SLICERS, bench.code_log[-1] if bench.code_log else (None,) * 5)),
         "train_words": await bench.read(TRAIN_WORDS),
     }
@@ -374,7 +385,8 @@ async def traced_training(bench, trace):
         adapt = await bench.read(ADAPT)
         code_err = await bench.read(CODE_ERR)
         trace.append([mark, STATE_NAMES[state], *bench.code_log[-1], signed8(field(adapt, 8)),
-                      signed8(field(code_err, 8)), signed8(field(adapt, 24))])
+                      signed8(field(code_err, 8)), signed8(field(adapt, 24)),
+                      tap2_signed(field(code_err, CODE_TAP2_FIELD, 7))])
         if seen is None and state in (WAIT_SIGNAL, STOP):
             seen = state
             bench.line.sending = state == WAIT_SIGNAL
@@ -412,6 +424,9 @@ async def train(bench, checks, trace=None):
                     trim_tolerance(model))
     optimum, margin = model.optimum_h1()
     checks.near("h1 within 1 LSB of the swept optimum", found["h1"], optimum, 1)
+    checks.near("tap 2 within 1 code of the zero-forcing optimum", found["tap2"], model.optimum_tap2(), 1)
+    checks.equal("code_tap2 pins against CODE_ERR", bench.tap2_log[-1] if bench.tap2_log else None,
+                 found["code_tap2"])
 
     # error slicer side
     trim_err = found["trims"]["err"]
@@ -425,7 +440,7 @@ async def train(bench, checks, trace=None):
     checks.near("TRAIN_WORDS against the words counted", train_words, finished - started - SHORT_HOLD,
                 FLAG_SLACK_WORDS)
     found.update(done=flags["done"], flags=flags, optimum_h1=optimum, optimum_margin_v=margin,
-                 training_us=train_words * WORD_NS * 1e-3)
+                 optimum_tap2=model.optimum_tap2(), training_us=train_words * WORD_NS * 1e-3)
     return found
 
 
@@ -458,6 +473,98 @@ async def training_ss(dut, checks):
 @case
 async def training_ff(dut, checks):
     return await training_case(dut, checks, "ff", 13)
+
+
+# TAP 2
+
+MODEL_24DB = CASES / "model_tt_24db.json"
+# h2 of 60 mV needs 70 codes of 0.9 mV with a residue of 0.05; the eye stays open with tap 2 at either end.
+OUT_OF_RANGE_H2_V = 0.060
+# A code of 40 left on the pins is 36 mV of tap 2, far beyond the 4-code checks of calibration.
+LEFT_TAP2 = 40
+
+
+@case
+async def tap2_24db(dut, checks):
+    # The optimum is 12 codes (h2 10.5 mV).
+    bench = await Bench(dut, load_model(MODEL_24DB), 14).begin()
+    await train(bench, checks)
+    await run_checks(bench, checks)
+    return bench
+
+
+@case
+async def tap2_without_h2(dut, checks):
+    model = load_model(MODEL_24DB)
+    cursors = model.cursors.copy()
+    cursors[model.pre + 2] = 0.0
+    bench = await Bench(dut, model_with("tt_24db", cursors_v=list(cursors)), 15).begin()
+    checks.equal("zero-forcing optimum", bench.line.model.optimum_tap2(), 0)
+    await train(bench, checks)
+    await run_checks(bench, checks)
+    return bench
+
+
+async def tap2_clip_case(dut, checks, h2, seed):
+    model = load_model(CASES / "model_tt.json")
+    cursors = model.cursors.copy()
+    cursors[model.pre + 2] = h2
+    model = model_with("tt", cursors_v=list(cursors), dac_settle_words=FAST_SETTLE_WORDS)
+    checks.check("h2 needs more than 63 codes", abs(model.tap2_zero_forcing()) > TAP2_MAGNITUDE + 0.5,
+                 f"{model.tap2_zero_forcing():.1f} codes")
+    bench = await Bench(dut, model, seed).begin()
+    await start(bench, ((DAC_WAIT, FAST_DAC_WAIT),))
+    state = await link_after_calibration(bench)
+    checks.equal("calibration reaches WAIT_SIGNAL", STATE_NAMES[state] if state is not None else None, "WAIT_SIGNAL")
+    adapting = len(bench.tap2_log)
+    waited = await bench.wait_for(ADAPT_BOUND_WORDS)
+    clipped = len(bench.tap2_log)
+    checks.check("clip within bound", waited is not None and bench.flags()["clip"], f"{waited} words")
+    checks.check("never done", "done" not in bench.raised, f"done at word {bench.raised.get('done')}")
+    await stop_checks(bench, checks, "clip")
+
+    # The clip comes from tap 2 at its end, with every threshold code inside its range.
+    end = (1 << 6 if h2 < 0 else 0) | TAP2_MAGNITUDE
+    codes = [tap2_signed(pins) for pins in bench.tap2_log[adapting:]]
+    checks.equal("code_tap2 at the end it clips at", hex(bench.tap2_log[-1]), hex(end))
+    checks.check("tap 2 never past 63 codes", max(abs(code) for code in codes) <= TAP2_MAGNITUDE,
+                 f"{min(codes)} to {max(codes)}")
+    checks.check("threshold codes inside 0 to 255", all(0 < code < TOP_CODE for code in bench.code_log[clipped - 1]),
+                 f"{bench.code_log[clipped - 1]}")
+    held = set(bench.tap2_log[clipped + 2:])
+    checks.check("code_tap2 stays after clip", held == {end}, f"{sorted(held)}")
+    return bench
+
+
+@case
+async def tap2_clip_above(dut, checks):
+    return await tap2_clip_case(dut, checks, OUT_OF_RANGE_H2_V, 17)
+
+
+@case
+async def tap2_clip_below(dut, checks):
+    return await tap2_clip_case(dut, checks, -OUT_OF_RANGE_H2_V, 18)
+
+
+@case
+async def tap2_retrain(dut, checks):
+    # An override leaves a large tap-2 code on the pins, and the start that begins training also ends the override.
+    # The code must read zero on every word of calibration, which then finds the trims as on a plain start.
+    bench = await Bench(dut, load_model(CASES / "model_tt.json"), 16).begin()
+    await bench.write(OVERRIDE_ERR, LEFT_TAP2 << OVERRIDE_TAP2_FIELD | MID_CODE)
+    await bench.write(CTRL, OVERRIDE)
+    await bench.words_pass(2)
+    checks.equal("code_tap2 left by the override", bench.level("code_tap2"), LEFT_TAP2)
+    await bench.write(CTRL, 0)
+    await bench.words_pass(2)
+    checks.equal("code_tap2 kept after the override", bench.level("code_tap2"), LEFT_TAP2)
+    marked = len(bench.tap2_log)
+    await train(bench, checks)
+    calibration = [tap2 for tap2, short in zip(bench.tap2_log[marked:], bench.short_log[marked:]) if short]
+    checks.check("calibration seen", len(calibration) > 0, f"{len(calibration)} words")
+    checks.check("code_tap2 zero through calibration", set(calibration) == {0}, f"{sorted(set(calibration))}")
+    await run_checks(bench, checks)
+    return bench
 
 
 # CALIBRATION THAT CANNOT SUCCEED
@@ -819,9 +926,9 @@ REGISTER_NAMES = {CTRL: "CTRL", STATUS: "STATUS", TRIMS: "TRIMS", ADAPT: "ADAPT"
                   TIMEOUT_CAL: "TIMEOUT_CAL", TIMEOUT_SIGNAL: "TIMEOUT_SIGNAL", TIMEOUT_ADAPT: "TIMEOUT_ADAPT",
                   SIGNAL_MIN: "SIGNAL_MIN", TRAIN_WORDS: "TRAIN_WORDS", ERRORS: "ERRORS"}
 READ_BACK = {DAC_WAIT: 23, HOLD_SHIFT: 18, TIMEOUT_QUIET: 0x5A, TIMEOUT_CAL: 0xA5, TIMEOUT_SIGNAL: 0x3C, TIMEOUT_ADAPT: 0xC3,
-             SIGNAL_MIN: 0x00420013, OVERRIDE_CODES: 0x11223344, OVERRIDE_ERR: 0x5A}
+             SIGNAL_MIN: 0x00420013, OVERRIDE_CODES: 0x11223344, OVERRIDE_ERR: 0x2A5A}
 FIELD_MASKS = {DAC_WAIT: 0x1F, HOLD_SHIFT: 0x1F, TIMEOUT_QUIET: 0xFF, TIMEOUT_CAL: 0xFF, TIMEOUT_SIGNAL: 0xFF,
-               TIMEOUT_ADAPT: 0xFF, SIGNAL_MIN: 0x00FF00FF, OVERRIDE_ERR: 0xFF}
+               TIMEOUT_ADAPT: 0xFF, SIGNAL_MIN: 0x00FF00FF, OVERRIDE_ERR: 0x7FFF}
 
 
 @case
@@ -836,6 +943,7 @@ async def registers(dut, checks):
         checks.equal(f"{REGISTER_NAMES[address]} after reset", hex(read), hex(value))
     checks.equal("CODE_ERR after reset", hex(await bench.read(CODE_ERR)), hex(MID_CODE))
     checks.equal("codes after reset", [bench.level(f"code_{name}") for name in SLICERS], [MID_CODE] * 5)
+    checks.equal("code_tap2 after reset", bench.level("code_tap2"), 0)
     checks.equal("flags after reset", bench.flags(), dict.fromkeys(FLAGS, 0))
     checks.equal("pready", bench.level("pready"), 1)
 
@@ -861,15 +969,18 @@ async def registers(dut, checks):
     checks.equal("override codes on the outputs", [hex(code) for code in codes],
                  [hex(code) for code in (0x44, 0x33, 0x22, 0x11, 0x5A)])
     checks.equal("CODES under override", hex(await bench.read(CODES)), hex(0x11223344))
-    checks.equal("CODE_ERR under override", hex(field(await bench.read(CODE_ERR), 0)), hex(0x5A))
+    checks.equal("code_tap2 under override", hex(bench.level("code_tap2")), hex(0x2A))
+    checks.equal("CODE_ERR under override", hex(field(await bench.read(CODE_ERR), 0, 23)), hex(0x2A005A))
     await bench.write(CTRL, 0)
     await bench.words_pass(2)
     checks.equal("codes after override", [bench.level(f"code_{name}") for name in SLICERS], [MID_CODE] * 5)
+    checks.equal("code_tap2 kept after override", hex(bench.level("code_tap2")), hex(0x2A))
 
     # start
     await bench.write(CTRL, START)
     checks.equal("CTRL.start clears itself", await bench.read(CTRL), 0)
     checks.equal("start leaves IDLE for HOLD", STATE_NAMES[await bench.state()], "HOLD")
+    checks.equal("code_tap2 zero in HOLD", bench.level("code_tap2"), 0)
     return bench
 
 
@@ -888,6 +999,6 @@ async def train_model(dut):
     found.update(corner=model.corner, model=str(TRAIN_MODEL), checks_failed=[name for name, passed, _ in checks.results
                                                                               if not passed],
                  trace_columns=["word", "state", *(f"code_{name}" for name in SLICERS), "h1", "l_plus_plus",
-                                "l_minus_plus"],
+                                "l_minus_plus", "tap2"],
                  trace=trace)
     Path(os.environ["FALRAKE_TRAIN_RESULT"]).write_text(json.dumps(found, indent=1) + "\n")

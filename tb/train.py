@@ -41,6 +41,7 @@ def main():
           f"flags {' '.join(name for name, value in found['flags'].items() if value and name != 'done') or 'none'}")
     print(f"trims {trims}, mirror {found['mirror']}; h1 {found['h1']} (swept optimum {found['optimum_h1']}), "
           f"level {found['level']}, L++ {found['l_plus_plus']}, L-+ {found['l_minus_plus']}")
+    print(f"tap 2 {found['tap2']} (zero-forcing optimum {found['optimum_tap2']}), code_tap2 {found['code_tap2']:#04x}")
     print(f"train_words = {found['train_words']}, training_us = {found['training_us']:.2f}")
     print(f"cpu_train_s = {cpu_seconds():.1f}")
     return 0

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from tb.line import (FIELDS, Line, LineModel, LineModelError, load_model, longest_prbs_run, pack, prbs_words,
-                     unpack)
+                     tap2_signed, unpack)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -14,7 +14,8 @@ ALWAYS_ONE = 0
 
 
 def fields(**changes):
-    """A lane with a 100 mV main cursor, a 2 mV DAC step about code 128, no offsets and no noise."""
+    """A lane with a 100 mV main cursor, a 2 mV DAC step about code 128, a 1 mV tap-2 step with a residue of 0.1,
+    no offsets and no noise."""
     base = {
         "corner": "test",
         "cursors_v": [0.0, 0.0, 0.1, 0.0, 0.0],
@@ -26,6 +27,8 @@ def fields(**changes):
         "quiet_offset_v": 0.0,
         "dac_settle_words": 0,
         "cal_short_fraction": 0.8,
+        "tap2_step_v": 0.001,
+        "tap2_residue": 0.1,
     }
     base.update(changes)
     return base
@@ -144,6 +147,75 @@ def test_quiet_transmitter_sends_zero_differential():
     assert word_of(lane.word(codes(ep=128, op=128), 3, 3)) != 0
 
 
+# TAP 2
+
+@pytest.mark.parametrize("pins, code", [(0, 0), (10, 10), (0x4A, -10), (0x40, 0), (0x3F, 63), (0x7F, -63)])
+def test_tap2_pins_as_a_signed_code(pins, code):
+    assert tap2_signed(pins) == code
+
+
+@pytest.mark.parametrize("pins", [128, -1, 2.0, True])
+def test_tap2_pins_out_of_range_fail(pins):
+    with pytest.raises(LineModelError):
+        tap2_signed(pins)
+
+
+def tap2_pattern(step, residue, code, count=32):
+    """Decisions of a quiet line 1 mV below a threshold of 8 mV, with d[n-1] to d[n-3] starting at -1."""
+    decisions = [-1.0] * 3
+    bits = []
+    for _ in range(count):
+        sample = -0.001 - code * step * ((1 - residue) * decisions[-2] + residue * decisions[-3])
+        bit = int(sample > 0.008)
+        bits.append(bit)
+        decisions.append(2.0 * bit - 1.0)
+    return bits
+
+
+def test_tap2_known_answer():
+    # c2 = 10 mV takes 9 mV on d[n-2] and 1 mV on d[n-3], so the samples run 9, 9, -9, -11, 7 mV against 8 mV.
+    quiet = line(quiet_offset_v=-0.001)
+    groups = quiet.word(codes(ep=132, op=132, err=132), 3, 3, code_tap2=10)
+    expected = ([1, 1, 0, 0, 0] * 7)[:32]
+    assert expected == tap2_pattern(0.001, 0.1, 10)
+    assert word_of(groups) == pack(expected)
+    assert errors_of(groups) == pack(expected[0::2])
+    later = quiet.word(codes(ep=132, op=132, err=132), 3, 3, code_tap2=10)
+    assert word_of(later) == pack(([1, 1, 0, 0, 0] * 14)[32:64])
+
+
+@pytest.mark.parametrize("change, pins", [({"tap2_step_v": 0.002}, 10), ({"tap2_residue": 0.0}, 10), ({}, 0x4A),
+                                          ({}, 0)])
+def test_tap2_step_residue_and_sign_change_the_answer(change, pins):
+    quiet = line(quiet_offset_v=-0.001, **change)
+    seen = word_of(quiet.word(codes(ep=132, op=132, err=132), 3, 3, code_tap2=pins))
+    model = quiet.model
+    assert seen == pack(tap2_pattern(model.tap2_step, model.tap2_residue, tap2_signed(pins)))
+    assert seen != pack(([1, 1, 0, 0, 0] * 7)[:32])
+
+
+def test_tap2_code_settles_as_the_threshold_codes():
+    quiet = line(quiet_offset_v=-0.001, dac_settle_words=2)
+    seen = [word_of(quiet.word(codes(ep=132, op=132, err=132), 3, 3, code_tap2=10)) for _ in range(3)]
+    assert seen == [0, 0, pack(([1, 1, 0, 0, 0] * 7)[:32])]
+
+
+@pytest.mark.parametrize("h2, residue, optimum", [(0.0099, 0.05, 12), (-0.0099, 0.05, -12), (0.0099, 0.0, 11),
+                                                  (0.0105, 0.5, 23), (0.0, 0.05, 0), (0.1, 0.05, 63),
+                                                  (-0.1, 0.05, -63)])
+def test_tap2_zero_forcing_optimum(h2, residue, optimum):
+    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02, h2], tap2_step_v=0.0009,
+                                       tap2_residue=residue))
+    assert model.optimum_tap2() == optimum
+    assert model.tap2_zero_forcing() == pytest.approx(h2 / ((1 - residue) * 0.0009))
+
+
+def test_tap2_optimum_without_h2_in_the_cursors():
+    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02]))
+    assert model.h2 == 0.0
+    assert model.optimum_tap2() == 0
+
+
 # SWEPT OPTIMUM
 
 @pytest.mark.parametrize("h1, best", [(0.02, 10), (-0.02, -10)])
@@ -164,8 +236,15 @@ def test_training_models_load():
     for corner in ("tt", "ss", "ff"):
         model = load_model(ROOT / f"tests/cases/model_{corner}.json")
         assert model.corner == corner
-        optimum[corner] = model.optimum_h1()[0]
-    assert optimum == {"tt": 4, "ss": 8, "ff": 4}
+        optimum[corner] = model.optimum_h1()[0], model.optimum_tap2()
+    assert optimum == {"tt": (4, 0), "ss": (8, -4), "ff": (4, 5)}
+
+
+def test_model_at_24_db_loads():
+    model = load_model(ROOT / "tests/cases/model_tt_24db.json")
+    assert model.cursors[model.pre - 1:model.pre + 3] * 1e3 == pytest.approx([10, 73, 29, 10.5])
+    assert model.cursors[model.pre + 3:].sum() == pytest.approx(0.040, abs=0.001)
+    assert model.optimum_tap2() == 12
 
 
 # STIMULUS WORDS
@@ -196,6 +275,15 @@ def test_missing_field_fails(name):
     {"pre": 4},
     {"dac_settle_words": 2.5},
     {"cal_short_fraction": 1.5},
+    {"tap2_step_v": 0.0},
+    {"tap2_step_v": -0.0009},
+    {"tap2_step_v": "0.9 mV"},
+    {"tap2_step_v": math.nan},
+    {"tap2_step_v": None},
+    {"tap2_residue": -0.05},
+    {"tap2_residue": 1.0},
+    {"tap2_residue": 1.5},
+    {"tap2_residue": [0.05]},
 ])
 def test_garbled_field_fails(change):
     with pytest.raises(LineModelError):

@@ -12,14 +12,14 @@ prdata reads 0 while the logic is in reset. Bits above a field's width read 0 an
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0 | [0] start, write 1 to begin training from any state, reads 0<br>[1] override, the five codes come from OVERRIDE_CODES and OVERRIDE_ERR<br>[2] prbs_clear, write 1 to clear ERRORS, reads 0 |
+| 0x00 | CTRL | rw | 0 | [0] start, write 1 to begin training from any state, reads 0<br>[1] override, the six codes come from OVERRIDE_CODES and OVERRIDE_ERR<br>[2] prbs_clear, write 1 to clear ERRORS, reads 0 |
 | 0x04 | STATUS | ro | 0 | [0] done<br>[1] cal_fail<br>[2] clip<br>[3] timeout<br>[6:4] state<br>[10:8] state that timed out<br>[12] prbs_lock<br>[13] no_signal, adaptation found L++ below SIGNAL_MIN<br>[14] mirror, the error slicer adapts the levels below zero<br>[20:16] cal_fail by slicer: [20] ep, [19] em, [18] op, [17] om, [16] err |
 | 0x08 | TRIMS | ro | 0 | [7:0] trim_ep, [15:8] trim_em, [23:16] trim_op, [31:24] trim_om, signed |
 | 0x0C | ADAPT | ro | 0 | [7:0] trim_err, [15:8] h1, [23:16] level, [31:24] L-+, signed |
 | 0x10 | CODES | ro | 0x80808080 | [7:0] code_ep, [15:8] code_em, [23:16] code_op, [31:24] code_om, as on the pins |
-| 0x14 | CODE_ERR | ro | 0x00000080 | [7:0] code_err as on the pin, [15:8] L++ signed |
+| 0x14 | CODE_ERR | ro | 0x00000080 | [7:0] code_err as on the pin, [15:8] L++ signed, [22:16] code_tap2 as on the pins |
 | 0x18 | OVERRIDE_CODES | rw | 0x80808080 | [7:0] code_ep, [15:8] code_em, [23:16] code_op, [31:24] code_om |
-| 0x1C | OVERRIDE_ERR | rw | 0x00000080 | [7:0] code_err |
+| 0x1C | OVERRIDE_ERR | rw | 0x00000080 | [7:0] code_err, [14:8] code_tap2 |
 | 0x20 | DAC_WAIT | rw | 10 | [4:0] words of DAC settling after every code change in calibration and adaptation |
 | 0x24 | HOLD_SHIFT | rw | 22 | [4:0] HOLD lasts 2^HOLD_SHIFT words, at most 2^22 (8.4 ms) |
 | 0x28 | TIMEOUT_QUIET | rw | 255 | [7:0] units of 256 words allowed in WAIT_QUIET |
@@ -30,7 +30,7 @@ prdata reads 0 while the logic is in reset. Bits above a field's width read 0 an
 | 0x3C | TRAIN_WORDS | ro | 0 | [15:0] words from the entry into CAL to the entry into RUN |
 | 0x40 | ERRORS | ro | 0 | [15:0] PRBS7 bit errors while locked, saturating |
 | 0x44 | LEVELS | ro | 0 | [15:0] L++, [31:16] L-+, signed |
-| 0x48 | ADAPT_STEPS | ro | 0 | [7:0] adaptation steps of both levels, saturating, [19:16] reversals of L++, [23:20] reversals of L-+ |
+| 0x48 | ADAPT_STEPS | ro | 0 | [7:0] adaptation steps of both levels, saturating, [19:16] reversals of L++, [23:20] reversals of L-+, [27:24] reversals of tap 2 |
 
 The state field reads 0 IDLE, 1 HOLD, 2 WAIT_QUIET, 3 CAL, 4 WAIT_SIGNAL, 5 ADAPT, 6 RUN and 7 STOP. Writing start
 in any state clears done, cal_fail, clip, timeout, the trims and the levels, and starts again from HOLD. The flags are
@@ -38,8 +38,8 @@ otherwise sticky until the next start.
 
 ## Codes
 
-Every code is offset binary with 128 at zero threshold and 2 mV a code at the slicer input. Outside CAL the codes are
-the sums below, saturated to 0..255, where h1 and level are zero until adaptation moves them.
+Every threshold code is offset binary with 128 at zero threshold and 2 mV a code at the slicer input. Outside CAL the
+threshold codes are the sums below, saturated to 0..255, where h1 and level are zero until adaptation moves them.
 
 | pin | sum |
 |---|---|
@@ -51,19 +51,27 @@ the sums below, saturated to 0..255, where h1 and level are zero until adaptatio
 The error slicer's level is placed on the side of mid-scale away from its trim, so that code_err lies no further
 from 128 than the larger of the trim and the level. Calibration sets mirror when it ends with trim_err above 0, and
 adaptation then counts the data and error decisions inverted. L++ and L-+ are then the magnitudes of the levels of
-the patterns -1, -1 and +1, -1 of the previous and current bit, so h1 and the level keep their signs and the data
-slicers' sums do not change. mirror holds through ADAPT and RUN and is cleared by start and reset.
+the patterns -1, -1 and +1, -1 of the previous and current bit, so h1, the level and tap 2 keep their signs and the
+data slicers' sums do not change. mirror holds through ADAPT and RUN and is cleared by start and reset.
 
-In ADAPT and RUN a sum outside 0..255 raises clip and stops training. The code pins, cal_short, sel_force and
-sel_value are registered, so they change one word after the logic decides a new value.
+code_tap2 sets the tap-2 current in sign and magnitude: bit 6 is the sign and bits 5:0 the magnitude, so the tap
+subtracts (1 - 2 x bit 6) x magnitude x the tap's step times d[n-2] from every slicer's sample. A positive h2 is
+cancelled with bit 6 at 0. The code pins hold the tap's own state rather than a sum. They keep their value outside
+training, including the value written by an override after the override ends, and read zero from the word after
+start until calibration ends. With the selects forced during calibration, a live tap 2 would bring each slicer's own
+decision back two UI later and make the calibration votes alternate.
+
+In ADAPT and RUN a threshold sum outside 0..255 raises clip and stops training, and so does a step of tap 2 past a
+magnitude of 63. The code pins, cal_short, sel_force and sel_value are registered, so they change one word after the
+logic decides a new value.
 
 ## Training
 
 Training begins when start is written. HOLD keeps calibration off for 2^HOLD_SHIFT words (8.4 ms at the default),
 while the input common mode settles through the coupling capacitors. The sequencer then waits in WAIT_QUIET until
 line_quiet is 1, calibrates the slicer offsets in CAL with cal_short on, waits in WAIT_SIGNAL until line_quiet is 0,
-and adapts the two error-slicer levels in ADAPT. RUN follows with done high. line_quiet passes through two flops on
-the word clock before the sequencer sees it.
+and adapts the two error-slicer levels and tap 2 in ADAPT. RUN follows with done high. line_quiet passes through two
+flops on the word clock before the sequencer sees it.
 
 After every code change the logic discards the words of DAC_WAIT, the DAC's settling alone, and four words more that
 it counts itself for its code pins, the lane's 2:8 demultiplexer and the deserialiser. With the logic bench's line
@@ -80,18 +88,26 @@ Adaptation alternates one step of L++ with one of L-+, both starting at SIGNAL_M
 signal check: if most of its decisions are 0, the line carries no signal and adaptation ends at once with no_signal.
 A step waits DAC_WAIT + 4 words after the code pins change, then counts the error decisions of whole words on even
 samples whose current and previous bits match the level, until it has at least 16, and moves the level up when more
-than half of them are 1. At a quarter of the even samples per pattern this is about DAC_WAIT + 10 words a step. Once a
-level has reversed direction, its next 16 values are summed. A level has converged when it has reversed 8 times and
-its sum holds 16 values, and its final value is their mean, rounded half up. If the 16 values are summed before the
-level has reversed 8 times, the sum starts again. While the levels step, h1 and the level are half the difference and
-half the sum of L++ and L-+, rounded to the nearer code with ties away from zero. Adaptation ends once both levels
-have converged and at least the step count of SIGNAL_MIN[23:16] has been taken. From that count on, an L++ below
-SIGNAL_MIN[7:0] ends it with no_signal.
+than half of them are 1. At a quarter of the even samples per pattern this is about DAC_WAIT + 10 words a step. While
+the levels step, h1 and the level are half the difference and half the sum of L++ and L-+, rounded to the nearer code
+with ties away from zero.
 
-When adaptation ends, L++ and L-+ keep their rounded means for the error slicer, but h1 and the level are formed from
-the two sums of 16 values, as (sum of L++ - sum of L-+) / 32 and (sum of L++ + sum of L-+) / 32, and rounded once to
-the nearer code with ties away from zero. Halving the rounded means would round twice. Means of 80.5 and 41.625 codes,
-for example, give an h1 of 19 (19.44 codes), where the rounded means 81 and 42 would give 20.
+Tap 2 steps once for each pair of level steps, at the end of the step of L-+. Over the same samples as the two level
+steps it counts the error decisions that equal d[n-2], the even data bit two UI earlier, against those that differ,
+and moves one code up when the first are more, down otherwise. Tap 2 starts from zero once both levels have reversed
+direction, because while a level climbs every error decision is 1 and the count follows the data alone. A code that
+wants to pass a magnitude of 63 raises clip.
+
+Once L++, L-+ and tap 2 have each reversed direction, their next 16 values, one a pair of steps, are summed in one
+window. The window starts again while any of them has reversed fewer than 8 times. Adaptation ends once all three have
+reversed 8 times, the window holds 16 pairs and at least the step count of SIGNAL_MIN[23:16] has been taken. From
+that count on, an L++ below SIGNAL_MIN[7:0] ends it with no_signal.
+
+When adaptation ends, L++ and L-+ take their means over the window, rounded half up, and tap 2 its mean rounded to
+the nearer code with ties away from zero. h1 and the level are formed from the two sums of 16 values, as (sum of L++ -
+sum of L-+) / 32 and (sum of L++ + sum of L-+) / 32, and rounded once to the nearer code with ties away from zero.
+Halving the rounded means would round twice. Means of 80.5 and 41.625 codes, for example, give an h1 of 19 (19.44
+codes), where the rounded means 81 and 42 would give 20.
 
 ## Time limits
 
@@ -110,7 +126,7 @@ always within the limit of 100 µs on the whole training.
 
 ## Reset
 
-Only the reset synchronisers, the word clock divider and the registers that drive outputs (the word, the codes,
+Only the reset synchronisers, the word clock divider and the registers that drive outputs (the word, the six codes,
 cal_short, the selects and the five flags) take rst or its synchronised copy asynchronously, so that every output is
 known before the word clock runs. The registers of the lanes take no reset, since they load on every ck1g edge, and
 every other register is reset synchronously on the word clock while the synchronised reset is held for two of its
