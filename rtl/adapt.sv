@@ -50,7 +50,7 @@ module adapt #(
     logic signed [9:0]  stepped, next_level;
     logic               at_limit, reversal;
     logic signed [7:0]  balance;              // tap-2 votes for less their votes against, over a pair of steps
-    logic               up_t2, at_limit_t2, reversal_t2;
+    logic               up_t2, tie_t2, at_limit_t2, moving_t2, reversal_t2;
     logic signed [6:0]  stepped_t2, next_t2;
     logic               tap2_running, pair_end, finishing;
     logic               opened, settled, long_enough, converged, signal_low;
@@ -137,14 +137,17 @@ module adapt #(
     assign error_term = target_mp ? level_mp : level_pp;
 
     // TAP 2
-    // Tap 2 steps once a pair, at the end of each step of L-+, on the votes of both steps. A tie steps down, as a
-    // level does. It waits until both levels have reversed: while a level climbs, every error decision is 1, the
-    // votes follow d[n-2] alone, and the reversals they cause would count towards the end of adaptation.
+    // Tap 2 steps once a pair, at the end of each step of L-+, on the votes of both steps. It holds on a tie rather
+    // than step down as a level does, because ties are frequent once h2 is cancelled. It waits until both levels have
+    // reversed: while a level climbs, every error decision is 1, the votes follow d[n-2] alone, and the reversals
+    // they cause would count towards the end of adaptation.
     assign tap2_running = reversals_pp != '0 && reversals_mp != '0;
     assign up_t2 = balance > 8'sd0;
-    assign at_limit_t2 = up_t2 ? tap2 >= TAP2_MAX : tap2 <= -TAP2_MAX;
+    assign tie_t2 = balance == 8'sd0;
+    assign at_limit_t2 = !tie_t2 && (up_t2 ? tap2 >= TAP2_MAX : tap2 <= -TAP2_MAX);
+    assign moving_t2 = tap2_running && !tie_t2;
     assign stepped_t2 = up_t2 ? tap2 + 7'sd1 : tap2 - 7'sd1;
-    assign next_t2 = at_limit_t2 ? tap2 : stepped_t2;
+    assign next_t2 = tie_t2 || at_limit_t2 ? tap2 : stepped_t2;
     assign reversal_t2 = moved_t2 && up_t2 != direction_t2;
 
     // END CONDITIONS
@@ -163,7 +166,7 @@ module adapt #(
     assign finishing = running && !signal_low && converged;
     assign pair_end = running && !signal_low && !converged && closing && target_mp;
     assign tap2_clip = pair_end && tap2_running && at_limit_t2;
-    assign tap2_load = finishing || (pair_end && tap2_running && !at_limit_t2);
+    assign tap2_load = finishing || (pair_end && moving_t2 && !at_limit_t2);
     assign tap2_next = finishing ? mean_t2 : next_t2;
 
     // STEPS
@@ -256,7 +259,7 @@ module adapt #(
             // Tap 2 and the window, once a pair
             if (target_mp) begin
                 balance <= '0;
-                if (tap2_running) begin
+                if (moving_t2) begin
                     if (reversal_t2 && reversals_t2 != 4'd15) reversals_t2 <= reversals_t2 + 4'd1;
                     direction_t2 <= up_t2;
                     moved_t2     <= 1'b1;

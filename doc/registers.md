@@ -94,9 +94,9 @@ with ties away from zero.
 
 Tap 2 steps once for each pair of level steps, at the end of the step of L-+. Over the same samples as the two level
 steps it counts the error decisions that equal d[n-2], the even data bit two UI earlier, against those that differ,
-and moves one code up when the first are more, down otherwise. Tap 2 starts from zero once both levels have reversed
-direction, because while a level climbs every error decision is 1 and the count follows the data alone. A code that
-wants to pass a magnitude of 63 raises clip.
+and moves one code up when the first are more and down when they are fewer. It holds on a tie. Tap 2 starts from
+zero once both levels have reversed direction, because while a level climbs every error decision is 1 and the count
+follows the data alone. A code that wants to pass a magnitude of 63 raises clip.
 
 Once L++, L-+ and tap 2 have each reversed direction, their next 16 values, one a pair of steps, are summed in one
 window. The window starts again while any of them has reversed fewer than 8 times. Adaptation ends once all three have
