@@ -17,6 +17,7 @@ GROUP_BITS = 8
 GROUPS = WORD_BITS // GROUP_BITS
 LANE_LATENCY_GROUPS = 3
 PRBS_PERIOD = 127
+TAP2_RESIDUE_LEAST = -0.5
 TAP2_MAGNITUDE = 63
 TAP2_SIGN = 1 << 6
 
@@ -113,10 +114,12 @@ class LineModel:
         step = _number("tap2_step_v", fields["tap2_step_v"])
         if step <= 0.0:
             raise LineModelError(f"tap2_step_v must be above 0 V a code, got {step}")
-        # A residue of 1 would leave nothing of the tap on d[n-2], so the zero-forcing code has no value there.
-        residue = _number("tap2_residue", fields["tap2_residue"], least=0.0)
+        # A residue of 1 would leave nothing of the tap on d[n-2], so the zero-forcing code has no value there. A tap
+        # that overshoots its new value leaves a negative residue.
+        residue = _number("tap2_residue", fields["tap2_residue"], least=TAP2_RESIDUE_LEAST)
         if residue >= 1.0:
-            raise LineModelError(f"tap2_residue must lie from 0 up to but not including 1, got {residue}")
+            raise LineModelError(f"tap2_residue must lie from {TAP2_RESIDUE_LEAST} up to but not including 1, "
+                                 f"got {residue}")
         return cls(corner, cursors, pre, codes, thresholds, offsets,
                    _number("noise_v_rms", fields["noise_v_rms"], least=0.0),
                    _number("quiet_offset_v", fields["quiet_offset_v"]),

@@ -280,7 +280,7 @@ def test_missing_field_fails(name):
     {"tap2_step_v": "0.9 mV"},
     {"tap2_step_v": math.nan},
     {"tap2_step_v": None},
-    {"tap2_residue": -0.05},
+    {"tap2_residue": -0.51},
     {"tap2_residue": 1.0},
     {"tap2_residue": 1.5},
     {"tap2_residue": [0.05]},
