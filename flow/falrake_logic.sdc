@@ -46,8 +46,8 @@ set_timing_derate -late 1.05
 # DRIVERS AND LOADS
 set register_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set link_outputs [get_ports {prdata[*] pready data_word[*] done cal_fail clip timeout prbs_lock}]
-set analog_outputs [get_ports {code_ep[*] code_em[*] code_op[*] code_om[*] code_err[*] cal_short sel_force[*] \
-    sel_value[*]}]
+set analog_outputs [get_ports {code_ep[*] code_em[*] code_op[*] code_om[*] code_err[*] code_tap2[*] cal_short \
+    sel_force[*] sel_value[*]}]
 
 set_driving_cell -lib_cell BUFx4f_ASAP7_75t_R -pin Y [get_ports ck1g]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {d[*] e[*] rst line_quiet}]
@@ -70,7 +70,7 @@ set_output_delay -clock word_clk -max 400 $link_outputs
 set_output_delay -clock word_clk -min 0 $link_outputs
 
 # SLICER CONTROLS
-# The codes and selects set static CMOS DAC and mux inputs, which settle over many word clock periods.
+# The codes and selects set static CMOS DAC, tap and mux inputs, which settle over many word clock periods.
 set_output_delay -clock word_clk -max 1000 $analog_outputs
 set_output_delay -clock word_clk -min 0 $analog_outputs
 

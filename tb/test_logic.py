@@ -8,8 +8,8 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 
-from tb.line import (MID_CODE, SLICERS, TAP2_MAGNITUDE, TOP_CODE, Line, LineModel, load_model, prbs_words,
-                     tap2_signed)
+from tb.line import (MID_CODE, SLICERS, TAP2_MAGNITUDE, TAP2_SIGN, TOP_CODE, Line, LineModel, load_model,
+                     prbs_words, tap2_signed)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -478,7 +478,8 @@ async def training_ff(dut, checks):
 # TAP 2
 
 MODEL_24DB = CASES / "model_tt_24db.json"
-# h2 of 60 mV needs 70 codes of 0.9 mV with a residue of 0.05; the eye stays open with tap 2 at either end.
+# h2 of 60 mV needs 70 codes of 0.9 mV with a residue of 0.05. The eye of the tt pulse stays open with tap 2 anywhere
+# from 0 to 63 codes.
 OUT_OF_RANGE_H2_V = 0.060
 # A code of 40 left on the pins is 36 mV of tap 2, far beyond the 4-code checks of calibration.
 LEFT_TAP2 = 40
@@ -524,11 +525,11 @@ async def tap2_clip_case(dut, checks, h2, seed):
     await stop_checks(bench, checks, "clip")
 
     # The clip comes from tap 2 at its end, with every threshold code inside its range.
-    end = (1 << 6 if h2 < 0 else 0) | TAP2_MAGNITUDE
+    end = (TAP2_SIGN if h2 < 0 else 0) | TAP2_MAGNITUDE
     codes = [tap2_signed(pins) for pins in bench.tap2_log[adapting:]]
     checks.equal("code_tap2 at the end it clips at", hex(bench.tap2_log[-1]), hex(end))
-    checks.check("tap 2 never past 63 codes", max(abs(code) for code in codes) <= TAP2_MAGNITUDE,
-                 f"{min(codes)} to {max(codes)}")
+    jumps = [later - earlier for earlier, later in zip(codes, codes[1:]) if abs(later - earlier) > 1]
+    checks.check("tap 2 moves one code at a time", not jumps, f"{jumps[:4]}")
     checks.check("threshold codes inside 0 to 255", all(0 < code < TOP_CODE for code in bench.code_log[clipped - 1]),
                  f"{bench.code_log[clipped - 1]}")
     held = set(bench.tap2_log[clipped + 2:])
