@@ -28,8 +28,12 @@ The logic now has 597 registers, 92 of them with an asynchronous reset, 408 with
 Without the difference register, the window sums reach the code registers and clip through a subtractor and a
 rounding adder. Yosys's longest path after generic synthesis (ltp) grew from 44 to 63 gates, from sum_pp through h1,
 the code sums and clip to the sequencer's timer. Timed by OpenSTA on the flow's synthesised netlist at the slow corner
-before placement, that path keeps 778 ps of slack on the 2 ns word clock. The routed figures are in the flow run of
-the branch.
+before placement, that path keeps 778 ps of slack on the 2 ns word clock.
+
+The flow bench on a clean clone of 4507667 (one thread, 761.6 CPU-s) routed the logic with no violation. The worst
+setup slack is still on the lane inputs into the deserialiser, +0.096 ns at the slow corner and +0.119 ns at the fast
+one, and the worst hold slacks are +0.034 and +0.022 ns. The level's readout, now added from the two window sums on
+its way to prdata, is the worst path of the word clock at +0.113 ns (slow corner).
 
 ## Simulation time
 
