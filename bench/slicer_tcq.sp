@@ -33,15 +33,17 @@ vick1 cke clk1 0
 vick2 cke clk2 0
 
 * INPUTS
-* The sign alternates every cycle, so q toggles on every decision.
+* With repeat=0 the sign alternates every cycle, so q toggles on every decision; with repeat=1 it holds for two
+* cycles, so every other decision repeats the one before it.
 * Edges sit in the precharge phase, which the clock buffer delays by 10 to 15 ps against ckp; rctle stands in
 * for the CTLE output resistance.
-vip1 ip1 0 pulse({vcm+0.5m} {vcm-0.5m} 190p {tedge} {tedge} {tck-tedge} {2*tck})
-vin1 in1 0 pulse({vcm-0.5m} {vcm+0.5m} 190p {tedge} {tedge} {tck-tedge} {2*tck})
+.param repeat=0
+vip1 ip1 0 pulse({vcm+0.5m} {vcm-0.5m} 190p {tedge} {tedge} {tck*(1+repeat)-tedge} {2*tck*(1+repeat)})
+vin1 in1 0 pulse({vcm-0.5m} {vcm+0.5m} 190p {tedge} {tedge} {tck*(1+repeat)-tedge} {2*tck*(1+repeat)})
 rip1 ip1 inp1 {rctle}
 rin1 in1 inn1 {rctle}
-vip2 ip2 0 pulse({vcm+5m} {vcm-5m} 190p {tedge} {tedge} {tck-tedge} {2*tck})
-vin2 in2 0 pulse({vcm-5m} {vcm+5m} 190p {tedge} {tedge} {tck-tedge} {2*tck})
+vip2 ip2 0 pulse({vcm+5m} {vcm-5m} 190p {tedge} {tedge} {tck*(1+repeat)-tedge} {2*tck*(1+repeat)})
+vin2 in2 0 pulse({vcm-5m} {vcm+5m} 190p {tedge} {tedge} {tck*(1+repeat)-tedge} {2*tck*(1+repeat)})
 rip2 ip2 inp2 {rctle}
 rin2 in2 inn2 {rctle}
 
@@ -152,6 +154,34 @@ foreach n 1 2
   end
 end
 
+* CLOCK TO THE OUTPUT STAGE'S DRIVE, ALTERNATING
+* omb or opb rises with the latch's decision and drives q; the same rises 4 and 5.
+let omb1 = v(xs1.omb)
+let opb1 = v(xs1.opb)
+let omb2 = v(xs2.omb)
+let opb2 = v(xs2.opb)
+let drive_alt1 = 0
+let drive_alt2 = 0
+foreach n 1 2
+  foreach k 4 5
+    let tclk = tclk$n$k
+    let first = 1
+    foreach node omb opb
+      meas tran a$node$n$k when $node$n=$&half rise=1 td=$&tclk
+      let delay = a$node$n$k - tclk
+      if delay < first
+        let first = delay
+      end
+    end
+    if first > 62.5p
+      let failed = 1
+    end
+    if first > drive_alt$n
+      let drive_alt$n = first
+    end
+  end
+end
+
 * CLOCK PIN CHARGE
 * Charge into the pin over the fourth rising edge, divided by the swing.
 let tfrom = tclk14 - 20p
@@ -180,6 +210,69 @@ if failed = 0
   echo "dac_power_uw = $&pdac_uw"
 else
   echo "slicer_tcq: a decision was missing or came outside its cycle"
+end
+
+* REPEATED DECISIONS
+* Rises 5 and 7 take a +1 after a +1 and a -1 after a -1. q holds, so the drive of its output stage is timed and
+* q's own delay is carried over from the alternating run. A repeated decision that comes out wrong is counted, and
+* no clock to q is printed for its input.
+set keep_tcq1 = "$&tcq_1mv"
+set keep_tcq10 = "$&tcq_10mv"
+set keep_drive1 = "$&drive_alt1"
+set keep_drive10 = "$&drive_alt2"
+set keep_failed = "$&failed"
+alterparam repeat = 1
+reset
+run
+let half = v(vdds1)[0]/2
+let omb1 = v(xs1.omb)
+let opb1 = v(xs1.opb)
+let omb2 = v(xs2.omb)
+let opb2 = v(xs2.opb)
+let wrong1 = 0
+let wrong2 = 0
+let drive_rep1 = 0
+let drive_rep2 = 0
+foreach n 1 2
+  foreach k 5 7
+    meas tran r$n$k when v(clk$n)=$&half rise=$k
+    let tclk = r$n$k
+    let first = 1
+    foreach node omb opb
+      meas tran b$node$n$k when $node$n=$&half rise=1 td=$&tclk
+      let delay = b$node$n$k - tclk
+      if delay < first
+        let first = delay
+      end
+    end
+    let tend = tclk + 60p
+    meas tran qend$n$k find v(q$n) at=$&tend
+    let high = qend$n$k gt half
+    if $k = 5
+      if high = 0
+        let wrong$n = wrong$n + 1
+      end
+    else
+      if high = 1
+        let wrong$n = wrong$n + 1
+      end
+    end
+    if first > drive_rep$n
+      let drive_rep$n = first
+    end
+  end
+end
+echo "slicer_repeat_wrong_1mv = $&wrong1"
+echo "slicer_repeat_wrong_10mv = $&wrong2"
+if $keep_failed = 0
+  if wrong1 = 0
+    let t1r_ps = ($keep_tcq1 + drive_rep1 - $keep_drive1)*1e12
+    echo "slicer_tcq_1mv_repeat_ps = $&t1r_ps"
+  end
+  if wrong2 = 0
+    let t10r_ps = ($keep_tcq10 + drive_rep2 - $keep_drive10)*1e12
+    echo "slicer_tcq_10mv_repeat_ps = $&t10r_ps"
+  end
 end
 .endc
 .end
