@@ -112,7 +112,7 @@ stress_blocks: all python
 	    $(PYTHON) bench/corner.py blocks > build/stress_blocks/$$1.txt 2>&1 & \
 	done; wait
 	for corner in tt ss; do \
-	    echo "$$corner:"; grep -E '^(pulse_pre1|pulse_h[0-2]|margin_1e12|margin_1e12_no_tap2|log10_ber_pre_fec|tap[12]_(code|optimum_code|error_lsb)|train_failed|code_[a-z]+) =' \
+	    echo "$$corner:"; grep -E '^(pulse_(pre1|h[0-2])_mv|margin_1e12(_no_tap2)?_mv|log10_ber_pre_fec|tap[12]_(code|optimum_code|error_lsb)|tap2_step_mv|train_failed|code_[a-z]+) =' \
 	        build/stress_blocks/$$corner.txt || { tail -5 build/stress_blocks/$$corner.txt; exit 1; }; \
 	done | tee build/stress_blocks/result.txt
 

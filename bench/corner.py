@@ -347,6 +347,7 @@ def tap2_start(corner, full=True):
     if full:
         runs["full"] = corner.start("tap2.sp", "tap2_full", tap2_stimulus(TAP2_FULL, 0, True))
         runs["aperture"] = corner.start("tap2_aperture.sp", "tap2_aperture")
+        runs["cap"] = corner.start("tap2_cap.sp", "tap2_cap")
     return runs
 
 
@@ -414,6 +415,7 @@ def tap2_read(corner, values, runs):
     values["tap2_settle_ps"] = 1e12 * settle
     values["tap2_turn_ps"] = 1e12 * turn
     own_figures(corner, values, runs["aperture"], TAP2_FIGURES)
+    own_figures(corner, values, runs["cap"], ["tap2_output_cap_ff", "tap2_output_cap_full_ff"])
     values["tap2_aperture_margin_ps"] = values["tap2_turn_ps"] - values["slicer_aperture_end_ps"]
 
     # Energy while the selection turns over at code 63, against the still run at code 0

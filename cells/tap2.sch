@@ -305,18 +305,18 @@ C {lab_pin.sym} 920 3520 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 920 3550 0 1 {name=l184 lab=vss}
 T {4 fins: as udan} 860 3565 0 0 0.2 0.2 {}
 T {PAIR ON THE CTLE OUTPUT} -40 3950 0 0 0.4 0.4 {}
-C {sym/nfet.sym} 0 4040 0 0 {name=upp model=nmos_slvt nfin=16}
+C {sym/nfet.sym} 0 4040 0 0 {name=upp model=nmos_slvt nfin=14}
 C {lab_pin.sym} -20 4040 0 0 {name=l185 lab=gp}
 C {lab_pin.sym} 20 4010 0 1 {name=l186 lab=outp}
 C {lab_pin.sym} 20 4040 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 20 4070 0 1 {name=l188 lab=tail}
-T {16 fins: keeps the tail 0.24 V up at code 63 for 1.4 fF on the CTLE output; 8 fins lost 30 % of the range} -40 4085 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 300 4040 0 0 {name=upn model=nmos_slvt nfin=16}
+T {14 fins: keeps the DAC in saturation at code 63 for 1.6 fF on the CTLE output; 8 fins lost 30 % of the range} -40 4085 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 300 4040 0 0 {name=upn model=nmos_slvt nfin=14}
 C {lab_pin.sym} 280 4040 0 0 {name=l189 lab=gn}
 C {lab_pin.sym} 320 4010 0 1 {name=l190 lab=outn}
 C {lab_pin.sym} 320 4040 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 320 4070 0 1 {name=l192 lab=tail}
-T {16 fins: as upp} 260 4085 0 0 0.2 0.2 {}
+T {14 fins: as upp} 260 4085 0 0 0.2 0.2 {}
 T {TAIL CURRENT DAC FROM THE SHARED REFERENCE} -40 4470 0 0 0.4 0.4 {}
 C {sym/nfet.sym} 0 4560 0 0 {name=us0 model=nmos_lvt nfin=1}
 C {lab_pin.sym} -20 4560 0 0 {name=l193 lab=m0}
@@ -518,7 +518,7 @@ C {capa.sym} 600 5700 0 0 {name=C18 value="\{0.15f*wire\}"}
 C {lab_pin.sym} 600 5670 0 1 {name=l323 lab=tail}
 C {lab_pin.sym} 600 5730 0 1 {name=l324 lab=vss}
 T {TAIL RESERVOIR} -40 5960 0 0 0.4 0.4 {}
-C {capa.sym} 0 6060 0 0 {name=Ctail value="\{20f*cscale\}"}
+C {capa.sym} 0 6060 0 0 {name=Ctail value="\{7f*cscale\}"}
 C {lab_pin.sym} 0 6030 0 1 {name=lt1 lab=tail}
 C {lab_pin.sym} 0 6090 0 1 {name=lt2 lab=vss}
-T {20 fF: holds the tail still while the pair turns over} -40 6105 0 0 0.2 0.2 {}
+T {7 fF: holds the tail still while the pair turns over} -40 6105 0 0 0.2 0.2 {}

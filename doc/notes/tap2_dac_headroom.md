@@ -7,13 +7,15 @@ the CTLE outputs at about 0.57 V, so the pair's gate-source drop and the DAC sha
   the +-40 mV that every corner needs.
 - With 2 in series the step rose to 1.5 mV, but at code 63 the tail fell to 0.15 V with an 8-fin pair and the range
   held only +-39 mV: the stacks left saturation and the top codes added little.
-- With 3 in series (about 7 uA a code) and a 16-fin pair the tail stays at 0.24 V at code 63 (operating point, tt),
-  the range is +-62, +-54 and +-60 mV at tt, ss with doubled wires and ff, and the step at code 8 is 1.18, 1.18 and
-  1.00 mV (tap2.sp through bench/corner.py, schematic). The step at code 63 is 17 % below the step at code 8, so the
-  bench prints both and the model takes the step at code 8, nearer the codes that training finds.
+- With 3 in series (about 7 uA a code) and a 16-fin pair the tail stays at 0.24 V at code 63 (operating point, tt).
+  The cell keeps 3 in series with a 14-fin pair, because a wider pair loads the CTLE output more (see the note on the
+  selection). The range at code 63 is +-59, +-51 and +-59 mV at tt, ss with doubled wires and ff, and the step at
+  code 8 is 1.18, 1.18 and 1.00 mV (tap2.sp through bench/corner.py, schematic). The step at code 63 is 6 to 32 %
+  below the step at code 8, so the bench prints both and the model takes the step at code 8, nearer the codes that
+  training finds.
 
-The 16-fin pair adds 1.2 fF to each CTLE output at code 0 and 1.4 fF at code 63 (ac analysis of the cell alone at
-8 GHz, tt), inside the 2 fF of the plan. A 12-fin pair added 0.8 to 1.0 fF but gave +-47 mV at ss.
+The 14-fin pair adds 0.76 to 0.84 fF to a CTLE output at code 0 and 1.22 to 1.94 fF at code 63, the most at ff
+(tap2_cap.sp, an ac analysis of the cell alone at 8 GHz with the device on that output conducting).
 
-The CTLE's common-mode loop takes up most but not all of the tap's current: the output common mode falls by 30 mV at
-code 63 and by 4.6 mV at code 8 at tt.
+The CTLE's common-mode loop takes up most but not all of the tap's current: the output common mode fell by 30 mV at
+code 63 and by 4.6 mV at code 8 at tt with the 16-fin pair (tap2.sp).

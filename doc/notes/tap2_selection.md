@@ -21,14 +21,17 @@ of ps to give their current again. The term crept over its last 2 mV. Weaker AOI
   settle with the data. Rise and fall follow the same clock edge.
 - The drivers have 8-fin pmos and 4-fin nmos, so a pair device turns on before the other turns off and the tail
   keeps a path.
-- 20 fF on the tail holds it while the pair turns over.
+- A capacitor on the tail holds it while the pair turns over. 20 fF took the settling at ss with doubled wires from
+  46.5 to 39 ps, but through the conducting device it loads the CTLE output: 2.0 fF at code 63 at tt with a 16-fin
+  pair and 2.3 fF at ff with 14 fins and 14 fF, against the 2 fF of the plan (tap2_cap.sp). With 14 fins and 7 fF
+  the output carries at most 1.94 fF (ff, code 63) and the settling is 42.8 ps.
 
-At ss with doubled wires the full swing at code 63 (107 mV) then settles within 1 mV in 39.3 ps, and the term passes
-half its swing 18.3 ps after the slicer clock edge (tap2.sp through bench/corner.py, schematic). The tail capacitor
-alone took the settling from 46.5 to 39 ps.
+With that cell, at ss with doubled wires, the full swing at code 63 (101 mV) settles within 1 mV in 42.8 ps and the
+term passes half its swing 18.3 ps after the slicer clock edge (tap2.sp through bench/corner.py, schematic).
 
 ## Timing against the aperture
 
 tap2_aperture.sp bisects the latest opposing step of 120 mV, with an 8 ps edge, that still turns a decision taken
-2 mV above threshold. Its midpoint lies 9.96 ps after the slicer clock edge at tt and 13.3 ps at ss with doubled
-wires, and the tap's term passes half its swing 4.0 and 5.0 ps after those (tap2_aperture_margin_ps).
+2 mV above threshold. Its midpoint lies 9.96 ps after the slicer clock edge at tt, 13.3 ps at ss with doubled wires
+and 7.8 ps at ff, and the tap's term passes half its swing 4.0, 5.0 and 3.7 ps after those
+(tap2_aperture_margin_ps).
