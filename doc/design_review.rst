@@ -524,7 +524,7 @@ Review of the built specification
 The slice with the lean logic, the model's repair and the slicer's shared tail was read again as a design review:
 the netlisted cells, the waveforms of a clean-clone sign-off run re-fitted in Python, short decks of the aperture and
 clock-to-q benches, and the model's noise against a rate integrated over the clocked pulse. U3 and U4 are repaired,
-U2 in its measure, U1 is measured, and U1 and U5 are open.
+U2 in its measure, U1 is measured and carried into the model, and U1, U2 and U5 are open.
 
 .. list-table::
    :header-rows: 1
@@ -539,14 +539,16 @@ U2 in its measure, U1 is measured, and U1 and U5 are open.
      - The slicer remembers its last decision, which favours the opposite one; the clock-to-q bench's alternating
        input rides on that memory, so clock to q at 1 mV and the sensitivity taken from it are flattered.
      - high
-     - Open. The memory is measured: 1.2, 4.7 and 0.13 mV at tt, ss and ff in the clean-clone run of 99a8eb0, the same after
-       ±10 and ±50 mV decisions, against the quarter LSB of the plan (doc/notes/slicer_memory.md). Its cause is
-       an incomplete precharge of dm, dp, om and op; equalisers across both pairs remove it but raise clock to
-       q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps, so none is in the cell, the model does not carry it,
-       and clock to q on repeated decisions is not yet measured.
-     - slicer_memory_mv, slicer_flip_after_one_mv and slicer_flip_after_zero_mv from bench/slicer_memory.sp in the
-       blocks bench at every place (in the lane bench where no blocks bench runs); signoff/pending row
-       slicer_memory.
+     - Open. The memory is measured at every place and carried into the model at its worst sign, beside the kick's
+       residual and the dead band (margin_1e12_no_memory_mv prints the margin without it). The clock-to-q deck now
+       also runs an input that repeats every decision once: at 1 mV the repeated decision comes out wrong at every
+       corner, and at 10 mV the output stage is driven 6.7 ps later than on an alternating decision at ss with
+       doubled wires. After decisions of 1 mV the memory at ss with doubled wires exceeds 3 mV, against 0.3 mV after
+       decisions of 10 mV. Its cause is an incomplete precharge of dm, dp, om and op; equalisers remove it but raise
+       clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps (doc/notes/slicer_memory.md).
+     - slicer_memory_mv from bench/slicer_memory.sp at every place; slicer_repeat_wrong_1mv,
+       slicer_repeat_wrong_10mv and slicer_tcq_10mv_repeat_ps from bench/slicer_tcq.sp wherever the model runs;
+       signoff/pending rows slicer_memory and slicer_tcq_repeat.
    * - U2
      - The lane's sampling instant lies 4.8 and 5.0 ps before the main cursor's peak at tt and ss, measured by a
        parabola through three points of a flat main cursor.
@@ -565,8 +567,9 @@ U2 in its measure, U1 is measured, and U1 and U5 are open.
        bits; the model takes that residual as its impairment, and the whole difference and both terms are printed
        beside it. The kick deck gets a time point every ps within 3 ps of each expected instant.
      - kickback_mv, kickback_current_bit_mv, kickback_previous_bit_mv and kickback_whole_mv of the blocks bench,
-       and of the lane bench where no blocks bench runs; tests/test_measure.py (kick_residual on a known kick in
-       either order of the two terms, and on missing bits).
+       and of the lane bench where no blocks bench runs; margin_1e12_mv against margin_1e12_no_kick_mv, the model's
+       margin with and without the kick term; tests/test_measure.py (kick_residual on a known kick in either order
+       of the two terms, and on missing bits).
    * - U4
      - The error slicer check reads the kick, which lands after the decision, and reports the mean of separate
        best windows.
@@ -585,8 +588,9 @@ Review of the tap-2 and stress-mode plan
 ----------------------------------------
 
 The plan's section on tap 2 and the stress mode went to one reviewer who had only the specification and the plan
-with its draft of the stress mode's locked rows. None of tap 2 or the stress mode is built yet, so each case is open
-and its test is planned; the stress configuration stands in signoff/pending.
+with its draft of the stress mode's locked rows. Tap 2 is built, so V2, V4 (for tap 2's settling) and V5 are
+repaired. The stress mode is not built yet, so V1 and V3 are open and the stress configuration stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -601,15 +605,20 @@ and its test is planned; the stress configuration stands in signoff/pending.
      - At 24 dB the margin at 1e-12 with tap 1 alone is below zero at every corner, and cancelling h2 leaves about
        -2, +2 and -6 mV at tt, ss and ff.
      - high
-     - Open: tap 2 and a CTLE boost setting for the stress mode.
-     - Planned: the stress rows in every sign-off run and a 24 dB make target with and without tap 2.
+     - Open: the stress mode needs a CTLE boost setting. make stress_blocks with the trained tap 2 gives
+       -4.3 and -4.0 mV at tt and ss against -13.1 and -13.2 mV without it (doc/stress_blocks.md).
+     - make stress_blocks (recorded in doc/stress_blocks.md); planned: the stress rows in every sign-off run.
    * - V2
      - With the tap running, the lane's fitted cursors return h2 - c2 while a pulse taken with the tap running
        already holds -c2, so one of the model's checks fails whenever the tap-2 code is not zero.
      - medium
-     - Open: the clocked pulse at tap-2 code zero, c2 applied in the model, the tap term added back before the
-       lane's fit.
-     - Planned: model_eye_agreement, model_margin_agreement and lane_h1_error_pct with tap 2 trained.
+     - The clocked pulse runs with tap 2 at code zero (its pair in the CTLE's load, its selection still). The model
+       takes c2 as the trained code times the step at code 8 with the measured residue, and the lane bench adds the
+       tap's known term on the bits sent back to the lane's samples before the cursor fit and subtracts it from the
+       model's noise-free samples.
+     - eye_error_pct, margin_error_pct and lane_h1_error_pct of the lane bench with the trained tap-2 code at
+       every corner and wire load; tests/test_model.py (tap2_term on a bit sequence and its alignment with the
+       noise-free samples).
    * - V3
      - Three more lane runs and three blocks runs for the stress mode exceed the CPU budget.
      - high
@@ -618,10 +627,12 @@ and its test is planned; the stress configuration stands in signoff/pending.
    * - V4
      - No stress corner carries doubled wires, so tap 2's settling is never held where it is slowest.
      - medium
-     - Open: the stress configuration's ss corner carries doubled wires.
-     - Planned: every stress row at ss.
+     - Tap 2's settling, range and turn against the aperture are measured in the blocks bench at ss with doubled
+       wires as well as at every corner. The stress configuration's own ss corner with doubled wires is open.
+     - tap2_settle_ps of the blocks bench at ss with doubled wires (at most 45 ps); planned: every stress row at ss.
    * - V5
      - Offset calibration with tap 2 live ties the votes for any offset within ±c2.
      - medium
-     - Open: the tap-2 magnitude held at zero until calibration ends.
-     - Planned: a logic bench case that retrains from a non-zero tap-2 code.
+     - code_tap2 reads zero from start until calibration ends, whatever an earlier training or an override left.
+     - The logic bench's case tap2_retrain, which retrains from a non-zero tap-2 code; with the hold taken out in a
+       scratch copy, the case ends in cal_fail.

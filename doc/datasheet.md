@@ -12,12 +12,14 @@ The slice contains:
 - four StrongARM data slicers at half rate, a +h1 and a -h1 slicer on each clock phase, with tap 1 of the DFE
   loop-unrolled by a 2:1 select on each phase
 - an error slicer on the even phase for adaptation, and a dummy error slicer on the odd phase that balances the load
+- tap 2 of the DFE fed back directly: a differential pair on the CTLE outputs whose tail is a 6-bit current DAC with a
+  sign, steered by a full-rate selection of the two phases' retimed decisions
 - an 8-bit R-2R threshold DAC for every slicer, 2 mV a code at the slicer input
 - a clock buffer for the 8 GHz clock pair and three dividers to 4, 2 and 1 GHz
 - a 2:8 deserialiser in transistors, which delivers eight data lanes and four error lanes at 2 Gb/s with a 1 GHz
   clock
 - the logic on the 500 MHz word clock, which finishes the deserialiser to 32 bits and holds offset calibration,
-  sign-sign adaptation of tap 1 and the data level, a PRBS7 checker, the registers and the training sequencer
+  sign-sign adaptation of tap 1, the data level and tap 2, a PRBS7 checker, the registers and the training sequencer
 
 Each slicer compares its input pair with a threshold pair that is a copy of it (slvt, 16 fins and the same 3 kΩ
 gate resistors), and both pairs share one 48-fin clocked tail, so no tail device sets the weight of a code. The DAC
@@ -65,8 +67,19 @@ select and the static force and value drives each branch enable, so a select tha
 low has set the enables before the next edge. Its branches are clocked stacks with the slicer's q next to the output,
 and the outputs d and db are the branch nodes, held by clocked cross-coupled keepers while the clock is low, with no
 inverter after them. The price is a second slicer and DAC on each phase, twice the slicer load and kick on the
-CTLE output, and a separate offset trim for each of the four data slicers. A later direct tap 2, which has two UI to
-settle, is to be summed at the threshold pairs.
+CTLE output, and a separate offset trim for each of the four data slicers.
+
+### Direct tap 2
+
+At half rate the decision that tap 2 needs, d[n-2], comes from the same phase one clock period earlier, so a direct
+tap has two UI where tap 1 had one. Tap 2 is summed as a current at the CTLE output, where one weight serves all five
+slicers, so no slicer mismatch enters h2 and the error slicer sees what the data slicers see. A pair of transmission
+gates on each side selects the retimed decisions on the slicer clocks: around an even sampling instant the tap
+carries the even mux's output de, still d[n-2], and as the instant passes it turns to do, d[n-1], which the next odd
+sample needs. Each of de, deb, do and dob sees one minimum inverter. The tail is a binary DAC of stacked devices on
+the CTLE's bias, so the step follows the reference current and the CTLE load, and the CTLE's common-mode loop takes
+up most of the tap's current. The tap's term must not move while the slicers still sample, and it must settle before
+the next instant; tap2_aperture.sp and tap2.sp measure both.
 
 ## Block diagram
 
@@ -78,7 +91,8 @@ settle, is to be summed at the threshold pairs.
             vcm                    ├── slicer o+h1 ──┐      ▲ ▼      ├── demux2 @4G ── demux2 @2G ── d[7:0]
                                    ├── slicer o-h1 ──┴── dfe_mux o ──┘
                                    ├── slicer err ──── dfe_mux (forced) ── demux2 @4G ── demux2 @2G ── e[3:0]
-                                   └── slicer dummy ── dfe_mux (forced, unloaded), on cko
+                                   ├── slicer dummy ── dfe_mux (forced, unloaded), on cko
+                                   └── tap2 ◄── de, do selected on cke, cko; code_tap2
  one thr_dac for every slicer, code_ep, code_em, code_op, code_om, code_err (dummy at code 160)
 
  ckp/ckn 8 GHz ── ckbuf ──┬── cke (even), cko (odd): slicers and muxes
@@ -108,6 +122,7 @@ The lane (netlist/lane.sp, subcircuit lane) holds every transistor from the pads
 | code_op0 to code_op7 | in | threshold code of the odd +h1 slicer |
 | code_om0 to code_om7 | in | threshold code of the odd -h1 slicer |
 | code_err0 to code_err7 | in | threshold code of the error slicer |
+| code_tap2_0 to code_tap2_6 | in | tap-2 current, magnitude in bits 0 to 5, sign in bit 6 (set for a negative tap) |
 | d0 to d7 | out | data lanes at 2 Gb/s, d0 the earliest bit of each group and an even bit |
 | e0 to e3 | out | error lanes at 2 Gb/s, e[k] decided on the sample of d[2k] |
 | ck1g | out | 1 GHz clock, edges centred in the lanes' 500 ps windows |
@@ -134,11 +149,12 @@ The logic's top module is falrake_logic (rtl/). Everything except the first dese
 | word_clk | out | 1 | 500 MHz word clock, ck1g divided by 2 |
 | data_word | out | 32 | received word, bit 0 the earliest |
 | code_ep, code_em, code_op, code_om, code_err | out | 8 each | threshold codes to the lane, registered |
+| code_tap2 | out | 7 | tap-2 code to the lane, registered, bit 6 the sign; zero from start until calibration ends |
 | cal_short | out | 1 | to the lane, 1 in CAL |
 | sel_force, sel_value | out | 2 each | to the lane, bit 0 the even phase and bit 1 the odd phase |
 | done | out | 1 | training finished, the slice is in RUN |
 | cal_fail | out | 1 | offset calibration failed |
-| clip | out | 1 | a code sum left 0 to 255 in ADAPT or RUN |
+| clip | out | 1 | a code sum left 0 to 255 in ADAPT or RUN, or tap 2 stepped past a magnitude of 63 |
 | timeout | out | 1 | a state ran out of time, or adaptation found no signal |
 | prbs_lock | out | 1 | the PRBS7 checker is locked |
 
@@ -154,9 +170,9 @@ outside the table reads 0. Every field, the code sums and the training rules are
 | 0x08 | TRIMS | ro | offset trims of the four data slicers |
 | 0x0C | ADAPT | ro | error slicer trim, h1, level and L-+ |
 | 0x10 | CODES | ro | the four data slicer codes as on the pins |
-| 0x14 | CODE_ERR | ro | the error slicer code and L++ |
+| 0x14 | CODE_ERR | ro | the error slicer code, L++ and the tap-2 code |
 | 0x18 | OVERRIDE_CODES | rw | data slicer codes used while override is set |
-| 0x1C | OVERRIDE_ERR | rw | error slicer code used while override is set |
+| 0x1C | OVERRIDE_ERR | rw | error slicer and tap-2 codes used while override is set |
 | 0x20 | DAC_WAIT | rw | words of DAC settling after every code change (10), besides the logic's own latency |
 | 0x24 | HOLD_SHIFT | rw | HOLD lasts 2^HOLD_SHIFT words (22) |
 | 0x28 | TIMEOUT_QUIET | rw | time-out of WAIT_QUIET, in units of 256 words |
@@ -167,7 +183,7 @@ outside the table reads 0. Every field, the code sums and the training rules are
 | 0x3C | TRAIN_WORDS | ro | words from the entry into CAL to the entry into RUN |
 | 0x40 | ERRORS | ro | PRBS7 bit errors while locked |
 | 0x44 | LEVELS | ro | L++ and L-+ at full width |
-| 0x48 | ADAPT_STEPS | ro | adaptation steps and reversals |
+| 0x48 | ADAPT_STEPS | ro | adaptation steps and reversals of both levels and tap 2 |
 
 ## Training
 
@@ -189,7 +205,10 @@ of the last 16 values of both levels and rounded once. The first step of L++ als
 line ends adaptation at once. Where the error slicer's own trim ends above mid-scale, mirror is set in STATUS and
 the logic adapts the mirrored patterns -1, -1 and +1, -1 instead, whose levels lie below zero. The error code is
 then trim - level, so it lies no further from mid-scale than the larger of the trim and the level, and a large trim
-leaves the level its whole range. In RUN the codes hold and done is high.
+leaves the level its whole range. Tap 2 adapts in the same steps by sign-sign LMS on the error decision and d[n-2],
+from zero once both levels have reversed, and its final code is the mean of its last 16 values. Its code stays at
+zero from start until calibration ends, because with the selects forced a live tap 2 would bring each slicer's own
+decision back two UI later and make the calibration votes alternate. In RUN the codes hold and done is high.
 
 Training from the entry into CAL to done may take at most 50,000 words (100 µs). At that count training ends in
 STOP with timeout set and the state it was in kept in STATUS, even where adaptation would have finished in the same
@@ -202,7 +221,7 @@ word. The table gives each state's own time-out at its default, counted in words
 | WAIT_QUIET (2) | waits until line_quiet is 1 | TIMEOUT_QUIET | 65,280 words | 130.6 µs |
 | CAL (3) | trims the five slicer offsets with cal_short on | TIMEOUT_CAL | 4,096 words | 8.2 µs |
 | WAIT_SIGNAL (4) | waits until line_quiet is 0 | TIMEOUT_SIGNAL | 32,768 words | 65.5 µs |
-| ADAPT (5) | adapts L++ and L-+, and from them h1 and the level | TIMEOUT_ADAPT | 32,768 words | 65.5 µs |
+| ADAPT (5) | adapts L++, L-+ and tap 2, and from the levels h1 and the data level | TIMEOUT_ADAPT | 32,768 words | 65.5 µs |
 | RUN (6) | holds the codes with done high | none | | |
 | STOP (7) | holds the flags until the next start | none | | |
 
