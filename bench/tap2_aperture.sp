@@ -85,6 +85,10 @@ cw13 qerrb 0 {0.15f*wire}
 cw14 de 0 {0.15f*wire}
 cw15 ee 0 {0.15f*wire}
 
+* The first Newton pass of the operating point met a singular matrix at tt and ss, which gmin stepping then
+* resolved; starting with gmin stepping avoids the warning.
+.options noopiter
+
 .control
 * BISECTION OF THE STEP TIME
 * early: the step still turns the decision; late: the decision keeps the input before it

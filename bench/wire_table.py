@@ -21,6 +21,8 @@ ROWS = [
     (("lane", "lane"), "tap1_slack_ps", "tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps)", 1),
     (("lane", "lane"), "energy_pj_per_bit", "energy (pJ/bit)", 3),
     (("lane", "lane"), "training_us", "training time, logic on the model (µs)", 1),
+    (("lane", "lane"), "tap2_code", "trained tap-2 code", 0),
+    (("lane", "lane"), "tap2_step_mv", "tap-2 step at code 8 (mV)", 2),
     (("blocks", "lane"), "margin_1e12_mv", "voltage margin at 1e-12, both phases (mV, model)", 1),
     (("blocks", "lane"), "timing_margin_1e12_ps", "timing margin at 1e-12 (ps, model)", 1),
     (("blocks", ("blocks", "lane")), "mux_delay_ps", "mux, decision to d (ps)", 1),

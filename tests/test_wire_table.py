@@ -4,7 +4,7 @@ import wire_table
 from wire_table import CORNERS, ROWS, TableError, read_figures, table
 
 LANE = ["eye_height_mv", "margin_mv", "errors", "bits", "ctle_boost_db", "tap1_slack_ps", "energy_pj_per_bit",
-        "training_us", "margin_1e12_mv", "timing_margin_1e12_ps"]
+        "training_us", "tap2_code", "tap2_step_mv", "margin_1e12_mv", "timing_margin_1e12_ps"]
 # Where the sign-off run holds a whole blocks bench, which prints the model's figures in place of the lane
 BLOCKS = ("tt", "ss", "ff")
 # Where a blocks bench runs, which prints the mux figures in place of the lane

@@ -5,9 +5,10 @@ It is a pre-layout design on predictive models. The pad signal is terminated, eq
 sampled at half rate by four StrongARM data slicers. Each phase has a slicer at +h1 and one at -h1, and the previous
 bit, taken from the other phase, selects between them, so tap 1 of the DFE is loop-unrolled. An error slicer on the
 even phase serves adaptation. The decisions are deserialised 2:8 in transistors, to eight lanes at 2 Gb/s and a 1 GHz
-clock. The logic, in SystemVerilog on the 500 MHz word clock, finishes the deserialiser to a 32-bit word, calibrates
-each slicer's offset with the CTLE inputs shorted, adapts tap 1 and the data level by sign-sign LMS on the error
-slicer, and checks PRBS7.
+clock. Tap 2 of the DFE is fed back directly: a differential pair on the CTLE outputs, whose tail is a current DAC
+with a sign, is steered by a full-rate selection of the two phases' retimed decisions. The logic, in SystemVerilog on
+the 500 MHz word clock, finishes the deserialiser to a 32-bit word, calibrates each slicer's offset with the CTLE
+inputs shorted, adapts tap 1, the data level and tap 2 by sign-sign LMS on the error slicer, and checks PRBS7.
 
 Each slicer compares its input pair against a threshold pair that is a copy of it, behind the same 3 kΩ gate
 resistors, and an 8-bit R-2R DAC drives the threshold pair at 2 mV a code. The CTLE's common-mode loop holds its
@@ -19,7 +20,8 @@ output at the DAC's common mode, 0.817 vdd, so that one DAC volt is one input vo
          cal_short                ├─ slicer o+h1 ─┐   ▲ ▼      ├─ demux2 @4G ─ demux2 @2G ─ d[7:0], e[3:0], ck1g
                                   ├─ slicer o-h1 ─┴ dfe_mux o ─┘
                                   ├─ slicer err ── dfe_mux (forced) ─ demux2 @4G ─ demux2 @2G
-                                  └─ slicer dummy (on cko) ── dfe_mux (forced, unloaded)
+                                  ├─ slicer dummy (on cko) ── dfe_mux (forced, unloaded)
+                                  └─ tap2 ◄─ de, do selected on cke, cko; code_tap2
  each slicer has its own 8-bit thr_dac
  ckp/ckn 8 GHz ─ ckbuf ─ cke, cko: slicers, muxes;  ckd: div2 ─ div2 ─ div2 ─ ck4g, ck2g, ck1g
 ```
@@ -246,6 +248,7 @@ runs pip only when an import fails).
 | `make rtl` | reads and synthesises the logic in Yosys, prints its registers by reset style, and fails on a multiple driver, a loop, a latch, more than 600 registers or more than 100 with an asynchronous reset |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md (outside CI) |
 | `make mismatch200` | runs the mismatch bench with 200 samples at tt into build/mismatch200 (outside CI) |
+| `make stress_blocks` | runs the blocks bench at tt and ss on the trace sized for 24 dB and gathers the margins with and without tap 2 and the trained codes in build/stress_blocks/result.txt (outside CI; doc/stress_blocks.md) |
 | `make flow` | runs the logic through the stock OpenROAD flow into build/flow and prints what the sign-off's flow bench prints: route violations, slacks, register counts and CPU seconds |
 | `make layout_plot` | draws doc/logic_layout.png from a routed flow run (FLOW_RUN=, build/flow by default) |
 

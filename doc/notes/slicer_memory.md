@@ -18,8 +18,25 @@ monotonic in the input and the bisection is sound. With doubled wires the memory
 ## State
 
 The plan holds the memory to a quarter of an LSB (0.5 mV). The lane's margins are measured on the CTLE output and do
-not include it. The model carries it as the memory of its Slicers (model_tap2.md), but the corner script does not
-pass the measured figure to the model yet. It stands in signoff/pending as slicer_memory.
+not include it. The corner script passes the measured memory to the model, which counts it at its worst sign beside
+the kick's residual and the dead band, and prints the margin without it (margin_1e12_no_memory_mv). It stands in
+signoff/pending as slicer_memory.
+
+## Repeated decisions
+
+bench/slicer_tcq.sp now runs a second pattern in which every other decision repeats the one before it. At 1 mV the
+repeated decision comes out wrong at tt and ss (slicer_repeat_wrong_1mv), so it has no clock to q. At 10 mV it is
+right, and the output stage is driven 0.4 ps later than on an alternating decision at tt and 6.7 ps later at ss with
+doubled wires (35.0 against 28.3 ps, slicer_tcq_10mv_repeat_ps, scratch runs of the deck, schematic). q itself does
+not move on a repeated decision, so the deck adds the output stage's drive delay to the alternating clock to q.
+
+The memory also depends on the size of the decision before. In a scratch copy of the deck at ss with doubled wires,
+inputs of 1.5 mV that repeat every other decision still gave decisions that alternated with every clock, so the
+memory after a 1.5 mV decision exceeds 3 mV there, while slicer_memory.sp, whose earlier decisions see 10 mV, gives
+0.32 mV at the same place. With 1 mV in place of 10 mV before the probes, slicer_memory.sp's first probe already
+fails, since the +1 mV decision before it comes out 0. The model carries the memory after 10 mV decisions. A data
+slicer's decision before a sample near its threshold is seldom that small, but the error slicer sits where the
+samples are dense. Only a slicer without the memory settles this, which needs the faster latch noted below.
 
 ## Cause and the changes tried
 
