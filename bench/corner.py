@@ -520,7 +520,7 @@ def blocks(corner, full=True, modelled=True):
     own_place = full or not blocks_place(corner)
     mux_run = corner.start("mux_delay.sp", "mux_delay") if own_place else None
     memory_run = corner.start("slicer_memory.sp", "slicer_memory") if own_place else None
-    tap2_runs = tap2_start(corner, full=own_place)
+    tap2_runs = tap2_start(corner, full=full)
 
     # CTLE, its gain at 8 GHz and the noise of the front end
     _, text = corner.run("ctle_ac.sp", "ctle_ac")

@@ -19,8 +19,9 @@ rreset reset_source div_rst 50
 xbuf ckp ckn cke cko ckd vdd 0 ckbuf
 
 * TAP 2 AS A CLOCK LOAD
-* Its selection's transmission gates load both slicer clocks; its data and code inputs sit still.
-xtap2 0 vdd 0 vdd cke cko 0 0 0 0 0 0 0 0 vdd vdd vdd 0 tap2
+* 0.44 fF is the charge into each of the tap's clock pins over an edge at tt, divided by the supply.
+ctap2_e cke 0 0.44f
+ctap2_o cko 0 0.44f
 
 * CLOCK LOADS
 * Each phase carries three slicer clock pins and two mux clock pins, with the dummy error slicer's mux on

@@ -77,10 +77,18 @@ xmux qp qpb qm qmb sel selb force value cke d db vdd 0 dfe_mux
 
 * LOAD ON D AND DB
 * The other phase's mux takes d and db on its select, the deserialiser takes d on a retiming flop, and tap 2 takes
-* d and db on one inverter each. The tap's code sits at zero; its selection also loads both clocks.
+* d and db on one inverter each, copied from the tap2 cell. Its selection loads each clock with 0.44 fF, the charge
+* into a clock pin over an edge at tt divided by the supply.
 xnext 0 vdd 0 vdd d db force value cko d_next db_next vdd 0 dfe_mux
 xflop d cko d_flop vdd 0 0 dff
-xtap2 d db 0 vdd cke cko 0 0 0 0 0 0 0 0 vdd vdd vdd 0 tap2
+.subckt tap2_input a y vdd vss
+Npull y a vdd vdd pmos_lvt l=20n nfin=1 asej={221e-18} adej={221e-18} psej={81e-9} pdej={81e-9}
+Npush y a vss vss nmos_lvt l=20n nfin=1 asej={221e-18} adej={221e-18} psej={81e-9} pdej={81e-9}
+.ends tap2_input
+xtap2_d d d_tap vdd 0 tap2_input
+xtap2_db db db_tap vdd 0 tap2_input
+ctap2_e cke 0 0.44f
+ctap2_o cko 0 0.44f
 
 * WIRE LOADS
 cw1 cke 0 {0.15f*wire}
@@ -96,6 +104,8 @@ cw10 db 0 {0.15f*wire}
 cw11 d_next 0 {0.15f*wire}
 cw12 db_next 0 {0.15f*wire}
 cw13 d_flop 0 {0.15f*wire}
+cw14 d_tap 0 {0.15f*wire}
+cw15 db_tap 0 {0.15f*wire}
 
 * Every run starts from uic, as the other latch benches do. Nodes settle well before 250 ps.
 .tran 0.5p 1720p 0 0.5p uic

@@ -29,8 +29,9 @@ rckn ckn_source ckn 50
 xbuf ckp ckn clk cko ckd vdd 0 ckbuf
 
 * TAP 2 AS A CLOCK LOAD
-* Its selection's transmission gates load both slicer clocks; its data and code inputs sit still.
-xtap2 0 vdd 0 vdd clk cko 0 0 0 0 0 0 0 0 vdd vdd vdd 0 tap2
+* 0.44 fF is the charge into each of the tap's clock pins over an edge at tt, divided by the supply.
+ctap2_e clk 0 0.44f
+ctap2_o cko 0 0.44f
 
 * INPUT STEP
 vip ip 0 pwl(0 {vcm-polarity*vstep/4} {tstep} {vcm-polarity*vstep/4} {tstep+tedge} {vcm+polarity*vstep/4})

@@ -24,8 +24,9 @@ rckn ckn_source ckn 50
 xbuf ckp ckn cke cko ckd vdd 0 ckbuf
 
 * TAP 2 AS A CLOCK LOAD
-* Its selection's transmission gates load both slicer clocks; its data and code inputs sit still.
-xtap2 0 vdd 0 vdd cke cko 0 0 0 0 0 0 0 0 vdd vdd vdd 0 tap2
+* 0.44 fF is the charge into each of the tap's clock pins over an edge at tt, divided by the supply.
+ctap2_e cke 0 0.44f
+ctap2_o cko 0 0.44f
 cslicer_e cke 0 6f
 cslicer_o cko 0 6f
 cmux_e cke 0 1f
