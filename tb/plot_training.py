@@ -32,15 +32,27 @@ def trace_columns(result):
 def plot_training(result, path):
     trace = trace_columns(result)
     microseconds = [WORD_NS * 1e-3 * word for word in trace["word"]]
-    figure, axes = plt.subplots(figsize=(6, 4))
+    with_tap2 = "tap2" in trace
+    if with_tap2:
+        figure, (axes, tap2_axes) = plt.subplots(2, 1, figsize=(6, 4), sharex=True,
+                                                 gridspec_kw={"height_ratios": [3, 1]})
+    else:
+        figure, axes = plt.subplots(figsize=(6, 4))
     for name in CODES:
         axes.step(microseconds, trace[name], where="post", label=name.removeprefix("code_"))
-    axes.set_xlabel("time from start (µs)")
     axes.set_ylabel("DAC code")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, ncol=5, loc="lower right")
+    bottom = axes
+    if with_tap2:
+        tap2_axes.step(microseconds, trace["tap2"], where="post", color="black")
+        tap2_axes.set_ylabel("tap-2 code", fontsize=8)
+        tap2_axes.grid(alpha=0.3)
+        bottom = tap2_axes
+    bottom.set_xlabel("time from start (µs)")
     corner = result.get("corner", "?")
-    axes.set_title(f"Training on the {corner} lane model: offset calibration, then tap-1 and level adaptation\n"
+    adapted = "tap-1, level and tap-2" if with_tap2 else "tap-1 and level"
+    axes.set_title(f"Training on the {corner} lane model: calibration, then {adapted} adaptation\n"
                    f"logic in Icarus, done after {result['training_us']:.1f} µs", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)

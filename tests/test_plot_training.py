@@ -14,6 +14,15 @@ def test_trace_draws_a_picture(tmp_path):
     assert matplotlib.image.imread(path).shape[:2] == (400, 600)
 
 
+def test_trace_with_tap2_draws_a_second_panel(tmp_path):
+    columns = COLUMNS + ["tap2"]
+    result = {"corner": "ss", "training_us": 9.8, "trace_columns": columns,
+              "trace": [[16 * k, 5, 128 + k, 128 - k, 128, 128, 128 + 2 * k, 0, -(k // 4)] for k in range(20)]}
+    path = tmp_path / "trace.png"
+    plot_training(result, path)
+    assert matplotlib.image.imread(path).shape[:2] == (400, 600)
+
+
 def test_missing_or_ragged_trace_fails(tmp_path):
     with pytest.raises(PlotError):
         plot_training({"corner": "tt", "training_us": 1.0}, tmp_path / "a.png")

@@ -39,68 +39,78 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | 245 | 255 | 189 | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | 122 | 127 | 93 | stretch |
-| supply tone on the die, own current taken out (mVpp) | 23.7 | 24.8 | 24.7 | at least 20 (row) |
-| energy per bit (pJ/bit) | 0.124 | 0.100 | 0.155 | at most 0.6 at tt (row) |
-| CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
+| inner eye at the selected data slicer, transistors (mVppd) | 238 | 251 | 191 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | 116 | 125 | 92 | stretch |
+| supply tone on the die, own current taken out (mVpp) | 23.6 | 24.7 | 24.7 | at least 20 (row) |
+| energy per bit, tap 2 at its trained code (pJ/bit) | 0.125 | 0.102 | 0.158 | at most 0.6 at tt (row) |
+| CTLE boost at 8 GHz over DC, slicer, tap-2 and wire loads (dB) | 8.73 | 8.07 | 8.21 | at least 6 at ss (row); at least 8 at ss with tap 2 (plan) |
 | CTLE DC gain (dB) | -6.2 | -6.1 | -6.5 |  |
 | CTLE output common mode (mV) | 571 | 545 | 595 | 0.817 vdd |
 | threshold DAC step at the slicer input (mV) | 2.03 | 1.91 | 2.16 | 2 ± 10 % |
 | threshold DAC INL over ±100 codes (LSB) | 0.08 | 0.05 | 0.16 | at most 2 |
 | DAC settling to 0.5 LSB after a 128-code step (ns) | 12.4 | 16.2 | 9.0 | at most 20 |
-| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | 0.15 | -0.14 | 0.12 | within 1 |
-| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | 0.10 | 0.16 | 0.03 | at most 3 |
-| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | -3.27 / 3.61 | -1.66 / 2.13 | -4.38 / 4.64 |  |
-| clock moved from the held pulse's peak to the clocked pulse's (ps) | -3.8 | -3.5 | -2.9 |  |
-| quiet-line level at the sampling instants (mV) | -0.08 | -0.15 | -0.04 |  |
-| clocked pulse h0 / h1 at its peak (mV) | 137.6 / 11.9 | 145.3 / 21.3 | 116.1 / 10.5 |  |
-| h0 / h1 fitted on the lane's own samples (mV) | 135.9 / 10.5 | 142.7 / 17.1 | 115.1 / 10.3 | within 10 % of the pulse (open at tt and ss) |
+| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | -0.23 | 0.30 | -0.16 | within 1 |
+| tap-2 step at the slicer input at code 8, negative sign (mV) | 1.18 | 1.18 | 1.00 | at most 2 (plan) |
+| tap-2 range at code 63 (± mV) | 58.9 | 50.5 | 59.2 | at least 40 (plan) |
+| tap-2 term settled within 1 mV after the slicer clock edge, code 63 (ps) | 33.0 | 39.5 | 26.5 | at most 45 at ss with doubled wires, where it is 42.8 (plan) |
+| tap-2 term's half swing after the slicer clock edge, less the latest opposing step that still turns a 2 mV decision (ps) | 4.0 | 4.4 | 3.7 | above 0 (plan: no change inside the aperture) |
+| tap-2 residue at the next sampling instant, code 8 (% of the step, + for an overshoot) | 1.4 | 2.6 | 0.6 |  |
+| capacitance tap 2 adds to each CTLE output, code 0 / code 63 (fF) | 0.76 / 1.38 | 0.84 / 1.21 | 0.84 / 1.94 | at most 2 (plan) |
+| load of the tap-2 selection on de (fF) | 0.11 | 0.09 | 0.13 | one minimum gate (plan) |
+| tap-2 energy, selection turning every bit at code 63, against code 0 still (pJ/bit) | 0.0037 | 0.0044 | 0.0043 | at most 0.02 at tt (plan) |
+| trained tap-2 code / swept optimum | 1 / 0 | -3 / -3 | 6 / 4 | within 1 (plan; open at ff) |
+| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | 0.08 | 0.13 | 0.04 | at most 3 |
+| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | -3.57 / 4.19 | -1.87 / 2.53 | -4.75 / 5.46 |  |
+| clock moved from the held pulse's peak to the clocked pulse's (ps) | -3.9 | -3.7 | -2.9 |  |
+| quiet-line level at the sampling instants (mV) | -0.12 | -0.20 | -0.11 |  |
+| clocked pulse h0 / h1 / h2 at its peak, tap 2 at code 0 (mV) | 136.0 / 12.6 / -0.2 | 143.3 / 22.3 / -3.2 | 114.8 / 11.1 / 4.5 |  |
+| h0 / h1 fitted on the lane's own samples, tap 2's term added back (mV) | 135.0 / 10.9 | 141.0 / 17.4 | 113.9 / 10.0 | h1 within 10 % of the pulse (open at tt and ss) |
+| lane-fitted h1 against the pulse's (%) | 13.9 | 22.1 | 9.7 | at most 10 (open at tt and ss) |
 | clock phase skew, cko against cke (ps) | 0.03 | 0.03 | 0.03 | at most 2 |
-| worst 20 to 80 % edge at the slicer clocks (ps) | 6.8 | 8.7 | 6.1 |  |
-| clock duty cycle (%) | 50.1 | 50.0 | 50.2 | 50 ± 2 |
-| sampling instant after the main cursor's peak in the lane, parabola over ±10 ps (ps) | -2.8 | -4.5 | -0.7 | within ±2 (open at tt and ss) |
-| tap-1 loop, clock to the mux output, slowest change (ps) | 27.3 | 34.1 | 22.0 | at most 62.5 |
-| tap-1 loop slack with doubled wires (ps) | 33.2 | 25.6 | 39.1 | at least 6 at ss |
-| mux, decision to d / select after the clock edge to d (ps) | 12.6 / 23.0 | 17.5 / 29.5 | 10.0 / 19.0 | at most 20 from decision to d |
-| latest select after the clock edge that the mux's latch still holds (ps) | 47.2 | 43.9 | 49.6 |  |
-| slicer memory, half the difference of the inputs that flip a decision after a 1 and after a 0 (mV) | 1.20 | 4.71 | 0.13 | 0.5 (plan; open) |
-| model eye on the lane's own bits and sampling instants (mVppd) | 244 | 257 | 192 |  |
-| model eye against the transistors (%) | 0.41 | 1.03 | 1.43 | at most 20 (row) |
-| model voltage margin against the transistors (%) | 0.85 | 0.17 | 1.58 | at most 20 (row) |
-| CTLE gain from the pads at 8 GHz, which carries the input noise to the slicer input (dB) | 2.56 | 2.04 | 1.76 |  |
-| model noise at the slicer input for 1 mV rms at the pad (mV rms) | 1.34 | 1.27 | 1.23 |  |
+| worst 20 to 80 % edge at the slicer clocks (ps) | 6.9 | 8.8 | 6.2 |  |
+| clock duty cycle (%) | 50.1 | 50.1 | 50.2 | 50 ± 2 |
+| sampling instant after the main cursor's peak in the lane, parabola over ±10 ps (ps) | -3.1 | -5.0 | -0.8 | within ±2 (open at tt and ss) |
+| tap-1 loop, clock to the mux output, slowest change (ps) | 27.7 | 34.6 | 22.3 | at most 62.5 |
+| tap-1 loop slack, estimated / doubled wires, with tap 2 (ps) | 34.8 / 32.8 | 27.9 / 25.0 | 40.2 / 38.8 | at least 6 at ss with doubled wires; tap 2 may take 1 (plan) |
+| mux, decision to d / select after the clock edge to d (ps) | 13.0 / 23.4 | 18.0 / 29.9 | 10.3 / 19.4 | at most 20 from decision to d at ss |
+| latest select after the clock edge that the mux's latch still holds (ps) | 46.7 | 43.4 | 49.1 |  |
+| slicer memory, half the difference of the inputs that flip a decision after a 1 and after a 0 (mV) | 1.21 | 4.58 | 0.13 | 0.5 (plan; open) |
+| model eye on the lane's own bits and sampling instants, with the tap-2 term (mVppd) | 238 | 257 | 193 |  |
+| model eye against the transistors (%) | 0.03 | 2.46 | 1.00 | at most 20 (row) |
+| model voltage margin against the transistors (%) | 0.84 | 2.16 | 1.40 | at most 20 (row) |
+| CTLE gain from the pads at 8 GHz, which carries the input noise to the slicer input (dB) | 2.52 | 1.98 | 1.71 |  |
+| model noise at the slicer input for 1 mV rms at the pad (mV rms) | 1.34 | 1.26 | 1.22 |  |
 | estimated pre-FEC error rate, log10 (model, 1 mV rms at the pad, 0.02 UI rms, both phases; floor -20) | below -20 | below -20 | below -20 | at most -9 at ss (row) |
-| voltage margin at the selected slicers at 1e-12, both phases (mV, model) | 91.8 | 97.9 | 67.8 |  |
-| voltage margin at 1e-15 (mV, model) | 88.1 | 93.0 | 64.6 |  |
-| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | 19.8 | 20.1 | 17.9 |  |
-| horizontal eye at 1e-12, early and late edge (ps, model) | 39.8 (-20.0, +19.8) | 40.4 (-20.1, +20.3) | 38.3 (-20.4, +17.9) |  |
-| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | 13.4 | 15.0 | 11.5 |  |
-| the same at the slicer input (mV rms, model) | 17.9 | 19.0 | 14.1 |  |
-| front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms, schematic noise analysis) | 0.71 | 0.78 | 0.66 |  |
+| voltage margin at the selected slicers at 1e-12, both phases, memory, kick and tap 2 in (mV, model) | 86.7 | 90.6 | 67.5 |  |
+| the same without tap 2 / without the memory / without the kick's residual (mV, model) | 87.1 / 87.9 / 86.8 | 88.6 / 95.2 / 90.7 | 64.4 / 67.6 / 67.5 |  |
+| voltage margin at 1e-15 (mV, model) | 83.1 | 86.3 | 64.4 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | 19.5 | 19.1 | 18.3 |  |
+| horizontal eye at 1e-12, early and late edge (ps, model) | 39.2 (-19.7, +19.5) | 38.9 (-19.8, +19.1) | 38.8 (-20.5, +18.3) |  |
+| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | 13.0 | 14.3 | 11.5 |  |
+| the same at the slicer input (mV rms, model) | 17.3 | 18.0 | 14.0 |  |
+| front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms, schematic noise analysis) | 0.70 | 0.78 | 0.66 |  |
 | front-end and gate-resistor noise at a data slicer's input pairs (mV rms, schematic noise analysis) | 2.73 | 3.20 | 2.46 |  |
-| voltage margin at 1e-12 with that noise added to the model's (mV, model) | 86.3 | 91.0 | 62.7 |  |
+| voltage margin at 1e-12 with that noise added to the model's (mV, model) | 81.3 | 83.8 | 62.4 |  |
 | estimated pre-FEC error rate with that noise, log10 (model; floor -20) | below -20 | below -20 | below -20 |  |
-| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer (ps) | 23.9 / 21.5 | 27.3 / 26.1 | 19.9 / 16.9 | at most 30 at 1 mV |
-| slicer sensitivity, the input that takes the 30 ps of clock to q (mV) | 0.0025 | 0.0055 | 0.00036 | 5 at ss (plan) |
+| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer, alternating decisions (ps) | 23.8 / 21.5 | 27.3 / 26.1 | 19.9 / 16.9 | at most 30 at 1 mV |
+| repeated decisions at 1 mV that come out wrong, of 2 / clock to q at 10 mV on repeated decisions (ps) | 1 / 21.9 | 1 / none | 0 / 16.9 | 0 / at most 30 at ss with doubled wires (plan; open) |
+| slicer sensitivity, the input that takes 30 ps of clock to q, alternating decisions (mV) | 0.0024 | 0.0053 | 0.00036 | 5 at ss (plan) |
 | clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | 0.081 | 0.094 | 0.067 | below 0.1 |
 | tail beyond the run, continued by its decay (mV, model) | 3.0 | 3.2 | 2.7 |  |
 | estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound) | below -137 | below -137 | below -137 | at most -15 (stretch) |
-| training time, offset calibration to done (µs, logic on the model) | 7.3 | 8.4 | 6.1 | at most 100 (row) |
-| trained tap-1 code / swept optimum, even phase (codes) | 6 / 6 | 11 / 12 | 5 / 5 | within 1 (row) |
-| swept optimum of the odd phase, duty error and skew included (codes) | 6 | 11 | 5 | within 1 of the trained code |
-| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | 6 | 11 | 4 |  |
-| trained codes ep / em / op / om / err | 133 / 122 / 133 / 121 / 202 | 138 / 117 / 138 / 116 / 215 | 132 / 122 / 132 / 122 / 186 |  |
+| training time, offset calibration to done (µs, logic on the model) | 7.6 | 8.6 | 6.6 | at most 100 (row) |
+| trained tap-1 code / swept optimum, even phase (codes) | 7 / 6 | 13 / 12 | 6 / 5 | within 1 (row) |
+| swept optimum of the odd phase, duty error and skew included (codes) | 6 | 12 | 5 | within 1 of the trained code |
+| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | 6 | 11 | 5 |  |
+| trained codes ep / em / op / om / err | 134 / 120 / 134 / 120 / 201 | 140 / 114 / 140 / 114 / 215 | 133 / 121 / 133 / 121 / 186 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
 | worst slicer offset after trim, 32 mismatch samples, transistors (mV) | 2.03 | 1.84 | 2.22 | at most 10 (row) |
 | h1 through the error slicer under mismatch, worst sample (LSB) | 1.13 | 0.91 | 1.06 | within 1 (open at tt and ff) |
-| error slicers clipping before h0 + h1 under mismatch (of 32) | 0 | 0 | 0 | 0 |
 | error decisions against the input 4 ps before the sampling instant (mismatches) | 0 | 0 | 0 | 0 |
-| shift of the error threshold that explains its decisions best, lowest to highest (mV) | 0.0 to 2.0 | -5.7 | -1.6 to 9.2 |  |
+| shift of the error threshold that explains its decisions best, lowest to highest (mV) | -1.5 to 2.5 | -6.7 to -4.8 | 1.1 to 2.7 |  |
 | error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | -0.20 | -0.22 | -0.18 | within ±1 |
-| singular-matrix warnings in the lane bench logs | 0 | 0 | 0 | 0 (0 in every bench log of this run) |
 
 The model's rates integrate the jitter over the sampling instant, with the pulse sampled at every timing offset of a
 grid that spans 10 sigma, so a rate below 1e-20 is not resolved and is printed at that floor. Its noise is added at
@@ -108,24 +118,29 @@ the slicer input, where the specification's 1 mV rms at the pad arrives multipli
 cursor of the clocked pulse other than h0 and h1 enters by convolution, the burst recursion carries the bits of h-2
 to h2 between neighbouring decisions, and both clock phases count with their own codes and sampling instants
 (doc/notes/model_deep_rates.md). The slicer's sensitivity in the model is the input whose regeneration takes the 30 ps
-of clock to q that the plan allows; with clock to q at 1 mV under 30 ps at every corner it costs the margins less
-than 0.01 mV.
+of clock to q that the plan allows, taken from decisions that alternate; with clock to q at 1 mV under 30 ps at every
+corner it costs the margins less than 0.01 mV. The model also takes each slicer's memory of its last decision at its
+worst sign, beside the kick's residual, and tap 2 at its trained code, as the code times the step measured at code 8
+with the residue of the step at the next instant. A wrong decision feeds tap 2 as it feeds the lane, so the burst
+recursion knows whether d[n-2] was wrong as well as d[n-1] (doc/notes/model_tap2.md).
 
-The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 25
-cases with 432 checks and 0 failures, and the reset test in Icarus (tb/run_reset.py) drives a PRBS7 line through
+The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 30
+cases with 568 checks and 0 failures, among them tap 2 trained to within a code of the line's zero-forcing optimum on
+a 24 dB pulse and on a pulse with no h2, clip on an h2 beyond the tap's range in either sign, and a training that
+starts with tap 2 left at a large code, and the reset test in Icarus (tb/run_reset.py) drives a PRBS7 line through
 behavioural slicers until training reaches RUN and left 0 outputs unknown in every state from reset to RUN. The case
 list is in doc/design_review.rst (R1, R4, R10, T4, T12 to T14, P2). `make rtl` reads and synthesises the RTL in Yosys with no
 multiple driver, loop or latch, and counts its registers by reset style (tb/synth_registers.py).
 
 | logic figure | this run | limit or budget |
 |---|---|---|
-| registers after Yosys's generic synthesis | 584 | at most 600 |
-| of them with an asynchronous reset | 85 | at most 100 |
+| registers after Yosys's generic synthesis | 597 | at most 600 |
+| of them with an asynchronous reset | 92 | at most 100 |
 | route and antenna violations of the routed logic | 0 | 0 (row) |
-| worst setup / hold slack at the slow corner, 5 % derate (ns) | +0.093 / +0.028 | at least 0 (rows) |
-| worst setup / hold slack at the fast corner, 5 % derate (ns) | +0.117 / +0.020 | at least 0 (rows) |
+| worst setup / hold slack at the slow corner, 5 % derate (ns) | +0.096 / +0.034 | at least 0 (rows) |
+| worst setup / hold slack at the fast corner, 5 % derate (ns) | +0.119 / +0.022 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | 0 | 0 |
-| registers / instances of the routed logic, fill and taps left out | 584 / 6169 | |
+| registers / instances of the routed logic, fill and taps left out | 597 / 6698 | |
 | CPU time of one flow run, one thread (s) | 723 | at most 900 |
 
 The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) in every sign-off run,
@@ -137,25 +152,46 @@ rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 672 CP
 in doc/notes/flow_run_time.md, where runs on a busier machine took up to 976 CPU-seconds. doc/logic_layout.png shows
 the routed logic (`make layout_plot`).
 
+Tap 2 is a pair on the CTLE's outputs whose tail is a 6-bit DAC of stacked devices on the CTLE's bias, with a
+sign (cells/tap2.sch). Transmission gates on the slicer clocks pick its drive from the retimed decisions: de, still
+d[n-2], around an even sampling instant, and do, d[n-1], once the instant has passed. bench/tap2.sp runs the cell
+with the CTLE and the whole slicer load at code 63 and at code 8 with the negative sign, its selection turning over at
+every clock edge, against a run at code 0, so the slicers' own kick drops out. The step at code 8 is 1.18, 1.18 and
+1.00 mV at tt, ss and ff, the range at code 63 is ±59, ±51 and ±59 mV, and the full swing settles within 1 mV 33.0,
+39.5 and 26.5 ps after the slicer clock edge, and 42.8 ps at ss with doubled wires, against 45 ps. The term passes
+half its swing 3.7 to 5.0 ps after the latest opposing step that still turns a decision 2 mV from threshold
+(bench/tap2_aperture.sp), so it does not move while the slicers sample. The tap adds 0.76 to 0.84 fF to each CTLE
+output at code 0 and at most 1.94 fF at code 63 (ff, bench/tap2_cap.sp), the CTLE's boost at ss is 8.07 dB, each
+retimed decision drives one minimum inverter (0.09 to 0.13 fF with its Miller charge), and the tap and its selection
+take 0.004 pJ/bit at code 63 with the selection turning every bit. The tap-1 loop loses 0.3 to 0.6 ps of slack to the
+tap's load at every corner and wire load. The trained tap-2 code is 1, -3 and 6 at tt, ss and ff, against the
+model's swept optima of 0, -3 and 4; the miss at ff is open (doc/notes/tap2_selection.md,
+doc/notes/tap2_dac_headroom.md). With tap 2 at its trained code the model's margin at 1e-12 is 90.6 and 67.5 mV at ss
+and ff, against 88.6 and 64.4 mV with tap 2 at zero; at tt, where h2 is -0.2 mV, the trained code of 1 costs 0.4 mV.
+On the trace sized for 24 dB (`make stress_blocks`, tt and ss, outside CI) tap 2 trains to its swept optimum of 9 and
+adds 9.2 and 9.3 mV to the margin at 1e-12, which stays at -3.5 and -3.2 mV: the stress mode needs the CTLE's boost
+setting as well (doc/stress_blocks.md).
+
 With every wire load doubled the lane keeps 0 errors at every corner, and every margin moves by a few percent at
-most. The tap-1 loop's slowest change at ss takes 36.9 ps with doubled wires, 25.6 ps of slack against the 62.5 ps of
-one UI where 6 ps are asked, and 28.4 ps of slack with the estimated wires; at tt and ff the slack is 33.2 to 40.5 ps.
+most. The tap-1 loop's slowest change at ss takes 37.5 ps with doubled wires, 25.0 ps of slack against the 62.5 ps of
+one UI where 6 ps are asked, and 27.9 ps of slack with the estimated wires; at tt and ff the slack is 32.8 to 40.2 ps.
 The dfe_mux takes its select in both polarities from the other phase's mux through one AOI gate for each enable, and
-its outputs are the clocked branch nodes themselves, so a select that lands just before the clock edge no longer
-delays the next decision (doc/notes/dfe_mux_select_path.md; -8.6 ps of slack before). The mux bench
-(bench/mux_delay.sp, in the blocks bench) takes 17.5 ps from decision to d at ss and 20.2 ps with doubled wires, and
-its latch still holds a select that lands 43.9 ps after the clock edge (42.2 ps with doubled wires). The table of
-every margin at one and two times the wire loads is in doc/datasheet.md (`make wire_table` prints it from a run).
-Clock to q of one slicer at 1 mV at ss is 27.3 ps, and 29.9 ps with doubled wires, through the lane's clock buffer
+its outputs are the clocked branch nodes themselves, so a select that lands just before the clock edge does not
+delay the next decision (doc/notes/dfe_mux_select_path.md). The mux bench (bench/mux_delay.sp, in the blocks bench)
+takes 17.9 ps from decision to d at ss and 20.7 ps with doubled wires, and its latch still holds a select that lands
+43.3 ps after the clock edge (42.0 ps with doubled wires). The table of every margin at one and two times the wire
+loads is in doc/datasheet.md (`make wire_table` prints it from a run).
+
+Clock to q of one slicer at 1 mV at ss is 27.3 ps, and 29.8 ps with doubled wires, through the lane's clock buffer
 with q and qb on the lane's mux (bench/slicer_tcq.sp in the blocks bench, and in the lane bench with doubled wires,
-schematic), against the 30 ps of the plan. The slicer's sensitivity there is 0.0055 mV, and 0.82 mV with doubled
-wires, against the 5 mV of the plan's half-eye budget at ss. Both come from a clock-to-q bench whose input alternates,
-and the slicer remembers its last decision: the input that flips a decision after the opposite one is 1.20, 4.71 and
-0.13 mV from the threshold at tt, ss and ff (0.59 mV at ss with doubled wires; bench/slicer_memory.sp), against a
-quarter LSB in the plan. The precharge leaves a few mV of the last decision on the integration and latch nodes;
-equalisers across them remove the memory but raise clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps
-in scratch runs, so the 29.9 ps above rides on the memory, and none is in the cell yet; the model does not carry
-the memory yet (doc/notes/slicer_memory.md).
+schematic), against the 30 ps of the plan, on decisions that alternate. The slicer remembers its last decision: the
+input that flips a decision after the opposite one is 1.21, 4.58 and 0.13 mV from the threshold at tt, ss and ff
+(0.32 mV at ss with doubled wires; bench/slicer_memory.sp), against a quarter LSB in the plan, and the model carries
+it. On decisions that repeat the one before, the same deck finds the 1 mV decision wrong at tt and ss, so it has no
+clock to q there, and at 10 mV the output stage is driven 6.7 ps later than on an alternating decision at ss with
+doubled wires (35.0 against 28.3 ps). The precharge leaves a few mV of the last decision on the integration and latch
+nodes; equalisers across them remove the memory but raise clock to q at 1 mV at ss with doubled wires to 36.5 to
+38.4 ps in scratch runs, so none is in the cell (doc/notes/slicer_memory.md).
 
 The slicer's two pairs share one tail, and 4 fF on each integration node lets them integrate past the tail's
 turn-on, so a code weighs almost the same at every slicer under mismatch: h1 measured through the error slicer's
@@ -163,13 +199,14 @@ levels lands within 1.13, 0.91 and 1.06 LSB at a data slicer of the same sample 
 within 1.39 LSB over 200 samples at tt, against 7.4 to 12.2 LSB with a tail for each pair
 (doc/notes/slicer_shared_tail.md, doc/mismatch_200.md). The error slicer's level goes to the side of mid-scale away
 from its trim, so no error slicer clips in the 32 samples at any corner or in the 200 at tt. The capacitors raise
-the kick of all five slicers on the CTLE output to 3.61, 2.13 and 4.64 mV at tt, ss and ff, read at the sampling
-instants with a time point every ps near them. Almost all of it is a term in the current bit (-3.27, -1.66 and
--4.38 mV), which the clocked pulse already carries; what is left after a fit on the current and previous bits, 0.10,
-0.16 and 0.03 mV, is the kickback figure against the plan's 3 mV and the impairment that the model subtracts. The
-lane's sampling instant, from a parabola through the main cursor of the lane's data over ±10 ps, lies 2.8 and 4.5 ps
-before its peak at tt and ss (0.7 ps at ff) against the plan's ±2 ps; a clock on the held pulse's peak met ±2 ps at
-tt and ss but not at ff and cost 5 mV of eye (doc/notes/sampling_instant_placement.md).
+the kick of all five slicers on the CTLE output to 4.19, 2.53 and 5.46 mV at tt, ss and ff, read at the sampling
+instants with a time point every ps near them. Almost all of it is a term in the current bit (-3.57, -1.87 and
+-4.75 mV), which the clocked pulse already carries; what is left after a fit on the current and previous bits, 0.08,
+0.13 and 0.04 mV, is the kickback figure against the plan's 3 mV and the impairment that the model subtracts, and the
+model's margin at 1e-12 without it is at most 0.13 mV larger. The lane's sampling instant, from a parabola through
+the main cursor of the lane's data over ±10 ps, lies 3.1 and 5.0 ps before its peak at tt and ss (0.8 ps at ff)
+against the plan's ±2 ps; a clock on the held pulse's peak met ±2 ps at tt and ss but not at ff and cost 5 mV of eye
+(doc/notes/sampling_instant_placement.md).
 
 The clean-clone run of 99a8eb0 took 28.9 minutes of wall time on 8 cores with nothing else running, and 114.2
 CPU-minutes for the whole of `.ci/run` (6,707 s user and 144 s system time of the run and its children, from
@@ -210,8 +247,9 @@ SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference,
 
 The items still open stand in signoff/pending under the project's own keys, which no check of the sign-off reads:
 the h1 transfer under mismatch, the dip of the slicer's output on the latch's plateau, the slicer's memory of its last
-decision, the sampling instant at tt and ss, the lane-fitted h1 at tt and ss, the calibration short's off capacitance
-and the stress configuration, which is not built yet. Each has its figure there and in doc/datasheet.md.
+decision, clock to q on repeated decisions, the sampling instant at tt and ss, the lane-fitted h1 at tt and ss, the
+calibration short's off capacitance, the trained tap-2 code at ff and the stress configuration, which is not built
+yet. Each has its figure there and in doc/datasheet.md.
 
 The flow runs on one thread, so the flow bench and its fault each take about a quarter of an hour of wall time, and
 the run's wall time follows them: the spec waits for the flow after the analog benches have finished, and the

@@ -232,7 +232,7 @@ Neither is the training time, which is given below.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit 99a8eb0, the whole
+Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit COMMIT6, the whole
 of `.ci/run`. The source column names the bench and what it simulates:
 
 - blocks runs the block schematics at the corner, the lane model built from them, and the logic in Icarus trained on
@@ -254,81 +254,94 @@ gates nothing. A row marked open stands in the pending list.
 | figure | source | tt | ss | ff | limit or budget |
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | lane, schematic | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | lane, schematic | 245 | 255 | 189 | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | lane, schematic | 122 | 127 | 93 | stretch |
-| supply tone on the die, own current taken out (mVpp) | lane, schematic | 23.7 | 24.8 | 24.7 | at least 20 (row) |
-| energy per bit (pJ/bit) | lane, schematic | 0.124 | 0.100 | 0.155 | at most 0.6 at tt (row) |
-| CTLE boost at 8 GHz over DC, slicer and wire loads (dB) | blocks, schematic | 8.8 | 8.1 | 8.3 | at least 6 at ss (row) |
+| inner eye at the selected data slicer, transistors (mVppd) | lane, schematic | 238 | 251 | 191 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | lane, schematic | 116 | 125 | 92 | stretch |
+| supply tone on the die, own current taken out (mVpp) | lane, schematic | 23.6 | 24.7 | 24.7 | at least 20 (row) |
+| energy per bit, tap 2 at its trained code (pJ/bit) | lane, schematic | 0.125 | 0.102 | 0.158 | at most 0.6 at tt (row) |
+| CTLE boost at 8 GHz over DC, slicer, tap-2 and wire loads (dB) | blocks, schematic | 8.73 | 8.07 | 8.21 | at least 6 at ss (row); at least 8 at ss with tap 2 (plan) |
 | CTLE DC gain (dB) | blocks, schematic | -6.2 | -6.1 | -6.5 |  |
 | CTLE output common mode (mV) | blocks, schematic | 571 | 545 | 595 | 0.817 vdd |
 | threshold DAC step at the slicer input (mV) | blocks, schematic | 2.03 | 1.91 | 2.16 | 2 ± 10 % |
 | threshold DAC INL over ±100 codes (LSB) | blocks, schematic | 0.08 | 0.05 | 0.16 | at most 2 |
 | DAC settling to 0.5 LSB after a 128-code step (ns) | blocks, schematic | 12.4 | 16.2 | 9.0 | at most 20 |
-| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | blocks, schematic | 0.15 | -0.14 | 0.12 | within 1 |
-| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | blocks, schematic | 0.10 | 0.16 | 0.03 | at most 3 |
-| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | blocks, schematic | -3.27 / 3.61 | -1.66 / 2.13 | -4.38 / 4.64 |  |
-| clock moved from the held pulse's peak to the clocked pulse's (ps) | blocks, schematic | -3.8 | -3.5 | -2.9 |  |
-| quiet-line level at the sampling instants (mV) | blocks, schematic | -0.08 | -0.15 | -0.04 |  |
-| clocked pulse h0 / h1 at its peak (mV) | blocks, schematic | 137.6 / 11.9 | 145.3 / 21.3 | 116.1 / 10.5 |  |
-| h0 / h1 fitted on the lane's own samples (mV) | lane, schematic | 135.9 / 10.5 | 142.7 / 17.1 | 115.1 / 10.3 | within 10 % of the pulse (open at tt and ss) |
+| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | blocks, schematic | -0.23 | 0.30 | -0.16 | within 1 |
+| tap-2 step at the slicer input at code 8, negative sign (mV) | blocks, schematic | 1.18 | 1.18 | 1.00 | at most 2 (plan) |
+| tap-2 range at code 63 (± mV) | blocks, schematic | 58.9 | 50.5 | 59.2 | at least 40 (plan) |
+| tap-2 term settled within 1 mV after the slicer clock edge, code 63 (ps) | blocks, schematic | 33.0 | 39.5 | 26.5 | at most 45 at ss with doubled wires, where it is 42.8 (plan) |
+| tap-2 term's half swing after the slicer clock edge, less the latest opposing step that still turns a 2 mV decision (ps) | blocks, schematic | 4.0 | 4.4 | 3.7 | above 0 (plan: no change inside the aperture) |
+| tap-2 residue at the next sampling instant, code 8 (% of the step, + for an overshoot) | blocks, schematic | 1.4 | 2.6 | 0.6 |  |
+| capacitance tap 2 adds to each CTLE output, code 0 / code 63 (fF) | blocks, schematic | 0.76 / 1.38 | 0.84 / 1.21 | 0.84 / 1.94 | at most 2 (plan) |
+| load of the tap-2 selection on de (fF) | blocks, schematic | 0.11 | 0.09 | 0.13 | one minimum gate (plan) |
+| tap-2 energy, selection turning every bit at code 63, against code 0 still (pJ/bit) | blocks, schematic | 0.0037 | 0.0044 | 0.0043 | at most 0.02 at tt (plan) |
+| trained tap-2 code / swept optimum | blocks, logic and model | 1 / 0 | -3 / -3 | 6 / 4 | within 1 (plan; open at ff) |
+| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | blocks, schematic | 0.08 | 0.13 | 0.04 | at most 3 |
+| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | blocks, schematic | -3.57 / 4.19 | -1.87 / 2.53 | -4.75 / 5.46 |  |
+| clock moved from the held pulse's peak to the clocked pulse's (ps) | blocks, schematic | -3.9 | -3.7 | -2.9 |  |
+| quiet-line level at the sampling instants (mV) | blocks, schematic | -0.12 | -0.20 | -0.11 |  |
+| clocked pulse h0 / h1 / h2 at its peak, tap 2 at code 0 (mV) | blocks, schematic | 136.0 / 12.6 / -0.2 | 143.3 / 22.3 / -3.2 | 114.8 / 11.1 / 4.5 |  |
+| h0 / h1 fitted on the lane's own samples, tap 2's term added back (mV) | lane, schematic | 135.0 / 10.9 | 141.0 / 17.4 | 113.9 / 10.0 | h1 within 10 % of the pulse (open at tt and ss) |
+| lane-fitted h1 against the pulse's (%) | lane, schematic | 13.9 | 22.1 | 9.7 | at most 10 (open at tt and ss) |
 | clock phase skew, cko against cke (ps) | blocks, schematic | 0.03 | 0.03 | 0.03 | at most 2 |
-| worst 20 to 80 % edge at the slicer clocks (ps) | blocks, schematic | 6.8 | 8.7 | 6.1 |  |
-| clock duty cycle (%) | blocks, schematic | 50.1 | 50.0 | 50.2 | 50 ± 2 |
-| sampling instant after the main cursor's peak in the lane, parabola over ±10 ps (ps) | lane, schematic | -2.8 | -4.5 | -0.7 | within ±2 (open at tt and ss) |
-| tap-1 loop, clock to the mux output, slowest change (ps) | lane, schematic | 27.3 | 34.1 | 22.0 | at most 62.5 |
-| tap-1 loop slack with doubled wires (ps) | lane, schematic | 33.2 | 25.6 | 39.1 | at least 6 at ss |
-| mux, decision to d / select after the clock edge to d (ps) | blocks, schematic | 12.6 / 23.0 | 17.5 / 29.5 | 10.0 / 19.0 | at most 20 from decision to d |
-| latest select after the clock edge that the mux's latch still holds (ps) | blocks, schematic | 47.2 | 43.9 | 49.6 |  |
-| slicer memory, half the difference of the inputs that flip a decision after a 1 and after a 0 (mV) | blocks, schematic | 1.20 | 4.71 | 0.13 | 0.5 (plan; open) |
-| model eye on the lane's own bits and sampling instants (mVppd) | lane, model | 244 | 257 | 192 |  |
-| model eye against the transistors (%) | lane, model and schematic | 0.41 | 1.03 | 1.43 | at most 20 (row) |
-| model voltage margin against the transistors (%) | lane, model and schematic | 0.85 | 0.17 | 1.58 | at most 20 (row) |
-| CTLE gain from the pads at 8 GHz (dB) | blocks, schematic | 2.56 | 2.04 | 1.76 |  |
-| model noise at the slicer input for 1 mV rms at the pad (mV rms) | blocks, model | 1.34 | 1.27 | 1.23 |  |
-| estimated pre-FEC error rate, log10 (model, both phases; floor -20) | blocks, model | below -20 | below -20 | below -20 | at most -9 at ss (row) |
-| voltage margin at the selected slicers at 1e-12 (mV) | blocks, model | 88.7 | 95.9 | 64.4 |  |
-| voltage margin at 1e-15 (mV) | blocks, model | 85.0 | 91.3 | 61.3 |  |
-| timing margin at 1e-12, sampling instant to the nearer edge (ps) | blocks, model | 19.4 | 19.8 | 17.4 |  |
-| horizontal eye at 1e-12 (ps) | blocks, model | 38.9 | 39.7 | 37.1 |  |
-| rms noise at the pad that brings the rate to 1e-12 (mV) | blocks, model | 13.0 | 14.7 | 11.0 |  |
-| front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms) | blocks, schematic noise analysis | 0.71 | 0.78 | 0.66 |  |
-| front-end and gate-resistor noise at a data slicer's input pairs (mV rms) | blocks, schematic noise analysis | 2.73 | 3.20 | 2.46 |  |
-| voltage margin at 1e-12 with that noise added (mV) | blocks, model | 83.2 | 88.9 | 59.4 |  |
-| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer (ps) | blocks, schematic | 23.9 / 21.5 | 27.3 / 26.1 | 19.9 / 16.9 | at most 30 at 1 mV |
-| slicer sensitivity, the input that takes 30 ps of clock to q (mV) | blocks, schematic | 0.0025 | 0.0055 | 0.00036 | 5 at ss (plan) |
-| largest of the clocked pulse's last six cursors, 40 UI past its peak (LSB) | blocks, schematic | 0.081 | 0.094 | 0.067 | below 0.1 |
-| estimated post-FEC error rate, RS(528,514), log10 (model, a bound from the pre-FEC floor) | blocks, model | below -137 | below -137 | below -137 | at most -15 (stretch) |
-| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.3 | 8.4 | 6.1 | at most 100 (row) |
-| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 6 / 6 | 11 / 12 | 5 / 5 | within 1 (row) |
-| swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 6 | 11 | 5 | within 1 of the trained code |
-| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 6 | 11 | 4 |  |
-| trained codes ep / em / op / om / err | blocks, logic on the model | 133 / 122 / 133 / 121 / 202 | 138 / 117 / 138 / 116 / 215 | 132 / 122 / 132 / 122 / 186 |  |
+| worst 20 to 80 % edge at the slicer clocks (ps) | blocks, schematic | 6.9 | 8.8 | 6.2 |  |
+| clock duty cycle (%) | blocks, schematic | 50.1 | 50.1 | 50.2 | 50 ± 2 |
+| sampling instant after the main cursor's peak in the lane, parabola over ±10 ps (ps) | lane, schematic | -3.1 | -5.0 | -0.8 | within ±2 (open at tt and ss) |
+| tap-1 loop, clock to the mux output, slowest change (ps) | lane, schematic | 27.7 | 34.6 | 22.3 | at most 62.5 |
+| tap-1 loop slack, estimated / doubled wires, with tap 2 (ps) | lane, schematic | 34.8 / 32.8 | 27.9 / 25.0 | 40.2 / 38.8 | at least 6 at ss with doubled wires; tap 2 may take 1 (plan) |
+| mux, decision to d / select after the clock edge to d (ps) | blocks, schematic | 13.0 / 23.4 | 18.0 / 29.9 | 10.3 / 19.4 | at most 20 from decision to d at ss |
+| latest select after the clock edge that the mux's latch still holds (ps) | blocks, schematic | 46.7 | 43.4 | 49.1 |  |
+| slicer memory, half the difference of the inputs that flip a decision after a 1 and after a 0 (mV) | blocks, schematic | 1.21 | 4.58 | 0.13 | 0.5 (plan; open) |
+| model eye on the lane's own bits and sampling instants, with the tap-2 term (mVppd) | lane, model | 238 | 257 | 193 |  |
+| model eye against the transistors (%) | lane, model and schematic | 0.03 | 2.46 | 1.00 | at most 20 (row) |
+| model voltage margin against the transistors (%) | lane, model and schematic | 0.84 | 2.16 | 1.40 | at most 20 (row) |
+| CTLE gain from the pads at 8 GHz, which carries the input noise to the slicer input (dB) | blocks, schematic | 2.52 | 1.98 | 1.71 |  |
+| model noise at the slicer input for 1 mV rms at the pad (mV rms) | blocks, model | 1.34 | 1.26 | 1.22 |  |
+| estimated pre-FEC error rate, log10 (model, 1 mV rms at the pad, 0.02 UI rms, both phases; floor -20) | blocks, model | below -20 | below -20 | below -20 | at most -9 at ss (row) |
+| voltage margin at the selected slicers at 1e-12, both phases, memory, kick and tap 2 in (mV, model) | blocks, model | 86.7 | 90.6 | 67.5 |  |
+| the same without tap 2 / without the memory / without the kick's residual (mV, model) | blocks, model | 87.1 / 87.9 / 86.8 | 88.6 / 95.2 / 90.7 | 64.4 / 67.6 / 67.5 |  |
+| voltage margin at 1e-15 (mV, model) | blocks, model | 83.1 | 86.3 | 64.4 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | blocks, model | 19.5 | 19.1 | 18.3 |  |
+| horizontal eye at 1e-12, early and late edge (ps, model) | blocks, model | 39.2 (-19.7, +19.5) | 38.9 (-19.8, +19.1) | 38.8 (-20.5, +18.3) |  |
+| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | blocks, model | 13.0 | 14.3 | 11.5 |  |
+| the same at the slicer input (mV rms, model) | blocks, model | 17.3 | 18.0 | 14.0 |  |
+| front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms, schematic noise analysis) | blocks, schematic noise analysis | 0.70 | 0.78 | 0.66 |  |
+| front-end and gate-resistor noise at a data slicer's input pairs (mV rms, schematic noise analysis) | blocks, schematic noise analysis | 2.73 | 3.20 | 2.46 |  |
+| voltage margin at 1e-12 with that noise added to the model's (mV, model) | blocks, model | 81.3 | 83.8 | 62.4 |  |
+| estimated pre-FEC error rate with that noise, log10 (model; floor -20) | blocks, model | below -20 | below -20 | below -20 |  |
+| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer, alternating decisions (ps) | blocks, schematic | 23.8 / 21.5 | 27.3 / 26.1 | 19.9 / 16.9 | at most 30 at 1 mV |
+| repeated decisions at 1 mV that come out wrong, of 2 / clock to q at 10 mV on repeated decisions (ps) | blocks, schematic | 1 / 21.9 | 1 / none | 0 / 16.9 | 0 / at most 30 at ss with doubled wires (plan; open) |
+| slicer sensitivity, the input that takes 30 ps of clock to q, alternating decisions (mV) | blocks, schematic | 0.0024 | 0.0053 | 0.00036 | 5 at ss (plan) |
+| clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | blocks, schematic | 0.081 | 0.094 | 0.067 | below 0.1 |
+| tail beyond the run, continued by its decay (mV, model) | blocks, model | 3.0 | 3.2 | 2.7 |  |
+| estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound) | blocks, model | below -137 | below -137 | below -137 | at most -15 (stretch) |
+| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.6 | 8.6 | 6.6 | at most 100 (row) |
+| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 7 / 6 | 13 / 12 | 6 / 5 | within 1 (row) |
+| swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 6 | 12 | 5 | within 1 of the trained code |
+| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 6 | 11 | 5 |  |
+| trained codes ep / em / op / om / err | blocks, logic on the model | 134 / 120 / 134 / 120 / 201 | 140 / 114 / 140 / 114 / 215 | 133 / 121 / 133 / 121 / 186 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | blocks, schematic | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | blocks, schematic | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
 | worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 2.03 | 1.84 | 2.22 | at most 10 (row) |
 | h1 through the error slicer under mismatch, worst sample (LSB) | mismatch, schematic | 1.13 | 0.91 | 1.06 | within 1 (open at tt and ff) |
-| error slicers clipping before h0 + h1 under mismatch (of 32) | mismatch, schematic | 0 | 0 | 0 | 0 |
 | error decisions against the input 4 ps before the sampling instant (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
-| shift of the error threshold that explains its decisions best, lowest to highest (mV) | lane, schematic | 0.0 to 2.0 | -5.7 | -1.6 to 9.2 |  |
+| shift of the error threshold that explains its decisions best, lowest to highest (mV) | lane, schematic | -1.5 to 2.5 | -6.7 to -4.8 | 1.1 to 2.7 |  |
 | error decisions of 1 on an even data bit of 0 (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | lane, schematic | -0.20 | -0.22 | -0.18 | within ±1 |
-| singular-matrix warnings in the lane bench logs | lane, schematic | 0 | 0 | 0 | 0 (0 in every bench log of this run) |
 
 The logic's own benches carry no corner, and the flow times its own slow and fast corners of the kit's libraries
 with a 5 % derate. The routed figures are of the extracted layout of the logic.
 
 | figure | source | value | limit |
 |---|---|---|---|
-| failed checks, 25 cases and 432 checks around the lane model | logic bench, Icarus | 0 | 0 (row) |
+| failed checks, 30 cases and 568 checks around the lane model | logic bench, Icarus | 0 | 0 (row) |
 | outputs unknown in reset and in every state up to RUN | reset test, Icarus | 0 | 0 (row) |
 | multiple drivers, loops and latches | Yosys synthesis (make rtl) | none | none |
-| registers, of them with an asynchronous reset | Yosys synthesis (make rtl) | 584, 85 | at most 600, 100 |
+| registers, of them with an asynchronous reset | Yosys synthesis (make rtl) | 597, 92 | at most 600, 100 |
 | route and antenna violations | flow bench, extracted layout | 0 | 0 (row) |
-| worst setup / hold slack at the slow corner (ns) | flow bench, extracted layout | +0.093 / +0.028 | at least 0 (rows) |
-| worst setup / hold slack at the fast corner (ns) | flow bench, extracted layout | +0.117 / +0.020 | at least 0 (rows) |
+| worst setup / hold slack at the slow corner (ns) | flow bench, extracted layout | +0.096 / +0.034 | at least 0 (rows) |
+| worst setup / hold slack at the fast corner (ns) | flow bench, extracted layout | +0.119 / +0.022 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | flow bench, extracted layout | 0 | 0 |
-| instances of the routed logic, fill and taps left out | flow bench | 5,731 | |
-| CPU time of one flow run at one thread (s) | flow bench | 672 | at most 900 |
+| instances of the routed logic, fill and taps left out | flow bench | 6,698 | |
+| CPU time of one flow run at one thread (s) | flow bench | FLOWCPU | at most 900 |
 
 The crossed corners (slow and cold, fast and hot at 0.665 V, and typical with passives at ±15 %) were run apart from
 CI, and doc/crossed_corners.md has their table. Every block meets its limit there except the calibration short's
@@ -339,35 +352,40 @@ also apart from CI, gives a worst offset after trim of 2.91 mV (doc/mismatch_200
 
 No analog block is drawn, so we judge the layout's effect by doubling every wire load (0.3 fF on each local net) at
 every corner. Each corner has two columns, the estimated load (×1) and twice that (×2), and the change from one to
-the other is what the wire estimate costs. The table comes from the same clean-clone run of 99a8eb0 (`make
+the other is what the wire estimate costs. The table comes from the same clean-clone run of COMMIT6 (`make
 wire_table`). The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
 loads. The model's margins come from the blocks bench at the estimated wires and from the lane bench with doubled wires,
-where the blocks bench holds only the CTLE, the DAC's settling, the power-up, the mux bench and the slicer's memory.
+where the blocks bench holds only the CTLE, the DAC's settling, the power-up, the mux bench, the slicer's memory
+and tap 2.
 The mux figures come from the blocks bench where one runs and from the lane bench elsewhere (tt and ff with doubled
 wires). The offsets come from the mismatch bench.
 
 | figure | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
 |---|---|---|---|---|---|---|
-| inner eye at the selected slicer (mVppd) | 245 | 242 | 255 | 255 | 189 | 190 |
-| voltage margin at the selected slicer (mV) | 122 | 120 | 127 | 127 | 93 | 94 |
+| inner eye at the selected slicer (mVppd) | 238 | 238 | 251 | 252 | 191 | 192 |
+| voltage margin at the selected slicer (mV) | 116 | 118 | 125 | 126 | 92 | 93 |
 | bit errors over the compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | compared bits | 127 | 127 | 127 | 127 | 127 | 127 |
-| CTLE boost at 8 GHz over DC (dB) | 8.8 | 8.8 | 8.1 | 8.1 | 8.3 | 8.2 |
+| CTLE boost at 8 GHz over DC (dB) | 8.7 | 8.7 | 8.1 | 8.0 | 8.2 | 8.2 |
 | worst offset after trim, 32 samples (mV) | 2.03 | 2.03 | 1.84 | 1.91 | 2.22 | 2.16 |
-| tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 35.2 | 33.2 | 28.4 | 25.6 | 40.5 | 39.1 |
-| energy (pJ/bit) | 0.124 | 0.127 | 0.100 | 0.102 | 0.155 | 0.158 |
-| training time, logic on the model (µs) | 7.3 | 7.3 | 8.4 | 8.4 | 6.1 | 6.1 |
-| voltage margin at 1e-12, both phases (mV, model) | 91.8 | 89.8 | 97.9 | 96.5 | 67.8 | 67.8 |
-| timing margin at 1e-12 (ps, model) | 19.8 | 19.5 | 20.1 | 19.9 | 17.9 | 17.9 |
-| mux, decision to d (ps) | 12.6 | 14.4 | 17.4 | 20.2 | 10.0 | 11.2 |
-| latest select after the clock edge that the mux holds (ps) | 47.2 | 45.0 | 43.9 | 42.2 | 49.6 | 47.9 |
+| tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 34.8 | 32.8 | 27.9 | 25.0 | 40.2 | 38.8 |
+| energy (pJ/bit) | 0.125 | 0.129 | 0.102 | 0.104 | 0.158 | 0.162 |
+| training time, logic on the model (µs) | 7.6 | 7.4 | 8.6 | 9.8 | 6.6 | 6.6 |
+| trained tap-2 code | 1 | 0 | -3 | -3 | 6 | 6 |
+| tap-2 step at code 8 (mV) | 1.18 | 1.18 | 1.18 | 1.18 | 1.00 | 1.00 |
+| voltage margin at 1e-12, both phases (mV, model) | 86.7 | 84.4 | 90.6 | 94.9 | 67.5 | 67.5 |
+| timing margin at 1e-12 (ps, model) | 19.5 | 17.7 | 19.1 | 19.8 | 18.3 | 18.3 |
+| mux, decision to d (ps) | 13.0 | 14.7 | 18.0 | 20.7 | 10.3 | 11.6 |
+| latest select after the clock edge that the mux holds (ps) | 46.7 | 44.9 | 43.4 | 41.6 | 49.1 | 47.4 |
 
 The eye, the margins, the boost, the offsets and the energy move by a few percent at most. The model's margin at
-1e-12 loses 2.0 mV at tt and 1.4 mV at ss, and its timing margin at most 0.3 ps. The tap-1 loop loses 1.4 to 2.8 ps
-of slack with doubled wires and keeps 25.6 ps at ss, where the plan asks for 6 ps: the mux's select reaches its
-branch enables through one gate, so a select that lands just before the clock edge has set them before the slicer
-decides, and no inverter follows the branch nodes (doc/notes/dfe_mux_select_path.md). Before that mux the slowest
-change took 71.1 ps at ss with doubled wires, 8.6 ps beyond one UI.
+1e-12 loses 2.3 mV at tt with doubled wires and gains 4.3 mV at ss, where the slicer's memory falls from 4.58 to
+0.32 mV, and its timing margin moves by at most 1.8 ps. The trained tap-2 code and its step do not move with the wire
+load. The tap-1 loop loses 1.4 to 2.9 ps of slack with doubled wires and keeps 25.0 ps at ss, where the plan asks
+for 6 ps: the mux's select reaches its branch enables through one gate, so a select that lands just before the clock
+edge has set them before the slicer decides, and no inverter follows the branch nodes
+(doc/notes/dfe_mux_select_path.md). Tap 2's load on de and do and on the clocks takes 0.3 to 0.6 ps of that slack at
+every corner and wire load.
 
 ## Plots
 
@@ -382,7 +400,7 @@ The sampled CTLE output in the ss lane run with the two data slicer thresholds (
 ![Bathtub at ss](bathtub_ss.png)
 
 The model's voltage bathtub at the two selected slicers at ss, both phases, an estimate with 1 mV rms noise at the pad
-(1.27 mV at the slicer input) and 0.02 UI rms jitter integrated over the sampling instant. Rates below the floor of
+(1.26 mV at the slicer input) and 0.02 UI rms jitter integrated over the sampling instant. Rates below the floor of
 1e-20 are drawn at the floor.
 
 ![Margin against sampling phase at ss](margin_scan_ss.png)
@@ -392,28 +410,29 @@ The model's voltage margin at ss over ±20 ps of sampling phase, noise-free and 
 ![Timing bathtub at ss](timing_bathtub_ss.png)
 
 The model's error rate at ss against a shift of both phases' sampling instants, at the trained thresholds, with the
-same noise and jitter. The eye is 39.4 ps wide at 1e-12.
+same noise and jitter. The eye is 38.9 ps wide at 1e-12.
 
 ![Training trace](training_trace.png)
 
-The five threshold codes against time while the logic in Icarus trains on the tt lane model (tb/plot_training.py).
+The five threshold codes and, below them, the tap-2 code against time while the logic in Icarus trains on the tt
+lane model (tb/plot_training.py).
 
 ![Routed logic](logic_layout.png)
 
 The logic after the stock OpenROAD flow, metal layers M1 to M7 (flow/plot_layout.py, from a flow run with the
 committed settings).
 
-The eye, bathtubs, margin scan and training trace come from the clean-clone sign-off run of 8d25227 (`make plots`).
+The eye, bathtubs, margin scan and training trace come from the clean-clone sign-off run of c82aa97 (`make plots`),
+whose figures are those of the tables above.
 
 ## Open items
 
 The release bars were run once, on a clean clone of 926804f (`signoff run signoff/falrake.toml --release`), and
 ended with the line `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
 goals`, with 21 of 21 spec items met and 4 of 4 faults caught. The figures of this datasheet come from the later
-clean-clone run of 99a8eb0, with the differential tap-1 mux, the kick taken as its residual and the slicer's memory
-measured; that run, the whole of `.ci/run`, also ended SIGNOFF PASS, and the release bars have not been run on it.
-Each item below stands in the pending list with its figure, under a key of the project's own that no sign-off check
-reads. None is waived.
+clean-clone run of COMMIT6, with tap 2, the whole of `.ci/run`, which also ended SIGNOFF PASS; the release bars have
+not been run on it. Each item below stands in the pending list with its figure, under a key of the project's own that
+no sign-off check reads. None is waived.
 
 - Under mismatch, h1 measured through the error slicer's levels and applied to a data slicer of the same sample lands
   up to 1.13, 0.91 and 1.06 LSB away at tt, ss and ff (32 samples, schematic), against 1 LSB, and up to 1.39 LSB
@@ -424,21 +443,29 @@ reads. None is waived.
 - On a repeated decision at 1 mV the slicer's high output dips by up to 242 mV (measured before the integration
   capacitors), because the output stage conducts on the latch's common-mode plateau. A stage with lvt pull-downs
   halves the dip at the same clock to q but has not been through every bench.
-- The slicer remembers its last decision: after a 1 the input must reach 4.81 mV at ss for another 1, and after a 0
-  fall to -4.62 mV for another 0, a memory of 4.71 mV (1.20 mV at tt, 0.13 mV at ff, 0.59 mV at ss with doubled
-  wires; bench/slicer_memory.sp, schematic), where the plan allows a quarter LSB. The precharge leaves a few mV of
-  the last decision on the slicer's integration and latch nodes. Equalisers across them remove the memory but raise
-  clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps (scratch runs), so the clock to q and sensitivity
-  above, from an input that alternates, ride on the memory. The model does not carry it yet.
-- The lane's sampling instant lies 2.8 and 4.5 ps before the main cursor's peak at tt and ss (0.7 ps at ff), fitted
+- The slicer remembers its last decision: after a 1 the input must reach 4.66 mV at ss for another 1, and after a 0
+  fall to -4.49 mV for another 0, a memory of 4.58 mV (1.21 mV at tt, 0.13 mV at ff, 0.32 mV at ss with doubled
+  wires; bench/slicer_memory.sp, schematic), where the plan allows a quarter LSB. After decisions of 1 mV rather than
+  10 mV it exceeds 3 mV at ss with doubled wires. The precharge leaves a few mV of the last decision on the slicer's
+  integration and latch nodes. Equalisers across them remove the memory but raise clock to q at 1 mV at ss with
+  doubled wires to 36.5 to 38.4 ps (scratch runs). The model carries the measured memory at its worst sign.
+- On decisions that repeat the one before, a 1 mV input comes out wrong at tt and ss, so clock to q at 1 mV on
+  repeated decisions has no value there, against 30 ps at ss with doubled wires; at 10 mV the repeated decision drives
+  the output stage in 35.0 ps at ss with doubled wires, 6.7 ps later than an alternating one.
+- The lane's sampling instant lies 3.1 and 5.0 ps before the main cursor's peak at tt and ss (0.8 ps at ff), fitted
   over ±10 ps of the lane's own data, where the plan allows ±2 ps. The clock sits on the clocked pulse's peak; on the
   held pulse's peak it met ±2 ps at tt and ss, missed at ff and gave a 5 mV smaller eye.
 - When off, the calibration short loads each CTLE input with 6.2 fF at tt, where the plan allows 3 fF. Most of it is
   the source and drain junctions of its two 64-fin devices, since the cell gives 1.4 fF a side without junction areas.
-- The h1 fitted on the lane's samples lies 19.3 % below the clocked pulse's at ss (17.1 against 21.3 mV) and 11.1 %
-  at tt, where 10 % is allowed (2.1 % at ff). After a long run of equal bits the CTLE's tail devices at ss drop out
-  of saturation (-162.6 mV of drain-source margin at -400 mV of input), so h1 changes with the pattern. None of the
-  ten recorded changes to the CTLE's vtt, tail and degeneration brought all three corners within 10 %.
-- The stress configuration (24 dB channel with tap 2) is not built yet.
+- The h1 fitted on the lane's samples, with tap 2's term added back, lies 22.1 % below the clocked pulse's at ss
+  (17.4 against 22.3 mV) and 13.9 % at tt, where 10 % is allowed (9.7 % at ff). After a long run of equal bits the
+  CTLE's tail devices at ss drop out of saturation (-162.6 mV of drain-source margin at -400 mV of input), so h1
+  changes with the pattern. None of the ten recorded changes to the CTLE's vtt, tail and degeneration brought all
+  three corners within 10 %.
+- The trained tap-2 code lies 2 codes from the model's swept optimum at ff (6 against 4), where the plan allows 1;
+  the line model's own zero-forcing code is 4 there too, so the logic's sign-sign loop settles high on that pulse.
+  The cause is not traced.
+- The stress configuration (24 dB channel with tap 2 and a CTLE boost setting) is not built yet. doc/stress_blocks.md
+  has the blocks bench on that channel with tap 2 and the CTLE at its 14 dB setting.
 
 The channel is the project's own board-trace model, and no compliance with any standard is claimed.
