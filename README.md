@@ -165,8 +165,9 @@ output at code 0 and at most 1.94 fF at code 63 (ff, bench/tap2_cap.sp), the CTL
 retimed decision drives one minimum inverter (0.09 to 0.13 fF with its Miller charge), and the tap and its selection
 take 0.004 pJ/bit at code 63 with the selection turning every bit. The tap-1 loop loses 0.3 to 0.6 ps of slack to the
 tap's load at every corner and wire load. The trained tap-2 code is 1, -3 and 6 at tt, ss and ff, against the
-model's swept optima of 0, -3 and 4; the miss at ff is open (doc/notes/tap2_selection.md,
-doc/notes/tap2_dac_headroom.md). With tap 2 at its trained code the model's margin at 1e-12 is 90.6 and 67.5 mV at ss
+model's swept optima of 0, -3 and 4. The miss at ff is open: the line model that training closes around sends
+PRBS7, whose 127 distinct samples bias the sign-sign loop, and with PRBS15 in a scratch copy the same model trained
+to 5 (doc/notes/tap2_training_pattern.md, doc/notes/tap2_selection.md, doc/notes/tap2_dac_headroom.md). With tap 2 at its trained code the model's margin at 1e-12 is 90.6 and 67.5 mV at ss
 and ff, against 88.6 and 64.4 mV with tap 2 at zero; at tt, where h2 is -0.2 mV, the trained code of 1 costs 0.4 mV.
 On the trace sized for 24 dB (`make stress_blocks`, tt and ss, outside CI) tap 2 trains to its swept optimum of 9 and
 adds 9.2 and 9.3 mV to the margin at 1e-12, which stays at -3.5 and -3.2 mV: the stress mode needs the CTLE's boost

@@ -463,8 +463,9 @@ no sign-off check reads. None is waived.
   changes with the pattern. None of the ten recorded changes to the CTLE's vtt, tail and degeneration brought all
   three corners within 10 %.
 - The trained tap-2 code lies 2 codes from the model's swept optimum at ff (6 against 4), where the plan allows 1;
-  the line model's own zero-forcing code is 4 there too, so the logic's sign-sign loop settles high on that pulse.
-  The cause is not traced.
+  the line model's own zero-forcing code is 4 there too. The line model sends PRBS7, whose 127 distinct samples
+  bias the sign-sign loop: with PRBS15 in a scratch copy of the line model the same ff model trained to 5
+  (doc/notes/tap2_training_pattern.md).
 - The stress configuration (24 dB channel with tap 2 and a CTLE boost setting) is not built yet. doc/stress_blocks.md
   has the blocks bench on that channel with tap 2 and the CTLE at its 14 dB setting.
 

@@ -1,0 +1,16 @@
+# Tap-2 code at ff and the training pattern
+
+In the clean-clone run of c82aa97 the logic trained tap 2 to 6 at ff, where the model's swept optimum is 4 and the
+line model's own zero-forcing code is 4 (h2 = 4.48 mV, a step of 1.00 mV at code 8, a residue of +0.6 %). At tt and
+ss the trained code lies within one code of both. The ff pulse has large cursors past h2 (4.7, 3.7 and 2.9 mV at h3
+to h5).
+
+The line model sends PRBS7, so the error slicer sees only 127 distinct noise-free samples, and the 1 mV rms of noise
+at the pad hardly blurs them. Sign-sign adaptation on the sign of e[n] d[n-2] settles where the count of agreeing and
+disagreeing decisions balances over that finite set, which need not be the code that cancels h2. In a scratch copy
+of the line model that sends PRBS15 in place of PRBS7, the same ff model (the clean-clone run's model.json) trained
+tap 2 to 5, within one code of 4, and the ss model to -3, as with PRBS7. That is one seed at each corner.
+
+The logic bench's cases, its PRBS checker and the lane all use PRBS7, so the line model keeps it, and the miss stands
+in signoff/pending as tap2_optimum. A longer training pattern from the far end, or a random pattern in the line model
+during ADAPT, is the fix to try.
