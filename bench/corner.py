@@ -645,8 +645,8 @@ def kick_and_model(corner, values, context):
                                                 "slicer_repeat_wrong_10mv")})
     # A repeated decision that came out wrong has no clock to q; the memory then decides at that input
     values.update({name: tcq[name] for name in ("slicer_tcq_1mv_repeat_ps", "slicer_tcq_10mv_repeat_ps") if name in tcq})
-    # The sensitivity comes from the alternating decisions, since a repeated decision at 1 mV comes out wrong at
-    # every corner; the model carries the memory beside it.
+    # The sensitivity comes from the alternating decisions, since a repeated decision at 1 mV comes out wrong at tt
+    # and ss; the model carries the memory beside it.
     sensitivity, regeneration = regeneration_sensitivity(1e-12 * tcq["slicer_tcq_1mv_ps"], 1e-12 * tcq["slicer_tcq_10mv_ps"],
                                                          *TCQ_INPUTS, SLICER_TCQ_ALLOWED)
     values["slicer_sensitivity_mv"] = 1e3 * sensitivity

@@ -541,11 +541,12 @@ U2 in its measure, U1 is measured and carried into the model, and U1, U2 and U5 
      - high
      - Open. The memory is measured at every place and carried into the model at its worst sign, beside the kick's
        residual and the dead band (margin_1e12_no_memory_mv prints the margin without it). The clock-to-q deck now
-       also runs an input that repeats every decision once: at 1 mV the repeated decision comes out wrong at every
-       corner, and at 10 mV the output stage is driven 6.7 ps later than on an alternating decision at ss with
-       doubled wires. After decisions of 1 mV the memory at ss with doubled wires exceeds 3 mV, against 0.3 mV after
-       decisions of 10 mV. Its cause is an incomplete precharge of dm, dp, om and op; equalisers remove it but raise
-       clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps (doc/notes/slicer_memory.md).
+       also runs an input that repeats every decision once: at 1 mV the repeated decision comes out wrong at tt and
+       ss, with both wire loads, and at 10 mV the output stage is driven 6.7 ps later than on an alternating
+       decision at ss with doubled wires. After decisions of 1 mV the memory at ss with doubled wires exceeds 3 mV
+       (a scratch run), against 0.3 mV after decisions of 10 mV. Its cause is an incomplete precharge of dm, dp, om
+       and op; equalisers remove it but raise clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps
+       (doc/notes/slicer_memory.md).
      - slicer_memory_mv from bench/slicer_memory.sp at every place; slicer_repeat_wrong_1mv,
        slicer_repeat_wrong_10mv and slicer_tcq_10mv_repeat_ps from bench/slicer_tcq.sp wherever the model runs;
        signoff/pending rows slicer_memory and slicer_tcq_repeat.
@@ -606,7 +607,7 @@ signoff/pending.
        -2, +2 and -6 mV at tt, ss and ff.
      - high
      - Open: the stress mode needs a CTLE boost setting. make stress_blocks with the trained tap 2 gives
-       -4.3 and -4.0 mV at tt and ss against -13.1 and -13.2 mV without it (doc/stress_blocks.md).
+       -3.5 and -3.2 mV at tt and ss against -12.7 and -12.5 mV without it (doc/stress_blocks.md).
      - make stress_blocks (recorded in doc/stress_blocks.md); planned: the stress rows in every sign-off run.
    * - V2
      - With the tap running, the lane's fitted cursors return h2 - c2 while a pulse taken with the tap running

@@ -29,7 +29,7 @@ output at the DAC's common mode, 0.817 vdd, so that one DAC volt is one input vo
 ## Results
 
 The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of
-commit 99a8eb0: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
+commit cadbe1e: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
 outputs, the lane model of model/lane.py where the row says model, the logic in Icarus, and the logic's routed
 layout from the stock OpenROAD flow. Each lane run simulates 183 bits of PRBS7 and compares 127 of them, so it proves
 no low error rate, and ngspice's devices are silent in transient. Error rates come from the model and are estimates
@@ -141,14 +141,14 @@ multiple driver, loop or latch, and counts its registers by reset style (tb/synt
 | worst setup / hold slack at the fast corner, 5 % derate (ns) | +0.119 / +0.022 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | 0 | 0 |
 | registers / instances of the routed logic, fill and taps left out | 597 / 6698 | |
-| CPU time of one flow run, one thread (s) | 723 | at most 900 |
+| CPU time of one flow run, one thread (s) | 747 | at most 900 |
 
 The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) in every sign-off run,
 as the command bench `flow` (flow/run.py), with slow and fast timing corners, a 5 % derate in the SDC and a timing
 check of the routed and extracted design one corner at a time. The bench fails on a missing report, an unparsed
 figure, or a register that neither clock reaches. The flow's own `make lvs` fails as installed, so it is not called.
 One thread, a free site beside each cell, part of M2 and M3 kept from the global router and a power grid without M2
-rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 672 CPU-seconds in the run of 98afcbb, 839 in that of 8d25227 and 723 in this one; the tries are
+rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 672 CPU-seconds in the run of 98afcbb, 839 in that of 8d25227 and 747 in this one; the tries are
 in doc/notes/flow_run_time.md, where runs on a busier machine took up to 976 CPU-seconds. doc/logic_layout.png shows
 the routed logic (`make layout_plot`).
 
@@ -209,33 +209,30 @@ the main cursor of the lane's data over ±10 ps, lies 3.1 and 5.0 ps before its 
 against the plan's ±2 ps; a clock on the held pulse's peak met ±2 ps at tt and ss but not at ff and cost 5 mV of eye
 (doc/notes/sampling_instant_placement.md).
 
-The clean-clone run of 99a8eb0 took 28.9 minutes of wall time on 8 cores with nothing else running, and 114.2
-CPU-minutes for the whole of `.ci/run` (6,707 s user and 144 s system time of the run and its children, from
-`/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 965 s with 21 of 21 items met, and the four
-fault entries 744 s with all four caught. Every one of its 16 blocks, lane and mismatch logs printed 0 singular-matrix
-warnings. The run of 8d25227 took 33.4 minutes and 122.1 CPU-minutes, and that of 4b6514d 30.9 minutes and 101.7;
-against 4b6514d this run adds the mux bench (75 to 88 CPU-s a place), the slicer's memory bench (27 to 32 CPU-s) and
-a kick run with time points near the sampling instants (8 to 17 CPU-s more), and the flow's CPU time differs between
-runs by itself (723 s here). The benches of the 99a8eb0 run printed these CPU seconds, the sums of their ngspice
-runs' and the training's cpu figures; the corner script's own Python, which runs the model, counts in the total only:
+The clean-clone run of cadbe1e took 31.4 minutes of wall time on 8 cores with nothing else running, and 133.3
+CPU-minutes for the whole of `.ci/run` (7,848 s user and 151 s system time of the run and its children, from
+`/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 1,044 s with 21 of 21 items met, and the
+four fault entries 800 s with all four caught. Every one of its 16 blocks, lane and mismatch logs printed 0
+singular-matrix warnings. The run before it, of c82aa97, whose figures are the same to the printed digits, took 30.3
+minutes and 126.6 CPU-minutes, and that of 732f01f, before tap 2, 30.2 minutes and 115.7. Against 732f01f this run
+adds tap 2's cell to the lane and to the CTLE's load, tap 2's own runs (five a blocks bench, 57 to 66 CPU-s, and two
+a lane bench, 29 to 38 CPU-s), a second pattern in the clock-to-q bench for repeated decisions (about 30 CPU-s a
+place where the model runs), the tap-2 sweep and three more margins in the model, and the logic's tap-2 cases. The
+slicer, mux and deserialiser benches take the tap's clock load as a capacitor, which gave the same figures for a
+third less CPU than the whole cell. The benches printed these CPU seconds, the sums of their ngspice runs' and the
+training's cpu figures; the corner script's own Python, which runs the model, counts in the total only:
 
 | benches | CPU-s |
 |---|---|
-| six lane runs (three corners at one and two times the wire loads) | 317 to 332 with the estimated wires, 337 to 446 with doubled wires, 2,198 in all |
-| six mismatch runs | 281 to 293 with the estimated wires, 79 to 80 with doubled wires, 1,100 in all |
-| four blocks runs | 323 to 338 in full, 126 at ss with doubled wires (the CTLE, the DAC's settling, the power-up, the mux and the memory) |
-| logic bench | 90 |
-| flow bench | 723 |
-| fault ctle_load_ohms, blocks at ss | 280 |
-| fault slicer_threshold_pair_fins, blocks at ss | 234 |
-| fault error_code_wraps, logic bench | 77 |
-| fault lane_delay_counted_twice, flow | 744 |
-
-A later clean-clone run of `.ci/run`, of 732f01f (the same benches after two helpers were merged, the mux and
-memory benches made to fail on a probe that never changes its outcome, and wire loads on the forced muxes' db
-outputs), ended SIGNOFF PASS in the same way: 21 of 21 items in 1,000 s, 4 of 4 faults in 786 s, 30.2 minutes and
-115.7 CPU-minutes (6,793 s user and 150 s system), 0 singular-matrix warnings in its 16 logs, and the same eye,
-energy and tap-1 slack at every corner and wire load to the printed digits.
+| six lane runs (three corners at one and two times the wire loads) | 357 to 381 with the estimated wires, 423 to 554 with doubled wires, 2,625 in all |
+| six mismatch runs | 280 to 296 with the estimated wires, 81 to 83 with doubled wires, 1,108 in all |
+| four blocks runs | 404 to 440 in full, 220 at ss with doubled wires (the CTLE, the DAC's settling, the power-up, the mux, the memory and tap 2) |
+| logic bench | 94 |
+| flow bench | 747 |
+| fault ctle_load_ohms, blocks at ss | 368 |
+| fault slicer_threshold_pair_fins, blocks at ss | 278 |
+| fault error_code_wraps, logic bench | 99 |
+| fault lane_delay_counted_twice, flow | 799 |
 
 The release bars were last run on a clean clone of 926804f, before the model's repair and with the flow of the run
 before this one: `make all python && signoff run signoff/falrake.toml --release`, alone on 8 cores with an empty

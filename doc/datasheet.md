@@ -232,7 +232,7 @@ Neither is the training time, which is given below.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit COMMIT6, the whole
+Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit cadbe1e, the whole
 of `.ci/run`. The source column names the bench and what it simulates:
 
 - blocks runs the block schematics at the corner, the lane model built from them, and the logic in Icarus trained on
@@ -341,7 +341,7 @@ with a 5 % derate. The routed figures are of the extracted layout of the logic.
 | worst setup / hold slack at the fast corner (ns) | flow bench, extracted layout | +0.119 / +0.022 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | flow bench, extracted layout | 0 | 0 |
 | instances of the routed logic, fill and taps left out | flow bench | 6,698 | |
-| CPU time of one flow run at one thread (s) | flow bench | FLOWCPU | at most 900 |
+| CPU time of one flow run at one thread (s) | flow bench | 747 | at most 900 |
 
 The crossed corners (slow and cold, fast and hot at 0.665 V, and typical with passives at ±15 %) were run apart from
 CI, and doc/crossed_corners.md has their table. Every block meets its limit there except the calibration short's
@@ -352,7 +352,7 @@ also apart from CI, gives a worst offset after trim of 2.91 mV (doc/mismatch_200
 
 No analog block is drawn, so we judge the layout's effect by doubling every wire load (0.3 fF on each local net) at
 every corner. Each corner has two columns, the estimated load (×1) and twice that (×2), and the change from one to
-the other is what the wire estimate costs. The table comes from the same clean-clone run of COMMIT6 (`make
+the other is what the wire estimate costs. The table comes from the same clean-clone run of cadbe1e (`make
 wire_table`). The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
 loads. The model's margins come from the blocks bench at the estimated wires and from the lane bench with doubled wires,
 where the blocks bench holds only the CTLE, the DAC's settling, the power-up, the mux bench, the slicer's memory
@@ -430,7 +430,7 @@ whose figures are those of the tables above.
 The release bars were run once, on a clean clone of 926804f (`signoff run signoff/falrake.toml --release`), and
 ended with the line `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
 goals`, with 21 of 21 spec items met and 4 of 4 faults caught. The figures of this datasheet come from the later
-clean-clone run of COMMIT6, with tap 2, the whole of `.ci/run`, which also ended SIGNOFF PASS; the release bars have
+clean-clone run of cadbe1e, with tap 2, the whole of `.ci/run`, which also ended SIGNOFF PASS; the release bars have
 not been run on it. Each item below stands in the pending list with its figure, under a key of the project's own that
 no sign-off check reads. None is waived.
 
