@@ -38,7 +38,7 @@ a summing node ahead of the slicer. Two things change on a 0.7 V FinFET process 
 
 The slicers run from an 8 GHz clock pair, and each phase decides every other bit. A StrongARM must regenerate and
 then precharge within one clock period, which at full rate would be one UI of 62.5 ps. The slicer's clock to q at
-1 mV input is 27.2 ps at ss, and 29.5 ps with doubled wires, through the lane's clock buffer (bench/slicer_tcq.sp,
+1 mV input is 27.3 ps at ss, and 29.8 ps with doubled wires, through the lane's clock buffer (bench/slicer_tcq.sp,
 schematic).
 That is more than half the UI before precharge has begun. Precharge is no easier. Even at half rate, with a whole
 62.5 ps half cycle for it, the first 2-fin precharge devices did not restore the internal nodes, and the slicer kept
@@ -56,7 +56,7 @@ put the dividers on a third buffer chain. The skew and duty cycle are in the res
 
 With direct feedback, the decision of the previous bit must switch the tap current and the summing node must settle
 before the next bit is sampled. Clock to q and the settling of the summed current must then fit together in one UI
-of 62.5 ps. At ss with doubled wires the clock to q alone takes 29.5 ps at 1 mV, which leaves 33 ps for the tap
+of 62.5 ps. At ss with doubled wires the clock to q alone takes 29.8 ps at 1 mV, which leaves 33 ps for the tap
 current to switch and the summing node, loaded by the slicers, to settle to a fraction of a 2 mV step.
 
 We speculate instead. Each phase carries one slicer with its threshold at +h1 and one at -h1, both static, so no
