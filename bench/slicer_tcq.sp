@@ -156,7 +156,8 @@ foreach n 1 2
 end
 
 * CLOCK TO THE OUTPUT STAGE'S DRIVE, ALTERNATING
-* omb or opb rises with the latch's decision and drives q; the same rises 4 and 5.
+* omb or opb rises with the latch's decision and drives q; the same rises 4 and 5. A node that never rises leaves
+* its delay at 1 s, so a stale delay from the node before cannot pass for it.
 let omb1 = v(xs1.omb)
 let opb1 = v(xs1.opb)
 let omb2 = v(xs2.omb)
@@ -168,6 +169,7 @@ foreach n 1 2
     let tclk = tclk$n$k
     let first = 1
     foreach node omb opb
+      let delay = 1
       meas tran a$node$n$k when $node$n=$&half rise=1 td=$&tclk
       let delay = a$node$n$k - tclk
       if delay < first
@@ -240,6 +242,7 @@ foreach n 1 2
     let tclk = r$n$k
     let first = 1
     foreach node omb opb
+      let delay = 1
       meas tran b$node$n$k when $node$n=$&half rise=1 td=$&tclk
       let delay = b$node$n$k - tclk
       if delay < first
