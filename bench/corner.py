@@ -77,10 +77,10 @@ PAIRS = ("pair_p", "pair_n")
 MUX_FIGURES = ["mux_delay_ps", "mux_select_ps", "mux_latest_select_ps", "mux_setup_ps"]
 # Figures of slicer_memory.sp
 MEMORY_FIGURES = ["slicer_flip_after_one_mv", "slicer_flip_after_zero_mv", "slicer_memory_mv"]
-# Tap-2 bench: one run holds code 63 through a still selection, one that turns over at every clock edge and the
-# other still selection; a second run does the same at code 8 with the negative sign, and a third at code 0 with
-# the selection still gives the slicers' own kick, which both others lose. de rises while cke is high and do while
-# cko is high, so neither changes while the selection reads it.
+# Tap-2 bench: in a turning run both decisions start low, de then rises so that the selection turns the term over
+# at every clock edge, and do rises later so that it holds the other level. Runs at code 63 and at code 8 with the
+# negative sign turn; a still run at code 0 gives the slicers' own kick, which the others subtract. de rises while
+# cke is high and do while cko is high, so neither changes while the selection reads it.
 TAP2_MAGNITUDE_BITS = 6
 TAP2_FULL = (1 << TAP2_MAGNITUDE_BITS) - 1
 TAP2_LOW = 8
@@ -92,7 +92,6 @@ TAP2_FIRST_LEVEL = (0.5e-9, TAP2_DE_RISE - 5e-12)
 TAP2_TURNING = (TAP2_DE_RISE + 60e-12, TAP2_DO_RISE - 40e-12)
 TAP2_LAST_LEVEL = (TAP2_STOP - 170e-12, TAP2_STOP - 20e-12)
 TAP2_EDGE = 10e-12
-TAP2_FIGURES = ["slicer_aperture_end_ps"]
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -414,7 +413,7 @@ def tap2_read(corner, values, runs):
     settle, turn, _ = _tap2_turning(corner, values, full, term["full"], first, last)
     values["tap2_settle_ps"] = 1e12 * settle
     values["tap2_turn_ps"] = 1e12 * turn
-    own_figures(corner, values, runs["aperture"], TAP2_FIGURES)
+    own_figures(corner, values, runs["aperture"], ["slicer_aperture_end_ps"])
     own_figures(corner, values, runs["cap"], ["tap2_output_cap_ff", "tap2_output_cap_full_ff"])
     values["tap2_aperture_margin_ps"] = values["tap2_turn_ps"] - values["slicer_aperture_end_ps"]
 
