@@ -53,6 +53,15 @@ A clean clone of 354594a, with the logic's flow bench and its layout fault insid
 
 The model's repair added the slicer's clock-to-q deck to every blocks bench and to the lane benches with doubled wires, ran the clocked pulses 40 UI past their peak instead of 13, and added some 25 CPU-s of model in Python to each of those six benches. A clean clone of 98afcbb then took 26.2 minutes and 90.8 CPU-minutes for the whole of `.ci/run`, alone on 8 cores. The flow bench took 672 CPU-s in that run against 883 before, and its layout fault 707 against 836, with the same settings, so runs of the same flow spread by some 200 CPU-s.
 
+Tap 2 first took the whole run to 150.3 CPU-minutes (clean clone of 6c97478, 33.0 minutes), against 115.7 for
+732f01f. The tap2 cell, 72 devices, sat as a clock load in the slicer, mux, memory, aperture and deserialiser decks,
+and the mux deck's bisection repeats its transient many times. The tap's clock pins take 0.44 fF each over an edge
+(a transient of the cell alone, tt), so those decks now carry that capacitance and, in the mux deck, a copy of the
+cell's input inverter on d and db. Their figures stayed the same to 0.01 ps, and the mux deck fell from 112 to 76
+CPU-s, the clock-to-q deck from 80 to 63 and the memory deck from 56 to 36 at tt. The lane bench also leaves the
+tap's full-code and aperture runs to the blocks bench. The clean clone of cadbe1e then took 133.3 CPU-minutes. The
+clock bench keeps the whole cell, with its selection following the muxes.
+
 ## Earlier cuts
 
 - The channel's lossless T line is cut to 0.757 ns in the transient decks, from the trace's own 2.632 ns, by whole clock periods so that every bit keeps its clock phase. No bit reaches the receiver during the flight, and the receiver is settled 0.25 ns after time zero. The far pad's echo (0.22 mV on a 167 mV pulse) then returns 30 bits earlier, and the single-bit pulse moves by at most 0.14 mV, 1.6 ns after its peak (channel leg alone, ngspice). A lane run simulates 183 bits instead of 213, and a pulse run 1.7 ns instead of 3.6 ns (18 CPU-s instead of 35 at tt).

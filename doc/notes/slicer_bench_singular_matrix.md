@@ -57,3 +57,12 @@ ss_cold and at ff_hot_low, all in gmin steps (doc/crossed_corners.md), and none 
 before it, at 1b5271c, gave none anywhere. Holding q, qb, d and db with .ic in place of the starting guesses left the
 12 warnings at both crossings (scratch runs of the same decks). The cause at those two crossings has not been traced;
 the locked corners' aperture runs give none.
+
+## tap2_aperture.sp
+
+The deck that times the latest opposing step against a decision near threshold printed 13 singular-matrix warnings
+at tt and at ss with doubled wires, one in the first Newton pass of each of its operating points, naming a device
+node of the load slicer xload_em and xload_err's om; gmin stepping then found the point each time. The same deck
+with slicer_aperture.sp's input levels still warned, and slicer_aperture.sp itself did not, so the cause was not
+traced further. With `.options noopiter` the operating points start with gmin stepping and no warning is printed at
+tt, ss and ff.
