@@ -234,6 +234,13 @@ training's cpu figures; the corner script's own Python, which runs the model, co
 | fault error_code_wraps, logic bench | 99 |
 | fault lane_delay_counted_twice, flow | 799 |
 
+A last clean clone, of 40a4163, which adds one reset of a delay in the clock-to-q deck, a comment and notes, ended
+SIGNOFF PASS with every figure of the tables the same to the printed digits (21 of 21 items in 1,134 s, 4 of 4 faults
+in 991 s, 0 singular-matrix warnings), but took 36.1 minutes and 151.5 CPU-minutes (8,922 s user and 170 s system).
+Every bench took 10 to 25 % more CPU seconds than in the run of cadbe1e for the same work (the flow bench 830 against
+747, a lane run at tt 407 against 368), with nothing else on the cores, so this machine's speed moves the whole run
+across the budget of 150 CPU-minutes. The run must be cut further before the stress configuration joins it.
+
 The release bars were last run on a clean clone of 926804f, before the model's repair and with the flow of the run
 before this one: `make all python && signoff run signoff/falrake.toml --release`, alone on 8 cores with an empty
 HOME. It took 24.1 minutes and 78.8 CPU-minutes, met 21 of 21 spec items,
