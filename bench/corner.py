@@ -17,7 +17,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, kick_residual, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
-                     regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, supply_tone,
+                     regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, slicer_memory, supply_tone,
                      tap2_settling, edge_charge, threshold_fit, word_stream)
 from model import lane as model
 from model.prbs import prbs7
@@ -63,8 +63,9 @@ LOGIC_LATENCY_WORDS = 4
 RTL_LATENCY = 5 * 500e-12
 # The clocked pulse runs this many UI past its peak, where its tail is below a tenth of an LSB at every corner
 PULSE_POST = 40
-# Clock to q that the plan's tap-1 budget leaves the slicer; an input that regenerates slower is counted as lost
-SLICER_TCQ_ALLOWED = 30e-12
+# Slack that the tap-1 loop keeps: a decision that reaches the mux later than one UI less the mux and this slack is
+# counted as lost
+TAP1_SLACK = 6e-12
 TCQ_INPUTS = (1e-3, 10e-3)
 THRESHOLD = re.compile(r"^threshold at code (\d+): ([-+0-9.eE]+) mV$", re.M)
 HEADROOM = re.compile(r"^headroom ([-+0-9.eE]+) (\w+) ([-+0-9.eE]+) ([-+0-9.eE]+)$", re.M)
@@ -75,8 +76,10 @@ TAILS = ("tail_p", "tail_n")
 PAIRS = ("pair_p", "pair_n")
 # Figures of mux_delay.sp
 MUX_FIGURES = ["mux_delay_ps", "mux_select_ps", "mux_latest_select_ps", "mux_setup_ps"]
-# Figures of slicer_memory.sp
-MEMORY_FIGURES = ["slicer_flip_after_one_mv", "slicer_flip_after_zero_mv", "slicer_memory_mv"]
+# Decision histories and timing figures of slicer_memory.sp
+MEMORY_HISTORIES = ("opposite", "alternating", "repeated", "pairs_1mv", "pairs_2mv", "alternating_1mv")
+MEMORY_TIMING = ["slicer_repeat_wrong_1mv", "slicer_repeat_wrong_10mv", "slicer_history_wrong", "slicer_tcq_1mv_ps",
+                 "slicer_tcq_10mv_ps", "slicer_tcq_1mv_repeat_ps", "slicer_tcq_10mv_repeat_ps"]
 # Tap-2 bench: in a turning run both decisions start low, de then rises so that the selection turns the term over
 # at every clock edge, and do rises later so that it holds the other level. Runs at code 63 and at code 8 with the
 # negative sign turn; a still run at code 0 gives the slicers' own kick, which the others subtract. de rises while
@@ -513,12 +516,11 @@ def blocks(corner, full=True, modelled=True):
     aperture = corner.start("slicer_aperture.sp", "slicer_aperture")
     held_run = pulse_start(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12, stop)
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up") if full else None
-    tcq_run = corner.start("slicer_tcq.sp", "slicer_tcq") if modelled else None
-    # The mux and memory benches run once at each place: in the blocks bench, or in the lane bench where no blocks
-    # bench runs.
-    own_place = full or not blocks_place(corner)
-    mux_run = corner.start("mux_delay.sp", "mux_delay") if own_place else None
-    memory_run = corner.start("slicer_memory.sp", "slicer_memory") if own_place else None
+    # The mux and memory benches run where the model does, which takes the slicer's clock to q and memory from one
+    # and the mux's delay from the other: in the blocks bench at the estimated wires and in the lane bench with
+    # doubled wires.
+    mux_run = corner.start("mux_delay.sp", "mux_delay") if modelled else None
+    memory_run = corner.start("slicer_memory.sp", "slicer_memory") if modelled else None
     tap2_runs = tap2_start(corner, full=full)
 
     # CTLE, its gain at 8 GHz and the noise of the front end
@@ -543,7 +545,7 @@ def blocks(corner, full=True, modelled=True):
     if mux_run:
         own_figures(corner, values, mux_run, MUX_FIGURES)
     if memory_run:
-        own_figures(corner, values, memory_run, MEMORY_FIGURES)
+        memory_read(corner, values, memory_run)
     tap2_read(corner, values, tap2_runs)
 
     # Pulse with the slicers held, for the clock placement and the first codes
@@ -610,8 +612,7 @@ def blocks(corner, full=True, modelled=True):
                                           offset=offset), values, codes.get("tap2", 0))
     context = {"transfer": transfer, "codes": codes, "pulse": pulse, "instant": instant, "edge": edge,
                "to_sample": to_sample, "slicers": slicers, "odd_slicers": odd_slicers,
-               "odd_instant": instant + odd_shift(values), "trained": trained, "power_up": power_up,
-               "tcq": tcq_run}
+               "odd_instant": instant + odd_shift(values), "trained": trained, "power_up": power_up}
     return values, context
 
 
@@ -637,23 +638,18 @@ def kick_and_model(corner, values, context):
     # Kickback with PRBS data at the sampling instants
     kickback(corner, values, codes, edge, 1e-3 * values["pulse_h0_mv"], instant)
 
-    # Slicer sensitivity from its regeneration
-    _, text = corner.finish(context["tcq"])
-    tcq = figures(text, ["slicer_tcq_1mv_ps", "slicer_tcq_10mv_ps", "slicer_repeat_wrong_1mv", "slicer_repeat_wrong_10mv"])
-    values.update({name: tcq[name] for name in ("slicer_tcq_1mv_ps", "slicer_tcq_10mv_ps", "slicer_repeat_wrong_1mv",
-                                                "slicer_repeat_wrong_10mv")})
-    # A repeated decision that came out wrong has no clock to q; the memory then decides at that input
-    values.update({name: tcq[name] for name in ("slicer_tcq_1mv_repeat_ps", "slicer_tcq_10mv_repeat_ps") if name in tcq})
-    # The sensitivity comes from the alternating decisions, since a repeated decision at 1 mV comes out wrong at tt
-    # and ss; the model carries the memory beside it.
-    sensitivity, regeneration = regeneration_sensitivity(1e-12 * tcq["slicer_tcq_1mv_ps"], 1e-12 * tcq["slicer_tcq_10mv_ps"],
-                                                         *TCQ_INPUTS, SLICER_TCQ_ALLOWED)
+    # Slicer sensitivity: the input whose repeated decision still reaches the mux in the time that the tap-1 loop
+    # leaves it, one UI less the mux's decision to d and the loop's slack
+    allowed = UI - 1e-12 * values["mux_delay_ps"] - TAP1_SLACK
+    values["slicer_tcq_allowed_ps"] = 1e12 * allowed
+    sensitivity, regeneration = regeneration_sensitivity(1e-12 * values["slicer_tcq_1mv_repeat_ps"],
+                                                         1e-12 * values["slicer_tcq_10mv_repeat_ps"], *TCQ_INPUTS, allowed)
     values["slicer_sensitivity_mv"] = 1e3 * sensitivity
     values["slicer_regeneration_ps"] = 1e12 * regeneration
 
     # Model on both phases
     impairments = {"kickback": 1e-3 * values["kickback_mv"], "sensitivity": sensitivity,
-                   "memory": 1e-3 * max(values.get("slicer_memory_mv", 0.0), 0.0)}
+                   "memory": 1e-3 * abs(values["slicer_memory_mv"])}
     phases = [(instant, replace(slicers, **impairments)),
               (context["odd_instant"], replace(context["odd_slicers"], **impairments))]
     noise = slicer_noise(values)
@@ -726,9 +722,21 @@ def power_up_figures(corner, values, started):
     values["vcm_hold_margin_ms"] = 1e3 * HOLD_WORDS * WORD - values["vcm_settle_ms"]
 
 
-def blocks_place(corner):
-    """Whether a blocks bench runs at this corner and wire load."""
-    return (corner.name, corner.wire) in blocks_places()
+def memory_read(corner, values, started):
+    """Clock to q on changing and repeated decisions, and the memory after each decision history."""
+    _, text = corner.finish(started)
+    found = figures(text, MEMORY_TIMING + [f"slicer_flip_{history}_{after}_mv" for history in MEMORY_HISTORIES
+                                           for after in ("one", "zero")])
+    values.update({name: found[name] for name in MEMORY_TIMING})
+    flips = {history: (found[f"slicer_flip_{history}_one_mv"], found[f"slicer_flip_{history}_zero_mv"])
+             for history in MEMORY_HISTORIES}
+    try:
+        memory, worst = slicer_memory(flips)
+    except MeasureError as error:
+        raise BenchError(f"slicer_memory.sp: {error}") from None
+    values.update({f"slicer_memory_{history}_mv": memory[history] for history in MEMORY_HISTORIES})
+    values["slicer_memory_mv"] = memory[worst]
+    values["slicer_memory_worst_history"] = MEMORY_HISTORIES.index(worst)
 
 
 def own_figures(corner, values, started, names):
@@ -739,15 +747,12 @@ def own_figures(corner, values, started, names):
 
 
 def wire_blocks(corner):
-    """The CTLE, the DAC's settling, the power-up, the mux, the slicer's memory and tap 2, for a blocks bench beside a
-    lane bench at the same place.
+    """The CTLE, the DAC's settling, the power-up and tap 2, for a blocks bench beside a lane bench at the same place.
 
     The lane bench repeats every other block run and carries the training and the model there.
     """
     values = {}
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up")
-    mux_run = corner.start("mux_delay.sp", "mux_delay")
-    memory_run = corner.start("slicer_memory.sp", "slicer_memory")
     tap2_runs = tap2_start(corner, full=True)
     aperture = corner.start("slicer_aperture.sp", "slicer_aperture")
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
@@ -758,8 +763,6 @@ def wire_blocks(corner):
     values.update(figures(text, ["dac_settle_ns", "dac_kick_mv"]))
     values["dac_wait_margin_ns"] = dac_wait_margin_ns(values["dac_settle_ns"])
     power_up_figures(corner, values, power_up)
-    own_figures(corner, values, mux_run, MUX_FIGURES)
-    own_figures(corner, values, memory_run, MEMORY_FIGURES)
     own_figures(corner, values, aperture, ["slicer_aperture_ps"])
     tap2_read(corner, values, tap2_runs)
     return values

@@ -80,8 +80,11 @@ FIGURES = [
     Figure("dac_lsb", "dac_monotonic", "threshold DAC monotonic (1 is yes)", "", Limit("1", 1, 1)),
     Figure("dac_lsb", "slicer_offset_mv", "slicer threshold at code 128", "mV"),
     Figure("slicer_aperture", "slicer_aperture_ps", "sampling instant after the ckp pin", "ps"),
-    Figure("slicer_tcq", "slicer_tcq_1mv_ps", "slicer clock to q at 1 mV", "ps", Limit("at most 30", high=30)),
-    Figure("slicer_tcq", "slicer_tcq_10mv_ps", "slicer clock to q at 10 mV", "ps"),
+    Figure("slicer_memory", "slicer_tcq_1mv_repeat_ps", "slicer clock to q at 1 mV, repeated decisions", "ps",
+           Limit("at most 30", high=30)),
+    Figure("slicer_memory", "slicer_tcq_10mv_repeat_ps", "slicer clock to q at 10 mV, repeated decisions", "ps"),
+    Figure("slicer_memory", "slicer_history_wrong", "slicer decisions of the memory histories that came out wrong", "",
+           Limit("0", high=0)),
     Figure("ckbuf", "ckbuf_skew_ps", "clock phase skew, cko against cke", "ps", Limit("within ±2", -2, 2)),
     Figure("ckbuf", "ckbuf_duty_pct", "clock duty cycle", "%", Limit("50 ± 2", 48, 52)),
     Figure("ckbuf", "ckbuf_edge_ps", "slowest 20 to 80 % slicer clock edge", "ps"),
@@ -110,7 +113,7 @@ KNOWN_CAUSES = {
 }
 
 # Longest first, so that the three workers finish together
-BENCHES = ["slicer_aperture", "div_reset", "deser", "ctle_ac", "ckbuf", "slicer_tcq", "mux_delay", "front_end_op"]
+BENCHES = ["slicer_aperture", "div_reset", "deser", "ctle_ac", "ckbuf", "slicer_memory", "mux_delay", "front_end_op"]
 
 
 class Outcome:

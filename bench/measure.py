@@ -432,6 +432,30 @@ def regeneration_sensitivity(tcq_small, tcq_large, small, large, allowed):
     return small * math.exp((tcq_small - allowed) / tau), tau
 
 
+# SLICER MEMORY
+
+def slicer_memory(flips):
+    """Memory of the slicer after each decision history, and the history of the worst.
+
+    flips maps each history to the inputs that flip a decision after a 1 and after a 0. The memory is half their
+    difference, positive when the slicer leans to the opposite of its last decision. The worst is the history whose
+    memory is largest in size, whatever its sign.
+    """
+    if not flips:
+        raise MeasureError("no decision history to take the memory from")
+    memory = {}
+    for history, pair in flips.items():
+        try:
+            after_one, after_zero = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise MeasureError(f"the flips after history {history!r} are not two numbers: {pair!r}") from None
+        if not (math.isfinite(after_one) and math.isfinite(after_zero)):
+            raise MeasureError(f"the flips after history {history!r} are not finite: {pair!r}")
+        memory[history] = (after_one - after_zero) / 2
+    worst = max(memory, key=lambda history: abs(memory[history]))
+    return memory, worst
+
+
 # THRESHOLD DAC
 
 def dac_transfer(codes, thresholds):

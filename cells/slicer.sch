@@ -23,54 +23,66 @@ C {lab_pin.sym} -700 -420 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {iopin.sym} -700 -380 0 0 {name=p9 lab=vss}
 C {lab_pin.sym} -700 -380 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {PRECHARGE AND LATCH} -300 -900 0 0 0.3 0.3 {}
-C {sym/pfet.sym} -300 -800 0 0 {name=1 model=pmos_lvt nfin=4}
+C {sym/pfet.sym} -300 -800 0 0 {name=1 model=pmos_lvt nfin=3}
 C {lab_pin.sym} -280 -830 0 1 {name=l10 sig_type=std_logic lab=om}
 C {lab_pin.sym} -320 -800 0 0 {name=l11 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -280 -770 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 -800 0 1 {name=l13 sig_type=std_logic lab=vdd}
-T {nfin=4: clears om within the precharge half cycle} -250 -825 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 120 -800 0 0 {name=2 model=pmos_lvt nfin=4}
+T {nfin=3: om only falls to the plateau, and N14 evens what is left} -250 -825 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 120 -800 0 0 {name=2 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 140 -830 0 1 {name=l14 sig_type=std_logic lab=op}
 C {lab_pin.sym} 100 -800 0 0 {name=l15 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 140 -770 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 -800 0 1 {name=l17 sig_type=std_logic lab=vdd}
-T {nfin=4: as N1} 170 -825 0 0 0.2 0.2 {}
+T {nfin=3: as N1} 170 -825 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 540 -800 0 0 {name=3 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 560 -830 0 1 {name=l18 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 520 -800 0 0 {name=l19 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 560 -770 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 -800 0 1 {name=l21 sig_type=std_logic lab=vdd}
-T {nfin=4: 2 fins left dm short of vdd at ss, a memory of the last decision} 590 -825 0 0 0.2 0.2 {}
+T {nfin=4: dm still ends 10 mV short of vdd at ss, so N13 equalises} 590 -825 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 960 -800 0 0 {name=4 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 980 -830 0 1 {name=l22 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 940 -800 0 0 {name=l23 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 980 -770 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 -800 0 1 {name=l25 sig_type=std_logic lab=vdd}
 T {nfin=4: as N3} 1010 -825 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1380 -800 0 0 {name=5 model=pmos_lvt nfin=4}
+C {sym/pfet.sym} 1380 -800 0 0 {name=5 model=pmos_slvt nfin=4}
 C {lab_pin.sym} 1400 -830 0 1 {name=l26 sig_type=std_logic lab=om}
 C {lab_pin.sym} 1360 -800 0 0 {name=l27 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1400 -770 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 -800 0 1 {name=l29 sig_type=std_logic lab=vdd}
-T {nfin=4: latch gain against the 8-fin nmos} 1430 -825 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1800 -800 0 0 {name=6 model=pmos_lvt nfin=4}
+T {nfin=4 slvt: still on at the 0.3 V plateau at ss, where lvt regenerates slowly} 1430 -825 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1800 -800 0 0 {name=6 model=pmos_slvt nfin=4}
 C {lab_pin.sym} 1820 -830 0 1 {name=l30 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1780 -800 0 0 {name=l31 sig_type=std_logic lab=om}
 C {lab_pin.sym} 1820 -770 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -800 0 1 {name=l33 sig_type=std_logic lab=vdd}
 T {nfin=4: as N5} 1850 -825 0 0 0.2 0.2 {}
-C {sym/nfet.sym} -300 -600 0 0 {name=7 model=nmos_slvt nfin=8 sshare=0.5 dshare=1}
+C {sym/nfet.sym} -300 -600 0 0 {name=7 model=nmos_slvt nfin=12 sshare=0.5 dshare=1}
 C {lab_pin.sym} -280 -630 0 1 {name=l34 sig_type=std_logic lab=om}
 C {lab_pin.sym} -320 -600 0 0 {name=l35 sig_type=std_logic lab=op}
 C {lab_pin.sym} -280 -570 0 1 {name=l36 sig_type=std_logic lab=dm}
 C {lab_pin.sym} -280 -600 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {nfin=8 slvt: regenerates before dm has fallen} -250 -625 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 120 -600 0 0 {name=8 model=nmos_slvt nfin=8 sshare=0.5 dshare=1}
+T {nfin=12 slvt: regeneration gain on the plateau} -250 -625 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 120 -600 0 0 {name=8 model=nmos_slvt nfin=12 sshare=0.5 dshare=1}
 C {lab_pin.sym} 140 -630 0 1 {name=l38 sig_type=std_logic lab=op}
 C {lab_pin.sym} 100 -600 0 0 {name=l39 sig_type=std_logic lab=om}
 C {lab_pin.sym} 140 -570 0 1 {name=l40 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 140 -600 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {nfin=8 slvt: as N7} 170 -625 0 0 0.2 0.2 {}
+T {nfin=12 slvt: as N7} 170 -625 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2220 -800 0 0 {name=13 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 2240 -830 0 1 {name=l200 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 2200 -800 0 0 {name=l201 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 2240 -770 0 1 {name=l202 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 2240 -800 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {nfin=4: dm and dp equal at every clock edge, whatever the last decision} 2270 -825 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2220 -600 0 0 {name=14 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 2240 -630 0 1 {name=l204 sig_type=std_logic lab=om}
+C {lab_pin.sym} 2200 -600 0 0 {name=l205 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 2240 -570 0 1 {name=l206 sig_type=std_logic lab=op}
+C {lab_pin.sym} 2240 -600 0 1 {name=l207 sig_type=std_logic lab=vdd}
+T {nfin=2: om and op reach vdd anyway; 4 fins cost 0.5 ps of clock to q} 2270 -625 0 0 0.2 0.2 {}
 T {INPUT AND THRESHOLD PAIRS} -300 -300 0 0 0.3 0.3 {}
 C {res.sym} -300 -200 0 0 {name=R1 value="\{3000*rscale\}" m=1}
 C {lab_pin.sym} -300 -230 0 1 {name=l42 sig_type=std_logic lab=inp}
@@ -128,70 +140,62 @@ C {capa.sym} 1800 0 0 0 {name=C4 value="\{0.32f*cscale\}" m=1}
 C {lab_pin.sym} 1800 -30 0 1 {name=l72 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1800 30 0 1 {name=l73 sig_type=std_logic lab=thn_gate}
 T {0.32 fF: as C3} 1850 -25 0 0 0.2 0.2 {}
-C {capa.sym} -300 250 0 0 {name=C5 value="\{4f*cscale\}" m=1}
-C {lab_pin.sym} -300 220 0 1 {name=l160 sig_type=std_logic lab=dm}
-C {lab_pin.sym} -300 280 0 1 {name=l161 sig_type=std_logic lab=vss}
-T {4 fF: integration outlasts the tail's turn-on, where a pair's weight follows its threshold} -250 225 0 0 0.2 0.2 {}
-C {capa.sym} 120 250 0 0 {name=C6 value="\{4f*cscale\}" m=1}
-C {lab_pin.sym} 120 220 0 1 {name=l162 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 120 280 0 1 {name=l163 sig_type=std_logic lab=vss}
-T {4 fF: as C5} 170 225 0 0 0.2 0.2 {}
 T {TAILS} -300 500 0 0 0.3 0.3 {}
-C {sym/nfet.sym} -300 600 0 0 {name=15 model=nmos_slvt nfin=48 sshare=1 dshare=0.5}
+C {sym/nfet.sym} -300 600 0 0 {name=15 model=nmos_slvt nfin=112 sshare=1 dshare=0.5}
 C {lab_pin.sym} -280 570 0 1 {name=l74 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -320 600 0 0 {name=l75 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -280 630 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 600 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {nfin=48 slvt: one tail for both pairs, so that no tail sets a code's weight} -250 575 0 0 0.2 0.2 {}
+T {nfin=112 slvt: one tail for both pairs, so that no tail sets a code's weight; 112 for 30 ps at 1 mV, ss, wire x2} -250 575 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} -300 900 0 0 0.3 0.3 {}
-C {sym/pfet.sym} -300 1000 0 0 {name=17 model=pmos_slvt nfin=4}
+C {sym/pfet.sym} -300 1000 0 0 {name=17 model=pmos_slvt nfin=5}
 C {lab_pin.sym} -280 970 0 1 {name=l82 sig_type=std_logic lab=omb}
 C {lab_pin.sym} -320 1000 0 0 {name=l83 sig_type=std_logic lab=om}
 C {lab_pin.sym} -280 1030 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 1000 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {nfin=4: buffers om, so q carries no memory of the last decision} -250 975 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 120 1000 0 0 {name=18 model=nmos_slvt nfin=2}
+T {nfin=5: buffers om, so q carries no memory of the last decision} -250 975 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 120 1000 0 0 {name=18 model=nmos_slvt nfin=3}
 C {lab_pin.sym} 140 970 0 1 {name=l86 sig_type=std_logic lab=omb}
 C {lab_pin.sym} 100 1000 0 0 {name=l87 sig_type=std_logic lab=om}
 C {lab_pin.sym} 140 1030 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 1000 0 1 {name=l89 sig_type=std_logic lab=vss}
-T {nfin=2: falls only in precharge} 170 975 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 540 1000 0 0 {name=19 model=pmos_slvt nfin=4}
+T {nfin=3: trips near the plateau, so the split drives q early} 170 975 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 540 1000 0 0 {name=19 model=pmos_slvt nfin=5}
 C {lab_pin.sym} 560 970 0 1 {name=l90 sig_type=std_logic lab=opb}
 C {lab_pin.sym} 520 1000 0 0 {name=l91 sig_type=std_logic lab=op}
 C {lab_pin.sym} 560 1030 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 1000 0 1 {name=l93 sig_type=std_logic lab=vdd}
-T {nfin=4: as N17} 590 975 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 960 1000 0 0 {name=20 model=nmos_slvt nfin=2}
+T {nfin=5: as N17} 590 975 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 960 1000 0 0 {name=20 model=nmos_slvt nfin=3}
 C {lab_pin.sym} 980 970 0 1 {name=l94 sig_type=std_logic lab=opb}
 C {lab_pin.sym} 940 1000 0 0 {name=l95 sig_type=std_logic lab=op}
 C {lab_pin.sym} 980 1030 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1000 0 1 {name=l97 sig_type=std_logic lab=vss}
-T {nfin=2: as N18} 1010 975 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1380 1000 0 0 {name=21 model=nmos_slvt nfin=8}
+T {nfin=3: as N18} 1010 975 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1380 1000 0 0 {name=21 model=nmos_slvt nfin=16}
 C {lab_pin.sym} 1400 970 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1360 1000 0 0 {name=l99 sig_type=std_logic lab=omb}
 C {lab_pin.sym} 1400 1030 0 1 {name=l100 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1400 1000 0 1 {name=l101 sig_type=std_logic lab=vss}
-T {nfin=8: follower pulls q up fast} 1430 975 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 1000 0 0 {name=22 model=nmos_slvt nfin=3}
+T {nfin=16: follower pulls q up against the mux load} 1430 975 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1800 1000 0 0 {name=22 model=nmos_slvt nfin=5}
 C {lab_pin.sym} 1820 970 0 1 {name=l102 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1780 1000 0 0 {name=l103 sig_type=std_logic lab=opb}
 C {lab_pin.sym} 1820 1030 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1000 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {nfin=3: pulls q down} 1850 975 0 0 0.2 0.2 {}
-C {sym/nfet.sym} -300 1200 0 0 {name=23 model=nmos_slvt nfin=8}
+T {nfin=5: pulls q down as fast as N21 pulls it up} 1850 975 0 0 0.2 0.2 {}
+C {sym/nfet.sym} -300 1200 0 0 {name=23 model=nmos_slvt nfin=16}
 C {lab_pin.sym} -280 1170 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -320 1200 0 0 {name=l107 sig_type=std_logic lab=opb}
 C {lab_pin.sym} -280 1230 0 1 {name=l108 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -280 1200 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {nfin=8: as N21} -250 1175 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 120 1200 0 0 {name=24 model=nmos_slvt nfin=3}
+T {nfin=16: as N21} -250 1175 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 120 1200 0 0 {name=24 model=nmos_slvt nfin=5}
 C {lab_pin.sym} 140 1170 0 1 {name=l110 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 100 1200 0 0 {name=l111 sig_type=std_logic lab=omb}
 C {lab_pin.sym} 140 1230 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 1200 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {nfin=3: as N22} 170 1175 0 0 0.2 0.2 {}
+T {nfin=5: as N22} 170 1175 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 540 1200 0 0 {name=25 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 560 1170 0 1 {name=l114 sig_type=std_logic lab=q}
 C {lab_pin.sym} 520 1200 0 0 {name=l115 sig_type=std_logic lab=qb}

@@ -79,7 +79,7 @@ def _values(bench, **changes):
 def _results(skews):
     good = {"ctle_ac": _values("ctle_ac", ctle_boost_db=8.0),
             "dac_lsb": _values("dac_lsb", dac_lsb_mv=2.0, dac_monotonic=1.0),
-            "slicer_aperture": _values("slicer_aperture"), "slicer_tcq": _values("slicer_tcq", slicer_tcq_1mv_ps=25.0),
+            "slicer_aperture": _values("slicer_aperture"), "slicer_memory": _values("slicer_memory", slicer_tcq_1mv_repeat_ps=25.0),
             "ckbuf": None, "mux_delay": _values("mux_delay", mux_delay_ps=12.0), "div_reset": _values("div_reset"),
             "deser": _values("deser", deser_bits=192.0),
             "front_end_op": _values("front_end_op", vtt_mv=450.0, cal_short_ohm=100.0, cal_short_off_ff=2.0)}

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, edge_charge, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
-                     h1_transfer, kick_at_instants, kick_residual, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
+                     h1_transfer, kick_at_instants, kick_residual, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, slicer_memory, sampling_error, saturation_margins,
                      selected_eye, supply_tone, tap2_settling, threshold_fit, word_stream)
 from model.prbs import prbs7
 
@@ -643,3 +643,29 @@ def test_edge_charge_rejects_windows_outside_and_garbled_traces():
         edge_charge(times, np.zeros(101), 50e-12, 40e-12)
     with pytest.raises(MeasureError):
         edge_charge(times, np.full(101, np.nan), 10e-12, 40e-12)
+
+
+# SLICER MEMORY
+
+def test_slicer_memory_is_half_the_gap_with_its_sign():
+    # After a 1 the input must reach +0.3 mV and after a 0 fall to -0.1 mV: 0.2 mV towards the opposite decision,
+    # and the offset of +0.1 mV drops out
+    memory, worst = slicer_memory({"opposite": (0.3, -0.1)})
+    assert memory["opposite"] == pytest.approx(0.2, abs=1e-12)
+    assert worst == "opposite"
+    memory, _ = slicer_memory({"opposite": (-0.1, 0.3)})
+    assert memory["opposite"] == pytest.approx(-0.2, abs=1e-12)
+
+
+def test_slicer_memory_worst_is_the_largest_in_size_in_either_order():
+    histories = {"alternating": (0.2, -0.2), "pairs_1mv": (-0.5, 0.1), "repeated": (0.05, 0.0)}
+    for order in (list(histories), list(reversed(histories))):
+        memory, worst = slicer_memory({name: histories[name] for name in order})
+        assert worst == "pairs_1mv"
+        assert memory[worst] == pytest.approx(-0.3, abs=1e-12)
+
+
+def test_slicer_memory_rejects_missing_or_garbled_flips():
+    for bad in ({}, {"opposite": (0.1,)}, {"opposite": ("a", 0.1)}, {"opposite": (float("nan"), 0.1)}, {"opposite": None}):
+        with pytest.raises(MeasureError):
+            slicer_memory(bad)
