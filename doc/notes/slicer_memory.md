@@ -1,70 +1,115 @@
 # Slicer memory of its last decision
 
-## Finding
+## Failure
 
-bench/slicer_memory.sp bisects the differential input that flips one slicer's decision right after a decision of 1
-and right after a decision of 0 (four decisions at +10 mV before the first probe, one at -10 mV before the second),
-through the lane's clock buffer, at code 128, with one mux input's load on q and on qb. Half the difference of the
-two inputs is the memory; it is positive when the slicer leans towards the opposite of its last decision.
+The slicer that went into the lane with tap 2 did not reset within the half period at ss. At the end of the
+precharge phase dm and dp stood at 0.54 to 0.56 V against a 0.665 V supply and 15 mV apart, and om and op 4 mV
+apart the other way (a one-slicer copy of the clock-to-q deck at ss with
+doubled wires, schematic). The next decision started from that imbalance. With inputs of ±1 mV that repeat every
+other clock, q toggled on every clock, so the memory after a run of alternating decisions exceeded 1 mV.
 
-In scratch runs of the deck (schematic, estimated wires) the memory is 1.20 mV at tt, 4.71 mV at ss and 0.13 mV at
-ff: after a 1 the input must reach +4.81 mV at ss for another 1, and after a 0 it must fall to -4.62 mV for another
-0. With +-50 mV in place of +-10 mV before the probes the two inputs moved by less than 0.02 mV, so the memory follows
-the decision and not the input that made it. A scan of the probe after a 1 at ss in 1 mV steps from -6 to +6 mV
-gave 0 up to +4 mV and 1 from +5 mV, and after a 0 gave 0 up to -5 mV and 1 from -4 mV, so the decision is
-monotonic in the input and the bisection is sound. With doubled wires the memory is 0.59 mV at ss and 1.42 mV at tt
-(blocks and lane benches run on the committed deck), so it depends on timing as well as on the corner.
+Most of the precharge charge goes into the tail node. While clk is low the pairs still conduct, so dm and dp charge
+the tail up to about 0.43 V through them, and the 4-fin precharge devices bring dm up only 6 mV a ps at the end of the
+half period.
 
-## State
+## The memory bench was wrong too
 
-The plan holds the memory to a quarter of an LSB (0.5 mV). The lane's margins are measured on the CTLE output and do
-not include it. The corner script passes the measured memory to the model, which counts it at its worst sign beside
-the kick's residual and the dead band, and prints the margin without it (margin_1e12_no_memory_mv). It stands in
-signoff/pending as slicer_memory.
+The old slicer_memory.sp started its transient from uic. The DAC's 120 fF holding capacitors go to vdd, so they
+started with no voltage across them, and the threshold pair's gates sat near vdd and came down towards 0.817 vdd
+with a time constant of about 2 ns, over the whole run. The slicer was measured with its threshold pair 110 mV above
+the input pair's common mode. Its printed 4.58 mV at ss is not a figure of the lane's slicer, where the DAC sits at
+its operating point. The deck now starts the DAC outputs at 0.817 vdd and names vdd in the .ic, so that the holding
+capacitors start with the right voltage across them.
 
-## Repeated decisions
+The old deck also measured after one history only (four decisions of +10 mV, then one of -10 mV), so it could not see
+that the memory depends on the history, as the review of tap 2 found.
 
-bench/slicer_tcq.sp now runs a second pattern in which every other decision repeats the one before it. At 1 mV the
-repeated decision comes out wrong at tt and ss (slicer_repeat_wrong_1mv), so it has no clock to q. At 10 mV it is
-right, and the output stage is driven 0.4 ps later than on an alternating decision at tt and 6.7 ps later at ss with
-doubled wires (35.0 against 28.3 ps, slicer_tcq_10mv_repeat_ps, scratch runs of the deck, schematic). q itself does
-not move on a repeated decision, so the deck adds the output stage's drive delay to the alternating clock to q.
+## Bench
 
-The memory also depends on the size of the decision before. In a scratch copy of the deck at ss with doubled wires,
-inputs of 1.5 mV that repeat every other decision still gave decisions that alternated with every clock, so the
-memory after a 1.5 mV decision exceeds 3 mV there, while slicer_memory.sp, whose earlier decisions see 10 mV, gives
-0.32 mV at the same place. With 1 mV in place of 10 mV before the probes, slicer_memory.sp's first probe already
-fails, since the +1 mV decision before it comes out 0. The model carries the memory after 10 mV decisions. A data
-slicer's decision before a sample near its threshold is seldom that small, but the error slicer sits where the
-samples are dense. Only a slicer without the memory settles this, which needs the faster latch noted below.
+bench/slicer_memory.sp now runs the lane's slicer cluster: three slicers on cke and three on cko through the lane's
+clock buffer, each phase with a data mux (one slicer on its selected input, one on the other) and a forced mux on
+both inputs of the third, as the error slicer and its dummy have. Each slicer has the DAC's output network at code
+128 (the ladder's 15.45 kΩ and the 120 fF holding capacitor to vdd on each output), since the holding capacitor
+integrates the slicer's own kick, and a 180 Ω source for the CTLE. Each slicer runs its own history and probe twice,
+once ending in a 1 and once in a 0:
 
-## Cause and the changes tried
-
-Read on the slicer's own nodes in the memory deck at ss (estimated wires, schematic), precharge is incomplete: at
-the end of the precharge phase dm and dp stand at 0.54 to 0.55 V against a 0.665 V supply, 7.3 mV apart after a 1
-and 7.9 mV the other way after a 0, and om and op 5 to 6 mV apart. The slicer starts its next decision from that
-imbalance. The 4-fin lvt precharge devices charge the 4 fF integration capacitors, the pair drains and, through the
-pairs, the tail node within the half period.
-
-Changes tried in copies of the cell (scratch runs of slicer_memory.sp and slicer_tcq.sp, schematic); the memory is
-at ss, clock to q at 1 mV and 10 mV at ss with doubled wires:
-
-| change | memory (mV) | clock to q 1 mV / 10 mV (ps) |
+| history | decisions before the probe | input |
 |---|---|---|
-| none (the drawn cell), with doubled wires | 0.59 (4.71 with the estimated wires) | 29.9 / 28.4 |
-| 2-fin pmos between dm and dp on clk | -1.77 | not run |
-| 4-fin pmos between dm and dp | -5.84 | not run |
-| 2-fin between dm and dp and 2-fin between om and op | 0.52 | not run |
-| 4-fin between dm and dp and 4-fin between om and op | 0.06 (0.04 to 0.10 at tt, ss and ff, both wire loads) | 37.8 / 31.4 |
-| 2-fin between dm and dp and 4-fin between om and op | 0.09 (0.04 to 0.15) | 37.3 / 31.2 |
-| dm and dp precharge 4 fins slvt | 2.79 (doubled wires) | 31.3 / 29.5 |
-| dm and dp precharge 8 fins lvt | 0.20 (doubled wires) | 37.3 / 32.3 |
-| every precharge device 8 fins lvt | 0.33 (doubled wires) | 38.4 / 33.1 |
-| every precharge device 4 fins slvt | 4.40 (doubled wires) | 31.4 / 29.6 |
-| the same with 2-fin equalisers on both node pairs | 0.33 (doubled wires) | 36.5 / 31.4 |
+| opposite | three equal, then one opposite | 10 mV |
+| alternating | four alternating | 10 mV |
+| repeated | four equal | 10 mV |
+| pairs_1mv | each decision repeated once | 1 mV |
+| pairs_2mv | each decision repeated once | 2 mV |
+| alternating_1mv | four alternating | 1 mV |
 
-Each change that removes the memory raises clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps, against
-the plan's 30 ps: the clock-to-q bench alternates its input, and the memory favours an alternating decision, so the
-29.9 ps that the bench prints on the drawn cell rides on the memory, as the review of the built specification
-found. Removing the memory therefore needs a faster latch at the same time (the output stage and the regeneration
-of T2), and none of these changes is in the cell.
+All twelve probes are bisected together between ±4 mV in seven passes of one 1.55 ns transient, to 63 µV. A history
+decision that comes out wrong on any pass fails the run, and so does a probe that never flips. The memory of a
+history is half the difference of its two flips, positive when the slicer leans to the opposite of its last
+decision, and slicer_memory_mv is the one of largest size (measure.slicer_memory).
+
+The first pass also times clock to q, which the clock-to-q deck did before and which this deck replaces. On decisions
+that change q (the alternating histories at 10 mV and 1 mV) clock to q is the later of q and qb crossing mid-supply
+after the clock pin. A repeated decision leaves q still, so its clock to q is that of the changing decisions plus the
+difference in drive, the time from the clock to the first of omb and opb crossing mid-supply (the repeated history at
+10 mV and pairs_1mv at 1 mV). The run prints the count of wrong repeated decisions at 1 mV and 10 mV and of wrong
+history decisions of every kind.
+
+A run takes 88 to 120 CPU-s, against 39 CPU-s for the old memory deck and 87 for the clock-to-q deck it replaces, and
+it runs where the model does: the blocks bench at the estimated wires and the lane bench with doubled wires.
+
+## The old slicer on the new bench
+
+At ss with doubled wires the drawn slicer of the tap-2 lane fails the bench: the decisions of pairs_1mv and pairs_2mv
+that repeat the one before come out wrong on every pass, so its memory after decisions of 1 and 2 mV exceeds 2 mV.
+
+## Reset and clock to q
+
+Every reset that removes the memory slows the latch, since the memory favoured the alternating input of the old
+clock-to-q deck. The figures below are from the new deck at ss with doubled wires (first pass, schematic); the clock
+to q is on repeated decisions at 1 mV and 10 mV.
+
+| change | 1 mV (ps) | 10 mV (ps) | decisions wrong |
+|---|---|---|---|
+| the drawn cell | none | none | 8 of 8 repeated at 1 and 2 mV |
+| 4-fin lvt equalisers across dm, dp and om, op | 38.5 | 31.4 | 0 |
+| the same, without the 4 fF on dm and dp, 12-fin latch nmos, slvt latch pmos | 33.7 | 26.8 | 0 |
+| the same with a tail of 64 and 80 fins | 32.7, 32.0 | 25.8, 25.0 | 0 |
+| tail 80, om and op equaliser 2 fins, 12-fin followers, 4-fin pull-downs, 3-fin om and op precharge | 30.6 | 24.3 | 0 |
+| the same with 16-fin followers, 5-fin pull-downs and a 96-fin tail | 30.0 | 23.7 | 0 |
+| the same with a 112-fin tail and 5/3-fin buffers (the cell) | 29.2 | 22.5 | 0 |
+| the cell with 1 fF or 2 fF kept on dm and dp | 30.6, 31.5 | 23.3, 23.8 | 0 |
+| the cell with the clock buffer's stages 1.2, 1.4 and 1.8 times wider | 29.5, 29.7, 30.0 | 23.0, 23.3, 23.6 | 0 |
+
+In the one-slicer copy of the old clock-to-q deck, two stages that gave om a pmos straight onto q, in place of the
+follower, lost repeated decisions at 1 mV.
+
+A wider clock buffer makes clock to q longer as the deck times it, from the slicer's clock pin at mid-supply. The
+112-fin tail loads the clock buffer with twice the gate of the old 48-fin tail, and the slicer clock edge takes 15 ps
+from 20 to 80 % at ss against 8.8 ps before, so the tail starts to conduct before its clock pin reaches mid-supply.
+Every figure of the lane is timed from the same edges, so the clock buffer is left as it is.
+
+## Cell
+
+The slicer keeps its StrongARM with one tail for both pairs. A 4-fin lvt pmos on the clock joins dm and dp, and a
+2-fin one joins om and op, so both node pairs are equal at every rising clock edge whatever the last decision. The 4
+fF on dm and dp are gone, since the equalisers make the reset symmetric and 1 fF on each costs 1.4 ps at 1 mV. The
+latch nmos are 12 fins, the latch pmos slvt, the tail 112 fins, the followers 16 fins and their pull-downs 5 fins,
+with a reason beside each in cells/slicer.sch.
+
+| figure (schematic) | tt | ss | ff | ss, wire x2 |
+|---|---|---|---|---|
+| memory, worst history (mV) | 0.03 | -0.09 | 0.03 | -0.22 |
+| clock to q at 1 mV, repeated decisions (ps) | 20.2 | 27.0 | 15.9 | 29.2 |
+| clock to q at 10 mV, repeated decisions (ps) | 16.0 | 20.9 | 12.5 | 22.5 |
+| wrong history decisions | 0 | 0 | 0 | 0 |
+
+These come from scratch runs of bench/slicer_memory.sp on the cell's netlist, and at ss from the blocks and lane
+benches (signoff sim). At ss the lane bench with doubled wires gave a tap-1 loop slack of 32.1 ps, against 25.0 ps
+with the old cell, since decisions of tens of mV now reach q sooner.
+
+## Cost elsewhere
+
+Without the capacitors on dm and dp a code weighs less alike between slicers under mismatch: h1 through the error
+slicer lands within 1.39 LSB at tt and 1.62 LSB at ss of a data slicer of the same sample (32 samples, bench/mismatch.py,
+schematic), against 1.13 and 0.91 LSB before. The offset after trim stays at 1.97 and 1.91 mV. The row
+dac_h1_transfer stays on the pending list with the new figures.
