@@ -63,12 +63,14 @@ cdivider_cells ckd 0 0.3f
 
 * STARTING GUESSES
 * Every slicer in precharge and the DAC's bits at code 128, as in dac_lsb.sp. Without them a gmin step at ff drove
-* the gate tunnelling of xload_em's threshold pair out of range and the matrix went singular. Newton still falls
-* back to gmin stepping in this deck.
+* the gate tunnelling of xload_em's threshold pair out of range and the matrix went singular.
 .nodeset v(xs.om)={vdd} v(xs.op)={vdd} v(xs.omb)=0 v(xs.opb)=0 v(xs.tail)={vcm}
 .nodeset v(xload_em.om)={vdd} v(xload_em.op)={vdd} v(xload_em.omb)=0 v(xload_em.opb)=0 v(xload_em.tail)={vcm}
 .nodeset v(xload_err.om)={vdd} v(xload_err.op)={vdd} v(xload_err.omb)=0 v(xload_err.opb)=0 v(xload_err.tail)={vcm}
-* With the equalisers across dm and dp, Newton went singular at the om precharge device unless dm and dp start at vdd.
+* With the slicer's equalisers on, the first Newton pass met a singular matrix at the precharge and equaliser devices
+* at every corner, which gmin stepping then resolved; dm and dp start at vdd, and the operating point starts with
+* gmin stepping.
+.options noopiter
 .nodeset v(xs.dm)={vdd} v(xs.dp)={vdd} v(xload_em.dm)={vdd} v(xload_em.dp)={vdd} v(xload_err.dm)={vdd} v(xload_err.dp)={vdd}
 .nodeset v(xdac.bit0_n)={vdd} v(xdac.bit0_p)=0 v(xdac.bit1_n)={vdd} v(xdac.bit1_p)=0 v(xdac.bit2_n)={vdd} v(xdac.bit2_p)=0
 .nodeset v(xdac.bit3_n)={vdd} v(xdac.bit3_p)=0 v(xdac.bit4_n)={vdd} v(xdac.bit4_p)=0 v(xdac.bit5_n)={vdd} v(xdac.bit5_p)=0
