@@ -18,7 +18,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, kick_residual, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
                      regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, supply_tone,
-                     tap2_settling, edge_charge, threshold_fit, word_stream)
+                     tap2_settling, edge_charge, threshold_fit, word_stream, main_cursor_peak)
 from model import lane as model
 from model.prbs import prbs7
 
@@ -73,6 +73,9 @@ HEADROOM_VTT = re.compile(r"^headroom_vtt ([-+0-9.eE]+) ([-+0-9.eE]+)$", re.M)
 HEADROOM_INPUTS_MV = (-400.0, 0.0, 400.0)
 TAILS = ("tail_p", "tail_n")
 PAIRS = ("pair_p", "pair_n")
+# Figures of ctle_ac.sp
+CTLE_FIGURES = ("ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv", "ctle_gain_8g_db", "ctle_noise_out_mv",
+                "slicer_noise_in_mv")
 # Figures of mux_delay.sp
 MUX_FIGURES = ["mux_delay_ps", "mux_select_ps", "mux_latest_select_ps", "mux_setup_ps"]
 # Figures of slicer_memory.sp
@@ -446,6 +449,113 @@ def quiet_line():
     return "vtxp txp 0 0\nvtxn txn 0 0\n"
 
 
+def tap2_zero_forcing(values, h2):
+    """Tap-2 code whose term cancels h2 at the measured step and residue, within the tap's range."""
+    try:
+        scale = (1 - tap2_residue(values)) * tap2_step(values)
+    except KeyError as missing:
+        raise BenchError(f"the tap-2 bench gave no {missing}") from None
+    if not (math.isfinite(h2) and math.isfinite(scale) and scale > 0):
+        raise BenchError(f"no tap-2 code cancels h2 of {h2!r} V at {scale!r} V a code")
+    return int(np.clip(round(h2 / scale), -TAP2_FULL, TAP2_FULL))
+
+
+def tap2_held_term(values, code):
+    """Term that tap 2 adds to the CTLE output at a code with both decisions held low: a selected 1 subtracts the
+    term at a positive code, so a held 0 adds it."""
+    return code * tap2_step(values)
+
+
+def tap2_figure(name):
+    """Name of a CTLE figure taken with tap 2 at the clocked pulse's code: ctle_boost_db gives ctle_boost_tap2_db."""
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_tap2_{unit}"
+
+
+def clocked_start(corner, codes, code, edge, stop, suffix, ac=True):
+    """The clocked pulse's two runs, and the CTLE's response where the code is not 0, with tap 2's tail at the code
+    and its decisions held.
+
+    Held decisions make the tap's term a constant that the quiet run carries too, so the pulse keeps the channel's
+    h2 while the common-mode loop draws the tap's current from the CTLE's tails as in the lane.
+    """
+    held = dict(codes, tap2=code)
+    runs = {"bit": pulse_start(corner, f"pulse_bit{suffix}", single_bit(TX_START), held, 1, edge, stop),
+            "quiet": pulse_start(corner, f"pulse_quiet{suffix}", quiet_line(), held, 1, edge, stop)}
+    if ac and code:
+        magnitude, sign = tap2_pins(code)
+        runs["ctle"] = corner.start("ctle_ac.sp", f"ctle_ac_tap2{suffix}",
+                                    f".param code_magnitude={magnitude} code_sign={sign}\n")
+    return runs
+
+
+def clocked_read(corner, values, runs, code, edge, target, to_sample, transfer):
+    """Clocked pulse, its figures at the sampling instant, the quiet line's offset and the CTLE's figures at the code.
+
+    The clock of the runs comes from the source's edge, so the instant lands a fraction of a ps from the target;
+    the clock moves by that much for everything after these runs, which changes the pulse by far less.
+    """
+    if "ctle" in runs:
+        _, text = corner.finish(runs["ctle"])
+        ctle = figures(text, CTLE_FIGURES)
+    else:
+        ctle = values
+    values.update({tap2_figure(name): ctle[name] for name in CTLE_FIGURES})
+    times, with_bit, clock = pulse_read(corner, runs["bit"])
+    quiet_times, quiet, _ = pulse_read(corner, runs["quiet"])
+    response = pulse_difference(times, with_bit, quiet_times, quiet)
+    cursors = pulse_cursors(times, response, TX_START, UI)
+    instants = sampling_instants(times, clock, corner.vdd / 2, to_sample, 1e-12 * values["ckbuf_skew_ps"])
+    instant = float(instants[np.argmin(np.abs(instants - target))])
+    late = instant - target
+    edge = (edge - late) % CLOCK_PERIOD
+    instant -= late
+
+    pulse = model.Pulse(times, response, TX_START, UI)
+    h = pulse.cursors(instant, pre=1, post=2)
+    values.update({"pulse_h0_mv": 1e3 * h[1], "pulse_h1_mv": 1e3 * h[2], "pulse_pre1_mv": 1e3 * h[0],
+                   "pulse_h2_mv": 1e3 * h[3], "pulse_peak_ps": 1e12 * cursors["peak_time"],
+                   "pulse_sample_ps": 1e12 * (instant - TX_START)})
+    tail = pulse.cursors(instant)[-model.TAIL_FIT:]
+    values["pulse_post_cursors"] = pulse.post_count(instant)
+    values["pulse_tail_lsb"] = float(np.abs(tail).max()) / (1e-3 * values["dac_lsb_mv"])
+
+    # h1 through the error slicer's codes, applied to the data slicers
+    # A level beyond the DAC's reach leaves no h1 transfer to print. The bench goes on, so that training and the
+    # rates report the failure instead of a stopped bench.
+    room = level_room(*transfer, h[1], h[2])
+    values["error_level_room_mv"] = 1e3 * room
+    if room >= 0:
+        values["h1_transfer_lsb"] = h1_transfer(*transfer, h[1], h[2], 1e-3 * values["dac_lsb_mv"], CODE_CENTRE)
+
+    # Quiet-line level at the sampling instants: the CTLE's output offset and the steady part of the kick, which no
+    # trim removes until training runs, less the held tap's constant term
+    settled = instants[(instants > QUIET_SETTLED) & (instants < quiet_times[-1])]
+    offset = quiet_level(quiet_times, quiet, settled) - tap2_held_term(values, code)
+    values["quiet_offset_mv"] = 1e3 * offset
+    return pulse, instant, edge, offset, (quiet_times, quiet, settled)
+
+
+def reference_figures(corner, values, runs, instant, quiet_run):
+    """h0 and h1 of the clocked pulse at tap-2 code 0 at the same instant, and the held tap's term on the quiet line.
+
+    Without runs the clocked pulse is at code 0 already.
+    """
+    if runs is None:
+        values["pulse_h0_code0_mv"] = values["pulse_h0_mv"]
+        values["pulse_h1_code0_mv"] = values["pulse_h1_mv"]
+        return
+    times, with_bit, _ = pulse_read(corner, runs["bit"])
+    quiet_times, quiet, _ = pulse_read(corner, runs["quiet"])
+    response = pulse_difference(times, with_bit, quiet_times, quiet)
+    values["pulse_h0_code0_mv"] = 1e3 * float(sample(times, response, instant)[0])
+    values["pulse_h1_code0_mv"] = 1e3 * float(sample(times, response, instant + UI)[0])
+    held_times, held_quiet, settled = quiet_run
+    settled = settled[settled < quiet_times[-1]]
+    values["tap2_held_term_mv"] = 1e3 * (quiet_level(held_times, held_quiet, settled) -
+                                         quiet_level(quiet_times, quiet, settled))
+
+
 def sampling_instants(times, clock, level, to_sample, skew):
     """Sampling instants of both phases from the ckp pin: rising edges for the even slicers, falling edges (the ckn
     rising edges) for the odd ones, which lag by the clock buffer's phase skew."""
@@ -508,7 +618,7 @@ def blocks(corner, full=True, modelled=True):
     values = {}
 
     # Runs that need no other run's figures start first, beside the CTLE and the DAC
-    stop = TX_START + flight(channel_delay(corner)) + 900e-12
+    stop = TX_START + flight(channel_delay(corner)) + 600e-12  # the held pulse is read as far as h3
     centre = {name: CODE_CENTRE for name in ("ep", "em", "op", "om")}
     aperture = corner.start("slicer_aperture.sp", "slicer_aperture")
     held_run = pulse_start(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12, stop)
@@ -523,9 +633,8 @@ def blocks(corner, full=True, modelled=True):
 
     # CTLE, its gain at 8 GHz and the noise of the front end
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
-    names = ("ctle_boost_db", "ctle_dc_db", "ctle_vocm_mv", "ctle_gain_8g_db", "ctle_noise_out_mv", "slicer_noise_in_mv")
-    ctle = figures(text, names)
-    values.update({name: ctle[name] for name in names})
+    ctle = figures(text, CTLE_FIGURES)
+    values.update({name: ctle[name] for name in CTLE_FIGURES})
     ctle_headroom(corner, values)
 
     # Threshold DAC at the CTLE's output common mode, its settling in a run of its own beside the transfer
@@ -546,63 +655,56 @@ def blocks(corner, full=True, modelled=True):
         own_figures(corner, values, memory_run, MEMORY_FIGURES)
     tap2_read(corner, values, tap2_runs)
 
-    # Pulse with the slicers held, for the clock placement and the first codes
+    # Pulse with the slicers held and tap 2 at code 0, for the clock, the first codes and the tap-2 code of the
+    # clocked runs. The clock goes to the vertex of the held pulse's main cursor fitted as the lane's sampling error
+    # fits it: the clocked pulse peaks 3 to 4 ps earlier only because the slicers' kick lands at its own instant, and
+    # it moves with the clock (doc/notes/sampling_instant_placement.md). Tap 2 goes to the code that cancels h2 there,
+    # so that the CTLE runs at about the bias that training will leave.
     times, held, _ = pulse_read(corner, held_run)
-    first = pulse_cursors(times, held, TX_START, UI, baseline=held[0])
+    held = held - held[0]
+    first = pulse_cursors(times, held, TX_START, UI)
     codes = data_codes(first["h1"], first["h0"] + first["h1"], transfer)
     to_sample = 1e-12 * values["slicer_aperture_ps"]
-    edge = (TX_START + first["peak_time"] - to_sample - 7.5e-12) % CLOCK_PERIOD
+    try:
+        target = TX_START + main_cursor_peak(times, held, TX_START)
+    except MeasureError as error:
+        raise BenchError(f"pulse_held: {error}") from None
+    edge = (target - to_sample - 7.5e-12) % CLOCK_PERIOD
+    code = tap2_zero_forcing(values, float(np.interp(target + 2 * UI, times, held)))
+    values["tap2_estimate_code"] = code
 
-    # Pulse with every slicer clocked: a run with the bit less a run on a quiet line, beside the clock path run
+    # Clocked pulse beside the clock path run, and in the blocks bench the same pulse at code 0 as far as h5
     clock_run = clock_delay_start(corner, codes)
-    long_stop = TX_START + first["peak_time"] + (PULSE_POST + 1) * UI
-    bit_run = pulse_start(corner, "pulse_bit", single_bit(TX_START), codes, 1, edge, long_stop)
-    quiet_run = pulse_start(corner, "pulse_quiet", quiet_line(), codes, 1, edge, long_stop)
+    stop = TX_START + first["peak_time"] + (PULSE_POST + 1) * UI
+    runs = clocked_start(corner, codes, code, edge, stop, "")
+    reference = None
+    if full and code:
+        reference = clocked_start(corner, codes, 0, edge, TX_START + first["peak_time"] + 6 * UI, "_code0", ac=False)
     clock_delay_read(corner, values, clock_run)
-    times, with_bit, clock = pulse_read(corner, bit_run)
-    quiet_times, quiet, _ = pulse_read(corner, quiet_run)
-    response = pulse_difference(times, with_bit, quiet_times, quiet)
-    cursors = pulse_cursors(times, response, TX_START, UI)
-    instants = sampling_instants(times, clock, corner.vdd / 2, to_sample, 1e-12 * values["ckbuf_skew_ps"])
-    instant = float(instants[np.argmin(np.abs(instants - TX_START - cursors["peak_time"]))])
-
-    # The clocked slicers move the peak 3 to 4 ps from the held pulse's, so the clock moves onto the clocked peak
-    # for everything after this run; the pulse itself barely changes with a shift that small. The main cursor of the
-    # lane's own data peaks nearer the held pulse's peak, but a clock left there gave a smaller eye at tt and ss
-    # (doc/notes/sampling_instant_placement.md).
-    late = instant - TX_START - cursors["peak_time"]
-    edge = (edge - late) % CLOCK_PERIOD
-    instant -= late
-    values["clock_shift_ps"] = -1e12 * late
-    pulse = model.Pulse(times, response, TX_START, UI)
-    h = pulse.cursors(instant, pre=1, post=2)
-    values.update({"pulse_h0_mv": 1e3 * h[1], "pulse_h1_mv": 1e3 * h[2], "pulse_pre1_mv": 1e3 * h[0],
-                   "pulse_h2_mv": 1e3 * h[3], "pulse_peak_ps": 1e12 * cursors["peak_time"],
-                   "pulse_sample_ps": 1e12 * (instant - TX_START)})
-    tail = pulse.cursors(instant)[-model.TAIL_FIT:]
-    values["pulse_post_cursors"] = pulse.post_count(instant)
-    values["pulse_tail_lsb"] = float(np.abs(tail).max()) / (1e-3 * values["dac_lsb_mv"])
-    codes = data_codes(h[2], h[1] + h[2], transfer)
-
-    # h1 through the error slicer's codes, applied to the data slicers
-    # A level beyond the DAC's reach leaves no h1 transfer to print. The bench goes on, so that training and the
-    # rates report the failure instead of a stopped bench.
-    room = level_room(*transfer, h[1], h[2])
-    values["error_level_room_mv"] = 1e3 * room
-    if room >= 0:
-        values["h1_transfer_lsb"] = h1_transfer(*transfer, h[1], h[2], 1e-3 * values["dac_lsb_mv"], CODE_CENTRE)
-
-    # Quiet-line level at the sampling instants: the CTLE's output offset and the steady part of the kick, which no
-    # trim removes until training runs
-    offset = quiet_level(quiet_times, quiet, instants[(instants > QUIET_SETTLED) & (instants < quiet_times[-1])])
-    values["quiet_offset_mv"] = 1e3 * offset
-
-    # Training: the logic in Icarus closed around this corner's model, then the model's own tap-1 optimum
     if settle_run:
         _, text = corner.finish(settle_run)
         values.update(figures(text, ["dac_settle_ns", "dac_kick_mv"]))
     settle = values.get("dac_settle_ns", DAC_SETTLE_BOUND_NS)
-    codes, trained = train(corner, values, pulse, instant, transfer, offset, settle)
+
+    # Training closed around the model of the clocked pulse. Where it lands more than one code from the code of the
+    # pulse, the pulse is taken once more at the trained code and training repeated on it.
+    retakes = 0
+    while True:
+        pulse, instant, edge, offset, quiet_run = clocked_read(corner, values, runs, code, edge, target, to_sample,
+                                                               transfer)
+        if full and not retakes:
+            reference_figures(corner, values, reference, instant, quiet_run)
+        name = "train_retake" if retakes else "train"
+        codes, trained = train(corner, values, pulse, instant, transfer, offset, settle, name)
+        if not trained or abs(codes["tap2"] - code) <= 1 or retakes:
+            break
+        code = codes["tap2"]
+        runs = clocked_start(corner, codes, code, edge, stop, "_retake")
+        retakes += 1
+    values["tap2_pulse_code"] = code
+    values["tap2_pulse_gap"] = abs(codes["tap2"] - code)
+    values["tap2_pulse_retakes"] = retakes
+    values["clock_shift_ps"] = 1e12 * (instant - TX_START - first["peak_time"])
 
     slicers = with_tap2(model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset),
                         values, codes.get("tap2", 0))
@@ -661,7 +763,7 @@ def kick_and_model(corner, values, context):
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
 
     # A second estimate with the circuit's own noise at the slicer's input pairs added
-    circuit = math.hypot(noise, 1e-3 * values["slicer_noise_in_mv"])
+    circuit = math.hypot(noise, 1e-3 * values["slicer_noise_in_tap2_mv"])
     noisy = model.pulse_eye(pulse, phases, noise_rms=circuit, jitter_rms=model.JITTER_UI * UI)
     values["log10_ber_pre_fec_circuit_noise"] = max(model.ber_pre_fec(noisy), noisy.log10_floor)
     values["model_margin_1e12_circuit_noise_mv"] = 1e3 * model.voltage_margin(noisy, 1e-12)
@@ -686,8 +788,9 @@ def kick_and_model(corner, values, context):
 
 
 def slicer_noise(values):
-    """The specification's input noise at the slicer input, carried there by the CTLE's gain at 8 GHz."""
-    return model.NOISE_RMS * 10 ** (values["ctle_gain_8g_db"] / 20)
+    """The specification's input noise at the slicer input, carried there by the CTLE's gain at 8 GHz at the lane's
+    tap-2 code."""
+    return model.NOISE_RMS * 10 ** (values["ctle_gain_8g_tap2_db"] / 20)
 
 
 def dac_wait_margin_ns(settle_ns):
@@ -765,13 +868,13 @@ def wire_blocks(corner):
     return values
 
 
-def train(corner, values, pulse, instant, transfer, offset, settle_ns):
+def train(corner, values, pulse, instant, transfer, offset, settle_ns, name="train"):
     """Trains the logic on the corner's model and returns the codes it found.
 
     The measured transfer already carries each slicer's own offset, and the lane's slicers are copies of one cell
     without mismatch, so every slicer's offset in the model is zero; the quiet line's level is the CTLE's.
     """
-    folder = corner.folder / "train"
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     h = pulse.cursors(instant, pre=model.PRE)
     codes_measured, thresholds = transfer
@@ -788,7 +891,7 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns):
     run = subprocess.run([sys.executable, str(ROOT / "tb" / "train.py"), str(folder / "model.json"),
                           str(folder / "result.json")], cwd=ROOT, capture_output=True, text=True,
                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    corner.cpu["train"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    corner.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     (folder / "train.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"training could not run (exit code {run.returncode}); see {folder / 'train.log'}")
@@ -960,8 +1063,8 @@ def lane_read(corner, values, context, started):
     values["eye_error_pct"] = 100 * abs(model_height - height) / abs(height)
     values["margin_error_pct"] = 100 * abs(model_margin - margin) / abs(margin)
 
-    # Cursors fitted on the lane's own waveform against the clocked pulse, which is taken at tap-2 code zero, so the
-    # tap's known term on the bits sent is added back first
+    # Cursors fitted on the lane's own waveform against the clocked pulse, whose tap-2 term is held constant and so
+    # left out of its cursors, so the tap's known term on the bits sent is added back first
     fitted, _ = cursor_fit(samples + tap2_term[chosen], bits[chosen])
     values["lane_h0_mv"] = 1e3 * fitted[1]
     values["lane_h1_mv"] = 1e3 * fitted[2]

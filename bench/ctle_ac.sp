@@ -23,13 +23,26 @@ ccouplen txn_out rxn 100n
 xterm rxp rxn vtt 0 term
 xvcm vtt vdd_cm 0 vcm
 
+* TAP-2 CODE
+* Code 0 unless stimulus.spice gives another. The tap's decisions are held low, so its pair steers the whole tail
+* current to one side and the common-mode loop takes it from the CTLE's tails as in the lane.
+.param code_magnitude=0 code_sign=0
+.include stimulus.spice
+vt0 t0 0 {vdd*(floor(code_magnitude/1) - 2*floor(code_magnitude/2))}
+vt1 t1 0 {vdd*(floor(code_magnitude/2) - 2*floor(code_magnitude/4))}
+vt2 t2 0 {vdd*(floor(code_magnitude/4) - 2*floor(code_magnitude/8))}
+vt3 t3 0 {vdd*(floor(code_magnitude/8) - 2*floor(code_magnitude/16))}
+vt4 t4 0 {vdd*(floor(code_magnitude/16) - 2*floor(code_magnitude/32))}
+vt5 t5 0 {vdd*(floor(code_magnitude/32) - 2*floor(code_magnitude/64))}
+vtsign tsign 0 {vdd*code_sign}
+
 * CTLE WITH ITS BIAS AND LOAD
 xbias iref vbn vdd 0 bias
 xctle rxp rxn outp outn vbn vdd 0 ctle
 * Clocks low hold every slicer in precharge; every DAC sits at code 128.
 xload outp outn 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
 + 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
-+ 0 vdd 0 vdd 0 0 0 0 0 0 0 0 vdd 0 ctle_load
++ 0 vdd 0 vdd t0 t1 t2 t3 t4 t5 tsign vbn vdd 0 ctle_load
 
 * WIRE LOADS
 cwire_rxp rxp 0 {0.15f*wire}

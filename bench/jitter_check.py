@@ -16,10 +16,12 @@ TX_START = 50e-12
 
 
 def clocked_pulse(folder):
-    """The clocked pulse of a blocks run, as the bench builds it: the run with the bit less the quiet run."""
+    """The clocked pulse of a blocks run, as the bench builds it: the run with the bit less the quiet run, taken again
+    at the trained tap-2 code where the bench did so."""
+    suffix = "_retake" if (folder / "pulse_bit_retake").is_dir() else ""
     traces = []
     for name in ("pulse_bit", "pulse_quiet"):
-        path = folder / name / "pulse.txt"
+        path = folder / f"{name}{suffix}" / "pulse.txt"
         data = np.loadtxt(path, skiprows=1)
         names = path.read_text().split("\n", 1)[0].split()
         traces.append((data[:, names.index("time")], data[:, names.index("v(outp)")] - data[:, names.index("v(outn)")]))

@@ -169,13 +169,43 @@ def sampling_error(times, values, instants, bits, span=10e-12, steps=21):
     offsets = np.linspace(-span, span, steps)
     main = np.array([cursor_fit(sample(times, values, np.asarray(instants) + offset), bits)[0][1]
                      for offset in offsets])
+    return -_parabola_vertex(offsets, main, span)
+
+
+def _parabola_vertex(offsets, main, span):
     curve, slope, _ = np.polyfit(offsets / span, main, 2)
     if curve >= 0:
         raise MeasureError("the main cursor has no peak within the searched span")
     vertex = -slope / (2 * curve) * span
     if abs(vertex) > span:
         raise MeasureError("the main cursor peaks beyond the searched span")
-    return -vertex
+    return vertex
+
+
+def main_cursor_peak(times, values, start, span=10e-12, steps=21, tolerance=0.01e-12, rounds=20):
+    """Time after start at which sampling_error, on data made of this single-bit response, would read zero.
+
+    sampling_error takes the vertex of a parabola through the main cursor at offsets within +-span of the instants,
+    so the same fit is moved from the highest sample onto its own vertex. On a flat, skewed top the two lie a few ps
+    apart.
+    """
+    times, values = _trace(times, values)
+    after = np.nonzero(times >= start)[0]
+    if after.size == 0:
+        raise MeasureError("the pulse starts after the trace ends")
+    highest = after[np.argmax(values[after])]
+    if values[highest] <= 0:
+        raise MeasureError("the pulse has no positive peak")
+    offsets = np.linspace(-span, span, steps)
+    centre = times[highest]
+    for _ in range(rounds):
+        if centre - span < times[0] or centre + span > times[-1]:
+            raise MeasureError("the main cursor's fit runs past the trace")
+        step = _parabola_vertex(offsets, np.interp(centre + offsets, times, values), span)
+        centre += step
+        if abs(step) < tolerance:
+            return centre - start
+    raise MeasureError(f"the main cursor's fit did not settle within {rounds} rounds")
 
 
 def pulse_cursors(times, values, start, ui, baseline=0.0):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, edge_charge, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
-                     h1_transfer, kick_at_instants, kick_residual, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
+                     h1_transfer, kick_at_instants, kick_residual, level_room, main_cursor_peak, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
                      selected_eye, supply_tone, tap2_settling, threshold_fit, word_stream)
 from model.prbs import prbs7
 
@@ -140,6 +140,51 @@ def test_sampling_error_fails_without_a_peak_in_the_span():
     far = np.arange(8, 190) * UI + 55e-12
     with pytest.raises(MeasureError):
         sampling_error(times, values, far, bits[8:190])
+
+
+def _skewed(times, peak, rise=25e-12, fall=60e-12):
+    width = np.where(times < peak, rise, fall)
+    return 0.1 * np.exp(-0.5 * ((times - peak) / width) ** 2)
+
+
+def test_main_cursor_peak_is_where_the_lane_fit_reads_zero():
+    times = np.arange(0, 1e-9, 0.25e-12)
+    start = 100e-12
+    found = main_cursor_peak(times, _skewed(times, start + 150e-12), start)
+    assert found - 150e-12 == pytest.approx(3.30e-12, abs=0.05e-12)
+
+    bits = prbs7(200)
+    data_times = np.arange(0, 204 * UI, 0.25e-12)
+    data = sum((2.0 * bit - 1.0) * _skewed(data_times, index * UI + 30e-12) for index, bit in enumerate(bits))
+    highest = np.arange(8, 190) * UI + 30e-12
+    assert sampling_error(data_times, data, highest + found - 150e-12, bits[8:190]) == pytest.approx(0, abs=0.05e-12)
+    assert sampling_error(data_times, data, highest, bits[8:190]) < -2e-12
+
+
+def test_main_cursor_peak_follows_the_skew_and_the_pulse():
+    times = np.arange(0, 1e-9, 0.25e-12)
+    start = 100e-12
+    slow_fall = main_cursor_peak(times, _skewed(times, start + 150e-12), start)
+    slow_rise = main_cursor_peak(times, _skewed(times, start + 150e-12, rise=60e-12, fall=25e-12), start)
+    assert slow_rise - 150e-12 == pytest.approx(150e-12 - slow_fall, abs=0.02e-12)
+    later = main_cursor_peak(times, _skewed(times, start + 157e-12), start)
+    assert later - slow_fall == pytest.approx(7e-12, abs=0.02e-12)
+    assert main_cursor_peak(times, _skewed(times, start + 150e-12), start + 20e-12) == pytest.approx(slow_fall - 20e-12)
+
+
+def test_main_cursor_peak_rejects_missing_or_garbled_pulses():
+    times = np.arange(0, 1e-9, 0.25e-12)
+    pulse = _skewed(times, 250e-12)
+    with pytest.raises(MeasureError):
+        main_cursor_peak(times, -pulse, 100e-12)
+    with pytest.raises(MeasureError):
+        main_cursor_peak(times, pulse, 1.1e-9)
+    with pytest.raises(MeasureError):
+        main_cursor_peak(times[:1000], pulse[:1000], 100e-12)
+    with pytest.raises(MeasureError):
+        main_cursor_peak(times, np.where(times > 0.5e-9, np.nan, pulse), 100e-12)
+    with pytest.raises(MeasureError):
+        main_cursor_peak(times, times, 100e-12)
 
 
 def test_pulse_cursors_known_pulse():
