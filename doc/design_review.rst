@@ -524,7 +524,8 @@ Review of the built specification
 The slice with the lean logic, the model's repair and the slicer's shared tail was read again as a design review:
 the netlisted cells, the waveforms of a clean-clone sign-off run re-fitted in Python, short decks of the aperture and
 clock-to-q benches, and the model's noise against a rate integrated over the clocked pulse. U3 and U4 are repaired,
-U2 in its measure, U1 is measured and carried into the model, and U1, U2 and U5 are open.
+U2 in its measure and then in the placement of the clock, U1 is measured and carried into the model, and U1 and U5
+are open.
 
 .. list-table::
    :header-rows: 1
@@ -556,10 +557,13 @@ U2 in its measure, U1 is measured and carried into the model, and U1, U2 and U5 
      - medium
      - The measure fits one parabola to the main cursor at 21 offsets over ±10 ps. A clock left on the held
        pulse's peak brought the error within ±2 ps at tt and ss but not at ff (+2.4 ps) and cost 5 mV of inner eye
-       at tt and ss, so the clock stays on the clocked pulse's peak (doc/notes/sampling_instant_placement.md). Open
-       in signoff/pending as sampling_instant.
+       at tt and ss. The clock now goes to the instant where the same fit on the held pulse has its vertex, and the
+       clocked pulse is taken there, since the clocked pulse peaks early only because of its own slicers' kick. The
+       error is then +0.5, -0.2 and +1.3 ps at tt, ss and ff (+0.5, -0.1 and +1.2 ps with doubled wires), and the
+       eye and the margin grow at every place (doc/notes/sampling_instant_placement.md).
      - sampling_error_ps of the lane bench at every corner and wire load; tests/test_measure.py (sampling error on a
-       known waveform, early and late, and no peak in the span).
+       known waveform, early and late, and no peak in the span; main_cursor_peak on a skewed pulse, where data built
+       from it read zero error, with the skew mirrored and the pulse moved).
    * - U3
      - The kickback row counts the kick twice: almost all of it is a linear term in the current bit, which the
        clocked pulse already holds, and the figure is read on an edge sampled at 2 ps steps.
@@ -613,10 +617,12 @@ signoff/pending.
      - With the tap running, the lane's fitted cursors return h2 - c2 while a pulse taken with the tap running
        already holds -c2, so one of the model's checks fails whenever the tap-2 code is not zero.
      - medium
-     - The clocked pulse runs with tap 2 at code zero (its pair in the CTLE's load, its selection still). The model
-       takes c2 as the trained code times the step at code 8 with the measured residue, and the lane bench adds the
-       tap's known term on the bits sent back to the lane's samples before the cursor fit and subtracts it from the
-       model's noise-free samples.
+     - The clocked pulse runs with tap 2's tail at the held pulse's zero-forcing code and both its decisions held,
+       so its term is a constant that the quiet run takes out, while the CTLE runs at about the lane's bias (it is
+       taken again at the trained code where training lands more than one code away; doc/notes/tap2_ctle_bias.md).
+       The model takes c2 as the trained code times the step at code 8 with the measured residue, and the lane bench
+       adds the tap's known term on the bits sent back to the lane's samples before the cursor fit and subtracts it
+       from the model's noise-free samples.
      - eye_error_pct, margin_error_pct and lane_h1_error_pct of the lane bench with the trained tap-2 code at
        every corner and wire load; tests/test_model.py (tap2_term on a bit sequence and its alignment with the
        noise-free samples).

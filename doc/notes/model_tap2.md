@@ -3,8 +3,10 @@
 Tap 2 is summed as a current at the CTLE output, so the model takes it from every sample at the slicer input:
 the sample of bit n loses c2 ((1 - r) d[n-2] + r d[n-3]), where c2 is the trained code times the measured step and
 r is the residue of the tap's previous value at the sampling instant. While every decision is right this is
-h2 - (1 - r) c2 and h3 - r c2. The model keeps the clocked pulse at tap-2 code zero and applies the tap itself, so
-the channel's h2 is never counted twice. With jitter the tap stays the same at every timing offset while the
+h2 - (1 - r) c2 and h3 - r c2. The clocked pulse is taken with tap 2's tail at about the trained code and both its
+decisions held, so that the CTLE runs at the lane's bias while the tap's term is a constant that the pulse's quiet
+run takes out (doc/notes/tap2_ctle_bias.md). The pulse therefore holds the channel's h2 alone, and the model applies
+the tap itself, so h2 is never counted twice. With jitter the tap stays the same at every timing offset while the
 pulse's cursors move.
 
 The slicer memory favours the opposite of a slicer's own last decision. The input that flips a decision lies the

@@ -14,3 +14,10 @@ tap 2 to 5, within one code of 4, and the ss model to -3, as with PRBS7. That is
 The logic bench's cases, its PRBS checker and the lane all use PRBS7, so the line model keeps it, and the miss stands
 in signoff/pending as tap2_optimum. A longer training pattern from the far end, or a random pattern in the line model
 during ADAPT, is the fix to try.
+
+With the clock on the held pulse's fitted main-cursor peak and the clocked pulse taken with tap 2 at its
+zero-forcing code (doc/notes/sampling_instant_placement.md, doc/notes/tap2_ctle_bias.md), the ff model trains tap 2
+to 5 against a swept optimum of 4 (blocks bench, schematic, and the lane benches at both wire loads), within one
+code, and tt and ss train to their optima (0 and -3). The sampling instant at ff moved 1.9 ps later, where h2 is
+4.0 mV instead of 4.5 mV. The bias of training on PRBS7 is still there, so tap2_optimum left signoff/pending on a
+smaller h2 rather than on a cure.
