@@ -4,7 +4,7 @@
 
 The CTLE's common-mode loop takes tap 2's tail current out of the CTLE's own tails, so the CTLE's gain follows the
 tap-2 code. At ss ctle_ac.sp gives a boost of 8.07, 8.31 and 8.93 dB and a DC gain of -6.09, -6.42 and -7.54 dB at
-codes 0, 10 and 63 (scratch runs of the deck, schematic). The clocked pulse and the CTLE's AC response that feed the
+codes 0, 10 and 63 (scratch runs of the deck with the tap's code and bias as below, schematic). The clocked pulse and the CTLE's AC response that feed the
 model were taken with the tap's tail off, at code 0, while the lane runs at the trained code.
 
 ## Fix
@@ -37,7 +37,7 @@ tap's codes at both wire loads.
 
 We took the held pulse's zero-forcing code rather than a first training pass on a model of the held pulse. It needs
 no run, and on the 14 dB channel it lies within one code of the trained code at every corner. A training pass costs
-4 to 8 CPU-s at every one of the nine places where the bench trains, and a retake about 60 CPU-s where it happens.
+4 to 8 CPU-s at every one of the nine places where the bench trains, and a retake about 40 CPU-s where it happens.
 The code can differ by one from the trained one, since sign-sign adaptation on PRBS7 data settles one or two codes
 from the zero-forcing code (doc/notes/tap2_training_pattern.md). At ss one code moves the DC gain by about 0.03 dB
 (0.33 dB from code 0 to code 10).
