@@ -82,8 +82,8 @@ xmux qp qpb qm qmb sel selb force value cke d db vdd 0 dfe_mux
 xnext 0 vdd 0 vdd d db force value cko d_next db_next vdd 0 dfe_mux
 xflop d cko d_flop vdd 0 0 dff
 .subckt tap2_input a y vdd vss
-Npull y a vdd vdd pmos_lvt l=20n nfin=1 asej={221e-18} adej={221e-18} psej={81e-9} pdej={81e-9}
-Npush y a vss vss nmos_lvt l=20n nfin=1 asej={221e-18} adej={221e-18} psej={81e-9} pdej={81e-9}
+Npull y a vdd vdd pmos_slvt l=20n nfin=2 asej={442e-18} adej={442e-18} psej={162e-9} pdej={162e-9}
+Npush y a vss vss nmos_slvt l=20n nfin=2 asej={442e-18} adej={442e-18} psej={162e-9} pdej={162e-9}
 .ends tap2_input
 xtap2_d d d_tap vdd 0 tap2_input
 xtap2_db db db_tap vdd 0 tap2_input

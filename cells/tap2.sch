@@ -35,201 +35,201 @@ C {lab_pin.sym} 320 650 0 1 {name=l6 lab=signb}
 C {lab_pin.sym} 320 680 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 710 0 1 {name=l8 lab=vss}
 T {1 fin: sign is static, set by a register} 260 725 0 0 0.2 0.2 {}
-T {ONE MINIMUM GATE ON EACH RETIMED DECISION} -40 1110 0 0 0.4 0.4 {}
-C {sym/pfet.sym} 0 1200 0 0 {name=uiep model=pmos_lvt nfin=1}
+T {INPUT INVERTER ON EACH RETIMED DECISION} -40 1110 0 0 0.4 0.4 {}
+C {sym/pfet.sym} 0 1200 0 0 {name=uiep model=pmos_slvt nfin=2}
 C {lab_pin.sym} -20 1200 0 0 {name=l9 lab=de}
 C {lab_pin.sym} 20 1170 0 1 {name=l10 lab=de_n}
 C {lab_pin.sym} 20 1200 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=l12 lab=vdd}
-T {1 fin: the only load on de; it has 30 ps before the selection reads it} -40 1245 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 300 1200 0 0 {name=uien model=nmos_lvt nfin=1}
+T {2 fins: for a decision that comes 6 ps before its selection opens; two minimum gates on de} -40 1245 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 300 1200 0 0 {name=uien model=nmos_slvt nfin=2}
 C {lab_pin.sym} 280 1200 0 0 {name=l13 lab=de}
 C {lab_pin.sym} 320 1170 0 1 {name=l14 lab=de_n}
 C {lab_pin.sym} 320 1200 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 1230 0 1 {name=l16 lab=vss}
-T {1 fin: as uiep} 260 1245 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 600 1200 0 0 {name=uibp model=pmos_lvt nfin=1}
+T {2 fins: as uiep} 260 1245 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 600 1200 0 0 {name=uibp model=pmos_slvt nfin=2}
 C {lab_pin.sym} 580 1200 0 0 {name=l17 lab=deb}
 C {lab_pin.sym} 620 1170 0 1 {name=l18 lab=deb_n}
 C {lab_pin.sym} 620 1200 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 620 1230 0 1 {name=l20 lab=vdd}
-T {1 fin: as uiep, on deb} 560 1245 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 1200 0 0 {name=uibn model=nmos_lvt nfin=1}
+T {2 fins: as uiep, on deb} 560 1245 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 900 1200 0 0 {name=uibn model=nmos_slvt nfin=2}
 C {lab_pin.sym} 880 1200 0 0 {name=l21 lab=deb}
 C {lab_pin.sym} 920 1170 0 1 {name=l22 lab=deb_n}
 C {lab_pin.sym} 920 1200 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 1230 0 1 {name=l24 lab=vss}
-T {1 fin: as uiep, on deb} 860 1245 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 1200 0 0 {name=uiop model=pmos_lvt nfin=1}
+T {2 fins: as uiep, on deb} 860 1245 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 1200 0 0 {name=uiop model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1180 1200 0 0 {name=l25 lab=do}
 C {lab_pin.sym} 1220 1170 0 1 {name=l26 lab=do_n}
 C {lab_pin.sym} 1220 1200 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1220 1230 0 1 {name=l28 lab=vdd}
-T {1 fin: as uiep, on do} 1160 1245 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1500 1200 0 0 {name=uion model=nmos_lvt nfin=1}
+T {2 fins: as uiep, on do} 1160 1245 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1500 1200 0 0 {name=uion model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1480 1200 0 0 {name=l29 lab=do}
 C {lab_pin.sym} 1520 1170 0 1 {name=l30 lab=do_n}
 C {lab_pin.sym} 1520 1200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1520 1230 0 1 {name=l32 lab=vss}
-T {1 fin: as uiep, on do} 1460 1245 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1800 1200 0 0 {name=uiobp model=pmos_lvt nfin=1}
+T {2 fins: as uiep, on do} 1460 1245 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1800 1200 0 0 {name=uiobp model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1780 1200 0 0 {name=l33 lab=dob}
 C {lab_pin.sym} 1820 1170 0 1 {name=l34 lab=dob_n}
 C {lab_pin.sym} 1820 1200 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1820 1230 0 1 {name=l36 lab=vdd}
-T {1 fin: as uiep, on dob} 1760 1245 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2100 1200 0 0 {name=uiobn model=nmos_lvt nfin=1}
+T {2 fins: as uiep, on dob} 1760 1245 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2100 1200 0 0 {name=uiobn model=nmos_slvt nfin=2}
 C {lab_pin.sym} 2080 1200 0 0 {name=l37 lab=dob}
 C {lab_pin.sym} 2120 1170 0 1 {name=l38 lab=dob_n}
 C {lab_pin.sym} 2120 1200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 2120 1230 0 1 {name=l40 lab=vss}
-T {1 fin: as uiep, on dob} 2060 1245 0 0 0.2 0.2 {}
+T {2 fins: as uiep, on dob} 2060 1245 0 0 0.2 0.2 {}
 T {SIGN SWAP, STATIC TRANSMISSION GATES AWAY FROM THE CLOCK PATH} -40 1630 0 0 0.4 0.4 {}
-C {sym/nfet.sym} 0 1720 0 0 {name=utan model=nmos_lvt nfin=1}
+C {sym/nfet.sym} 0 1720 0 0 {name=utan model=nmos_slvt nfin=2}
 C {lab_pin.sym} -20 1720 0 0 {name=l41 lab=signb}
 C {lab_pin.sym} 20 1690 0 1 {name=l42 lab=ea}
 C {lab_pin.sym} 20 1720 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1750 0 1 {name=l44 lab=de_n}
-T {1 fin: settles with the data, well before the selection} -40 1765 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 300 1720 0 0 {name=utap model=pmos_lvt nfin=1}
+T {2 fins: hands a late decision to the buffer in a few ps} -40 1765 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 300 1720 0 0 {name=utap model=pmos_slvt nfin=2}
 C {lab_pin.sym} 280 1720 0 0 {name=l45 lab=sign}
 C {lab_pin.sym} 320 1690 0 1 {name=l46 lab=ea}
 C {lab_pin.sym} 320 1720 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 320 1750 0 1 {name=l48 lab=de_n}
-T {1 fin: as utan} 260 1765 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 600 1720 0 0 {name=utbn model=nmos_lvt nfin=1}
+T {2 fins: as utan} 260 1765 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 600 1720 0 0 {name=utbn model=nmos_slvt nfin=2}
 C {lab_pin.sym} 580 1720 0 0 {name=l49 lab=signb}
 C {lab_pin.sym} 620 1690 0 1 {name=l50 lab=eb}
 C {lab_pin.sym} 620 1720 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 1750 0 1 {name=l52 lab=deb_n}
-T {1 fin: as utan} 560 1765 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 900 1720 0 0 {name=utbp model=pmos_lvt nfin=1}
+T {2 fins: as utan} 560 1765 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 900 1720 0 0 {name=utbp model=pmos_slvt nfin=2}
 C {lab_pin.sym} 880 1720 0 0 {name=l53 lab=sign}
 C {lab_pin.sym} 920 1690 0 1 {name=l54 lab=eb}
 C {lab_pin.sym} 920 1720 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 920 1750 0 1 {name=l56 lab=deb_n}
-T {1 fin: as utan} 860 1765 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1200 1720 0 0 {name=utcn model=nmos_lvt nfin=1}
+T {2 fins: as utan} 860 1765 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 1720 0 0 {name=utcn model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1180 1720 0 0 {name=l57 lab=sign}
 C {lab_pin.sym} 1220 1690 0 1 {name=l58 lab=ea}
 C {lab_pin.sym} 1220 1720 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1220 1750 0 1 {name=l60 lab=deb_n}
-T {1 fin: as utan, for the negative sign} 1160 1765 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1500 1720 0 0 {name=utcp model=pmos_lvt nfin=1}
+T {2 fins: as utan, for the negative sign} 1160 1765 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1500 1720 0 0 {name=utcp model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1480 1720 0 0 {name=l61 lab=signb}
 C {lab_pin.sym} 1520 1690 0 1 {name=l62 lab=ea}
 C {lab_pin.sym} 1520 1720 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1520 1750 0 1 {name=l64 lab=deb_n}
-T {1 fin: as utcn} 1460 1765 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 1720 0 0 {name=utdn model=nmos_lvt nfin=1}
+T {2 fins: as utcn} 1460 1765 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1800 1720 0 0 {name=utdn model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1780 1720 0 0 {name=l65 lab=sign}
 C {lab_pin.sym} 1820 1690 0 1 {name=l66 lab=eb}
 C {lab_pin.sym} 1820 1720 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1820 1750 0 1 {name=l68 lab=de_n}
-T {1 fin: as utcn} 1760 1765 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2100 1720 0 0 {name=utdp model=pmos_lvt nfin=1}
+T {2 fins: as utcn} 1760 1765 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2100 1720 0 0 {name=utdp model=pmos_slvt nfin=2}
 C {lab_pin.sym} 2080 1720 0 0 {name=l69 lab=signb}
 C {lab_pin.sym} 2120 1690 0 1 {name=l70 lab=eb}
 C {lab_pin.sym} 2120 1720 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 2120 1750 0 1 {name=l72 lab=de_n}
-T {1 fin: as utcn} 2060 1765 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1960 0 0 {name=uten model=nmos_lvt nfin=1}
+T {2 fins: as utcn} 2060 1765 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 1960 0 0 {name=uten model=nmos_slvt nfin=2}
 C {lab_pin.sym} -20 1960 0 0 {name=l73 lab=signb}
 C {lab_pin.sym} 20 1930 0 1 {name=l74 lab=oa}
 C {lab_pin.sym} 20 1960 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 1990 0 1 {name=l76 lab=do_n}
-T {1 fin: as utan, odd phase} -40 2005 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 300 1960 0 0 {name=utep model=pmos_lvt nfin=1}
+T {2 fins: as utan, odd phase} -40 2005 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 300 1960 0 0 {name=utep model=pmos_slvt nfin=2}
 C {lab_pin.sym} 280 1960 0 0 {name=l77 lab=sign}
 C {lab_pin.sym} 320 1930 0 1 {name=l78 lab=oa}
 C {lab_pin.sym} 320 1960 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 320 1990 0 1 {name=l80 lab=do_n}
-T {1 fin: as uten} 260 2005 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 600 1960 0 0 {name=utfn model=nmos_lvt nfin=1}
+T {2 fins: as uten} 260 2005 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 600 1960 0 0 {name=utfn model=nmos_slvt nfin=2}
 C {lab_pin.sym} 580 1960 0 0 {name=l81 lab=signb}
 C {lab_pin.sym} 620 1930 0 1 {name=l82 lab=ob}
 C {lab_pin.sym} 620 1960 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 620 1990 0 1 {name=l84 lab=dob_n}
-T {1 fin: as uten} 560 2005 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 900 1960 0 0 {name=utfp model=pmos_lvt nfin=1}
+T {2 fins: as uten} 560 2005 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 900 1960 0 0 {name=utfp model=pmos_slvt nfin=2}
 C {lab_pin.sym} 880 1960 0 0 {name=l85 lab=sign}
 C {lab_pin.sym} 920 1930 0 1 {name=l86 lab=ob}
 C {lab_pin.sym} 920 1960 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 920 1990 0 1 {name=l88 lab=dob_n}
-T {1 fin: as uten} 860 2005 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1200 1960 0 0 {name=utgn model=nmos_lvt nfin=1}
+T {2 fins: as uten} 860 2005 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 1960 0 0 {name=utgn model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1180 1960 0 0 {name=l89 lab=sign}
 C {lab_pin.sym} 1220 1930 0 1 {name=l90 lab=oa}
 C {lab_pin.sym} 1220 1960 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1220 1990 0 1 {name=l92 lab=dob_n}
-T {1 fin: as uten, for the negative sign} 1160 2005 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1500 1960 0 0 {name=utgp model=pmos_lvt nfin=1}
+T {2 fins: as uten, for the negative sign} 1160 2005 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1500 1960 0 0 {name=utgp model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1480 1960 0 0 {name=l93 lab=signb}
 C {lab_pin.sym} 1520 1930 0 1 {name=l94 lab=oa}
 C {lab_pin.sym} 1520 1960 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1520 1990 0 1 {name=l96 lab=dob_n}
-T {1 fin: as utgn} 1460 2005 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 1960 0 0 {name=uthn model=nmos_lvt nfin=1}
+T {2 fins: as utgn} 1460 2005 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1800 1960 0 0 {name=uthn model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1780 1960 0 0 {name=l97 lab=sign}
 C {lab_pin.sym} 1820 1930 0 1 {name=l98 lab=ob}
 C {lab_pin.sym} 1820 1960 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 1990 0 1 {name=l100 lab=do_n}
-T {1 fin: as utgn} 1760 2005 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2100 1960 0 0 {name=uthp model=pmos_lvt nfin=1}
+T {2 fins: as utgn} 1760 2005 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2100 1960 0 0 {name=uthp model=pmos_slvt nfin=2}
 C {lab_pin.sym} 2080 1960 0 0 {name=l101 lab=signb}
 C {lab_pin.sym} 2120 1930 0 1 {name=l102 lab=ob}
 C {lab_pin.sym} 2120 1960 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 2120 1990 0 1 {name=l104 lab=do_n}
-T {1 fin: as utgn} 2060 2005 0 0 0.2 0.2 {}
+T {2 fins: as utgn} 2060 2005 0 0 0.2 0.2 {}
 T {DATA BUFFERS AFTER THE SWAP} -40 2390 0 0 0.4 0.4 {}
-C {sym/pfet.sym} 0 2480 0 0 {name=ubuf_eap model=pmos_slvt nfin=3}
+C {sym/pfet.sym} 0 2480 0 0 {name=ubuf_eap model=pmos_slvt nfin=5}
 C {lab_pin.sym} -20 2480 0 0 {name=l105 lab=ea}
 C {lab_pin.sym} 20 2450 0 1 {name=l106 lab=ea_b}
 C {lab_pin.sym} 20 2480 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 20 2510 0 1 {name=l108 lab=vdd}
-T {3 fins: charges the selection node once the clock opens its gate} -40 2525 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 300 2480 0 0 {name=ubuf_ean model=nmos_slvt nfin=3}
+T {5 fins: drives the selection node and the pair drivers behind it when a decision comes after the clock edge} -40 2525 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 300 2480 0 0 {name=ubuf_ean model=nmos_slvt nfin=5}
 C {lab_pin.sym} 280 2480 0 0 {name=l109 lab=ea}
 C {lab_pin.sym} 320 2450 0 1 {name=l110 lab=ea_b}
 C {lab_pin.sym} 320 2480 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 320 2510 0 1 {name=l112 lab=vss}
-T {3 fins: as ubuf_eap} 260 2525 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 600 2480 0 0 {name=ubuf_ebp model=pmos_slvt nfin=3}
+T {5 fins: as ubuf_eap} 260 2525 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 600 2480 0 0 {name=ubuf_ebp model=pmos_slvt nfin=5}
 C {lab_pin.sym} 580 2480 0 0 {name=l113 lab=eb}
 C {lab_pin.sym} 620 2450 0 1 {name=l114 lab=eb_b}
 C {lab_pin.sym} 620 2480 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 620 2510 0 1 {name=l116 lab=vdd}
-T {3 fins: as ubuf_eap} 560 2525 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 2480 0 0 {name=ubuf_ebn model=nmos_slvt nfin=3}
+T {5 fins: as ubuf_eap} 560 2525 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 900 2480 0 0 {name=ubuf_ebn model=nmos_slvt nfin=5}
 C {lab_pin.sym} 880 2480 0 0 {name=l117 lab=eb}
 C {lab_pin.sym} 920 2450 0 1 {name=l118 lab=eb_b}
 C {lab_pin.sym} 920 2480 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 920 2510 0 1 {name=l120 lab=vss}
-T {3 fins: as ubuf_eap} 860 2525 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 2480 0 0 {name=ubuf_oap model=pmos_slvt nfin=3}
+T {5 fins: as ubuf_eap} 860 2525 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 2480 0 0 {name=ubuf_oap model=pmos_slvt nfin=5}
 C {lab_pin.sym} 1180 2480 0 0 {name=l121 lab=oa}
 C {lab_pin.sym} 1220 2450 0 1 {name=l122 lab=oa_b}
 C {lab_pin.sym} 1220 2480 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 1220 2510 0 1 {name=l124 lab=vdd}
-T {3 fins: as ubuf_eap} 1160 2525 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1500 2480 0 0 {name=ubuf_oan model=nmos_slvt nfin=3}
+T {5 fins: as ubuf_eap} 1160 2525 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1500 2480 0 0 {name=ubuf_oan model=nmos_slvt nfin=5}
 C {lab_pin.sym} 1480 2480 0 0 {name=l125 lab=oa}
 C {lab_pin.sym} 1520 2450 0 1 {name=l126 lab=oa_b}
 C {lab_pin.sym} 1520 2480 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1520 2510 0 1 {name=l128 lab=vss}
-T {3 fins: as ubuf_eap} 1460 2525 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1800 2480 0 0 {name=ubuf_obp model=pmos_slvt nfin=3}
+T {5 fins: as ubuf_eap} 1460 2525 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1800 2480 0 0 {name=ubuf_obp model=pmos_slvt nfin=5}
 C {lab_pin.sym} 1780 2480 0 0 {name=l129 lab=ob}
 C {lab_pin.sym} 1820 2450 0 1 {name=l130 lab=ob_b}
 C {lab_pin.sym} 1820 2480 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1820 2510 0 1 {name=l132 lab=vdd}
-T {3 fins: as ubuf_eap} 1760 2525 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2100 2480 0 0 {name=ubuf_obn model=nmos_slvt nfin=3}
+T {5 fins: as ubuf_eap} 1760 2525 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2100 2480 0 0 {name=ubuf_obn model=nmos_slvt nfin=5}
 C {lab_pin.sym} 2080 2480 0 0 {name=l133 lab=ob}
 C {lab_pin.sym} 2120 2450 0 1 {name=l134 lab=ob_b}
 C {lab_pin.sym} 2120 2480 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2120 2510 0 1 {name=l136 lab=vss}
-T {3 fins: as ubuf_eap} 2060 2525 0 0 0.2 0.2 {}
+T {5 fins: as ubuf_eap} 2060 2525 0 0 0.2 0.2 {}
 T {FULL-RATE SELECTION: EVEN DECISION WHILE CKO IS HIGH, ODD WHILE CKE IS HIGH} -40 2910 0 0 0.4 0.4 {}
 C {sym/nfet.sym} 0 3000 0 0 {name=useen model=nmos_slvt nfin=3}
 C {lab_pin.sym} -20 3000 0 0 {name=l137 lab=cko}
@@ -280,30 +280,30 @@ C {lab_pin.sym} 2120 3000 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 2120 3030 0 1 {name=l168 lab=ob_b}
 T {3 fins: as useen} 2060 3045 0 0 0.2 0.2 {}
 T {PAIR GATE DRIVERS} -40 3430 0 0 0.4 0.4 {}
-C {sym/pfet.sym} 0 3520 0 0 {name=udap model=pmos_slvt nfin=8}
+C {sym/pfet.sym} 0 3520 0 0 {name=udap model=pmos_slvt nfin=5}
 C {lab_pin.sym} -20 3520 0 0 {name=l169 lab=ma}
 C {lab_pin.sym} 20 3490 0 1 {name=l170 lab=gn}
 C {lab_pin.sym} 20 3520 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 20 3550 0 1 {name=l172 lab=vdd}
-T {8 fins: turns its pair device on within a few ps} -40 3565 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 300 3520 0 0 {name=udan model=nmos_slvt nfin=4}
+T {5 fins: turns its pair device on within a few ps; 8 loaded the selection node; a weaker pull-up lets the CTLE output see more than 1.98 fF at ff} -40 3565 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 300 3520 0 0 {name=udan model=nmos_slvt nfin=3}
 C {lab_pin.sym} 280 3520 0 0 {name=l173 lab=ma}
 C {lab_pin.sym} 320 3490 0 1 {name=l174 lab=gn}
 C {lab_pin.sym} 320 3520 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 320 3550 0 1 {name=l176 lab=vss}
-T {4 fins: turns off slower than on, so the tail never loses both devices} 260 3565 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 600 3520 0 0 {name=udbp model=pmos_slvt nfin=8}
+T {3 fins: turns off slower than on, so the tail never loses both devices} 260 3565 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 600 3520 0 0 {name=udbp model=pmos_slvt nfin=5}
 C {lab_pin.sym} 580 3520 0 0 {name=l177 lab=mb}
 C {lab_pin.sym} 620 3490 0 1 {name=l178 lab=gp}
 C {lab_pin.sym} 620 3520 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 620 3550 0 1 {name=l180 lab=vdd}
-T {8 fins: as udap} 560 3565 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 3520 0 0 {name=udbn model=nmos_slvt nfin=4}
+T {5 fins: as udap} 560 3565 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 900 3520 0 0 {name=udbn model=nmos_slvt nfin=3}
 C {lab_pin.sym} 880 3520 0 0 {name=l181 lab=mb}
 C {lab_pin.sym} 920 3490 0 1 {name=l182 lab=gp}
 C {lab_pin.sym} 920 3520 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 920 3550 0 1 {name=l184 lab=vss}
-T {4 fins: as udan} 860 3565 0 0 0.2 0.2 {}
+T {3 fins: as udan} 860 3565 0 0 0.2 0.2 {}
 T {PAIR ON THE CTLE OUTPUT} -40 3950 0 0 0.4 0.4 {}
 C {sym/nfet.sym} 0 4040 0 0 {name=upp model=nmos_slvt nfin=14}
 C {lab_pin.sym} -20 4040 0 0 {name=l185 lab=gp}
