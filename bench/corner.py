@@ -18,7 +18,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, kick_residual, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
                      regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, supply_tone,
-                     tap2_settling, edge_charge, threshold_fit, word_stream)
+                     tap2_edge_settling, tap2_settling, edge_charge, threshold_fit, word_stream)
 from model import lane as model
 from model.prbs import prbs7
 
@@ -77,21 +77,38 @@ PAIRS = ("pair_p", "pair_n")
 MUX_FIGURES = ["mux_delay_ps", "mux_select_ps", "mux_latest_select_ps", "mux_setup_ps"]
 # Figures of slicer_memory.sp
 MEMORY_FIGURES = ["slicer_flip_after_one_mv", "slicer_flip_after_zero_mv", "slicer_memory_mv"]
-# Tap-2 bench: in a turning run both decisions start low, de then rises so that the selection turns the term over
-# at every clock edge, and do rises later so that it holds the other level. Runs at code 63 and at code 8 with the
-# negative sign turn; a still run at code 0 gives the slicers' own kick, which the others subtract. de rises while
-# cke is high and do while cko is high, so neither changes while the selection reads it.
+# Tap-2 bench: every run gives each phase's decision for each clock period, and a decision changes
+# TAP2_DECISION_DELAY after its own slicer clock edge. Runs start with both decisions low and end with both high,
+# which gives the term's two levels. The run at code 8 with the negative sign raises de in period 5 and do in period
+# 11, so that between them the term turns over at every edge on decisions a period old (step and residue). The run
+# at code 63 follows TAP2_PATTERN (settling, turn, range, energy and the load on de), and a still run at code 0
+# gives the slicers' own kick, which the others subtract.
 TAP2_MAGNITUDE_BITS = 6
 TAP2_FULL = (1 << TAP2_MAGNITUDE_BITS) - 1
 TAP2_LOW = 8
 TAP2_CLOCK = 20e-12
-TAP2_DE_RISE = TAP2_CLOCK + 5 * CLOCK_PERIOD + 50e-12
-TAP2_DO_RISE = TAP2_CLOCK + 12 * CLOCK_PERIOD + 112e-12
-TAP2_STOP = TAP2_CLOCK + 16 * CLOCK_PERIOD
-TAP2_FIRST_LEVEL = (0.5e-9, TAP2_DE_RISE - 5e-12)
-TAP2_TURNING = (TAP2_DE_RISE + 60e-12, TAP2_DO_RISE - 40e-12)
-TAP2_LAST_LEVEL = (TAP2_STOP - 170e-12, TAP2_STOP - 20e-12)
-TAP2_EDGE = 10e-12
+TAP2_PERIODS = 15
+TAP2_STOP = TAP2_CLOCK + TAP2_PERIODS * CLOCK_PERIOD
+# The latest change that leaves the tap-1 loop its 6 ps of slack. Every lane that keeps that slack at ss with
+# doubled wires changes earlier, whatever its inputs and corner, so the settling timed here holds for all of them.
+TAP2_DECISION_DELAY = UI - 6e-12
+# Slicer clock edges come about this long after the clock sources start a period. The pattern sources change half
+# a phase away from the delayed edges, so the figure need not be exact.
+TAP2_BUFFER = 20e-12
+# Bits of the code-63 run in time order, even bits at even places. After ten zeros the term turns over on decisions
+# a period old at bits 11 to 14 and on decisions that have just changed at bits 10, 17, 19, 22 and 24, and it holds
+# on decisions that have just changed at bits 15, 18, 20, 23 and 25, where the stale bit shows as a glitch.
+TAP2_PATTERN = (0,) * 10 + (1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 1, 0, 0, 1, 1) + (1,) * 4
+TAP2_TIMED_BITS = range(10, 26)
+TAP2_TURNING_BITS = range(11, 15)
+TAP2_STEP_EVEN = (0,) * 5 + (1,) * (TAP2_PERIODS - 5)
+TAP2_STEP_ODD = (0,) * 11 + (1,) * (TAP2_PERIODS - 11)
+TAP2_FIRST_LEVEL = (0.5e-9, TAP2_CLOCK + 5 * CLOCK_PERIOD)
+TAP2_TURNING = (TAP2_CLOCK + 6 * CLOCK_PERIOD, TAP2_CLOCK + 11 * CLOCK_PERIOD + UI / 2)
+TAP2_LAST_LEVEL = (TAP2_STOP - 150e-12, TAP2_STOP - 20e-12)
+TAP2_SOURCE_EDGE = 10e-12
+# Window of the charge into de around its first rise, whose edge is the delayed slicer clock's
+TAP2_LOAD_WINDOW = (-25e-12, 35e-12)
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -323,28 +340,45 @@ def tone_steady_state(corner, current, frequency):
 
 # TAP 2
 
-def _tap2_source(name, node, rise, inverted):
-    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    if rise is None:
-        return f"v{name} {node} 0 {low}\n"
-    return (f"v{name} {node} 0 pwl(0 {low} {rise - TAP2_EDGE / 2:.4e} {low} {rise + TAP2_EDGE / 2:.4e} {high})\n")
+def _pwl_steps(node, initial, changes):
+    """A PWL source in logic levels that starts at initial and steps to each (time, level) with a short edge."""
+    points, level = [(0.0, initial)], initial
+    for time, new in changes:
+        if new != level:
+            points += [(time - TAP2_SOURCE_EDGE / 2, level), (time + TAP2_SOURCE_EDGE / 2, new)]
+            level = new
+    return f"v{node} {node} 0 pwl(" + " ".join(f"{time:.4e} {value}" for time, value in points) + ")\n"
 
 
-def tap2_stimulus(magnitude, sign, turning):
-    """Code and retimed decisions for tap2.sp: both decisions low, then de high, then both high, or low throughout."""
-    de_rise, do_rise = (TAP2_DE_RISE, TAP2_DO_RISE) if turning else (None, None)
+def tap2_phase(name, decisions, clock_offset):
+    """Pattern sources of one phase for tap2.sp, whose delayed clock passes decisions[k] in clock period k.
+
+    The held source takes each decision half a phase after the delayed rise that passes it, and the next source takes
+    it half a phase before that rise, so neither moves while the delayed clock does.
+    """
+    if len(decisions) != TAP2_PERIODS or any(bit not in (0, 1) for bit in decisions):
+        raise BenchError(f"a tap-2 phase needs {TAP2_PERIODS} decisions of 0 or 1, got {decisions!r}")
+    rises = TAP2_CLOCK + TAP2_BUFFER + clock_offset + TAP2_DECISION_DELAY + CLOCK_PERIOD * np.arange(TAP2_PERIODS)
+    held = [(rise + UI / 2, bit) for rise, bit in zip(rises, decisions)]
+    following = [(rise - UI / 2, bit) for rise, bit in zip(rises[1:], decisions[1:])]
+    return (_pwl_steps(f"{name}_held", decisions[0], held) + _pwl_steps(f"{name}_next", decisions[0], following))
+
+
+def tap2_stimulus(magnitude, sign, even, odd):
+    """Code, decision timing and both phases' decisions for tap2.sp."""
     return (f".param clock_delay={TAP2_CLOCK:.4e} stop_time={TAP2_STOP:.4e} code_magnitude={magnitude} "
-            f"code_sign={sign}\n" +
-            _tap2_source("de", "de_source", de_rise, False) + _tap2_source("deb", "deb_source", de_rise, True) +
-            _tap2_source("do", "do_source", do_rise, False) + _tap2_source("dob", "dob_source", do_rise, True))
+            f"code_sign={sign} decision_delay={TAP2_DECISION_DELAY:.4e}\n" +
+            tap2_phase("even", even, 0.0) + tap2_phase("odd", odd, UI))
 
 
 def tap2_start(corner, full=True):
     """The tap-2 runs: the low code and the still selection always, the full code and the aperture for a blocks bench."""
-    runs = {"low": corner.start("tap2.sp", "tap2_low", tap2_stimulus(TAP2_LOW, 1, True)),
-            "still": corner.start("tap2.sp", "tap2_still", tap2_stimulus(0, 0, False))}
+    still = (0,) * TAP2_PERIODS
+    runs = {"low": corner.start("tap2.sp", "tap2_low", tap2_stimulus(TAP2_LOW, 1, TAP2_STEP_EVEN, TAP2_STEP_ODD)),
+            "still": corner.start("tap2.sp", "tap2_still", tap2_stimulus(0, 0, still, still))}
     if full:
-        runs["full"] = corner.start("tap2.sp", "tap2_full", tap2_stimulus(TAP2_FULL, 0, True))
+        runs["full"] = corner.start("tap2.sp", "tap2_full",
+                                    tap2_stimulus(TAP2_FULL, 0, TAP2_PATTERN[0::2], TAP2_PATTERN[1::2]))
         runs["aperture"] = corner.start("tap2_aperture.sp", "tap2_aperture")
         runs["cap"] = corner.start("tap2_cap.sp", "tap2_cap")
     return runs
@@ -372,11 +406,28 @@ def _tap2_turning(corner, values, trace, term, first, last):
         raise BenchError(f"tap2.sp: {error}") from None
 
 
+def tap2_openings(times, even_clock, odd_clock, level, bits):
+    """The slicer clock edge that opens the selection to each bit: cko of period k for bit 2k, cke of period k + 1
+    for bit 2k + 1."""
+    periods = {}
+    for clock, offset, name in ((even_clock, 0.0, "cke"), (odd_clock, UI, "cko")):
+        rises = edges(times, clock, level)[0]
+        index = np.round((rises - TAP2_CLOCK - TAP2_BUFFER - offset) / CLOCK_PERIOD).astype(int)
+        if index.size != np.unique(index).size:
+            raise BenchError(f"tap2.sp: {name} rises twice in one clock period")
+        periods[name] = dict(zip(index.tolist(), rises.tolist()))
+    try:
+        return np.array([periods["cko"][bit // 2] if bit % 2 == 0 else periods["cke"][bit // 2 + 1] for bit in bits])
+    except KeyError:
+        raise BenchError("tap2.sp: a clock edge that opens the selection is missing") from None
+
+
 def tap2_read(corner, values, runs):
     """Step, range, settling, turn against the aperture, energy and the load on de of tap 2.
 
     A selected 1 subtracts the term, so the level before de rises is the positive one at a positive code. The
-    residue comes from the run at code 8, nearer the codes that training finds.
+    residue comes from the run at code 8, nearer the codes that training finds, on decisions a period old, as most of
+    the lane's are.
     """
     traces, term = {}, {}
     for name in ("low", "still", "full"):
@@ -401,31 +452,57 @@ def tap2_read(corner, values, runs):
     if "full" not in traces:
         return
 
-    # Range at code 63, settling and the turn against the slicer's aperture
+    # Range at code 63
     full = traces["full"]
     times = full["time"]
+    half = corner.vdd / 2
     first = _window_mean(times, term["full"], TAP2_FIRST_LEVEL)
     last = _window_mean(times, term["full"], TAP2_LAST_LEVEL)
     values["tap2_range_mv"] = 1e3 * (first - last) / 2
     if values["tap2_range_mv"] <= 0:
         raise BenchError("tap 2 adds its term with the wrong sign (tap2.sp)")
     values["tap2_full_step_mv"] = values["tap2_range_mv"] / TAP2_FULL
-    settle, turn, _ = _tap2_turning(corner, values, full, term["full"], first, last)
-    values["tap2_settle_ps"] = 1e12 * settle
-    values["tap2_turn_ps"] = 1e12 * turn
+
+    # Decisions at their delay after their own clock edges
+    try:
+        delays = np.concatenate([loop_delays(times, full[clock], full[data], half, TAP2_FIRST_LEVEL[1], TAP2_STOP,
+                                             CLOCK_PERIOD)
+                                 for clock, data in (("v(cke)", "v(de)"), ("v(cko)", "v(do)"))])
+    except MeasureError as error:
+        raise BenchError(f"tap2.sp: {error}") from None
+    if np.max(np.abs(delays - TAP2_DECISION_DELAY)) > 0.5e-12:
+        raise BenchError(f"tap2.sp: a decision changed {1e12 * delays.min():.1f} to {1e12 * delays.max():.1f} ps "
+                         f"after its clock edge against {1e12 * TAP2_DECISION_DELAY:.1f}")
+    values["tap2_decision_delay_ps"] = 1e12 * delays.min()
+
+    # Settling after every edge of the pattern, and the turn against the slicer's aperture
+    openings = tap2_openings(times, full["v(cke)"], full["v(cko)"], half, TAP2_TIMED_BITS)
+    bits = TAP2_PATTERN[TAP2_TIMED_BITS[0] - 1:TAP2_TIMED_BITS[-1] + 1]
+    try:
+        settle, turn = tap2_edge_settling(times, term["full"], openings, bits, (first, last), UI)
+    except MeasureError as error:
+        raise BenchError(f"tap2.sp: {error}") from None
+    unchanged = np.array([TAP2_PATTERN[bit] == TAP2_PATTERN[bit - 2] for bit in TAP2_TIMED_BITS])
+    values["tap2_settle_ps"] = 1e12 * settle.max()
+    values["tap2_settle_still_ps"] = 1e12 * settle[unchanged].max()
+    values["tap2_turn_ps"] = 1e12 * np.nanmin(turn)
     own_figures(corner, values, runs["aperture"], ["slicer_aperture_end_ps"])
     own_figures(corner, values, runs["cap"], ["tap2_output_cap_ff", "tap2_output_cap_full_ff"])
     values["tap2_aperture_margin_ps"] = values["tap2_turn_ps"] - values["slicer_aperture_end_ps"]
 
-    # Energy while the selection turns over at code 63, against the still run at code 0
-    bits = int(round((TAP2_TURNING[1] - TAP2_TURNING[0]) / UI))
+    # Energy while the selection turns over at every edge at code 63, against the still run at code 0
+    start = tap2_openings(times, full["v(cke)"], full["v(cko)"], half, TAP2_TURNING_BITS)[0]
     drawn = {name: energy_per_bit(traces[name]["time"], np.full(traces[name]["time"].size, corner.vdd),
-                                  -traces[name]["i(vsupply)"], TAP2_TURNING[0], bits, UI) for name in ("full", "still")}
+                                  -traces[name]["i(vsupply)"], start, len(TAP2_TURNING_BITS), UI)
+             for name in ("full", "still")}
     values["tap2_energy_pj_per_bit"] = 1e12 * (drawn["full"] - drawn["still"])
 
-    # Load on de, from the charge through its sense over its rising edge
-    values["tap2_de_load_ff"] = 1e15 * edge_charge(times, full["i(vsense_de)"], TAP2_DE_RISE - TAP2_EDGE,
-                                                   TAP2_DE_RISE + 2 * TAP2_EDGE) / corner.vdd
+    # Load on de, from the charge through its sense over its first rise
+    rise = edges(times, full["v(de)"], half)[0]
+    if rise.size == 0:
+        raise BenchError("tap2.sp: de never rises")
+    values["tap2_de_load_ff"] = 1e15 * edge_charge(times, full["i(vsense_de)"], rise[0] + TAP2_LOAD_WINDOW[0],
+                                                   rise[0] + TAP2_LOAD_WINDOW[1]) / corner.vdd
 
 
 # BLOCKS

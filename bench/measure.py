@@ -534,3 +534,48 @@ def tap2_settling(times, values, clock_edges, high, low, period, instant_delay, 
         half.append(times[window][passed[0]] - edge)
         residue.append((np.interp(stop + instant_delay, times, values) - target) / (target - start))
     return float(max(settle)), float(min(half)), float(np.mean(residue))
+
+
+def tap2_edge_settling(times, values, clock_edges, bits, levels, period, band=1e-3):
+    """Settling of the tap-2 term after each clock edge of a decision pattern, whether or not the term turns there.
+
+    bits holds the selected decision before the first edge and after each edge, so one more than the edges, and
+    levels the term's level for a selected 0 and for a selected 1. For each edge returns the time after it at which
+    the term last lies outside the band around the level of its new bit, and the time at which it first passes half
+    way between the two levels where the bit changes (nan where it holds). A late decision shows at an edge that
+    holds as a glitch towards the stale bit, so such an edge can settle late too. A term outside the band at the next
+    edge counts as unsettled and fails.
+    """
+    times, values = _trace(times, values)
+    clock_edges = np.atleast_1d(np.asarray(clock_edges, dtype=float))
+    bits = np.asarray(bits)
+    if clock_edges.size == 0:
+        raise MeasureError("no clock edge to measure the tap-2 term from")
+    if bits.shape != (clock_edges.size + 1,) or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("the tap-2 pattern needs one bit of 0 or 1 before the first edge and after each edge")
+    swing = levels[1] - levels[0]
+    if abs(swing) <= 2 * band:
+        raise MeasureError("the tap-2 levels are too close to measure a step")
+    settle, half = [], []
+    for edge, before, after in zip(clock_edges, bits[:-1], bits[1:]):
+        stop = edge + period
+        if edge < times[0] or stop > times[-1]:
+            raise MeasureError("a clock edge lies too near the end of the trace")
+        start = float(np.interp(edge, times, values))
+        if abs(start - levels[before]) > 0.25 * abs(swing):
+            raise MeasureError(f"the tap-2 term is away from the level of its bit at the edge at {edge:.4e} s")
+        target = levels[after]
+        window = (times >= edge) & (times < stop)
+        outside = times[window][np.abs(values[window] - target) > band]
+        if outside.size and outside[-1] >= times[window][-1]:
+            raise MeasureError(f"the tap-2 term has not settled at the edge after {edge:.4e} s")
+        settle.append(outside[-1] - edge if outside.size else 0.0)
+        if before == after:
+            half.append(np.nan)
+            continue
+        middle = 0.5 * (levels[0] + levels[1])
+        passed = np.nonzero((values[window] - middle) * (target - start) > 0)[0]
+        if passed.size == 0:
+            raise MeasureError(f"the tap-2 term never turns over after the edge at {edge:.4e} s")
+        half.append(times[window][passed[0]] - edge)
+    return np.array(settle), np.array(half)

@@ -24,8 +24,24 @@ xckbuf ckp ckn cke cko ckd vdd 0 ckbuf
 cdivider_cells ckd 0 0.3f
 
 * RETIMED DECISIONS
-* de and do come from sources in stimulus.spice through 0 V senses, whose charge gives the selection's load. Their
-* wires are the lane's and stay out of that charge.
+* Each phase's decision changes decision_delay after its own slicer clock edge. A matched lossless line delays a
+* copy of cke (cko), and the decision takes its next value on the delayed rise, with that edge's shape. Per phase,
+* one pattern source from stimulus.spice holds the value before that rise and one the value after it, in logic
+* levels, and each changes only while the delayed clock is steady. The lines take rel=10, as the channel's does;
+* with the default they added 18 % to the run's time points. The decisions reach the tap through 0 V senses, whose
+* charge gives the selection's load; their wires are the lane's and stay out of that charge.
+ecke_copy cke_copy 0 cke 0 2
+rcke_copy cke_copy cke_line 50
+tcke_delay cke_line 0 cke_late 0 z0=50 td={decision_delay} rel=10
+rcke_late cke_late 0 50
+ecko_copy cko_copy 0 cko 0 2
+rcko_copy cko_copy cko_line 50
+tcko_delay cko_line 0 cko_late 0 z0=50 td={decision_delay} rel=10
+rcko_late cko_late 0 50
+bde de_source 0 v={vdd*(v(even_held) + (v(even_next) - v(even_held))*max(0, min(1, v(cke_late)/vdd)))}
+bdeb deb_source 0 v={vdd - v(de_source)}
+bdo do_source 0 v={vdd*(v(odd_held) + (v(odd_next) - v(odd_held))*max(0, min(1, v(cko_late)/vdd)))}
+bdob dob_source 0 v={vdd - v(do_source)}
 vsense_de de_source de 0
 vsense_deb deb_source deb 0
 vsense_do do_source do 0
@@ -65,6 +81,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata tap2.txt v(outp) v(outn) v(ckp) v(ckn) v(cke) v(cko) i(vsupply) i(vsense_de)
+wrdata tap2.txt v(outp) v(outn) v(ckp) v(ckn) v(cke) v(cko) v(de) v(do) i(vsupply) i(vsense_de)
 .endc
 .end

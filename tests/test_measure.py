@@ -5,7 +5,7 @@ import pytest
 
 from measure import (MeasureError, edge_charge, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
                      h1_transfer, kick_at_instants, kick_residual, level_room, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
-                     selected_eye, supply_tone, tap2_settling, threshold_fit, word_stream)
+                     selected_eye, supply_tone, tap2_edge_settling, tap2_settling, threshold_fit, word_stream)
 from model.prbs import prbs7
 
 UI = 62.5e-12
@@ -625,6 +625,91 @@ def test_tap2_settling_rejects_unsettled_flat_and_missing_input():
     short = times < edge_times[-1] + UI / 2
     with pytest.raises(MeasureError):
         tap2_settling(times[short], values[short], edge_times, 0.05, -0.05, UI, 2e-12)
+
+
+LEVELS = (0.05, -0.05)
+
+
+def _pattern_trace(bits, tau, delay=8e-12, glitches=(), period=UI):
+    """The term for a decision pattern: after each edge it moves from where it is towards the level of its new bit
+    with one time constant, and at an edge listed in glitches it first jumps back by the given amount."""
+    edge_times = period * (1 + np.arange(len(bits) - 1))
+    times = np.arange(0.0, (len(bits) + 1) * period, 0.1e-12)
+    values = np.full(times.size, LEVELS[bits[0]])
+    glitches = dict(glitches)
+    for index, edge in enumerate(edge_times):
+        after = times >= edge + delay
+        start = float(np.interp(edge + delay, times, values)) + glitches.get(index, 0.0)
+        target = LEVELS[bits[index + 1]]
+        values[after] = target + (start - target) * np.exp(-(times[after] - edge - delay) / tau)
+    return times, values, edge_times
+
+
+def test_tap2_edge_settling_of_flips_and_holds():
+    bits = [0, 1, 1, 0, 0, 0]
+    times, values, edge_times = _pattern_trace(bits, 5e-12)
+    settle, half = tap2_edge_settling(times, values, edge_times, bits, LEVELS, UI)
+    # 1 mV from a 100 mV step: ln(100) time constants after the delay; half way at ln(2)
+    assert settle[0] == pytest.approx(8e-12 + 5e-12 * math.log(100), abs=0.2e-12)
+    assert settle[2] == pytest.approx(settle[0], abs=0.2e-12)
+    assert settle[1] == settle[3] == settle[4] == 0.0
+    assert half[0] == pytest.approx(8e-12 + 5e-12 * math.log(2), abs=0.2e-12)
+    assert half[2] == pytest.approx(half[0], abs=0.2e-12)
+    assert np.isnan(half[[1, 3, 4]]).all()
+
+
+def test_tap2_edge_settling_times_a_glitch_on_a_hold():
+    bits = [0, 1, 1, 1, 0]
+    # a glitch of 20 mV towards the stale bit at the second edge, which holds
+    times, values, edge_times = _pattern_trace(bits, 5e-12, glitches={1: 0.02})
+    settle, half = tap2_edge_settling(times, values, edge_times, bits, LEVELS, UI)
+    assert settle[1] == pytest.approx(8e-12 + 5e-12 * math.log(20), abs=0.2e-12)
+    assert np.isnan(half[1])
+    assert settle[2] == 0.0
+
+
+def test_tap2_edge_settling_keeps_each_edge_in_its_place():
+    bits = [0, 1, 0, 1]
+    fast = _pattern_trace(bits, 4e-12)
+    slow = _pattern_trace(bits, 6e-12)
+    times, values, edge_times = fast
+    for slow_edge in (0, 2):
+        mixed = values.copy()
+        chosen = (times >= edge_times[slow_edge]) & (times < edge_times[slow_edge] + UI)
+        mixed[chosen] = slow[1][chosen]
+        settle, _ = tap2_edge_settling(times, mixed, edge_times, bits, LEVELS, UI)
+        assert np.argmax(settle) == slow_edge
+        assert settle.max() == pytest.approx(8e-12 + 6e-12 * math.log(100), abs=0.3e-12)
+
+
+def test_tap2_edge_settling_rejects_swapped_levels_and_bits():
+    bits = [0, 1, 1, 0]
+    times, values, edge_times = _pattern_trace(bits, 5e-12)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, values, edge_times, bits, LEVELS[::-1], UI)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, values, edge_times, [1, 0, 0, 1], LEVELS, UI)
+
+
+def test_tap2_edge_settling_rejects_unsettled_missing_and_garbled_input():
+    bits = [0, 1, 0, 1]
+    times, values, edge_times = _pattern_trace(bits, 20e-12)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, values, edge_times, bits, LEVELS, UI)
+    times, values, edge_times = _pattern_trace(bits, 5e-12)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, values, [], [0], LEVELS, UI)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, values, edge_times, bits[:-1], LEVELS, UI)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, values, edge_times, [0, 1, 2, 1], LEVELS, UI)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, values, edge_times, bits, (0.0005, -0.0005), UI)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, np.full(times.size, np.nan), edge_times, bits, LEVELS, UI)
+    short = times < edge_times[-1] + UI / 2
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times[short], values[short], edge_times, bits, LEVELS, UI)
 
 
 def test_edge_charge_of_a_known_pulse():

@@ -3,9 +3,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from corner import CLOCK_PERIOD, FLIGHT_KEPT, PACKAGE_L, PACKAGE_R, DECAP, TONE_TARGET, TAP2_DE_RISE, TAP2_DO_RISE, \
-    BenchError, code_sources, data_codes, flight, resonance, single_bit, tap2_pins, tap2_stimulus, threshold, \
-    tone_steady_state, transmitter
+from corner import CLOCK_PERIOD, FLIGHT_KEPT, PACKAGE_L, PACKAGE_R, DECAP, ROOT, TONE_TARGET, TAP2_BUFFER, \
+    TAP2_CLOCK, TAP2_DECISION_DELAY, TAP2_PATTERN, TAP2_PERIODS, UI, BenchError, code_sources, data_codes, flight, \
+    resonance, single_bit, tap2_openings, tap2_phase, tap2_pins, tap2_stimulus, threshold, tone_steady_state, \
+    transmitter
+from measure import crossings, edges
 from measure import phasor
 
 
@@ -122,13 +124,101 @@ def test_code_sources_drive_the_tap2_pins():
     assert "rtap6 tap6 0 1k" in code_sources(codes).splitlines()
 
 
-def test_tap2_stimulus_raises_de_before_do():
-    text = tap2_stimulus(63, 0, True)
-    assert "code_magnitude=63 code_sign=0" in text
-    de = next(line for line in text.splitlines() if line.startswith("vde "))
-    deb = next(line for line in text.splitlines() if line.startswith("vdeb "))
-    assert f"{TAP2_DE_RISE + 5e-12:.4e} {{vdd}}" in de
-    assert f"{TAP2_DE_RISE + 5e-12:.4e} 0" in deb
-    assert TAP2_DE_RISE < TAP2_DO_RISE
-    still = tap2_stimulus(0, 0, False)
-    assert "vde de_source 0 0" in still and "vdob dob_source 0 {vdd}" in still
+def _pwl_points(line):
+    words = line.split("pwl(")[1].rstrip(")\n").split()
+    return [(float(time), int(level)) for time, level in zip(words[0::2], words[1::2])]
+
+
+def test_tap2_phase_moves_its_sources_half_a_phase_from_the_delayed_rise():
+    decisions = (0, 0, 1, 1, 0) + (0,) * (TAP2_PERIODS - 5)
+    held_line, next_line = tap2_phase("even", decisions, 0.0).splitlines()
+    assert held_line.startswith("veven_held even_held 0 pwl(") and next_line.startswith("veven_next even_next 0 pwl(")
+    rise = lambda period: TAP2_CLOCK + TAP2_BUFFER + TAP2_DECISION_DELAY + period * CLOCK_PERIOD
+    held, following = _pwl_points(held_line), _pwl_points(next_line)
+    # held takes decision 2 half a phase after the delayed rise of period 2, and drops after that of period 4
+    assert [level for _, level in held] == [0, 0, 1, 1, 0]
+    assert [time for time, _ in held] == pytest.approx([0.0, rise(2) + UI / 2 - 5e-12, rise(2) + UI / 2 + 5e-12,
+                                                        rise(4) + UI / 2 - 5e-12, rise(4) + UI / 2 + 5e-12])
+    # next takes each decision half a phase before the rise that passes it
+    assert [time for time, _ in following[1::2]] == pytest.approx([rise(2) - UI / 2 - 5e-12, rise(4) - UI / 2 - 5e-12])
+    odd = _pwl_points(tap2_phase("odd", decisions, UI).splitlines()[0])
+    assert odd[1][0] - held[1][0] == pytest.approx(UI)
+
+
+def test_tap2_phase_rejects_short_and_garbled_decisions():
+    with pytest.raises(BenchError):
+        tap2_phase("even", (0, 1), 0.0)
+    with pytest.raises(BenchError):
+        tap2_phase("even", (2,) + (0,) * (TAP2_PERIODS - 1), 0.0)
+
+
+def test_tap2_stimulus_sets_the_code_and_the_decision_delay():
+    text = tap2_stimulus(63, 0, TAP2_PATTERN[0::2], TAP2_PATTERN[1::2])
+    assert "code_magnitude=63 code_sign=0 decision_delay=5.6500e-11" in text
+    assert TAP2_DECISION_DELAY == pytest.approx(56.5e-12)
+    assert [line.split()[0] for line in text.splitlines()[1:]] == ["veven_held", "veven_next", "vodd_held", "vodd_next"]
+    still = tap2_stimulus(0, 0, (0,) * TAP2_PERIODS, (0,) * TAP2_PERIODS)
+    assert still.count("pwl(0.0000e+00 0)") == 4
+
+
+def test_tap2_pattern_starts_low_ends_high_and_turns_on_changed_decisions():
+    assert len(TAP2_PATTERN) == 2 * TAP2_PERIODS
+    assert set(TAP2_PATTERN[:10]) == {0} and set(TAP2_PATTERN[26:]) == {1} and len(TAP2_PATTERN) > 26
+    changed_flips = [bit for bit in range(10, 26)
+                     if TAP2_PATTERN[bit] != TAP2_PATTERN[bit - 1] and TAP2_PATTERN[bit] != TAP2_PATTERN[bit - 2]]
+    assert {bit % 2 for bit in changed_flips} == {0, 1}
+    assert {TAP2_PATTERN[bit] for bit in changed_flips if bit % 2} == {0, 1}
+    assert {TAP2_PATTERN[bit] for bit in changed_flips if bit % 2 == 0} == {0, 1}
+
+
+def test_tap2_openings_map_bits_to_their_clock_edges():
+    times = np.arange(0.0, 1.2e-9, 0.1e-12)
+    cke_rise = TAP2_CLOCK + 15e-12
+    cke = np.where(((times - cke_rise) % CLOCK_PERIOD) < UI, 0.7, 0.0)
+    cko = np.where(((times - cke_rise - UI) % CLOCK_PERIOD) < UI, 0.7, 0.0)
+    cke[times < cke_rise] = 0.0
+    cko[times < cke_rise + UI] = 0.0
+    openings = tap2_openings(times, cke, cko, 0.35, [4, 5, 8])
+    # bit 4 opens on cko of period 2, bit 5 on cke of period 3, bit 8 on cko of period 4
+    assert openings == pytest.approx([cke_rise + UI + 2 * CLOCK_PERIOD, cke_rise + 3 * CLOCK_PERIOD,
+                                      cke_rise + UI + 4 * CLOCK_PERIOD], abs=0.2e-12)
+    with pytest.raises(BenchError):
+        tap2_openings(times, cke, cko, 0.35, [20])
+
+
+def test_tap2_deck_passes_each_decision_at_its_delay(tmp_path):
+    deck = (ROOT / "bench" / "tap2.sp").read_text()
+    block = deck[deck.index("* RETIMED DECISIONS"):deck.index("vsense_de ")]
+    block = "\n".join(line for line in block.splitlines() if not line.startswith("*"))
+    even = ((0, 1, 1, 0) + (1, 0) * TAP2_PERIODS)[:TAP2_PERIODS]
+    odd = ((1, 0, 0, 1) + (0, 1) * TAP2_PERIODS)[:TAP2_PERIODS]
+    stimulus = tap2_stimulus(0, 0, even, odd)
+    (tmp_path / "generator.sp").write_text(f"""decision generator of tap2.sp
+.param vdd=0.7
+{stimulus}
+vcke cke 0 pulse(0 0.7 {TAP2_CLOCK + 12e-12} 12p 12p 50.5p 125p)
+vcko cko 0 pulse(0 0.7 {TAP2_CLOCK + 12e-12 + UI} 12p 12p 50.5p 125p)
+{block}
+rde de_source 0 1meg
+rdo do_source 0 1meg
+.tran 0.25p 1.2n 0 1p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {tmp_path / 'generator.txt'} v(cke) v(cko) v(de_source) v(do_source) v(deb_source)
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", str(tmp_path / "generator.sp")], check=True, capture_output=True)
+    data = np.loadtxt(tmp_path / "generator.txt", skiprows=1)
+    times, cke, cko, de, do, deb = (data[:, index] for index in range(6))
+    assert de + deb == pytest.approx(np.full(times.size, 0.7), abs=1e-6)
+    for clock, data_trace, decisions in ((cke, de, even), (cko, do, odd)):
+        rises = edges(times, clock, 0.35)[0]
+        changes = crossings(times, data_trace, 0.35)
+        expected = [rises[period] + TAP2_DECISION_DELAY for period in range(1, 9) if decisions[period] != decisions[period - 1]]
+        assert changes[:len(expected)] == pytest.approx(expected, abs=0.2e-12)
+        levels = [data_trace[np.searchsorted(times, rise + 100e-12)] > 0.35 for rise in rises[:8]]
+        assert levels == [bool(bit) for bit in decisions[:8]]
