@@ -76,10 +76,11 @@ tap has two UI where tap 1 had one. Tap 2 is summed as a current at the CTLE out
 slicers, so no slicer mismatch enters h2 and the error slicer sees what the data slicers see. A pair of transmission
 gates on each side selects the retimed decisions on the slicer clocks: around an even sampling instant the tap
 carries the even mux's output de, still d[n-2], and as the instant passes it turns to do, d[n-1], which the next odd
-sample needs. Each of de, deb, do and dob sees one minimum inverter. The tail is a binary DAC of stacked devices on
-the CTLE's bias, so the step follows the reference current and the CTLE load, and the CTLE's common-mode loop takes
-up most of the tap's current. The tap's term must not move while the slicers still sample, and it must settle before
-the next instant; tap2_aperture.sp and tap2.sp measure both.
+sample needs. Each of de, deb, do and dob sees one inverter of two fins, two minimum gates. The tail is a binary DAC
+of stacked devices on the CTLE's bias, so the step follows the reference current and the CTLE load, and the CTLE's
+common-mode loop takes up most of the tap's current. The tap's term must not move while the slicers still sample, and
+it must settle before the next instant; tap2_aperture.sp and tap2.sp measure both, tap2.sp with each decision
+changing 56.5 ps after its own clock edge, the latest that the tap-1 loop allows.
 
 ## Block diagram
 
