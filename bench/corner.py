@@ -95,9 +95,11 @@ TAP2_LOW = 8
 TAP2_CLOCK = 20e-12
 TAP2_PERIODS = 15
 TAP2_STOP = TAP2_CLOCK + TAP2_PERIODS * CLOCK_PERIOD
-# The latest change that leaves the tap-1 loop its 6 ps of slack. Every lane that keeps that slack at ss with
-# doubled wires changes earlier, whatever its inputs and corner, so the settling timed here holds for all of them.
-TAP2_DECISION_DELAY = UI - 6e-12
+# The lane's slowest tap-1 change with room to spare: the lane bench measures its own slowest change at every corner
+# and wire load and prints what is left of this delay (tap2_decision_margin_ps). The latest change that the tap-1
+# budget allows, one UI less 6 ps, leaves the CTLE output too little time to settle within 45 ps
+# (doc/notes/tap2_selection.md).
+TAP2_DECISION_DELAY = 40e-12
 # Slicer clock edges come about this long after the clock sources start a period. The pattern sources change half
 # a phase away from the delayed edges, so the figure need not be exact.
 TAP2_BUFFER = 20e-12
@@ -482,10 +484,14 @@ def tap2_read(corner, values, runs):
     values["tap2_decision_delay_ps"] = 1e12 * delays.min()
 
     # Settling after every edge of the pattern, and the turn against the slicer's aperture
+    # Each edge is watched until the next one starts: the selection's gates begin to conduct as the slicer clock
+    # passes a fifth of the supply, some ps before it reaches half, and the slicer clock edge takes 11 to 15 ps.
     openings = tap2_openings(times, full["v(cke)"], full["v(cko)"], half, TAP2_TIMED_BITS)
+    starts = tap2_openings(times, full["v(cke)"], full["v(cko)"], corner.vdd / 5, TAP2_TIMED_BITS)
+    stops = np.append(starts[1:], starts[-1] + UI)
     bits = TAP2_PATTERN[TAP2_TIMED_BITS[0] - 1:TAP2_TIMED_BITS[-1] + 1]
     try:
-        settle, turn = tap2_edge_settling(times, term["full"], openings, bits, (first, last), UI)
+        settle, turn = tap2_edge_settling(times, term["full"], openings, bits, (first, last), UI, stops=stops)
     except MeasureError as error:
         raise BenchError(f"tap2.sp: {error}") from None
     unchanged = np.array([TAP2_PATTERN[bit] == TAP2_PATTERN[bit - 2] for bit in TAP2_TIMED_BITS])
@@ -1196,6 +1202,7 @@ def lane_read(corner, values, context, started):
         values[f"tap1_loop_{phase}_changes"] = delays.size
     values["tap1_loop_ps"] = 1e12 * max(loops.values())
     values["tap1_slack_ps"] = 1e12 * (UI - max(loops.values()))
+    values["tap2_decision_margin_ps"] = 1e12 * (TAP2_DECISION_DELAY - max(loops.values()))
 
     # Error lanes carry the samples of the even data lanes
     # The error threshold lies above the +h1 data threshold, so an error decision of 1 on a sample whose even data

@@ -590,15 +590,16 @@ def tap2_settling(times, values, clock_edges, high, low, period, instant_delay, 
     return float(max(settle)), float(min(half)), float(np.mean(residue))
 
 
-def tap2_edge_settling(times, values, clock_edges, bits, levels, period, band=1e-3):
+def tap2_edge_settling(times, values, clock_edges, bits, levels, period, band=1e-3, stops=None):
     """Settling of the tap-2 term after each clock edge of a decision pattern, whether or not the term turns there.
 
     bits holds the selected decision before the first edge and after each edge, so one more than the edges, and
     levels the term's level for a selected 0 and for a selected 1. For each edge returns the time after it at which
     the term last lies outside the band around the level of its new bit, and the time at which it first passes half
     way between the two levels where the bit changes (nan where it holds). A late decision shows at an edge that
-    holds as a glitch towards the stale bit, so such an edge can settle late too. A term outside the band at the next
-    edge counts as unsettled and fails.
+    holds as a glitch towards the stale bit, so such an edge can settle late too. Each edge is watched for one period
+    or, where stops are given, until its own stop, where the next edge starts to act. A term outside the band there
+    counts as unsettled and fails.
     """
     times, values = _trace(times, values)
     clock_edges = np.atleast_1d(np.asarray(clock_edges, dtype=float))
@@ -610,9 +611,11 @@ def tap2_edge_settling(times, values, clock_edges, bits, levels, period, band=1e
     swing = levels[1] - levels[0]
     if abs(swing) <= 2 * band:
         raise MeasureError("the tap-2 levels are too close to measure a step")
+    stops = clock_edges + period if stops is None else np.atleast_1d(np.asarray(stops, dtype=float))
+    if stops.shape != clock_edges.shape or not np.all((stops > clock_edges) & (stops <= clock_edges + period)):
+        raise MeasureError("each edge's stop must lie after it and within one period")
     settle, half = [], []
-    for edge, before, after in zip(clock_edges, bits[:-1], bits[1:]):
-        stop = edge + period
+    for edge, stop, before, after in zip(clock_edges, stops, bits[:-1], bits[1:]):
         if edge < times[0] or stop > times[-1]:
             raise MeasureError("a clock edge lies too near the end of the trace")
         start = float(np.interp(edge, times, values))

@@ -799,3 +799,24 @@ def test_slicer_memory_rejects_missing_or_garbled_flips():
     for bad in ({}, {"opposite": (0.1,)}, {"opposite": ("a", 0.1)}, {"opposite": (float("nan"), 0.1)}, {"opposite": None}):
         with pytest.raises(MeasureError):
             slicer_memory(bad)
+
+
+def test_tap2_edge_settling_stops_where_the_next_edge_starts():
+    # A term that settles 30 ps after each edge but starts towards the next level 2 ps before the next edge: watched
+    # for a whole period it is outside the band at the end, watched until the next edge's start it settles at 30 ps
+    edges_at = np.array([100e-12, 162.5e-12])
+    times = np.arange(0, 300e-12, 0.25e-12)
+    values = np.full(times.size, -0.050)
+    values[(times >= 130e-12)] = 0.050
+    values[(times >= 160.5e-12)] = 0.040
+    values[(times >= 192.5e-12)] = -0.050
+    bits = (0, 1, 0)
+    with pytest.raises(MeasureError):
+        tap2_edge_settling(times, values, edges_at, bits, (-0.050, 0.050), UI)
+    settle, _ = tap2_edge_settling(times, values, edges_at, bits, (-0.050, 0.050), UI,
+                                   stops=[160e-12, 222.5e-12])
+    assert settle[0] == pytest.approx(29.75e-12, abs=0.3e-12)
+    assert settle[1] == pytest.approx(29.75e-12, abs=0.3e-12)
+    for bad in ([90e-12, 222.5e-12], [160e-12], [160e-12, 300e-12]):
+        with pytest.raises(MeasureError):
+            tap2_edge_settling(times, values, edges_at, bits, (-0.050, 0.050), UI, stops=bad)

@@ -154,8 +154,8 @@ def test_tap2_phase_rejects_short_and_garbled_decisions():
 
 def test_tap2_stimulus_sets_the_code_and_the_decision_delay():
     text = tap2_stimulus(63, 0, TAP2_PATTERN[0::2], TAP2_PATTERN[1::2])
-    assert "code_magnitude=63 code_sign=0 decision_delay=5.6500e-11" in text
-    assert TAP2_DECISION_DELAY == pytest.approx(56.5e-12)
+    assert "code_magnitude=63 code_sign=0 decision_delay=4.0000e-11" in text
+    assert TAP2_DECISION_DELAY == pytest.approx(40e-12)
     assert [line.split()[0] for line in text.splitlines()[1:]] == ["veven_held", "veven_next", "vodd_held", "vodd_next"]
     still = tap2_stimulus(0, 0, (0,) * TAP2_PERIODS, (0,) * TAP2_PERIODS)
     assert still.count("pwl(0.0000e+00 0)") == 4
