@@ -21,3 +21,12 @@
 .ic v(xlane.xeven.qp)=0 v(xlane.xeven.qpb)={vdd} v(xlane.xeven.qm)=0 v(xlane.xeven.qmb)={vdd}
 .ic v(xlane.xodd.qp)=0 v(xlane.xodd.qpb)={vdd} v(xlane.xodd.qm)=0 v(xlane.xodd.qmb)={vdd}
 .ic v(xlane.qerr)=0 v(xlane.qerrb)={vdd} v(xlane.qdummy)=0 v(xlane.qdummyb)={vdd}
+* Starting states of the slicers, in precharge
+* With the equalisers across dm, dp and om, op, source stepping for the lane at ff with doubled wires failed
+* from ngspice's first guess; it settles from the precharge levels.
+.nodeset v(xlane.xeven.xplus.dm)={vdd} v(xlane.xeven.xplus.dp)={vdd} v(xlane.xeven.xplus.om)={vdd} v(xlane.xeven.xplus.op)={vdd} v(xlane.xeven.xplus.omb)=0 v(xlane.xeven.xplus.opb)=0
+.nodeset v(xlane.xeven.xminus.dm)={vdd} v(xlane.xeven.xminus.dp)={vdd} v(xlane.xeven.xminus.om)={vdd} v(xlane.xeven.xminus.op)={vdd} v(xlane.xeven.xminus.omb)=0 v(xlane.xeven.xminus.opb)=0
+.nodeset v(xlane.xodd.xplus.dm)={vdd} v(xlane.xodd.xplus.dp)={vdd} v(xlane.xodd.xplus.om)={vdd} v(xlane.xodd.xplus.op)={vdd} v(xlane.xodd.xplus.omb)=0 v(xlane.xodd.xplus.opb)=0
+.nodeset v(xlane.xodd.xminus.dm)={vdd} v(xlane.xodd.xminus.dp)={vdd} v(xlane.xodd.xminus.om)={vdd} v(xlane.xodd.xminus.op)={vdd} v(xlane.xodd.xminus.omb)=0 v(xlane.xodd.xminus.opb)=0
+.nodeset v(xlane.xerr.dm)={vdd} v(xlane.xerr.dp)={vdd} v(xlane.xerr.om)={vdd} v(xlane.xerr.op)={vdd} v(xlane.xerr.omb)=0 v(xlane.xerr.opb)=0
+.nodeset v(xlane.xdummy.dm)={vdd} v(xlane.xdummy.dp)={vdd} v(xlane.xdummy.om)={vdd} v(xlane.xdummy.op)={vdd} v(xlane.xdummy.omb)=0 v(xlane.xdummy.opb)=0
