@@ -20,3 +20,12 @@ Both failing decks and the ff clock_delay.sp found their operating points with i
 ff at one and two times the wire loads) ended with 0 errors and no singular-matrix warning. The aperture bench at ff
 gave 12 singular-matrix warnings with the new mux until its muxes and slicers got starting guesses for the same
 nodes (bench/slicer_aperture.sp); it then gave none.
+
+## The slicer with equalisers
+
+With the slicer that forgets, whose equalisers join dm to dp and om to op while the clock is low, source stepping
+for the lane at ff with doubled wires failed again (timestep too small at the operating point, clean-clone run of
+the commit that brought the slicer in), while the other five lane runs passed. lane_start.sp now also gives every
+slicer's dm, dp, om and op a starting guess of vdd and omb and opb one of zero, their precharge levels. With it the
+operating points of the six lane decks of that run (stopped after 30 ps) were found by source stepping with no
+failure and no singular-matrix warning.
