@@ -182,54 +182,54 @@ C {lab_pin.sym} 2120 1960 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 2120 1990 0 1 {name=l104 lab=do_n}
 T {2 fins: as utgn} 2060 2005 0 0 0.2 0.2 {}
 T {DATA BUFFERS AFTER THE SWAP} -40 2390 0 0 0.4 0.4 {}
-C {sym/pfet.sym} 0 2480 0 0 {name=ubuf_eap model=pmos_slvt nfin=5}
+C {sym/pfet.sym} 0 2480 0 0 {name=ubuf_eap model=pmos_slvt nfin=4}
 C {lab_pin.sym} -20 2480 0 0 {name=l105 lab=ea}
 C {lab_pin.sym} 20 2450 0 1 {name=l106 lab=ea_b}
 C {lab_pin.sym} 20 2480 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 20 2510 0 1 {name=l108 lab=vdd}
-T {5 fins: drives the selection node and the pair drivers behind it when a decision comes after the clock edge} -40 2525 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 300 2480 0 0 {name=ubuf_ean model=nmos_slvt nfin=5}
+T {4 fins: drives the selection node and the pair drivers behind it when a decision comes after the clock edge; with 5, the pulse runs at code 0 needed 20 Newton iterations a step} -40 2525 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 300 2480 0 0 {name=ubuf_ean model=nmos_slvt nfin=4}
 C {lab_pin.sym} 280 2480 0 0 {name=l109 lab=ea}
 C {lab_pin.sym} 320 2450 0 1 {name=l110 lab=ea_b}
 C {lab_pin.sym} 320 2480 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 320 2510 0 1 {name=l112 lab=vss}
-T {5 fins: as ubuf_eap} 260 2525 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 600 2480 0 0 {name=ubuf_ebp model=pmos_slvt nfin=5}
+T {4 fins: as ubuf_eap} 260 2525 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 600 2480 0 0 {name=ubuf_ebp model=pmos_slvt nfin=4}
 C {lab_pin.sym} 580 2480 0 0 {name=l113 lab=eb}
 C {lab_pin.sym} 620 2450 0 1 {name=l114 lab=eb_b}
 C {lab_pin.sym} 620 2480 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 620 2510 0 1 {name=l116 lab=vdd}
-T {5 fins: as ubuf_eap} 560 2525 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 2480 0 0 {name=ubuf_ebn model=nmos_slvt nfin=5}
+T {4 fins: as ubuf_eap} 560 2525 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 900 2480 0 0 {name=ubuf_ebn model=nmos_slvt nfin=4}
 C {lab_pin.sym} 880 2480 0 0 {name=l117 lab=eb}
 C {lab_pin.sym} 920 2450 0 1 {name=l118 lab=eb_b}
 C {lab_pin.sym} 920 2480 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 920 2510 0 1 {name=l120 lab=vss}
-T {5 fins: as ubuf_eap} 860 2525 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 2480 0 0 {name=ubuf_oap model=pmos_slvt nfin=5}
+T {4 fins: as ubuf_eap} 860 2525 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 2480 0 0 {name=ubuf_oap model=pmos_slvt nfin=4}
 C {lab_pin.sym} 1180 2480 0 0 {name=l121 lab=oa}
 C {lab_pin.sym} 1220 2450 0 1 {name=l122 lab=oa_b}
 C {lab_pin.sym} 1220 2480 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 1220 2510 0 1 {name=l124 lab=vdd}
-T {5 fins: as ubuf_eap} 1160 2525 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1500 2480 0 0 {name=ubuf_oan model=nmos_slvt nfin=5}
+T {4 fins: as ubuf_eap} 1160 2525 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1500 2480 0 0 {name=ubuf_oan model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1480 2480 0 0 {name=l125 lab=oa}
 C {lab_pin.sym} 1520 2450 0 1 {name=l126 lab=oa_b}
 C {lab_pin.sym} 1520 2480 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1520 2510 0 1 {name=l128 lab=vss}
-T {5 fins: as ubuf_eap} 1460 2525 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1800 2480 0 0 {name=ubuf_obp model=pmos_slvt nfin=5}
+T {4 fins: as ubuf_eap} 1460 2525 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1800 2480 0 0 {name=ubuf_obp model=pmos_slvt nfin=4}
 C {lab_pin.sym} 1780 2480 0 0 {name=l129 lab=ob}
 C {lab_pin.sym} 1820 2450 0 1 {name=l130 lab=ob_b}
 C {lab_pin.sym} 1820 2480 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1820 2510 0 1 {name=l132 lab=vdd}
-T {5 fins: as ubuf_eap} 1760 2525 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2100 2480 0 0 {name=ubuf_obn model=nmos_slvt nfin=5}
+T {4 fins: as ubuf_eap} 1760 2525 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2100 2480 0 0 {name=ubuf_obn model=nmos_slvt nfin=4}
 C {lab_pin.sym} 2080 2480 0 0 {name=l133 lab=ob}
 C {lab_pin.sym} 2120 2450 0 1 {name=l134 lab=ob_b}
 C {lab_pin.sym} 2120 2480 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2120 2510 0 1 {name=l136 lab=vss}
-T {5 fins: as ubuf_eap} 2060 2525 0 0 0.2 0.2 {}
+T {4 fins: as ubuf_eap} 2060 2525 0 0 0.2 0.2 {}
 T {FULL-RATE SELECTION: EVEN DECISION WHILE CKO IS HIGH, ODD WHILE CKE IS HIGH} -40 2910 0 0 0.4 0.4 {}
 C {sym/nfet.sym} 0 3000 0 0 {name=useen model=nmos_slvt nfin=3}
 C {lab_pin.sym} -20 3000 0 0 {name=l137 lab=cko}

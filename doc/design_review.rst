@@ -325,9 +325,11 @@ repaired; T5 concerns the CTLE and is open, and its figure stands in signoff/pen
        at 10 mV). The output stage is unchanged: every stage tried was latch-limited, and a stage with lvt pull-downs
        that halves the dip of q on the latch's plateau is not yet through the benches (signoff/pending row
        slicer_output_stage, doc/notes/slicer_output_stage.md). The capacitors raise the kickback at tt and ff above
-       3 mV (row kickback_integration).
+       3 mV (row kickback_integration). The slicer of W1 later took the capacitors out again, and its clock to q
+       is timed on repeated decisions by bench/slicer_memory.sp, which replaced slicer_tcq.sp.
      - slicer_tcq_1mv_ps and slicer_tcq_10mv_ps through the lane's clock buffer, in the blocks bench at every corner
-       and in the lane bench with doubled wires: 29.5 ps at ss with doubled wires in the sign-off run of 2b5316a.
+       and in the lane bench with doubled wires: 29.5 ps at ss with doubled wires in the sign-off run of 2b5316a;
+       now slicer_tcq_1mv_repeat_ps as for W1.
    * - T3
      - The threshold pair's own clocked tail makes each slicer's code weight follow its tails under mismatch, so h1
        through the error slicer misses by up to 7.8 LSB at a data slicer.
@@ -337,7 +339,8 @@ repaired; T5 concerns the CTLE and is open, and its figure stands in signoff/pen
        pair). The mismatch bench takes each error level where the logic's mean lands (P2). The transfer falls from 7.4,
        7.8 and 6.8 LSB to 1.13, 0.91 and 1.06 LSB at tt, ss and ff, still above 1 LSB at tt and ff, and stands in
        signoff/pending as dac_h1_transfer with its attempts (doc/notes/slicer_shared_tail.md). Reviewed afresh as
-       P1 to P6.
+       P1 to P6. The slicer of W1 keeps the one tail, now of 112 fins, without the capacitors, and the transfer
+       widens again (pending row dac_h1_transfer).
      - Mismatch bench, 32 samples at every corner (dac_h1_transfer_lsb), and `make mismatch200` at tt (1.39 LSB at
        worst, 22 of 200 samples beyond 1 LSB, doc/mismatch_200.md).
    * - T4
@@ -524,8 +527,7 @@ Review of the built specification
 The slice with the lean logic, the model's repair and the slicer's shared tail was read again as a design review:
 the netlisted cells, the waveforms of a clean-clone sign-off run re-fitted in Python, short decks of the aperture and
 clock-to-q benches, and the model's noise against a rate integrated over the clocked pulse. U3 and U4 are repaired,
-U2 in its measure and then in the placement of the clock, U1 is measured and carried into the model, and U1 and U5
-are open.
+U2 in its measure and then in the placement of the clock, U1 by the slicer of W1, and U5 is open.
 
 .. list-table::
    :header-rows: 1
@@ -540,17 +542,10 @@ are open.
      - The slicer remembers its last decision, which favours the opposite one; the clock-to-q bench's alternating
        input rides on that memory, so clock to q at 1 mV and the sensitivity taken from it are flattered.
      - high
-     - Open. The memory is measured at every place and carried into the model at its worst sign, beside the kick's
-       residual and the dead band (margin_1e12_no_memory_mv prints the margin without it). The clock-to-q deck now
-       also runs an input that repeats every decision once: at 1 mV the repeated decision comes out wrong at tt and
-       ss, with both wire loads, and at 10 mV the output stage is driven 6.7 ps later than on an alternating
-       decision at ss with doubled wires. After decisions of 1 mV the memory at ss with doubled wires exceeds 3 mV
-       (a scratch run), against 0.3 mV after decisions of 10 mV. Its cause is an incomplete precharge of dm, dp, om
-       and op; equalisers remove it but raise clock to q at 1 mV at ss with doubled wires to 36.5 to 38.4 ps
-       (doc/notes/slicer_memory.md).
-     - slicer_memory_mv from bench/slicer_memory.sp at every place; slicer_repeat_wrong_1mv,
-       slicer_repeat_wrong_10mv and slicer_tcq_10mv_repeat_ps from bench/slicer_tcq.sp wherever the model runs;
-       signoff/pending rows slicer_memory and slicer_tcq_repeat.
+     - Repaired with W1 below: equalisers across dm, dp and om, op reset the slicer within the half period, the
+       memory is measured after six decision histories, and clock to q and the sensitivity come from decisions that
+       repeat the one before (doc/notes/slicer_memory.md).
+     - As for W1.
    * - U2
      - The lane's sampling instant lies 4.8 and 5.0 ps before the main cursor's peak at tt and ss, measured by a
        parabola through three points of a flat main cursor.
@@ -643,3 +638,92 @@ signoff/pending.
      - code_tap2 reads zero from start until calibration ends, whatever an earlier training or an override left.
      - The logic bench's case tap2_retrain, which retrains from a non-zero tap-2 code; with the hold taken out in a
        scratch copy, the case ends in cal_fail.
+
+
+Review of tap 2 as built
+------------------------
+
+The slice with tap 2 was read as a design review by one circuit reviewer and one reviewer of the logic and the model,
+each with only the specification, the plan and the earlier findings, who reran copies of the committed decks and the
+model's sweeps. W1, W2 and W4 are repaired in the circuits and benches. W3 and W5 to W8 concern the model and the
+logic and are open; their planned tests are named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The slicer does not forget: at ss a pattern whose decisions repeat every other clock at ±1 mV gives a q that
+       alternates with every clock, so its memory after alternating decisions is far above the 4.58 mV that the
+       memory deck printed after one history, and the clock-to-q figures rest on it.
+     - high
+     - Equalisers on the clock across dm and dp (4 fins) and across om and op (2 fins) make both node pairs equal at
+       every rising edge, whatever the last decision; the 4 fF on dm and dp are gone; a 112-fin tail, 12-fin latch
+       nmos, slvt latch pmos and a stronger output stage bring clock to q at 1 mV on repeated decisions to 29.2 ps
+       at ss with doubled wires. The memory deck now runs the lane's slicer cluster (three slicers a phase with their
+       muxes and the lane's clock buffer), bisects the flip after six histories (one opposite decision, alternating,
+       repeated, decisions of 1 mV repeated once, of 2 mV, alternating at 1 mV) and times clock to q on changing and
+       repeated decisions; it replaces the clock-to-q deck. The old deck started its DAC outputs near vdd from uic,
+       which is also corrected. The h1 transfer under mismatch loses the capacitors' help (pending row
+       dac_h1_transfer).
+     - slicer_memory_mv and its six slicer_memory_*_mv, slicer_repeat_wrong_1mv, slicer_repeat_wrong_10mv,
+       slicer_history_wrong, slicer_tcq_1mv_repeat_ps and slicer_tcq_10mv_repeat_ps of the blocks bench at every
+       corner and of the lane bench with doubled wires (bench/slicer_memory.sp); tap1_slack_ps of the lane bench;
+       the mismatch bench; tests/test_measure.py (slicer_memory on a known pair of flips, the worst in either order,
+       garbled flips).
+   * - W2
+     - The tap-2 settling is timed on decisions that have been still for many cycles, so the decision's own path
+       into the selection is left out; at the lane's timing the term settled in 46.8 ps at ss with doubled wires.
+     - medium
+     - 2-fin slvt input inverters and swap gates, 5-fin buffers and 5p/3n drivers in the tap2 cell, with the
+       corrected comment on the inverter's time. tap2.sp changes each decision 40 ps after its own slicer clock
+       edge, the lane's slowest tap-1 change with room, and times every edge of a pattern that turns the term on
+       old and on just-changed decisions and holds it on just-changed ones, each until the next edge starts. At the
+       latest change that the tap-1 budget allows (56.5 ps) no sizing of this path settles within 45 ps, since the
+       CTLE output alone takes 27 ps (doc/notes/tap2_selection.md).
+     - tap2_settle_ps and tap2_settle_still_ps of the blocks bench at every corner and at ss with doubled wires;
+       tap2_decision_margin_ps of the lane bench (40 ps less the lane's own slowest change) at every corner and
+       wire load; tests/test_measure.py (tap2_edge_settling on flips, holds with a glitch, early next edges) and
+       tests/test_stimulus.py (the deck's decisions land at the delay).
+   * - W3
+     - The model carries the slicer's memory as a loss at its worst sign, while in the lane it is a term on the
+       slicer's own decision 2 UI earlier; on the 24 dB ss cursors this moves tap 2's optimum by 4 codes.
+     - medium
+     - Open for the model's work. The memory of the new slicer is at most 0.22 mV, so the term is small at 14 dB.
+     - Planned: a model test on the review's 24 dB case, the sweep's optimum within 1 code of the bit-by-bit run's.
+   * - W4
+     - The CTLE's gain follows the tap-2 code through its common-mode loop, while the clocked pulse and the AC
+       response that feed the model are taken at code 0.
+     - low-medium
+     - The clocked pulse and the CTLE's AC are taken with tap 2's tail at the held pulse's zero-forcing code and its
+       decisions held, and again at the trained code if training lands more than one code away; the held term is a
+       constant that drops out of the pulse (doc/notes/tap2_ctle_bias.md).
+     - pulse_h0_mv, pulse_h1_mv against pulse_h0_code0_mv, pulse_h1_code0_mv, and ctle_boost_tap2_db against
+       ctle_boost_db, with tap2_pulse_code, tap2_pulse_gap and tap2_pulse_retakes, in the blocks bench at every
+       corner; tests/test_corner_pulse.py.
+   * - W5
+     - The tap-2 DAC compresses, while the model applies the code times the step at code 8.
+     - low-medium
+     - Open for the model's work.
+     - Planned: the tap-2 term at codes 1, 8, 16, 32 and 63 in the blocks bench.
+   * - W6
+     - Tap 2 clips one code inside its range, since one outward vote at code 63 raises clip.
+     - low
+     - Open for the logic's work.
+     - Planned: a logic bench case whose zero-forcing code is 62.4.
+   * - W7
+     - Releasing an override leaves code_tap2 at the overridden value.
+     - low
+     - Open for the logic's work.
+     - Planned: a logic bench case that reads code_tap2 back after an error-slicer scan.
+   * - W8
+     - The burst recursion overstates P(L=2) at 24 dB five to eight times, since the tail beyond h2 is drawn afresh
+       for every bit.
+     - low
+     - Open for the model's work.
+     - Planned: the 24 dB case against the bit-by-bit run, recorded with its figures.

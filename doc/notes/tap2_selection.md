@@ -54,7 +54,7 @@ earlier note that this inverter has about 30 ps before the selection reads it wa
 
 ### Fix
 
-- Input inverters of 2 slvt fins, swap gates of 2 slvt fins, buffers of 5 fins and drivers of 5p/3n fins. The
+- Input inverters of 2 slvt fins, swap gates of 2 slvt fins, buffers of 5 fins (4 since, see below) and drivers of 5p/3n fins. The
   selection gates keep 3 fins, so the clock load of 0.44 fF that the other benches take stays as it was.
 - A 1-fin slvt input inverter with the other sizes left the term more than 1 mV off its level at the next edge with
   decisions at 56.5 ps (scratch copy of tap2.sp at ss with doubled wires), so each decision now sees two minimum
@@ -95,6 +95,28 @@ ps after its clock edge. The lane's slowest change in its last run at ss with do
 less (clock to q at 1 mV is about 30 ps at ss with doubled wires, doc/notes/slicer_memory.md, and the mux's decision
 to d 21.4 ps), and the term for the bit two UI later is then settled at the next sampling instant (62.5 ps and the
 slicer's sampling delay after the edge) but not within 45 ps.
+
+### The bench's decision time and the slicer that forgets
+
+The slicer that forgets (doc/notes/slicer_memory.md) has a 112-fin tail, which doubles the slicer clock load and
+slows the slicer clock edge at ss from 8.8 to 15 ps from 20 to 80 %, and its decisions of tens of mV reach the mux
+sooner: the lane's slowest tap-1 change is 28.2 ps at ss and 30.4 ps at ss with doubled wires (lane bench,
+schematic), against 37.5 ps before. With that slicer and decisions at 56.5 ps, the term at ss with doubled wires was
+not settled at the next edge and the bench stopped.
+
+tap2.sp now changes its decisions 40 ps after their clock edges, the lane's slowest change with room, and the lane
+bench prints what is left of those 40 ps after its own slowest change (tap2_decision_margin_ps). At 40 ps the term
+was still more than 1 mV off in the last picosecond before the next opening, because the selection's gates begin to
+conduct once the slow slicer clock passes a fifth of the supply, some ps before it reaches half. Each edge is now
+watched until the next edge starts, where its slicer clock crosses a fifth of the supply. A scratch run of the three
+tap2.sp runs through the corner script at ss with doubled wires (schematic) gave 42.7 ps, and 41.7 ps on decisions a
+period old.
+
+With 5-fin buffers and 5p/3n drivers, the clocked pulse runs at tt, where tap 2 sits at code 0 with its decisions
+held, took 20 Newton iterations a time point and 150 CPU-s each in the clean-clone run, against 3 iterations and 23
+CPU-s with the cell before, and 44 CPU-s at ss. 8p/4n drivers or 3-fin buffers each brought the iterations back to
+3 a point (1.2 ns copies of the tt pulse deck), but the drivers cost 9 ps of settling and the 3-fin buffers 2 ps.
+The buffers are now 4 fins: 3 iterations a point at tt and 43.7 ps at ss with doubled wires (the same scratch runs).
 
 ## Timing against the aperture
 
