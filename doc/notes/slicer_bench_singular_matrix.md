@@ -66,3 +66,12 @@ node of the load slicer xload_em and xload_err's om; gmin stepping then found th
 with slicer_aperture.sp's input levels still warned, and slicer_aperture.sp itself did not, so the cause was not
 traced further. With `.options noopiter` the operating points start with gmin stepping and no warning is printed at
 tt, ss and ff.
+
+## The slicer with equalisers
+
+With the equalisers of the slicer that forgets, slicer_aperture.sp printed 12 singular-matrix warnings at ss and 24
+at tt and ff, each at an internal node of a precharge or equaliser device (n1#t, n4#t, n13#di, n14#t), which gmin
+stepping then resolved. Starting guesses of vdd on dm and dp cleared them at ss but not at ff, and guesses 20 mV or
+50 mV below vdd did no better. The deck now also starts its operating point with gmin stepping (noopiter), as
+tap2_aperture.sp does: 0 warnings at tt, ss and ff with both wire loads, and the same aperture to 0.03 ps (copies of
+the deck from the sign-off run's folders).
