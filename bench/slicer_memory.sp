@@ -127,7 +127,7 @@ cw12 cklate 0 {0.15f*wire}
 set num_threads=1
 * Every probe is bisected between ±4 mV, seven passes to 63 µV. A decision is read on q just before the next
 * rise of its clock, since q holds through the precharge phase: decision k at 225 + 125k ps on cke and 62.5 ps
-* later on cko.
+* later on cko. Decision 6 follows a probe, so it counts as a history decision but never as a repeated one.
 let high = vector(12)*0 + 4
 let low = vector(12)*0 - 4
 compose wanted_opposite values 0 0 0 0 1 0 1 1 1 0 0
@@ -170,6 +170,9 @@ while pass < 7
       let right = expected[$decision]
       let before = $decision - 1
       let repeats = right eq expected[before]
+      if $decision = 6
+        let repeats = 0
+      end
       if decided ne right
         let wrong_history = wrong_history + 1
         echo "slicer_memory: $name decision $decision came out wrong"
