@@ -121,6 +121,10 @@ LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SINGULAR = re.compile(r"singular matrix", re.I)
+# Source stepping for the lane's operating point, tried in turn: ngspice's own, then fixed step counts. Each has
+# failed at one place or another (doc/notes/lane_latch_operating_point.md).
+LANE_SOURCE_STEPS = (None, 20, 40, 10)
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"could not find a valid modelname|unable to open", re.I | re.M)
 
@@ -1082,7 +1086,7 @@ def clock_delay_read(corner, values, started):
 
 # LANE
 
-def lane_start(corner, values, context):
+def lane_start(corner, values, context, attempt=0):
     if not context["trained"]:
         raise BenchError("training stopped without done, so the lane has no trained codes to run on")
     codes, edge = context["codes"], context["edge"]
@@ -1097,15 +1101,34 @@ def lane_start(corner, values, context):
     common = (transmitter(bits, TX_START) + f".param flight={flight(channel_delay(corner)):.10e}\n" +
               f".param clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n")
     tone = f".param tone_freq={frequency:.6e} tone_amp={amplitude:.5e} tone_phase={phase:.4f} vdie_start={die:.6f}\n"
-    return corner.start("lane.sp", "lane_tone", common + code_sources(codes) + tone), bits, total_bits, frequency
+    steps = LANE_SOURCE_STEPS[attempt]
+    options = f".options srcsteps={steps}\n" if steps else ""
+    name = f"lane_tone_{attempt}" if attempt else "lane_tone"
+    return (corner.start("lane.sp", name, common + code_sources(codes) + tone + options), bits, total_bits, frequency,
+            attempt)
+
+
+def lane_finish(corner, values, context, started):
+    """The lane run's folder, taken again with another source stepping where the operating point was not found."""
+    while True:
+        run, attempt = started[0], started[4]
+        try:
+            folder, _ = corner.finish(run)
+            values["lane_operating_point_retries"] = attempt
+            return folder, started
+        except BenchError:
+            text = (run[1] / "run.log").read_text(errors="replace")
+            if not OPERATING_POINT_FAILED.search(text) or attempt + 1 == len(LANE_SOURCE_STEPS):
+                raise
+        started = lane_start(corner, values, context, attempt + 1)
 
 
 def lane_read(corner, values, context, started):
     """Bits, eye, model agreement, error slicer, tap-1 loop, energy and tone of the lane run."""
-    run, bits, total_bits, frequency = started
+    folder, started = lane_finish(corner, values, context, started)
+    _, bits, total_bits, frequency, _ = started
     transfer, codes, pulse, to_sample = (context[name] for name in ("transfer", "codes", "pulse", "to_sample"))
     peak = 1e-12 * values["pulse_sample_ps"]
-    folder, _ = corner.finish(run)
     trace = table(folder / "lane.txt")
     half = corner.vdd / 2
 
