@@ -22,11 +22,11 @@ The slice contains:
   sign-sign adaptation of tap 1, the data level and tap 2, a PRBS7 checker, the registers and the training sequencer
 
 Each slicer compares its input pair with a threshold pair that is a copy of it (slvt, 16 fins and the same 3 kΩ
-gate resistors), and both pairs share one 48-fin clocked tail, so no tail device sets the weight of a code. The DAC
+gate resistors), and both pairs share one 112-fin clocked tail, so no tail device sets the weight of a code. The DAC
 drives the threshold pair at its own common mode, and the CTLE's common-mode loop holds the CTLE output at that same
-level, so a step of the DAC moves the threshold by the same step at the input at every corner. A 4 fF capacitor on
-each integration node lets the pairs integrate past the tail's turn-on, which makes the weight follow the pairs'
-mismatch less and gives more gain before the latch fires.
+level, so a step of the DAC moves the threshold by the same step at the input at every corner. While the clock is low,
+a pmos joins the integration nodes and another the latch nodes, so every decision starts from the same state whatever
+the decisions before it.
 
 ## Changes from the classic receiver
 
@@ -38,11 +38,11 @@ a summing node ahead of the slicer. Two things change on a 0.7 V FinFET process 
 
 The slicers run from an 8 GHz clock pair, and each phase decides every other bit. A StrongARM must regenerate and
 then precharge within one clock period, which at full rate would be one UI of 62.5 ps. The slicer's clock to q at
-1 mV input is 27.3 ps at ss, and 29.8 ps with doubled wires, through the lane's clock buffer (bench/slicer_tcq.sp,
-schematic).
-That is more than half the UI before precharge has begun. Precharge is no easier. Even at half rate, with a whole
-62.5 ps half cycle for it, the first 2-fin precharge devices did not restore the internal nodes, and the slicer kept
-a memory of its last decision until they were widened to 4 fins.
+1 mV input, on a decision that repeats the one before, is 27.0 ps at ss, and 29.2 ps with doubled wires, through the
+lane's clock buffer (bench/slicer_memory.sp, schematic). That is nearly half the UI before precharge has begun.
+Precharge is no easier. Even at half rate, with a whole 62.5 ps half cycle for it, the 4-fin precharge devices leave
+the integration nodes about 10 mV short of vdd at ss, and the slicer kept a memory of its last decision until
+equalisers joined both node pairs.
 
 At half the frequency the clock wiring and buffers also switch half as often, so a given clock load draws half the
 power, and plain CMOS buffers at 0.7 V can drive the slicers with edges well inside a 62.5 ps half cycle.
@@ -56,7 +56,7 @@ put the dividers on a third buffer chain. The skew and duty cycle are in the res
 
 With direct feedback, the decision of the previous bit must switch the tap current and the summing node must settle
 before the next bit is sampled. Clock to q and the settling of the summed current must then fit together in one UI
-of 62.5 ps. At ss with doubled wires the clock to q alone takes 29.8 ps at 1 mV, which leaves 33 ps for the tap
+of 62.5 ps. At ss with doubled wires the clock to q alone takes 29.2 ps at 1 mV, which leaves 33 ps for the tap
 current to switch and the summing node, loaded by the slicers, to settle to a fraction of a 2 mV step.
 
 We speculate instead. Each phase carries one slicer with its threshold at +h1 and one at -h1, both static, so no
@@ -233,7 +233,7 @@ Neither is the training time, which is given below.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit cadbe1e, the whole
+Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit a27f6de, the whole
 of `.ci/run`. The source column names the bench and what it simulates:
 
 - blocks runs the block schematics at the corner, the lane model built from them, and the logic in Icarus trained on
@@ -255,76 +255,80 @@ gates nothing. A row marked open stands in the pending list.
 | figure | source | tt | ss | ff | limit or budget |
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | lane, schematic | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | lane, schematic | 238 | 251 | 191 | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | lane, schematic | 116 | 125 | 92 | stretch |
-| supply tone on the die, own current taken out (mVpp) | lane, schematic | 23.6 | 24.7 | 24.7 | at least 20 (row) |
-| energy per bit, tap 2 at its trained code (pJ/bit) | lane, schematic | 0.125 | 0.102 | 0.158 | at most 0.6 at tt (row) |
-| CTLE boost at 8 GHz over DC, slicer, tap-2 and wire loads (dB) | blocks, schematic | 8.73 | 8.07 | 8.21 | at least 6 at ss (row); at least 8 at ss with tap 2 (plan) |
-| CTLE DC gain (dB) | blocks, schematic | -6.2 | -6.1 | -6.5 |  |
+| inner eye at the selected data slicer, transistors (mVppd) | lane, schematic | 240 | 259 | 194 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | lane, schematic | 119 | 129 | 95 | stretch |
+| supply tone on the die, own current taken out (mVpp) | lane, schematic | 23.6 | 24.7 | 24.9 | at least 20 (row) |
+| energy per bit, tap 2 at its trained code (pJ/bit) | lane, schematic | 0.125 | 0.102 | 0.161 | at most 0.6 at tt (row) |
+| CTLE boost at 8 GHz over DC, slicer, tap-2 and wire loads, tap 2 at code 0 / at the pulse's code (dB) | blocks, schematic | 8.73 / 8.73 | 8.07 / 8.13 | 8.21 / 8.33 | at least 6 at ss (row); at least 8 at ss with tap 2 (plan) |
+| CTLE DC gain, tap 2 at code 0 / at the pulse's code (dB) | blocks, schematic | -6.21 / -6.21 | -6.09 / -6.16 | -6.50 / -6.61 |  |
 | CTLE output common mode (mV) | blocks, schematic | 571 | 545 | 595 | 0.817 vdd |
-| threshold DAC step at the slicer input (mV) | blocks, schematic | 2.03 | 1.91 | 2.16 | 2 ± 10 % |
-| threshold DAC INL over ±100 codes (LSB) | blocks, schematic | 0.08 | 0.05 | 0.16 | at most 2 |
+| threshold DAC step at the slicer input (mV) | blocks, schematic | 2.03 | 1.91 | 2.17 | 2 ± 10 % |
+| threshold DAC INL over ±100 codes (LSB) | blocks, schematic | 0.13 | 0.06 | 0.18 | at most 2 |
 | DAC settling to 0.5 LSB after a 128-code step (ns) | blocks, schematic | 12.4 | 16.2 | 9.0 | at most 20 |
-| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | blocks, schematic | -0.23 | 0.30 | -0.16 | within 1 |
+| h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | blocks, schematic | 0.45 | -0.44 | -0.11 | within 1 |
 | tap-2 step at the slicer input at code 8, negative sign (mV) | blocks, schematic | 1.18 | 1.18 | 1.00 | at most 2 (plan) |
-| tap-2 range at code 63 (± mV) | blocks, schematic | 58.9 | 50.5 | 59.2 | at least 40 (plan) |
-| tap-2 term settled within 1 mV after the slicer clock edge, code 63 (ps) | blocks, schematic | 33.0 | 39.5 | 26.5 | at most 45 at ss with doubled wires, where it is 42.8 (plan) |
-| tap-2 term's half swing after the slicer clock edge, less the latest opposing step that still turns a 2 mV decision (ps) | blocks, schematic | 4.0 | 4.4 | 3.7 | above 0 (plan: no change inside the aperture) |
-| tap-2 residue at the next sampling instant, code 8 (% of the step, + for an overshoot) | blocks, schematic | 1.4 | 2.6 | 0.6 |  |
-| capacitance tap 2 adds to each CTLE output, code 0 / code 63 (fF) | blocks, schematic | 0.76 / 1.38 | 0.84 / 1.21 | 0.84 / 1.94 | at most 2 (plan) |
-| load of the tap-2 selection on de (fF) | blocks, schematic | 0.11 | 0.09 | 0.13 | one minimum gate (plan) |
-| tap-2 energy, selection turning every bit at code 63, against code 0 still (pJ/bit) | blocks, schematic | 0.0037 | 0.0044 | 0.0043 | at most 0.02 at tt (plan) |
-| trained tap-2 code / swept optimum | blocks, logic and model | 1 / 0 | -3 / -3 | 6 / 4 | within 1 (plan; open at ff) |
-| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | blocks, schematic | 0.08 | 0.13 | 0.04 | at most 3 |
-| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | blocks, schematic | -3.57 / 4.19 | -1.87 / 2.53 | -4.75 / 5.46 |  |
-| clock moved from the held pulse's peak to the clocked pulse's (ps) | blocks, schematic | -3.9 | -3.7 | -2.9 |  |
-| quiet-line level at the sampling instants (mV) | blocks, schematic | -0.12 | -0.20 | -0.11 |  |
-| clocked pulse h0 / h1 / h2 at its peak, tap 2 at code 0 (mV) | blocks, schematic | 136.0 / 12.6 / -0.2 | 143.3 / 22.3 / -3.2 | 114.8 / 11.1 / 4.5 |  |
-| h0 / h1 fitted on the lane's own samples, tap 2's term added back (mV) | lane, schematic | 135.0 / 10.9 | 141.0 / 17.4 | 113.9 / 10.0 | h1 within 10 % of the pulse (open at tt and ss) |
-| lane-fitted h1 against the pulse's (%) | lane, schematic | 13.9 | 22.1 | 9.7 | at most 10 (open at tt and ss) |
+| tap-2 range at code 63 (± mV) | blocks, schematic | 59.0 | 50.6 | 59.3 | at least 40 (plan) |
+| tap-2 term within 1 mV after the clock edge that opens the selection, code 63, decisions 40 ps after their own edges / a period old (ps) | blocks, schematic | 43.0 / 41.2 | 38.8 / 37.6 | 28.3 / 28.3 | at most 45 at ss with doubled wires, where it is 43.7 / 42.7 (plan) |
+| tap-2 term's half swing after the slicer clock edge, less the latest opposing step that still turns a 2 mV decision (ps) | blocks, schematic | 8.6 | 11.4 | 7.5 | above 0 (plan: no change inside the aperture) |
+| tap-2 residue at the next sampling instant, code 8 (% of the step, + for an overshoot) | blocks, schematic | -0.2 | 0.9 | -0.4 |  |
+| capacitance tap 2 adds to each CTLE output, code 0 / code 63 (fF) | blocks, schematic | 0.76 / 1.44 | 0.84 / 1.29 | 0.84 / 1.98 | at most 2 (plan) |
+| load of the tap-2 selection on de (fF) | blocks, schematic | 0.25 | 0.21 | 0.29 | one minimum gate (plan; two now) |
+| tap-2 energy, selection turning every bit at code 63, against code 0 still (pJ/bit) | blocks, schematic | 0.0039 | 0.0037 | 0.0046 | at most 0.02 at tt (plan) |
+| trained tap-2 code / swept optimum | blocks, logic and model | 0 / 0 | -3 / -3 | 5 / 4 | within 1 (plan) |
+| tap-2 code of the clocked pulse and the AC run, from the held pulse / retakes | blocks, schematic and model | 0 / 0 | -2 / 0 | 5 / 0 | within 1 of the trained code |
+| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | blocks, schematic | 0.08 | 0.09 | 0.11 | at most 3 |
+| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | blocks, schematic | -2.94 / 3.41 | -1.86 / 2.44 | -3.34 / 3.93 |  |
+| clocked pulse's instant after the held pulse's peak (ps) | blocks, schematic | -0.6 | 0.3 | -0.8 |  |
+| quiet-line level at the sampling instants, tap 2's held term taken out (mV) | blocks, schematic | -0.08 | -0.09 | -0.15 |  |
+| clocked pulse h0 / h1 / h2, tap 2 held at the pulse's code (mV) | blocks, schematic | 135.5 / 9.2 / 0.1 | 144.8 / 16.1 / -3.5 | 114.0 / 8.8 / 4.0 |  |
+| clocked pulse h0 / h1 with tap 2 at code 0 (mV) | blocks, schematic | 135.5 / 9.2 | 143.7 / 16.8 | 113.9 / 9.7 |  |
+| h0 / h1 fitted on the lane's own samples, tap 2's term added back (mV) | lane, schematic | 136.9 / 8.0 | 143.6 / 13.0 | 115.0 / 8.9 |  |
+| lane-fitted h1 against the pulse's (%) | lane, schematic | 13.3 | 19.1 | 0.7 | at most 10 (open at tt and ss) |
 | clock phase skew, cko against cke (ps) | blocks, schematic | 0.03 | 0.03 | 0.03 | at most 2 |
-| worst 20 to 80 % edge at the slicer clocks (ps) | blocks, schematic | 6.9 | 8.8 | 6.2 |  |
-| clock duty cycle (%) | blocks, schematic | 50.1 | 50.1 | 50.2 | 50 ± 2 |
-| sampling instant after the main cursor's peak in the lane, parabola over ±10 ps (ps) | lane, schematic | -3.1 | -5.0 | -0.8 | within ±2 (open at tt and ss) |
-| tap-1 loop, clock to the mux output, slowest change (ps) | lane, schematic | 27.7 | 34.6 | 22.3 | at most 62.5 |
-| tap-1 loop slack, estimated / doubled wires, with tap 2 (ps) | lane, schematic | 34.8 / 32.8 | 27.9 / 25.0 | 40.2 / 38.8 | at least 6 at ss with doubled wires; tap 2 may take 1 (plan) |
-| mux, decision to d / select after the clock edge to d (ps) | blocks, schematic | 13.0 / 23.4 | 18.0 / 29.9 | 10.3 / 19.4 | at most 20 from decision to d at ss |
-| latest select after the clock edge that the mux's latch still holds (ps) | blocks, schematic | 46.7 | 43.4 | 49.1 |  |
-| slicer memory, half the difference of the inputs that flip a decision after a 1 and after a 0 (mV) | blocks, schematic | 1.21 | 4.58 | 0.13 | 0.5 (plan; open) |
-| model eye on the lane's own bits and sampling instants, with the tap-2 term (mVppd) | lane, model | 238 | 257 | 193 |  |
-| model eye against the transistors (%) | lane, model and schematic | 0.03 | 2.46 | 1.00 | at most 20 (row) |
-| model voltage margin against the transistors (%) | lane, model and schematic | 0.84 | 2.16 | 1.40 | at most 20 (row) |
+| worst 20 to 80 % edge at the slicer clocks (ps) | blocks, schematic | 11.8 | 15.1 | 10.4 |  |
+| clock duty cycle (%) | blocks, schematic | 51.1 | 50.8 | 51.3 | 50 ± 2 |
+| sampling instant after the main cursor's peak in the lane, parabola over ±10 ps (ps) | lane, schematic | 1.1 | 0.4 | 1.8 | within ±2 |
+| tap-1 loop, clock to the mux output, slowest change (ps) | lane, schematic | 22.7 | 28.7 | 18.3 | at most 62.5 |
+| tap-1 loop slack, estimated / doubled wires, with tap 2 (ps) | lane, schematic | 39.8 / 38.2 | 33.8 / 31.6 | 44.2 / 43.1 | at least 6 at ss with doubled wires |
+| what is left of tap 2's 40 ps decision time after the lane's slowest change, estimated / doubled wires (ps) | lane, schematic | 17.3 / 15.7 | 11.3 / 9.1 | 21.7 / 20.6 | above 0 |
+| mux, decision to d / select after the clock edge to d (ps) | blocks, schematic | 13.5 / 23.9 | 18.6 / 30.5 | 10.8 / 19.8 | at most 20 from decision to d at ss |
+| latest select after the clock edge that the mux's latch still holds (ps) | blocks, schematic | 46.3 | 43.0 | 48.7 |  |
+| slicer memory, worst of six decision histories, estimated / doubled wires (mV) | blocks and lane, schematic | -0.03 / -0.03 | -0.09 / -0.22 | 0.03 / 0.03 | within ±0.5 (plan) |
+| model eye on the lane's own bits and sampling instants, with the tap-2 term (mVppd) | lane, model | 235 | 258 | 191 |  |
+| model eye against the transistors (%) | lane, model and schematic | 1.97 | 0.48 | 1.42 | at most 20 (row) |
+| model voltage margin against the transistors (%) | lane, model and schematic | 1.84 | 0.65 | 2.12 | at most 20 (row) |
 | CTLE gain from the pads at 8 GHz, which carries the input noise to the slicer input (dB) | blocks, schematic | 2.52 | 1.98 | 1.71 |  |
-| model noise at the slicer input for 1 mV rms at the pad (mV rms) | blocks, model | 1.34 | 1.26 | 1.22 |  |
+| model noise at the slicer input for 1 mV rms at the pad (mV rms) | blocks, model | 1.34 | 1.25 | 1.22 |  |
 | estimated pre-FEC error rate, log10 (model, 1 mV rms at the pad, 0.02 UI rms, both phases; floor -20) | blocks, model | below -20 | below -20 | below -20 | at most -9 at ss (row) |
-| voltage margin at the selected slicers at 1e-12, both phases, memory, kick and tap 2 in (mV, model) | blocks, model | 86.7 | 90.6 | 67.5 |  |
-| the same without tap 2 / without the memory / without the kick's residual (mV, model) | blocks, model | 87.1 / 87.9 / 86.8 | 88.6 / 95.2 / 90.7 | 64.4 / 67.6 / 67.5 |  |
-| voltage margin at 1e-15 (mV, model) | blocks, model | 83.1 | 86.3 | 64.4 |  |
-| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | blocks, model | 19.5 | 19.1 | 18.3 |  |
-| horizontal eye at 1e-12, early and late edge (ps, model) | blocks, model | 39.2 (-19.7, +19.5) | 38.9 (-19.8, +19.1) | 38.8 (-20.5, +18.3) |  |
-| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | blocks, model | 13.0 | 14.3 | 11.5 |  |
-| the same at the slicer input (mV rms, model) | blocks, model | 17.3 | 18.0 | 14.0 |  |
+| voltage margin at the selected slicers at 1e-12, both phases, memory, kick and tap 2 in (mV, model) | blocks, model | 78.6 | 88.9 | 62.6 |  |
+| the same without tap 2 / without the memory / without the kick's residual (mV, model) | blocks, model | 78.6 / 78.7 / 78.7 | 86.8 / 89.0 / 89.0 | 59.1 / 62.7 / 62.7 |  |
+| voltage margin at 1e-15 (mV, model) | blocks, model | 73.5 | 82.9 | 58.8 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | blocks, model | 15.9 | 16.5 | 15.5 |  |
+| horizontal eye at 1e-12, early and late edge (ps, model) | blocks, model | 38.5 (-22.6, +15.9) | 39.9 (-23.4, +16.5) | 38.0 (-22.4, +15.5) |  |
+| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | blocks, model | 12.6 | 14.8 | 11.1 |  |
+| the same at the slicer input (mV rms, model) | blocks, model | 16.9 | 18.6 | 13.5 |  |
 | front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms, schematic noise analysis) | blocks, schematic noise analysis | 0.70 | 0.78 | 0.66 |  |
-| front-end and gate-resistor noise at a data slicer's input pairs (mV rms, schematic noise analysis) | blocks, schematic noise analysis | 2.73 | 3.20 | 2.46 |  |
-| voltage margin at 1e-12 with that noise added to the model's (mV, model) | blocks, model | 81.3 | 83.8 | 62.4 |  |
+| front-end and gate-resistor noise at a data slicer's input pairs (mV rms, schematic noise analysis) | blocks, schematic noise analysis | 2.73 | 3.19 | 2.46 |  |
+| voltage margin at 1e-12 with that noise added to the model's (mV, model) | blocks, model | 74.3 | 83.9 | 57.9 |  |
 | estimated pre-FEC error rate with that noise, log10 (model; floor -20) | blocks, model | below -20 | below -20 | below -20 |  |
-| slicer clock to q at 1 mV / 10 mV through the lane's clock buffer, alternating decisions (ps) | blocks, schematic | 23.8 / 21.5 | 27.3 / 26.1 | 19.9 / 16.9 | at most 30 at 1 mV |
-| repeated decisions at 1 mV that come out wrong, of 2 / clock to q at 10 mV on repeated decisions (ps) | blocks, schematic | 1 / 21.9 | 1 / none | 0 / 16.9 | 0 / at most 30 at ss with doubled wires (plan; open) |
-| slicer sensitivity, the input that takes 30 ps of clock to q, alternating decisions (mV) | blocks, schematic | 0.0024 | 0.0053 | 0.00036 | 5 at ss (plan) |
-| clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | blocks, schematic | 0.081 | 0.094 | 0.067 | below 0.1 |
-| tail beyond the run, continued by its decay (mV, model) | blocks, model | 3.0 | 3.2 | 2.7 |  |
+| slicer clock to q at 1 mV / 10 mV, decisions that repeat the one before, through the lane's clock buffer (ps) | blocks, schematic | 20.2 / 16.0 | 27.0 / 20.9 | 15.9 / 12.5 | at most 30 at 1 mV at ss with doubled wires, where it is 29.2 (plan) |
+| the same on decisions that change q (ps) | blocks, schematic | 20.3 / 16.0 | 27.2 / 20.9 | 16.0 / 12.5 |  |
+| repeated decisions that come out wrong at 1 mV / 10 mV, and history decisions of every kind (of 4 / 12 / 48) | blocks, schematic | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (plan) |
+| slicer sensitivity, the input whose repeated decision reaches the mux with 6 ps of the tap-1 loop left (mV) | blocks, schematic | 3.5e-06 | 0.016 | 1.8e-09 | 5 at ss (plan); 0.12 at ss with doubled wires |
+| clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | blocks, schematic | 0.080 | 0.096 | 0.065 | below 0.1 |
+| tail beyond the run, continued by its decay (mV, model) | blocks, model | 3.0 | 3.1 | 2.7 |  |
 | estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound) | blocks, model | below -137 | below -137 | below -137 | at most -15 (stretch) |
-| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.6 | 8.6 | 6.6 | at most 100 (row) |
-| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 7 / 6 | 13 / 12 | 6 / 5 | within 1 (row) |
-| swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 6 | 12 | 5 | within 1 of the trained code |
-| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 6 | 11 | 5 |  |
-| trained codes ep / em / op / om / err | blocks, logic on the model | 134 / 120 / 134 / 120 / 201 | 140 / 114 / 140 / 114 / 215 | 133 / 121 / 133 / 121 / 186 |  |
+| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.3 | 9.8 | 6.3 | at most 100 (row) |
+| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 5 / 5 | 9 / 9 | 5 / 4 | within 1 (row) |
+| swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 4 | 8 | 4 | within 1 of the trained code |
+| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 3 | 7 | 3 |  |
+| trained codes ep / em / op / om / err | blocks, logic on the model | 132 / 122 / 132 / 122 / 199 | 136 / 119 / 137 / 119 / 213 | 132 / 122 / 132 / 122 / 185 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | blocks, schematic | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | blocks, schematic | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
-| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 2.03 | 1.84 | 2.22 | at most 10 (row) |
-| h1 through the error slicer under mismatch, worst sample (LSB) | mismatch, schematic | 1.13 | 0.91 | 1.06 | within 1 (open at tt and ff) |
+| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 1.91 | 1.91 | 2.22 | at most 10 (row) |
+| h1 through the error slicer under mismatch, worst sample (LSB) | mismatch, schematic | 1.79 | 1.62 | 1.43 | within 1 (open) |
 | error decisions against the input 4 ps before the sampling instant (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
-| shift of the error threshold that explains its decisions best, lowest to highest (mV) | lane, schematic | -1.5 to 2.5 | -6.7 to -4.8 | 1.1 to 2.7 |  |
+| shift of the error threshold that explains its decisions best, lowest to highest (mV) | lane, schematic | 3.1 to 7.6 | 0.5 to 1.0 | 1.6 to 6.5 |  |
 | error decisions of 1 on an even data bit of 0 (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | lane, schematic | -0.20 | -0.22 | -0.18 | within ±1 |
 
@@ -353,8 +357,8 @@ also apart from CI, gives a worst offset after trim of 2.91 mV (doc/mismatch_200
 
 No analog block is drawn, so we judge the layout's effect by doubling every wire load (0.3 fF on each local net) at
 every corner. Each corner has two columns, the estimated load (×1) and twice that (×2), and the change from one to
-the other is what the wire estimate costs. The table comes from the same clean-clone run of cadbe1e (`make
-wire_table`). The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
+the other is what the wire estimate costs. The table comes from the clean-clone run of cadbe1e, with the slicer before the present one (`make
+wire_table`); it has not been redrawn from the run of a27f6de. The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
 loads. The model's margins come from the blocks bench at the estimated wires and from the lane bench with doubled wires,
 where the blocks bench holds only the CTLE, the DAC's settling, the power-up, the mux bench, the slicer's memory
 and tap 2.
@@ -431,31 +435,19 @@ whose figures are those of the tables above.
 The release bars were run once, on a clean clone of 926804f (`signoff run signoff/falrake.toml --release`), and
 ended with the line `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
 goals`, with 21 of 21 spec items met and 4 of 4 faults caught. The figures of this datasheet come from the later
-clean-clone run of cadbe1e, with tap 2, the whole of `.ci/run`, which also ended SIGNOFF PASS; the release bars have
+clean-clone run of a27f6de, the whole of `.ci/run`, which also ended SIGNOFF PASS; the release bars have
 not been run on it. Each item below stands in the pending list with its figure, under a key of the project's own that
 no sign-off check reads. None is waived.
 
 - Under mismatch, h1 measured through the error slicer's levels and applied to a data slicer of the same sample lands
-  up to 1.13, 0.91 and 1.06 LSB away at tt, ss and ff (32 samples, schematic), against 1 LSB, and up to 1.39 LSB
-  over 200 samples at tt, with 22 of them beyond 1 LSB. Both pairs of a slicer share one tail, so the weight of a code
+  up to 1.79, 1.62 and 1.43 LSB away at tt, ss and ff (32 samples, schematic), against 1 LSB, since the slicer that
+  forgets has no capacitors on its integration nodes (1.13, 0.91 and 1.06 LSB with them). Both pairs of a slicer share one tail, so the weight of a code
   no longer follows a tail, but it still follows the difference between the two pairs' thresholds by about 3 % for
   15 mV, and h1 is rounded to whole codes. No error slicer clips, since its level goes to the side of mid-scale away
   from its trim.
-- On a repeated decision at 1 mV the slicer's high output dips by up to 242 mV (measured before the integration
-  capacitors), because the output stage conducts on the latch's common-mode plateau. A stage with lvt pull-downs
-  halves the dip at the same clock to q but has not been through every bench.
-- The slicer remembers its last decision: after a 1 the input must reach 4.66 mV at ss for another 1, and after a 0
-  fall to -4.49 mV for another 0, a memory of 4.58 mV (1.21 mV at tt, 0.13 mV at ff, 0.32 mV at ss with doubled
-  wires; bench/slicer_memory.sp, schematic), where the plan allows a quarter LSB. After decisions of 1 mV rather than
-  10 mV it exceeds 3 mV at ss with doubled wires. The precharge leaves a few mV of the last decision on the slicer's
-  integration and latch nodes. Equalisers across them remove the memory but raise clock to q at 1 mV at ss with
-  doubled wires to 36.5 to 38.4 ps (scratch runs). The model carries the measured memory at its worst sign.
-- On decisions that repeat the one before, a 1 mV input comes out wrong at tt and ss, so clock to q at 1 mV on
-  repeated decisions has no value there, against 30 ps at ss with doubled wires; at 10 mV the repeated decision drives
-  the output stage in 35.0 ps at ss with doubled wires, 6.7 ps later than an alternating one.
-- The lane's sampling instant lies 3.1 and 5.0 ps before the main cursor's peak at tt and ss (0.8 ps at ff), fitted
-  over ±10 ps of the lane's own data, where the plan allows ±2 ps. The clock sits on the clocked pulse's peak; on the
-  held pulse's peak it met ±2 ps at tt and ss, missed at ff and gave a 5 mV smaller eye.
+- On a decision at 1 mV that repeats the one before, the slicer's high output dips by up to 108 mV and a low one
+  rises by up to 74 mV, because the output stage still conducts on the latch's common-mode plateau; the mux's d stays
+  within 25 mV of its rail there (ss with doubled wires).
 - When off, the calibration short loads each CTLE input with 6.2 fF at tt, where the plan allows 3 fF. Most of it is
   the source and drain junctions of its two 64-fin devices, since the cell gives 1.4 fF a side without junction areas.
 - The h1 fitted on the lane's samples, with tap 2's term added back, lies 22.1 % below the clocked pulse's at ss
@@ -463,10 +455,6 @@ no sign-off check reads. None is waived.
   CTLE's tail devices at ss drop out of saturation (-162.6 mV of drain-source margin at -400 mV of input), so h1
   changes with the pattern. None of the ten recorded changes to the CTLE's vtt, tail and degeneration brought all
   three corners within 10 %.
-- The trained tap-2 code lies 2 codes from the model's swept optimum at ff (6 against 4), where the plan allows 1;
-  the line model's own zero-forcing code is 4 there too. The line model sends PRBS7, whose 127 distinct samples
-  bias the sign-sign loop: with PRBS15 in a scratch copy of the line model the same ff model trained to 5
-  (doc/notes/tap2_training_pattern.md).
 - The stress configuration (24 dB channel with tap 2 and a CTLE boost setting) is not built yet. doc/stress_blocks.md
   has the blocks bench on that channel with tap 2 and the CTLE at its 14 dB setting.
 
