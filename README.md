@@ -222,10 +222,10 @@ the clock goes to the vertex of the same fit on the held pulse, and the clocked 
 (doc/notes/sampling_instant_placement.md).
 
 ¹ In the clean-clone run of a27f6de the lane's operating point at ff with doubled wires was not found, so its two
-stretch rows there were not measured; these three figures come from a lane bench at ff of 95ade0b (signoff sim,
-schematic), which has the same cells but for tap 2's 5-fin buffers. The lane bench now takes the run again with
-fixed source-stepping counts where the operating point is not found (doc/notes/lane_latch_operating_point.md); that
-retake has not yet been through a clean-clone run.
+stretch rows there were not measured. The lane bench now takes the run again with fixed source-stepping counts where
+the operating point is not found (doc/notes/lane_latch_operating_point.md). These three figures come from a lane bench
+at ff of e46f599 (signoff sim, schematic), where that retake found the point on its first try and the lane kept 0 errors;
+the retake has not yet been through a clean-clone run.
 
 The clean-clone run of a27f6de took 33.1 minutes of wall time on 8 cores with nothing else running, and 127.9
 CPU-minutes for the whole of `.ci/run` (7,591 s user and 81 s system time of the run and its children, from

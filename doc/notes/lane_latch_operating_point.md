@@ -29,3 +29,9 @@ the commit that brought the slicer in), while the other five lane runs passed. l
 slicer's dm, dp, om and op a starting guess of vdd and omb and opb one of zero, their precharge levels. With it the
 operating points of the six lane decks of that run (stopped after 30 ps) were found by source stepping with no
 failure and no singular-matrix warning.
+
+Even with those guesses, source stepping at ff with doubled wires failed again once tap 2's buffers became 4 fins
+(clean-clone run of a27f6de), and fixed step counts each failed somewhere: 40 steps found the ff point but lost ss with
+doubled wires, 20 found ff but not ss, 10 found ss but not ff (copies of the lane decks stopped after 30 ps). The lane
+bench therefore retakes a run whose operating point was not found, with 20, 40 and then 10 steps, and prints
+lane_operating_point_retries. A lane bench at ff of e46f599 needed one retake at doubled wires and gave 0 errors.
