@@ -1223,9 +1223,10 @@ def lane_read(corner, values, context, started):
         loops[phase] = float(delays.max())
         values[f"tap1_loop_{phase}_ps"] = 1e12 * loops[phase]
         values[f"tap1_loop_{phase}_changes"] = delays.size
-    values["tap1_loop_ps"] = 1e12 * max(loops.values())
-    values["tap1_slack_ps"] = 1e12 * (UI - max(loops.values()))
-    values["tap2_decision_margin_ps"] = 1e12 * (TAP2_DECISION_DELAY - max(loops.values()))
+    slowest = max(loops.values())
+    values["tap1_loop_ps"] = 1e12 * slowest
+    values["tap1_slack_ps"] = 1e12 * (UI - slowest)
+    values["tap2_decision_margin_ps"] = 1e12 * (TAP2_DECISION_DELAY - slowest)
 
     # Error lanes carry the samples of the even data lanes
     # The error threshold lies above the +h1 data threshold, so an error decision of 1 on a sample whose even data
