@@ -713,11 +713,11 @@ def blocks(corner, full=True, modelled=True):
     aperture = corner.start("slicer_aperture.sp", "slicer_aperture")
     held_run = pulse_start(corner, "pulse_held", single_bit(TX_START), dict(centre, err=CODE_CENTRE), 0, 20e-12, stop)
     power_up = corner.start("vcm_power_up.sp", "vcm_power_up") if full else None
-    # The mux and memory benches run where the model does, which takes the slicer's clock to q and memory from one
-    # and the mux's delay from the other: in the blocks bench at the estimated wires and in the lane bench with
-    # doubled wires.
+    # The mux bench runs where the model does, which takes the slicer's clock to q from the memory bench and the
+    # mux's delay from this one: in the blocks bench at the estimated wires and in the lane bench with doubled wires.
+    # The memory bench runs wherever training does, since the line model's slicers carry the memory.
     mux_run = corner.start("mux_delay.sp", "mux_delay") if modelled else None
-    memory_run = corner.start("slicer_memory.sp", "slicer_memory") if modelled else None
+    memory_run = corner.start("slicer_memory.sp", "slicer_memory")
     tap2_runs = tap2_start(corner, full=full)
 
     # CTLE, its gain at 8 GHz and the noise of the front end
@@ -740,8 +740,7 @@ def blocks(corner, full=True, modelled=True):
     values["slicer_aperture_ps"] = figures(text, ["slicer_aperture_ps"])["slicer_aperture_ps"]
     if mux_run:
         own_figures(corner, values, mux_run, MUX_FIGURES)
-    if memory_run:
-        memory_read(corner, values, memory_run)
+    memory_read(corner, values, memory_run)
     tap2_read(corner, values, tap2_runs)
 
     # Pulse with the slicers held and tap 2 at code 0, for the clock, the first codes and the tap-2 code of the
@@ -838,7 +837,7 @@ def kick_and_model(corner, values, context):
 
     # Model on both phases
     impairments = {"kickback": 1e-3 * values["kickback_mv"], "sensitivity": sensitivity,
-                   "memory": 1e-3 * abs(values["slicer_memory_mv"])}
+                   "memory": memory_volts(values)}
     phases = [(instant, replace(slicers, **impairments)),
               (context["odd_instant"], replace(context["odd_slicers"], **impairments))]
     noise = slicer_noise(values)
@@ -973,7 +972,7 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns, name="tra
         "dac_codes": [int(code) for code in codes_measured], "dac_thresholds_v": [float(v) for v in thresholds],
         "offsets_v": {name: 0.0 for name in SLICERS}, "noise_v_rms": model.NOISE_RMS, "quiet_offset_v": offset,
         "dac_settle_words": int(math.ceil(1e-9 * settle_ns / WORD)), "cal_short_fraction": CAL_SHORT_FRACTION,
-        "tap2_step_v": tap2_step(values), "tap2_residue": tap2_residue(values),
+        "tap2_step_v": tap2_step(values), "tap2_residue": tap2_residue(values), "memory_v": memory_volts(values),
         "source": "blocks bench of this corner: clocked pulse at the sampling instant and the measured DAC transfer",
     }
     (folder / "model.json").write_text(json.dumps(description, indent=1))
@@ -1029,13 +1028,20 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns, name="tra
     # Tap-2 code of the largest margin at the trained thresholds, against the trained one
     codes["tap2"] = tap2
     values["tap2_code"] = tap2
-    trained_slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset)
+    trained_slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset,
+                                    memory=memory_volts(values))
     tap2_optimum, tap2_margins = model.tap2_sweep(h, model.PRE, trained_slicers, noise, tap2_step(values),
                                                   tap2_residue(values), np.arange(-TAP2_FULL, TAP2_FULL + 1))
     values["tap2_optimum_code"] = tap2_optimum
     values["tap2_error_lsb"] = abs(codes["tap2"] - tap2_optimum)
     values["tap2_optimum_margin_mv"] = 1e3 * float(np.max(tap2_margins))
     return codes, trained
+
+
+def memory_volts(values):
+    """The slicer's memory, signed as the model takes it: positive where it leans to the opposite of its last
+    decision."""
+    return 1e-3 * values["slicer_memory_mv"]
 
 
 def tap2_step(values):

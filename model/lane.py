@@ -33,6 +33,7 @@ JITTER_STEP = 0.125
 JITTER_FLOOR = -20.0
 VOLT_STEP = 0.05e-3
 MOST_ENUMERATED = 16
+MOST_SPLIT_ENUMERATED = 8
 # A tap that overshoots its new value leaves a negative share of the old one at the instant
 TAP2_RESIDUE_LEAST = -0.5
 TAIL_FIT = 6
@@ -224,7 +225,7 @@ class Slicers:
     sensitivity: float = 0.0
     tap2: float = 0.0          # c2, volts taken from a sample per unit of d[n-2]
     tap2_residue: float = 0.0  # share of the tap's previous value left at the instant
-    memory: float = 0.0        # threshold shift towards each slicer's own last decision
+    memory: float = 0.0        # threshold shift towards each slicer's own last decision, signed
 
     def __post_init__(self):
         self.threshold_plus = _number("threshold_plus", self.threshold_plus)
@@ -236,19 +237,18 @@ class Slicers:
         self.tap2_residue = _number("tap2_residue", self.tap2_residue)
         if not TAP2_RESIDUE_LEAST <= self.tap2_residue <= 1.0:
             raise ModelError(f"tap2_residue must lie between {TAP2_RESIDUE_LEAST} and 1, got {self.tap2_residue}")
-        self.memory = _number("memory", self.memory, nonnegative=True)
+        self.memory = _number("memory", self.memory)
 
     def threshold(self, previous):
         return self.threshold_plus if previous == 1 else self.threshold_minus
 
     @property
     def loss(self):
-        """Room that offset, kickback, the dead band and the memory take from every sample, each at its worst sign.
+        """Room that offset, kickback and the dead band take from every sample, each at its worst sign.
 
-        The memory is a bound here: it costs a sample only when the slicer's own last decision lies on the
-        sample's side, and simulate_decisions follows that decision exactly.
+        The memory is not in it: the statistical eye places it on the slicer's own decision two UI earlier.
         """
-        return abs(self.offset) + abs(self.kickback) + self.sensitivity + self.memory
+        return abs(self.offset) + abs(self.kickback) + self.sensitivity
 
     @property
     def tap2_cursors(self):
@@ -376,7 +376,7 @@ def _spread(h, step):
     return probabilities, (probabilities.size - 1) // 2
 
 
-def _distribution(means, spread_rows, log_weights, tail, step, spreads):
+def _distribution(means, spread_rows, log_weights, tail, step, spreads, most=MOST_ENUMERATED):
     """Samples that are mean + sum h[k] s[k], with a row of means and cursors for each timing offset.
 
     With one offset and few cursors every pattern is kept at its exact value. Otherwise each offset's
@@ -384,7 +384,7 @@ def _distribution(means, spread_rows, log_weights, tail, step, spreads):
     weighted, and the tail beyond the run, the same at every offset, is folded in by one convolution. spreads holds
     the rows' spreads and the tail's from _spreads, which several means share.
     """
-    if means.size == 1 and spread_rows.shape[1] <= MOST_ENUMERATED and tail.size == 0:
+    if means.size == 1 and spread_rows.shape[1] <= most and tail.size == 0:
         count = spread_rows.shape[1]
         patterns = np.array(list(product((-1.0, 1.0), repeat=count))).reshape(2 ** count, count)
         values = means[0] + patterns @ spread_rows[0]
@@ -425,6 +425,7 @@ class EyePhase:
     tail: np.ndarray
     step: float
     _classes: dict = field(default=None, repr=False)
+    _split: dict = field(default=None, repr=False)
     _windows: dict = field(default=None, repr=False)
 
     @property
@@ -435,17 +436,93 @@ class EyePhase:
         """The rows that the samples meet once tap 2 has taken its part; wrong as in _tapped."""
         return _tapped(self.table, self.pre, self.slicers, wrong)
 
-    def classes(self):
-        """Samples for each (previous bit, bit), every other cursor spread over its patterns, every decision right."""
+    def classes(self, noise_rms=0.0):
+        """Samples for each (previous bit, bit), every other cursor spread over its patterns, every decision right.
+
+        The selected slicer's memory moves its threshold by m (2 q - 1), q being its own decision on bit n-2, which
+        is the lane's own, and right, where b[n-3] selected it then. Where the other previous bit did, q is the
+        slicer's unselected decision on a sample with the other h1, which can be wrong: the two signs of the memory
+        are then weighted by the chance that this decision was right or wrong, taken from the samples of bit n-2
+        that share b[n] .. b[n-3] with bit n, the memory counted there at its worst sign.
+        """
         if self._classes is None:
+            self._classes = {}
+        slicers = self.slicers
+        key = (noise_rms, slicers.threshold_plus, slicers.threshold_minus, slicers.loss, slicers.memory
+               ) if slicers.memory else None
+        if key not in self._classes:
+            self._classes[key] = self._remembered(noise_rms) if slicers.memory else self._plain()
+        return self._classes[key]
+
+    def _plain(self):
+        table = self.cursor_table()
+        main, first = table[:, self.pre], table[:, self.pre + 1]
+        others = np.delete(table, [self.pre, self.pre + 1], axis=1)
+        spreads = _spreads(others, self.tail, self.step)
+        return {(previous, bit): _distribution(main * (2 * bit - 1) + first * (2 * previous - 1), others,
+                                               self.log_weights, self.tail, self.step, spreads)
+                for previous in (1, 0) for bit in (1, 0)}
+
+    def _parts(self):
+        """Samples of bit n and of bit n-2 with b[n], b[n-1], b[n-2] and b[n-3] fixed, the rest spread.
+
+        Keyed by (previous, bit, b2, b3): "now" holds the samples of bit n, "earlier" those of bit n-2 where the
+        other previous bit selected the slicer then.
+        """
+        if self._split is None:
             table = self.cursor_table()
-            main, first = table[:, self.pre], table[:, self.pre + 1]
-            others = np.delete(table, [self.pre, self.pre + 1], axis=1)
-            spreads = _spreads(others, self.tail, self.step)
-            self._classes = {(previous, bit): _distribution(main * (2 * bit - 1) + first * (2 * previous - 1), others,
-                                                            self.log_weights, self.tail, self.step, spreads)
-                             for previous in (1, 0) for bit in (1, 0)}
-        return self._classes
+            if table.shape[1] < self.pre + 4:
+                table = np.hstack([table, np.zeros((table.shape[0], self.pre + 4 - table.shape[1]))])
+            pre = self.pre
+            now_fixed = [pre, pre + 1, pre + 2, pre + 3]
+            earlier_fixed = [column for column in (pre - 2, pre - 1, pre, pre + 1) if column >= 0]
+            now_rest = np.delete(table, now_fixed, axis=1)
+            earlier_rest = np.delete(table, earlier_fixed, axis=1)
+            now_spreads = _spreads(now_rest, self.tail, self.step)
+            earlier_spreads = _spreads(earlier_rest, self.tail, self.step)
+            self._split = {"now": {}, "earlier": {}}
+            for previous, bit, b2, b3 in product((1, 0), repeat=4):
+                signs = {pre - 2: bit, pre - 1: previous, pre: b2, pre + 1: b3}
+                mean = sum(table[:, pre + k] * (2 * value - 1) for k, value in enumerate((bit, previous, b2, b3)))
+                self._split["now"][previous, bit, b2, b3] = _distribution(
+                    mean, now_rest, self.log_weights, self.tail, self.step, now_spreads, MOST_SPLIT_ENUMERATED)
+                if b3 == previous:
+                    continue
+                mean = sum(table[:, column] * (2 * signs[column] - 1) for column in earlier_fixed)
+                self._split["earlier"][previous, bit, b2, b3] = _distribution(
+                    mean, earlier_rest, self.log_weights, self.tail, self.step, earlier_spreads, MOST_SPLIT_ENUMERATED)
+        return self._split
+
+    def _remembered(self, noise_rms):
+        parts = self._parts()
+        slicers = self.slicers
+        memory, quarter = slicers.memory, math.log(0.25)
+        classes = {}
+        for previous, bit in product((1, 0), repeat=2):
+            # The samples that lose m and those that gain it, each gathered on one set of values
+            shifted = {1: ([], []), -1: ([], [])}
+            for b2, b3 in product((1, 0), repeat=2):
+                atoms = parts["now"][previous, bit, b2, b3]
+                own = 2 * b2 - 1
+                log_right = quarter
+                if b3 != previous:
+                    earlier = parts["earlier"][previous, bit, b2, b3]
+                    log_wrong = _log_errors(earlier, b2, [slicers.threshold(previous)], slicers.loss + abs(memory),
+                                            noise_rms)[0]
+                    shifted[-own][0].append(atoms.values)
+                    shifted[-own][1].append(atoms.log_weights + quarter + log_wrong)
+                    log_right = quarter + math.log(-math.expm1(min(log_wrong, -1e-300)))
+                shifted[own][0].append(atoms.values)
+                shifted[own][1].append(atoms.log_weights + log_right)
+            values, log_weights = [], []
+            for own, (held, weights) in shifted.items():
+                merged, where = np.unique(np.concatenate(held), return_inverse=True)
+                gathered = np.full(merged.size, -np.inf)
+                np.logaddexp.at(gathered, where, np.concatenate(weights))
+                values.append(merged - memory * own)
+                log_weights.append(gathered)
+            classes[previous, bit] = Atoms(np.concatenate(values), np.concatenate(log_weights))
+        return classes
 
     def window_span(self):
         """Cursors -pre .. last whose bits the burst model carries: the pre-cursors, h0, h1 and h2."""
@@ -507,7 +584,7 @@ class StatisticalEye:
             if chosen.tap2_cursors == phase.slicers.tap2_cursors:
                 phases.append(replace(phase, slicers=chosen))
             else:
-                phases.append(replace(phase, slicers=chosen, _classes=None, _windows=None))
+                phases.append(replace(phase, slicers=chosen, _classes=None, _split=None, _windows=None))
         return replace(self, phases=phases)
 
 
@@ -566,7 +643,8 @@ def _log_errors(atoms, bit, thresholds, loss, noise_rms):
 
 
 def _class_errors(eye, phase, previous, bit, thresholds):
-    return _log_errors(phase.classes()[previous, bit], bit, thresholds, phase.slicers.loss, eye.noise_rms)
+    return _log_errors(phase.classes(eye.noise_rms)[previous, bit], bit, thresholds, phase.slicers.loss,
+                       eye.noise_rms)
 
 
 def _log_selected(eye, phase, previous, shifts):
@@ -598,7 +676,7 @@ def ber_pre_fec(eye):
 
 def _edge(eye, phase, previous, bit, log_rate):
     """Threshold shift at which this class's errors at its slicer reach the rate, by bisection."""
-    atoms = phase.classes()[previous, bit]
+    atoms = phase.classes(eye.noise_rms)[previous, bit]
     loss = phase.slicers.loss if bit == 1 else -phase.slicers.loss
     threshold = phase.slicers.threshold(previous)
     zero_room = atoms.values - threshold - loss
@@ -693,13 +771,15 @@ def _window_errors(eye, phase, wrong_taps=0):
     """ln P(error) of each window's sample with the previous decision right and wrong, as two arrays.
 
     Bit pre of a window is the bit decided and bit pre + 1 the bit before it, whose decision picks the slicer.
-    wrong_taps counts the wrong decisions among those that tap 2 takes, as in EyePhase.windows.
+    wrong_taps counts the wrong decisions among those that tap 2 takes, as in EyePhase.windows. The memory is taken
+    at its worst sign on every window, since inside a burst the slicers' own earlier decisions are not followed.
     """
     right, wrong = [], []
+    loss = phase.slicers.loss + abs(phase.slicers.memory)
     for window, atoms in phase.windows(wrong_taps).items():
         bit, previous = (window >> phase.pre) & 1, (window >> (phase.pre + 1)) & 1
         thresholds = [phase.slicers.threshold(previous), phase.slicers.threshold(1 - previous)]
-        errors = _log_errors(atoms, bit, thresholds, phase.slicers.loss, eye.noise_rms)
+        errors = _log_errors(atoms, bit, thresholds, loss, eye.noise_rms)
         right.append(errors[0])
         wrong.append(errors[1])
     return np.array(right), np.array(wrong)
@@ -724,7 +804,7 @@ def burst_model(eye, max_length=20):
     What it still assumes: the cursors beyond h2 draw their bits afresh for each sample, the noise and the timing
     offsets are independent from bit to bit, and the bits before a burst were decided right, so a burst starts
     from equally likely windows with tap 2 fed right. The slicer memory is counted at its worst sign on every
-    sample, as in the rates, which lengthens the bursts. Logs throughout.
+    sample, where the rates place it on the slicer's own decision, which lengthens the bursts. Logs throughout.
     """
     eye = _eye(eye)
     max_length = _count("max_length", max_length, least=1)

@@ -207,8 +207,8 @@ def test_tap2_term_on_a_bit_sequence():
             tap2_term(*bad)
 
 
-def test_memory_takes_room_at_its_worst_sign():
-    # 40 mV less offset 2, kickback 3, dead band 1 and memory 4 mV
+def test_memory_takes_room_where_the_own_decision_matches_the_bit():
+    # 40 mV less offset 2, kickback 3 and dead band 1 mV, and the memory of 4 mV wherever bit n-2 equals bit n
     slicers = Slicers(0.0, 0.0, offset=-0.002, kickback=0.003, sensitivity=0.001, memory=0.004)
     eye = statistical_eye([0.040, 0.0], 0, slicers, noise_rms=0.0)
     assert statistical_opening(eye) == pytest.approx((2 * 0.030, 0.030), abs=1e-11)
@@ -216,6 +216,34 @@ def test_memory_takes_room_at_its_worst_sign():
         phases = [statistical_eye([0.020, 0.0], 0, Slicers(0.0, 0.0, memory=memory), noise_rms=0.0).phases[0]
                   for memory in (first, second)]
         assert statistical_opening(StatisticalEye(phases, 0.0, 0.0))[1] == pytest.approx(0.017, abs=1e-11)
+
+
+@pytest.mark.parametrize("memory, margin", [(0.005, 0.040), (-0.005, 0.030), (0.010, 0.035)])
+def test_memory_is_a_term_on_the_own_decision_two_ui_back(memory, margin):
+    # h2 of 5 mV: a memory of +5 mV cancels it on the slicer's own right decision, one of -5 mV doubles it and
+    # one of +10 mV turns it over
+    eye = statistical_eye([0.040, 0.0, 0.005], 0, Slicers(0.0, 0.0, memory=memory), noise_rms=0.0)
+    assert statistical_opening(eye)[1] == pytest.approx(margin, abs=1e-11)
+
+
+def test_memory_moves_the_tap2_optimum_as_the_bits_do():
+    # Cursors of the board trace at 24 dB at ss (h-1 to h2 11.2, 79.3, 36.0 and 11.0 mV, a tail falling by 0.8 a UI
+    # assumed), tap-2 step 1.18 mV, memory 4.6 mV, 13 mV rms. The unselected slicer's own decision is wrong about
+    # one time in five, which the eye weights; the sweep must land within a code of the code with the fewest errors
+    # bit by bit, and its rates must follow the counts.
+    h = np.array([0.0, 0.0112, 0.0793, 0.036, 0.011] + [0.011 * 0.8 ** k for k in range(1, 16)])
+    step, noise, bits = 0.00118, 0.013, 4_000_000
+    slicers = Slicers(0.036, -0.036, memory=0.0046)
+    codes = np.arange(2, 13)
+    counts = np.array([simulate_decisions(h, 2, replace(slicers, tap2=code * step), noise, bits, seed=21)["errors"]
+                       for code in codes])
+    optimum, _ = tap2_sweep(h, 2, slicers, noise, step, 0.0, np.arange(0, 20))
+    assert abs(optimum - codes[np.argmin(counts)]) <= 1, (optimum, dict(zip(codes.tolist(), counts.tolist())))
+    eye = statistical_eye(h, 2, slicers, noise)
+    for code, count in zip(codes, counts):
+        expected = bits * 10 ** ber_pre_fec(eye.with_slicers([replace(slicers, tap2=code * step)]))
+        assert abs(expected - count) <= 0.2 * count, (code, expected, count)
+    assert tap2_sweep(h, 2, replace(slicers, memory=0.0), noise, step, 0.0, np.arange(0, 20))[0] >= optimum + 3
 
 
 def test_memory_in_the_simulation_acts_on_the_own_decision_two_ui_back():
@@ -437,6 +465,21 @@ def test_bursts_carry_the_pre_cursor_and_h2(h, length):
     spread = np.sqrt(model.probabilities[:3] * (1 - model.probabilities[:3]) / bursts)
     assert np.all(np.abs(found - model.probabilities[:3]) <= 4 * spread), (found, model.probabilities[:3])
     assert found[length - 1] > 0.005
+
+
+def test_bursts_on_a_long_tail_are_overstated():
+    # The 24 dB case of the memory test at tap-2 code 5. Its tail falls by 0.8 a UI, so the tail that caused an error
+    # is still there, smaller, at the next bit, where a sample of the other sign meets it as help; the recursion
+    # draws it afresh. P(L = 2) comes out some 8 times the run's and the mean length 1.53 against 1.08, which errs
+    # on the pessimistic side, as the post-FEC figure must.
+    h = np.array([0.0, 0.0112, 0.0793, 0.036, 0.011] + [0.011 * 0.8 ** k for k in range(1, 16)])
+    slicers = Slicers(0.036, -0.036, tap2=5 * 0.00118, memory=0.0046)
+    model = burst_model(statistical_eye(h, 2, slicers, 0.013), 6)
+    run = simulate_decisions(h, 2, slicers, 0.013, 4_000_000, seed=21)
+    found = run["burst_lengths"][:2] / run["bursts"]
+    assert run["bursts"] > 150
+    assert model.probabilities[1] > 4 * found[1] and model.probabilities[0] < found[0]
+    assert model.mean_length > run["errors"] / run["bursts"] + 0.3
 
 
 def enumerated_bursts(h0, h1, h2, c2, sigma):
@@ -862,7 +905,7 @@ def test_tap2_sweep_rejects_bad_input():
 
 def test_bad_tap2_and_memory_fail():
     for fields in ({"tap2": None}, {"tap2": float("nan")}, {"tap2_residue": -0.51}, {"tap2_residue": 1.01},
-                   {"tap2_residue": "a"}, {"memory": -0.001}, {"memory": float("inf")}):
+                   {"tap2_residue": "a"}, {"memory": "a"}, {"memory": float("inf")}):
         with pytest.raises(ModelError):
             Slicers(0.01, -0.01, **fields)
 
