@@ -1080,8 +1080,39 @@ def tap1_sweep(eye, threshold, trim_plus, trim_minus, codes, rate=RATE, centre=1
 
 # TAP-2 SWEEP
 
-def _tap2_margins(eye, step, residue, codes, rate):
-    step = _number("tap-2 step", step, positive=True)
+def tap2_weights(transfer, codes):
+    """The tap-2 term c2 in volts at each signed code.
+
+    transfer is either a step in volts a code, for a DAC taken as linear, or a pair (magnitudes, terms) measured at
+    whole codes from 1 up to TAP2_CODES, rising, the term at code 0 being zero. Between measured codes the term is
+    interpolated linearly, and a negative code takes the term of its magnitude with its sign.
+    """
+    codes = _array("tap-2 codes", codes)
+    if np.any(codes != np.round(codes)) or np.any(np.abs(codes) > TAP2_CODES):
+        raise ModelError(f"tap-2 codes must be whole numbers within +-{TAP2_CODES}")
+    if isinstance(transfer, (tuple, list)) and len(transfer) == 2:
+        magnitudes, terms = _array("tap-2 codes measured", transfer[0]), _array("tap-2 terms", transfer[1])
+        if magnitudes.shape != terms.shape or magnitudes.size < 2:
+            raise ModelError("a tap-2 transfer needs two or more codes, each with its term")
+        if (np.any(magnitudes != np.round(magnitudes)) or magnitudes[0] < 1 or magnitudes[-1] != TAP2_CODES
+                or np.any(np.diff(magnitudes) <= 0)):
+            raise ModelError(f"the tap-2 transfer's codes must rise from 1 or more to {TAP2_CODES}")
+        if terms[0] <= 0 or np.any(np.diff(terms) <= 0):
+            raise ModelError("the tap-2 terms must be positive and rise with the code")
+        return np.sign(codes) * np.interp(np.abs(codes), np.concatenate([[0.0], magnitudes]),
+                                          np.concatenate([[0.0], terms]))
+    return codes * _number("tap-2 step", transfer, positive=True)
+
+
+def tap2_code(transfer, weight):
+    """The signed code, not rounded, whose term is the weight, within the tap's range."""
+    weight = _number("tap-2 term", weight)
+    magnitudes = np.arange(TAP2_CODES + 1)
+    terms = tap2_weights(transfer, magnitudes)
+    return math.copysign(float(np.interp(abs(weight), terms, magnitudes)), weight)
+
+
+def _tap2_margins(eye, transfer, residue, codes, rate):
     residue = _number("tap-2 residue", residue)
     if not TAP2_RESIDUE_LEAST <= residue <= 1.0:
         raise ModelError(f"the tap-2 residue must lie between {TAP2_RESIDUE_LEAST} and 1, got {residue}")
@@ -1090,32 +1121,33 @@ def _tap2_margins(eye, step, residue, codes, rate):
         raise ModelError("tap-2 codes must be whole numbers")
     codes = codes.astype(int)
     margins = np.full(codes.size, -np.inf)
-    for index, code in enumerate(codes):
-        if abs(code) > TAP2_CODES:
-            continue
-        chosen = [replace(phase.slicers, tap2=code * step, tap2_residue=residue) for phase in eye.phases]
-        margins[index] = statistical_opening(eye.with_slicers(chosen), rate)[1]
-    if not np.any(np.isfinite(margins)):
+    inside = np.abs(codes) <= TAP2_CODES
+    if not np.any(inside):
         raise ModelError(f"no tap-2 code lies within +-{TAP2_CODES}")
+    weights = np.zeros(codes.size)
+    weights[inside] = tap2_weights(transfer, codes[inside])
+    for index in np.flatnonzero(inside):
+        chosen = [replace(phase.slicers, tap2=float(weights[index]), tap2_residue=residue) for phase in eye.phases]
+        margins[index] = statistical_opening(eye.with_slicers(chosen), rate)[1]
     return int(codes[int(np.argmax(margins))]), margins
 
 
-def tap2_sweep(h, pre, slicers, noise_rms, step, residue, codes, rate=RATE):
+def tap2_sweep(h, pre, slicers, noise_rms, transfer, residue, codes, rate=RATE):
     """Statistical margin at the selected slicers for each tap-2 code, and the code of the largest.
 
-    Code c feeds back c2 = c step with the given residue, the slicers keeping their thresholds and impairments.
-    The eye is that of the cursors at the sampling instant with no jitter; a code beyond +-TAP2_CODES gets no
-    margin.
+    Code c feeds back the term of the transfer at c (tap2_weights) with the given residue, the slicers keeping their
+    thresholds and impairments. The eye is that of the cursors at the sampling instant with no jitter; a code beyond
+    +-TAP2_CODES gets no margin.
     """
     eye = statistical_eye(h, pre, _slicers(slicers), noise_rms)
-    return _tap2_margins(eye, step, residue, codes, rate)
+    return _tap2_margins(eye, transfer, residue, codes, rate)
 
 
-def tap2_pulse_sweep(pulse, phases, step, residue, codes, noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, pre=PRE,
+def tap2_pulse_sweep(pulse, phases, transfer, residue, codes, noise_rms=NOISE_RMS, jitter_rms=JITTER_UI * UI, pre=PRE,
                      rate=RATE):
     """tap2_sweep on the eye of the pulse with the jitter integrated, every phase taking the same code."""
     eye = pulse_eye(pulse, phases, noise_rms, jitter_rms, pre)
-    return _tap2_margins(eye, step, residue, codes, rate)
+    return _tap2_margins(eye, transfer, residue, codes, rate)
 
 
 # BIT-BY-BIT SIMULATION

@@ -9,10 +9,11 @@ import pytest
 
 from measure import selected_eye
 from model import plots
-from model.lane import (ModelError, Pulse, Slicers, StatisticalEye, bathtub, tap1_sweep, tap2_pulse_sweep, tap2_sweep,
-                        tap2_term, ber_post_fec, ber_pre_fec, burst_model, burst_probabilities, codeword_symbol_errors,
-                        margin_scan, noise_free_samples, noise_for_rate, prbs_eye, pulse_eye, simulate_decisions,
-                        simulate_jitter, statistical_eye, statistical_opening, summary, tail_extension, timing_edges)
+from model.lane import (ModelError, Pulse, Slicers, StatisticalEye, bathtub, tap1_sweep, tap2_code, tap2_pulse_sweep,
+                        tap2_sweep, tap2_term, tap2_weights, ber_post_fec, ber_pre_fec, burst_model,
+                        burst_probabilities, codeword_symbol_errors, margin_scan, noise_free_samples, noise_for_rate,
+                        prbs_eye, pulse_eye, simulate_decisions, simulate_jitter, statistical_eye, statistical_opening,
+                        summary, tail_extension, timing_edges)
 from model.prbs import prbs7
 
 UI = 62.5e-12
@@ -857,6 +858,32 @@ def test_tap2_sweep_finds_h2_in_codes():
     for codes in (range(-20, 1), range(0, -21, -1)):
         best, _ = tap2_sweep(h * [1, 1, -1], 0, Slicers(0.0, 0.0), 1e-3, 1.5e-3, 0.0, codes)
         assert best == -12
+
+
+COMPRESSED = ([1, 8, 16, 32, 63], [1.4e-3, 10.0e-3, 18.0e-3, 32.0e-3, 50.5e-3])
+
+
+def test_tap2_weights_follow_the_measured_transfer():
+    weights = tap2_weights(COMPRESSED, [0, 1, 4, 8, 40, 63, -4, -63])
+    assert weights == pytest.approx([0.0, 1.4e-3, 1.4e-3 + 3 / 7 * 8.6e-3, 10.0e-3, 32.0e-3 + 8 / 31 * 18.5e-3,
+                                     50.5e-3, -(1.4e-3 + 3 / 7 * 8.6e-3), -50.5e-3], abs=1e-12)
+    assert tap2_weights(1.2e-3, [-3, 0, 10]) == pytest.approx([-3.6e-3, 0.0, 12e-3], abs=1e-15)
+    assert tap2_code(COMPRESSED, 25.0e-3) == pytest.approx(24.0, abs=1e-9)
+    assert tap2_code(COMPRESSED, -10.0e-3) == pytest.approx(-8.0, abs=1e-9)
+    for transfer in (([1, 8, 63], [1e-3, 0.5e-3, 40e-3]), ([1, 8, 62], [1e-3, 8e-3, 40e-3]), ([0, 8, 63], [0, 8e-3, 40e-3]),
+                     ([1, 63], [1e-3]), ([1, 63], [-1e-3, 40e-3]), ([1, 63], ["a", 40e-3]), 0.0, None):
+        with pytest.raises(ModelError):
+            tap2_weights(transfer, [5])
+    with pytest.raises(ModelError):
+        tap2_weights(COMPRESSED, [64])
+
+
+def test_tap2_sweep_takes_the_measured_term():
+    # h2 = 25 mV is code 24 of the compressed transfer, where its step at code 8 would put it at 20
+    h = np.array([0.1, 0.0, 0.025])
+    best, _ = tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, COMPRESSED, 0.0, range(0, 40))
+    assert best == 24
+    assert tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, 10.0e-3 / 8, 0.0, range(0, 40))[0] == 20
 
 
 def test_tap2_sweep_carries_the_residue():
