@@ -694,8 +694,16 @@ logic and are open; their planned tests are named below.
      - The model carries the slicer's memory as a loss at its worst sign, while in the lane it is a term on the
        slicer's own decision 2 UI earlier; on the 24 dB ss cursors this moves tap 2's optimum by 4 codes.
      - medium
-     - Open for the model's work. The memory of the new slicer is at most 0.22 mV, so the term is small at 14 dB.
-     - Planned: a model test on the review's 24 dB case, the sweep's optimum within 1 code of the bit-by-bit run's.
+     - The statistical eye places each data slicer's memory on its own decision on bit n-2: the lane's decision
+       where b[n-3] selected that slicer then, and otherwise its unselected decision, whose chance of being wrong
+       weights the two signs of the memory (taking the worst sign wherever it can be wrong overstated the errors
+       threefold, doc/notes/memory_in_the_eye.md). The line model's five slicers carry the measured memory on their
+       own last decisions, so the logic trains on it, and the blocks bench's tap-2 sweep carries it too. The burst
+       recursion keeps the memory at its worst sign.
+     - tests/test_model.py: on the review's 24 dB case the sweep's optimum is code 5, as is the code with the fewest
+       errors in 4 million seeded bits, and the expected errors at codes 2 to 12 lie within 20 % of the run's
+       counts (test_memory_moves_the_tap2_optimum_as_the_bits_do); the memory as a term of either sign on a known
+       eye; tests/test_line.py for the line model's slicers.
    * - W4
      - The CTLE's gain follows the tap-2 code through its common-mode loop, while the clocked pulse and the AC
        response that feed the model are taken at code 0.
@@ -725,5 +733,9 @@ logic and are open; their planned tests are named below.
      - The burst recursion overstates P(L=2) at 24 dB five to eight times, since the tail beyond h2 is drawn afresh
        for every bit.
      - low
-     - Open for the model's work.
-     - Planned: the 24 dB case against the bit-by-bit run, recorded with its figures.
+     - Recorded, not repaired: the post-FEC estimate errs on the pessimistic side, and the README and the datasheet
+       say so where they print it. On the 24 dB case of W3 at tap-2 code 5 (13 mV rms) the recursion gives P(L=1)
+       0.547, P(L=2) 0.388 and a mean length of 1.53 against 0.938, 0.046 and 1.08 in 4 million seeded bits
+       (195 bursts); at code 9 0.547, 0.405 and 1.51 against 0.888, 0.094 and 1.13.
+     - tests/test_model.py, test_bursts_on_a_long_tail_are_overstated: the recursion's P(L=2) at least four times the
+       run's and its mean length at least 0.3 longer, so the bias stays on the pessimistic side.

@@ -103,7 +103,7 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | slicer sensitivity, the input whose repeated decision reaches the mux with 6 ps of the tap-1 loop left (mV) | 3.5e-06 | 0.016 | 1.8e-09 | 5 at ss (plan); 0.12 at ss with doubled wires |
 | clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | 0.080 | 0.096 | 0.065 | below 0.1 |
 | tail beyond the run, continued by its decay (mV, model) | 3.0 | 3.1 | 2.7 |  |
-| estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound) | below -137 | below -137 | below -137 | at most -15 (stretch) |
+| estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound; the burst recursion overstates bursts where a long tail ties neighbouring bits, so it errs high) | below -137 | below -137 | below -137 | at most -15 (stretch) |
 | training time, offset calibration to done (µs, logic on the model) | 7.3 | 9.8 | 6.3 | at most 100 (row) |
 | trained tap-1 code / swept optimum, even phase (codes) | 5 / 5 | 9 / 9 | 5 / 4 | within 1 (row) |
 | swept optimum of the odd phase, duty error and skew included (codes) | 4 | 8 | 4 | within 1 of the trained code |
