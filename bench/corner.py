@@ -18,7 +18,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, kick_residual, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
                      regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, slicer_memory, supply_tone,
-                     tap2_edge_settling, tap2_settling, edge_charge, threshold_fit, word_stream, main_cursor_peak)
+                     tap2_edge_settling, tap2_local_step, tap2_settling, tap2_term_at, tap2_transfer, edge_charge, threshold_fit,
+                     word_stream, main_cursor_peak)
 from model import lane as model
 from model.prbs import prbs7
 
@@ -117,6 +118,10 @@ TAP2_LAST_LEVEL = (TAP2_STOP - 150e-12, TAP2_STOP - 20e-12)
 TAP2_SOURCE_EDGE = 10e-12
 # Window of the charge into de around its first rise, whose edge is the delayed slicer clock's
 TAP2_LOAD_WINDOW = (-25e-12, 35e-12)
+# Codes at which tap2_transfer.sp gives the term that the model interpolates between, each taken with its two
+# neighbours for the step there
+TAP2_TRANSFER_CODES = (1, 8, 16, 32, 63)
+TAP2_TERM = re.compile(r"^tap2_term (-?\d+) ([-+0-9.eE]+)\s*$", re.M)
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -384,16 +389,97 @@ def tap2_stimulus(magnitude, sign, even, odd):
 
 
 def tap2_start(corner, full=True):
-    """The tap-2 runs: the low code and the still selection always, the full code and the aperture for a blocks bench."""
+    """The tap-2 runs: the low code, the still selection and the transfer always, the full code and the aperture for
+    a blocks bench."""
     still = (0,) * TAP2_PERIODS
     runs = {"low": corner.start("tap2.sp", "tap2_low", tap2_stimulus(TAP2_LOW, 1, TAP2_STEP_EVEN, TAP2_STEP_ODD)),
-            "still": corner.start("tap2.sp", "tap2_still", tap2_stimulus(0, 0, still, still))}
+            "still": corner.start("tap2.sp", "tap2_still", tap2_stimulus(0, 0, still, still)),
+            "transfer": tap2_transfer_start(corner, tap2_neighbourhood(TAP2_TRANSFER_CODES))}
     if full:
         runs["full"] = corner.start("tap2.sp", "tap2_full",
                                     tap2_stimulus(TAP2_FULL, 0, TAP2_PATTERN[0::2], TAP2_PATTERN[1::2]))
         runs["aperture"] = corner.start("tap2_aperture.sp", "tap2_aperture")
         runs["cap"] = corner.start("tap2_cap.sp", "tap2_cap")
     return runs
+
+
+def tap2_neighbourhood(codes):
+    """The codes with their neighbours, within 0 and the full code."""
+    return sorted({near for code in codes for near in (code - 1, code, code + 1) if 0 <= near <= TAP2_FULL})
+
+
+def tap2_transfer_start(corner, codes, name="tap2_transfer"):
+    """tap2_transfer.sp at the given signed codes."""
+    codes = tuple(codes)
+    for code in codes:
+        tap2_pins(code)
+    if not codes:
+        raise BenchError("tap2_transfer.sp needs a code to run at")
+    stimulus = ".control\nset tap2_codes = ( " + " ".join(str(int(code)) for code in codes) + " )\n.endc\n"
+    return corner.start("tap2_transfer.sp", name, stimulus), codes
+
+
+def tap2_transfer_read(corner, started):
+    """Term of tap 2 in volts at each code of a tap2_transfer.sp run, positive at a positive code."""
+    run, codes = started
+    _, text = corner.finish(run)
+    found = [(int(code), 1e-3 * float(millivolts)) for code, millivolts in TAP2_TERM.findall(text)]
+    terms = dict(found)
+    if len(found) != len(codes) or sorted(terms) != sorted(codes):
+        raise BenchError(f"tap2_transfer.sp gave terms at codes {[code for code, _ in found]} against {list(codes)}")
+    if not all(math.isfinite(term) for term in terms.values()):
+        raise BenchError("tap2_transfer.sp gave a term that is not a number")
+    return terms
+
+
+def tap2_transfer_figures(values, terms):
+    """Term and step of tap 2 at each code of the transfer.
+
+    The figures are those of the positive sign. The deck's levels at a negative code are those of its magnitude with
+    the decision turned, since the sign only swaps which decision turns the pair, so the other sign would repeat them.
+    """
+    try:
+        for code in TAP2_TRANSFER_CODES:
+            values[f"tap2_term_{code}_mv"] = 1e3 * terms[code]
+            values[f"tap2_step_at_{code}_mv"] = 1e3 * tap2_local_step(terms, code)
+    except (KeyError, MeasureError) as error:
+        raise BenchError(f"tap2_transfer.sp: {error}") from None
+    tap2_measured_transfer(values)
+
+
+def tap2_measured_transfer(values):
+    """The checked transfer of tap 2 from the terms printed at its codes."""
+    try:
+        return tap2_transfer([(code, 1e-3 * values[f"tap2_term_{code}_mv"]) for code in TAP2_TRANSFER_CODES])
+    except KeyError as missing:
+        raise BenchError(f"the tap-2 bench gave no {missing}") from None
+    except MeasureError as error:
+        raise BenchError(f"tap2_transfer.sp: {error}") from None
+
+
+def tap2_trained_start(corner, code, name="tap2_trained"):
+    """tap2_transfer.sp at the magnitude of a trained code and its neighbours."""
+    magnitude, _ = tap2_pins(code)
+    return tap2_transfer_start(corner, tap2_neighbourhood([magnitude]), name)
+
+
+def tap2_trained_read(corner, values, started, code):
+    """Term of tap 2 measured at a trained code against the one interpolated from the transfer, in steps at that code.
+
+    The magnitude stands for both signs, as in tap2_transfer_figures.
+    """
+    magnitude, _ = tap2_pins(code)
+    terms = tap2_transfer_read(corner, started)
+    try:
+        step = tap2_local_step(terms, magnitude)
+        interpolated = tap2_term_at(tap2_measured_transfer(values), magnitude)
+        measured = terms[magnitude]
+    except (KeyError, MeasureError) as error:
+        raise BenchError(f"tap2_transfer.sp at code {code}: {error}") from None
+    values["tap2_term_trained_mv"] = 1e3 * measured
+    values["tap2_term_interp_mv"] = 1e3 * interpolated
+    values["tap2_step_trained_mv"] = 1e3 * step
+    values["tap2_term_interp_error_lsb"] = (interpolated - measured) / step
 
 
 def _window_mean(times, values, window):
@@ -435,12 +521,14 @@ def tap2_openings(times, even_clock, odd_clock, level, bits):
 
 
 def tap2_read(corner, values, runs):
-    """Step, range, settling, turn against the aperture, energy and the load on de of tap 2.
+    """Transfer, step, range, settling, turn against the aperture, energy and the load on de of tap 2.
 
     A selected 1 subtracts the term, so the level before de rises is the positive one at a positive code. The
     residue comes from the run at code 8, nearer the codes that training finds, on decisions a period old, as most of
     the lane's are.
     """
+    tap2_transfer_figures(values, tap2_transfer_read(corner, runs["transfer"]))
+
     traces, term = {}, {}
     for name in ("low", "still", "full"):
         if name in runs:

@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasureError(ValueError):
@@ -636,3 +637,64 @@ def tap2_edge_settling(times, values, clock_edges, bits, levels, period, band=1e
             raise MeasureError(f"the tap-2 term never turns over after the edge at {edge:.4e} s")
         half.append(times[window][passed[0]] - edge)
     return np.array(settle), np.array(half)
+
+
+# TAP-2 DAC
+
+TAP2_FULL_CODE = 63
+
+
+def tap2_transfer(pairs):
+    """Measured tap-2 terms as (codes, terms) sorted by code, checked for a usable transfer.
+
+    The codes are whole numbers that run from 1 to 63, each once, and the terms are finite, positive and rise with
+    the code, as a positive code gives them.
+    """
+    try:
+        pairs = [(float(code), float(term)) for code, term in pairs]
+    except (TypeError, ValueError):
+        raise MeasureError(f"a tap-2 transfer needs (code, term) pairs of numbers, got {pairs!r}") from None
+    if len(pairs) < 2:
+        raise MeasureError("a tap-2 transfer needs two codes or more")
+    codes, terms = (np.array(column) for column in zip(*sorted(pairs)))
+    if not np.all(np.isfinite(terms)) or np.any(codes != np.round(codes)):
+        raise MeasureError("a tap-2 transfer holds a code that is not whole or a term that is not finite")
+    if codes[0] != 1 or codes[-1] != TAP2_FULL_CODE or np.any(np.diff(codes) == 0):
+        raise MeasureError(f"the tap-2 codes must run from 1 to {TAP2_FULL_CODE}, each once, got {codes.tolist()}")
+    if terms[0] <= 0 or np.any(np.diff(terms) <= 0):
+        raise MeasureError(f"the tap-2 terms must be positive and rise with the code, got {terms.tolist()}")
+    return codes.astype(int), terms
+
+
+def tap2_term_at(transfer, code):
+    """Term of tap 2 at a signed code, from a not-a-knot cubic spline through the transfer and a zero term at code 0.
+
+    A negative code gives the term of its magnitude with the sign turned.
+    """
+    codes, terms = tap2_transfer(zip(*transfer))
+    code = np.asarray(code, dtype=float)
+    if not np.all(np.isfinite(code)) or np.any(np.abs(code) > TAP2_FULL_CODE):
+        raise MeasureError(f"a tap-2 code lies beyond +-{TAP2_FULL_CODE}: {code!r}")
+    spline = CubicSpline(np.concatenate([[0], codes]), np.concatenate([[0.0], terms]))
+    term = np.sign(code) * spline(np.abs(code))
+    return float(term) if term.ndim == 0 else term
+
+
+def tap2_local_step(terms, code):
+    """Step of tap 2 at a code: the slope between its two neighbours, or between the code and its one neighbour at
+    either end of the range.
+
+    terms maps each measured code to its term.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= TAP2_FULL_CODE:
+        raise MeasureError(f"a tap-2 step is taken at a code from 0 to {TAP2_FULL_CODE}, got {code!r}")
+    low, high = max(code - 1, 0), min(code + 1, TAP2_FULL_CODE)
+    try:
+        step = (float(terms[high]) - float(terms[low])) / (high - low)
+    except KeyError as missing:
+        raise MeasureError(f"the tap-2 term at code {missing} is needed for the step at code {code}") from None
+    except (TypeError, ValueError):
+        raise MeasureError(f"the tap-2 terms around code {code} are not numbers") from None
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"the tap-2 step at code {code} is not positive: {step!r}")
+    return step

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from corner import BenchError, tap2_figure, tap2_held_term, tap2_zero_forcing
+from corner import (TAP2_TRANSFER_CODES, BenchError, tap2_figure, tap2_held_term, tap2_neighbourhood, tap2_trained_read,
+                    tap2_trained_start, tap2_transfer_figures, tap2_transfer_read, tap2_transfer_start, tap2_zero_forcing)
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 
@@ -59,3 +60,81 @@ def test_pulse_and_ac_decks_bias_tap2_from_the_code_and_hold_its_decisions():
     assert load.split()[-15:] == ["0", "vdd", "0", "vdd", "t0", "t1", "t2", "t3", "t4", "t5", "tsign", "vbn", "vdd",
                                   "0", "ctle_load"]
     assert ac.index(".param code_magnitude=0 code_sign=0") < ac.index(".include stimulus.spice")
+
+
+class Printed:
+    """Stands for a corner whose tap2_transfer.sp run printed the given text."""
+
+    def __init__(self, text=""):
+        self.text = text
+        self.stimulus = None
+
+    def start(self, deck, name, stimulus=""):
+        self.stimulus = stimulus
+        return name
+
+    def finish(self, started):
+        return None, self.text
+
+
+def compressed_mv(code):
+    return 1.4 * code - 1.0e-2 * code ** 2
+
+
+def printed_terms(codes, term=compressed_mv):
+    return "".join(f"tap2_term {code} {term(code):.6g}\n" for code in codes)
+
+
+def test_transfer_codes_take_their_neighbours_within_the_range():
+    assert tap2_neighbourhood(TAP2_TRANSFER_CODES) == [0, 1, 2, 7, 8, 9, 15, 16, 17, 31, 32, 33, 62, 63]
+    assert tap2_neighbourhood([0]) == [0, 1]
+
+
+def test_transfer_run_lists_its_codes_and_rejects_a_bad_one():
+    corner = Printed()
+    _, codes = tap2_transfer_start(corner, [1, 8, -12])
+    assert codes == (1, 8, -12)
+    assert "set tap2_codes = ( 1 8 -12 )" in corner.stimulus
+    for bad in ([64], [2.5], []):
+        with pytest.raises(BenchError):
+            tap2_transfer_start(corner, bad)
+
+
+def test_transfer_figures_are_terms_and_steps_at_each_code():
+    codes = tap2_neighbourhood(TAP2_TRANSFER_CODES)
+    values = {}
+    tap2_transfer_figures(values, tap2_transfer_read(Printed(printed_terms(codes)), ("tap2_transfer", codes)))
+    assert values["tap2_term_8_mv"] == pytest.approx(10.56)
+    assert values["tap2_term_63_mv"] == pytest.approx(48.51)
+    assert values["tap2_step_at_8_mv"] == pytest.approx(1.24)
+    assert values["tap2_step_at_1_mv"] == pytest.approx(1.38)
+    assert values["tap2_step_at_63_mv"] == pytest.approx(0.15)
+
+
+def test_transfer_read_rejects_missing_repeated_or_garbled_terms():
+    codes = tap2_neighbourhood(TAP2_TRANSFER_CODES)
+    text = printed_terms(codes)
+    for bad in (text.replace("tap2_term 16 ", "tap2_term 18 "), text + "tap2_term 8 10.56\n",
+                text.replace("tap2_term 32 ", "tap2_term 32 nan\ntap2_term 99 "), ""):
+        with pytest.raises(BenchError):
+            tap2_transfer_read(Printed(bad), ("tap2_transfer", codes))
+    swapped = printed_terms(codes, lambda code: -compressed_mv(code))
+    with pytest.raises(BenchError):
+        tap2_transfer_figures({}, tap2_transfer_read(Printed(swapped), ("tap2_transfer", codes)))
+
+
+def test_trained_code_against_the_interpolated_term():
+    # The terms at the trained code lie 0.2 mV above the transfer, whose spline holds the quadratic, and the step
+    # there is 0.5 mV, so the interpolation lies 0.4 steps low; a negative code is read at its magnitude
+    values = {f"tap2_term_{code}_mv": compressed_mv(code) for code in TAP2_TRANSFER_CODES}
+    corner = Printed()
+    started = tap2_trained_start(corner, -45)
+    assert started[1] == (44, 45, 46)
+    corner.text = "tap2_term 44 40.0\ntap2_term 45 42.95\ntap2_term 46 41.0\n"
+    tap2_trained_read(corner, values, started, -45)
+    assert values["tap2_term_trained_mv"] == pytest.approx(42.95)
+    assert values["tap2_term_interp_mv"] == pytest.approx(42.75)
+    assert values["tap2_step_trained_mv"] == pytest.approx(0.5)
+    assert values["tap2_term_interp_error_lsb"] == pytest.approx(-0.4)
+    with pytest.raises(BenchError):
+        tap2_trained_read(corner, {}, started, -45)

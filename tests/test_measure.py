@@ -5,7 +5,8 @@ import pytest
 
 from measure import (MeasureError, edge_charge, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
                      h1_transfer, kick_at_instants, kick_residual, level_room, main_cursor_peak, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
-                     slicer_memory, selected_eye, supply_tone, tap2_edge_settling, tap2_settling, threshold_fit, word_stream)
+                     slicer_memory, selected_eye, supply_tone, tap2_edge_settling, tap2_local_step, tap2_settling, tap2_term_at,
+                     tap2_transfer, threshold_fit, word_stream)
 from model.prbs import prbs7
 
 UI = 62.5e-12
@@ -820,3 +821,72 @@ def test_tap2_edge_settling_stops_where_the_next_edge_starts():
     for bad in ([90e-12, 222.5e-12], [160e-12], [160e-12, 300e-12]):
         with pytest.raises(MeasureError):
             tap2_edge_settling(times, values, edges_at, bits, (-0.050, 0.050), UI, stops=bad)
+
+
+# TAP-2 DAC
+
+TAP2_CODES = (1, 8, 16, 32, 63)
+
+
+def compressed(code):
+    """A DAC whose step falls from 1.4 mV at code 0 to 0.14 mV at code 63."""
+    return 1.4e-3 * code - 1.0e-5 * code ** 2
+
+
+def test_tap2_transfer_sorts_and_keeps_the_pairs():
+    pairs = [(code, compressed(code)) for code in TAP2_CODES]
+    for order in (pairs, pairs[::-1]):
+        codes, terms = tap2_transfer(order)
+        assert codes.tolist() == list(TAP2_CODES)
+        assert terms == pytest.approx([compressed(code) for code in TAP2_CODES], abs=1e-12)
+
+
+def test_tap2_term_follows_a_compressed_transfer_between_its_codes():
+    # The spline holds a quadratic through zero exactly, so at code 45 it gives 42.75 mV, where the line from 32 to
+    # 63 would give 41.4 and the code times the mean step up to code 8 gives 59.4
+    transfer = tap2_transfer([(code, compressed(code)) for code in TAP2_CODES])
+    assert tap2_term_at(transfer, 45) == pytest.approx(42.75e-3, abs=1e-9)
+    assert tap2_term_at(transfer, -45) == pytest.approx(-42.75e-3, abs=1e-9)
+    assert tap2_term_at(transfer, np.array([0, 5, 63])) == pytest.approx([0.0, 6.75e-3, compressed(63)], abs=1e-9)
+
+
+def test_tap2_term_of_a_linear_transfer_is_the_code_times_the_step():
+    transfer = tap2_transfer([(code, 1.2e-3 * code) for code in TAP2_CODES])
+    assert tap2_term_at(transfer, 5) == pytest.approx(6.0e-3, abs=1e-9)
+    with pytest.raises(MeasureError):
+        tap2_term_at(transfer, 64)
+
+
+def test_tap2_transfer_rejects_a_swapped_sign_or_a_falling_term():
+    with pytest.raises(MeasureError):
+        tap2_transfer([(code, -compressed(code)) for code in TAP2_CODES])
+    falling = [(code, compressed(code)) for code in TAP2_CODES]
+    falling[2] = (16, compressed(7))
+    with pytest.raises(MeasureError):
+        tap2_transfer(falling)
+
+
+def test_tap2_transfer_rejects_missing_or_garbled_pairs():
+    good = [(code, compressed(code)) for code in TAP2_CODES]
+    for bad in ([], good[:-1], good[1:], good + [(8, compressed(8))], good[:-1] + [(64, compressed(64))],
+                good[:2] + [(16.5, compressed(16.5))] + good[3:], good[:2] + [(16, float("nan"))] + good[3:],
+                good[:2] + [("16", "x")] + good[3:], good[:2] + [(16,)] + good[3:], None):
+        with pytest.raises(MeasureError):
+            tap2_transfer(bad)
+
+
+def test_tap2_local_step_is_the_slope_between_neighbours():
+    terms = {0: 0.0, 1: 1.4e-3, 7: 8.3e-3, 8: 9.4e-3, 9: 10.6e-3, 62: 50.0e-3, 63: 50.5e-3}
+    assert tap2_local_step(terms, 8) == pytest.approx(1.15e-3, abs=1e-12)
+    assert tap2_local_step(terms, 0) == pytest.approx(1.4e-3, abs=1e-12)
+    assert tap2_local_step(terms, 63) == pytest.approx(0.5e-3, abs=1e-12)
+
+
+def test_tap2_local_step_rejects_a_missing_neighbour_or_a_swapped_sign():
+    terms = {7: 8.3e-3, 8: 9.4e-3, 9: 10.6e-3}
+    for code in (7, 9, 64, -1, 8.0, True):
+        with pytest.raises(MeasureError):
+            tap2_local_step(terms, code)
+    for bad in ({7: -8.3e-3, 8: -9.4e-3, 9: -10.6e-3}, {7: 8.3e-3, 9: float("nan")}, {7: "a", 9: 10.6e-3}):
+        with pytest.raises(MeasureError):
+            tap2_local_step(bad, 8)

@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import numpy as np
@@ -222,3 +223,25 @@ wrdata {tmp_path / 'generator.txt'} v(cke) v(cko) v(de_source) v(do_source) v(de
         assert changes[:len(expected)] == pytest.approx(expected, abs=0.2e-12)
         levels = [data_trace[np.searchsorted(times, rise + 100e-12)] > 0.35 for rise in rises[:8]]
         assert levels == [bool(bit) for bit in decisions[:8]]
+
+
+def test_tap2_transfer_deck_sets_the_code_bits_sign_and_decision(tmp_path):
+    # The pair stands in as a source whose output is 1 mV a code, turned by the sign and by the selected decision
+    # pair, so the deck must print every signed code as its own term in mV
+    deck = (ROOT / "bench" / "tap2_transfer.sp").read_text()
+    sources = deck[deck.index("* HELD CLOCKS AND DECISIONS"):deck.index("* TAP 2 ON THE CTLE OUTPUT")]
+    control = deck[deck.index(".options"):]
+    weights = " + ".join(f"{1 << bit}*v(t{bit})" for bit in range(6))
+    codes = [0, 1, 2, 5, 8, 21, 32, 42, 63, -1, -12, -63]
+    (tmp_path / "stimulus.spice").write_text(f".control\nset tap2_codes = ( {' '.join(map(str, codes))} )\n.endc\n")
+    (tmp_path / "transfer.sp").write_text(f"""tap-2 transfer loop on a stand-in pair
+.param vdd=0.7
+.include stimulus.spice
+{sources}
+bpair outp 0 v=1e-3*({weights})/0.7*(1 - 2*v(tsign)/0.7)*(v(deb) - v(de))/0.7
+vhalf outn 0 0
+{control}""")
+    run = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    found = [(int(code), float(term)) for code, term in re.findall(r"^tap2_term (-?\d+) (\S+)$", run.stdout, re.M)]
+    assert [code for code, _ in found] == codes
+    assert [term for _, term in found] == pytest.approx(codes, abs=1e-6)
