@@ -37,12 +37,12 @@ vt5 t5 0 0
 vtsign tsign 0 0
 
 * TAP 2 ON THE CTLE OUTPUT
-* The slicers and DACs of ctle_load draw no current from the CTLE output at DC, so the pair stands there alone: with
+* The slicers and DACs of ctle_load draw no current from the CTLE output at DC, so the pair stands there alone. With
 * them in, the terms agreed to six figures and each operating point took seven times as long.
 xtap2 de deb do dob cke cko t0 t1 t2 t3 t4 t5 tsign vbn outp outn vdd 0 tap2
 
-* Each operating point goes straight to gmin stepping: Newton from the start failed at every code and cost a
-* third of the run.
+* Each operating point goes straight to gmin stepping, since Newton from the start failed at every code and cost
+* a third of the run.
 .options rshunt=1e12 noopiter
 .csparam supply={vdd}
 
