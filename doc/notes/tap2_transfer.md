@@ -88,5 +88,8 @@ difference from the transient figures.
 
 ## Run time
 
-The transfer run of 14 codes took 2.0 CPU-s at tt and 2.1 at ss and 3.4 at ff on a shared machine, and a run at a
-trained code and its neighbours 0.3 to 1.1 CPU-s. Every code costs two operating points of about 0.07 CPU-s each.
+In the blocks bench at tt (`signoff sim signoff/falrake.toml blocks --corner tt`, schematic) the transfer run took
+3.1 CPU-s at the estimated wires and 2.8 CPU-s at doubled wires, beside the bench's other runs, and printed the
+figures above to the last digit at both loads, since the wire loads are capacitors. On its own it took 2.0 CPU-s at
+tt, 2.1 at ss and 3.4 at ff on a shared machine, about 0.07 CPU-s for each of its 28 operating points. A run at a
+trained code and its neighbours took 0.3 to 1.1 CPU-s.
