@@ -18,7 +18,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 from measure import (MeasureError, align_and_compare, clock_pair, crossings, cursor_fit, dac_transfer, edges, energy_per_bit, h1_transfer,
                      kick_at_instants, kick_residual, level_room, loop_delays, phasor, pulse_cursors, pulse_difference, quiet_level,
                      regeneration_sensitivity, sample, sampling_error, saturation_margins, selected_eye, slicer_memory, supply_tone,
-                     tap2_edge_settling, tap2_local_step, tap2_settling, tap2_term_at, tap2_transfer, edge_charge, threshold_fit,
+                     tap2_edge_settling, tap2_local_step, tap2_settling, tap2_transfer, edge_charge, threshold_fit,
                      word_stream, main_cursor_peak)
 from model import lane as model
 from model.prbs import prbs7
@@ -120,7 +120,7 @@ TAP2_SOURCE_EDGE = 10e-12
 TAP2_LOAD_WINDOW = (-25e-12, 35e-12)
 # Codes at which tap2_transfer.sp gives the term that the model interpolates between, each taken with its two
 # neighbours for the step there
-TAP2_TRANSFER_CODES = (1, 8, 16, 32, 63)
+TAP2_TRANSFER_CODES = (1, 8, 16, 32, 48, 63)
 TAP2_TERM = re.compile(r"^tap2_term (-?\d+) ([-+0-9.eE]+)\s*$", re.M)
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
@@ -450,11 +450,12 @@ def tap2_transfer_figures(values, terms):
 def tap2_measured_transfer(values):
     """The checked transfer of tap 2 from the terms printed at its codes."""
     try:
-        return tap2_transfer([(code, 1e-3 * values[f"tap2_term_{code}_mv"]) for code in TAP2_TRANSFER_CODES])
+        codes, terms = tap2_transfer([(code, 1e-3 * values[f"tap2_term_{code}_mv"]) for code in TAP2_TRANSFER_CODES])
     except KeyError as missing:
         raise BenchError(f"the tap-2 bench gave no {missing}") from None
     except MeasureError as error:
         raise BenchError(f"tap2_transfer.sp: {error}") from None
+    return codes.tolist(), terms.tolist()
 
 
 def tap2_trained_start(corner, code, name="tap2_trained"):
@@ -472,7 +473,7 @@ def tap2_trained_read(corner, values, started, code):
     terms = tap2_transfer_read(corner, started)
     try:
         step = tap2_local_step(terms, magnitude)
-        interpolated = tap2_term_at(tap2_measured_transfer(values), magnitude)
+        interpolated = float(model.tap2_weights(tap2_measured_transfer(values), [magnitude])[0])
         measured = terms[magnitude]
     except (KeyError, MeasureError) as error:
         raise BenchError(f"tap2_transfer.sp at code {code}: {error}") from None
@@ -628,20 +629,25 @@ def quiet_line():
 
 
 def tap2_zero_forcing(values, h2):
-    """Tap-2 code whose term cancels h2 at the measured step and residue, within the tap's range."""
+    """Tap-2 code whose term cancels h2 at the measured transfer and residue, within the tap's range."""
     try:
-        scale = (1 - tap2_residue(values)) * tap2_step(values)
+        scale = 1 - tap2_residue(values)
     except KeyError as missing:
         raise BenchError(f"the tap-2 bench gave no {missing}") from None
     if not (math.isfinite(h2) and math.isfinite(scale) and scale > 0):
-        raise BenchError(f"no tap-2 code cancels h2 of {h2!r} V at {scale!r} V a code")
-    return int(np.clip(round(h2 / scale), -TAP2_FULL, TAP2_FULL))
+        raise BenchError(f"no tap-2 code cancels h2 of {h2!r} V with a residue of {1 - scale!r}")
+    return int(np.clip(round(model.tap2_code(tap2_measured_transfer(values), h2 / scale)), -TAP2_FULL, TAP2_FULL))
+
+
+def tap2_weight(values, code):
+    """Term of tap 2 at a signed code in volts, from the measured transfer."""
+    return float(model.tap2_weights(tap2_measured_transfer(values), [code])[0])
 
 
 def tap2_held_term(values, code):
     """Term that tap 2 adds to the CTLE output at a code with both decisions held low: a selected 1 subtracts the
     term at a positive code, so a held 0 adds it."""
-    return code * tap2_step(values)
+    return tap2_weight(values, code)
 
 
 def tap2_figure(name):
@@ -877,6 +883,8 @@ def blocks(corner, full=True, modelled=True):
         code = codes["tap2"]
         runs = clocked_start(corner, codes, code, edge, stop, "_retake")
         retakes += 1
+    # The transfer measured at the trained code, against the model's interpolation between the transfer's codes
+    tap2_trained_read(corner, values, tap2_trained_start(corner, codes["tap2"]), codes["tap2"])
     values["tap2_pulse_code"] = code
     values["tap2_pulse_gap"] = abs(codes["tap2"] - code)
     values["tap2_pulse_retakes"] = retakes
@@ -1060,7 +1068,8 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns, name="tra
         "dac_codes": [int(code) for code in codes_measured], "dac_thresholds_v": [float(v) for v in thresholds],
         "offsets_v": {name: 0.0 for name in SLICERS}, "noise_v_rms": model.NOISE_RMS, "quiet_offset_v": offset,
         "dac_settle_words": int(math.ceil(1e-9 * settle_ns / WORD)), "cal_short_fraction": CAL_SHORT_FRACTION,
-        "tap2_step_v": tap2_step(values), "tap2_residue": tap2_residue(values), "memory_v": memory_volts(values),
+        "tap2_residue": tap2_residue(values), "memory_v": memory_volts(values),
+        **dict(zip(("tap2_codes", "tap2_terms_v"), tap2_measured_transfer(values))),
         "source": "blocks bench of this corner: clocked pulse at the sampling instant and the measured DAC transfer",
     }
     (folder / "model.json").write_text(json.dumps(description, indent=1))
@@ -1118,7 +1127,7 @@ def train(corner, values, pulse, instant, transfer, offset, settle_ns, name="tra
     values["tap2_code"] = tap2
     trained_slicers = model.Slicers(threshold(codes["ep"], transfer), threshold(codes["em"], transfer), offset=offset,
                                     memory=memory_volts(values))
-    tap2_optimum, tap2_margins = model.tap2_sweep(h, model.PRE, trained_slicers, noise, tap2_step(values),
+    tap2_optimum, tap2_margins = model.tap2_sweep(h, model.PRE, trained_slicers, noise, tap2_measured_transfer(values),
                                                   tap2_residue(values), np.arange(-TAP2_FULL, TAP2_FULL + 1))
     values["tap2_optimum_code"] = tap2_optimum
     values["tap2_error_lsb"] = abs(codes["tap2"] - tap2_optimum)
@@ -1132,17 +1141,13 @@ def memory_volts(values):
     return 1e-3 * values["slicer_memory_mv"]
 
 
-def tap2_step(values):
-    return 1e-3 * values["tap2_step_mv"]
-
-
 def tap2_residue(values):
     """Share of the tap's previous value left at the next sampling instant; an overshoot gives a negative share."""
     return -1e-2 * values["tap2_residue_pct"]
 
 
 def with_tap2(slicers, values, code):
-    return replace(slicers, tap2=code * tap2_step(values), tap2_residue=tap2_residue(values))
+    return replace(slicers, tap2=tap2_weight(values, code), tap2_residue=tap2_residue(values))
 
 
 def clock_delay_start(corner, codes):

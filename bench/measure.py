@@ -1,7 +1,6 @@
 import math
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 
 class MeasureError(ValueError):
@@ -664,20 +663,6 @@ def tap2_transfer(pairs):
     if terms[0] <= 0 or np.any(np.diff(terms) <= 0):
         raise MeasureError(f"the tap-2 terms must be positive and rise with the code, got {terms.tolist()}")
     return codes.astype(int), terms
-
-
-def tap2_term_at(transfer, code):
-    """Term of tap 2 at a signed code, from a not-a-knot cubic spline through the transfer and a zero term at code 0.
-
-    A negative code gives the term of its magnitude with the sign turned.
-    """
-    codes, terms = tap2_transfer(zip(*transfer))
-    code = np.asarray(code, dtype=float)
-    if not np.all(np.isfinite(code)) or np.any(np.abs(code) > TAP2_FULL_CODE):
-        raise MeasureError(f"a tap-2 code lies beyond +-{TAP2_FULL_CODE}: {code!r}")
-    spline = CubicSpline(np.concatenate([[0], codes]), np.concatenate([[0.0], terms]))
-    term = np.sign(code) * spline(np.abs(code))
-    return float(term) if term.ndim == 0 else term
 
 
 def tap2_local_step(terms, code):

@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
+from scipy.interpolate import CubicSpline
 from scipy.special import log_ndtr, logsumexp
 
 # lane and link
@@ -1084,8 +1085,10 @@ def tap2_weights(transfer, codes):
     """The tap-2 term c2 in volts at each signed code.
 
     transfer is either a step in volts a code, for a DAC taken as linear, or a pair (magnitudes, terms) measured at
-    whole codes from 1 up to TAP2_CODES, rising, the term at code 0 being zero. Between measured codes the term is
-    interpolated linearly, and a negative code takes the term of its magnitude with its sign.
+    whole codes from 1 up to TAP2_CODES, rising, the term at code 0 being zero. Between measured codes the term
+    follows a not-a-knot cubic spline through them and zero, since the DAC's step falls steadily with the code and
+    straight lines between five codes miss by up to 2.5 steps. A negative code takes the term of its magnitude with
+    its sign.
     """
     codes = _array("tap-2 codes", codes)
     if np.any(codes != np.round(codes)) or np.any(np.abs(codes) > TAP2_CODES):
@@ -1099,8 +1102,10 @@ def tap2_weights(transfer, codes):
             raise ModelError(f"the tap-2 transfer's codes must rise from 1 or more to {TAP2_CODES}")
         if terms[0] <= 0 or np.any(np.diff(terms) <= 0):
             raise ModelError("the tap-2 terms must be positive and rise with the code")
-        return np.sign(codes) * np.interp(np.abs(codes), np.concatenate([[0.0], magnitudes]),
-                                          np.concatenate([[0.0], terms]))
+        spline = CubicSpline(np.concatenate([[0.0], magnitudes]), np.concatenate([[0.0], terms]))
+        if np.any(np.diff(spline(np.arange(TAP2_CODES + 1))) <= 0):
+            raise ModelError("the spline through the tap-2 terms falls between two codes")
+        return np.sign(codes) * spline(np.abs(codes))
     return codes * _number("tap-2 step", transfer, positive=True)
 
 

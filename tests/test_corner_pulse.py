@@ -9,23 +9,29 @@ from corner import (TAP2_TRANSFER_CODES, BenchError, tap2_figure, tap2_held_term
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 
 
+def transfer_values(step_mv=None, residue_pct=0.0, term=None):
+    """Figures of a tap-2 bench whose terms are the code times a step, or a given function of the code."""
+    term = term or (lambda code: step_mv * code)
+    return dict({f"tap2_term_{code}_mv": term(code) for code in TAP2_TRANSFER_CODES}, tap2_residue_pct=residue_pct)
+
+
 def test_zero_forcing_code_known_answer_and_sign():
-    values = {"tap2_step_mv": 1.0, "tap2_residue_pct": 0.0}
+    values = transfer_values(1.0)
     assert tap2_zero_forcing(values, 4.6e-3) == 5
     assert tap2_zero_forcing(values, -4.6e-3) == -5
-    assert tap2_zero_forcing(dict(values, tap2_step_mv=2.0), 4.6e-3) == 2
-    assert tap2_zero_forcing({"tap2_step_mv": 1.18, "tap2_residue_pct": 2.6}, -3.0e-3) == -2
+    assert tap2_zero_forcing(transfer_values(2.0), 4.6e-3) == 2
+    assert tap2_zero_forcing(transfer_values(1.18, 2.6), -3.0e-3) == -2
+    # A compressed DAC: 42.75 mV is code 45, where the mean step up to code 8 would give 32
+    assert tap2_zero_forcing(transfer_values(term=compressed_mv), 42.75e-3) == 45
 
 
 def test_zero_forcing_code_takes_the_residue_with_its_sign():
-    overshoot = {"tap2_step_mv": 1.0, "tap2_residue_pct": 50.0}
-    undershoot = {"tap2_step_mv": 1.0, "tap2_residue_pct": -50.0}
-    assert tap2_zero_forcing(overshoot, 3e-3) == 2
-    assert tap2_zero_forcing(undershoot, 3e-3) == 6
+    assert tap2_zero_forcing(transfer_values(1.0, 50.0), 3e-3) == 2
+    assert tap2_zero_forcing(transfer_values(1.0, -50.0), 3e-3) == 6
 
 
 def test_zero_forcing_code_stays_in_range():
-    values = {"tap2_step_mv": 1.0, "tap2_residue_pct": 0.0}
+    values = transfer_values(1.0)
     assert tap2_zero_forcing(values, 0.2) == 63
     assert tap2_zero_forcing(values, -0.2) == -63
 
@@ -34,16 +40,17 @@ def test_zero_forcing_code_rejects_missing_or_garbled_figures():
     with pytest.raises(BenchError):
         tap2_zero_forcing({"tap2_residue_pct": 0.0}, 3e-3)
     with pytest.raises(BenchError):
-        tap2_zero_forcing({"tap2_step_mv": 0.0, "tap2_residue_pct": 0.0}, 3e-3)
+        tap2_zero_forcing(transfer_values(0.0), 3e-3)
     with pytest.raises(BenchError):
-        tap2_zero_forcing({"tap2_step_mv": 1.0, "tap2_residue_pct": 0.0}, float("nan"))
+        tap2_zero_forcing(transfer_values(1.0), float("nan"))
 
 
 def test_held_term_follows_the_code_and_its_sign():
-    values = {"tap2_step_mv": 1.2}
+    values = transfer_values(1.2)
     assert tap2_held_term(values, 5) == pytest.approx(6e-3)
     assert tap2_held_term(values, -5) == pytest.approx(-6e-3)
     assert tap2_held_term(values, 0) == 0
+    assert tap2_held_term(transfer_values(term=compressed_mv), -45) == pytest.approx(-42.75e-3)
 
 
 def test_ctle_figures_at_the_tap2_code_keep_their_unit():
@@ -86,7 +93,7 @@ def printed_terms(codes, term=compressed_mv):
 
 
 def test_transfer_codes_take_their_neighbours_within_the_range():
-    assert tap2_neighbourhood(TAP2_TRANSFER_CODES) == [0, 1, 2, 7, 8, 9, 15, 16, 17, 31, 32, 33, 62, 63]
+    assert tap2_neighbourhood(TAP2_TRANSFER_CODES) == [0, 1, 2, 7, 8, 9, 15, 16, 17, 31, 32, 33, 47, 48, 49, 62, 63]
     assert tap2_neighbourhood([0]) == [0, 1]
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from measure import (MeasureError, edge_charge, loop_delays, align_and_compare, clock_pair, crossings, cursor_fit, decision_mismatches, energy_per_bit,
                      h1_transfer, kick_at_instants, kick_residual, level_room, main_cursor_peak, phasor, pulse_cursors, pulse_difference, quiet_level, regeneration_sensitivity, sample, sampling_error, saturation_margins,
-                     slicer_memory, selected_eye, supply_tone, tap2_edge_settling, tap2_local_step, tap2_settling, tap2_term_at,
+                     slicer_memory, selected_eye, supply_tone, tap2_edge_settling, tap2_local_step, tap2_settling,
                      tap2_transfer, threshold_fit, word_stream)
 from model.prbs import prbs7
 
@@ -839,22 +839,6 @@ def test_tap2_transfer_sorts_and_keeps_the_pairs():
         codes, terms = tap2_transfer(order)
         assert codes.tolist() == list(TAP2_CODES)
         assert terms == pytest.approx([compressed(code) for code in TAP2_CODES], abs=1e-12)
-
-
-def test_tap2_term_follows_a_compressed_transfer_between_its_codes():
-    # The spline holds a quadratic through zero exactly, so at code 45 it gives 42.75 mV, where the line from 32 to
-    # 63 would give 41.4 and the code times the mean step up to code 8 gives 59.4
-    transfer = tap2_transfer([(code, compressed(code)) for code in TAP2_CODES])
-    assert tap2_term_at(transfer, 45) == pytest.approx(42.75e-3, abs=1e-9)
-    assert tap2_term_at(transfer, -45) == pytest.approx(-42.75e-3, abs=1e-9)
-    assert tap2_term_at(transfer, np.array([0, 5, 63])) == pytest.approx([0.0, 6.75e-3, compressed(63)], abs=1e-9)
-
-
-def test_tap2_term_of_a_linear_transfer_is_the_code_times_the_step():
-    transfer = tap2_transfer([(code, 1.2e-3 * code) for code in TAP2_CODES])
-    assert tap2_term_at(transfer, 5) == pytest.approx(6.0e-3, abs=1e-9)
-    with pytest.raises(MeasureError):
-        tap2_term_at(transfer, 64)
 
 
 def test_tap2_transfer_rejects_a_swapped_sign_or_a_falling_term():

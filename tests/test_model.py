@@ -860,18 +860,25 @@ def test_tap2_sweep_finds_h2_in_codes():
         assert best == -12
 
 
-COMPRESSED = ([1, 8, 16, 32, 63], [1.4e-3, 10.0e-3, 18.0e-3, 32.0e-3, 50.5e-3])
+def compressed(code):
+    """A DAC whose step falls from 1.4 mV at code 0 to 0.14 mV at code 63."""
+    return 1.4e-3 * code - 1.0e-5 * code ** 2
+
+
+COMPRESSED = ([1, 8, 16, 32, 63], [compressed(code) for code in (1, 8, 16, 32, 63)])
 
 
 def test_tap2_weights_follow_the_measured_transfer():
-    weights = tap2_weights(COMPRESSED, [0, 1, 4, 8, 40, 63, -4, -63])
-    assert weights == pytest.approx([0.0, 1.4e-3, 1.4e-3 + 3 / 7 * 8.6e-3, 10.0e-3, 32.0e-3 + 8 / 31 * 18.5e-3,
-                                     50.5e-3, -(1.4e-3 + 3 / 7 * 8.6e-3), -50.5e-3], abs=1e-12)
+    # The spline holds a quadratic through zero exactly: 42.75 mV at code 45, where the line from 32 to 63 gives
+    # 41.4 mV and the code times the step at code 8 about 56 mV
+    weights = tap2_weights(COMPRESSED, [0, 1, 5, 45, 63, -5, -45])
+    assert weights == pytest.approx([0.0, 1.39e-3, 6.75e-3, 42.75e-3, compressed(63), -6.75e-3, -42.75e-3], abs=1e-12)
     assert tap2_weights(1.2e-3, [-3, 0, 10]) == pytest.approx([-3.6e-3, 0.0, 12e-3], abs=1e-15)
-    assert tap2_code(COMPRESSED, 25.0e-3) == pytest.approx(24.0, abs=1e-9)
-    assert tap2_code(COMPRESSED, -10.0e-3) == pytest.approx(-8.0, abs=1e-9)
+    assert tap2_code(COMPRESSED, 42.75e-3) == pytest.approx(45.0, abs=1e-9)
+    assert tap2_code(COMPRESSED, -6.75e-3) == pytest.approx(-5.0, abs=1e-9)
     for transfer in (([1, 8, 63], [1e-3, 0.5e-3, 40e-3]), ([1, 8, 62], [1e-3, 8e-3, 40e-3]), ([0, 8, 63], [0, 8e-3, 40e-3]),
-                     ([1, 63], [1e-3]), ([1, 63], [-1e-3, 40e-3]), ([1, 63], ["a", 40e-3]), 0.0, None):
+                     ([1, 63], [1e-3]), ([1, 63], [-1e-3, 40e-3]), ([1, 63], ["a", 40e-3]), 0.0, None,
+                     ([1, 2, 3, 63], [1e-3, 40e-3, 40.1e-3, 40.2e-3])):
         with pytest.raises(ModelError):
             tap2_weights(transfer, [5])
     with pytest.raises(ModelError):
@@ -879,11 +886,11 @@ def test_tap2_weights_follow_the_measured_transfer():
 
 
 def test_tap2_sweep_takes_the_measured_term():
-    # h2 = 25 mV is code 24 of the compressed transfer, where its step at code 8 would put it at 20
-    h = np.array([0.1, 0.0, 0.025])
-    best, _ = tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, COMPRESSED, 0.0, range(0, 40))
-    assert best == 24
-    assert tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, 10.0e-3 / 8, 0.0, range(0, 40))[0] == 20
+    # h2 = 42.75 mV is code 45 of the compressed transfer, where the mean step up to code 8 would put it at 32
+    h = np.array([0.1, 0.0, compressed(45)])
+    best, _ = tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, COMPRESSED, 0.0, range(0, 64))
+    assert best == 45
+    assert tap2_sweep(h, 0, Slicers(0.0, 0.0), 1e-3, compressed(8) / 8, 0.0, range(0, 64))[0] == 32
 
 
 def test_tap2_sweep_carries_the_residue():

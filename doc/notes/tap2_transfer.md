@@ -11,14 +11,15 @@ code times that step, which is 46 steps too large at code 63.
 tap2_transfer.sp holds the clocks and decisions still and reads the term from operating points: cke low and cko high
 pass de to the pair, and for each code half the fall of the differential CTLE output as de rises is the term. The
 codes come from the stimulus, so one deck serves the transfer and any later check. The blocks bench runs it at codes
-1, 8, 16, 32 and 63, each with its two neighbours (14 codes with code 0), wherever it runs the tap-2 runs, and prints
-the term and the step at each of the five codes. The step at a code is the slope between its two neighbours, and at
-code 63 the slope from code 62. The model interpolates with tap2_term_at, a not-a-knot cubic spline through the five
-terms and a zero term at code 0.
+1, 8, 16, 32, 48 and 63, each with its two neighbours (17 codes with code 0), wherever it runs the tap-2 runs, and
+prints the term and the step at each of those codes. The step at a code is the slope between its two neighbours, and
+at code 63 the slope from code 62. The model (tap2_weights) interpolates with a not-a-knot cubic spline through the
+terms and a zero term at code 0, and the blocks bench measures the term again at the trained code and its neighbours
+after training.
 
 | figure | meaning |
 |---|---|
-| tap2_term_C_mv | term at code C (1, 8, 16, 32, 63), positive sign |
+| tap2_term_C_mv | term at code C (1, 8, 16, 32, 48, 63), positive sign |
 | tap2_step_at_C_mv | step at code C from its neighbours |
 | tap2_term_trained_mv | term measured at a trained code (tap2_trained_start and tap2_trained_read) |
 | tap2_term_interp_mv | term at that code from the spline |
@@ -83,7 +84,7 @@ codes.
 | straight lines with code 48 added | 0.6 | 0.8 | 0.3 |
 | natural spline, the five codes | 0.78 | 0.76 | 0.47 |
 
-Adding code 48 to TAP2_TRANSFER_CODES costs three more codes, about 0.4 CPU-s, and would leave room for the
+Code 48 is therefore measured as well. It costs three more codes, about 0.4 CPU-s, and leaves room for the
 difference from the transient figures.
 
 ## Run time
