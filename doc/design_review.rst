@@ -645,8 +645,8 @@ Review of tap 2 as built
 
 The slice with tap 2 was read as a design review by one circuit reviewer and one reviewer of the logic and the model,
 each with only the specification, the plan and the earlier findings, who reran copies of the committed decks and the
-model's sweeps. W1, W2 and W4 are repaired in the circuits and benches. W3 and W5 to W8 concern the model and the
-logic and are open; their planned tests are named below.
+model's sweeps. W1, W2 and W4 are repaired in the circuits and benches, and W6 and W7 in the logic. W3, W5 and W8
+concern the model and are open; their planned tests are named below.
 
 .. list-table::
    :header-rows: 1
@@ -714,13 +714,17 @@ logic and are open; their planned tests are named below.
    * - W6
      - Tap 2 clips one code inside its range, since one outward vote at code 63 raises clip.
      - low
-     - Open for the logic's work.
-     - Planned: a logic bench case whose zero-forcing code is 62.4.
+     - At magnitude 63 an outward balance of votes is carried from pair to pair, and tap 2 clips once it reaches 64
+       votes outward; an inward balance steps it back (doc/notes/tap2_clip_near_end.md).
+     - Logic bench cases tap2_near_end (zero-forcing code 62.4, done at 62 or 63 without clip) and tap2_clip_above,
+       tap2_clip_below (70 codes, clip).
    * - W7
      - Releasing an override leaves code_tap2 at the overridden value.
      - low
-     - Open for the logic's work.
-     - Planned: a logic bench case that reads code_tap2 back after an error-slicer scan.
+     - Once adaptation has finished, the pins take tap 2's window mean on every word without an override
+       (doc/notes/tap2_override_release.md).
+     - Logic bench case tap2_override_release (error-slicer scan with tap 2 at zero in RUN, every code read back at
+       its trained value after the release).
    * - W8
      - The burst recursion overstates P(L=2) at 24 dB five to eight times, since the tail beyond h2 is drawn afresh
        for every bit.

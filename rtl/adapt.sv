@@ -19,7 +19,7 @@ module adapt #(
     output logic signed [9:0]  error_term,     // level now on the error slicer
     output logic               tap2_load,      // the tap-2 code takes tap2_next
     output logic signed [6:0]  tap2_next,
-    output logic               tap2_clip,      // tap 2 at its end wants to go on
+    output logic               tap2_clip,      // tap 2 at its end, its votes still outward
     output logic [7:0]         steps,
     output logic [3:0]         reversals_pp,
     output logic [3:0]         reversals_mp,
@@ -31,6 +31,7 @@ module adapt #(
     localparam logic signed [9:0] LEVEL_MAX = 10'sd511;
     localparam logic signed [9:0] LEVEL_MIN = -10'sd512;
     localparam logic signed [6:0] TAP2_MAX = 7'sd63;
+    localparam logic signed [7:0] CLIP_BALANCE = 8'sd64;
     localparam logic [5:0] STEP_VOTES = 6'd16;
     localparam logic [4:0] WINDOW = 5'd16;
 
@@ -49,8 +50,8 @@ module adapt #(
     logic signed [10:0] sum_t2;
     logic signed [9:0]  stepped, next_level;
     logic               at_limit, reversal;
-    logic signed [7:0]  balance;              // tap-2 votes for less their votes against, over a pair of steps
-    logic               up_t2, tie_t2, at_limit_t2, moving_t2, reversal_t2;
+    logic signed [7:0]  balance;              // tap-2 votes for less votes against, over a pair of steps or more
+    logic               up_t2, tie_t2, at_limit_t2, outward_t2, holding_t2, moving_t2, reversal_t2;
     logic signed [6:0]  stepped_t2, next_t2;
     logic               tap2_running, pair_end, finishing;
     logic               opened, settled, long_enough, converged, signal_low;
@@ -150,6 +151,14 @@ module adapt #(
     assign next_t2 = tie_t2 || at_limit_t2 ? tap2 : stepped_t2;
     assign reversal_t2 = moved_t2 && up_t2 != direction_t2;
 
+    // CLIP OF TAP 2
+    // At the end of its range tap 2 keeps its balance from pair to pair while the balance points outward, and
+    // clips once it reaches CLIP_BALANCE votes. One outward pair at the end does not clip, because the dither
+    // reaches code 63 when the optimum is 62. A balance that turns inward steps tap 2 back as usual, and a tie clears
+    // it. A pair adds at most 62 votes, so the balance stays within its 8 bits.
+    assign outward_t2 = up_t2 ? balance >= CLIP_BALANCE : balance <= -CLIP_BALANCE;
+    assign holding_t2 = tap2_running && at_limit_t2 && !outward_t2;
+
     // END CONDITIONS
     // One window of 16 pairs of steps sums the values of L++, L-+ and tap 2. It opens once each of them has
     // reversed, so that the climbs stay out of it, and opens again while any of them has reversed fewer than 8
@@ -165,9 +174,12 @@ module adapt #(
 
     assign finishing = running && !signal_low && converged;
     assign pair_end = running && !signal_low && !converged && closing && target_mp;
-    assign tap2_clip = pair_end && tap2_running && at_limit_t2;
-    assign tap2_load = finishing || (pair_end && moving_t2 && !at_limit_t2);
-    assign tap2_next = finishing ? mean_t2 : next_t2;
+    assign tap2_clip = pair_end && tap2_running && at_limit_t2 && outward_t2;
+
+    // Once adaptation has finished, the pins take the window's mean on every word, so that releasing an override
+    // restores the trained code as it restores the thresholds.
+    assign tap2_load = finishing || finished || (pair_end && moving_t2 && !at_limit_t2);
+    assign tap2_next = finishing || finished ? mean_t2 : next_t2;
 
     // STEPS
     always_ff @(posedge clk)
@@ -258,7 +270,7 @@ module adapt #(
 
             // Tap 2 and the window, once a pair
             if (target_mp) begin
-                balance <= '0;
+                if (!holding_t2) balance <= '0;
                 if (moving_t2) begin
                     if (reversal_t2 && reversals_t2 != 4'd15) reversals_t2 <= reversals_t2 + 4'd1;
                     direction_t2 <= up_t2;

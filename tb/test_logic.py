@@ -8,8 +8,8 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 
-from tb.line import (MID_CODE, SLICERS, TAP2_MAGNITUDE, TAP2_SIGN, TOP_CODE, Line, LineModel, load_model,
-                     prbs_words, tap2_signed)
+from tb.line import (CHECKED_PATTERN, MID_CODE, SLICERS, TAP2_MAGNITUDE, TAP2_SIGN, TOP_CODE, TRAINING_PATTERN, Line,
+                     LineModel, load_model, prbs_words, tap2_signed)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -158,11 +158,15 @@ class WordStream:
 
 
 class Bench:
-    """Drives ck1g and the lane's d/e groups from the line model, and the APB port on the word clock."""
+    """Drives ck1g and the lane's d/e groups from the line model, and the APB port on the word clock.
 
-    def __init__(self, dut, model, seed):
+    As the link layer, it has the far end send its training pattern from each start and PRBS7 from LINK_DELAY_WORDS
+    after the logic raises done.
+    """
+
+    def __init__(self, dut, model, seed, training_pattern=TRAINING_PATTERN):
         self.dut = dut
-        self.line = Line(model, seed=seed)
+        self.line = Line(model, seed=seed, training_pattern=training_pattern)
         self.codes_in = (dut.code_ep, dut.code_em, dut.code_op, dut.code_om, dut.code_err)
         self.source = None
         self.words = 0
@@ -187,6 +191,7 @@ class Bench:
         cocotb.start_soon(self._drive())
         for name in FLAGS:
             cocotb.start_soon(self._watch(name))
+        cocotb.start_soon(self._far_end())
         await Timer(RESET_NS, unit="ns")
         dut.rst.value = 0
         await ClockCycles(dut.word_clk, 8)
@@ -232,6 +237,12 @@ class Bench:
         while True:
             await RisingEdge(signal)
             self.raised[name] = self.words
+
+    async def _far_end(self):
+        while True:
+            await RisingEdge(self.dut.done)
+            await ClockCycles(self.dut.word_clk, LINK_DELAY_WORDS)
+            self.line.training = False
 
     def link(self, sending, quiet):
         self.line.sending = sending
@@ -305,6 +316,7 @@ class Bench:
 async def start(bench, registers=()):
     for address, value in ((HOLD_SHIFT, SHORT_HOLD_SHIFT), *registers):
         await bench.write(address, value)
+    bench.line.training = True
     await bench.write(CTRL, START)
     return bench.words
 
@@ -453,8 +465,8 @@ async def run_checks(bench, checks):
     checks.equal(f"errors over {RUN_WORDS} words", await bench.read(ERRORS) - before, 0)
 
 
-async def training_case(dut, checks, corner, seed):
-    bench = await Bench(dut, load_model(CASES / f"model_{corner}.json"), seed).begin()
+async def training_case(dut, checks, corner, seed, training_pattern=TRAINING_PATTERN):
+    bench = await Bench(dut, load_model(CASES / f"model_{corner}.json"), seed, training_pattern).begin()
     await train(bench, checks)
     await run_checks(bench, checks)
     return bench
@@ -462,7 +474,8 @@ async def training_case(dut, checks, corner, seed):
 
 @case
 async def training_tt(dut, checks):
-    return await training_case(dut, checks, "tt", 11)
+    # A far end that sends PRBS7 throughout, as the logic must still train on one
+    return await training_case(dut, checks, "tt", 11, CHECKED_PATTERN)
 
 
 @case
@@ -483,6 +496,10 @@ MODEL_24DB = CASES / "model_tt_24db.json"
 OUT_OF_RANGE_H2_V = 0.060
 # A code of 40 left on the pins is 36 mV of tap 2, far beyond the 4-code checks of calibration.
 LEFT_TAP2 = 40
+# h2 whose zero-forcing code lies within the range but so near its end that the dither reaches code 63
+INSIDE_ZERO_FORCING = 62.4
+# An error-slicer scan in RUN overrides the error code and holds tap 2 at zero.
+SCAN_ERROR_CODE = 200
 
 
 @case
@@ -545,6 +562,53 @@ async def tap2_clip_above(dut, checks):
 @case
 async def tap2_clip_below(dut, checks):
     return await tap2_clip_case(dut, checks, -OUT_OF_RANGE_H2_V, 18)
+
+
+async def tap2_near_end_case(dut, checks, seed):
+    model = load_model(CASES / "model_tt.json")
+    cursors = model.cursors.copy()
+    magnitudes = np.concatenate([[0], model.tap2_codes])
+    terms = np.concatenate([[0.0], model.tap2_terms])
+    cursors[model.pre + 2] = (1.0 - model.tap2_residue) * np.interp(INSIDE_ZERO_FORCING, magnitudes, terms)
+    bench = await Bench(dut, model_with("tt", cursors_v=list(cursors)), seed).begin()
+    checks.near("zero-forcing code", bench.line.model.tap2_zero_forcing(), INSIDE_ZERO_FORCING, 0.01)
+    found = await train(bench, checks)
+    checks.check("tap 2 ends at 62 or 63", found["tap2"] in (TAP2_MAGNITUDE - 1, TAP2_MAGNITUDE), f"{found['tap2']}")
+    checks.check("never clip", "clip" not in bench.raised, f"clip at word {bench.raised.get('clip')}")
+    return bench
+
+
+@case
+async def tap2_near_end(dut, checks):
+    return await tap2_near_end_case(dut, checks, 19)
+
+
+@case
+async def tap2_override_release(dut, checks):
+    # An error-slicer scan in RUN: the thresholds stay, the error code moves and tap 2 is held at zero. Releasing the
+    # override must bring back every trained code, tap 2's among them.
+    bench = await Bench(dut, load_model(MODEL_24DB), 20).begin()
+    found = await train(bench, checks)
+    checks.check("tap 2 trained away from zero", found["tap2"] != 0, f"{found['tap2']}")
+    trained = {name: bench.level(f"code_{name}") for name in (*SLICERS, "tap2")}
+
+    await bench.write(OVERRIDE_CODES, await bench.read(CODES))
+    await bench.write(OVERRIDE_ERR, SCAN_ERROR_CODE)
+    await bench.write(CTRL, OVERRIDE)
+    await bench.words_pass(2)
+    checks.equal("code_err under the override", bench.level("code_err"), SCAN_ERROR_CODE)
+    checks.equal("code_tap2 under the override", bench.level("code_tap2"), 0)
+    checks.equal("CODE_ERR's tap-2 field under the override", field(await bench.read(CODE_ERR), CODE_TAP2_FIELD, 7), 0)
+
+    await bench.write(CTRL, 0)
+    await bench.words_pass(2)
+    released = {name: bench.level(f"code_{name}") for name in (*SLICERS, "tap2")}
+    checks.equal("codes after the release", released, trained)
+    checks.equal("CODE_ERR's tap-2 field after the release", field(await bench.read(CODE_ERR), CODE_TAP2_FIELD, 7),
+                 found["code_tap2"])
+    checks.equal("still RUN", STATE_NAMES[await bench.state()], "RUN")
+    checks.equal("flags after the release", bench.flags(), {"done": 1, "cal_fail": 0, "clip": 0, "timeout": 0})
+    return bench
 
 
 @case

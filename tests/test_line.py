@@ -2,10 +2,11 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from tb.line import (FIELDS, Line, LineModel, LineModelError, load_model, longest_prbs_run, pack, prbs_words,
-                     tap2_signed, unpack)
+from tb.line import (CHECKED_PATTERN, FIELDS, Line, LineModel, LineModelError, load_model, longest_prbs_run, pack,
+                     prbs_words, tap2_signed, unpack)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -14,8 +15,8 @@ ALWAYS_ONE = 0
 
 
 def fields(**changes):
-    """A lane with a 100 mV main cursor, a 2 mV DAC step about code 128, a 1 mV tap-2 step with a residue of 0.1,
-    no offsets and no noise."""
+    """A lane with a 100 mV main cursor, a 2 mV DAC step about code 128, a tap-2 term of 1 mV a code with a residue
+    of 0.1, no offsets, no memory and no noise."""
     base = {
         "corner": "test",
         "cursors_v": [0.0, 0.0, 0.1, 0.0, 0.0],
@@ -27,8 +28,10 @@ def fields(**changes):
         "quiet_offset_v": 0.0,
         "dac_settle_words": 0,
         "cal_short_fraction": 0.8,
-        "tap2_step_v": 0.001,
+        "tap2_codes": [1, 63],
+        "tap2_terms_v": [0.001, 0.063],
         "tap2_residue": 0.1,
+        "memory_v": 0.0,
     }
     base.update(changes)
     return base
@@ -36,6 +39,10 @@ def fields(**changes):
 
 def line(latency=0, seed=1, **changes):
     return Line(LineModel.from_dict(fields(**changes)), seed=seed, lane_latency_groups=latency)
+
+
+def bits_of(words):
+    return np.concatenate([unpack(word, 32) for word in words])
 
 
 def codes(ep=128, em=128, op=128, om=128, err=128):
@@ -108,6 +115,7 @@ def test_prbs_through_the_selected_slicers():
     model = load_model(ROOT / "tests/cases/model_tt.json")
     lane = Line(model, seed=3, lane_latency_groups=0)
     lane.sending = True
+    lane.training = False
     trims = {name: round(model.expected_trim(name)) for name in ("ep", "em", "op", "om", "err")}
     h1, _ = model.optimum_h1()
     present = codes(128 + trims["ep"] + h1, 128 + trims["em"] - h1, 128 + trims["op"] + h1, 128 + trims["om"] - h1)
@@ -133,6 +141,7 @@ def test_cal_short_scales_the_signal():
     for cal_short, code, expect_data in ((1, 167, True), (1, 169, False), (0, 169, True), (0, 179, False)):
         lane = line(seed=5)
         lane.sending = True
+        lane.training = False
         words = [word_of(lane.word(codes(ep=code, op=code), 3, 3, cal_short)) for _ in range(12)]
         if expect_data:
             assert longest_prbs_run(words[1:]) == 11 * 32 - 7
@@ -160,12 +169,12 @@ def test_tap2_pins_out_of_range_fail(pins):
         tap2_signed(pins)
 
 
-def tap2_pattern(step, residue, code, count=32):
+def tap2_pattern(term, residue, count=32):
     """Decisions of a quiet line 1 mV below a threshold of 8 mV, with d[n-1] to d[n-3] starting at -1."""
     decisions = [-1.0] * 3
     bits = []
     for _ in range(count):
-        sample = -0.001 - code * step * ((1 - residue) * decisions[-2] + residue * decisions[-3])
+        sample = -0.001 - term * ((1 - residue) * decisions[-2] + residue * decisions[-3])
         bit = int(sample > 0.008)
         bits.append(bit)
         decisions.append(2.0 * bit - 1.0)
@@ -177,21 +186,56 @@ def test_tap2_known_answer():
     quiet = line(quiet_offset_v=-0.001)
     groups = quiet.word(codes(ep=132, op=132, err=132), 3, 3, code_tap2=10)
     expected = ([1, 1, 0, 0, 0] * 7)[:32]
-    assert expected == tap2_pattern(0.001, 0.1, 10)
+    assert expected == tap2_pattern(0.010, 0.1)
     assert word_of(groups) == pack(expected)
     assert errors_of(groups) == pack(expected[0::2])
     later = quiet.word(codes(ep=132, op=132, err=132), 3, 3, code_tap2=10)
     assert word_of(later) == pack(([1, 1, 0, 0, 0] * 14)[32:64])
 
 
-@pytest.mark.parametrize("change, pins", [({"tap2_step_v": 0.002}, 10), ({"tap2_residue": 0.0}, 10), ({}, 0x4A),
-                                          ({}, 0)])
-def test_tap2_step_residue_and_sign_change_the_answer(change, pins):
+@pytest.mark.parametrize("change, pins", [({"tap2_terms_v": [0.002, 0.126]}, 10), ({"tap2_residue": 0.0}, 10),
+                                          ({}, 0x4A), ({}, 0)])
+def test_tap2_term_residue_and_sign_change_the_answer(change, pins):
     quiet = line(quiet_offset_v=-0.001, **change)
     seen = word_of(quiet.word(codes(ep=132, op=132, err=132), 3, 3, code_tap2=pins))
     model = quiet.model
-    assert seen == pack(tap2_pattern(model.tap2_step, model.tap2_residue, tap2_signed(pins)))
+    assert seen == pack(tap2_pattern(model.tap2_term(tap2_signed(pins)), model.tap2_residue))
     assert seen != pack(([1, 1, 0, 0, 0] * 7)[:32])
+
+
+# A transfer that compresses: 10 mV at code 8, where a step of 1.25 mV a code would give 10 mV
+COMPRESSED = {"tap2_codes": [1, 8, 62, 63], "tap2_terms_v": [0.0014, 0.010, 0.04999, 0.0505]}
+
+
+@pytest.mark.parametrize("code, term_mv", [(0, 0.0), (1, 1.4), (-1, -1.4), (8, 10.0), (4, 1.4 + 3 * 8.6 / 7),
+                                           (35, 10.0 + 27 * 39.99 / 54), (-35, -(10.0 + 27 * 39.99 / 54)),
+                                           (63, 50.5), (-63, -50.5)])
+def test_tap2_term_interpolated_in_the_transfer(code, term_mv):
+    model = LineModel.from_dict(fields(**COMPRESSED))
+    assert model.tap2_term(code) == pytest.approx(1e-3 * term_mv, abs=1e-12)
+
+
+@pytest.mark.parametrize("code", [64, -64])
+def test_tap2_term_out_of_range_fails(code):
+    with pytest.raises(LineModelError):
+        LineModel.from_dict(fields(**COMPRESSED)).tap2_term(code)
+
+
+def test_tap2_transfer_in_the_line():
+    # The compressed transfer gives at code 8 the 10 mV that the linear one gives at code 10.
+    quiet = line(quiet_offset_v=-0.001, **COMPRESSED)
+    groups = quiet.word(codes(ep=132, op=132, err=132), 3, 3, code_tap2=8)
+    assert word_of(groups) == pack(([1, 1, 0, 0, 0] * 7)[:32])
+
+
+@pytest.mark.parametrize("h2_mv, code", [(0.95 * (1.4 + 3 * 8.6 / 7), 4.0), (-0.95 * (1.4 + 3 * 8.6 / 7), -4.0),
+                                         (0.95 * 0.7, 0.5), (0.95 * 50.5, 63.0), (0.95 * 51.01, 64.0),
+                                         (-0.95 * 51.52, -65.0), (0.0, 0.0)])
+def test_tap2_zero_forcing_inverts_the_transfer(h2_mv, code):
+    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02, 1e-3 * h2_mv], tap2_residue=0.05,
+                                       **COMPRESSED))
+    assert model.tap2_zero_forcing() == pytest.approx(code, abs=1e-9)
+    assert model.optimum_tap2() == int(math.copysign(min(63, math.floor(abs(code) + 0.5)), code))
 
 
 def test_tap2_code_settles_as_the_threshold_codes():
@@ -204,7 +248,7 @@ def test_tap2_code_settles_as_the_threshold_codes():
                                                   (0.0105, 0.5, 23), (0.0, 0.05, 0), (0.1, 0.05, 63),
                                                   (-0.1, 0.05, -63)])
 def test_tap2_zero_forcing_optimum(h2, residue, optimum):
-    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02, h2], tap2_step_v=0.0009,
+    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02, h2], tap2_terms_v=[0.0009, 0.0567],
                                        tap2_residue=residue))
     assert model.optimum_tap2() == optimum
     assert model.tap2_zero_forcing() == pytest.approx(h2 / ((1 - residue) * 0.0009))
@@ -214,6 +258,67 @@ def test_tap2_optimum_without_h2_in_the_cursors():
     model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02]))
     assert model.h2 == 0.0
     assert model.optimum_tap2() == 0
+
+
+# SLICER MEMORY
+# A quiet line 0.5 mV above threshold code 128, with a memory of 1 mV. Every slicer starts as if its last decision
+# were 0.
+
+def test_memory_turns_each_slicer_against_its_own_last_decision():
+    # Threshold -1 mV after a 0 and +1 mV after a 1, so each phase decides 1, 0, 1, 0 and the even error slicer too.
+    quiet = line(quiet_offset_v=0.0005, memory_v=0.001)
+    assert quiet.word(codes(), 3, 3) == [(0x33, 0x5)] * 4
+    assert quiet.word(codes(), 3, 3) == [(0x33, 0x5)] * 4
+
+
+@pytest.mark.parametrize("memory, groups", [(0.0, (0xFF, 0xF)), (-0.001, (0x00, 0x0)), (0.0004, (0xFF, 0xF))])
+def test_memory_sign_and_size(memory, groups):
+    # A negative memory holds a slicer on its last decision; one smaller than the 0.5 mV leaves every decision 1.
+    quiet = line(quiet_offset_v=0.0005, memory_v=memory)
+    assert quiet.word(codes(), 3, 3) == [groups] * 4
+
+
+def test_memory_follows_the_slicers_own_decisions_when_not_selected():
+    # While the +h1 slicers are selected and decide 1, the -h1 slicers decide 1, 0, 1, 0 on their own, ending on 0.
+    # Selected next, they go on with 1, not with the 0 that the selected 1s would have given them.
+    quiet = line(quiet_offset_v=0.0005, memory_v=0.001)
+    assert word_of(quiet.word(codes(ep=ALWAYS_ONE, op=ALWAYS_ONE), 3, 3)) == 0xFFFFFFFF
+    assert word_of(quiet.word(codes(ep=ALWAYS_ONE, op=ALWAYS_ONE), 3, 0)) == 0x33333333
+
+
+# FAR-END PATTERN
+
+def far_end_bits(words=40, **arguments):
+    """Decisions on a line with only a main cursor, so that they are the bits sent."""
+    lane = Line(LineModel.from_dict(fields()), seed=9, lane_latency_groups=0, **arguments)
+    lane.sending = True
+    return lane, lambda: bits_of([word_of(lane.word(codes())) for _ in range(words)])[32:]
+
+
+def obey(bits, order, tap):
+    """Whether every bit is the sum of the bits order and tap places before it."""
+    return bool(np.all(bits[order:] == bits[order - tap:-tap] ^ bits[:-order]))
+
+
+def test_far_end_trains_on_prbs15_then_sends_prbs7():
+    lane, sent = far_end_bits()
+    assert lane.training and lane.pattern == "prbs15"
+    bits = sent()
+    assert obey(bits, 15, 14) and not obey(bits, 7, 6)
+    lane.training = False
+    assert lane.pattern == CHECKED_PATTERN
+    bits = sent()[32:]
+    assert obey(bits, 7, 6) and not obey(bits, 15, 14)
+
+
+def test_far_end_may_train_on_prbs7():
+    lane, sent = far_end_bits(training_pattern="prbs7")
+    assert obey(sent(), 7, 6)
+
+
+def test_unknown_training_pattern_fails():
+    with pytest.raises(LineModelError):
+        Line(LineModel.from_dict(fields()), training_pattern="prbs31")
 
 
 # SWEPT OPTIMUM
@@ -237,7 +342,7 @@ def test_training_models_load():
         model = load_model(ROOT / f"tests/cases/model_{corner}.json")
         assert model.corner == corner
         optimum[corner] = model.optimum_h1()[0], model.optimum_tap2()
-    assert optimum == {"tt": (4, 0), "ss": (8, -4), "ff": (4, 5)}
+    assert optimum == {"tt": (4, 0), "ss": (8, -3), "ff": (4, 5)}
 
 
 def test_model_at_24_db_loads():
@@ -275,11 +380,26 @@ def test_missing_field_fails(name):
     {"pre": 4},
     {"dac_settle_words": 2.5},
     {"cal_short_fraction": 1.5},
-    {"tap2_step_v": 0.0},
-    {"tap2_step_v": -0.0009},
-    {"tap2_step_v": "0.9 mV"},
-    {"tap2_step_v": math.nan},
-    {"tap2_step_v": None},
+    {"tap2_codes": [0, 63]},
+    {"tap2_codes": [1, 62]},
+    {"tap2_codes": [1, 64]},
+    {"tap2_codes": [63, 1]},
+    {"tap2_codes": [1.0, 63]},
+    {"tap2_codes": [True, 63]},
+    {"tap2_codes": "1, 63"},
+    {"tap2_codes": [63], "tap2_terms_v": [0.0567]},
+    {"tap2_codes": [1, 30, 30, 63], "tap2_terms_v": [0.001, 0.02, 0.021, 0.05]},
+    {"tap2_codes": [1, 30, 63]},
+    {"tap2_terms_v": [0.0, 0.0567]},
+    {"tap2_terms_v": [-0.001, 0.0567]},
+    {"tap2_terms_v": [0.0567, 0.0009]},
+    {"tap2_terms_v": [0.001, 0.001]},
+    {"tap2_terms_v": [0.001, math.nan]},
+    {"tap2_terms_v": ["0.9 mV", 0.0567]},
+    {"tap2_terms_v": None},
+    {"memory_v": None},
+    {"memory_v": "0.5 mV"},
+    {"memory_v": math.inf},
     {"tap2_residue": -0.51},
     {"tap2_residue": 1.0},
     {"tap2_residue": 1.5},

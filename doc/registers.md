@@ -56,13 +56,15 @@ data slicers' sums do not change. mirror holds through ADAPT and RUN and is clea
 
 code_tap2 sets the tap-2 current in sign and magnitude: bit 6 is the sign and bits 5:0 the magnitude, so the tap
 subtracts (1 - 2 x bit 6) x magnitude x the tap's step times d[n-2] from every slicer's sample. A positive h2 is
-cancelled with bit 6 at 0. The code pins hold the tap's own state rather than a sum. They keep their value outside
-training, including the value written by an override after the override ends, and read zero from the word after
-start until calibration ends. With the selects forced during calibration, a live tap 2 would bring each slicer's own
+cancelled with bit 6 at 0. The code pins hold the tap's own state rather than a sum. Once adaptation has finished
+they take the trained code, the mean of tap 2's window, on every word without an override, so releasing an override
+restores it as it restores the threshold codes. Before the first training, and after a training that stopped, they
+keep the value written by an override after the override ends. They read zero from the word after start until
+calibration ends. With the selects forced during calibration, a live tap 2 would bring each slicer's own
 decision back two UI later and make the calibration votes alternate.
 
-In ADAPT and RUN a threshold sum outside 0..255 raises clip and stops training, and so does a step of tap 2 past a
-magnitude of 63. The code pins, cal_short, sel_force and sel_value are registered, so they change one word after the
+In ADAPT and RUN a threshold sum outside 0..255 raises clip and stops training, and so does tap 2 at a magnitude of
+63 while its votes keep pointing outward. The code pins, cal_short, sel_force and sel_value are registered, so they change one word after the
 logic decides a new value.
 
 ## Training
@@ -96,7 +98,14 @@ Tap 2 steps once for each pair of level steps, at the end of the step of L-+. Ov
 steps it counts the error decisions that equal d[n-2], the even data bit two UI earlier, against those that differ,
 and moves one code up when the first are more and down when they are fewer. It holds on a tie. Tap 2 starts from
 zero once both levels have reversed direction, because while a level climbs every error decision is 1 and the count
-follows the data alone. A code that wants to pass a magnitude of 63 raises clip.
+follows the data alone. At a magnitude of 63 a count that points outward is carried into the next pair instead of
+cleared, and tap 2 raises clip once the carried count reaches 64 votes outward. A count that turns inward steps tap 2
+back, and a tie clears it. One outward pair at 63 therefore does not clip, since the dither reaches 63 when the
+optimum is 62.
+
+During ADAPT the far end should send a pattern longer than PRBS7 (the logic bench's line sends PRBS15), because
+sign-sign adaptation over the 127 samples of PRBS7 settles where that finite set of votes balances. The checker stays
+on PRBS7, so the far end returns to it once done is raised.
 
 Once L++, L-+ and tap 2 have each reversed direction, their next 16 values, one a pair of steps, are summed in one
 window. The window starts again while any of them has reversed fewer than 8 times. Adaptation ends once all three have

@@ -21,3 +21,13 @@ to 5 against a swept optimum of 4 (blocks bench, schematic, and the lane benches
 code, and tt and ss train to their optima (0 and -3). The sampling instant at ff moved 1.9 ps later, where h2 is
 4.0 mV instead of 4.5 mV. The bias of training on PRBS7 is still there, so tap2_optimum left signoff/pending on a
 smaller h2 rather than on a cure.
+
+## PRBS15 during adaptation
+
+The far end of the logic bench's line now trains on PRBS15 and goes back to PRBS7 two words after the logic raises
+done, as a link layer would tell it to; the bench sets it back to PRBS15 on every start. One period of PRBS15 holds
+every 15-bit pattern but the all-zero one, so the tap-2 votes see the bit patterns of the cursors that the line models
+carry as random data would. PRBS31 adds nothing for cursors within 15 UI and would have to run bit by bit in the line
+model. The case training_tt keeps the far end on PRBS7 throughout, since a far end that cannot send a longer pattern
+must still train. With PRBS15 the ff line model trains tap 2 to 5 (zero-forcing 5.1), ss to -4 (-2.9 with the typed
+transfer of the tap-2 DAC) and the 24 dB model to 11 and 13 on two seeds (12.3).
