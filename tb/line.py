@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.lane import ModelError, tap2_code, tap2_weights
 from model.prbs import prbs7, prbs15
 
 SLICERS = ("ep", "em", "op", "om", "err")
@@ -184,12 +185,11 @@ class LineModel:
         return float(self.cursors[index]) if index < self.cursors.size else 0.0
 
     def tap2_term(self, code):
-        """Tap-2 term in volts at a signed code, interpolated in the measured transfer, 0 at code 0."""
+        """Tap-2 term in volts at a signed code, interpolated in the measured transfer as the model does."""
         code = int(code)
         if abs(code) > TAP2_MAGNITUDE:
             raise LineModelError(f"a tap-2 code lies from -{TAP2_MAGNITUDE} to {TAP2_MAGNITUDE}, got {code}")
-        term = np.interp(abs(code), np.concatenate([[0], self.tap2_codes]), np.concatenate([[0.0], self.tap2_terms]))
-        return math.copysign(float(term), code)
+        return float(tap2_weights((self.tap2_codes, self.tap2_terms), [code])[0])
 
     def tap2_zero_forcing(self):
         """Tap-2 code, not rounded, that cancels h2 on d[n-2]; the residue moves the rest onto d[n-3].
@@ -201,7 +201,7 @@ class LineModel:
         codes = np.concatenate([[0], self.tap2_codes])
         terms = np.concatenate([[0.0], self.tap2_terms])
         if wanted <= terms[-1]:
-            code = float(np.interp(wanted, terms, codes))
+            code = abs(tap2_code((self.tap2_codes, self.tap2_terms), wanted))
         else:
             code = codes[-1] + (wanted - terms[-1]) * (codes[-1] - codes[-2]) / (terms[-1] - terms[-2])
         return math.copysign(code, self.h2)
@@ -227,6 +227,10 @@ def _tap2_transfer(codes, terms):
         raise LineModelError(f"tap2_codes must rise strictly from 1 or more to {TAP2_MAGNITUDE}, got {codes.tolist()}")
     if terms[0] <= 0.0 or np.any(np.diff(terms) <= 0.0):
         raise LineModelError(f"tap2_terms_v must be above 0 V and rise strictly, got {terms.tolist()}")
+    try:
+        tap2_weights((codes, terms), [TAP2_MAGNITUDE])
+    except ModelError as error:
+        raise LineModelError(f"the tap-2 transfer: {error}") from None
     return codes, terms
 
 

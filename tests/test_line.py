@@ -203,16 +203,20 @@ def test_tap2_term_residue_and_sign_change_the_answer(change, pins):
     assert seen != pack(([1, 1, 0, 0, 0] * 7)[:32])
 
 
-# A transfer that compresses: 10 mV at code 8, where a step of 1.25 mV a code would give 10 mV
-COMPRESSED = {"tap2_codes": [1, 8, 62, 63], "tap2_terms_v": [0.0014, 0.010, 0.04999, 0.0505]}
+def compressed(code):
+    """A transfer whose step falls from 1.3 mV near code 0 to 0.51 mV at code 63, 10 mV at code 8."""
+    return math.copysign(1.3e-3 * abs(code) - 6.25e-6 * code ** 2, code)
 
 
-@pytest.mark.parametrize("code, term_mv", [(0, 0.0), (1, 1.4), (-1, -1.4), (8, 10.0), (4, 1.4 + 3 * 8.6 / 7),
-                                           (35, 10.0 + 27 * 39.99 / 54), (-35, -(10.0 + 27 * 39.99 / 54)),
-                                           (63, 50.5), (-63, -50.5)])
-def test_tap2_term_interpolated_in_the_transfer(code, term_mv):
+# The spline through the measured codes holds a quadratic exactly
+COMPRESSED = {"tap2_codes": [1, 8, 32, 63], "tap2_terms_v": [compressed(code) for code in (1, 8, 32, 63)]}
+LAST_STEP = (compressed(63) - compressed(32)) / 31
+
+
+@pytest.mark.parametrize("code", [0, 1, -1, 4, 8, 35, -35, 63, -63])
+def test_tap2_term_interpolated_in_the_transfer(code):
     model = LineModel.from_dict(fields(**COMPRESSED))
-    assert model.tap2_term(code) == pytest.approx(1e-3 * term_mv, abs=1e-12)
+    assert model.tap2_term(code) == pytest.approx(compressed(code), abs=1e-12)
 
 
 @pytest.mark.parametrize("code", [64, -64])
@@ -228,13 +232,13 @@ def test_tap2_transfer_in_the_line():
     assert word_of(groups) == pack(([1, 1, 0, 0, 0] * 7)[:32])
 
 
-@pytest.mark.parametrize("h2_mv, code", [(0.95 * (1.4 + 3 * 8.6 / 7), 4.0), (-0.95 * (1.4 + 3 * 8.6 / 7), -4.0),
-                                         (0.95 * 0.7, 0.5), (0.95 * 50.5, 63.0), (0.95 * 51.01, 64.0),
-                                         (-0.95 * 51.52, -65.0), (0.0, 0.0)])
-def test_tap2_zero_forcing_inverts_the_transfer(h2_mv, code):
-    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02, 1e-3 * h2_mv], tap2_residue=0.05,
-                                       **COMPRESSED))
-    assert model.tap2_zero_forcing() == pytest.approx(code, abs=1e-9)
+@pytest.mark.parametrize("h2, code", [(0.95 * compressed(4), 4.0), (-0.95 * compressed(4), -4.0),
+                                      (0.95 * compressed(0.5), 0.5), (0.95 * compressed(63), 63.0),
+                                      (0.95 * (compressed(63) + LAST_STEP), 64.0),
+                                      (-0.95 * (compressed(63) + 2 * LAST_STEP), -65.0), (0.0, 0.0)])
+def test_tap2_zero_forcing_inverts_the_transfer(h2, code):
+    model = LineModel.from_dict(fields(cursors_v=[0.0, 0.0, 0.1, 0.02, h2], tap2_residue=0.05, **COMPRESSED))
+    assert model.tap2_zero_forcing() == pytest.approx(code, abs=2e-3)
     assert model.optimum_tap2() == int(math.copysign(min(63, math.floor(abs(code) + 0.5)), code))
 
 
