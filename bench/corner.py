@@ -707,10 +707,11 @@ def clocked_read(corner, values, runs, code, edge, target, to_sample, transfer):
     # h1 through the error slicer's codes, applied to the data slicers
     # A level beyond the DAC's reach leaves no h1 transfer to print. The bench goes on, so that training and the
     # rates report the failure instead of a stopped bench.
-    room = level_room(*transfer, h[1], h[2])
+    # The logic takes its levels on samples whose next bit repeats their own, so each level carries the pre-cursor
+    room = level_room(*transfer, h[1] + h[0], h[2])
     values["error_level_room_mv"] = 1e3 * room
     if room >= 0:
-        values["h1_transfer_lsb"] = h1_transfer(*transfer, h[1], h[2], 1e-3 * values["dac_lsb_mv"], CODE_CENTRE)
+        values["h1_transfer_lsb"] = h1_transfer(*transfer, h[1] + h[0], h[2], 1e-3 * values["dac_lsb_mv"], CODE_CENTRE)
 
     # Quiet-line level at the sampling instants: the CTLE's output offset and the steady part of the kick, which no
     # trim removes until training runs, less the held tap's constant term

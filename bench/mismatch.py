@@ -19,9 +19,10 @@ SAMPLES = 32
 CODE_BITS = 8
 CODE_CENTRE = 1 << (CODE_BITS - 1)
 LSB = 2e-3
-# Error-slicer levels near the clocked pulse at ss in the sign-off run (145.8 and 16.2 mV), the corner that needs
-# the highest level code
-H0 = 0.140
+# Error-slicer levels near the clocked pulse at ss in the sign-off run (h0 145.8, h1 16.2 and h-1 6.7 mV), the corner
+# that needs the highest level code; the logic takes its levels where the next bit repeats the sample's, so they
+# carry h-1
+H0 = 0.150
 H1 = 0.016
 GROUP_SIZE = 11
 WORKERS = 3

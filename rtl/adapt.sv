@@ -31,8 +31,8 @@ module adapt #(
     localparam logic signed [9:0] LEVEL_MAX = 10'sd511;
     localparam logic signed [9:0] LEVEL_MIN = -10'sd512;
     localparam logic signed [6:0] TAP2_MAX = 7'sd63;
-    localparam logic signed [7:0] CLIP_BALANCE = 8'sd64;
-    localparam logic [5:0] STEP_VOTES = 6'd16;
+    localparam logic signed [8:0] CLIP_BALANCE = 9'sd64;
+    localparam logic [5:0] STEP_VOTES = 6'd32;
     localparam logic [4:0] WINDOW = 5'd16;
 
     logic               running, settling;
@@ -50,7 +50,7 @@ module adapt #(
     logic signed [10:0] sum_t2;
     logic signed [9:0]  stepped, next_level;
     logic               at_limit, reversal;
-    logic signed [7:0]  balance;              // tap-2 votes for less votes against, over a pair of steps or more
+    logic signed [8:0]  balance;              // tap-2 votes for less votes against, over a pair of steps or more
     logic               up_t2, tie_t2, at_limit_t2, outward_t2, holding_t2, moving_t2, reversal_t2;
     logic signed [6:0]  stepped_t2, next_t2;
     logic               tap2_running, pair_end, finishing;
@@ -94,14 +94,16 @@ module adapt #(
     endfunction
 
     // VOTES OF A WORD
-    // Even samples whose previous bit and own bit fit the level now adapted, counted with their error decisions
+    // Even samples whose previous bit and own bit fit the level now adapted, counted with their error decisions.
+    // The next bit must repeat the sample's own, so the pre-cursor adds to the level instead of splitting the samples
+    // into two humps, between which sign-sign votes balance anywhere.
     logic [31:0] previous_bits;
     logic [15:0] matching, agreeing;
 
     assign previous_bits = {data_word[30:0], last_bits[1]};
 
     for (genvar j = 0; j < 16; j++) begin : sample
-        assign matching[j] = data_word[2*j] && previous_bits[2*j] == !target_mp;
+        assign matching[j] = data_word[2*j] && data_word[2*j+1] && previous_bits[2*j] == !target_mp;
         if (j == 0) begin : first
             assign agreeing[j] = matching[j] && err_word[j] == last_bits[0];
         end else begin : later
@@ -121,7 +123,8 @@ module adapt #(
         return $signed({1'b0, count_ones(agree), 1'b0}) - $signed({2'b00, count_ones(samples)});
     endfunction
 
-    // A step takes the votes of whole words until it has 16, and moves the level up when most of them are 1.
+    // A step takes the votes of whole words until it has 32, and moves the level up when most of them are 1. With
+    // 16, tap 2's final code on the 24 dB line spread from 10 to 13 over seeds against an optimum of 12.
     assign votes_total = votes + 6'(word_votes);
     assign ones_total = ones + 6'(word_ones);
     assign up = {ones, 1'b0} > 7'(votes);
@@ -143,8 +146,8 @@ module adapt #(
     // reversed: while a level climbs, every error decision is 1, the votes follow d[n-2] alone, and the reversals
     // they cause would count towards the end of adaptation.
     assign tap2_running = reversals_pp != '0 && reversals_mp != '0;
-    assign up_t2 = balance > 8'sd0;
-    assign tie_t2 = balance == 8'sd0;
+    assign up_t2 = balance > 9'sd0;
+    assign tie_t2 = balance == 9'sd0;
     assign at_limit_t2 = !tie_t2 && (up_t2 ? tap2 >= TAP2_MAX : tap2 <= -TAP2_MAX);
     assign moving_t2 = tap2_running && !tie_t2;
     assign stepped_t2 = up_t2 ? tap2 + 7'sd1 : tap2 - 7'sd1;
@@ -155,7 +158,7 @@ module adapt #(
     // At the end of its range tap 2 keeps its balance from pair to pair while the balance points outward, and
     // clips once it reaches CLIP_BALANCE votes. One outward pair at the end does not clip, because the dither
     // reaches code 63 when the optimum is 62. A balance that turns inward steps tap 2 back as usual, and a tie clears
-    // it. A pair adds at most 62 votes, so the balance stays within its 8 bits.
+    // it. A pair adds fewer than 96 votes to less than 64 carried, so the balance stays within its 9 bits.
     assign outward_t2 = up_t2 ? balance >= CLIP_BALANCE : balance <= -CLIP_BALANCE;
     assign holding_t2 = tap2_running && at_limit_t2 && !outward_t2;
 
@@ -296,7 +299,7 @@ module adapt #(
             end else if (!closing) begin
                 votes   <= votes_total;
                 ones    <= ones_total;
-                balance <= balance + 8'(word_balance(matching, agreeing));
+                balance <= balance + 9'(word_balance(matching, agreeing));
                 closing <= votes_total >= STEP_VOTES;
             end
         end

@@ -12,19 +12,21 @@ RESET_WORDS = 4
 ADAPT_BOUND_WORDS = 20_000
 PATH_STEPS = 400
 
-# Each group of eight samples repeats twice a word. Sample j follows odd bit j - 1, and even bit j - 1 is its d[n-2].
-# Among the even 1s of a group, each pair of previous bit and d[n-2] occurs once, so a level's samples are half with
-# d[n-2] = 1 and half with d[n-2] = 0, and the error decisions can steer the level and tap 2 apart.
-EVEN_BITS = (0, 0, 0, 1, 0, 1, 1, 1)
-ODD_BITS = (0, 0, 0, 0, 1, 0, 1, 0)
+# Each group of eight samples repeats twice a word. Sample j follows odd bit j - 1, and even bit j - 1 is its d[n-2];
+# odd bit j is its next bit, which must be 1 for the sample to count. Among the even 1s of a group that a 1 follows,
+# each pair of previous bit and d[n-2] occurs once, so a level's samples are half with d[n-2] = 1 and half with
+# d[n-2] = 0, and the error decisions can steer the level and tap 2 apart. Even bit 7 is a 1 followed by a 0.
+EVEN_BITS = (1, 0, 0, 1, 0, 1, 1, 1)
+ODD_BITS = (1, 0, 0, 1, 1, 1, 1, 0)
 GROUP = len(EVEN_BITS)
 PATTERN_WORD = sum((EVEN_BITS[j % GROUP] << 2 * j) | (ODD_BITS[j % GROUP] << 2 * j + 1) for j in range(16))
 
 
 def samples(previous, before):
-    """Even samples that are 1 after the given previous bit with the given d[n-2], as a mask of the error word."""
-    return sum(1 << j for j in range(16) if EVEN_BITS[j % GROUP] and ODD_BITS[(j - 1) % GROUP] == previous
-               and EVEN_BITS[(j - 1) % GROUP] == before)
+    """Even samples that are 1 after the given previous bit with the given d[n-2] and before a 1, as a mask of the
+    error word."""
+    return sum(1 << j for j in range(16) if EVEN_BITS[j % GROUP] and ODD_BITS[j % GROUP]
+               and ODD_BITS[(j - 1) % GROUP] == previous and EVEN_BITS[(j - 1) % GROUP] == before)
 
 
 # Samples of L++ (previous bit 1) and L-+ (previous bit 0), each split by d[n-2]

@@ -228,25 +228,25 @@ def test_plans_on_matched_slicers():
     assert sample.trim_code == 121 and sample.error_trim_code == 141
     assert -LSB < sample.after <= 0 and -LSB < sample.error_after <= 0
     assert sample.before is None
-    # The error trim lies above mid-scale, so the levels lie (140 + 16) / 2 = 78 and (140 - 16) / 2 = 62 codes below it
+    # The error trim lies above mid-scale, so the levels lie (150 + 16) / 2 = 83 and (150 - 16) / 2 = 67 codes below it
     assert sample.mirrored
-    assert (sample.level_plus, sample.level_minus, sample.h1_codes) == (78, 62, 8)
+    assert (sample.level_plus, sample.level_minus, sample.h1_codes) == (83, 67, 8)
     assert sample.transfer_lsb == pytest.approx(0.0, abs=0.2)
     # The data slicer waits for h1 until the error slicer's trim, both level codes and the thresholds of the codes
     # around both levels are found
-    assert steps == 51
-    assert (141 - 78, pytest.approx(-0.156)) in [entry["e5"] for entry in log]
+    assert steps == 53
+    assert (141 - 83, pytest.approx(-0.166)) in [entry["e5"] for entry in log]
 
     upper, steps, log = run_sample(LSB, LSB, error_offset=27e-3)
     assert upper.error_trim_code == 114 and not upper.mirrored
-    assert (upper.level_plus, upper.level_minus, upper.h1_codes) == (78, 62, 8)
-    assert steps == 51
-    assert (114 + 78, pytest.approx(0.156)) in [entry["e5"] for entry in log]
+    assert (upper.level_plus, upper.level_minus, upper.h1_codes) == (83, 67, 8)
+    assert steps == 53
+    assert (114 + 83, pytest.approx(0.166)) in [entry["e5"] for entry in log]
 
     with_before, steps, _ = run_sample(LSB, LSB, before=True)
     assert with_before.before == pytest.approx(13e-3, abs=0.5e-3)
-    assert (with_before.level_plus, with_before.level_minus, with_before.after) == (78, 62, sample.after)
-    assert steps == 59
+    assert (with_before.level_plus, with_before.level_minus, with_before.after) == (83, 67, sample.after)
+    assert steps == 61
 
 
 def test_offset_plans_find_the_same_trims_in_half_the_steps():

@@ -7,8 +7,9 @@ and 104, far end on PRBS15; Icarus, logic only, the logic bench's set-up).
 
 At magnitude 63 the balance of a pair that points outward is now carried into the next pair instead of cleared, and
 tap 2 clips only once the carried balance reaches 64 votes outward, about two pairs of unanimous votes. A balance that
-turns inward steps tap 2 back as before, and a tie clears it. A pair adds at most 62 votes, so the balance keeps its
-8 bits and the change costs no register (597 before and after, `make rtl`).
+turns inward steps tap 2 back as before, and a tie clears it. A pair then added at most 62 votes, so the balance kept its
+8 bits and the change cost no register (597 before and after, `make rtl`). Steps of 32 votes later took the balance to
+9 bits (598 registers).
 
 With the change the same case ended in done without clip on every seed we ran:
 
