@@ -645,8 +645,8 @@ Review of tap 2 as built
 
 The slice with tap 2 was read as a design review by one circuit reviewer and one reviewer of the logic and the model,
 each with only the specification, the plan and the earlier findings, who reran copies of the committed decks and the
-model's sweeps. W1, W2 and W4 are repaired in the circuits and benches, and W6 and W7 in the logic. W3, W5 and W8
-concern the model and are open; their planned tests are named below.
+model's sweeps. W1, W2 and W4 are repaired in the circuits and benches, W3 and W5 in the model and the benches, and
+W6 and W7 in the logic. W8 is recorded with its figures and stated where the post-FEC figure is printed.
 
 .. list-table::
    :header-rows: 1
@@ -717,8 +717,16 @@ concern the model and are open; their planned tests are named below.
    * - W5
      - The tap-2 DAC compresses, while the model applies the code times the step at code 8.
      - low-medium
-     - Open for the model's work.
-     - Planned: the tap-2 term at codes 1, 8, 16, 32 and 63 in the blocks bench.
+     - bench/tap2_transfer.sp reads the term from operating points with the clocks and decisions held, within 0.1
+       step of tap2.sp's transient figures at codes 8 and 63 (doc/notes/tap2_transfer.md). The blocks bench runs it at
+       codes 1, 8, 16, 32, 48 and 63 with their neighbours wherever the tap-2 runs run; the model (tap2_weights) and
+       the line model take the term from a not-a-knot spline through those terms, which straight lines would miss by
+       up to 2.5 steps. The zero-forcing code of the clocked pulse, the held term on the quiet line, the tap weight of
+       the model and the tap-2 sweep all use it. After training the deck runs again at the trained code and its
+       neighbours.
+     - tap2_term_C_mv and tap2_step_at_C_mv at each code, tap2_term_trained_mv and tap2_term_interp_error_lsb
+       (within 0.5 LSB) in the blocks bench at every corner; tests/test_model.py (the spline on a known quadratic, the
+       sweep on a compressed transfer, garbled transfers), tests/test_corner_pulse.py and tests/test_measure.py.
    * - W6
      - Tap 2 clips one code inside its range, since one outward vote at code 63 raises clip.
      - low
