@@ -89,8 +89,10 @@ so a step takes DAC_WAIT + 9 words and the whole calibration 20 steps (380 words
 Adaptation alternates one step of L++ with one of L-+, both starting at SIGNAL_MIN[7:0]. The first step of L++ is a
 signal check: if most of its decisions are 0, the line carries no signal and adaptation ends at once with no_signal.
 A step waits DAC_WAIT + 4 words after the code pins change, then counts the error decisions of whole words on even
-samples whose current and previous bits match the level, until it has at least 16, and moves the level up when more
-than half of them are 1. At a quarter of the even samples per pattern this is about DAC_WAIT + 10 words a step. While
+samples whose current and previous bits match the level and whose next bit repeats the current one, until it has at
+least 32, and moves the level up when more than half of them are 1. The next bit adds h-1 to the level, where a free
+next bit would split the samples into two groups between which the votes balance anywhere. At an eighth of the even
+samples per pattern this is about DAC_WAIT + 20 words a step. While
 the levels step, h1 and the level are half the difference and half the sum of L++ and L-+, rounded to the nearer code
 with ties away from zero.
 
