@@ -201,13 +201,17 @@ DAC_WAIT.
 
 After calibration the sequencer waits for line_quiet to fall, since adaptation needs data on the line. ADAPT steps the
 error slicer's two levels, L++ and L-+ (the levels of the patterns +1, +1 and -1, +1 of the previous and current
-bit), by sign-sign LMS. Tap 1 is half their difference and the data level half their sum, each formed from the means
+bit, taken where the next bit is +1 as well, so that each level carries h-1), by sign-sign LMS, each step on 32
+votes. While it adapts the far end sends PRBS15, whose votes follow random data where the 127 samples of PRBS7
+settle on one finite set; the checker stays on PRBS7 in RUN. Tap 1 is half their difference and the data level half their sum, each formed from the means
 of the last 16 values of both levels and rounded once. The first step of L++ also checks for a signal, so a quiet
 line ends adaptation at once. Where the error slicer's own trim ends above mid-scale, mirror is set in STATUS and
 the logic adapts the mirrored patterns -1, -1 and +1, -1 instead, whose levels lie below zero. The error code is
 then trim - level, so it lies no further from mid-scale than the larger of the trim and the level, and a large trim
 leaves the level its whole range. Tap 2 adapts in the same steps by sign-sign LMS on the error decision and d[n-2],
-from zero once both levels have reversed, and its final code is the mean of its last 16 values. Its code stays at
+from zero once both levels have reversed, and its final code is the mean of its last 16 values. At the end of its
+range it raises clip only while its votes keep pointing outward, and releasing an override restores every trained
+code, tap 2's among them. Its code stays at
 zero from start until calibration ends, because with the selects forced a live tap 2 would bring each slicer's own
 decision back two UI later and make the calibration votes alternate. In RUN the codes hold and done is high.
 
