@@ -50,14 +50,23 @@ module reset_test;
     // LINE AND SLICERS
     // A PRBS7 line whose far end sends once the link layer says so, sampled by the four data slicers with tap 1
     // unrolled and by the error slicer on the even samples. Codes are read as they stand on the pins. The line has no
-    // h2 and leaves code_tap2 out.
+    // h2, and tap 2 takes half a DAC code a code from each sample on d[n-2], as it does in the lane. A tap left out of
+    // the line has nothing to cancel, so its votes wander and can carry it to the end of its range.
     bit         sending = 1'b0;
     logic [6:0] prbs = 7'h7F;
     bit         symbol_before = 1'b0;
     bit         decision_before = 1'b0;
+    bit         decision_two_before = 1'b0;
 
-    function automatic bit above(input int input_code, input logic [7:0] code, input int offset);
-        return input_code > int'(code) - 128 + offset;
+    // Levels in half codes
+    function automatic bit above(input int input_half_codes, input logic [7:0] code, input int offset);
+        return input_half_codes > 2 * (int'(code) - 128 + offset);
+    endfunction
+
+    function automatic int tap2_term(input logic [6:0] code, input bit decision);
+        int magnitude;
+        magnitude = int'(code[5:0]);
+        return (code[6] ? -magnitude : magnitude) * (decision ? 1 : -1);
     endfunction
 
     initial begin
@@ -70,7 +79,8 @@ module reset_test;
                 int level;
                 symbol = prbs[6] ^ prbs[5];
                 prbs = {prbs[5:0], symbol};
-                level = sending ? (symbol ? H0 : -H0) + (symbol_before ? H1 : -H1) : 0;
+                level = sending ? 2 * ((symbol ? H0 : -H0) + (symbol_before ? H1 : -H1)) : 0;
+                level -= tap2_term(code_tap2, decision_two_before);
                 symbol_before = symbol;
                 if (i % 2 == 0) begin
                     plus = above(level, code_ep, OFFSET_EP);
@@ -82,6 +92,7 @@ module reset_test;
                 end
                 pick = sel_force[i % 2] ? sel_value[i % 2] : decision_before;
                 group[i] = pick ? plus : minus;
+                decision_two_before = decision_before;
                 decision_before = group[i];
             end
             d = group;

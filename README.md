@@ -126,9 +126,11 @@ to h2 between neighbouring decisions, and both clock phases count with their own
 (doc/notes/model_deep_rates.md). The slicer's sensitivity in the model is the input whose decision, repeating the one
 before, still reaches the mux in the time that the tap-1 loop leaves it: one UI less the mux's decision to d and 6 ps
 of slack, 37.9 ps at ss. It is 0.016 mV at ss and 0.125 mV at ss with doubled wires, where 35.1 ps
-are left. The model also takes each slicer's memory, the worst of six decision histories, at its worst sign beside
-the kick's residual, and tap 2 at its trained code, as the code times the step measured at code 8 with the residue of
-the step at the next instant. A wrong decision feeds tap 2 as it feeds the lane, so the burst
+are left. The model also takes each slicer's memory, the worst of six decision histories with its sign, as a term
+on the slicer's own decision two UI earlier, with its two signs weighted by the chance that this decision was wrong
+where it is the unselected slicer's (doc/notes/memory_in_the_eye.md), the kick's residual at its worst sign, and tap 2
+at its trained code, with the term taken from a spline through the transfer measured at codes 1, 8, 16, 32, 48 and 63
+(doc/notes/tap2_transfer.md) and the residue of the step at the next instant. A wrong decision feeds tap 2 as it feeds the lane, so the burst
 recursion knows whether d[n-2] was wrong as well as d[n-1] (doc/notes/model_tap2.md).
 
 The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 30
