@@ -133,17 +133,20 @@ at its trained code, with the term taken from a spline through the transfer meas
 (doc/notes/tap2_transfer.md) and the residue of the step at the next instant. A wrong decision feeds tap 2 as it feeds the lane, so the burst
 recursion knows whether d[n-2] was wrong as well as d[n-1] (doc/notes/model_tap2.md).
 
-The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 30
-cases with 568 checks and 0 failures, among them tap 2 trained to within a code of the line's zero-forcing optimum on
-a 24 dB pulse and on a pulse with no h2, clip on an h2 beyond the tap's range in either sign, and a training that
+The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 32
+cases with 619 checks and 0 failures, among them tap 2 trained to within a code of the line's zero-forcing optimum on
+a 24 dB pulse and on a pulse with no h2, clip on an h2 beyond the tap's range in either sign, done without clip where
+the zero-forcing code is 62.4, every trained code read back after an override is released, and a training that
 starts with tap 2 left at a large code, and the reset test in Icarus (tb/run_reset.py) drives a PRBS7 line through
-behavioural slicers until training reaches RUN and left 0 outputs unknown in every state from reset to RUN. The case
-list is in doc/design_review.rst (R1, R4, R10, T4, T12 to T14, P2). `make rtl` reads and synthesises the RTL in Yosys with no
+behavioural slicers until training reaches RUN and left 0 outputs unknown in every state from reset to RUN. While
+the logic adapts, the line model's far end sends PRBS15, and the checker stays on PRBS7 in RUN; one case adapts on
+PRBS7 throughout. The line's five slicers carry the measured memory and tap 2's measured transfer. The case list is
+in doc/design_review.rst (R1, R4, R10, T4, T12 to T14, P2, W6, W7). `make rtl` reads and synthesises the RTL in Yosys with no
 multiple driver, loop or latch, and counts its registers by reset style (tb/synth_registers.py).
 
 | logic figure | this run | limit or budget |
 |---|---|---|
-| registers after Yosys's generic synthesis | 597 | at most 600 |
+| registers after Yosys's generic synthesis | 598 | at most 600 |
 | of them with an asynchronous reset | 92 | at most 100 |
 | route and antenna violations of the routed logic | 0 | 0 (row) |
 | worst setup / hold slack at the slow corner, 5 % derate (ns) | +0.096 / +0.034 | at least 0 (rows) |
