@@ -31,7 +31,7 @@ state whatever the decisions before it.
 ## Results
 
 The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of
-commit a27f6de: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
+commit 904dfca: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
 outputs, the lane model of model/lane.py where the row says model, the logic in Icarus, and the logic's routed
 layout from the stock OpenROAD flow. Each lane run simulates 183 bits of PRBS7 and compares 127 of them, so it proves
 no low error rate, and ngspice's devices are silent in transient. Error rates come from the model and are estimates
@@ -41,10 +41,10 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | 240 | 259 | 194 | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | 119 | 129 | 95 | stretch |
+| inner eye at the selected data slicer, transistors (mVppd) | 240 | 257 | 199 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | 117 | 127 | 99 | stretch |
 | supply tone on the die, own current taken out (mVpp) | 23.6 | 24.7 | 24.9 | at least 20 (row) |
-| energy per bit, tap 2 at its trained code (pJ/bit) | 0.125 | 0.102 | 0.161 | at most 0.6 at tt (row) |
+| energy per bit, tap 2 at its trained code (pJ/bit) | 0.125 | 0.102 | 0.162 | at most 0.6 at tt (row) |
 | CTLE boost at 8 GHz over DC, slicer, tap-2 and wire loads, tap 2 at code 0 / at the pulse's code (dB) | 8.73 / 8.73 | 8.07 / 8.13 | 8.21 / 8.33 | at least 6 at ss (row); at least 8 at ss with tap 2 (plan) |
 | CTLE DC gain, tap 2 at code 0 / at the pulse's code (dB) | -6.21 / -6.21 | -6.09 / -6.16 | -6.50 / -6.61 |  |
 | CTLE output common mode (mV) | 571 | 545 | 595 | 0.817 vdd |
@@ -54,48 +54,51 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | 0.45 | -0.44 | -0.11 | within 1 |
 | tap-2 step at the slicer input at code 8, negative sign (mV) | 1.18 | 1.18 | 1.00 | at most 2 (plan) |
 | tap-2 range at code 63 (± mV) | 59.0 | 50.6 | 59.3 | at least 40 (plan) |
+| tap-2 term at codes 1 / 8 / 16 / 32 / 48 / 63, positive sign, static deck (mV) | 1.23 / 9.42 / 18.60 / 35.41 / 49.06 / 58.95 | 1.40 / 9.43 / 18.12 / 32.54 / 43.14 / 50.55 | 1.01 / 7.98 / 15.92 / 31.56 / 46.53 / 59.24 |  |
+| tap-2 step at codes 1 / 8 / 16 / 32 / 48 / 63, from the neighbouring codes (mV) | 1.19 / 1.17 / 1.12 / 0.96 / 0.75 / 0.65 | 1.21 / 1.13 / 1.03 / 0.77 / 0.56 / 0.51 | 1.00 / 1.00 / 0.99 / 0.96 / 0.90 / 0.81 | at most 2 (plan) |
+| tap-2 term at the trained code, measured / the model's spline through the codes above (mV), and their difference (LSB) | 1.23 / 1.23, 0.00 | 3.79 / 3.92, 0.11 | 4.00 / 4.01, 0.02 | within ±0.5 LSB |
 | tap-2 term within 1 mV after the clock edge that opens the selection, code 63, decisions 40 ps after their own edges / a period old (ps) | 43.0 / 41.2 | 38.8 / 37.6 | 28.3 / 28.3 | at most 45 at ss with doubled wires, where it is 43.7 / 42.7 (plan) |
 | tap-2 term's half swing after the slicer clock edge, less the latest opposing step that still turns a 2 mV decision (ps) | 8.6 | 11.4 | 7.5 | above 0 (plan: no change inside the aperture) |
 | tap-2 residue at the next sampling instant, code 8 (% of the step, + for an overshoot) | -0.2 | 0.9 | -0.4 |  |
 | capacitance tap 2 adds to each CTLE output, code 0 / code 63 (fF) | 0.76 / 1.44 | 0.84 / 1.29 | 0.84 / 1.98 | at most 2 (plan) |
 | load of the tap-2 selection on de (fF) | 0.25 | 0.21 | 0.29 | one minimum gate (plan; two now) |
 | tap-2 energy, selection turning every bit at code 63, against code 0 still (pJ/bit) | 0.0039 | 0.0037 | 0.0046 | at most 0.02 at tt (plan) |
-| trained tap-2 code / swept optimum | 0 / 0 | -3 / -3 | 5 / 4 | within 1 (plan) |
+| trained tap-2 code / swept optimum | 1 / 0 | -3 / -3 | 4 / 4 | within 1 (plan) |
 | tap-2 code of the clocked pulse and the AC run, from the held pulse / retakes | 0 / 0 | -2 / 0 | 5 / 0 | within 1 of the trained code |
-| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | 0.08 | 0.09 | 0.11 | at most 3 |
-| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | -2.94 / 3.41 | -1.86 / 2.44 | -3.34 / 3.93 |  |
+| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | 0.08 | 0.10 | 0.11 | at most 3 |
+| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | -2.94 / 3.41 | -1.86 / 2.45 | -3.34 / 3.93 |  |
 | clocked pulse's instant after the held pulse's peak (ps) | -0.6 | 0.3 | -0.8 |  |
-| quiet-line level at the sampling instants, tap 2's held term taken out (mV) | -0.08 | -0.09 | -0.15 |  |
+| quiet-line level at the sampling instants, tap 2's held term taken out (mV) | -0.08 | 0.25 | -0.16 |  |
 | clocked pulse h0 / h1 / h2, tap 2 held at the pulse's code (mV) | 135.5 / 9.2 / 0.1 | 144.8 / 16.1 / -3.5 | 114.0 / 8.8 / 4.0 |  |
 | clocked pulse h0 / h1 with tap 2 at code 0 (mV) | 135.5 / 9.2 | 143.7 / 16.8 | 113.9 / 9.7 |  |
-| h0 / h1 fitted on the lane's own samples, tap 2's term added back (mV) | 136.9 / 8.0 | 143.6 / 13.0 | 115.0 / 8.9 |  |
-| lane-fitted h1 against the pulse's (%) | 13.3 | 19.1 | 0.7 | at most 10 (open at tt and ss) |
+| h0 / h1 fitted on the lane's own samples, tap 2's term added back (mV) | 136.9 / 8.0 | 143.6 / 13.0 | 115.2 / 9.0 |  |
+| lane-fitted h1 against the pulse's (%) | 13.1 | 19.1 | 1.9 | at most 10 (open at tt and ss) |
 | clock phase skew, cko against cke (ps) | 0.03 | 0.03 | 0.03 | at most 2 |
 | worst 20 to 80 % edge at the slicer clocks (ps) | 11.8 | 15.1 | 10.4 |  |
 | clock duty cycle (%) | 51.1 | 50.8 | 51.3 | 50 ± 2 |
 | sampling instant after the main cursor's peak in the lane, parabola over ±10 ps (ps) | 1.1 | 0.4 | 1.8 | within ±2 |
 | tap-1 loop, clock to the mux output, slowest change (ps) | 22.7 | 28.7 | 18.3 | at most 62.5 |
-| tap-1 loop slack, estimated / doubled wires, with tap 2 (ps) | 39.8 / 38.2 | 33.8 / 31.6 | 44.2 / 43.1¹ | at least 6 at ss with doubled wires |
-| what is left of tap 2's 40 ps decision time after the lane's slowest change, estimated / doubled wires (ps) | 17.3 / 15.7 | 11.3 / 9.1 | 21.7 / 20.6¹ | above 0 |
+| tap-1 loop slack, estimated / doubled wires, with tap 2 (ps) | 39.8 / 38.2 | 33.8 / 31.6 | 44.2 / 43.1 | at least 6 at ss with doubled wires |
+| what is left of tap 2's 40 ps decision time after the lane's slowest change, estimated / doubled wires (ps) | 17.3 / 15.7 | 11.3 / 9.1 | 21.7 / 20.6 | above 0 |
 | mux, decision to d / select after the clock edge to d (ps) | 13.5 / 23.9 | 18.6 / 30.5 | 10.8 / 19.8 | at most 20 from decision to d at ss |
 | latest select after the clock edge that the mux's latch still holds (ps) | 46.3 | 43.0 | 48.7 |  |
-| slicer memory, worst of six decision histories, estimated / doubled wires (mV) | -0.03 / -0.03 | -0.09 / -0.22 | 0.03 / 0.03¹ | within ±0.5 (plan) |
-| model eye on the lane's own bits and sampling instants, with the tap-2 term (mVppd) | 235 | 258 | 191 |  |
-| model eye against the transistors (%) | 1.97 | 0.48 | 1.42 | at most 20 (row) |
-| model voltage margin against the transistors (%) | 1.84 | 0.65 | 2.12 | at most 20 (row) |
+| slicer memory, worst of six decision histories, estimated / doubled wires (mV) | -0.03 / -0.03 | -0.09 / -0.22 | 0.03 / 0.03 | within ±0.5 (plan) |
+| model eye on the lane's own bits and sampling instants, with the tap-2 term (mVppd) | 234 | 257 | 194 |  |
+| model eye against the transistors (%) | 2.78 | 0.03 | 2.14 | at most 20 (row) |
+| model voltage margin against the transistors (%) | 1.83 | 0.24 | 2.26 | at most 20 (row) |
 | CTLE gain from the pads at 8 GHz, which carries the input noise to the slicer input (dB) | 2.52 | 1.98 | 1.71 |  |
 | model noise at the slicer input for 1 mV rms at the pad (mV rms) | 1.34 | 1.25 | 1.22 |  |
 | estimated pre-FEC error rate, log10 (model, 1 mV rms at the pad, 0.02 UI rms, both phases; floor -20) | below -20 | below -20 | below -20 | at most -9 at ss (row) |
-| voltage margin at the selected slicers at 1e-12, both phases, memory, kick and tap 2 in (mV, model) | 78.6 | 88.9 | 62.6 |  |
-| the same without tap 2 / without the memory / without the kick's residual (mV, model) | 78.6 / 78.7 / 78.7 | 86.8 / 89.0 / 89.0 | 59.1 / 62.7 / 62.7 |  |
-| voltage margin at 1e-15 (mV, model) | 73.5 | 82.9 | 58.8 |  |
-| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | 15.9 | 16.5 | 15.5 |  |
-| horizontal eye at 1e-12, early and late edge (ps, model) | 38.5 (-22.6, +15.9) | 39.9 (-23.4, +16.5) | 38.0 (-22.4, +15.5) |  |
-| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | 12.6 | 14.8 | 11.1 |  |
-| the same at the slicer input (mV rms, model) | 16.9 | 18.6 | 13.5 |  |
+| voltage margin at the selected slicers at 1e-12, both phases, memory, kick and tap 2 in (mV, model) | 78.8 | 88.5 | 65.1 |  |
+| the same without tap 2 / without the memory / without the kick's residual (mV, model) | 78.6 / 78.8 / 78.9 | 86.8 / 88.6 / 88.6 | 61.3 / 65.1 / 65.2 |  |
+| voltage margin at 1e-15 (mV, model) | 73.9 | 82.4 | 61.2 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | 16.1 | 16.4 | 15.9 |  |
+| horizontal eye at 1e-12, early and late edge (ps, model) | 38.5 (-22.4, +16.1) | 40.0 (-23.6, +16.4) | 38.1 (-22.2, +15.9) |  |
+| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | 12.6 | 14.8 | 11.3 |  |
+| the same at the slicer input (mV rms, model) | 16.8 | 18.5 | 13.8 |  |
 | front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms, schematic noise analysis) | 0.70 | 0.78 | 0.66 |  |
 | front-end and gate-resistor noise at a data slicer's input pairs (mV rms, schematic noise analysis) | 2.73 | 3.19 | 2.46 |  |
-| voltage margin at 1e-12 with that noise added to the model's (mV, model) | 74.3 | 83.9 | 57.9 |  |
+| voltage margin at 1e-12 with that noise added to the model's (mV, model) | 74.4 | 83.6 | 60.5 |  |
 | estimated pre-FEC error rate with that noise, log10 (model; floor -20) | below -20 | below -20 | below -20 |  |
 | slicer clock to q at 1 mV / 10 mV, decisions that repeat the one before, through the lane's clock buffer (ps) | 20.2 / 16.0 | 27.0 / 20.9 | 15.9 / 12.5 | at most 30 at 1 mV at ss with doubled wires, where it is 29.2 (plan) |
 | the same on decisions that change q (ps) | 20.3 / 16.0 | 27.2 / 20.9 | 16.0 / 12.5 |  |
@@ -104,17 +107,17 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | 0.080 | 0.096 | 0.065 | below 0.1 |
 | tail beyond the run, continued by its decay (mV, model) | 3.0 | 3.1 | 2.7 |  |
 | estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound; the burst recursion overstates bursts where a long tail ties neighbouring bits, so it errs high) | below -137 | below -137 | below -137 | at most -15 (stretch) |
-| training time, offset calibration to done (µs, logic on the model) | 7.3 | 9.8 | 6.3 | at most 100 (row) |
-| trained tap-1 code / swept optimum, even phase (codes) | 5 / 5 | 9 / 9 | 5 / 4 | within 1 (row) |
+| training time, offset calibration to done (µs, logic on the model) | 12.0 | 14.0 | 10.2 | at most 100 (row) |
+| trained tap-1 code / swept optimum, even phase (codes) | 5 / 5 | 9 / 9 | 4 / 4 | within 1 (row) |
 | swept optimum of the odd phase, duty error and skew included (codes) | 4 | 8 | 4 | within 1 of the trained code |
-| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | 3 | 7 | 3 |  |
-| trained codes ep / em / op / om / err | 132 / 122 / 132 / 122 / 199 | 136 / 119 / 137 / 119 / 213 | 132 / 122 / 132 / 122 / 185 |  |
+| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | 3 | 6 | 3 |  |
+| trained codes ep / em / op / om / err | 132 / 122 / 132 / 122 / 202 | 137 / 119 / 137 / 119 / 216 | 131 / 123 / 131 / 123 / 187 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
-| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | 1.91 | 1.91 | 2.22 | at most 10 (row) |
+| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | 1.91 | 1.91 | 2.28 | at most 10 (row) |
 | h1 through the error slicer under mismatch, worst sample (LSB) | 1.79 | 1.62 | 1.43 | within 1 (open) |
 | error decisions against the input 4 ps before the sampling instant (mismatches) | 0 | 0 | 0 | 0 |
-| shift of the error threshold that explains its decisions best, lowest to highest (mV) | 3.1 to 7.6 | 0.5 to 1.0 | 1.6 to 6.5 |  |
+| shift of the error threshold that explains its decisions best, lowest to highest (mV) | -1.0 to 8.6 | -5.2 to 0.0 | -1.6 to 3.2 |  |
 | error decisions of 1 on an even data bit of 0 (mismatches) | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | -0.20 | -0.22 | -0.18 | within ±1 |
 
@@ -226,28 +229,27 @@ the main cursor of the lane's data over ±10 ps, lies 1.1, 0.4 and 1.8 ps after 
 the clock goes to the vertex of the same fit on the held pulse, and the clocked pulse is taken there
 (doc/notes/sampling_instant_placement.md).
 
-¹ In the clean-clone run of a27f6de the lane's operating point at ff with doubled wires was not found, so its two
-stretch rows there were not measured. The lane bench now takes the run again with fixed source-stepping counts where
-the operating point is not found (doc/notes/lane_latch_operating_point.md). These three figures come from a lane bench
-at ff of e46f599 (signoff sim, schematic), where that retake found the point on its first try and the lane kept 0 errors;
-the retake has not yet been through a clean-clone run.
+In the clean-clone run of 904dfca every lane run found its operating point on its first try
+(lane_operating_point_retries 0 at all six places), so the stretch rows at ff with doubled wires were measured.
 
-The clean-clone run of a27f6de took 33.1 minutes of wall time on 8 cores with nothing else running, and 127.9
-CPU-minutes for the whole of `.ci/run` (7,591 s user and 81 s system time of the run and its children, from
-`/usr/bin/time`), with an empty HOME. It ended SIGNOFF PASS: the spec took 1,069 s with 21 of 21 items met, and the
-four fault entries 876 s with all four caught. Its blocks, lane and mismatch logs printed 1 singular-matrix warning
-(the clock-path deck at ss, at the error slicer's q pull-down, resolved by gmin stepping). The one lane run at ff with
-doubled wires that lost its operating point gave back its CPU, about 230 s. The memory deck replaces the clock-to-q
-deck at 70 to 78 CPU-s a place against 39 and 87 for the two before. The benches printed these CPU seconds, the sums of
-their ngspice runs' and the training's cpu figures; the corner script's own Python counts in the total only:
+The clean-clone run of 904dfca took 42.2 minutes of wall time on 8 cores with nothing else running, and 176.9
+CPU-minutes for the whole of `.ci/run` (10,496 s user and 115 s system time of the run and its children, from
+`/usr/bin/time`), with an empty HOME, over the 150 CPU-minutes of the budget (pending row ci_cpu_minutes). It ended
+SIGNOFF PASS: the spec took 1,390 s with 21 of 21 items met, and the four fault entries 1,072 s with all four caught.
+Its blocks and lane logs printed 1 singular-matrix warning each at ss (the clock-path deck). Against the run of
+a27f6de (127.9 CPU-minutes) the memory deck now runs in every lane run, since training carries the slicer's memory
+(about 88 CPU-s a run), the model's memory term takes some 12 s more a summary, and the logic bench 76 s more; the
+flow bench, whose logic gained one register, took 1,037 CPU-s against 790, and the mismatch runs some 20 % more with
+two more search steps, so part of the rise is the machine's. The benches printed these CPU seconds, the sums of their
+ngspice runs' and the training's cpu figures; the corner script's own Python counts in the total only:
 
 | benches | CPU-s |
 |---|---|
-| lane runs (tt, ss, ff; tt and ss with doubled wires) | 330 to 351 with the estimated wires, 487 and 510 with doubled wires |
-| six mismatch runs | 278 to 295 with the estimated wires, 81 to 83 with doubled wires, 1,105 in all |
-| four blocks runs | 385 to 392 in full, 102 at ss with doubled wires (the CTLE, the DAC's settling, the power-up and tap 2) |
-| logic bench | 93 |
-| flow bench | 790 |
+| lane runs (tt, ss, ff; each also with doubled wires) | 497 to 526 with the estimated wires, 612 to 641 with doubled wires |
+| six mismatch runs | 344 to 360 with the estimated wires, 104 to 106 with doubled wires |
+| four blocks runs | 471 to 495 in full, 122 at ss with doubled wires (the CTLE, the DAC's settling, the power-up and tap 2) |
+| logic bench | 169 |
+| flow bench | 1,037 |
 
 The release bars were last run on a clean clone of 926804f, before the model's repair and with the flow of the run
 before this one: `make all python && signoff run signoff/falrake.toml --release`, alone on 8 cores with an empty
@@ -260,8 +262,9 @@ SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference,
 
 The items still open stand in signoff/pending under the project's own keys, which no check of the sign-off reads:
 the h1 transfer under mismatch, the dip of the slicer's output on the latch's plateau, the lane-fitted h1 at tt and
-ss, the calibration short's off capacitance and the stress configuration, which is not built yet. Each has its figure
-there and in doc/datasheet.md.
+ss, the calibration short's off capacitance, the CPU time of the whole CI run (176.9 against 150 CPU-minutes) and the
+stress configuration, which is not built yet. Each has its figure there, and all but the CPU time in
+doc/datasheet.md.
 
 The flow runs on one thread, so the flow bench and its fault each take about a quarter of an hour of wall time, and
 the run's wall time follows them: the spec waits for the flow after the analog benches have finished, and the

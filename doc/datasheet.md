@@ -237,7 +237,7 @@ Neither is the training time, which is given below.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit a27f6de, the whole
+Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit 904dfca, the whole
 of `.ci/run`. The source column names the bench and what it simulates:
 
 - blocks runs the block schematics at the corner, the lane model built from them, and the logic in Icarus trained on
@@ -259,10 +259,10 @@ gates nothing. A row marked open stands in the pending list.
 | figure | source | tt | ss | ff | limit or budget |
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, transistors | lane, schematic | 0 | 0 | 0 | 0, every corner (row) |
-| inner eye at the selected data slicer, transistors (mVppd) | lane, schematic | 240 | 259 | 194 | at least 40 at ss (row) |
-| voltage margin at the selected slicer, transistors (mV) | lane, schematic | 119 | 129 | 95 | stretch |
+| inner eye at the selected data slicer, transistors (mVppd) | lane, schematic | 240 | 257 | 199 | at least 40 at ss (row) |
+| voltage margin at the selected slicer, transistors (mV) | lane, schematic | 117 | 127 | 99 | stretch |
 | supply tone on the die, own current taken out (mVpp) | lane, schematic | 23.6 | 24.7 | 24.9 | at least 20 (row) |
-| energy per bit, tap 2 at its trained code (pJ/bit) | lane, schematic | 0.125 | 0.102 | 0.161 | at most 0.6 at tt (row) |
+| energy per bit, tap 2 at its trained code (pJ/bit) | lane, schematic | 0.125 | 0.102 | 0.162 | at most 0.6 at tt (row) |
 | CTLE boost at 8 GHz over DC, slicer, tap-2 and wire loads, tap 2 at code 0 / at the pulse's code (dB) | blocks, schematic | 8.73 / 8.73 | 8.07 / 8.13 | 8.21 / 8.33 | at least 6 at ss (row); at least 8 at ss with tap 2 (plan) |
 | CTLE DC gain, tap 2 at code 0 / at the pulse's code (dB) | blocks, schematic | -6.21 / -6.21 | -6.09 / -6.16 | -6.50 / -6.61 |  |
 | CTLE output common mode (mV) | blocks, schematic | 571 | 545 | 595 | 0.817 vdd |
@@ -272,22 +272,25 @@ gates nothing. A row marked open stands in the pending list.
 | h1 through the error slicer's codes, applied to a data slicer, no mismatch (LSB) | blocks, schematic | 0.45 | -0.44 | -0.11 | within 1 |
 | tap-2 step at the slicer input at code 8, negative sign (mV) | blocks, schematic | 1.18 | 1.18 | 1.00 | at most 2 (plan) |
 | tap-2 range at code 63 (± mV) | blocks, schematic | 59.0 | 50.6 | 59.3 | at least 40 (plan) |
+| tap-2 term at codes 1 / 8 / 16 / 32 / 48 / 63, positive sign, static deck (mV) | blocks, schematic | 1.23 / 9.42 / 18.60 / 35.41 / 49.06 / 58.95 | 1.40 / 9.43 / 18.12 / 32.54 / 43.14 / 50.55 | 1.01 / 7.98 / 15.92 / 31.56 / 46.53 / 59.24 |  |
+| tap-2 step at codes 1 / 8 / 16 / 32 / 48 / 63, from the neighbouring codes (mV) | blocks, schematic | 1.19 / 1.17 / 1.12 / 0.96 / 0.75 / 0.65 | 1.21 / 1.13 / 1.03 / 0.77 / 0.56 / 0.51 | 1.00 / 1.00 / 0.99 / 0.96 / 0.90 / 0.81 | at most 2 (plan) |
+| tap-2 term at the trained code, measured / the model's spline through the codes above (mV), and their difference (LSB) | blocks, schematic and model | 1.23 / 1.23, 0.00 | 3.79 / 3.92, 0.11 | 4.00 / 4.01, 0.02 | within ±0.5 LSB |
 | tap-2 term within 1 mV after the clock edge that opens the selection, code 63, decisions 40 ps after their own edges / a period old (ps) | blocks, schematic | 43.0 / 41.2 | 38.8 / 37.6 | 28.3 / 28.3 | at most 45 at ss with doubled wires, where it is 43.7 / 42.7 (plan) |
 | tap-2 term's half swing after the slicer clock edge, less the latest opposing step that still turns a 2 mV decision (ps) | blocks, schematic | 8.6 | 11.4 | 7.5 | above 0 (plan: no change inside the aperture) |
 | tap-2 residue at the next sampling instant, code 8 (% of the step, + for an overshoot) | blocks, schematic | -0.2 | 0.9 | -0.4 |  |
 | capacitance tap 2 adds to each CTLE output, code 0 / code 63 (fF) | blocks, schematic | 0.76 / 1.44 | 0.84 / 1.29 | 0.84 / 1.98 | at most 2 (plan) |
 | load of the tap-2 selection on de (fF) | blocks, schematic | 0.25 | 0.21 | 0.29 | one minimum gate (plan; two now) |
 | tap-2 energy, selection turning every bit at code 63, against code 0 still (pJ/bit) | blocks, schematic | 0.0039 | 0.0037 | 0.0046 | at most 0.02 at tt (plan) |
-| trained tap-2 code / swept optimum | blocks, logic and model | 0 / 0 | -3 / -3 | 5 / 4 | within 1 (plan) |
+| trained tap-2 code / swept optimum | blocks, logic and model | 1 / 0 | -3 / -3 | 4 / 4 | within 1 (plan) |
 | tap-2 code of the clocked pulse and the AC run, from the held pulse / retakes | blocks, schematic and model | 0 / 0 | -2 / 0 | 5 / 0 | within 1 of the trained code |
-| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | blocks, schematic | 0.08 | 0.09 | 0.11 | at most 3 |
-| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | blocks, schematic | -2.94 / 3.41 | -1.86 / 2.44 | -3.34 / 3.93 |  |
+| kickback at the sampling instants, PRBS data, clocked against held, left after a fit on the current and previous bits (mV) | blocks, schematic | 0.08 | 0.10 | 0.11 | at most 3 |
+| the kick's part in the current bit, which the clocked pulse holds / the whole kick (mV) | blocks, schematic | -2.94 / 3.41 | -1.86 / 2.45 | -3.34 / 3.93 |  |
 | clocked pulse's instant after the held pulse's peak (ps) | blocks, schematic | -0.6 | 0.3 | -0.8 |  |
-| quiet-line level at the sampling instants, tap 2's held term taken out (mV) | blocks, schematic | -0.08 | -0.09 | -0.15 |  |
+| quiet-line level at the sampling instants, tap 2's held term taken out (mV) | blocks, schematic | -0.08 | 0.25 | -0.16 |  |
 | clocked pulse h0 / h1 / h2, tap 2 held at the pulse's code (mV) | blocks, schematic | 135.5 / 9.2 / 0.1 | 144.8 / 16.1 / -3.5 | 114.0 / 8.8 / 4.0 |  |
 | clocked pulse h0 / h1 with tap 2 at code 0 (mV) | blocks, schematic | 135.5 / 9.2 | 143.7 / 16.8 | 113.9 / 9.7 |  |
-| h0 / h1 fitted on the lane's own samples, tap 2's term added back (mV) | lane, schematic | 136.9 / 8.0 | 143.6 / 13.0 | 115.0 / 8.9 |  |
-| lane-fitted h1 against the pulse's (%) | lane, schematic | 13.3 | 19.1 | 0.7 | at most 10 (open at tt and ss) |
+| h0 / h1 fitted on the lane's own samples, tap 2's term added back (mV) | lane, schematic | 136.9 / 8.0 | 143.6 / 13.0 | 115.2 / 9.0 |  |
+| lane-fitted h1 against the pulse's (%) | lane, schematic | 13.1 | 19.1 | 1.9 | at most 10 (open at tt and ss) |
 | clock phase skew, cko against cke (ps) | blocks, schematic | 0.03 | 0.03 | 0.03 | at most 2 |
 | worst 20 to 80 % edge at the slicer clocks (ps) | blocks, schematic | 11.8 | 15.1 | 10.4 |  |
 | clock duty cycle (%) | blocks, schematic | 51.1 | 50.8 | 51.3 | 50 ± 2 |
@@ -298,22 +301,22 @@ gates nothing. A row marked open stands in the pending list.
 | mux, decision to d / select after the clock edge to d (ps) | blocks, schematic | 13.5 / 23.9 | 18.6 / 30.5 | 10.8 / 19.8 | at most 20 from decision to d at ss |
 | latest select after the clock edge that the mux's latch still holds (ps) | blocks, schematic | 46.3 | 43.0 | 48.7 |  |
 | slicer memory, worst of six decision histories, estimated / doubled wires (mV) | blocks and lane, schematic | -0.03 / -0.03 | -0.09 / -0.22 | 0.03 / 0.03 | within ±0.5 (plan) |
-| model eye on the lane's own bits and sampling instants, with the tap-2 term (mVppd) | lane, model | 235 | 258 | 191 |  |
-| model eye against the transistors (%) | lane, model and schematic | 1.97 | 0.48 | 1.42 | at most 20 (row) |
-| model voltage margin against the transistors (%) | lane, model and schematic | 1.84 | 0.65 | 2.12 | at most 20 (row) |
+| model eye on the lane's own bits and sampling instants, with the tap-2 term (mVppd) | lane, model | 234 | 257 | 194 |  |
+| model eye against the transistors (%) | lane, model and schematic | 2.78 | 0.03 | 2.14 | at most 20 (row) |
+| model voltage margin against the transistors (%) | lane, model and schematic | 1.83 | 0.24 | 2.26 | at most 20 (row) |
 | CTLE gain from the pads at 8 GHz, which carries the input noise to the slicer input (dB) | blocks, schematic | 2.52 | 1.98 | 1.71 |  |
 | model noise at the slicer input for 1 mV rms at the pad (mV rms) | blocks, model | 1.34 | 1.25 | 1.22 |  |
 | estimated pre-FEC error rate, log10 (model, 1 mV rms at the pad, 0.02 UI rms, both phases; floor -20) | blocks, model | below -20 | below -20 | below -20 | at most -9 at ss (row) |
-| voltage margin at the selected slicers at 1e-12, both phases, memory, kick and tap 2 in (mV, model) | blocks, model | 78.6 | 88.9 | 62.6 |  |
-| the same without tap 2 / without the memory / without the kick's residual (mV, model) | blocks, model | 78.6 / 78.7 / 78.7 | 86.8 / 89.0 / 89.0 | 59.1 / 62.7 / 62.7 |  |
-| voltage margin at 1e-15 (mV, model) | blocks, model | 73.5 | 82.9 | 58.8 |  |
-| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | blocks, model | 15.9 | 16.5 | 15.5 |  |
-| horizontal eye at 1e-12, early and late edge (ps, model) | blocks, model | 38.5 (-22.6, +15.9) | 39.9 (-23.4, +16.5) | 38.0 (-22.4, +15.5) |  |
-| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | blocks, model | 12.6 | 14.8 | 11.1 |  |
-| the same at the slicer input (mV rms, model) | blocks, model | 16.9 | 18.6 | 13.5 |  |
+| voltage margin at the selected slicers at 1e-12, both phases, memory, kick and tap 2 in (mV, model) | blocks, model | 78.8 | 88.5 | 65.1 |  |
+| the same without tap 2 / without the memory / without the kick's residual (mV, model) | blocks, model | 78.6 / 78.8 / 78.9 | 86.8 / 88.6 / 88.6 | 61.3 / 65.1 / 65.2 |  |
+| voltage margin at 1e-15 (mV, model) | blocks, model | 73.9 | 82.4 | 61.2 |  |
+| timing margin at 1e-12, sampling instant to the nearer edge (ps, model) | blocks, model | 16.1 | 16.4 | 15.9 |  |
+| horizontal eye at 1e-12, early and late edge (ps, model) | blocks, model | 38.5 (-22.4, +16.1) | 40.0 (-23.6, +16.4) | 38.1 (-22.2, +15.9) |  |
+| rms noise at the pad that brings the rate to 1e-12, 0.02 UI rms (mV, model) | blocks, model | 12.6 | 14.8 | 11.3 |  |
+| the same at the slicer input (mV rms, model) | blocks, model | 16.8 | 18.5 | 13.8 |  |
 | front-end noise at the CTLE output, 10 MHz to 40 GHz (mV rms, schematic noise analysis) | blocks, schematic noise analysis | 0.70 | 0.78 | 0.66 |  |
 | front-end and gate-resistor noise at a data slicer's input pairs (mV rms, schematic noise analysis) | blocks, schematic noise analysis | 2.73 | 3.19 | 2.46 |  |
-| voltage margin at 1e-12 with that noise added to the model's (mV, model) | blocks, model | 74.3 | 83.9 | 57.9 |  |
+| voltage margin at 1e-12 with that noise added to the model's (mV, model) | blocks, model | 74.4 | 83.6 | 60.5 |  |
 | estimated pre-FEC error rate with that noise, log10 (model; floor -20) | blocks, model | below -20 | below -20 | below -20 |  |
 | slicer clock to q at 1 mV / 10 mV, decisions that repeat the one before, through the lane's clock buffer (ps) | blocks, schematic | 20.2 / 16.0 | 27.0 / 20.9 | 15.9 / 12.5 | at most 30 at 1 mV at ss with doubled wires, where it is 29.2 (plan) |
 | the same on decisions that change q (ps) | blocks, schematic | 20.3 / 16.0 | 27.2 / 20.9 | 16.0 / 12.5 |  |
@@ -322,17 +325,17 @@ gates nothing. A row marked open stands in the pending list.
 | clocked pulse's largest cursor of its last six, 40 UI past the peak (LSB) | blocks, schematic | 0.080 | 0.096 | 0.065 | below 0.1 |
 | tail beyond the run, continued by its decay (mV, model) | blocks, model | 3.0 | 3.1 | 2.7 |  |
 | estimated post-FEC error rate, RS(528,514), log10 (model, from the pre-FEC floor, so a bound; the burst recursion overstates bursts where a long tail ties neighbouring bits, so it errs high) | blocks, model | below -137 | below -137 | below -137 | at most -15 (stretch) |
-| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 7.3 | 9.8 | 6.3 | at most 100 (row) |
-| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 5 / 5 | 9 / 9 | 5 / 4 | within 1 (row) |
+| training time, offset calibration to done (µs, logic on the model) | blocks, logic on the model | 12.0 | 14.0 | 10.2 | at most 100 (row) |
+| trained tap-1 code / swept optimum, even phase (codes) | blocks, logic and model | 5 / 5 | 9 / 9 | 4 / 4 | within 1 (row) |
 | swept optimum of the odd phase, duty error and skew included (codes) | blocks, model | 4 | 8 | 4 | within 1 of the trained code |
-| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 3 | 7 | 3 |  |
-| trained codes ep / em / op / om / err | blocks, logic on the model | 132 / 122 / 132 / 122 / 199 | 136 / 119 / 137 / 119 / 213 | 132 / 122 / 132 / 122 / 185 |  |
+| swept optimum with 0.02 UI rms jitter integrated over the sampling instant (codes) | blocks, model | 3 | 6 | 3 |  |
+| trained codes ep / em / op / om / err | blocks, logic on the model | 132 / 122 / 132 / 122 / 202 | 137 / 119 / 137 / 119 / 216 | 131 / 123 / 131 / 123 / 187 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | blocks, schematic | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | blocks, schematic | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
-| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 1.91 | 1.91 | 2.22 | at most 10 (row) |
+| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 1.91 | 1.91 | 2.28 | at most 10 (row) |
 | h1 through the error slicer under mismatch, worst sample (LSB) | mismatch, schematic | 1.79 | 1.62 | 1.43 | within 1 (open) |
 | error decisions against the input 4 ps before the sampling instant (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
-| shift of the error threshold that explains its decisions best, lowest to highest (mV) | lane, schematic | 3.1 to 7.6 | 0.5 to 1.0 | 1.6 to 6.5 |  |
+| shift of the error threshold that explains its decisions best, lowest to highest (mV) | lane, schematic | -1.0 to 8.6 | -5.2 to 0.0 | -1.6 to 3.2 |  |
 | error decisions of 1 on an even data bit of 0 (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
 | pad offset over the compared bits (mV) | lane, schematic | -0.20 | -0.22 | -0.18 | within ±1 |
 
@@ -361,8 +364,7 @@ also apart from CI, gives a worst offset after trim of 2.91 mV (doc/mismatch_200
 
 No analog block is drawn, so we judge the layout's effect by doubling every wire load (0.3 fF on each local net) at
 every corner. Each corner has two columns, the estimated load (×1) and twice that (×2), and the change from one to
-the other is what the wire estimate costs. The table comes from the clean-clone run of cadbe1e, with the slicer before the present one (`make
-wire_table`); it has not been redrawn from the run of a27f6de. The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
+the other is what the wire estimate costs. The table comes from the clean-clone run of 904dfca (`make wire_table`). The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
 loads. The model's margins come from the blocks bench at the estimated wires and from the lane bench with doubled wires,
 where the blocks bench holds only the CTLE, the DAC's settling, the power-up, the mux bench, the slicer's memory
 and tap 2.
@@ -371,21 +373,21 @@ wires). The offsets come from the mismatch bench.
 
 | figure | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
 |---|---|---|---|---|---|---|
-| inner eye at the selected slicer (mVppd) | 238 | 238 | 251 | 252 | 191 | 192 |
-| voltage margin at the selected slicer (mV) | 116 | 118 | 125 | 126 | 92 | 93 |
+| inner eye at the selected slicer (mVppd) | 240 | 241 | 257 | 258 | 199 | 199 |
+| voltage margin at the selected slicer (mV) | 117 | 119 | 127 | 128 | 99 | 99 |
 | bit errors over the compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | compared bits | 127 | 127 | 127 | 127 | 127 | 127 |
 | CTLE boost at 8 GHz over DC (dB) | 8.7 | 8.7 | 8.1 | 8.0 | 8.2 | 8.2 |
-| worst offset after trim, 32 samples (mV) | 2.03 | 2.03 | 1.84 | 1.91 | 2.22 | 2.16 |
-| tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 34.8 | 32.8 | 27.9 | 25.0 | 40.2 | 38.8 |
-| energy (pJ/bit) | 0.125 | 0.129 | 0.102 | 0.104 | 0.158 | 0.162 |
-| training time, logic on the model (µs) | 7.6 | 7.4 | 8.6 | 9.8 | 6.6 | 6.6 |
-| trained tap-2 code | 1 | 0 | -3 | -3 | 6 | 6 |
+| worst offset after trim, 32 samples (mV) | 1.91 | 2.03 | 1.91 | 1.84 | 2.28 | 1.97 |
+| tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 39.8 | 38.2 | 33.8 | 31.6 | 44.2 | 43.1 |
+| energy (pJ/bit) | 0.125 | 0.129 | 0.102 | 0.105 | 0.162 | 0.166 |
+| training time, logic on the model (µs) | 12.0 | 12.0 | 14.0 | 14.0 | 10.2 | 10.0 |
+| trained tap-2 code | 1 | 0 | -3 | -3 | 4 | 4 |
 | tap-2 step at code 8 (mV) | 1.18 | 1.18 | 1.18 | 1.18 | 1.00 | 1.00 |
-| voltage margin at 1e-12, both phases (mV, model) | 86.7 | 84.4 | 90.6 | 94.9 | 67.5 | 67.5 |
-| timing margin at 1e-12 (ps, model) | 19.5 | 17.7 | 19.1 | 19.8 | 18.3 | 18.3 |
-| mux, decision to d (ps) | 13.0 | 14.7 | 18.0 | 20.7 | 10.3 | 11.6 |
-| latest select after the clock edge that the mux holds (ps) | 46.7 | 44.9 | 43.4 | 41.6 | 49.1 | 47.4 |
+| voltage margin at 1e-12, both phases (mV, model) | 78.8 | 78.7 | 88.5 | 88.2 | 65.1 | 65.1 |
+| timing margin at 1e-12 (ps, model) | 16.1 | 15.9 | 16.4 | 16.3 | 15.9 | 15.9 |
+| mux, decision to d (ps) | 13.5 | 15.3 | 18.6 | 21.4 | 10.8 | 12.0 |
+| latest select after the clock edge that the mux holds (ps) | 46.3 | 44.1 | 43.0 | 41.1 | 48.7 | 47.0 |
 
 The eye, the margins, the boost, the offsets and the energy move by a few percent at most. The model's margin at
 1e-12 loses 2.3 mV at tt with doubled wires and gains 4.3 mV at ss, where the slicer's memory falls from 4.58 to
@@ -439,7 +441,7 @@ whose figures are those of the tables above.
 The release bars were run once, on a clean clone of 926804f (`signoff run signoff/falrake.toml --release`), and
 ended with the line `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
 goals`, with 21 of 21 spec items met and 4 of 4 faults caught. The figures of this datasheet come from the later
-clean-clone run of a27f6de, the whole of `.ci/run`, which also ended SIGNOFF PASS; the release bars have
+clean-clone run of 904dfca, the whole of `.ci/run`, which also ended SIGNOFF PASS; the release bars have
 not been run on it. Each item below stands in the pending list with its figure, under a key of the project's own that
 no sign-off check reads. None is waived.
 
