@@ -3,6 +3,12 @@ falrake clock path on a quiet line: ckp pin to the slicer clock, supply current 
 .include header.spice
 .include cells.spice
 .include levels.spice
+
+* BOOST SETTING
+* code_boost comes from boost.spice, which the corner script writes for the configuration's setting.
+.include boost.spice
+vboost0 boost0 0 {vdd*(code_boost - 2*floor(code_boost/2))}
+vboost1 boost1 0 {vdd*floor(code_boost/2)}
 .include stimulus.spice
 .include lane_start.sp
 
@@ -34,7 +40,7 @@ xlane rxp rxn ckp ckn div_rst iref 0 force_even force_odd value_even value_odd
 + ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 em0 em1 em2 em3 em4 em5 em6 em7
 + op0 op1 op2 op3 op4 op5 op6 op7 om0 om1 om2 om3 om4 om5 om6 om7
 + err0 err1 err2 err3 err4 err5 err6 err7
-+ tap0 tap1 tap2 tap3 tap4 tap5 tap6
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 boost0 boost1
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdie 0 lane
 
 * LOGIC INPUT LOADS

@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -124,6 +125,8 @@ TAP2_TRANSFER_CODES = (1, 8, 16, 32, 48, 63)
 TAP2_TERM = re.compile(r"^tap2_term (-?\d+) ([-+0-9.eE]+)\s*$", re.M)
 LEVELS = ["front_end.sp", "ctle_load.sp", "half_slice.sp", "deser.sp", "lane.sp"]
 LIMITS = ROOT / "signoff" / "falrake.limits.toml"
+# Settings of the CTLE's boost register; 0 is the setting for the specification's channel
+BOOST_SETTINGS = range(4)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SINGULAR = re.compile(r"singular matrix", re.I)
 # Source stepping for the lane's operating point, tried in turn: ngspice's own, then fixed step counts. Each has
@@ -139,7 +142,7 @@ class BenchError(RuntimeError):
 
 
 class Corner:
-    def __init__(self):
+    def __init__(self, boost=0):
         try:
             self.name = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -150,6 +153,9 @@ class Corner:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
         except KeyError as missing:
             raise BenchError(f"the corner script runs under signoff, and {missing} is not set") from None
+        if boost not in BOOST_SETTINGS:
+            raise BenchError(f"code_boost is one of {list(BOOST_SETTINGS)}, got {boost!r}")
+        self.boost = boost
         self.cpu = {}
         self.singular = 0
         self.processes = []
@@ -160,7 +166,7 @@ class Corner:
 
     # NGSPICE RUNS
 
-    def prepare(self, deck, name, stimulus="", extra=()):
+    def prepare(self, deck, name, stimulus="", extra=(), boost=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(self.header, folder / "header.spice")
@@ -169,14 +175,15 @@ class Corner:
         levels.append(f'.include "{self.channel / "channel.sp"}"')
         (folder / "levels.spice").write_text("\n".join(levels) + "\n")
         (folder / "stimulus.spice").write_text(stimulus)
+        (folder / "boost.spice").write_text(f".param code_boost={self.boost if boost is None else boost}\n")
         for path in extra:
             shutil.copy(path, folder / Path(path).name)
         shutil.copy(ROOT / "bench" / deck, folder / deck)
         shutil.copy(ROOT / "bench" / "lane_start.sp", folder / "lane_start.sp")
         return folder
 
-    def start(self, deck, name, stimulus="", extra=()):
-        folder = self.prepare(deck, name, stimulus, extra)
+    def start(self, deck, name, stimulus="", extra=(), boost=None):
+        folder = self.prepare(deck, name, stimulus, extra, boost)
         log = open(folder / "run.log", "w")
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         self.processes.append(process)
@@ -207,11 +214,20 @@ class Corner:
                 process.wait()
 
 
-def blocks_places(limits=LIMITS):
-    """Corners and wire loads at which the sign-off run holds a blocks bench, from the rows of the limits."""
+def corner_wires(limits=LIMITS):
+    """Each corner's own wire load in the limits, before any row's variation."""
     try:
         data = tomllib.loads(Path(limits).read_text())
-        wires = {corner["name"]: float(corner.get("params", {}).get("wire", 1)) for corner in data["corner"]}
+        return {corner["name"]: float(corner.get("params", {}).get("wire", 1)) for corner in data["corner"]}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise BenchError(f"cannot read the corners of {limits} ({error!r})") from None
+
+
+def blocks_places(limits=LIMITS):
+    """Corners and wire loads at which the sign-off run holds a blocks bench, from the rows of the limits."""
+    wires = corner_wires(limits)
+    try:
+        data = tomllib.loads(Path(limits).read_text())
         places = set()
         for row in data.get("spec", []):
             if not row["figure"].startswith("blocks."):
@@ -815,10 +831,20 @@ def blocks(corner, full=True, modelled=True):
     memory_run = corner.start("slicer_memory.sp", "slicer_memory")
     tap2_runs = tap2_start(corner, full=full)
 
-    # CTLE, its gain at 8 GHz and the noise of the front end
+    # CTLE, its gain at 8 GHz and the noise of the front end, and in the blocks bench the boost and DC gain at every
+    # setting of the boost register
+    others = [(setting, corner.start("ctle_ac.sp", f"ctle_ac_boost{setting}", boost=setting))
+              for setting in BOOST_SETTINGS if full and setting != corner.boost]
     _, text = corner.run("ctle_ac.sp", "ctle_ac")
     ctle = figures(text, CTLE_FIGURES)
     values.update({name: ctle[name] for name in CTLE_FIGURES})
+    values["code_boost"] = corner.boost
+    settings = {corner.boost: ctle}
+    for setting, started in others:
+        settings[setting] = figures(corner.finish(started)[1], CTLE_FIGURES)
+    for setting in sorted(settings):
+        values[f"ctle_boost{setting}_boost_db"] = settings[setting]["ctle_boost_db"]
+        values[f"ctle_boost{setting}_dc_db"] = settings[setting]["ctle_dc_db"]
     ctle_headroom(corner, values)
 
     # Threshold DAC at the CTLE's output common mode, its settling in a run of its own beside the transfer
@@ -1335,23 +1361,36 @@ def lane_read(corner, values, context, started):
     values["error_lane_mismatches"] = int(np.count_nonzero((error_decisions == 1) & (data_bits == 0)))
 
 
-def main():
-    mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("blocks", "lane"):
-        raise SystemExit("usage: corner.py blocks|lane")
-    corner = Corner()
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="corner.py")
+    parser.add_argument("mode", choices=("blocks", "lane"))
+    parser.add_argument("--boost", type=int, default=0, help="CTLE boost register setting")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits of the configuration that runs the bench")
+    parser.add_argument("--lean", action="store_true",
+                        help="blocks bench with only what training, the model and the lane need: no power-up, no "
+                             "tap-2 full code, aperture or capacitance, no other boost setting, no pulse at tap-2 code 0")
+    return parser.parse_args(argv)
 
-    # The blocks bench runs in full at the estimated wires. With other wire loads it holds the CTLE, the DAC's
-    # settling and the power-up alone, and the lane bench at the same place carries the training, the kickback
-    # run and the model. At the estimated wires the lane's own rows need neither the kickback run nor the model,
+
+def main():
+    options = arguments(sys.argv[1:])
+    mode = options.mode
+    corner = Corner(options.boost)
+
+    # The blocks bench runs in full at the corner's own wire loads. With other wire loads it holds the CTLE, the
+    # DAC's settling and the power-up alone, and the lane bench at the same place carries the training, the kickback
+    # run and the model. At the corner's own wires the lane's own rows need neither the kickback run nor the model,
     # so the lane leaves them to the blocks bench wherever one runs.
-    whole = corner.wire == 1
-    modelled = mode == "blocks" or not whole or (corner.name, corner.wire) not in blocks_places()
+    wires = corner_wires(options.limits)
+    if corner.name not in wires:
+        raise BenchError(f"corner {corner.name} is not in {options.limits}")
+    whole = corner.wire == wires[corner.name]
+    modelled = mode == "blocks" or not whole or (corner.name, corner.wire) not in blocks_places(options.limits)
     try:
         if mode == "blocks" and not whole:
             values = wire_blocks(corner)
         else:
-            values, context = blocks(corner, full=(mode == "blocks"), modelled=modelled)
+            values, context = blocks(corner, full=(mode == "blocks" and not options.lean), modelled=modelled)
             started = lane_start(corner, values, context) if mode == "lane" else None
             if modelled:
                 kick_and_model(corner, values, context)

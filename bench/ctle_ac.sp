@@ -4,6 +4,12 @@ falrake CTLE small-signal response with its bias, input common mode and slicer l
 .include cells.spice
 .include levels.spice
 
+* BOOST SETTING
+* code_boost comes from boost.spice, which the corner script writes for the configuration's setting.
+.include boost.spice
+vboost0 boost0 0 {vdd*(code_boost - 2*floor(code_boost/2))}
+vboost1 boost1 0 {vdd*floor(code_boost/2)}
+
 * SUPPLIES AND REFERENCE
 * vcm runs from its own source so that the CTLE current excludes the divider.
 vsupply vdd 0 {vdd}
@@ -38,7 +44,7 @@ vtsign tsign 0 {vdd*code_sign}
 
 * CTLE WITH ITS BIAS AND LOAD
 xbias iref vbn vdd 0 bias
-xctle rxp rxn outp outn vbn vdd 0 ctle
+xctle rxp rxn outp outn vbn boost0 boost1 vdd 0 ctle
 * Clocks low hold every slicer in precharge; every DAC sits at code 128.
 xload outp outn 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
 + 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd

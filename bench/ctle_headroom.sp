@@ -4,6 +4,12 @@ falrake CTLE tail and pair headroom at the extremes of the input swing, with its
 .include cells.spice
 .include levels.spice
 
+* BOOST SETTING
+* code_boost comes from boost.spice, which the corner script writes for the configuration's setting.
+.include boost.spice
+vboost0 boost0 0 {vdd*(code_boost - 2*floor(code_boost/2))}
+vboost1 boost1 0 {vdd*floor(code_boost/2)}
+
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
 iref vdd iref 20u
@@ -19,7 +25,7 @@ brxn rxn 0 v = v(vtt) - v(input) / 2
 xterm rxp rxn vtt 0 term
 xvcm vtt vdd 0 vcm
 xbias iref vbn vdd 0 bias
-xctle rxp rxn outp outn vbn vdd 0 ctle
+xctle rxp rxn outp outn vbn boost0 boost1 vdd 0 ctle
 * Clocks low hold every slicer in precharge; every DAC sits at code 128.
 xload outp outn 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
 + 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd

@@ -4,6 +4,12 @@ falrake front end operating point and calibration short
 .include cells.spice
 .include levels.spice
 
+* BOOST SETTING
+* code_boost comes from boost.spice, which the corner script writes for the configuration's setting.
+.include boost.spice
+vboost0 boost0 0 {vdd*(code_boost - 2*floor(code_boost/2))}
+vboost1 boost1 0 {vdd*floor(code_boost/2)}
+
 * SUPPLY, REFERENCE AND CONTROL
 vsupply vdd 0 {vdd}
 iref vdd iref 20u
@@ -23,7 +29,7 @@ ccouplen txn_out rxn 100n
 itest rxn rxp 0
 
 * FRONT END AND SLICER LOAD
-xfront rxp rxn outp outn iref cal_en vbn vdd 0 front_end
+xfront rxp rxn outp outn iref cal_en boost0 boost1 vbn vdd 0 front_end
 * Clocks low hold every slicer in precharge; every DAC sits at code 128.
 xload outp outn 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
 + 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd

@@ -3,6 +3,12 @@ falrake single-bit response at the slicer inputs, with the slicers clocked or he
 .include header.spice
 .include cells.spice
 .include levels.spice
+
+* BOOST SETTING
+* code_boost comes from boost.spice, which the corner script writes for the configuration's setting.
+.include boost.spice
+vboost0 boost0 0 {vdd*(code_boost - 2*floor(code_boost/2))}
+vboost1 boost1 0 {vdd*floor(code_boost/2)}
 .include stimulus.spice
 
 .param clocked=1
@@ -32,7 +38,7 @@ cdivider_cells ckd 0 0.3f
 * FRONT END, ITS SLICERS AND TAP 2
 * Tap 2 takes its code from stimulus.spice with both decisions held low, so its term is a constant that the run with
 * the bit and the quiet run share.
-xfront rxp rxn outp outn iref 0 vbn vdd 0 front_end
+xfront rxp rxn outp outn iref 0 boost0 boost1 vbn vdd 0 front_end
 xload outp outn cke cko ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 em0 em1 em2 em3 em4 em5 em6 em7
 + op0 op1 op2 op3 op4 op5 op6 op7 om0 om1 om2 om3 om4 om5 om6 om7 err0 err1 err2 err3 err4 err5 err6 err7
 + 0 vdd 0 vdd tap0 tap1 tap2 tap3 tap4 tap5 tap6 vbn vdd 0 ctle_load

@@ -3,6 +3,12 @@ falrake tap 2: step, range, settling and selection load at the slicer input, wit
 .include header.spice
 .include cells.spice
 .include levels.spice
+
+* BOOST SETTING
+* code_boost comes from boost.spice, which the corner script writes for the configuration's setting.
+.include boost.spice
+vboost0 boost0 0 {vdd*(code_boost - 2*floor(code_boost/2))}
+vboost1 boost1 0 {vdd*floor(code_boost/2)}
 .include stimulus.spice
 
 vsupply vdd 0 {vdd}
@@ -13,7 +19,7 @@ iref vdd iref 20u
 xterm rxp rxn vtt 0 term
 xvcm vtt vdd_cm 0 vcm
 xbias iref vbn vdd 0 bias
-xctle rxp rxn outp outn vbn vdd 0 ctle
+xctle rxp rxn outp outn vbn boost0 boost1 vdd 0 ctle
 
 * CLOCKS
 vckp ckp_source 0 pulse(0 {vdd} {clock_delay} 15p 15p 47.5p 125p)

@@ -4,6 +4,12 @@ falrake input common mode at power-up with discharged coupling capacitors
 .include cells.spice
 .include levels.spice
 
+* BOOST SETTING
+* code_boost comes from boost.spice, which the corner script writes for the configuration's setting.
+.include boost.spice
+vboost0 boost0 0 {vdd*(code_boost - 2*floor(code_boost/2))}
+vboost1 boost1 0 {vdd*floor(code_boost/2)}
+
 .param ramp=1u
 .param stop=16m
 
@@ -21,7 +27,7 @@ ccouplep txp_out rxp 100n
 ccouplen txn_out rxn 100n
 
 * FRONT END, CALIBRATION SHORT OFF
-xfront rxp rxn outp outn iref 0 vbn vdd 0 front_end
+xfront rxp rxn outp outn iref 0 boost0 boost1 vbn vdd 0 front_end
 
 * WIRE LOADS
 cwire_rxp rxp 0 {0.15f*wire}

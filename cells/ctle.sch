@@ -14,6 +14,10 @@ C {opin.sym} -700 -580 0 0 {name=p4 lab=outn}
 C {lab_pin.sym} -700 -580 0 1 {name=l4 sig_type=std_logic lab=outn}
 C {ipin.sym} -700 -540 0 0 {name=p5 lab=vbn}
 C {lab_pin.sym} -700 -540 0 0 {name=l5 sig_type=std_logic lab=vbn}
+C {ipin.sym} -700 -420 0 0 {name=p8 lab=boost0}
+C {lab_pin.sym} -700 -420 0 0 {name=l90 sig_type=std_logic lab=boost0}
+C {ipin.sym} -700 -380 0 0 {name=p9 lab=boost1}
+C {lab_pin.sym} -700 -380 0 0 {name=l91 sig_type=std_logic lab=boost1}
 C {iopin.sym} -700 -500 0 0 {name=p6 lab=vdd}
 C {lab_pin.sym} -700 -500 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {iopin.sym} -700 -460 0 0 {name=p7 lab=vss}
@@ -48,10 +52,10 @@ C {lab_pin.sym} 100 -400 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 140 -370 0 1 {name=l22 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 140 -400 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {nfin=160: as pair_p} 170 -425 0 0 0.2 0.2 {}
-C {res.sym} 540 -400 0 0 {name=Rdegen value="\{800*rscale\}" m=1}
+C {res.sym} 540 -400 0 0 {name=Rdegen value="\{2000*rscale\}" m=1}
 C {lab_pin.sym} 540 -430 0 1 {name=l24 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 540 -370 0 1 {name=l25 sig_type=std_logic lab=sn}
-T {800 ohm: sets the DC gain against the peaking} 590 -425 0 0 0.2 0.2 {}
+T {2 k: the degeneration at code_boost 3, the most boost and the least DC gain} 590 -425 0 0 0.2 0.2 {}
 C {capa.sym} 960 -400 0 0 {name=Cdegen value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 960 -430 0 1 {name=l26 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 960 -370 0 1 {name=l27 sig_type=std_logic lab=sn}
@@ -161,3 +165,80 @@ C {capa.sym} 540 1200 0 0 {name=Cwire9 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 540 1170 0 1 {name=l86 sig_type=std_logic lab=cm_ref_mid}
 C {lab_pin.sym} 540 1230 0 1 {name=l87 sig_type=std_logic lab=vss}
 T {0.15 fF a net: estimated wire load} 590 1175 0 0 0.2 0.2 {}
+T {BOOST SETTING} 1500 -500 0 0 0.3 0.3 {}
+C {res.sym} 1500 -400 0 0 {name=Rboost_a1 value="\{1750*rscale\}" m=1}
+C {lab_pin.sym} 1500 -430 0 1 {name=l101 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1500 -370 0 1 {name=l102 sig_type=std_logic lab=boost_a1}
+T {1.75 k: half of branch a, 0.25 mS with its switch} 1550 -425 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1920 -400 0 0 {name=boost_a model=nmos_slvt nfin=12 sshare=0.5 dshare=0.5}
+C {lab_pin.sym} 1940 -430 0 1 {name=l103 sig_type=std_logic lab=boost_a1}
+C {lab_pin.sym} 1900 -400 0 0 {name=l104 sig_type=std_logic lab=boost_a_on}
+C {lab_pin.sym} 1940 -370 0 1 {name=l105 sig_type=std_logic lab=boost_a2}
+C {lab_pin.sym} 1940 -400 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {nfin=12: 0.37 k on, a tenth of its branch like boost_b} 1970 -425 0 0 0.2 0.2 {}
+C {res.sym} 2340 -400 0 0 {name=Rboost_a2 value="\{1750*rscale\}" m=1}
+C {lab_pin.sym} 2340 -430 0 1 {name=l107 sig_type=std_logic lab=boost_a2}
+C {lab_pin.sym} 2340 -370 0 1 {name=l108 sig_type=std_logic lab=sn}
+T {1.75 k: as Rboost_a1} 2390 -425 0 0 0.2 0.2 {}
+C {res.sym} 1500 -200 0 0 {name=Rboost_b1 value="\{875*rscale\}" m=1}
+C {lab_pin.sym} 1500 -230 0 1 {name=l109 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1500 -170 0 1 {name=l110 sig_type=std_logic lab=boost_b1}
+T {875 ohm: half of branch b, 0.5 mS with its switch, twice branch a} 1550 -225 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1920 -200 0 0 {name=boost_b model=nmos_slvt nfin=24 sshare=0.5 dshare=0.5}
+C {lab_pin.sym} 1940 -230 0 1 {name=l111 sig_type=std_logic lab=boost_b1}
+C {lab_pin.sym} 1900 -200 0 0 {name=l112 sig_type=std_logic lab=boost_b_on}
+C {lab_pin.sym} 1940 -170 0 1 {name=l113 sig_type=std_logic lab=boost_b2}
+C {lab_pin.sym} 1940 -200 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {nfin=24: twice boost_a, so both branches keep the same share of on-resistance over corners} 1970 -225 0 0 0.2 0.2 {}
+C {res.sym} 2340 -200 0 0 {name=Rboost_b2 value="\{875*rscale\}" m=1}
+C {lab_pin.sym} 2340 -230 0 1 {name=l115 sig_type=std_logic lab=boost_b2}
+C {lab_pin.sym} 2340 -170 0 1 {name=l116 sig_type=std_logic lab=sn}
+T {875 ohm: as Rboost_b1} 2390 -225 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1500 0 0 0 {name=boost_inv_ap model=pmos_rvt nfin=2}
+C {lab_pin.sym} 1520 -30 0 1 {name=l117 sig_type=std_logic lab=boost_a_on}
+C {lab_pin.sym} 1480 0 0 0 {name=l118 sig_type=std_logic lab=boost0}
+C {lab_pin.sym} 1520 30 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 0 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {nfin=2: static control, low leakage} 1550 -25 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1500 200 0 0 {name=boost_inv_an model=nmos_rvt nfin=2}
+C {lab_pin.sym} 1520 170 0 1 {name=l121 sig_type=std_logic lab=boost_a_on}
+C {lab_pin.sym} 1480 200 0 0 {name=l122 sig_type=std_logic lab=boost0}
+C {lab_pin.sym} 1520 230 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 200 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {nfin=2: static control, low leakage} 1550 175 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2340 0 0 0 {name=boost_inv_bp model=pmos_rvt nfin=2}
+C {lab_pin.sym} 2360 -30 0 1 {name=l125 sig_type=std_logic lab=boost_b_on}
+C {lab_pin.sym} 2320 0 0 0 {name=l126 sig_type=std_logic lab=boost1}
+C {lab_pin.sym} 2360 30 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2360 0 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {nfin=2: static control, low leakage} 2390 -25 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2340 200 0 0 {name=boost_inv_bn model=nmos_rvt nfin=2}
+C {lab_pin.sym} 2360 170 0 1 {name=l129 sig_type=std_logic lab=boost_b_on}
+C {lab_pin.sym} 2320 200 0 0 {name=l130 sig_type=std_logic lab=boost1}
+C {lab_pin.sym} 2360 230 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 200 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {nfin=2: static control, low leakage} 2390 175 0 0 0.2 0.2 {}
+C {capa.sym} 960 1400 0 0 {name=Cwire10 value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 960 1370 0 0 {name=l133 sig_type=std_logic lab=boost_a1}
+C {lab_pin.sym} 960 1430 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {0.15 fF a net: estimated wire load} 1010 1375 0 0 0.2 0.2 {}
+C {capa.sym} 1380 1400 0 0 {name=Cwire11 value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1380 1370 0 0 {name=l135 sig_type=std_logic lab=boost_a2}
+C {lab_pin.sym} 1380 1430 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {0.15 fF a net: estimated wire load} 1430 1375 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1400 0 0 {name=Cwire12 value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1800 1370 0 0 {name=l137 sig_type=std_logic lab=boost_b1}
+C {lab_pin.sym} 1800 1430 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {0.15 fF a net: estimated wire load} 1850 1375 0 0 0.2 0.2 {}
+C {capa.sym} 960 1600 0 0 {name=Cwire13 value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 960 1570 0 0 {name=l139 sig_type=std_logic lab=boost_b2}
+C {lab_pin.sym} 960 1630 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {0.15 fF a net: estimated wire load} 1010 1575 0 0 0.2 0.2 {}
+C {capa.sym} 1380 1600 0 0 {name=Cwire14 value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1380 1570 0 0 {name=l141 sig_type=std_logic lab=boost_a_on}
+C {lab_pin.sym} 1380 1630 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {0.15 fF a net: estimated wire load} 1430 1575 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1600 0 0 {name=Cwire15 value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1800 1570 0 0 {name=l143 sig_type=std_logic lab=boost_b_on}
+C {lab_pin.sym} 1800 1630 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {0.15 fF a net: estimated wire load} 1850 1575 0 0 0.2 0.2 {}

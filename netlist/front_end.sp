@@ -1,4 +1,4 @@
-.subckt front_end rxp rxn outp outn iref cal_en vbn vdd vss
+.subckt front_end rxp rxn outp outn iref cal_en boost0 boost1 vbn vdd vss
 
 * TERMINATION AND COMMON MODE
 xterm rxp rxn vtt vss term
@@ -7,7 +7,7 @@ xcal rxp rxn cal_en vdd vss cal_short
 
 * EQUALISER
 xbias iref vbn vdd vss bias
-xctle rxp rxn outp outn vbn vdd vss ctle
+xctle rxp rxn outp outn vbn boost0 boost1 vdd vss ctle
 
 * WIRE LOADS
 cwire_vtt vtt vss {0.15f*wire}

@@ -7,11 +7,11 @@
 + code_op0 code_op1 code_op2 code_op3 code_op4 code_op5 code_op6 code_op7
 + code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 code_om6 code_om7
 + code_err0 code_err1 code_err2 code_err3 code_err4 code_err5 code_err6 code_err7
-+ code_tap2_0 code_tap2_1 code_tap2_2 code_tap2_3 code_tap2_4 code_tap2_5 code_tap2_6
++ code_tap2_0 code_tap2_1 code_tap2_2 code_tap2_3 code_tap2_4 code_tap2_5 code_tap2_6 code_boost0 code_boost1
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck1g vdd vss
 
 * FRONT END AND SUPPLY
-xfront rxp rxn outp outn iref cal_short vbn vdd vss front_end
+xfront rxp rxn outp outn iref cal_short code_boost0 code_boost1 vbn vdd vss front_end
 xdecap vdd vss decap
 
 * CLOCKS
