@@ -25,6 +25,7 @@ module regs (
     output logic [7:0]  timeout_adapt,
     output logic [7:0]  signal_min,
     output logic [7:0]  steps_min,
+    output logic [1:0]  code_boost,
 
     // status
     input  logic        done,
@@ -77,6 +78,7 @@ module regs (
     localparam logic [5:0] ERRORS         = 6'h10;
     localparam logic [5:0] LEVELS         = 6'h11;
     localparam logic [5:0] ADAPT_STEPS    = 6'h12;
+    localparam logic [5:0] BOOST          = 6'h13;
 
     logic        write;
     logic [5:0]  word_address;
@@ -144,6 +146,11 @@ module regs (
             end
         end
 
+    // code_boost leaves the logic, so it takes the reset asynchronously and is known before the word clock runs.
+    always_ff @(posedge clk or posedge rst)
+        if (rst)                                 code_boost <= 2'd0;
+        else if (write && word_address == BOOST) code_boost <= pwdata[1:0];
+
     // READS
     // prdata reads 0 while the logic is in reset, so that it is known before the word clock runs.
     always_comb begin
@@ -169,6 +176,7 @@ module regs (
             ERRORS:         prdata = {16'd0, errors};
             LEVELS:         prdata = {level_mp_half, level_pp_half};
             ADAPT_STEPS:    prdata = {4'd0, reversals_t2, reversals_mp, reversals_pp, 8'd0, steps};
+            BOOST:          prdata = {30'd0, code_boost};
             default:        prdata = '0;
         endcase
     end
