@@ -46,8 +46,8 @@ set_timing_derate -late 1.05
 # DRIVERS AND LOADS
 set register_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set link_outputs [get_ports {prdata[*] pready data_word[*] done cal_fail clip timeout prbs_lock}]
-set analog_outputs [get_ports {code_ep[*] code_em[*] code_op[*] code_om[*] code_err[*] code_tap2[*] cal_short \
-    sel_force[*] sel_value[*]}]
+set analog_outputs [get_ports {code_ep[*] code_em[*] code_op[*] code_om[*] code_err[*] code_tap2[*] code_boost[*] \
+    cal_short sel_force[*] sel_value[*]}]
 
 set_driving_cell -lib_cell BUFx4f_ASAP7_75t_R -pin Y [get_ports ck1g]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {d[*] e[*] rst line_quiet}]
