@@ -38,6 +38,7 @@ module reset_test;
     wire  [31:0] data_word;
     wire  [7:0]  code_ep, code_em, code_op, code_om, code_err;
     wire  [6:0]  code_tap2;
+    wire  [1:0]  code_boost;
     wire         cal_short;
     wire  [1:0]  sel_force, sel_value;
     wire         done, cal_fail, clip, timeout, prbs_lock;
@@ -102,7 +103,7 @@ module reset_test;
     end
 
     // UNKNOWN OUTPUTS
-    localparam int PORTS = 18;
+    localparam int PORTS = 19;
     function automatic string port_name(input int index);
         case (index)
             0:       return "prdata";
@@ -123,6 +124,7 @@ module reset_test;
             15:      return "timeout";
             16:      return "prbs_lock";
             17:      return "code_tap2";
+            18:      return "code_boost";
             default: return "?";
         endcase
     endfunction
@@ -169,6 +171,7 @@ module reset_test;
         unknown_now[15] = ^timeout === 1'bx;
         unknown_now[16] = ^prbs_lock === 1'bx;
         unknown_now[17] = ^code_tap2 === 1'bx;
+        unknown_now[18] = ^code_boost === 1'bx;
     endfunction
 
     // Outputs are looked at between edges, a quarter period after each ck1g edge
