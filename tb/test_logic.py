@@ -32,6 +32,7 @@ TIMEOUT_ADAPT = 0x34
 SIGNAL_MIN = 0x38
 TRAIN_WORDS = 0x3C
 ERRORS = 0x40
+BOOST = 0x4C
 
 START = 1
 OVERRIDE = 2
@@ -1046,6 +1047,48 @@ async def registers(dut, checks):
     checks.equal("CTRL.start clears itself", await bench.read(CTRL), 0)
     checks.equal("start leaves IDLE for HOLD", STATE_NAMES[await bench.state()], "HOLD")
     checks.equal("code_tap2 zero in HOLD", bench.level("code_tap2"), 0)
+    return bench
+
+
+@case
+async def boost_register(dut, checks):
+    bench = await Bench(dut, model_with("tt"), 32).begin()
+    checks.equal("BOOST after reset", await bench.read(BOOST), 0)
+    checks.equal("code_boost after reset", bench.level("code_boost"), 0)
+
+    # pins one edge after the access
+    for value in (3, 2):
+        before = bench.level("code_boost")
+        cocotb.start_soon(bench.write(BOOST, value))
+        log = []
+        for _ in range(4):
+            await FallingEdge(dut.word_clk)
+            log.append((bench.level("psel") and bench.level("penable"), bench.level("code_boost")))
+        access = next((index for index, (phase, _) in enumerate(log) if phase), None)
+        checks.check(f"access phase of the write of {value}", access is not None and access + 1 < len(log))
+        if access is not None and access + 1 < len(log):
+            checks.equal(f"code_boost through the access of {value}", log[access][1], before)
+            checks.equal(f"code_boost one edge after the access of {value}", log[access + 1][1], value)
+        checks.equal(f"BOOST read-back {value}", await bench.read(BOOST), value)
+
+    await bench.write(BOOST, 0xFFFFFFFE)
+    checks.equal("BOOST keeps its field width", hex(await bench.read(BOOST)), hex(2))
+    checks.equal("code_boost after a write of the other bits", bench.level("code_boost"), 2)
+
+    # start
+    await bench.write(CTRL, START)
+    checks.equal("start leaves IDLE for HOLD", STATE_NAMES[await bench.state()], "HOLD")
+    checks.equal("BOOST kept by start", await bench.read(BOOST), 2)
+    checks.equal("code_boost kept by start", bench.level("code_boost"), 2)
+
+    # The word clock stops while rst is high, so the pins are looked at on a timer.
+    dut.rst.value = 1
+    await Timer(RESET_NS, unit="ns")
+    checks.equal("code_boost during reset", bench.level("code_boost"), 0)
+    dut.rst.value = 0
+    await bench.words_pass(8)
+    checks.equal("BOOST after rst", await bench.read(BOOST), 0)
+    checks.equal("code_boost after rst", bench.level("code_boost"), 0)
     return bench
 
 
