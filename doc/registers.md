@@ -31,6 +31,7 @@ prdata reads 0 while the logic is in reset. Bits above a field's width read 0 an
 | 0x40 | ERRORS | ro | 0 | [15:0] PRBS7 bit errors while locked, saturating |
 | 0x44 | LEVELS | ro | 0 | [15:0] L++, [31:16] L-+, signed |
 | 0x48 | ADAPT_STEPS | ro | 0 | [7:0] adaptation steps of both levels, saturating, [19:16] reversals of L++, [23:20] reversals of L-+, [27:24] reversals of tap 2 |
+| 0x4C | BOOST | rw | 0 | [1:0] code_boost, CTLE degeneration as on the pins, 0 for the specification's 14 dB channel |
 
 The state field reads 0 IDLE, 1 HOLD, 2 WAIT_QUIET, 3 CAL, 4 WAIT_SIGNAL, 5 ADAPT, 6 RUN and 7 STOP. Writing start
 in any state clears done, cal_fail, clip, timeout, the trims and the levels, and starts again from HOLD. The flags are
@@ -66,6 +67,12 @@ decision back two UI later and make the calibration votes alternate.
 In ADAPT and RUN a threshold sum outside 0..255 raises clip and stops training, and so does tap 2 at a magnitude of
 63 while its votes keep pointing outward. The code pins, cal_short, sel_force and sel_value are registered, so they change one word after the
 logic decides a new value.
+
+code_boost sets the degeneration of the CTLE. Code 0 is the setting for the specification's 14 dB channel, and each
+step above it adds degeneration for a longer channel, which raises the boost and lowers the DC gain. The host picks
+the code for its channel and writes it once before training. The logic never changes it, because judging the boost
+would take an eye monitor, which the slice does not have. The pins come straight from BOOST and change on the word
+clock edge that ends the write. Start leaves them as they are, and rst returns them to 0.
 
 ## Training
 
@@ -138,7 +145,7 @@ always within the limit of 100 µs on the whole training.
 ## Reset
 
 Only the reset synchronisers, the word clock divider and the registers that drive outputs (the word, the six codes,
-cal_short, the selects and the five flags) take rst or its synchronised copy asynchronously, so that every output is
-known before the word clock runs. The registers of the lanes take no reset, since they load on every ck1g edge, and
-every other register is reset synchronously on the word clock while the synchronised reset is held for two of its
-edges.
+code_boost, cal_short, the selects and the five flags) take rst or its synchronised copy asynchronously, so that
+every output is known before the word clock runs. The registers of the lanes take no reset, since they load on every
+ck1g edge, and every other register is reset synchronously on the word clock while the synchronised reset is held for
+two of its edges.
