@@ -3,6 +3,7 @@ SHELL := bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIG := signoff/falrake.toml
+STRESS_CONFIG := signoff/falrake_stress.toml
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
@@ -79,6 +80,7 @@ rtl:
 PYTHON_EXE ?= /opt/eda/bin/python
 FLOW_RUN ?= build/flow
 flow: | python
+	@mkdir -p build
 	$(PYTHON) flow/run.py build/flow | tee build/flow.log
 
 layout_plot:
@@ -117,11 +119,22 @@ stress_blocks: all python
 	done | tee build/stress_blocks/result.txt
 
 # TESTS AND SIGN-OFF
+# Both configurations run side by side: the specification's waits at its end on the flow's single thread, and the
+# stress mode's benches take the cores that leaves. Each keeps its own log and report; both verdicts and the
+# pending list are printed, and the target fails if either run does.
 test: all python rtl
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG) | tee build/signoff.log
-	@echo "PENDING (signoff/pending)"
-	@cat signoff/pending
+	signoff run $(CONFIG) > build/signoff.log 2>&1 & spec=$$!; \
+	signoff run $(STRESS_CONFIG) > build/signoff_stress.log 2>&1 & stress=$$!; \
+	status=0; wait $$spec || status=1; wait $$stress || status=1; \
+	echo "SPECIFICATION ($(CONFIG))"; cat build/signoff.log; \
+	echo "STRESS MODE ($(STRESS_CONFIG))"; cat build/signoff_stress.log; \
+	echo "VERDICTS"; tail -n 1 build/signoff.log; tail -n 1 build/signoff_stress.log; \
+	echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	exit $$status
 
+# The lane bench at tt, ending with its rows as a table (signoff leaves it in spec/table.md)
 lane: all python
 	signoff sim $(CONFIG) lane --corner tt
+	@echo "RESULTS (spec/table.md)"
+	@cat spec/table.md

@@ -124,6 +124,7 @@ The lane (netlist/lane.sp, subcircuit lane) holds every transistor from the pads
 | code_om0 to code_om7 | in | threshold code of the odd -h1 slicer |
 | code_err0 to code_err7 | in | threshold code of the error slicer |
 | code_tap2_0 to code_tap2_6 | in | tap-2 current, magnitude in bits 0 to 5, sign in bit 6 (set for a negative tap) |
+| code_boost0, code_boost1 | in | CTLE boost setting, 0 to 3 (bit 0 the LSB); 0 for the specification's 14 dB channel, 3 for the 24 dB trace |
 | d0 to d7 | out | data lanes at 2 Gb/s, d0 the earliest bit of each group and an even bit |
 | e0 to e3 | out | error lanes at 2 Gb/s, e[k] decided on the sample of d[2k] |
 | ck1g | out | 1 GHz clock, edges centred in the lanes' 500 ps windows |
@@ -151,6 +152,7 @@ The logic's top module is falrake_logic (rtl/). Everything except the first dese
 | data_word | out | 32 | received word, bit 0 the earliest |
 | code_ep, code_em, code_op, code_om, code_err | out | 8 each | threshold codes to the lane, registered |
 | code_tap2 | out | 7 | tap-2 code to the lane, registered, bit 6 the sign; zero from start until calibration ends |
+| code_boost | out | 2 | CTLE boost setting to the lane, straight from the BOOST register, untouched by training |
 | cal_short | out | 1 | to the lane, 1 in CAL |
 | sel_force, sel_value | out | 2 each | to the lane, bit 0 the even phase and bit 1 the odd phase |
 | done | out | 1 | training finished, the slice is in RUN |
@@ -185,6 +187,7 @@ outside the table reads 0. Every field, the code sums and the training rules are
 | 0x40 | ERRORS | ro | PRBS7 bit errors while locked |
 | 0x44 | LEVELS | ro | L++ and L-+ at full width |
 | 0x48 | ADAPT_STEPS | ro | adaptation steps and reversals of both levels and tap 2 |
+| 0x4C | BOOST | rw | the CTLE's boost setting (0), written by the host for its channel before training |
 
 ## Training
 
