@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all cells spice channel lane test clean python plots rtl crossed mismatch200 wire_table flow layout_plot \
+.PHONY: all bench_cpu cells spice channel lane test clean python plots rtl crossed mismatch200 wire_table flow layout_plot \
         stress_blocks
 
 all: cells spice channel
@@ -129,9 +129,18 @@ test: all python rtl
 	status=0; wait $$spec || status=1; wait $$stress || status=1; \
 	echo "SPECIFICATION ($(CONFIG))"; cat build/signoff.log; \
 	echo "STRESS MODE ($(STRESS_CONFIG))"; cat build/signoff_stress.log; \
+	$(MAKE) --no-print-directory bench_cpu; \
 	echo "VERDICTS"; tail -n 1 build/signoff.log; tail -n 1 build/signoff_stress.log; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status
+
+# The CPU seconds that each bench run of the last sign-off runs printed, faults included, by run folder
+bench_cpu:
+	@echo "CPU SECONDS OF EACH BENCH RUN"
+	@find build/signoff -name command.log | sort | while read -r log; do \
+	    line=$$(grep -hE '^cpu_(blocks|lane|mismatch|logic|reset|flow)_s = ' "$$log" | tail -n 1 || true); \
+	    echo "$${log#build/signoff/}: $${line:-no CPU figure printed}"; \
+	done
 
 # The lane bench at tt, ending with its rows as a table (signoff leaves it in spec/table.md)
 lane: all python

@@ -815,7 +815,7 @@ def kickback(corner, values, codes, edge, level, instant):
     values["kickback_instants"] = instants.size
 
 
-def blocks(corner, full=True, modelled=True):
+def blocks(corner, full=True, modelled=True, lean=False):
     values = {}
 
     # Runs that need no other run's figures start first, beside the CTLE and the DAC
@@ -827,7 +827,9 @@ def blocks(corner, full=True, modelled=True):
     # The mux bench runs where the model does, which takes the slicer's clock to q from the memory bench and the
     # mux's delay from this one: in the blocks bench at the estimated wires and in the lane bench with doubled wires.
     # The memory bench runs wherever training does, since the line model's slicers carry the memory.
-    mux_run = corner.start("mux_delay.sp", "mux_delay") if modelled else None
+    # The lean blocks bench of the stress mode reads only the decision to d; the latch's holding figures at the same
+    # corner and wires come from the specification's runs, whose deck is the same and holds no channel.
+    mux_run = corner.start("mux_delay.sp", "mux_delay", f".param bisect={0 if lean else 1}\n") if modelled else None
     memory_run = corner.start("slicer_memory.sp", "slicer_memory")
     tap2_runs = tap2_start(corner, full=full)
 
@@ -860,7 +862,7 @@ def blocks(corner, full=True, modelled=True):
     _, text = corner.finish(aperture)
     values["slicer_aperture_ps"] = figures(text, ["slicer_aperture_ps"])["slicer_aperture_ps"]
     if mux_run:
-        own_figures(corner, values, mux_run, MUX_FIGURES)
+        own_figures(corner, values, mux_run, MUX_FIGURES[:2] if lean else MUX_FIGURES)
     memory_read(corner, values, memory_run)
     tap2_read(corner, values, tap2_runs)
 
@@ -1177,15 +1179,36 @@ def with_tap2(slicers, values, code):
     return replace(slicers, tap2=tap2_weight(values, code), tap2_residue=tap2_residue(values))
 
 
-def clock_delay_start(corner, codes):
+def clock_delay_start(corner, codes, attempt=0):
+    """The clock path run on a quiet line, with the source stepping of the lane run's attempt."""
     stimulus = code_sources(codes) + ".param clock_delay=20p reset_end=300p stop_time=1.8n\n"
-    return corner.start("clock_delay.sp", "clock_delay", stimulus)
+    steps = LANE_SOURCE_STEPS[attempt]
+    if steps:
+        stimulus += f".options srcsteps={steps}\n"
+    name = f"clock_delay_{attempt}" if attempt else "clock_delay"
+    return corner.start("clock_delay.sp", name, stimulus), codes, attempt
+
+
+def clock_delay_finish(corner, values, started):
+    """The clock path run's folder, taken again with the lane run's next source stepping where its operating point
+    was not found: the deck holds the whole lane, whose latches make the same point hard to find."""
+    while True:
+        run, codes, attempt = started
+        try:
+            folder, _ = corner.finish(run)
+            values["clock_delay_operating_point_retries"] = attempt
+            return folder
+        except BenchError:
+            text = (run[1] / "run.log").read_text(errors="replace")
+            if not OPERATING_POINT_FAILED.search(text) or attempt + 1 == len(LANE_SOURCE_STEPS):
+                raise
+        started = clock_delay_start(corner, codes, attempt + 1)
 
 
 def clock_delay_read(corner, values, started):
     """Loaded ckbuf delay from the ckp pin to the slicer clock, its phase skew, edges and duty cycle, and the
     lane's mean supply current, on a quiet line."""
-    folder, _ = corner.finish(started)
+    folder = clock_delay_finish(corner, values, started)
     trace = table(folder / "clock_delay.txt")
     half = corner.vdd / 2
     pin = crossings(trace["time"], trace["v(ckp)"], half)
@@ -1368,7 +1391,8 @@ def arguments(argv):
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits of the configuration that runs the bench")
     parser.add_argument("--lean", action="store_true",
                         help="blocks bench with only what training, the model and the lane need: no power-up, no "
-                             "tap-2 full code, aperture or capacitance, no other boost setting, no pulse at tap-2 code 0")
+                             "tap-2 full code, aperture or capacitance, no other boost setting, no pulse at tap-2 code 0, "
+                             "no bisection of the mux latch")
     return parser.parse_args(argv)
 
 
@@ -1390,7 +1414,8 @@ def main():
         if mode == "blocks" and not whole:
             values = wire_blocks(corner)
         else:
-            values, context = blocks(corner, full=(mode == "blocks" and not options.lean), modelled=modelled)
+            values, context = blocks(corner, full=(mode == "blocks" and not options.lean), modelled=modelled,
+                                     lean=options.lean)
             started = lane_start(corner, values, context) if mode == "lane" else None
             if modelled:
                 kick_and_model(corner, values, context)
@@ -1400,6 +1425,9 @@ def main():
         corner.stop()
     for name, seconds in corner.cpu.items():
         values[f"cpu_{name}_s"] = seconds
+    # The bench's own CPU time, the script's Python included, for the log's table of benches
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    values[f"cpu_{mode}_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     values["singular_warnings"] = corner.singular
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -2,6 +2,9 @@ falrake dfe_mux: decision to d, select to d, and the latest select and decision 
 
 .include header.spice
 .include cells.spice
+* stimulus.spice sets bisect: 1 bisects the latest select and decision that the latch holds, 0 stops after the
+* decision and select to d, which is all that the lane model reads
+.include stimulus.spice
 
 * Offsets of the four bisected edges in ps: the two select probes after their cke rise, the two decision probes
 * ahead of their cke fall.
@@ -11,6 +14,9 @@ falrake dfe_mux: decision to d, select to d, and the latest select and decision 
 .param q_down_offset=20
 
 vsupply vdd 0 {vdd}
+* The bisection's switch as a node voltage, since the control section reads no netlist parameter
+vbisect bisect_flag 0 {bisect}
+rbisect bisect_flag 0 1meg
 
 * CLOCKS
 * cke rises about 75 ps after each multiple of 125 ps and falls 62.5 ps later; cko is its complement.
@@ -143,6 +149,11 @@ let select_worst = vecmax(selects)
 set delay_worst = "$&delay_worst"
 set select_worst = "$&select_worst"
 set supply_half = "$&half"
+echo "mux_delay_ps = $delay_worst"
+echo "mux_select_ps = $select_worst"
+if v(bisect_flag)[0] lt 0.5
+  quit 0
+end
 
 * BISECTION
 * Each of the four probes runs between its own bounds in every pass: a select offset is its lag after the cke
@@ -254,8 +265,6 @@ end
 echo latest select after the cke rise in ps, sel up then down: $&latest_up $&latest_down
 echo decision setup before the cke fall in ps, qm up then down: $&setup_up $&setup_down
 
-echo "mux_delay_ps = $delay_worst"
-echo "mux_select_ps = $select_worst"
 echo "mux_latest_select_ps = $&latest"
 echo "mux_setup_ps = $&setup"
 .endc

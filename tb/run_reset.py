@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -60,6 +61,8 @@ def main():
     except (ResetTestError, OSError) as error:
         print(f"reset test failed: {error}", file=sys.stderr)
         return 1
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_reset_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

@@ -35,3 +35,14 @@ Even with those guesses, source stepping at ff with doubled wires failed again o
 doubled wires, 20 found ff but not ss, 10 found ss but not ff (copies of the lane decks stopped after 30 ps). The lane
 bench therefore retakes a run whose operating point was not found, with 20, 40 and then 10 steps, and prints
 lane_operating_point_retries. A lane bench at ff of e46f599 needed one retake at doubled wires and gave 0 errors.
+
+## The clock path run with the boost switches
+
+With the CTLE's boost branches in the lane, the clock path run (clock_delay.sp, the whole lane on a quiet line)
+failed its operating point in the lane bench at ss with doubled wires at code_boost 0: source stepping stopped on a
+singular matrix at a node of the even -h1 slicer and qmb, and the transient's own operating point then failed too
+(sign-off run of the specification's configuration on dd5c0d8). The bench stopped, and the wire-load rows at ss
+were left without a figure. The same deck at the same codes found its point with 40 source steps, and failed with
+20 and with 10 (copies of that run's folder). The clock path run now takes the lane run's retakes, with 20, 40 and
+then 10 steps, and prints clock_delay_operating_point_retries. The lane bench at ss with doubled wires then needed
+two retakes and gave 0 errors, a 257.0 mVppd eye and 127.3 mV of margin (signoff sim, schematic).
