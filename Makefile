@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
 .PHONY: all bench_cpu cells spice channel lane test clean python plots rtl crossed mismatch200 wire_table flow layout_plot \
-        stress_blocks
+        stress_blocks plots_stress
 
 all: cells spice channel
 
@@ -65,6 +65,12 @@ plots: | python
 	    --timing doc/timing_bathtub_ss.png
 	$(PYTHON) tb/plot_training.py $(RUN)/blocks/tt/train/result.json doc/training_trace.png
 
+# The stress mode's eye at ss and its training trace with tap 2 at tt, from the last stress sign-off run
+STRESS_RUN ?= build/signoff/falrake_stress/spec
+plots_stress: | python
+	$(PYTHON) bench/plot_eye.py $(STRESS_RUN)/lane/ss doc/stress_eye_ss.png
+	$(PYTHON) tb/plot_training.py $(STRESS_RUN)/blocks/tt/train/result.json doc/stress_training_trace.png
+
 # MARGINS AT ONE AND TWO TIMES THE WIRE LOADS, FROM THE LAST SIGN-OFF RUN
 wire_table: | python
 	$(PYTHON) bench/wire_table.py $(RUN)
@@ -100,9 +106,11 @@ mismatch200: all python
 	    --folder build/mismatch200 | tee build/mismatch200/result.txt
 
 # BLOCKS BENCH ON THE 24 dB TRACE, OUTSIDE CI
-# The blocks bench at tt and ss, each in its own folder with the trace sized for 24 dB at 8 GHz; the margins at 1e-12
+# The blocks bench at tt and ss, each in its own folder with the trace sized for 24 dB at 8 GHz and the CTLE at
+# STRESS_BOOST (0, the specification's setting, by default; the stress configuration runs 3); the margins at 1e-12
 # with and without tap 2 and the trained codes are gathered in build/stress_blocks/result.txt.
 STRESS_LOSS_DB := 24
+STRESS_BOOST ?= 0
 stress_blocks: all python
 	@rm -rf build/stress_blocks && mkdir -p build/stress_blocks
 	cat build/cells/*.spice > build/stress_blocks/cells.spice
@@ -111,7 +119,7 @@ stress_blocks: all python
 	    HOME=$(CURDIR)/build/spice SIGNOFF_CORNER=$$1 SIGNOFF_VDD=$$2 SIGNOFF_CSCALE=$$3 SIGNOFF_WIRE=1 \
 	    SIGNOFF_LOSS_DB=$(STRESS_LOSS_DB) SIGNOFF_HEADER=$(CURDIR)/build/spice/$$1.spice \
 	    SIGNOFF_NETLIST=$(CURDIR)/build/stress_blocks/cells.spice SIGNOFF_DIR=$(CURDIR)/build/stress_blocks/$$1 \
-	    $(PYTHON) bench/corner.py blocks > build/stress_blocks/$$1.txt 2>&1 & \
+	    $(PYTHON) bench/corner.py blocks --boost $(STRESS_BOOST) > build/stress_blocks/$$1.txt 2>&1 & \
 	done; wait
 	for corner in tt ss; do \
 	    echo "$$corner:"; grep -E '^(pulse_(pre1|h[0-2])_mv|margin_1e12(_no_tap2)?_mv|log10_ber_pre_fec|tap[12]_(code|optimum_code|error_lsb)|tap2_step_mv|train_failed|code_[a-z]+) =' \

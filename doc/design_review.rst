@@ -527,7 +527,8 @@ Review of the built specification
 The slice with the lean logic, the model's repair and the slicer's shared tail was read again as a design review:
 the netlisted cells, the waveforms of a clean-clone sign-off run re-fitted in Python, short decks of the aperture and
 clock-to-q benches, and the model's noise against a rate integrated over the clocked pulse. U3 and U4 are repaired,
-U2 in its measure and then in the placement of the clock, U1 by the slicer of W1, and U5 is open.
+U2 in its measure and then in the placement of the clock, U1 by the slicer of W1, and U5 by the release runs of
+both configurations after the stress mode's last change.
 
 .. list-table::
    :header-rows: 1
@@ -581,16 +582,18 @@ U2 in its measure and then in the placement of the clock, U1 by the slicer of W1
    * - U5
      - The README's release line predates the later work.
      - medium
-     - Open: the release runs come after the last change of the stress mode.
-     - Planned: both configurations' release runs on a clean clone, their last lines in the README and datasheet.
+     - Both configurations' release runs follow the stress mode's last change, on a clean clone alone on the
+       cores, and the README and doc/datasheet.md carry both last lines and the open items.
+     - `signoff run signoff/falrake.toml --release` and `signoff run signoff/falrake_stress.toml --release` on
+       that clean clone; their last lines in the README and doc/datasheet.md.
 
 Review of the tap-2 and stress-mode plan
 ----------------------------------------
 
 The plan's section on tap 2 and the stress mode went to one reviewer who had only the specification and the plan
-with its draft of the stress mode's locked rows. Tap 2 is built, so V2, V4 (for tap 2's settling) and V5 are
-repaired. The stress mode is not built yet, so V1 and V3 are open and the stress configuration stands in
-signoff/pending.
+with its draft of the stress mode's locked rows. Tap 2 and the stress mode are built: V1, V2, V4 and V5 are
+repaired, and V3 is repaired in its wall time and open in its CPU time, which stands in signoff/pending under
+ci_cpu_minutes.
 
 .. list-table::
    :header-rows: 1
@@ -605,9 +608,14 @@ signoff/pending.
      - At 24 dB the margin at 1e-12 with tap 1 alone is below zero at every corner, and cancelling h2 leaves about
        -2, +2 and -6 mV at tt, ss and ff.
      - high
-     - Open: the stress mode needs a CTLE boost setting. make stress_blocks with the trained tap 2 gives
-       -3.5 and -3.2 mV at tt and ss against -12.7 and -12.5 mV without it (doc/stress_blocks.md).
-     - make stress_blocks (recorded in doc/stress_blocks.md); planned: the stress rows in every sign-off run.
+     - make stress_blocks with the trained tap 2 gave -3.5 and -3.2 mV at tt and ss against -12.7 and -12.5 mV
+       without it (doc/stress_blocks.md), so the CTLE got a boost register: two switched branches beside the
+       degeneration, codes 0 to 3, 0 for the specification's channel and 3 for the 24 dB trace, written by the
+       host (doc/notes/ctle_boost_setting.md, doc/registers.md). At code 3 the model's margin at 1e-12 is 17.1,
+       22.0 and 9.6 mV at tt, ss and ff.
+     - blocks.margin_1e12_mv and blocks.log10_ber_pre_fec of signoff/falrake_stress.toml at every corner, in every
+       CI run; the blocks bench's ctle_boost0 to ctle_boost3 boost and DC figures; every row of
+       signoff/falrake.toml at code 0.
    * - V2
      - With the tap running, the lane's fitted cursors return h2 - c2 while a pulse taken with the tap running
        already holds -c2, so one of the model's checks fails whenever the tap-2 code is not zero.
@@ -624,14 +632,18 @@ signoff/pending.
    * - V3
      - Three more lane runs and three blocks runs for the stress mode exceed the CPU budget.
      - high
-     - Open: the budget is 170 CPU-minutes with both configurations.
-     - Planned: CI's printed CPU time.
+     - The budget is 170 CPU-minutes with both configurations. The stress mode's blocks bench runs lean (no
+       power-up, tap-2 full-code, aperture or capacitance runs, no other boost setting, no mux bisection), both
+       configurations run side by side, and the flow runs on four threads, so the wall time stays within the
+       hour; the CPU time is still over the budget (signoff/pending, doc/notes/ci_run_time.md).
+     - CI's printed CPU time, each bench run's CPU seconds in the log (make bench_cpu) and the README's table.
    * - V4
      - No stress corner carries doubled wires, so tap 2's settling is never held where it is slowest.
      - medium
      - Tap 2's settling, range and turn against the aperture are measured in the blocks bench at ss with doubled
-       wires as well as at every corner. The stress configuration's own ss corner with doubled wires is open.
-     - tap2_settle_ps of the blocks bench at ss with doubled wires (at most 45 ps); planned: every stress row at ss.
+       wires as well as at every corner, and the stress configuration's ss corner carries doubled wires.
+     - tap2_settle_ps of the blocks bench at ss with doubled wires (at most 45 ps); every row of
+       signoff/falrake_stress.toml at ss, whose corner has wire = 2.
    * - V5
      - Offset calibration with tap 2 live ties the votes for any offset within ±c2.
      - medium

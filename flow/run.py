@@ -16,8 +16,10 @@ PLATFORM_PATH = Path("asap7") / "falrake_logic" / "base"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 FLOW_FOLDERS = ("design", "logs", "objects", "reports", "results")
 
-# One thread costs the least CPU. The limits are generous: the flow takes about 20 minutes of wall time.
-FLOW_THREADS = 1
+# Four threads gave the same layout and figures as one, digit for digit, in 6.1 minutes of wall time against about
+# 15, for 896 CPU-seconds against 849 (doc/notes/flow_run_time.md). The flow bench and the layout fault set the
+# sign-off run's wall time, so the flow takes the cores that the analog benches leave free.
+FLOW_THREADS = 4
 MAKE_LIMIT_S = 2 * 3600
 STA_LIMIT_S = 600
 QUERY_LIMIT_S = 120

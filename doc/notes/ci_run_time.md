@@ -74,3 +74,40 @@ clock bench keeps the whole cell, with its selection following the muxes.
 
 - A lane deck step of 3 ps took 442 CPU-s instead of 543 at tt, but the error slicer's misses went from 2 to 1 and the eye moved by 0.9 mV. A StrongARM's threshold moves with the square of the step (see the note on the time step of the mismatch bench), so a coarser step changes the decisions that the lane is there to judge. With 4 ps the lane run stopped at 2.47 ns with exit code 0 and no error in its log, and the clock path run with 8 ps stopped at 0.11 ns the same way.
 - KLU in place of ngspice's default sparse solver, run side by side at tt (schematic): the clocked pulse run took 11.0 CPU-s instead of 13.4, the lane run 293 instead of 307, and the clock path run 96 instead of 53. Its round-off changes the step sequence (1,034 time points against 1,041 in the pulse run), so every figure would move for a gain of a few percent.
+
+## Both configurations
+
+The stress configuration adds three blocks runs and three lane runs on the 24 dB trace. Run beside the
+specification's configuration on dd5c0d8 (both `signoff run` at once on 8 cores, user time from `/usr/bin/time`),
+the specification's took 9,583 CPU-s in 38.4 minutes and the stress mode's 3,163 CPU-s in 20.7 minutes, 213
+CPU-minutes together before the unit tests and the builds, against the 170 of the budget. The stress mode's benches
+took (ngspice runs' sums as printed, schematic):
+
+| bench | tt | ss (doubled wires) | ff |
+|---|---|---|---|
+| blocks, lean | 466 | 431 | 458 |
+| lane | 548 | 530 | 555 |
+
+Each of them derives the DAC transfer, the slicer's memory and clock to q, tap 2's transfer, the clocked pulse and
+the training on its own corner, about 300 CPU-s a run, since no run shares a result with another; the lane run adds
+the transistor lane (about 250 CPU-s) and the blocks run the kickback run, the mux deck and the model.
+
+Attempts at the budget:
+
+1. The stress mode's blocks bench runs lean: no power-up run, no tap-2 full-code, aperture or capacitance run, no
+   other boost setting and no clocked pulse at tap-2 code 0, since no stress row reads them and the same decks run
+   at the same corners in the specification's configuration, where the channel does not enter them. The lean runs
+   took 431 to 466 CPU-s against 495 to 521 for the full runs of the specification's configuration at the same
+   corners, some 60 CPU-s a run.
+2. In that lean bench the mux deck stops after the decision to d, the only figure the model reads; the bisection of
+   the latest select and decision that the latch holds runs in the specification's runs at the same corners and
+   wires. A copy of the tt run's folder gave the same mux_delay_ps and mux_select_ps (13.4983 and 23.9 ps) in 11.8
+   CPU-s against 85.7 with the bisection, 74 CPU-s a run.
+3. The flow on four threads. It gave the same figures and 896 CPU-s against 849 on one thread (the flow's own
+   note), so it costs some CPU and saves about 9 minutes of wall time for each of the flow bench and the layout
+   fault; it is kept for the wall time of V3.
+
+What would close the gap loses figures: the lane runs with doubled wires in the specification's configuration
+(about 600 CPU-s each) hold its locked stretch rows, and their kickback run, mux deck and model (about 175 CPU-s a
+run) give the wire-load table's pre-FEC column; the full blocks runs at tt and ff give the datasheet's tap-2, DAC
+settling and power-up figures at those corners. The CPU time stays pending with its figure.

@@ -82,3 +82,13 @@ slack at the fast corner, so the margin stays at 20 ps.
 
 The flow bench and its layout fault run the flow twice, about 31 CPU-minutes together at one thread each. A run on
 a busy machine can pass 15 CPU-minutes with these settings.
+
+## Threads
+
+The flow bench and its layout fault each ran the flow on one thread, in series with the rest of their sign-off
+phase, so they set the run's wall time: the specification's configuration took 38.4 minutes on 8 cores in a run of
+dd5c0d8 beside the stress configuration. A run of `make flow` on dd5c0d8 with four threads (NUM_CORES=4) gave the
+same figures to the last digit as the sign-off run's flow bench on one thread (0 route violations, setup and hold
+slack +0.0957 / +0.0381 ns slow and +0.1197 / +0.0202 ns fast, 600 registers, 6,568 instances), in 6.1 minutes of
+wall time and 896 CPU-seconds (821 user, 76 system), against 849 CPU-seconds and about a quarter of an hour on one
+thread. The flow now runs on four threads.
