@@ -95,8 +95,8 @@ the transistor lane (about 250 CPU-s) and the blocks run the kickback run, the m
 Attempts at the budget:
 
 1. The stress mode's blocks bench runs lean: no power-up run, no tap-2 full-code, aperture or capacitance run, no
-   other boost setting and no clocked pulse at tap-2 code 0, since no stress row reads them and the same decks run
-   at the same corners in the specification's configuration, where the channel does not enter them. The lean runs
+   other boost setting and no clocked pulse at tap-2 code 0, since no stress row reads them; the same decks run at
+   the same corners at code_boost 0 in the specification's configuration, and the channel enters none of them. The lean runs
    took 431 to 466 CPU-s against 495 to 521 for the full runs of the specification's configuration at the same
    corners, some 60 CPU-s a run.
 2. In that lean bench the mux deck stops after the decision to d, the only figure the model reads; the bisection of
