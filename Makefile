@@ -127,20 +127,20 @@ stress_blocks: all python
 	done | tee build/stress_blocks/result.txt
 
 # TESTS AND SIGN-OFF
-# Both configurations run side by side: the specification's waits at its end on the flow's single thread, and the
+# Both configurations run side by side: the specification's waits at its end on the flow and its layout fault, and the
 # stress mode's benches take the cores that leaves. Each keeps its own log and report; both verdicts and the
 # pending list are printed, and the target fails if either run does.
 test: all python rtl
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) > build/signoff.log 2>&1 & spec=$$!; \
 	signoff run $(STRESS_CONFIG) > build/signoff_stress.log 2>&1 & stress=$$!; \
-	status=0; wait $$spec || status=1; wait $$stress || status=1; \
-	echo "SPECIFICATION ($(CONFIG))"; cat build/signoff.log; \
-	echo "STRESS MODE ($(STRESS_CONFIG))"; cat build/signoff_stress.log; \
-	$(MAKE) --no-print-directory bench_cpu; \
-	echo "VERDICTS"; tail -n 1 build/signoff.log; tail -n 1 build/signoff_stress.log; \
-	echo "PENDING (signoff/pending)"; cat signoff/pending; \
-	exit $$status
+	status=0; wait $$spec || status=1; wait $$stress || status=1; echo $$status > build/signoff.status
+	@echo "SPECIFICATION ($(CONFIG))"; cat build/signoff.log
+	@echo "STRESS MODE ($(STRESS_CONFIG))"; cat build/signoff_stress.log
+	@$(MAKE) --no-print-directory bench_cpu || echo "no CPU figures: the sign-off runs left no run folder"
+	@echo "VERDICTS"; tail -n 1 build/signoff.log; tail -n 1 build/signoff_stress.log
+	@echo "PENDING (signoff/pending)"; cat signoff/pending
+	@exit $$(cat build/signoff.status)
 
 # The CPU seconds that each bench run of the last sign-off runs printed, faults included, by run folder
 bench_cpu:
