@@ -293,20 +293,23 @@ runs pip only when an import fails).
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the schematics, writes the channel, and runs the lane bench at tt with one and two times the wire loads: block runs, then the transistor lane with PRBS7, the channel and the supply tone; prints every figure |
-| `make test` | builds everything, runs the unit tests, then `signoff run signoff/falrake.toml` over every corner, and prints signoff/pending |
+| `make lane` | netlists the schematics, writes the channel, and runs the lane bench at tt: block runs, then the transistor lane with PRBS7, the channel and the supply tone; prints every figure and ends with the rows as a table (spec/table.md) |
+| `make test` | builds everything, runs the unit tests, then `signoff run signoff/falrake.toml` and `signoff run signoff/falrake_stress.toml` side by side over every corner, and prints both logs, each bench run's CPU seconds, both verdicts and signoff/pending; fails if either run fails |
 | `make plots` | draws doc/eye_ss.png, doc/bathtub_ss.png, doc/margin_scan_ss.png, doc/timing_bathtub_ss.png and doc/training_trace.png from the last sign-off run (RUN= names another run's spec folder) |
 | `make jitter_check` | compares the model's rate at 0.10 and 0.15 UI rms of jitter with a seeded Monte Carlo on the tt clocked pulse of the last sign-off run (outside CI) |
 | `make wire_table` | prints the table of every margin at one and two times the wire loads from the last sign-off run |
 | `make rtl` | reads and synthesises the logic in Yosys, prints its registers by reset style, and fails on a multiple driver, a loop, a latch, more than 600 registers or more than 100 with an asynchronous reset |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md (outside CI) |
 | `make mismatch200` | runs the mismatch bench with 200 samples at tt into build/mismatch200 (outside CI) |
-| `make stress_blocks` | runs the blocks bench at tt and ss on the trace sized for 24 dB and gathers the margins with and without tap 2 and the trained codes in build/stress_blocks/result.txt (outside CI; doc/stress_blocks.md) |
+| `make stress_blocks` | runs the blocks bench at tt and ss on the trace sized for 24 dB, with the CTLE at STRESS_BOOST (0 by default), and gathers the margins with and without tap 2 and the trained codes in build/stress_blocks/result.txt (outside CI; doc/stress_blocks.md) |
+| `make plots_stress` | draws doc/stress_eye_ss.png and doc/stress_training_trace.png from the last stress sign-off run (STRESS_RUN= names another run's spec folder) |
+| `make bench_cpu` | lists the CPU seconds that each bench run of the last sign-off runs printed, faults included |
 | `make flow` | runs the logic through the stock OpenROAD flow into build/flow and prints what the sign-off's flow bench prints: route violations, slacks, register counts and CPU seconds |
 | `make layout_plot` | draws doc/logic_layout.png from a routed flow run (FLOW_RUN=, build/flow by default) |
 
 `.ci/run` installs make, then the Python packages (scikit-rf, NumPy, SciPy, matplotlib, pytest, cocotb), runs
-`make test`, and prints the CPU time of everything it ran on its last line. The logic's benches need Icarus Verilog
+`make test`, and prints the CPU time of everything it ran on its last line (the user and system time of the run
+and its children). The logic's benches need Icarus Verilog
 13 and cocotb 2.1, `make rtl` needs Yosys with read_slang, and the flow bench needs OpenROAD-flow-scripts under
 FLOW_HOME (/opt/orfs/flow by default).
 
@@ -325,6 +328,6 @@ which CI prints after each run.
 | rtl/ | the logic in SystemVerilog, one module a file; doc/registers.md has its registers and training sequence |
 | flow/ | the OpenROAD flow of the logic: configuration, SDC, hooks, the run script and the layout picture |
 | tb/ | the logic's cocotb bench around the lane model (tb/line.py), the training runner, the reset test |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations (the specification's and the stress mode's), their locked limits and the pending list |
 | doc/ | design review, design notes, plots |
 | tests/ | unit tests; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere |

@@ -238,6 +238,24 @@ signal in ADAPT ends the same way. A failed calibration and a clipped code sum e
 that the per-state time-outs bound a link that does not come up, and the limit of 50,000 words bounds the training.
 Neither is the training time, which is given below.
 
+### CTLE boost setting
+
+The BOOST register (0x4C) sets the CTLE's degeneration through code_boost, and a register picks it, not the logic.
+The host writes it for its channel before start: 0 for the specification's 14 dB channel, 3 for the 24 dB board
+trace of the stress mode. The logic holds no measure of the channel's loss: the error slicer gives the levels and
+the sign of the residue at the taps, but no eye monitor judges the boost, and a search over the settings would take
+a full training at each. Training never changes the register. Each step of the code opens a switched branch beside
+the 2 kΩ degeneration resistor, raising the boost and lowering the DC gain (cells/ctle.sch,
+doc/notes/ctle_boost_setting.md). The blocks bench prints both at every setting; at the estimated wire loads
+(sign-off run of the specification's configuration on dd5c0d8, ctle_ac.sp, schematic):
+
+| code_boost | tt boost / DC (dB) | ss boost / DC (dB) | ff boost / DC (dB) |
+|---|---|---|---|
+| 0 | 8.72 / -6.21 | 8.12 / -6.13 | 8.18 / -6.47 |
+| 1 | 9.71 / -7.11 | 8.91 / -6.87 | 9.29 / -7.50 |
+| 2 | 10.88 / -8.20 | 9.83 / -7.74 | 10.64 / -8.75 |
+| 3 | 12.32 / -9.54 | 10.95 / -8.79 | 12.35 / -10.34 |
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/falrake.toml` on a clean clone of commit 904dfca, the whole
@@ -362,6 +380,56 @@ The crossed corners (slow and cold, fast and hot at 0.665 V, and typical with pa
 CI, and doc/crossed_corners.md has their table. Every block meets its limit there except the calibration short's
 off capacitance, which misses at the locked corners too. A run of 200 mismatch samples at tt,
 also apart from CI, gives a worst offset after trim of 2.91 mV (doc/mismatch_200.md).
+
+## Stress mode: the 24 dB trace
+
+The stress mode runs the same slice through the project's board trace sized for 24 dB at 8 GHz (model/channel.py,
+pads included), with the transmitter, the noise and jitter and the supply tone of the specification, the CTLE at
+code_boost 3 and tap 2 trained. Its configuration, signoff/falrake_stress.toml, holds the locked rows of the stress
+mode, and its ss corner carries doubled wire loads. Every figure below comes from the clean-clone CI run of ec94f73,
+whose stress run ended SIGNOFF PASS with 11 of 11 items met (schematic; model figures with 1 mV rms at the pad and
+0.02 UI rms of jitter; 127 compared bits a lane run).
+
+| figure | source | tt | ss (wires ×2) | ff | limit or budget |
+|---|---|---|---|---|---|
+| PRBS7 bit errors over 127 compared bits | lane | 0 | 0 | 0 | 0, every corner (row) |
+| inner eye at the selected data slicer (mVppd) | lane | 96.8 | 107.9 | 74.2 | at least 40, every corner (row) |
+| voltage margin at the selected slicer (mV) | lane | 47.4 | 53.9 | 35.8 | stretch |
+| supply tone on the die (mVpp) | lane | 24.2 | 25.0 | 24.7 | at least 20 (row) |
+| energy per bit (pJ/bit) | lane | 0.126 | 0.105 | 0.162 | at most 0.6 at tt (row) |
+| model eye / margin against the transistors (%) | lane | 1.83 / 1.92 | 2.79 / 3.07 | 1.27 / 1.92 | at most 20 (rows) |
+| lane-fitted h1 against the pulse's (%) | lane | 0.7 | 4.0 | 4.2 | at most 10 |
+| sampling instant after the main cursor's peak in the lane (ps) | lane | 3.6 | 3.0 | 3.9 | within ±2 (plan; open) |
+| CTLE boost / DC gain at code 3 (dB) | blocks | 12.32 / -9.54 | 10.91 / -8.79 | 12.35 / -10.34 | |
+| clocked pulse h-1 / h0 / h1 / h2 (mV) | blocks | 10.8 / 67.1 / 16.5 / 0.5 | 14.3 / 75.3 / 23.6 / 0.9 | 7.3 / 53.2 / 12.6 / 2.1 | |
+| training time (µs, logic on the model) | blocks | 9.1 | 10.0 | 9.1 | at most 100 (row) |
+| trained tap-1 code / swept optimum | blocks | 8 / 8 | 12 / 13 | 6 / 6 | within 1 (row) |
+| trained tap-2 code / swept optimum | blocks | 1 / 0 | 1 / 1 | 2 / 2 | within 1 (row) |
+| estimated pre-FEC error rate, log10 (model; floor -20) | blocks | below -20 | below -20 | below -20 | at most -12 (row) |
+| estimated post-FEC error rate, log10 (model, a bound) | blocks | -111.0 | -88.6 | -98.9 | at most -15 (stretch) |
+| voltage margin at 1e-12, tap 2 in / without tap 2 (mV, model) | blocks | 17.1 / 17.5 | 22.0 / 22.2 | 9.6 / 8.0 | printed (stretch) |
+| voltage margin at 1e-15 (mV, model) | blocks | 13.5 | 17.8 | 6.9 | |
+| timing margin at 1e-12 (ps, model) | blocks | 8.6 | 9.4 | 6.9 | |
+| rms noise at the pad that brings the rate to 1e-12 (mV, model) | blocks | 4.16 | 5.33 | 3.00 | |
+
+At code 3 the CTLE takes most of h2 itself, so tap 2 trains to codes 1 and 2 and adds 1.7 mV of margin at ff, the
+corner with the least; at tt its code lies one step from the swept optimum of 0 and costs 0.4 mV. The lane's
+sampling instant lies 3.0 to 3.9 ps after the main cursor's peak, where the plan asks for ±2 ps (0.4 to 1.8 ps on
+the 14 dB channel); its cause on the longer trace has not been analysed yet, and the item stands in the pending
+list. The blocks bench of the stress mode runs lean: it leaves out the power-up,
+tap 2's full-code, aperture and capacitance runs, the other boost settings and the mux's bisection, which the
+specification's runs hold at the same corners.
+
+![Stress-mode eye at ss](stress_eye_ss.png)
+
+The sampled CTLE output in the stress mode's ss lane run (24 dB trace, code_boost 3, doubled wires) with the two
+data slicer thresholds (bench/plot_eye.py, schematic, CI run of ec94f73).
+
+![Stress-mode training trace](stress_training_trace.png)
+
+The threshold codes and the tap-2 code against time while the logic in Icarus trains on the stress mode's tt model
+(tb/plot_training.py, CI run of ec94f73); tap 2 starts when both levels have reversed and moves between -1 and 2
+before the mean of its last 16 values, 1, is taken.
 
 ## Wire loads doubled
 
