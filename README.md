@@ -30,8 +30,56 @@ state whatever the decisions before it.
 
 ## Results
 
-The figures below come from one `signoff run signoff/falrake.toml`, the whole of `.ci/run` on a clean clone of
-commit 904dfca: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
+The slice has two modes, each signed off by its own configuration in every CI run: the specification's, on the
+project's 14 dB channel with the CTLE at code_boost 0 (signoff/falrake.toml), and the stress mode, on the project's
+board trace sized for 24 dB at 8 GHz with the CTLE at code_boost 3 and the ss corner at doubled wire loads
+(signoff/falrake_stress.toml). The table gives both modes' locked rows side by side from the clean-clone CI run of
+ec94f73 (`.ci/run` alone on 8 cores with an empty HOME, schematic netlists, 127 compared bits of PRBS7 a lane run;
+rates from the model with 1 mV rms at the pad and 0.02 UI rms of jitter, estimates). Both runs ended SIGNOFF PASS:
+21 of 21 spec items and 4 of 4 faults for the specification, 11 of 11 spec items for the stress mode.
+
+| figure | source | 14 dB tt | 14 dB ss | 14 dB ff | 24 dB tt | 24 dB ss (wires ×2) | 24 dB ff | limit |
+|---|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors over 127 compared bits | transistors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| inner eye at the selected data slicer (mVppd) | transistors | 240.6 | 256.5 | 199.0 | 96.8 | 107.9 | 74.2 | at least 40 (at ss for 14 dB, every corner for 24 dB) |
+| voltage margin at the selected slicer (mV) | transistors | 117.5 | 127.0 | 99.0 | 47.4 | 53.9 | 35.8 | stretch |
+| supply tone on the die (mVpp) | transistors | 23.6 | 24.7 | 24.9 | 24.2 | 25.0 | 24.7 | at least 20 |
+| energy per bit (pJ/bit) | transistors | 0.125 | 0.102 | 0.162 | 0.126 | 0.105 | 0.162 | at most 0.6 at tt |
+| model eye / margin against the transistors (%) | model and transistors | 2.80 / 1.83 | 0.12 / 0.55 | 2.21 / 2.20 | 1.83 / 1.92 | 2.79 / 3.07 | 1.27 / 1.92 | at most 20 |
+| CTLE boost at 8 GHz over DC (dB) | schematic AC | 8.72 | 8.12 | 8.18 | 12.32 | 10.91 | 12.35 | at least 6 at ss (14 dB) |
+| training time (µs) | logic on the model | 12.0 | 14.0 | 10.5 | 9.1 | 10.0 | 9.1 | at most 100 |
+| trained tap-1 code / swept optimum | logic on the model | 5 / 5 | 9 / 8 | 4 / 4 | 8 / 8 | 12 / 13 | 6 / 6 | within 1 |
+| trained tap-2 code / swept optimum | logic on the model | 1 / 0 | -3 / -3 | 4 / 4 | 1 / 0 | 1 / 1 | 2 / 2 | within 1 (24 dB row) |
+| pre-FEC error rate, log10 (floor -20) | model | below -20 | below -20 | below -20 | below -20 | below -20 | below -20 | at most -9 at ss (14 dB), -12 every corner (24 dB) |
+| post-FEC error rate, RS(528,514), log10 (a bound) | model | below -137 | below -137 | below -137 | -111.0 | -88.6 | -98.9 | at most -15 (stretch) |
+| voltage margin at 1e-12 (mV) | model | 78.9 | 88.7 | 65.2 | 17.1 | 22.0 | 9.6 | printed (24 dB stretch) |
+| worst slicer offset after trim, 32 samples (mV) | transistors | 1.91 | 1.91 | 2.28 | | | | at most 10 (14 dB) |
+
+The 14 dB figures at tt, ss and ff of the rows and the logic's figures are those of this run; the long tables below
+come from the earlier clean-clone run of 904dfca, before the boost register, whose degeneration code_boost 0
+replaces with its two branches; its figures lie close to this run's (CTLE boost at ss 8.07 against 8.12 dB, the
+model's margin at 1e-12 at ss 88.5 against 88.7 mV, training at ff 10.2 against 10.5 µs, trained tap-1 code at ss 9
+against 9 with the swept optimum at 9 against 8). doc/datasheet.md has the stress mode's full table, its eye at ss and its training trace with tap 2.
+
+The clean-clone CI run of ec94f73 took 31.7 minutes of wall time on 8 free cores and 214.6 CPU-minutes for the
+whole of `.ci/run` (12,672.6 s user and 202.1 s system time of the run and its children, printed by `times` on its
+last line), against the 170 CPU-minutes of the budget with both configurations (pending row ci_cpu_minutes; the
+attempts are in doc/notes/ci_run_time.md). The specification's run took 1,502 s for its spec and 332 s for its four
+faults, and the stress mode's 1,276 s, side by side. Each bench run printed its CPU seconds (make bench_cpu):
+
+| bench runs | CPU-s |
+|---|---|
+| specification: lane runs, estimated wires / doubled wires | 550 to 589 / 654 to 685 |
+| specification: blocks runs in full / at ss with doubled wires | 565 to 601 / 118 |
+| specification: mismatch runs, estimated wires / doubled wires | 355 to 386 / 97 to 101 |
+| specification: logic bench / reset test / flow bench (four threads) | 164.3 / 4.9 / 874.8 |
+| faults: ctle_load_ohms and slicer_threshold_pair_fins (blocks at ss) | 487.0 and 376.9 |
+| faults: error_code_wraps (logic) / lane_delay_counted_twice (flow) | 130.9 / 801.0 |
+| stress mode: lane runs | 542 to 577 |
+| stress mode: lean blocks runs | 388 to 406 |
+
+The earlier figures of the specification's mode follow. They come from one `signoff run signoff/falrake.toml`, the
+whole of `.ci/run` on a clean clone of commit 904dfca: schematic netlists of every cell with junction areas, transistors from the pads to the deserialiser
 outputs, the lane model of model/lane.py where the row says model, the logic in Icarus, and the logic's routed
 layout from the stock OpenROAD flow. Each lane run simulates 183 bits of PRBS7 and compares 127 of them, so it proves
 no low error rate, and ngspice's devices are silent in transient. Error rates come from the model and are estimates
@@ -136,8 +184,8 @@ at its trained code, with the term taken from a spline through the transfer meas
 (doc/notes/tap2_transfer.md) and the residue of the step at the next instant. A wrong decision feeds tap 2 as it feeds the lane, so the burst
 recursion knows whether d[n-2] was wrong as well as d[n-1] (doc/notes/model_tap2.md).
 
-The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 32
-cases with 619 checks and 0 failures, among them tap 2 trained to within a code of the line's zero-forcing optimum on
+The logic's own benches carry no corner: the self-checking bench around the lane model (tb/run_logic.py) ran 33
+cases with 638 checks and 0 failures in the run of ec94f73, among them tap 2 trained to within a code of the line's zero-forcing optimum on
 a 24 dB pulse and on a pulse with no h2, clip on an h2 beyond the tap's range in either sign, done without clip where
 the zero-forcing code is 62.4, every trained code read back after an override is released, and a training that
 starts with tap 2 left at a large code, and the reset test in Icarus (tb/run_reset.py) drives a PRBS7 line through
@@ -147,23 +195,23 @@ PRBS7 throughout. The line's five slicers carry the measured memory and tap 2's 
 in doc/design_review.rst (R1, R4, R10, T4, T12 to T14, P2, W6, W7). `make rtl` reads and synthesises the RTL in Yosys with no
 multiple driver, loop or latch, and counts its registers by reset style (tb/synth_registers.py).
 
-| logic figure | this run | limit or budget |
+| logic figure | clean-clone CI run of ec94f73 | limit or budget |
 |---|---|---|
-| registers after Yosys's generic synthesis | 598 | at most 600 |
-| of them with an asynchronous reset | 92 | at most 100 |
+| registers after Yosys's generic synthesis | 600 | at most 600 |
+| of them with an asynchronous reset | 94 | at most 100 |
 | route and antenna violations of the routed logic | 0 | 0 (row) |
-| worst setup / hold slack at the slow corner, 5 % derate (ns) | +0.096 / +0.034 | at least 0 (rows) |
-| worst setup / hold slack at the fast corner, 5 % derate (ns) | +0.119 / +0.022 | at least 0 (rows) |
+| worst setup / hold slack at the slow corner, 5 % derate (ns) | +0.096 / +0.038 | at least 0 (rows) |
+| worst setup / hold slack at the fast corner, 5 % derate (ns) | +0.120 / +0.020 | at least 0 (rows) |
 | registers reached by neither ck1g nor word_clk | 0 | 0 |
-| registers / instances of the routed logic, fill and taps left out | 597 / 6698 | |
-| CPU time of one flow run, one thread (s) | 747 | at most 900 |
+| registers / instances of the routed logic, fill and taps left out | 600 / 6568 | |
+| CPU time of one flow run, four threads (s) | 874.8 | at most 900 |
 
 The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) in every sign-off run,
 as the command bench `flow` (flow/run.py), with slow and fast timing corners, a 5 % derate in the SDC and a timing
 check of the routed and extracted design one corner at a time. The bench fails on a missing report, an unparsed
 figure, or a register that neither clock reaches. The flow's own `make lvs` fails as installed, so it is not called.
 One thread, a free site beside each cell, part of M2 and M3 kept from the global router and a power grid without M2
-rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 672 CPU-seconds in the run of 98afcbb, 839 in that of 8d25227 and 747 in this one; the tries are
+rails brought one run from 60 to 82 CPU-minutes with the earlier logic to 672 CPU-seconds in the run of 98afcbb, 839 in that of 8d25227, 747 in that of 904dfca and 874.8 on four threads in that of ec94f73; the tries are
 in doc/notes/flow_run_time.md, where runs on a busier machine took up to 976 CPU-seconds. doc/logic_layout.png shows
 the routed logic (`make layout_plot`).
 
@@ -191,7 +239,9 @@ lands more than a code away; no retake was needed in this run (doc/notes/tap2_ct
 trained code the model's margin at 1e-12 is 88.9 and 62.6 mV at ss and ff, against 86.8 and 59.1 mV with tap 2 at
 zero. On the trace sized for 24 dB (`make stress_blocks`, tt and ss, outside CI, with the slicer before the present
 one) tap 2 trained to its swept optimum of 9 and added 9.2 and 9.3 mV to the margin at 1e-12, which stayed at -3.5 and
--3.2 mV: the stress mode needs the CTLE's boost setting as well (doc/stress_blocks.md).
+-3.2 mV: the stress mode needs the CTLE's boost setting as well (doc/stress_blocks.md). The CTLE now has a boost
+register with four settings (doc/notes/ctle_boost_setting.md), and at code_boost 3 the stress mode meets every row at
+every corner, with the model's margin at 1e-12 at 17.1, 22.0 and 9.6 mV (table above).
 
 With every wire load doubled the lane keeps 0 errors at every corner, and every margin moves by a few percent at
 most. The tap-1 loop's slowest change at ss takes 30.9 ps with doubled wires, 31.6 ps of slack against the 62.5 ps
@@ -251,24 +301,26 @@ ngspice runs' and the training's cpu figures; the corner script's own Python cou
 | logic bench | 169 |
 | flow bench | 1,037 |
 
-The release bars were last run on a clean clone of 926804f, before the model's repair and with the flow of the run
-before this one: `make all python && signoff run signoff/falrake.toml --release`, alone on 8 cores with an empty
-HOME. It took 24.1 minutes and 78.8 CPU-minutes, met 21 of 21 spec items,
-caught 4 of 4 faults, and its last line reads:
+The release bars were run after the stress mode's last change, on a clean clone of d75dfd0, which differs from the CI run's
+ec94f73 only in the README, the datasheet and one more row of the pending list, alone on 8 cores with an empty HOME: `make all python rtl`,
+then `signoff run signoff/falrake.toml --release` and `signoff run signoff/falrake_stress.toml --release` side by
+side. The specification's run met 21 of 21 spec items and caught 4 of 4 faults in 33.4 minutes and 181.9 CPU-minutes;
+the stress mode's met 11 of 11 spec items in 23.4 minutes and 52.5 CPU-minutes. Their last lines read:
 
 ```
 SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS falrake_stress: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 ```
 
 The items still open stand in signoff/pending under the project's own keys, which no check of the sign-off reads:
 the h1 transfer under mismatch, the dip of the slicer's output on the latch's plateau, the lane-fitted h1 at tt and
-ss, the calibration short's off capacitance, the CPU time of the whole CI run (176.9 against 150 CPU-minutes) and the
-stress configuration, which is not built yet. Each has its figure there, and all but the CPU time in
-doc/datasheet.md.
+ss, the calibration short's off capacitance, the CPU time of the whole CI run (214.6 against 170 CPU-minutes in the
+clean-clone run of ec94f73) and the stress mode's sampling instant (3.0 to 3.9 ps after the main cursor's peak
+against the plan's ±2 ps). Each has its figure there, and all but the CPU time in doc/datasheet.md.
 
-The flow runs on one thread, so the flow bench and its fault each take about a quarter of an hour of wall time, and
-the run's wall time follows them: the spec waits for the flow after the analog benches have finished, and the
-faults wait for the flow of the layout fault. doc/notes/ci_run_time.md says what was cut to reach these figures.
+The flow now runs on four threads, which gave the same figures as one thread in 6.1 minutes of wall time against
+about a quarter of an hour, for some 50 CPU-seconds more (doc/notes/flow_run_time.md); on one thread the flow bench
+and its layout fault set the run's wall time. doc/notes/ci_run_time.md says what was cut to reach these figures.
 
 Every FinFET instance carries a source and drain junction of 6.5 nm by 34 nm a fin with an 81 nm perimeter, halved
 where two stacked devices of a drawn cell would share the diffusion. The kit's model cards leave the junction

@@ -435,7 +435,7 @@ before the mean of its last 16 values, 1, is taken.
 
 No analog block is drawn, so we judge the layout's effect by doubling every wire load (0.3 fF on each local net) at
 every corner. Each corner has two columns, the estimated load (×1) and twice that (×2), and the change from one to
-the other is what the wire estimate costs. The table comes from the clean-clone run of 904dfca (`make wire_table`). The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
+the other is what the wire estimate costs. The table comes from the clean-clone CI run of ec94f73 (`make wire_table`), with the CTLE at code_boost 0. The CTLE boost, the loop slack and the training time are the lane bench's own, which repeats the block runs at both
 loads. The model's margins come from the blocks bench at the estimated wires and from the lane bench with doubled wires,
 where the blocks bench holds only the CTLE, the DAC's settling, the power-up, the mux bench, the slicer's memory
 and tap 2.
@@ -444,30 +444,29 @@ wires). The offsets come from the mismatch bench.
 
 | figure | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
 |---|---|---|---|---|---|---|
-| inner eye at the selected slicer (mVppd) | 240 | 241 | 257 | 258 | 199 | 199 |
-| voltage margin at the selected slicer (mV) | 117 | 119 | 127 | 128 | 99 | 99 |
+| inner eye at the selected slicer (mVppd) | 241 | 241 | 256 | 257 | 199 | 199 |
+| voltage margin at the selected slicer (mV) | 118 | 119 | 127 | 127 | 99 | 99 |
 | bit errors over the compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | compared bits | 127 | 127 | 127 | 127 | 127 | 127 |
-| CTLE boost at 8 GHz over DC (dB) | 8.7 | 8.7 | 8.1 | 8.0 | 8.2 | 8.2 |
+| CTLE boost at 8 GHz over DC (dB) | 8.7 | 8.7 | 8.1 | 8.1 | 8.2 | 8.2 |
 | worst offset after trim, 32 samples (mV) | 1.91 | 2.03 | 1.91 | 1.84 | 2.28 | 1.97 |
 | tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 39.8 | 38.2 | 33.8 | 31.6 | 44.2 | 43.1 |
 | energy (pJ/bit) | 0.125 | 0.129 | 0.102 | 0.105 | 0.162 | 0.166 |
-| training time, logic on the model (µs) | 12.0 | 12.0 | 14.0 | 14.0 | 10.2 | 10.0 |
+| training time, logic on the model (µs) | 12.0 | 12.0 | 14.0 | 14.0 | 10.5 | 10.5 |
 | trained tap-2 code | 1 | 0 | -3 | -3 | 4 | 4 |
 | tap-2 step at code 8 (mV) | 1.18 | 1.18 | 1.18 | 1.18 | 1.00 | 1.00 |
-| voltage margin at 1e-12, both phases (mV, model) | 78.8 | 78.7 | 88.5 | 88.2 | 65.1 | 65.1 |
-| timing margin at 1e-12 (ps, model) | 16.1 | 15.9 | 16.4 | 16.3 | 15.9 | 15.9 |
+| voltage margin at 1e-12, both phases (mV, model) | 78.9 | 78.7 | 88.7 | 88.4 | 65.2 | 65.4 |
+| timing margin at 1e-12 (ps, model) | 16.1 | 15.9 | 16.5 | 16.4 | 15.9 | 15.9 |
 | mux, decision to d (ps) | 13.5 | 15.3 | 18.6 | 21.4 | 10.8 | 12.0 |
 | latest select after the clock edge that the mux holds (ps) | 46.3 | 44.1 | 43.0 | 41.1 | 48.7 | 47.0 |
 
 The eye, the margins, the boost, the offsets and the energy move by a few percent at most. The model's margin at
-1e-12 loses 2.3 mV at tt with doubled wires and gains 4.3 mV at ss, where the slicer's memory falls from 4.58 to
-0.32 mV, and its timing margin moves by at most 1.8 ps. The trained tap-2 code and its step do not move with the wire
-load. The tap-1 loop loses 1.4 to 2.9 ps of slack with doubled wires and keeps 25.0 ps at ss, where the plan asks
-for 6 ps: the mux's select reaches its branch enables through one gate, so a select that lands just before the clock
-edge has set them before the slicer decides, and no inverter follows the branch nodes
-(doc/notes/dfe_mux_select_path.md). Tap 2's load on de and do and on the clocks takes 0.3 to 0.6 ps of that slack at
-every corner and wire load.
+1e-12 moves by 0.3 mV at most with doubled wires, and its timing margin by at most 0.2 ps. The trained tap-2 code
+moves by one at tt and its step not at all. The tap-1 loop loses 1.1 to 2.2 ps of slack with doubled wires and keeps
+31.6 ps at ss, where the plan asks for 6 ps: the mux's select reaches its branch enables through one gate, so a
+select that lands just before the clock edge has set them before the slicer decides, and no inverter follows the
+branch nodes (doc/notes/dfe_mux_select_path.md). The stress mode's own ss corner runs with doubled wires; its table
+is in the section above.
 
 ## Plots
 
@@ -509,11 +508,14 @@ whose figures are those of the tables above.
 
 ## Open items
 
-The release bars were run once, on a clean clone of 926804f (`signoff run signoff/falrake.toml --release`), and
-ended with the line `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals`, with 21 of 21 spec items met and 4 of 4 faults caught. The figures of this datasheet come from the later
-clean-clone run of 904dfca, the whole of `.ci/run`, which also ended SIGNOFF PASS; the release bars have
-not been run on it. Each item below stands in the pending list with its figure, under a key of the project's own that
+The release bars were run after the stress mode's last change, on a clean clone of d75dfd0 alone on 8 cores
+(`signoff run signoff/falrake.toml --release` and `signoff run signoff/falrake_stress.toml --release`, side by side).
+The specification's run met 21 of 21 spec items and caught 4 of 4 faults, the stress mode's met 11 of 11 spec items,
+and their last lines read `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
+goals` and `SIGNOFF PASS falrake_stress: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals,
+faults`. d75dfd0 differs from ec94f73, the clean-clone CI run whose figures the stress-mode and wire-load tables
+give, only in its documents and one more row of the pending list; the tables of the specification's mode above come
+from the earlier run of 904dfca. Each item below stands in the pending list with its figure, under a key of the project's own that
 no sign-off check reads. None is waived.
 
 - Under mismatch, h1 measured through the error slicer's levels and applied to a data slicer of the same sample lands
@@ -527,12 +529,16 @@ no sign-off check reads. None is waived.
   within 25 mV of its rail there (ss with doubled wires).
 - When off, the calibration short loads each CTLE input with 6.2 fF at tt, where the plan allows 3 fF. Most of it is
   the source and drain junctions of its two 64-fin devices, since the cell gives 1.4 fF a side without junction areas.
-- The h1 fitted on the lane's samples, with tap 2's term added back, lies 22.1 % below the clocked pulse's at ss
-  (17.4 against 22.3 mV) and 13.9 % at tt, where 10 % is allowed (9.7 % at ff). After a long run of equal bits the
+- The h1 fitted on the lane's samples, with tap 2's term added back, lies 19.4 % from the clocked pulse's at ss
+  and 13.3 % at tt, where 10 % is allowed (1.5 % at ff; clean-clone CI run of ec94f73). After a long run of equal bits the
   CTLE's tail devices at ss drop out of saturation (-162.6 mV of drain-source margin at -400 mV of input), so h1
   changes with the pattern. None of the ten recorded changes to the CTLE's vtt, tail and degeneration brought all
   three corners within 10 %.
-- The stress configuration (24 dB channel with tap 2 and a CTLE boost setting) is not built yet. doc/stress_blocks.md
-  has the blocks bench on that channel with tap 2 and the CTLE at its 14 dB setting.
+- In the stress mode the lane's sampling instant lies 3.6, 3.0 and 3.9 ps after the main cursor's peak at tt, ss and
+  ff, against the plan's ±2 ps (clean-clone CI run of ec94f73); every stress row is met, and the cause on the 24 dB
+  trace has not been analysed yet.
+- The whole of `.ci/run` with both configurations took 214.6 CPU-minutes in the clean-clone CI run of ec94f73,
+  against the 170 of the budget, in 31.7 minutes of wall time on 8 free cores; doc/notes/ci_run_time.md has the
+  attempts.
 
 The channel is the project's own board-trace model, and no compliance with any standard is claimed.

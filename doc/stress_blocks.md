@@ -27,3 +27,23 @@ open eye there. The trained tap-1 code lies 2 codes from the swept optimum at ss
 
 Both runs printed 13 singular-matrix warnings, all in tap2_aperture.sp's operating points, which gmin stepping then
 resolved; that deck now starts with gmin stepping.
+
+## With the boost setting
+
+The CTLE now has a boost register (doc/notes/ctle_boost_setting.md), and the stress configuration
+(signoff/falrake_stress.toml) runs the blocks and lane benches on this trace at code_boost 3 in every CI run, at tt,
+ss with doubled wires, and ff. `make stress_blocks STRESS_BOOST=3` repeats the blocks bench at tt and ss with the
+estimated wires. In the clean-clone CI run of ec94f73 the stress mode's blocks bench gave these figures (schematic,
+model with the specification's noise and jitter):
+
+| figure | tt | ss (doubled wires) | ff |
+|---|---|---|---|
+| clocked pulse h-1 / h0 / h1 / h2 (mV) | 10.8 / 67.1 / 16.5 / 0.5 | 14.3 / 75.3 / 23.6 / 0.9 | 7.3 / 53.2 / 12.6 / 2.1 |
+| trained tap-2 code / swept optimum | 1 / 0 | 1 / 1 | 2 / 2 |
+| trained tap-1 code / swept optimum | 8 / 8 | 12 / 13 | 6 / 6 |
+| training time (µs, logic on the model) | 9.1 | 10.0 | 9.1 |
+| voltage margin at 1e-12 with tap 2 (mV, model) | 17.1 | 22.0 | 9.6 |
+| the same without tap 2 (mV, model) | 17.5 | 22.2 | 8.0 |
+| estimated pre-FEC error rate, log10 (model, floor -20) | below -20 | below -20 | below -20 |
+
+At code 3 the CTLE takes most of h2, so tap 2 adds 1.7 mV at ff and nothing at tt and ss.

@@ -111,3 +111,10 @@ What would close the gap loses figures: the lane runs with doubled wires in the 
 (about 600 CPU-s each) hold its locked stretch rows, and their kickback run, mux deck and model (about 175 CPU-s a
 run) give the wire-load table's pre-FEC column; the full blocks runs at tt and ff give the datasheet's tap-2, DAC
 settling and power-up figures at those corners. The CPU time stays pending with its figure.
+
+The clean-clone CI run of ec94f73, with all three attempts in, took 214.6 CPU-minutes for the whole of `.ci/run`
+(12,672.6 s user and 202.1 s system time, printed by `times`) and 31.7 minutes of wall time, alone on 8 cores with
+an empty HOME; the specification's run spent 1,502 s on its spec and 332 s on its faults, the stress mode's 1,276 s
+beside them, and both ended SIGNOFF PASS. The stress mode's lean blocks runs took 388 to 406 CPU-s and its lane runs
+542 to 577 (the benches' own figures, Python included), 2,888 CPU-s together; the flow bench took 874.8 CPU-s on four
+threads and the layout fault's flow 801.0.
