@@ -415,8 +415,9 @@ whose stress run ended SIGNOFF PASS with 11 of 11 items met (schematic; model fi
 At code 3 the CTLE takes most of h2 itself, so tap 2 trains to codes 1 and 2 and adds 1.7 mV of margin at ff, the
 corner with the least; at tt its code lies one step from the swept optimum of 0 and costs 0.4 mV. The lane's
 sampling instant lies 3.0 to 3.9 ps after the main cursor's peak, where the plan asks for ±2 ps (0.4 to 1.8 ps on
-the 14 dB channel); its cause on the longer trace has not been analysed yet, and the item stands in the pending
-list. The blocks bench of the stress mode runs lean: it leaves out the power-up,
+the 14 dB channel). The clock sits on the held pulse's vertex, and the lane follows the clocked pulse's, which its
+slicers' kick pulls 3.6 to 4.2 ps earlier at 24 dB against 1.0 to 2.1 ps at 14 dB
+(doc/notes/stress_sampling_instant.md); the item stands in the pending list. The blocks bench of the stress mode runs lean: it leaves out the power-up,
 tap 2's full-code, aperture and capacitance runs, the other boost settings and the mux's bisection, which the
 specification's runs hold at the same corners.
 
@@ -535,8 +536,9 @@ no sign-off check reads. None is waived.
   changes with the pattern. None of the ten recorded changes to the CTLE's vtt, tail and degeneration brought all
   three corners within 10 %.
 - In the stress mode the lane's sampling instant lies 3.6, 3.0 and 3.9 ps after the main cursor's peak at tt, ss and
-  ff, against the plan's ±2 ps (clean-clone CI run of ec94f73); every stress row is met, and the cause on the 24 dB
-  trace has not been analysed yet.
+  ff, against the plan's ±2 ps (clean-clone CI run of ec94f73); every stress row is met. The clock sits on the held
+  pulse's vertex, and the slicers' kick pulls the clocked pulse's, which the lane follows, 3.6 to 4.2 ps earlier at
+  24 dB (doc/notes/stress_sampling_instant.md).
 - The whole of `.ci/run` with both configurations took 214.6 CPU-minutes in the clean-clone CI run of ec94f73,
   against the 170 of the budget, in 31.7 minutes of wall time on 8 free cores; doc/notes/ci_run_time.md has the
   attempts.
