@@ -54,6 +54,7 @@ rates from the model with 1 mV rms at the pad and 0.02 UI rms of jitter, estimat
 | post-FEC error rate, RS(528,514), log10 (a bound) | model | below -137 | below -137 | below -137 | -111.0 | -88.6 | -98.9 | at most -15 (stretch) |
 | voltage margin at 1e-12 (mV) | model | 78.9 | 88.7 | 65.2 | 17.1 | 22.0 | 9.6 | printed (24 dB stretch) |
 | worst slicer offset after trim, 32 samples (mV) | transistors | 1.91 | 1.91 | 2.28 | | | | at most 10 (14 dB) |
+| sampling instant after the main cursor's peak in the lane (ps) | transistors | 1.1 | 0.4 | 1.8 | 3.6 | 3.0 | 3.9 | within ±2 (plan; open at 24 dB) |
 
 The 14 dB figures at tt, ss and ff of the rows and the logic's figures are those of this run; the long tables below
 come from the earlier clean-clone run of 904dfca, before the boost register, whose degeneration code_boost 0
