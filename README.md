@@ -66,7 +66,9 @@ The clean-clone CI run of ec94f73 took 31.7 minutes of wall time on 8 free cores
 whole of `.ci/run` (12,672.6 s user and 202.1 s system time of the run and its children, printed by `times` on its
 last line), against the 170 CPU-minutes of the budget with both configurations (pending row ci_cpu_minutes; the
 attempts are in doc/notes/ci_run_time.md). The specification's run took 1,502 s for its spec and 332 s for its four
-faults, and the stress mode's 1,276 s, side by side. Each bench run printed its CPU seconds (make bench_cpu):
+faults, and the stress mode's 1,276 s, side by side. A second clean-clone CI run, of beb9d81, which changes only
+documents and the pending list, ended green with both verdicts SIGNOFF PASS in 30.4 minutes and 205.1 CPU-minutes
+(12,110.5 s user and 196.5 s system time), so runs of the same code spread by some 10 CPU-minutes on this machine. Each bench run printed its CPU seconds (make bench_cpu):
 
 | bench runs | CPU-s |
 |---|---|
