@@ -30,9 +30,27 @@ tt, ss and ff, and 3.4, 2.4 and 3.9 mV against 136, 145 and 114 mV on 14 dB (blo
 larger shift therefore comes from the shape of the main cursor at 24 dB with code_boost 3, on which the same kick
 moves the vertex further; that shape has not been measured on its own yet.
 
+## Trials
+
+The lane bench of the stress configuration at ff, run with `signoff sim` in scratch copies whose clock target was
+moved earlier than the held pulse's vertex by a fixed amount, so that the clocked pulse, training and the lane all
+ran at the new clock (schematic, 127 compared bits each):
+
+| clock before the held vertex (ps) | sampling_error_ps | inner eye (mVppd) | margin (mV) | errors | trained tap-1 / tap-2 code | model eye / margin against the transistors (%) |
+|---|---|---|---|---|---|---|
+| 0 (as built, CI run of ec94f73) | +3.88 | 74.2 | 35.8 | 0 | 6 / 2 | 1.27 / 1.92 |
+| 4 | -0.49 | 78.0 | 37.7 | 0 | 7 / 2 | 0.19 / 1.60 |
+| 7 | -3.71 | 78.3 | 37.9 | 0 | 8 / 2 | 0.10 / 1.25 |
+
+The lane's instant follows the clock almost one for one (4 ps earlier moved the error by 4.4 ps), and the eye and
+the margin grow by 3.7 and 1.9 mV. A clock on the held vertex less the gap between the held and clocked vertices
+(4.14 ps at ff) would thus land within the plan's ±2 ps, and on the 14 dB channel, where the gap is 1.0 to 2.1 ps,
+the lane's error would move from +0.4 to +1.8 ps to about -0.6 to -0.4 ps.
+
 ## What would repair it
 
-Placing the clock on the clocked pulse's vertex instead would take a second clocked pulse run at every corner
-(about 46 CPU-s a bench run, bit and quiet runs), and the placement that the earlier note chose on the 14 dB channel,
-for its larger inner eye there, would move with it. Both configurations' figures would move, so the change waits
-for a run of both; no attempt has been made yet.
+The bench would take the clocked pulse, find its vertex, and take the clocked pulse again with the clock moved by
+the gap, a second pair of pulse runs at every corner (about 46 CPU-s a bench run, some 9 CPU-minutes a CI run over
+twelve runs), or place the clock from the held vertex less a gap found once per corner. Both configurations' figures
+would move, so the change waits for a run of both with the release runs after it. The trial above is the first
+recorded attempt; the figures of ss and tt have not been taken.
