@@ -1179,30 +1179,42 @@ def with_tap2(slicers, values, code):
     return replace(slicers, tap2=tap2_weight(values, code), tap2_residue=tap2_residue(values))
 
 
-def clock_delay_start(corner, codes, attempt=0):
-    """The clock path run on a quiet line, with the source stepping of the lane run's attempt."""
-    stimulus = code_sources(codes) + ".param clock_delay=20p reset_end=300p stop_time=1.8n\n"
+def source_stepping(attempt):
+    """The stimulus line that sets the source stepping of a whole-lane run's attempt; none for ngspice's own."""
     steps = LANE_SOURCE_STEPS[attempt]
-    if steps:
-        stimulus += f".options srcsteps={steps}\n"
-    name = f"clock_delay_{attempt}" if attempt else "clock_delay"
-    return corner.start("clock_delay.sp", name, stimulus), codes, attempt
+    return f".options srcsteps={steps}\n" if steps else ""
 
 
-def clock_delay_finish(corner, values, started):
-    """The clock path run's folder, taken again with the lane run's next source stepping where its operating point
-    was not found: the deck holds the whole lane, whose latches make the same point hard to find."""
+def finish_retaking(corner, started, restart):
+    """The folder of a whole-lane run and the started tuple that made it, taken again with the next source stepping
+    while its operating point was not found. started holds the run first and its attempt last; restart(attempt)
+    starts the run anew at that attempt. Any other failure, or the last attempt's, stops the bench."""
     while True:
-        run, codes, attempt = started
+        run, attempt = started[0], started[-1]
         try:
             folder, _ = corner.finish(run)
-            values["clock_delay_operating_point_retries"] = attempt
-            return folder
+            return folder, started
         except BenchError:
             text = (run[1] / "run.log").read_text(errors="replace")
             if not OPERATING_POINT_FAILED.search(text) or attempt + 1 == len(LANE_SOURCE_STEPS):
                 raise
-        started = clock_delay_start(corner, codes, attempt + 1)
+        started = restart(attempt + 1)
+
+
+def clock_delay_start(corner, codes, attempt=0):
+    """The clock path run on a quiet line, with the source stepping of the lane run's attempt."""
+    stimulus = code_sources(codes) + ".param clock_delay=20p reset_end=300p stop_time=1.8n\n"
+    name = f"clock_delay_{attempt}" if attempt else "clock_delay"
+    return corner.start("clock_delay.sp", name, stimulus + source_stepping(attempt)), codes, attempt
+
+
+def clock_delay_finish(corner, values, started):
+    """The clock path run's folder; the deck holds the whole lane, whose latches make its operating point as hard
+    to find as the lane run's, so it takes the same retakes."""
+    codes = started[1]
+    folder, started = finish_retaking(corner, started, lambda attempt: clock_delay_start(corner, codes, attempt))
+    values["clock_delay_operating_point_retries"] = started[-1]
+    return folder
 
 
 def clock_delay_read(corner, values, started):
@@ -1250,26 +1262,16 @@ def lane_start(corner, values, context, attempt=0):
     common = (transmitter(bits, TX_START) + f".param flight={flight(channel_delay(corner)):.10e}\n" +
               f".param clock_delay={edge:.5e} reset_end=300p stop_time={stop:.5e}\n")
     tone = f".param tone_freq={frequency:.6e} tone_amp={amplitude:.5e} tone_phase={phase:.4f} vdie_start={die:.6f}\n"
-    steps = LANE_SOURCE_STEPS[attempt]
-    options = f".options srcsteps={steps}\n" if steps else ""
     name = f"lane_tone_{attempt}" if attempt else "lane_tone"
-    return (corner.start("lane.sp", name, common + code_sources(codes) + tone + options), bits, total_bits, frequency,
-            attempt)
+    return (corner.start("lane.sp", name, common + code_sources(codes) + tone + source_stepping(attempt)), bits,
+            total_bits, frequency, attempt)
 
 
 def lane_finish(corner, values, context, started):
     """The lane run's folder, taken again with another source stepping where the operating point was not found."""
-    while True:
-        run, attempt = started[0], started[4]
-        try:
-            folder, _ = corner.finish(run)
-            values["lane_operating_point_retries"] = attempt
-            return folder, started
-        except BenchError:
-            text = (run[1] / "run.log").read_text(errors="replace")
-            if not OPERATING_POINT_FAILED.search(text) or attempt + 1 == len(LANE_SOURCE_STEPS):
-                raise
-        started = lane_start(corner, values, context, attempt + 1)
+    folder, started = finish_retaking(corner, started, lambda attempt: lane_start(corner, values, context, attempt))
+    values["lane_operating_point_retries"] = started[-1]
+    return folder, started
 
 
 def lane_read(corner, values, context, started):
