@@ -46,3 +46,9 @@ were left without a figure. The same deck at the same codes found its point with
 20 and with 10 (copies of that run's folder). The clock path run now takes the lane run's retakes, with 20, 40 and
 then 10 steps, and prints clock_delay_operating_point_retries. The lane bench at ss with doubled wires then needed
 two retakes and gave 0 errors, a 257.0 mVppd eye and 127.3 mV of margin (signoff sim, schematic).
+
+Still open: in that run (and in the clean-clone CI run of ec94f73 at the same place) the lane run's own source
+stepping completed, but printed a singular-matrix warning at a node of the odd -h1 slicer and qm
+(singular_warnings 2 in the lane bench's log, together with the failed clock path run's). The figures of the run
+are unaffected as far as the retaken and the first runs agree, but the balanced latch at the operating point is the
+same fault as above and is not mended; no other lane or blocks bench of that run printed such a warning.
