@@ -49,6 +49,6 @@ two retakes and gave 0 errors, a 257.0 mVppd eye and 127.3 mV of margin (signoff
 
 Still open: in that run (and in the clean-clone CI run of ec94f73 at the same place) the lane run's own source
 stepping completed, but printed a singular-matrix warning at a node of the odd -h1 slicer and qm
-(singular_warnings 2 in the lane bench's log, together with the failed clock path run's). The figures of the run
-are unaffected as far as the retaken and the first runs agree, but the balanced latch at the operating point is the
-same fault as above and is not mended; no other lane or blocks bench of that run printed such a warning.
+(singular_warnings 2 in the lane bench's log, together with the failed clock path run's). The lane run then gave
+0 errors; the balanced latch at the operating point is the same fault as above and is not mended. No other lane or
+blocks bench of that run printed such a warning.
