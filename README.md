@@ -304,11 +304,13 @@ ngspice runs' and the training's cpu figures; the corner script's own Python cou
 | logic bench | 169 |
 | flow bench | 1,037 |
 
-The release bars were run after the stress mode's last change, on a clean clone of d75dfd0, which differs from the CI run's
-ec94f73 only in the README, the datasheet and one more row of the pending list, alone on 8 cores with an empty HOME: `make all python rtl`,
-then `signoff run signoff/falrake.toml --release` and `signoff run signoff/falrake_stress.toml --release` side by
-side. The specification's run met 21 of 21 spec items and caught 4 of 4 faults in 33.4 minutes and 181.9 CPU-minutes;
-the stress mode's met 11 of 11 spec items in 23.4 minutes and 52.5 CPU-minutes. Their last lines read:
+The release bars were run after the last change to the circuits and benches, on a clean clone of ff99ecc (whose
+clean-clone CI run was also green, both SIGNOFF PASS, in 30.2 minutes and 199.6 CPU-minutes), alone on 8 cores with
+an empty HOME: `make all python rtl`, then `signoff run signoff/falrake.toml --release` and
+`signoff run signoff/falrake_stress.toml --release` side by side. The specification's run met 21 of 21 spec items
+and caught 4 of 4 faults in 27.9 minutes and 149.6 CPU-minutes; the stress mode's met 11 of 11 spec items in 18.0
+minutes and 40.0 CPU-minutes. An earlier pair on d75dfd0, before the retake loop was shared between the lane and
+clock path runs, ended the same way. Their last lines read:
 
 ```
 SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals

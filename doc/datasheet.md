@@ -509,13 +509,15 @@ whose figures are those of the tables above.
 
 ## Open items
 
-The release bars were run after the stress mode's last change, on a clean clone of d75dfd0 alone on 8 cores
+The release bars were run after the last change to the circuits and benches, on a clean clone of ff99ecc alone on
+8 cores
 (`signoff run signoff/falrake.toml --release` and `signoff run signoff/falrake_stress.toml --release`, side by side).
 The specification's run met 21 of 21 spec items and caught 4 of 4 faults, the stress mode's met 11 of 11 spec items,
 and their last lines read `SIGNOFF PASS falrake: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
 goals` and `SIGNOFF PASS falrake_stress: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals,
-faults`. d75dfd0 differs from ec94f73, the clean-clone CI run whose figures the stress-mode and wire-load tables
-give, only in its documents and one more row of the pending list; the tables of the specification's mode above come
+faults`. ff99ecc differs from ec94f73, the clean-clone CI run whose figures the stress-mode and wire-load tables
+give, in its documents, the pending list and one retake loop that the lane and clock path runs now share, which
+gave the same figures (the clean-clone CI run of ff99ecc printed the same lane figures at ss with doubled wires); the tables of the specification's mode above come
 from the earlier run of 904dfca. Each item below stands in the pending list with its figure, under a key of the project's own that
 no sign-off check reads. None is waived.
 
