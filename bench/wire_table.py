@@ -17,7 +17,9 @@ ROWS = [
     (("lane", "lane"), "errors", "bit errors over the compared bits", 0),
     (("lane", "lane"), "bits", "compared bits", 0),
     (("lane", "lane"), "ctle_boost_db", "CTLE boost at 8 GHz over DC (dB)", 1),
-    (("mismatch", "mismatch"), "offset_after_trim_mv", "worst offset after trim, 32 samples (mV)", 2),
+    (("mismatch", "mismatch"), "offset_after_trim_mv",
+     "worst slicer offset after trim, at the temperature and supply of calibration, 32 mismatch samples, transistors"
+     " (mV)", 2),
     (("lane", "lane"), "tap1_slack_ps", "tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps)", 1),
     (("lane", "lane"), "energy_pj_per_bit", "energy (pJ/bit)", 3),
     (("lane", "lane"), "training_us", "training time, logic on the model (µs)", 1),

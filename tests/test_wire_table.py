@@ -49,7 +49,7 @@ def test_table_puts_each_wire_in_its_own_column(tmp_path):
     assert len(lines) == 2 + len(ROWS)
     eye = lines[2].split(" | ")
     assert eye[1:] == ["1", "2", "11", "12", "21", "22 |"]
-    offset = next(line for line in lines if line.startswith("| worst offset"))
+    offset = next(line for line in lines if line.startswith("| worst slicer offset"))
     assert offset.split(" | ")[1:3] == ["3.50", "4.50"]
 
 

@@ -53,7 +53,7 @@ rates from the model with 1 mV rms at the pad and 0.02 UI rms of jitter, estimat
 | pre-FEC error rate, log10 (floor -20) | model | below -20 | below -20 | below -20 | below -20 | below -20 | below -20 | at most -9 at ss (14 dB), -12 every corner (24 dB) |
 | post-FEC error rate, RS(528,514), log10 (a bound) | model | below -137 | below -137 | below -137 | -111.0 | -88.6 | -98.9 | at most -15 (stretch) |
 | voltage margin at 1e-12 (mV) | model | 78.9 | 88.7 | 65.2 | 17.1 | 22.0 | 9.6 | printed (24 dB stretch) |
-| worst slicer offset after trim, 32 samples (mV) | transistors | 1.91 | 1.91 | 2.28 | | | | at most 10 (14 dB) |
+| worst slicer offset after trim, at the temperature and supply of calibration, 32 mismatch samples, transistors (mV) | transistors | 1.91 | 1.91 | 2.28 | | | | at most 10 (14 dB) |
 | sampling instant after the main cursor's peak in the lane (ps) | transistors | 1.1 | 0.4 | 1.8 | 3.6 | 3.0 | 3.9 | within ±2 (plan; open at 24 dB) |
 
 The 14 dB figures at tt, ss and ff of the rows and the logic's figures are those of this run; the long tables below
@@ -165,7 +165,7 @@ same corner's model. doc/datasheet.md states the same results for a reader of th
 | trained codes ep / em / op / om / err | 132 / 122 / 132 / 122 / 202 | 137 / 119 / 137 / 119 / 216 | 131 / 123 / 131 / 123 / 187 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
-| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | 1.91 | 1.91 | 2.28 | at most 10 (row) |
+| worst slicer offset after trim, at the temperature and supply of calibration, 32 mismatch samples, transistors (mV) | 1.91 | 1.91 | 2.28 | at most 10 (row) |
 | h1 through the error slicer under mismatch, worst sample (LSB) | 1.79 | 1.62 | 1.43 | within 1 (open) |
 | error decisions against the input 4 ps before the sampling instant (mismatches) | 0 | 0 | 0 | 0 |
 | shift of the error threshold that explains its decisions best, lowest to highest (mV) | -1.0 to 8.6 | -5.2 to 0.0 | -1.6 to 3.2 |  |

@@ -217,6 +217,9 @@ range it raises clip only while its votes keep pointing outward, and releasing a
 code, tap 2's among them. Its code stays at
 zero from start until calibration ends, because with the selects forced a live tap 2 would bring each slicer's own
 decision back two UI later and make the calibration votes alternate. In RUN the codes hold and done is high.
+The trims hold at the temperature and supply at which calibration ran. Held while the die moves across the
+temperature and supply range, they can leave slicer offsets above 10 mV, so the host starts training again after the
+die temperature or the supply has moved.
 
 Training from the entry into CAL to done may take at most 50,000 words (100 µs). At that count training ends in
 STOP with timeout set and the state it was in kept in STATUS, even where adaptation would have finished in the same
@@ -353,7 +356,7 @@ gates nothing. A row marked open stands in the pending list.
 | trained codes ep / em / op / om / err | blocks, logic on the model | 132 / 122 / 132 / 122 / 202 | 137 / 119 / 137 / 119 / 216 | 131 / 123 / 131 / 123 / 187 |  |
 | DAC wait left after settling, latency and the sample's way to the word (ns) | blocks, schematic | 9.6 | 5.8 | 13.0 | above 0 |
 | input common mode within 1 mV after power-up (ms) | blocks, schematic | 6.6 | 7.5 | 5.6 | within the 8.4 ms hold-off |
-| worst slicer offset after trim, 32 mismatch samples, transistors (mV) | mismatch, schematic | 1.91 | 1.91 | 2.28 | at most 10 (row) |
+| worst slicer offset after trim, at the temperature and supply of calibration, 32 mismatch samples, transistors (mV) | mismatch, schematic | 1.91 | 1.91 | 2.28 | at most 10 (row) |
 | h1 through the error slicer under mismatch, worst sample (LSB) | mismatch, schematic | 1.79 | 1.62 | 1.43 | within 1 (open) |
 | error decisions against the input 4 ps before the sampling instant (mismatches) | lane, schematic | 0 | 0 | 0 | 0 |
 | shift of the error threshold that explains its decisions best, lowest to highest (mV) | lane, schematic | -1.0 to 8.6 | -5.2 to 0.0 | -1.6 to 3.2 |  |
@@ -450,7 +453,7 @@ wires). The offsets come from the mismatch bench.
 | bit errors over the compared bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | compared bits | 127 | 127 | 127 | 127 | 127 | 127 |
 | CTLE boost at 8 GHz over DC (dB) | 8.7 | 8.7 | 8.1 | 8.1 | 8.2 | 8.2 |
-| worst offset after trim, 32 samples (mV) | 1.91 | 2.03 | 1.91 | 1.84 | 2.28 | 1.97 |
+| worst slicer offset after trim, at the temperature and supply of calibration, 32 mismatch samples, transistors (mV) | 1.91 | 2.03 | 1.91 | 1.84 | 2.28 | 1.97 |
 | tap-1 loop slack, clock to q, mux and latch against 62.5 ps (ps) | 39.8 | 38.2 | 33.8 | 31.6 | 44.2 | 43.1 |
 | energy (pJ/bit) | 0.125 | 0.129 | 0.102 | 0.105 | 0.162 | 0.166 |
 | training time, logic on the model (µs) | 12.0 | 12.0 | 14.0 | 14.0 | 10.5 | 10.5 |

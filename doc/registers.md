@@ -76,7 +76,8 @@ clock edge that ends the write. Start leaves them as they are, and rst returns t
 
 ## Training
 
-Training begins when start is written. HOLD keeps calibration off for 2^HOLD_SHIFT words (8.4 ms at the default),
+Training begins when start is written. The trims hold at the temperature and supply of calibration, so the host
+writes start again after either has moved. HOLD keeps calibration off for 2^HOLD_SHIFT words (8.4 ms at the default),
 while the input common mode settles through the coupling capacitors. The sequencer then waits in WAIT_QUIET until
 line_quiet is 1, calibrates the slicer offsets in CAL with cal_short on, waits in WAIT_SIGNAL until line_quiet is 0,
 and adapts the two error-slicer levels and tap 2 in ADAPT. RUN follows with done high. line_quiet passes through two
